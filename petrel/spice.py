@@ -123,6 +123,8 @@ def read_wrdata(path, names):
     if data.ndim != 2 or data.shape[1] != 2 * len(names) or data.shape[0] < 2:
         raise SimulationError(f"waveform file {path} has shape {data.shape}, "
                               f"expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform file {path} holds values that are not finite")
     waves = {"time": data[:, 0]}
     for index, name in enumerate(names):
         waves[name] = data[:, 2 * index + 1]

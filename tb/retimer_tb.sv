@@ -1,0 +1,271 @@
+`timescale 1ps / 1fs
+
+module retimer_tb;
+
+  localparam real PERIOD = 4000.0 / 3.0;
+  localparam real PATH = 1.6;
+  localparam int FILL = 8;
+  localparam int FRAME = 8;
+  localparam int FIRST_WORDS = 64;
+  localparam int SECOND_WORDS = 16;
+
+  localparam int FIRST_DATA = FILL;
+  localparam int FIRST_FLUSH = FIRST_DATA + FIRST_WORDS;
+  localparam int FIRST_END = FIRST_FLUSH + FRAME;
+  localparam int SECOND_START = FIRST_END + 2 * FRAME;
+  localparam int SECOND_DATA = SECOND_START + FILL;
+  localparam int SECOND_FLUSH = SECOND_DATA + SECOND_WORDS;
+  localparam int SECOND_END = SECOND_FLUSH + FRAME;
+  localparam int TX_CYCLES = SECOND_END + FRAME;
+  localparam int RX_CYCLES = SECOND_END + 3 * FRAME;
+  localparam int WAKE_EDGE = FIRST_END + FRAME - 2;
+  localparam int MESSAGES = 4;
+
+  localparam int IDLE = 0;
+  localparam int FILLER = 1;
+  localparam int DATA = 2;
+  localparam int FLUSH = 3;
+
+  logic        rst_n = 1'b1;
+  logic [2:0]  n = 3'd5;
+  logic        wake = 1'b0;
+  logic        tclk = 1'b0;
+  logic        wclk = 1'b0;
+  logic        rclk = 1'b0;
+  logic [15:0] wdata = 16'h0000;
+  logic        wstop = 1'b0;
+  logic [15:0] rdata_main, rdata_early;
+  logic        rvalid_main, rvalid_early;
+
+  bit  early = 1'b0;
+  real path = PATH;
+  real sweep_path = PATH;
+  int  case_errors;
+  int  messages;
+
+  // devices under test
+  // The second copy raises its write enable one edge early, the fault of a
+  // write counter that counts from the first strobe edge. The bench must see it.
+  petrel_retimer #(.FILL_EDGES(FILL)) dut (
+    .rst_n(rst_n), .n(n), .wake(wake),
+    .wclk(wclk), .wdata(wdata), .wstop(wstop),
+    .rclk(rclk), .rdata(rdata_main), .rvalid(rvalid_main)
+  );
+
+  petrel_retimer #(.FILL_EDGES(FILL - 1)) dut_early (
+    .rst_n(rst_n), .n(n), .wake(wake),
+    .wclk(wclk), .wdata(wdata), .wstop(wstop),
+    .rclk(rclk), .rdata(rdata_early), .rvalid(rvalid_early)
+  );
+
+  wire [15:0] rdata = early ? rdata_early : rdata_main;
+  wire        rvalid = early ? rvalid_early : rvalid_main;
+  wire [15:0] slot0 = early ? dut_early.slot_data[0] : dut.slot_data[0];
+  wire [2:0]  write_pointer = early ? dut_early.write_pointer : dut.write_pointer;
+
+  // cycle enumeration
+  // Every clock counts its rising edges from 0 after reset, and edge c of each
+  // clock is edge c of the one mesochronous word clock as seen where it is
+  // used. Transmitter edge c is at t0 + c*T and receiver edge c at
+  // t0 + (c + s)*T, so a positive skew s is a late receiver clock. The write
+  // clock is the transmitter clock delayed by d and runs only during a burst.
+  // The word launched at transmitter edge c is at the write port for one cycle
+  // from t0 + (c + d - 0.5)*T, is written at t0 + (c + d)*T, and must be
+  // captured by the read register at receiver edge c + n, so a consumer
+  // register sees it at receiver edge c + n + 1.
+
+  // burst schedule
+  function automatic int kind_of(input int c);
+    if (c < FIRST_DATA) return FILLER;
+    if (c < FIRST_FLUSH) return DATA;
+    if (c < FIRST_END) return FLUSH;
+    if (c < SECOND_START) return IDLE;
+    if (c < SECOND_DATA) return FILLER;
+    if (c < SECOND_FLUSH) return DATA;
+    if (c < SECOND_END) return FLUSH;
+    return IDLE;
+  endfunction
+
+  function automatic int word_index(input int c);
+    if (c >= FIRST_DATA && c < FIRST_FLUSH) return c - FIRST_DATA;
+    if (c >= SECOND_DATA && c < SECOND_FLUSH) return FIRST_WORDS + c - SECOND_DATA;
+    return -1;
+  endfunction
+
+  function automatic logic [15:0] word_value(input int c);
+    case (kind_of(c))
+      DATA: return 16'hA000 | 16'(word_index(c));
+      FILLER: return 16'hF000 | 16'(c);
+      FLUSH: return 16'hE000 | 16'(c);
+      default: return 16'h0000;
+    endcase
+  endfunction
+
+  task automatic wait_until(input real t);
+    if (t > $realtime)
+      #(t - $realtime);
+  endtask
+
+  task automatic fail(input string text);
+    case_errors++;
+    if (messages < MESSAGES)
+      $display("    %s", text);
+    messages++;
+  endtask
+
+  // one case
+  task automatic run_case(input int n_value, input int skew_eighths,
+                          input real path_cycles, input bit early_enable,
+                          output int errors);
+    real t0;
+    real skew;
+
+    skew = skew_eighths / 8.0;
+    path = path_cycles;
+    early = early_enable;
+    case_errors = 0;
+    messages = 0;
+
+    // reset with every clock stopped
+    tclk = 1'b0;
+    wclk = 1'b0;
+    rclk = 1'b0;
+    wake = 1'b0;
+    wstop = 1'b0;
+    wdata = 16'h0000;
+    n = 3'(n_value);
+    #(PERIOD);
+    rst_n = 1'b0;
+    #(PERIOD);
+    rst_n = 1'b1;
+    t0 = $realtime + 3.0 * PERIOD;
+
+    fork
+      begin : transmitter
+        // wstop marks the flush words at the write port, in place of the
+        // idle controller that will drive it in the receiver
+        for (int c = 0; c < TX_CYCLES; c++) begin
+          wait_until(t0 + c * PERIOD);
+          tclk = 1'b1;
+          wdata <= #((path - 0.5) * PERIOD) word_value(c);
+          wstop <= #((path - 0.5) * PERIOD) (kind_of(c) == FLUSH);
+          wait_until(t0 + (c + 0.5) * PERIOD);
+          tclk = 1'b0;
+        end
+      end
+
+      begin : strobe
+        for (int c = 0; c < SECOND_END; c++) begin
+          if (kind_of(c) != IDLE) begin
+            wait_until(t0 + (c + path) * PERIOD);
+            wclk = 1'b1;
+            wait_until(t0 + (c + path + 0.5) * PERIOD);
+            wclk = 1'b0;
+            if (c == FIRST_DATA || c == SECOND_DATA) begin
+              if (slot0 !== word_value(c) || write_pointer !== 3'd1)
+                fail($sformatf("word %0d not stored in slot 0 (slot 0 holds %h, write pointer %0d)",
+                               word_index(c), slot0, write_pointer));
+            end
+          end
+        end
+      end
+
+      begin : receiver
+        for (int m = 0; m < RX_CYCLES; m++) begin
+          int r;
+          int k;
+          wait_until(t0 + (m + skew) * PERIOD);
+          rclk = 1'b1;
+          r = m - 1;
+          k = word_index(r - n_value);
+          if (m > 0) begin
+            if (k >= 0 && (rvalid !== 1'b1 || rdata !== word_value(r - n_value)))
+              fail($sformatf("read cycle %0d: word %0d expected, got %h valid %b",
+                             r, k, rdata, rvalid));
+            else if (k < 0 && rvalid !== 1'b0)
+              fail($sformatf("read cycle %0d: no word expected, got %h valid %b",
+                             r, rdata, rvalid));
+          end
+
+          // n must hold from reset, so a later change is ignored
+          if (m == 3)
+            n <= 3'd2;
+
+          // wake while the write clock is stopped
+          if (m == WAKE_EDGE)
+            wake <= 1'b1;
+          if (m == WAKE_EDGE + 2)
+            wake <= 1'b0;
+
+          wait_until(t0 + (m + skew + 0.5) * PERIOD);
+          rclk = 1'b0;
+        end
+      end
+    join
+
+    errors = case_errors;
+  endtask
+
+  task automatic expect_miss(input string name, input int n_value, input int skew_eighths,
+                             input real path_cycles, input bit early_enable,
+                             inout int passed, inout int failed);
+    int errors;
+
+    run_case(n_value, skew_eighths, path_cycles, early_enable, errors);
+    if (errors > 0) begin
+      passed++;
+      $display("  %s (n = %0d, skew = %+0d/8, d = %.2f): detected, %0d errors", name,
+               n_value, skew_eighths, path_cycles, errors);
+    end else begin
+      failed++;
+      $display("  miss: %s (n = %0d, skew = %+0d/8, d = %.2f) not detected", name,
+               n_value, skew_eighths, path_cycles);
+    end
+  endtask
+
+  // sweep
+  initial begin
+    int passed;
+    int failed;
+    int errors;
+    int sweep_passed;
+    int sweep_failed;
+
+    passed = 0;
+    failed = 0;
+    sweep_passed = 0;
+    sweep_failed = 0;
+
+    if ($value$plusargs("d=%f", sweep_path))
+      $display("path latency taken from the command line");
+    $display("latency sweep, d = %.3f word cycles, %0d words per case", sweep_path,
+             FIRST_WORDS + SECOND_WORDS);
+    for (int n_value = 5; n_value <= 7; n_value++) begin
+      for (int skew = -16; skew <= 16; skew++) begin
+        run_case(n_value, skew, sweep_path, 1'b0, errors);
+        if (errors == 0) begin
+          sweep_passed++;
+        end else begin
+          sweep_failed++;
+          $display("  miss: n = %0d, skew = %+0d/8 word cycle, %0d errors", n_value, skew, errors);
+        end
+      end
+    end
+    $display("latency sweep: %0d cases, %0d passed, %0d failed", sweep_passed + sweep_failed,
+             sweep_passed, sweep_failed);
+    passed += sweep_passed;
+    failed += sweep_failed;
+
+    // bench sensitivity
+    // Each case below breaks the timing or the write enable on purpose and
+    // passes only when the checks above report errors.
+    $display("bench sensitivity");
+    expect_miss("overwrite before read", 7, 16, 0.9, 1'b0, passed, failed);
+    expect_miss("read before write", 5, -16, 3.1, 1'b0, passed, failed);
+    expect_miss("write enable one edge early", 6, 0, PATH, 1'b1, passed, failed);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
