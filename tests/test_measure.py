@@ -319,9 +319,10 @@ def test_eye_from_a_waveform_file(tmp_path):
     garbled = tmp_path / "garbled.txt"
     voltage[300] = np.nan
     np.savetxt(garbled, np.column_stack((time, voltage)))
-    waves = spice.read_wrdata(garbled, ["slicer_in"])
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(garbled, ["slicer_in"])
     with pytest.raises(ValueError):
-        measure.eye_opening(waves["time"], waves["slicer_in"], bits, 0.0, UI, 0.14)
+        measure.eye_opening(time, voltage, bits, 0.0, UI, 0.14)
 
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(tmp_path / "missing.txt", ["slicer_in"])
