@@ -1,0 +1,88 @@
+# Receiver divide-by-four and demux
+
+The receiver's deserialiser clock comes from rx_div4, a four-stage twisted-ring (Johnson) counter of double-edge-triggered flip-flops clocked by the delayed strobe. Each flip-flop holds two static latches of opposite transparency and a transmission-gate multiplexer that the strobe switches to whichever latch has just closed, the flip-flop of the input counter in "An On-Chip Delay- and Skew-Insensitive Multi-Cycle Communication Scheme" (Caputa and Svensson). Exactly one stage of the ring changes on every strobe edge, so the eight outputs are 1.5 GHz square waves whose rising edges follow one another at every strobe edge, 83.3 ps apart. One rx_div4 serves all eight lanes.
+
+Each slicer feeds one demux4. Four sample flip-flops, each on its own phase, take the slicer's decisions one strobe edge after they were made, which is inside the 166.7 ps for which the slicer holds them. Four output flip-flops then move the four decisions together onto a common phase, where they stay for a whole 1.5 GHz period. All flip-flops are static master-slave transmission-gate flip-flops.
+
+## Ports
+
+| rx_div4 pin | direction | function |
+|---|---|---|
+| clk | in | delayed strobe, CMOS |
+| clkb | in | complement of clk |
+| rst | in | clear, active high, asserted while the strobe is stopped low |
+| ph0, ph1, ph2, ph3 | out | 1.5 GHz phases, rising on strobe edges 1, 2, 3, 4 of each group of eight |
+| ph0b, ph1b, ph2b, ph3b | out | complements, rising on strobe edges 5, 6, 7, 8 |
+| clk_1g5 | out | 1.5 GHz clock of the receiver logic, in phase with ph0b |
+| vdd, vss | supply | |
+
+| demux4 pin | direction | function |
+|---|---|---|
+| d | in | slicer output, CMOS |
+| rst | in | clear, active high, shared with rx_div4 |
+| clk0, clk1, clk2, clk3 | in | sample clocks, rising edge, one per decision |
+| clk_out | in | output clock, rising edge |
+| q0, q1, q2, q3 | out | four decisions of one slicer, q0 the oldest |
+| vdd, vss | supply | |
+
+Strobe edges are counted from the first rising edge of clk after rst falls, which is edge 1. Slicer A decides on the rising edges of clk (odd edges) and slicer B on the rising edges of clkb (even edges). The two demux4 of a lane are connected as follows.
+
+| demux4 | clk0 | clk1 | clk2 | clk3 | clk_out |
+|---|---|---|---|---|---|
+| A (odd decisions) | ph1 | ph3 | ph1b | ph3b | ph0 |
+| B (even decisions) | ph2 | ph0b | ph2b | ph0 | ph1 |
+
+## Word order
+
+Word w (w = 0, 1, ...) holds the decisions of strobe edges 8w+1 to 8w+8. Demux A presents it after edge 8w+9 and demux B after edge 8w+10. The logic captures all eight bits on the rising edge of clk_1g5 at edge 8w+13, which is the (w+2)-th rising edge of clk_1g5 after rst falls.
+
+| output | decision (strobe edge) | wire order within the word |
+|---|---|---|
+| A q0 | 8w+1 | 1st |
+| B q0 | 8w+2 | 2nd |
+| A q1 | 8w+3 | 3rd |
+| B q1 | 8w+4 | 4th |
+| A q2 | 8w+5 | 5th |
+| B q2 | 8w+6 | 6th |
+| A q3 | 8w+7 | 7th |
+| B q3 | 8w+8 | 8th |
+
+The first rising edge of clk_1g5 after reset (edge 5) captures the cleared word. It is zero in every bit except q3 of demux B, which its sample flip-flop took from slicer B on edge 1, before slicer B had decided anything after the wake. The write enable never stores this word. Since every burst starts from the cleared state with the strobe low, the word boundary is the same at reset and at every wake.
+
+## Timing
+
+The rising phase outputs follow the strobe edge by 32 to 41 ps at typical. A sample phase therefore rises 115 to 125 ps after the edge on which its slicer decided, a little later than the middle of the slicer's hold (108 ps for a slicer that changes 25 ps after its edge), so the hold side of the sample is the smaller one. The complement phases come from the multiplexer node through two inverters and the true phases through three, which makes the true phases the later ones. The divider's multiplexers and output stages and the clock inverters of the sample flip-flops are lvt to keep this delay short.
+
+Demux A and demux B update one strobe edge apart, so the eight outputs of a lane share a valid window of seven strobe edges (583 ps). The rising edge of clk_1g5 falls about 206 ps after the last change of that window at typical, which leaves room for the insertion delay of the logic's clock tree on the hold side.
+
+## Loads and sizing
+
+Each phase output is an 8-fin lvt inverter sized for 16 demux4 clock pins, a wire allowance of 4 fF and the 0.15 fF net estimate. Every demux4 clock pin is one 2-fin lvt inverter, whose switching charge gives 0.24 fF at typical. In the eight-lane receiver ph0 and ph1 each drive 16 pins (one pin of each demux4), and the other six phases drive 8 pins. clk_1g5 is an 8-fin inverter for the root of the logic's clock tree, represented by 5 fF. Each demux4 output is loaded with 2 fF for a flip-flop input of the logic and its wire.
+
+## Simulated results
+
+The figures below come from the schematic netlists, run by `python3 benches/demux_unit.py CORNER` with the netlists from `make netlists`. The testbench drives clk and clkb from 50 ohm sources with 15 ps edges (10 to 90%), asserts rst with the strobe stopped low, runs 24 strobe edges with data, stops the strobe low, asserts and releases rst again, and then runs 144 strobe edges. Two inverter stand-ins for the slicers (2 fins, driven by 15 ps PWL edges) change about 25 ps after their strobe edges and carry PRBS7 (x^7 + x^6 + 1, all-ones seed) across both slicers in wire order. Each phase output carries the real demux4 pins of the testbench, capacitors for the rest of its 16 pins at the pin charge measured at the same corner, and the wire allowance. The last decisions of the first burst that demux A samples are not all zero and stay in its sample flip-flops when the strobe stops, so the cleared word after the second reset shows that rst clears the demux. Seventeen words (136 bits) are then compared with the bits sent.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| bits compared | 136 | 136 | 136 |
+| bit errors | 0 | 0 | 0 |
+| bits of the cleared word not cleared | 0 | 0 | 0 |
+| slicer stand-in delay, ps | 25.1 | 27.8 | 23.2 |
+| strobe edge to rising phase, ps | 32.0 to 41.2 | 44.9 to 57.2 | 24.2 to 31.3 |
+| shared output window at the logic, ps | 582.9 | 583.5 | 582.6 |
+| last output change to rising clk_1g5, ps | 205.5 | 184.2 | 218.8 |
+| rising clk_1g5 to next output change, ps | 377.2 | 398.9 | 363.7 |
+| slicer change to sample phase, smallest, ps | 89.2 | 98.4 | 83.7 |
+| sample phase to next slicer change, smallest, ps | 66.3 | 52.5 | 74.6 |
+| demux4 clock pin charge per volt, fF | 0.237 | 0.211 | 0.279 |
+
+The timing figures are measured at the pins at half the supply, over the compared words. The sample figures refer to the phase pin, so the two inverters inside demux4 take part of the hold side.
+
+| energy at tt_25c | fJ/bit |
+|---|---|
+| two demux4 of a lane (per bit of the lane) | 1.84 |
+| rx_div4 with its sixteen-pin loads (per bit of all eight lanes) | 0.78 |
+| charge into the clk and clkb pins of rx_div4, at the supply (per bit of all eight lanes) | 0.10 |
+
+The energies are averaged over 14 periods of clk_1g5 in the second burst. Together they stay far below the 50 fJ/bit that the architecture (section Budgets) allows for the demux and divide-by-four.
