@@ -1,0 +1,351 @@
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from petrel import spice
+
+PERIOD = 1 / 6e9
+EDGE = 15e-12 / 0.8
+START = 20e-12
+REF = 0.13
+STEP = 0.5e-12
+RAMP = 10e-12
+CHUNK = 24
+
+# per-device threshold sigma is SIGMA_FIN / sqrt(nfin), set once so that the 20 seeds give 11 mV at tt_25c
+SIGMA_FIN = 0.0172
+SEEDS = range(1, 21)
+OFFSET_DEVICES = {"dvt_in": 10, "dvt_ref": 10, "dvt_pa": 8, "dvt_pb": 8, "dvt_na": 6, "dvt_nb": 6}
+
+
+def edge_time(cycle):
+    return START + EDGE / 2 + cycle * PERIOD
+
+
+def code_bits(code):
+    return [(code >> i) & 1 for i in range(6)]
+
+
+def draw(seed):
+    generator = np.random.default_rng(seed)
+    return {name: float(generator.standard_normal() * SIGMA_FIN / np.sqrt(nfin))
+            for name, nfin in OFFSET_DEVICES.items()}
+
+
+def pwl_text(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+def input_wave(values, ramp=10e-12):
+    """Input held at values[k] around clock edge k, changed during the reset half before it."""
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        change = edge_time(k) - PERIOD / 2
+        points += [(change, values[k - 1]), (change + ramp, values[k])]
+    return points
+
+
+def instance_lines(k, vin, code=0, cal=0, dvt=None, own_clock=False):
+    bits = ["vdd" if b else "0" for b in code_bits(code)]
+    source = pwl_text(vin) if isinstance(vin, list) else f"{vin:.6f}"
+    params = " ".join(f"{name}={value:.6g}" for name, value in (dvt or {}).items())
+    clock = f"clks{k}" if own_clock else "clks"
+    lines = [
+        f"vin{k} ins{k} 0 {source}",
+        f"rin{k} ins{k} in{k} {{25*rscale}}",
+        f"rref{k} refs ref{k} {{600*rscale}}",
+        f"cref{k} ref{k} 0 {{200f*cscale}}",
+        f"rclk{k} {clock} clk{k} {{50*rscale}}",
+        f"x{k} in{k} ref{k} clk{k} {'vdd' if cal else '0'} {' '.join(bits)} q{k} qb{k} vdd 0 slicer {params}",
+        f"cq{k} q{k} 0 {{1f*cscale}}",
+        f"cqb{k} qb{k} 0 {{1f*cscale}}",
+        f"cwq{k} q{k} 0 {{wire_c*cscale}}",
+        f"cwqb{k} qb{k} 0 {{wire_c*cscale}}",
+    ]
+    if own_clock:
+        lines.insert(0, f"vclk{k} clks{k} 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    return lines
+
+
+def deck_text(corner, body, analysis, probes, wire_c="0.15f", supply=None):
+    return "\n".join([
+        spice.header_text(corner),
+        spice.netlist_text(["slicer"]),
+        f".param wire_c={wire_c}",
+        supply or f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
+        f"vclk clks 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        f"vref refs 0 {REF}",
+        *body,
+        ".option method=gear",
+        ".control",
+        analysis,
+        f"wrdata waves.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+class Bench:
+    def __init__(self, corner, work, wire_c="0.15f"):
+        self.corner = corner
+        self.work = pathlib.Path(work)
+        self.vdd = spice.CORNERS[corner]["vdd"] if corner in spice.CORNERS else 0.7
+        self.wire_c = wire_c
+        self.runs = 0
+
+    def transient(self, name, body, cycles, probes):
+        stop = edge_time(cycles) - 2e-12
+        deck = deck_text(self.corner, body, f"tran {STEP} {stop}", probes, self.wire_c)
+        folder = self.work / name
+        spice.run(deck, folder)
+        self.runs += 1
+        waves = spice.read_wrdata(folder / "waves.txt", probes)
+        spice.check_end(waves, stop)
+        return waves
+
+    def decisions(self, name, cases, cycles):
+        """Last decision of each case, each case a dict of instance_lines arguments."""
+        found = []
+        for start in range(0, len(cases), CHUNK):
+            chunk = cases[start:start + CHUNK]
+            body = [line for k, case in enumerate(chunk) for line in instance_lines(k, **case)]
+            probes = [f"v(q{k},qb{k})" for k in range(len(chunk))]
+            waves = self.transient(f"{name}_{start // CHUNK}", body, cycles, probes)
+            sample = edge_time(cycles) - 4e-12
+            for k in range(len(chunk)):
+                found.append(np.interp(sample, waves["time"], waves[f"v(q{k},qb{k})"]) > 0)
+        return found
+
+    def thresholds(self, name, cases, low=-0.1, high=0.1, points=6, rounds=3, centres=None):
+        """Input offset (V) at which q turns from 0 to 1, found by parallel bisection."""
+        centres = centres or [0.0 for _ in cases]
+        brackets = [[centre + low, centre + high] for centre in centres]
+        done = [0 for _ in cases]
+        sure = [(False, False) for _ in cases]
+        trial = 0
+        while min(done) < rounds:
+            trials, owners = [], []
+            for index, (case, (a, b)) in enumerate(zip(cases, brackets)):
+                if done[index] < rounds:
+                    for v in np.linspace(a, b, points + 2)[1:-1]:
+                        trials.append(dict(case, vin=REF + float(v)))
+                        owners.append(index)
+            ones = self.decisions(f"{name}_r{trial}", trials, cycles=2)
+            trial += 1
+            for index in sorted(set(owners)):
+                a, b = brackets[index]
+                grid = np.linspace(a, b, points + 2)
+                row = [one for owner, one in zip(owners, ones) if owner == index]
+
+                # a threshold outside the bracket moves the bracket by its width
+                if not any(row) and not sure[index][1]:
+                    brackets[index] = [grid[-2], grid[-2] + (b - a)]
+                    sure[index] = (True, False)
+                    continue
+                if all(row) and not sure[index][0]:
+                    brackets[index] = [grid[1] - (b - a), grid[1]]
+                    sure[index] = (False, True)
+                    continue
+                sure[index] = (True, True)
+
+                row = [False] + row + [True]
+                first = next(i for i, one in enumerate(row) if one)
+                brackets[index] = [grid[first - 1], grid[first]]
+                done[index] += 1
+        return [(a + b) / 2 for a, b in brackets]
+
+    def flip_codes(self, name, dvts, guesses=None):
+        """With cal = 1, the lowest code whose decision is 0 for each mismatch draw."""
+        guesses = guesses or [0 for _ in dvts]
+        brackets = [[max(-33, g - 4), min(32, g + 4)] for g in guesses]
+        known = [dict() for _ in dvts]
+        trial = 0
+        while True:
+            trials, owners = [], []
+            for index, (a, b) in enumerate(brackets):
+                for code in range(a + 1, b):
+                    if code not in known[index]:
+                        trials.append(dict(vin=REF, code=code, cal=1, dvt=dvts[index]))
+                        owners.append((index, code))
+            if not trials:
+                break
+            ones = self.decisions(f"{name}_{trial}", trials, cycles=2)
+            trial += 1
+            for (index, code), one in zip(owners, ones):
+                known[index][code] = one
+            for index, (a, b) in enumerate(brackets):
+                seen = known[index]
+                if b - a <= 1:
+                    continue
+                if all(seen[c] for c in range(a + 1, b)):
+                    brackets[index] = [b - 1, min(32, b + 7)] if b < 32 else [31, 32]
+                elif not any(seen[c] for c in range(a + 1, b)):
+                    brackets[index] = [max(-33, a - 7), a + 1] if a > -33 else [-33, -32]
+                else:
+                    first = min(c for c in range(a + 1, b) if not seen[c])
+                    brackets[index] = [first - 1, first]
+        return [b for a, b in brackets]
+
+    def decision_test(self, amplitude=2e-3):
+        pattern = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0]
+        values = [REF + (amplitude if bit else -amplitude) for bit in pattern]
+        body = instance_lines(0, input_wave(values), own_clock=True)
+        probes = ["v(clk0)", "v(q0)", "v(qb0)", "v(x0.oa)", "v(x0.ob)", "v(ref0)", "v(in0)", "i(vclk0)"]
+        waves = self.transient("decision", body, len(pattern), probes)
+        t = waves["time"]
+        half = self.vdd / 2
+        errors, delays, resolves, glitch = 0, [], [], 0.0
+        for k, bit in enumerate(pattern):
+            edge = edge_time(k)
+            window = (t > edge) & (t < edge + PERIOD)
+            q = waves["v(q0)"][window]
+            if (q[-1] > half) != bool(bit):
+                errors += 1
+            split = np.abs(waves["v(x0.oa)"] - waves["v(x0.ob)"])[window]
+            if split.max() > half:
+                resolves.append(t[window][np.argmax(split > half)] - edge)
+            previous = pattern[k - 1] if k else None
+            if previous is not None and previous != bit:
+                crossing = np.nonzero(np.diff(np.sign(q - half)))[0]
+                delays.append(t[window][crossing[0]] - edge if len(crossing) else PERIOD)
+            elif previous is not None:
+                level = self.vdd if bit else 0.0
+                glitch = max(glitch, float(np.max(np.abs(q - level))))
+        ref = waves["v(ref0)"]
+        settle = []
+        for k in range(2, len(pattern)):
+            after = np.interp(edge_time(k) + PERIOD / 2, t, ref)
+            settle.append(abs(after - REF))
+        kick = float(np.max(np.abs(ref[t > edge_time(1)] - REF)))
+        rising = (t > edge_time(4) - EDGE) & (t < edge_time(4) + PERIOD / 2 - EDGE)
+        charge = -np.trapezoid(waves["i(vclk0)"][rising], t[rising])
+        return dict(decision_bits=len(pattern), decision_errors=errors,
+                    clk_to_q_ps=max(delays) * 1e12, sa_resolve_ps=max(resolves) * 1e12,
+                    q_glitch_mv=glitch * 1e3, kickback_ref_mv=kick * 1e3,
+                    kickback_after_ui_mv=max(settle) * 1e3, clk_charge_cap_ff=charge / self.vdd * 1e15)
+
+    def aperture(self, amplitude=10e-3, ramp=4e-12):
+        """Time, from the clock's rising 50%, of an input step that the slicer sees as half done."""
+        low, high = -40e-12, 40e-12
+        edge = edge_time(1)
+        for round_ in range(3):
+            grid = np.linspace(low, high, 8)
+            cases = []
+            for shift in grid:
+                centre = edge + shift
+                points = [(0.0, REF - amplitude), (centre - ramp / 2, REF - amplitude),
+                          (centre + ramp / 2, REF + amplitude)]
+                cases.append(dict(vin=points))
+            ones = self.decisions(f"aperture_r{round_}", cases, cycles=2)
+            row = list(ones)
+            last = max(i for i, one in enumerate(row) if one) if any(row) else 0
+            low, high = grid[last], grid[min(last + 1, len(grid) - 1)]
+        return (low + high) / 2 * 1e12
+
+    def capacitance(self):
+        """Small-signal capacitance of in and clk at 1 GHz, with the clock held low and high."""
+        found = {}
+        for state, level in (("reset", "0"), ("evaluate", "{vdd}")):
+            body = [
+                "vin ins 0 dc 0.13 ac 1", "rin ins in {25*rscale}",
+                "rref refs ref {600*rscale}", "cref ref 0 {200f*cscale}",
+                f"vck ck 0 dc {level}", "rclk ck clk {50*rscale}",
+                "x0 in ref clk 0 0 0 0 0 0 0 q qb vdd 0 slicer",
+                "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}",
+                "x1 in1 ref1 clk1 0 0 0 0 0 0 0 q1 qb1 vdd 0 slicer",
+                "vin1 in1 0 0.13", "vref1 ref1 0 0.13",
+                f"vck1 ck1 0 dc {level} ac 1", "rclk1 ck1 clk1 {50*rscale}",
+                "cq1 q1 0 {1f*cscale}", "cqb1 qb1 0 {1f*cscale}",
+            ]
+            analysis = "\n".join([
+                "ac lin 1 1g 1g",
+                "let in_cap = imag(-i(vin) / v(in)) / (2 * pi * 1e9)",
+                "let clk_cap = imag(-i(vck1) / v(clk1)) / (2 * pi * 1e9)",
+                "print in_cap clk_cap",
+            ])
+            deck = deck_text(self.corner, body, analysis, ["v(in)"], self.wire_c, supply="vdd vdd 0 {vdd}")
+            deck = deck.replace("wrdata waves.txt v(in)\n", "")
+            values = spice.measures(spice.run(deck, self.work / f"cap_{state}"))
+            self.runs += 1
+            for port in ("in", "clk"):
+                if f"{port}_cap" not in values:
+                    raise spice.SimulationError(f"no {port}_cap printed in the {state} run")
+                found[f"{port}_cap_{state}_ff"] = values[f"{port}_cap"] * 1e15
+        return found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--work")
+    parser.add_argument("--parts", default="decision,aperture,trim,cap,mismatch,raw")
+    parser.add_argument("--wire-c", default="0.15f")
+    args = parser.parse_args()
+    work = args.work or (os.environ.get("SIGNOFF_DIR") or spice.run_folder(f"slicer_unit_{args.corner}"))
+    bench = Bench(args.corner, work, args.wire_c)
+    parts = args.parts.split(",")
+    figures = {}
+
+    if "decision" in parts:
+        figures.update(bench.decision_test())
+
+    if "aperture" in parts:
+        figures["aperture_ps"] = bench.aperture()
+
+    if "trim" in parts:
+        ends = bench.thresholds("ends", [dict(code=-32), dict(code=31)], low=-0.12, high=0.12, points=7, rounds=2)
+        codes = [-32, -31, -17, -16, -1, 0, 1, 7, 8, 15, 16, 30, 31]
+        guesses = [code * (ends[1] / 31 if code > 0 else -ends[0] / 32) for code in codes]
+        levels = bench.thresholds("trim", [dict(code=c) for c in codes], low=-0.006, high=0.006, points=5,
+                                  centres=guesses)
+        mv = dict(zip(codes, np.array(levels) * 1e3))
+        for code in codes:
+            figures[f"threshold_code_{code}_mv".replace("-", "m")] = mv[code]
+        pairs = [(a, b) for a, b in zip(codes, codes[1:]) if b - a == 1]
+        figures["trim_positive_mv"] = mv[31] - mv[0]
+        figures["trim_negative_mv"] = mv[0] - mv[-32]
+        figures["trim_range_mv"] = min(figures["trim_positive_mv"], figures["trim_negative_mv"])
+        figures["trim_step_mv"] = (mv[31] - mv[-32]) / 63
+        figures["trim_step_max_mv"] = max(mv[b] - mv[a] for a, b in pairs)
+        figures["trim_step_min_mv"] = min(mv[b] - mv[a] for a, b in pairs)
+
+    if "cap" in parts:
+        figures.update(bench.capacitance())
+
+    if "mismatch" in parts:
+        dvts = [draw(seed) for seed in SEEDS]
+        figures["mismatch_seeds"] = len(dvts)
+        guesses = None
+        if "raw" in parts:
+            raw = np.array(bench.thresholds("raw", [dict(dvt=d) for d in dvts], low=-0.048, high=0.048,
+                                            points=5))
+            figures["raw_offset_sigma_mv"] = float(np.std(raw, ddof=1) * 1e3)
+            figures["raw_offset_mean_mv"] = float(np.mean(raw) * 1e3)
+            figures["raw_offset_worst_mv"] = float(np.max(np.abs(raw)) * 1e3)
+
+            # start the code search near the code that cancels the raw offset
+            guesses = [-int(round(offset / 1.5e-3)) for offset in raw]
+        flips = bench.flip_codes("search", dvts, guesses)
+
+        # the trained code is the first code, counting up, whose decision at zero input is 0
+        trained = [dict(code=min(c, 31), dvt=d) for c, d in zip(flips, dvts)]
+        after = np.array(bench.thresholds("residual", trained, low=-0.004, high=0.004, points=5, rounds=2))
+        figures["residual_offset_mv"] = float(np.max(np.abs(after)) * 1e3)
+        figures["trim_codes_at_end"] = sum(1 for c in flips if c <= -32 or c >= 32)
+        for seed, code, offset in zip(SEEDS, flips, after):
+            print(f"# seed {seed}: trained code {code}, residual {offset * 1e3:.2f} mV")
+        if "raw" in parts:
+            for seed, offset in zip(SEEDS, raw):
+                print(f"# seed {seed}: raw offset {offset * 1e3:.2f} mV")
+
+    figures["simulations"] = bench.runs
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
