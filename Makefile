@@ -1,15 +1,36 @@
 PYTHON ?= python3
 CELLS := $(sort $(wildcard cells/*.sch))
-NETLISTS := $(patsubst cells/%.sch,netlist/%.spice,$(CELLS))
+BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all netlists channel clean
+.PHONY: all views update test lane retimer clean
 
-all: netlists channel
+# generated views are built under build/ and committed by `make update`;
+# sign-off compares the committed ones with a fresh build
+all: views
 
-netlists: $(NETLISTS)
+views: $(BUILT)
 
-netlist/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/*.sym) $(wildcard cells/%.sym)
-	$(PYTHON) tools/netlist.py netlist $<
+build/netlist/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/*.sym)
+	$(PYTHON) tools/netlist.py build/netlist $<
+
+build/netlist/slicer.spice: cells/slicer.sym
+
+build/channel.spice: petrel/channel.py
+	mkdir -p build
+	$(PYTHON) -m petrel.channel $@
+
+update: views
+	cp build/netlist/*.spice netlist/
+	cp build/channel.spice spice/channel.spice
+
+test: all
+	bash tests/run.sh
+
+retimer:
+	bash tb/run_retimer.sh
+
+lane:
+	$(PYTHON) benches/lane.py --corner tt_25c --plot doc/eye_typical.png
 
 clean:
 	rm -rf build

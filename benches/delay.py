@@ -24,9 +24,8 @@ START = 300e-12
 STEADY_PS = 1.0
 MAX_DELAY = 520e-12
 SLICERS_PER_PHASE = 8
-STAND_IN_LOAD = "8f"
 STEP = "1p"
-PARALLEL = 2
+PARALLEL = 3
 
 MEASURES = ("tin_r", "tin_f", "tclk_r", "tclk_f", "tclkb_r", "tclkb_f", "tin_early", "tclk_early", "ref_ripple")
 
@@ -77,44 +76,43 @@ def subckt_ports(netlist, name):
     return [p for p in found.group(1).split() if "=" not in p]
 
 
-def load_text(netlist):
-    """Clock loads: the real slicers and divider when their cells exist, else a stand-in."""
+def load_text(netlist, corner):
+    """Clock loads of eight lanes: one real slicer on each phase, the other seven as their pins'
+    switching charge, and the real divide-by-four."""
     slicer = subckt_ports(netlist, "slicer")
     divider = subckt_ports(netlist, "rx_div4")
-    lines = []
-    if slicer is None:
-        for phase in ("clk", "clkb"):
-            lines.append(f"Cload_{phase} {phase} 0 {{{STAND_IN_LOAD}*cscale}}")
-            lines.append(f"Cw_load_{phase} {phase} 0 {{wire_c*cscale}}")
-    else:
-        lines.append("Xslicer_ref slicer_ref vdd 0 vref_div")
-        for phase in ("clk", "clkb"):
-            for i in range(SLICERS_PER_PHASE):
-                nets = []
-                for port in slicer:
-                    if port in ("in", "ref"):
-                        nets.append("slicer_ref")
-                    elif port == "clk":
-                        nets.append(phase)
-                    elif port == "vdd":
-                        nets.append("vdd")
-                    elif port in ("vss", "cal") or re.fullmatch(r"t\d+", port):
-                        nets.append("0")
-                    else:
-                        nets.append(f"{port}_{phase}{i}")
-                lines.append(f"Xslicer_{phase}{i} {' '.join(nets)} slicer")
-                lines += [f"Cw_{n} {n} 0 {{wire_c*cscale}}" for n in nets if n.endswith(f"_{phase}{i}")]
-    if divider is not None:
+    if slicer is None or divider is None:
+        raise spice.SimulationError("the netlist lacks the slicer or rx_div4 that load the delay line")
+    lines = ["Xslicer_ref slicer_ref vdd 0 vref_div"]
+    for phase in ("clk", "clkb"):
         nets = []
-        for index, port in enumerate(divider):
-            if index < 3:
-                nets.append(("clk", "clkb", "0")[index])
-            elif port in ("vdd", "vss"):
-                nets.append("vdd" if port == "vdd" else "0")
+        for port in slicer:
+            if port in ("in", "ref"):
+                nets.append("slicer_ref")
+            elif port == "clk":
+                nets.append(phase)
+            elif port == "vdd":
+                nets.append("vdd")
+            elif port in ("vss", "cal") or re.fullmatch(r"t\d+", port):
+                nets.append("0")
             else:
-                nets.append(f"div_{port}")
-        lines.append(f"Xdivider {' '.join(nets)} rx_div4")
-        lines += [f"Cw_{n} {n} 0 {{wire_c*cscale}}" for n in nets if n.startswith("div_")]
+                nets.append(f"{port}_{phase}")
+        lines.append(f"Xslicer_{phase} {' '.join(nets)} slicer")
+        lines += [f"Cw_{n} {n} 0 {{wire_c*cscale}}" for n in nets if n.endswith(f"_{phase}")]
+        others = SLICERS_PER_PHASE - 1
+        lines.append(f"Cpins_{phase} {phase} 0 {others * spice.SLICER_CLOCK_PIN[corner]:.4e}")
+        lines.append(f"Cw_pins_{phase} {phase} 0 {{{others}*wire_c*cscale}}")
+
+    nets = []
+    for index, port in enumerate(divider):
+        if index < 3:
+            nets.append(("clk", "clkb", "0")[index])
+        elif port in ("vdd", "vss"):
+            nets.append("vdd" if port == "vdd" else "0")
+        else:
+            nets.append(f"div_{port}")
+    lines.append(f"Xdivider {' '.join(nets)} rx_div4")
+    lines += [f"Cw_{n} {n} 0 {{wire_c*cscale}}" for n in nets if n.startswith("div_")]
     return "\n".join(lines)
 
 
@@ -156,7 +154,7 @@ def deck_text(corner, codes, header, netlist, reference):
         "Xpath strobe dly0 dly1 dly2 dly3 dly4 dly5 clk clkb vdd 0 rx_strobe",
         "",
         "* clock loads",
-        load_text(netlist),
+        load_text(netlist, corner),
         "",
         ".control",
         "set noaskquit",

@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 through tx_lane, the channel and the receiver, on transistors."""
+import argparse
+import os
+import pathlib
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from petrel import measure, spice  # noqa: E402
+import delay  # noqa: E402
+
+UI = 1 / 12e9
+WORD = 8 * UI
+CLOCK_EDGE = 15e-12 / 0.8
+SUPPLY_RAMP = 100e-12
+RESET_RELEASE = SUPPLY_RAMP + 2.9 * 2 * UI
+DATA_EDGE = 10e-12 / 0.8
+LOGIC_SOURCE = 200
+CLOCK_SOURCE = 50
+IDLE_WORDS = 2
+DATA_WORDS = 16
+TAIL_WORDS = 4
+LOGIC_DELAY = 150e-12
+MAX_SHIFT = 16
+ENERGY_WORDS = 14
+STEP = "2p"
+MAX_STEP = "2.5p"
+SLICER_APERTURE = {"tt_25c": 10.5e-12, "ss_125c": 12.8e-12, "ff_m40c": 8.2e-12}
+LOAD_LANES = 7
+DEMUX_PINS = {"ph0": 2, "ph1": 2, "ph2": 1, "ph3": 1, "ph0b": 1, "ph1b": 1, "ph2b": 1, "ph3b": 1}
+SWEEP_CODES = list(range(0, 64, 8)) + [63]
+AGGRESSOR_SHIFTS = (31, 77)
+TRIM_CODE = 0
+TRACE = ["data_far", "xrx.ref", "strobe_far", "clk", "clkb", "clk_1g5"] + [f"q{i}" for i in range(8)]
+SUPPLIES = ["vdd_tx", "vdds_tx", "vdd_rx", "vdds_rx"]
+
+
+def pwl(times, levels):
+    points = " ".join(f"{t:.4e} {v}" for t, v in zip(times, levels))
+    return f"pwl({points})"
+
+
+def bit_pwl(bits, start, period, edge, high):
+    """Levels of a bit sequence, each bit held for one period from start."""
+    times, levels = [0.0], [f"{{{high}*{bits[0]}}}"]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            at = start + index * period
+            times += [at - edge / 2, at + edge / 2]
+            levels += [f"{{{high}*{bits[index - 1]}}}", f"{{{high}*{bits[index]}}}"]
+    times.append(start + len(bits) * period + 1e-9)
+    levels.append(f"{{{high}*{bits[-1]}}}")
+    return pwl(times, levels)
+
+
+def supply_ramp():
+    return f"pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
+
+
+def clock_sources():
+    period = 2 * UI
+    return "\n".join([
+        f"Vclk clksrc 0 pulse(0 {{vdd}} {SUPPLY_RAMP:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+        f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
+        f"Rclk clksrc clkin {CLOCK_SOURCE}",
+        f"Vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 20e-12:.4e} 0)",
+    ])
+
+
+def tx_timing(corner, folder, simulate=True):
+    """First rising edge of clk_1g5 after reset, and the bit grid on the wire, from a short tx_lane run."""
+    stop = RESET_RELEASE + 3e-9
+    strobe = "\n".join(f"Vs{i} s{i} 0 {{vdd*{1 - i % 2}}}" for i in range(8))
+    data = "\n".join(f"Vd{i} d{i} 0 0" for i in range(8))
+    deck = "\n".join([
+        "transmitter timing after reset",
+        spice.header_text(corner),
+        spice.netlist_text(["tx_div", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]),
+        level_text(["ser8.sp", "tx_lane.sp"]),
+        ".param wire_c=0.15f",
+        f"Vdd vdd 0 {supply_ramp()}",
+        clock_sources(),
+        strobe,
+        data,
+        "Xtx clkin rst " + " ".join(f"d{i}" for i in range(8)) + " " + " ".join(f"s{i}" for i in range(8))
+        + " c15 data strobe vdd vdd 0 tx_lane",
+        "Clogic c15 0 {5f*cscale}",
+        "Rdata data 0 50",
+        "Rstrobe strobe 0 50",
+        f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
+        ".control", "run", "wrdata timing.txt v(c15) v(strobe)", "quit", ".endc", ".end", ""])
+    if simulate:
+        spice.run(deck, folder, name="timing")
+    waves = spice.read_wrdata(folder / "timing.txt", ["c15", "strobe"])
+    spice.check_end(waves, stop)
+    vdd = spice.CORNERS[corner]["vdd"]
+    rises = measure.crossing_times(waves["time"], waves["c15"], vdd / 2, edge="rise")
+    rises = rises[rises > RESET_RELEASE]
+    late = waves["time"] > stop - 1e-9
+    high = float(np.max(waves["strobe"][late]))
+    edges = measure.crossing_times(waves["time"][late], waves["strobe"][late], high / 2)
+    if len(rises) < 2 or len(edges) < 4:
+        raise spice.SimulationError("transmitter gave no clk_1g5 or strobe after reset")
+    phase = float(np.mean((edges - edges[0] + UI / 2) % UI - UI / 2)) + float(edges[0])
+    return float(rises[0]), phase % UI
+
+
+class Stimulus:
+    """Words the logic presents to the transmitter, and the bits they carry."""
+
+    def __init__(self, first_edge):
+        self.data_bits = measure.prbs7(DATA_WORDS * 8)
+        data = [list(self.data_bits[8 * k:8 * k + 8]) for k in range(DATA_WORDS)]
+        self.words = [[0] * 8] * IDLE_WORDS + data + [[0] * 8] * TAIL_WORDS
+        self.total = len(self.words)
+        self.strobe = [[0] * 8] * IDLE_WORDS + [[1, 0] * 4] * (self.total - IDLE_WORDS)
+        self.launch = first_edge + LOGIC_DELAY
+        self.strobe_start = self.launch + IDLE_WORDS * WORD
+        self.stop = self.launch + self.total * WORD + WORD
+        self.wire_bits = np.array([bit for word in self.words for bit in word])
+
+    def sources(self):
+        lines = []
+        for group, words in (("d", self.words), ("s", self.strobe)):
+            for index in range(8):
+                bits = [word[index] for word in words]
+                lines.append(f"V{group}{index} {group}src{index} 0 "
+                             + bit_pwl(bits, self.launch, WORD, DATA_EDGE, "vdd"))
+                lines.append(f"R{group}{index} {group}src{index} {group}{index} {LOGIC_SOURCE}")
+        return "\n".join(lines)
+
+
+def aggressor_sources(stimulus, thevenin, first_bit):
+    """Neighbouring wires: their own shifted PRBS7 through the driver's resistance and edge."""
+    open_high, resistance, edge = thevenin
+    lines = []
+    for number, shift in enumerate(AGGRESSOR_SHIFTS, 1):
+        bits = list(np.roll(measure.prbs7(stimulus.total * 8), shift))
+        lines.append(f"Va{number} asrc{number} 0 "
+                     + bit_pwl(bits, first_bit, UI, edge / 0.8, f"{open_high:.4f}"))
+        lines.append(f"Ra{number} asrc{number} agg{number} {resistance:.2f}")
+        lines.append(f"Rt{number} agg{number}_far 0 {{50*rscale}}")
+        lines.append(f"Ct{number} agg{number}_far 0 {{5f*cscale}}")
+    return "\n".join(lines)
+
+
+def code_sources(prefix, code):
+    return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {{vdd*{(code >> index) & 1}}}"
+                      for index in range(6))
+
+
+def choose_code(delays_ps, aperture, tolerance=0.03):
+    """Code whose sampling instant lies nearest mid-bit of an edge-aligned strobe.
+
+    The earliest code within tolerance (UI) of the best is taken, then followed to the
+    nearest code of its own window, so a later eye wins only when it is clearly better.
+    """
+    if len(delays_ps) == 0:
+        raise ValueError("no delay codes to choose from")
+    phases = ((np.asarray(delays_ps, dtype=float) * 1e-12 + aperture) / UI) % 1.0
+    distance = np.abs(phases - 0.5)
+    code = int(np.argmax(distance <= distance.min() + tolerance))
+    while code + 1 < len(distance) and distance[code + 1] < distance[code]:
+        code += 1
+    return code
+
+
+def driver_thevenin(corner, folder, simulate=True):
+    """Open-circuit high level, output resistance and edge of the data driver, for the aggressors."""
+    stop = 1.2e-9
+    deck = "\n".join([
+        "driver thevenin",
+        spice.header_text(corner),
+        spice.netlist_text(["tx_predriver", "tx_driver"]),
+        ".param wire_c=0.15f",
+        f"Vdd vdd 0 {supply_ramp()}",
+        f"Vin insrc 0 pwl(0 0 400p 0 {400e-12 + DATA_EDGE:.4e} {{vdd}})",
+        f"Rin insrc in {LOGIC_SOURCE}",
+        *(f"Xp{k} in up{k} dn{k} vdd 0 tx_predriver\nXd{k} up{k} dn{k} out{k} vdd 0 tx_driver"
+          for k in (1, 2)),
+        "Rl1 out1 0 50",
+        "Rl2 out2 0 100",
+        f".tran 0.5p {stop:.4e} uic",
+        ".control", "run", "wrdata driver.txt v(out1) v(out2)", "quit", ".endc", ".end", ""])
+    if simulate:
+        spice.run(deck, folder, name="driver")
+    waves = spice.read_wrdata(folder / "driver.txt", ["out1", "out2"])
+    spice.check_end(waves, stop)
+    high_50 = float(measure.sample(waves["time"], waves["out1"], [stop - 50e-12])[0])
+    high_100 = float(measure.sample(waves["time"], waves["out2"], [stop - 50e-12])[0])
+    if not 0 < high_50 < high_100:
+        raise spice.SimulationError(f"driver levels out of order: {high_50}, {high_100}")
+    resistance = (high_100 - high_50) / (high_50 / 50 - high_100 / 100)
+    open_high = high_50 * (50 + resistance) / 50
+    t10 = measure.crossing_times(waves["time"], waves["out1"], 0.1 * high_50, edge="rise")
+    t90 = measure.crossing_times(waves["time"], waves["out1"], 0.9 * high_50, edge="rise")
+    if len(t10) == 0 or len(t90) == 0:
+        raise spice.SimulationError("driver edge not found")
+    return open_high, resistance, float(t90[-1] - t10[0])
+
+
+def level_text(names=("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "rx_lane.sp")):
+    return "\n".join((ROOT / "spice" / name).read_text() for name in names)
+
+
+def receiver_lanes(corner, code):
+    """Shared strobe path, the simulated data lane, and the clock pins of the other seven lanes."""
+    phases = "ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b"
+    trims = " ".join(f"ta{i}" for i in range(6)) + " " + " ".join(f"tb{i}" for i in range(6))
+    lines = [
+        "Xrs strobe_far " + " ".join(f"dly{i}" for i in range(6)) + " clk clkb vdds_rx 0 rx_strobe",
+        f"Xdiv clk clkb div_rst {phases} clk_1g5 vdds_rx 0 rx_div4",
+        f"Xrx data_far clk clkb {phases} div_rst cal {trims} "
+        + " ".join(f"q{i}" for i in range(8)) + " vdd_rx 0 rx_lane",
+    ]
+
+    # seven more lanes as their clock pins' switching charge and wire
+    others = LOAD_LANES
+    for net in ("clk", "clkb"):
+        lines.append(f"Cpins_{net} {net} 0 {others * spice.SLICER_CLOCK_PIN[corner]:.4e}")
+    for net, pins in DEMUX_PINS.items():
+        lines.append(f"Cpins_{net} {net} 0 {others * pins * spice.DEMUX_CLOCK_PIN[corner]:.4e}")
+    for net, pins in [("clk", 1), ("clkb", 1)] + list(DEMUX_PINS.items()):
+        lines.append(f"Cw_pins_{net} {net} 0 {{{others * pins}*wire_c*cscale}}")
+
+    lines += [f"Cq{i} q{i} 0 {{2f*cscale}}" for i in range(8)]
+    lines.append("Clogic clk_1g5 0 {5f*cscale}")
+    lines.append("Clogic_tx clk_1g5_tx 0 {5f*cscale}")
+    lines += [f"Cw_{net} {net} 0 {{wire_c*cscale}}" for net in
+              ["clk", "clkb", "clk_1g5", "clk_1g5_tx", "div_rst", "cal"] + phases.split()
+              + [f"q{i}" for i in range(8)]]
+    lines.append(code_sources("dly", code))
+    lines.append(code_sources("ta", TRIM_CODE & 63))
+    lines.append(code_sources("tb", TRIM_CODE & 63))
+    lines.append("Vcal cal 0 0")
+    return "\n".join(lines)
+
+
+def lane_deck(corner, stimulus, code, thevenin, first_bit):
+    supplies = "\n".join(f"V{name} {name} 0 {supply_ramp()}" for name in SUPPLIES)
+    release = stimulus.strobe_start
+    probes = " ".join(f"v({net})" for net in TRACE) + " " + " ".join(f"i(v{name})" for name in SUPPLIES)
+    return "\n".join([
+        "petrel lane at 12 Gb/s",
+        spice.header_text(corner),
+        spice.netlist_text(),
+        level_text(),
+        ".param wire_c=0.15f",
+        supplies,
+        clock_sources(),
+        f"Vdivrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
+        stimulus.sources(),
+        "Xtx clkin rst " + " ".join(f"d{i}" for i in range(8)) + " " + " ".join(f"s{i}" for i in range(8))
+        + " clk_1g5_tx data_near strobe_near vdd_tx vdds_tx 0 tx_lane",
+        "Xch agg1 data_near agg2 agg1_far data_far agg2_far channel3",
+        "Xchs strobe_near strobe_far channel1",
+        aggressor_sources(stimulus, thevenin, first_bit),
+        receiver_lanes(corner, code),
+        f".tran {STEP} {stimulus.stop:.4e} 0 {MAX_STEP} uic",
+        ".control", "run", f"wrdata lane.txt {probes}", "quit", ".endc", ".end", ""])
+
+
+def received_bits(waves, vdd, after):
+    """Words the logic captures on each rising edge of the receiver's clk_1g5, in wire order."""
+    rises = measure.crossing_times(waves["time"], waves["clk_1g5"], vdd / 2, edge="rise")
+    rises = rises[rises > after]
+    if len(rises) < 4:
+        raise spice.SimulationError("the receiver's clk_1g5 did not run")
+    columns = [measure.sample(waves["time"], waves[f"q{i}"], rises) > vdd / 2 for i in range(8)]
+    return np.array(columns, dtype=int).T.reshape(-1)
+
+
+def wire_eye(waves, stimulus, threshold):
+    """Eye at the slicer input over the data words, with one idle word either side."""
+    first_word = IDLE_WORDS - 1
+    bits = stimulus.wire_bits[8 * first_word:8 * (IDLE_WORDS + DATA_WORDS + 1)]
+    late = waves["time"] > stimulus.strobe_start
+    boundary = measure.bit_boundary(waves["time"][late], waves["data_far"][late], threshold, UI,
+                                    stimulus.strobe_start + 2 * WORD)
+    earliest = stimulus.launch + first_word * WORD
+    best = None
+    for step in range(-64, 64):
+        start = boundary + step * UI
+        if start < earliest or start + (len(bits) + 1) * UI > waves["time"][-1]:
+            continue
+        eye = measure.eye_opening(waves["time"], waves["data_far"], bits, start, UI, threshold)
+        if best is None or eye.height_v > best[0].height_v:
+            best = (eye, start)
+    if best is None:
+        raise spice.SimulationError("no alignment of the sent bits fits the slicer input waveform")
+    return best[0], best[1], bits
+
+
+def lane_energy(waves, stimulus, vdd):
+    """Energy of one data wire and an eighth of the strobe path, per bit."""
+    start = stimulus.strobe_start + 2.5 * WORD
+    stop = start + ENERGY_WORDS * WORD
+    bits = ENERGY_WORDS * 8
+    share = {"vdd_tx": 1.0, "vdd_rx": 1.0, "vdds_tx": 1 / 8, "vdds_rx": 1 / 8}
+    parts = {name: measure.energy_per_bit(waves["time"], -waves[f"i_{name}"], vdd, start, stop, bits)
+             for name in share}
+    return sum(share[name] * parts[name] for name in share), parts
+
+
+def sampling_offset(waves, vdd, eye, first_bit_time, aperture, after):
+    """Mean phase of slicer a's sampling instants from the eye centre, in UI."""
+    rises = measure.crossing_times(waves["time"], waves["clk"], vdd / 2, edge="rise")
+    rises = rises[rises > after]
+    if len(rises) == 0:
+        raise spice.SimulationError("clk did not run during the data")
+    phases = ((rises + aperture - first_bit_time) / UI) % 1.0
+    offsets = (phases - eye.centre_phase_ui + 0.5) % 1.0 - 0.5
+    return float(np.mean(offsets))
+
+
+def plot_eye(waves, bits, first_bit_time, threshold, eye, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    samples = measure.fold(waves["time"], waves["data_far"], bits, first_bit_time - UI / 2, UI, 128)
+    samples = np.concatenate([samples[:-1], samples[1:]], axis=1)
+    phase = np.arange(samples.shape[1]) / 128 - 0.5
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for row in samples:
+        axes.plot(phase, row * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+    axes.axhline(threshold * 1e3, color="gray", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"{corner}, {len(bits)} bits: {eye.height_v * 1e3:.0f} mV, {eye.width_ui:.2f} UI",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--code", type=int, default=None, help="delay code instead of the sweep's choice")
+    parser.add_argument("--plot", default=None, help="write the eye at the slicer input to this PNG")
+    parser.add_argument("--reuse", action="store_true", help="analyse the waveforms of the last run again")
+    args = parser.parse_args()
+    corner = args.corner or spice.corner_name()
+    vdd = spice.CORNERS[corner]["vdd"]
+    folder = spice.run_folder("lane")
+
+    if args.code is None and not args.reuse:
+        rows = delay.measure(corner, folder / "delay", SWEEP_CODES)
+        delays = np.interp(range(64), SWEEP_CODES, [row["delay_ps"] for row in rows])
+        code = choose_code(delays, SLICER_APERTURE[corner])
+    else:
+        code = args.code if args.code is not None else -1
+    simulate = not args.reuse
+    first_rise, bit_phase = tx_timing(corner, folder / "timing", simulate)
+    thevenin = driver_thevenin(corner, folder / "driver", simulate)
+    stimulus = Stimulus(first_rise)
+    first_bit = bit_phase + np.ceil((stimulus.launch - bit_phase) / UI) * UI
+
+    deck = lane_deck(corner, stimulus, code, thevenin, first_bit)
+    if simulate:
+        spice.run(deck, folder, name="lane")
+    names = TRACE + [f"i_{name}" for name in SUPPLIES]
+    waves = spice.read_wrdata(folder / "lane.txt", [n.replace("xrx.", "") for n in names])
+    spice.check_end(waves, stimulus.stop)
+
+    received = received_bits(waves, vdd, stimulus.strobe_start)
+    errors, compared, shift = measure.compare_bits(stimulus.data_bits, received, MAX_SHIFT)
+    threshold = float(np.mean(waves["ref"][waves["time"] > stimulus.strobe_start]))
+    eye, first_bit_time, bits = wire_eye(waves, stimulus, threshold)
+    energy, parts = lane_energy(waves, stimulus, vdd)
+    offset = sampling_offset(waves, vdd, eye, first_bit_time, SLICER_APERTURE[corner],
+                             stimulus.strobe_start + 3 * WORD)
+    cpu = os.times()
+    if args.plot:
+        plot_eye(waves, bits, first_bit_time, threshold, eye, corner, args.plot)
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.width_ui:.4f}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"delay_code = {code}")
+    print(f"bit_shift = {shift}")
+    print(f"sample_offset_ui = {offset:.3f}")
+    print(f"reference_mv = {threshold * 1e3:.1f}")
+    print(f"eye_bits = {len(bits)}")
+    for name, value in parts.items():
+        print(f"energy_{name}_fj = {value * 1e15:.1f}")
+    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

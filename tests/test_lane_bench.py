@@ -1,0 +1,366 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from petrel import measure, spice  # noqa: E402
+
+UI = lane.UI
+WORD = lane.WORD
+PS = 1e-12
+FEMTO = 1e-15
+VDD = 0.7
+LOW = 0.02
+HIGH = 0.26
+
+
+def nrz(bits, first_bit_time, rise_ui, low=LOW, high=HIGH, stop=None, start=0.0):
+    """Piecewise-linear NRZ wave, bit k from first_bit_time + k UI, linear edges centred on the boundaries."""
+    values = np.where(np.asarray(bits) == 1, high, low)
+    times, levels = [start], [values[0]]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            boundary = first_bit_time + k * UI
+            times += [boundary - rise_ui * UI / 2, boundary + rise_ui * UI / 2]
+            levels += [values[k - 1], values[k]]
+    end = stop if stop is not None else first_bit_time + (len(values) + 1) * UI
+    times.append(end)
+    levels.append(values[-1])
+    return np.array(times), np.array(levels, dtype=float)
+
+
+def square_clock(rises, period, edge, stop, high=VDD):
+    """A clock whose rising crossings of high/2 fall on the given times."""
+    times, levels = [0.0], [0.0]
+    for rise in rises:
+        times += [rise - edge / 2, rise + edge / 2, rise + period / 2 - edge / 2, rise + period / 2 + edge / 2]
+        levels += [0.0, high, high, 0.0]
+    times.append(stop)
+    levels.append(0.0)
+    return np.array(times), np.array(levels)
+
+
+def pwl_points(text):
+    assert text.startswith("pwl(") and text.endswith(")")
+    fields = text[4:-1].split()
+    return [float(t) for t in fields[0::2]], fields[1::2]
+
+
+# bit sources
+
+def test_bit_pwl_levels_and_edges():
+    times, levels = pwl_points(lane.bit_pwl([0, 1, 1, 0], 100 * PS, 10 * PS, 2 * PS, "vdd"))
+    expected = [0.0, 109, 111, 129, 131, 140 + 1000]
+    assert np.allclose(np.array(times) / PS, expected, rtol=0, atol=1e-3)
+    assert levels == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}", "{vdd*0}"]
+
+
+def test_bit_pwl_starts_high_and_takes_numpy_bits():
+    times, levels = pwl_points(lane.bit_pwl(np.array([1, 0], dtype=np.int8), 0.5e-9, UI, 20 * PS, "0.3100"))
+    assert np.allclose(np.array(times) / PS, [0.0, 500 + UI / PS - 10, 500 + UI / PS + 10, 500 + 2 * UI / PS + 1000],
+                       rtol=0, atol=0.05)
+    assert levels == ["{0.3100*1}", "{0.3100*1}", "{0.3100*0}", "{0.3100*0}"]
+
+
+def test_bit_pwl_edges_late_in_the_stimulus():
+    stimulus = lane.Stimulus(1.0e-9)
+    times, _ = pwl_points(lane.bit_pwl([0] * 21 + [1], stimulus.launch, WORD, lane.DATA_EDGE, "vdd"))
+
+    # five significant digits round the edge to 1 ps steps beyond 10 ns
+    edge = stimulus.launch + 21 * WORD
+    assert times[1] > 10e-9
+    assert np.allclose(np.array(times[1:3]) / PS, [(edge - lane.DATA_EDGE / 2) / PS, (edge + lane.DATA_EDGE / 2) / PS],
+                       rtol=0, atol=0.5)
+
+
+def test_bit_pwl_holds_a_constant_sequence():
+    times, levels = pwl_points(lane.bit_pwl([1, 1, 1], 0.0, UI, 10 * PS, "vdd"))
+    assert len(times) == 2 and levels == ["{vdd*1}", "{vdd*1}"]
+
+
+def test_bit_pwl_rejects_no_bits():
+    with pytest.raises(IndexError):
+        lane.bit_pwl([], 0.0, UI, 10 * PS, "vdd")
+
+
+# delay code choice
+
+def phase_of(delay_ps, aperture):
+    return ((delay_ps * PS + aperture) / UI) % 1.0
+
+
+def test_choose_code_nearest_mid_bit_in_the_earliest_window():
+    delays = [101.0 + 6.0 * code for code in range(64)]
+    code = lane.choose_code(delays, 10 * PS)
+    assert code == 2
+    assert abs(phase_of(delays[2], 10 * PS) - 0.5) == pytest.approx(0.024, abs=1e-9)
+
+    # later windows come within 0.03 UI of mid-bit and lose to the earlier one
+    assert abs(phase_of(delays[30], 10 * PS) - 0.5) < 0.01
+
+
+def test_choose_code_moves_down_with_a_longer_aperture():
+    delays = [101.0 + 6.0 * code for code in range(64)]
+    assert lane.choose_code(delays, 22 * PS) == 0
+    assert lane.choose_code(delays, 4 * PS) == 3
+
+
+@pytest.mark.parametrize("table, chosen", [([50.0, 80.0, 41.0], 2), ([41.0, 80.0, 50.0], 0),
+                                           ([50.0, 80.0, 125.0], 2), ([125.0, 80.0, 50.0], 0)])
+def test_choose_code_takes_the_clearly_better_window_in_either_order(table, chosen):
+    assert lane.choose_code(table, 0.0) == chosen
+
+
+@pytest.mark.parametrize("table", [[41.0, 80.0, 125.0], [125.0, 80.0, 41.0]])
+def test_choose_code_keeps_the_lower_code_when_windows_are_close(table):
+    assert lane.choose_code(table, 0.0) == 0
+
+
+def test_choose_code_takes_the_nearer_neighbour_in_one_window():
+    delays = [100.0 + 5.0 * code for code in range(64)]
+    assert lane.choose_code(delays, 12 * PS) == 3
+
+
+def test_choose_code_needs_a_table():
+    with pytest.raises(ValueError):
+        lane.choose_code([], 10 * PS)
+
+
+# received words
+
+def received_waves(words, first_rise, change_after_rise=0.4 * WORD, stop_words=2):
+    """clk_1g5 rising at first_rise + n words, with word n on q0..q7 from change_after_rise past rise n - 1."""
+    count = len(words)
+    rises = first_rise + np.arange(count) * WORD
+    stop = first_rise + (count + stop_words) * WORD
+    time, clock = square_clock(rises, WORD, 20 * PS, stop)
+    waves = {"time": np.linspace(0.0, stop, 40001)}
+    waves["clk_1g5"] = np.interp(waves["time"], time, clock)
+    for i in range(8):
+        times, levels, level = [0.0], [0.0], 0
+        for n, word in enumerate(words):
+            if word[i] != level:
+                at = rises[n] - WORD + change_after_rise
+                times += [at - 5 * PS, at + 5 * PS]
+                levels += [level * VDD, word[i] * VDD]
+                level = word[i]
+        times.append(stop)
+        levels.append(level * VDD)
+        waves[f"q{i}"] = np.interp(waves["time"], times, levels)
+    return waves
+
+
+def word_list(count):
+    words = [[1 if i == n % 8 else 0 for i in range(8)] for n in range(count)]
+    for n in range(0, count, 3):
+        words[n][7 - n % 8] = 1
+    return words
+
+
+def test_received_bits_in_wire_order():
+    words = word_list(10)
+    waves = received_waves(words, 2e-9)
+    bits = lane.received_bits(waves, VDD, 2e-9 + WORD / 2)
+    expected = np.array([bit for word in words[1:] for bit in word])
+    assert bits.tolist() == expected.tolist()
+
+
+def test_received_bits_from_the_first_rise_after_the_start():
+    words = word_list(10)
+    waves = received_waves(words, 2e-9)
+    bits = lane.received_bits(waves, VDD, 2e-9 + 4.5 * WORD)
+    assert bits.tolist() == [bit for word in words[5:] for bit in word]
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_received_bits_fail_without_a_clock(level):
+    waves = received_waves(word_list(10), 2e-9)
+    waves["clk_1g5"] = np.full_like(waves["time"], level)
+    with pytest.raises(spice.SimulationError, match="did not run"):
+        lane.received_bits(waves, VDD, 0.0)
+
+
+def test_received_bits_fail_with_three_rises():
+    waves = received_waves(word_list(10), 2e-9)
+    with pytest.raises(spice.SimulationError):
+        lane.received_bits(waves, VDD, 2e-9 + 6.5 * WORD)
+
+
+def test_received_bits_need_every_output():
+    waves = received_waves(word_list(10), 2e-9)
+    del waves["q5"]
+    with pytest.raises(KeyError):
+        lane.received_bits(waves, VDD, 0.0)
+
+
+# eye at the slicer input
+
+def far_end(stimulus, delay_ui, rise_ui):
+    first = stimulus.launch + delay_ui * UI
+    time, voltage = nrz(stimulus.wire_bits, first, rise_ui, stop=stimulus.stop)
+    return {"time": time, "data_far": voltage}, first
+
+
+@pytest.mark.parametrize("delay_ui", [3.37, 11.81])
+@pytest.mark.parametrize("threshold", [LOW + 0.25 * (HIGH - LOW), LOW + 0.75 * (HIGH - LOW)])
+def test_wire_eye_finds_the_known_alignment(delay_ui, threshold):
+    stimulus = lane.Stimulus(1.0e-9)
+    waves, first = far_end(stimulus, delay_ui, 0.4)
+    eye, start, bits = lane.wire_eye(waves, stimulus, threshold)
+    assert len(bits) == 8 * (lane.DATA_WORDS + 2)
+    assert bits.tolist() == stimulus.wire_bits[8:8 * (lane.DATA_WORDS + 3)].tolist()
+    assert (start - (first + 8 * UI)) / UI == pytest.approx(0.0, abs=0.02)
+    assert eye.height_v * 1e3 == pytest.approx((HIGH - LOW) * 1e3, abs=1e-6)
+
+    # threshold a quarter of the swing from a rail, linear edges of 0.4 UI: 1 - 0.5 * 0.4
+    assert eye.width_ui == pytest.approx(0.8, abs=0.02)
+
+
+def test_wire_eye_width_follows_the_edge_time():
+    stimulus = lane.Stimulus(1.0e-9)
+    waves, _ = far_end(stimulus, 5.5, 0.8)
+    eye, _, _ = lane.wire_eye(waves, stimulus, LOW + 0.25 * (HIGH - LOW))
+    assert eye.width_ui == pytest.approx(0.6, abs=0.02)
+
+
+def test_wire_eye_fails_on_a_waveform_cut_short():
+    stimulus = lane.Stimulus(1.0e-9)
+    waves, _ = far_end(stimulus, 3.0, 0.4)
+    keep = waves["time"] < stimulus.launch + 12 * WORD
+    with pytest.raises(spice.SimulationError, match="no alignment"):
+        lane.wire_eye({name: wave[keep] for name, wave in waves.items()}, stimulus, 0.14)
+
+
+def test_wire_eye_fails_when_the_threshold_is_never_crossed():
+    stimulus = lane.Stimulus(1.0e-9)
+    waves, _ = far_end(stimulus, 3.0, 0.4)
+    with pytest.raises(ValueError):
+        lane.wire_eye(waves, stimulus, HIGH + 0.05)
+
+
+# energy
+
+def supply_waves(stimulus, currents):
+    """ngspice's sign: a supply that delivers current reports it negative."""
+    time = np.linspace(0.0, stimulus.stop, 2001)
+    waves = {"time": time}
+    for name, value in currents.items():
+        waves[f"i_{name}"] = np.full_like(time, -value)
+    return waves
+
+
+def test_lane_energy_with_constant_currents():
+    stimulus = lane.Stimulus(1.0e-9)
+    currents = {"vdd_tx": 1.0e-3, "vdd_rx": 0.4e-3, "vdds_tx": 2.0e-3, "vdds_rx": 0.8e-3}
+    total, parts = lane.lane_energy(supply_waves(stimulus, currents), stimulus, VDD)
+
+    # a constant current over whole bits costs I * V * UI per bit
+    for name, value in currents.items():
+        assert parts[name] / FEMTO == pytest.approx(value * VDD * UI / FEMTO, rel=1e-9)
+    expected = VDD * UI * (1.0e-3 + 0.4e-3 + (2.0e-3 + 0.8e-3) / 8)
+    assert total / FEMTO == pytest.approx(expected / FEMTO, rel=1e-9)
+    assert total / FEMTO == pytest.approx(102.083333, rel=1e-6)
+
+
+def test_lane_energy_weighs_the_strobe_supplies_by_an_eighth():
+    stimulus = lane.Stimulus(1.0e-9)
+    data_heavy = {"vdd_tx": 2.0e-3, "vdd_rx": 0.5e-3, "vdds_tx": 1.0e-3, "vdds_rx": 0.5e-3}
+    strobe_heavy = {"vdd_tx": 1.0e-3, "vdd_rx": 0.5e-3, "vdds_tx": 2.0e-3, "vdds_rx": 0.5e-3}
+    first, _ = lane.lane_energy(supply_waves(stimulus, data_heavy), stimulus, VDD)
+    second, _ = lane.lane_energy(supply_waves(stimulus, strobe_heavy), stimulus, VDD)
+    assert first / (VDD * UI * 1e-3) == pytest.approx(2.6875, rel=1e-9)
+    assert second / (VDD * UI * 1e-3) == pytest.approx(1.8125, rel=1e-9)
+
+    receiver = {"vdd_tx": 0.5e-3, "vdd_rx": 2.0e-3, "vdds_tx": 0.5e-3, "vdds_rx": 1.0e-3}
+    total, _ = lane.lane_energy(supply_waves(stimulus, receiver), stimulus, VDD)
+    assert total / (VDD * UI * 1e-3) == pytest.approx(2.6875, rel=1e-9)
+
+
+def test_lane_energy_counts_only_its_window():
+    stimulus = lane.Stimulus(1.0e-9)
+    currents = {name: 1.0e-3 for name in lane.SUPPLIES}
+    waves = supply_waves(stimulus, currents)
+    before = waves["time"] < stimulus.strobe_start + 2 * WORD
+    waves["i_vdd_tx"] = np.where(before, -50e-3, waves["i_vdd_tx"])
+    total, _ = lane.lane_energy(waves, stimulus, VDD)
+    assert total / (VDD * UI * 1e-3) == pytest.approx(2.25, rel=1e-9)
+
+
+def test_lane_energy_rejects_a_supply_that_takes_power():
+    stimulus = lane.Stimulus(1.0e-9)
+    waves = supply_waves(stimulus, {name: 1.0e-3 for name in lane.SUPPLIES})
+    waves["i_vdd_rx"] = -waves["i_vdd_rx"]
+    with pytest.raises(ValueError, match="sign"):
+        lane.lane_energy(waves, stimulus, VDD)
+
+
+def test_lane_energy_rejects_a_short_waveform():
+    stimulus = lane.Stimulus(1.0e-9)
+    waves = supply_waves(stimulus, {name: 1.0e-3 for name in lane.SUPPLIES})
+    keep = waves["time"] < stimulus.strobe_start + 8 * WORD
+    with pytest.raises(ValueError, match="outside"):
+        lane.lane_energy({name: wave[keep] for name, wave in waves.items()}, stimulus, VDD)
+
+
+def test_lane_energy_needs_every_supply():
+    stimulus = lane.Stimulus(1.0e-9)
+    waves = supply_waves(stimulus, {name: 1.0e-3 for name in lane.SUPPLIES[:3]})
+    with pytest.raises(KeyError):
+        lane.lane_energy(waves, stimulus, VDD)
+
+
+# sampling phase
+
+def clock_waves(first_rise, count=30):
+    rises = first_rise + np.arange(count) * 2 * UI
+    time, clock = square_clock(rises, 2 * UI, 15 * PS, rises[-1] + 4 * UI)
+    return {"time": time, "clk": clock}
+
+
+def eye_at(centre):
+    return measure.Eye(0.2, centre, 0.6, centre)
+
+
+@pytest.mark.parametrize("centre, clock_phase, offset", [(0.45, 0.65, 0.2), (0.45, 0.25, -0.2),
+                                                         (0.9, 0.1, 0.2), (0.1, 0.9, -0.2)])
+def test_sampling_offset_from_the_eye_centre(centre, clock_phase, offset):
+    first_bit = 1.0e-9
+    aperture = 10 * PS
+    waves = clock_waves(first_bit + 5 * UI + clock_phase * UI - aperture)
+    found = lane.sampling_offset(waves, VDD, eye_at(centre), first_bit, aperture, 0.0)
+    assert found == pytest.approx(offset, abs=1e-6)
+
+
+def test_sampling_offset_moves_with_the_aperture():
+    first_bit = 1.0e-9
+    waves = clock_waves(first_bit + 5.5 * UI)
+    early = lane.sampling_offset(waves, VDD, eye_at(0.5), first_bit, 0.0, 0.0)
+    late = lane.sampling_offset(waves, VDD, eye_at(0.5), first_bit, 0.1 * UI, 0.0)
+    assert early == pytest.approx(0.0, abs=1e-6)
+    assert late == pytest.approx(0.1, abs=1e-6)
+
+
+def test_sampling_offset_ignores_edges_before_the_start():
+    first_bit = 1.0e-9
+    rises = np.concatenate(([first_bit + 1.9 * UI, first_bit + 3.9 * UI],
+                            first_bit + 9.7 * UI + np.arange(20) * 2 * UI))
+    time, clock = square_clock(rises, 2 * UI, 15 * PS, rises[-1] + 4 * UI)
+    waves = {"time": time, "clk": clock}
+    found = lane.sampling_offset(waves, VDD, eye_at(0.5), first_bit, 0.0, first_bit + 8 * UI)
+    assert found == pytest.approx(0.2, abs=1e-6)
+    everything = lane.sampling_offset(waves, VDD, eye_at(0.5), first_bit, 0.0, 0.0)
+    assert everything == pytest.approx((20 * 0.2 + 2 * 0.4) / 22, abs=1e-6)
+
+
+@pytest.mark.filterwarnings("ignore:Mean of empty slice", "ignore:invalid value encountered")
+def test_sampling_offset_fails_without_a_clock():
+    waves = clock_waves(1.0e-9)
+    waves["clk"] = np.zeros_like(waves["time"])
+    with pytest.raises((spice.SimulationError, ValueError)):
+        lane.sampling_offset(waves, VDD, eye_at(0.5), 1.0e-9, 0.0, 0.0)
