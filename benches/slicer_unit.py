@@ -15,6 +15,7 @@ REF = 0.13
 STEP = 0.5e-12
 RAMP = 10e-12
 CHUNK = 24
+MOVES = 8
 
 # per-device threshold sigma is SIGMA_FIN / sqrt(nfin), set once so that the 20 seeds give 11 mV at tt_25c
 SIGMA_FIN = 0.0172
@@ -126,6 +127,7 @@ class Bench:
         brackets = [[centre + low, centre + high] for centre in centres]
         done = [0 for _ in cases]
         sure = [(False, False) for _ in cases]
+        moves = [0 for _ in cases]
         trial = 0
         while min(done) < rounds:
             trials, owners = [], []
@@ -142,6 +144,12 @@ class Bench:
                 row = [one for owner, one in zip(owners, ones) if owner == index]
 
                 # a threshold outside the bracket moves the bracket by its width
+                if (not any(row) and not sure[index][1]) or (all(row) and not sure[index][0]):
+                    moves[index] += 1
+                    if moves[index] > MOVES:
+                        raise spice.SimulationError(
+                            f"{name}: no threshold for case {index} after {MOVES} moves of the bracket, "
+                            f"last {a * 1e3:.1f} to {b * 1e3:.1f} mV, decisions all {int(row[0])}")
                 if not any(row) and not sure[index][1]:
                     brackets[index] = [grid[-2], grid[-2] + (b - a)]
                     sure[index] = (True, False)
@@ -161,34 +169,45 @@ class Bench:
     def flip_codes(self, name, dvts, guesses=None):
         """With cal = 1, the lowest code whose decision is 0 for each mismatch draw."""
         guesses = guesses or [0 for _ in dvts]
-        brackets = [[max(-33, g - 4), min(32, g + 4)] for g in guesses]
-        known = [dict() for _ in dvts]
+
+        # codes -33 and 32 stand in for the ends, known to decide 1 and 0
+        known = [{-33: True, 32: False} for _ in dvts]
         trial = 0
         while True:
             trials, owners = [], []
-            for index, (a, b) in enumerate(brackets):
-                for code in range(a + 1, b):
-                    if code not in known[index]:
-                        trials.append(dict(vin=REF, code=code, cal=1, dvt=dvts[index]))
-                        owners.append((index, code))
+            for index, seen in enumerate(known):
+                for code in self.next_codes(seen, guesses[index]):
+                    trials.append(dict(vin=REF, code=code, cal=1, dvt=dvts[index]))
+                    owners.append((index, code))
             if not trials:
                 break
             ones = self.decisions(f"{name}_{trial}", trials, cycles=2)
             trial += 1
             for (index, code), one in zip(owners, ones):
                 known[index][code] = one
-            for index, (a, b) in enumerate(brackets):
-                seen = known[index]
-                if b - a <= 1:
-                    continue
-                if all(seen[c] for c in range(a + 1, b)):
-                    brackets[index] = [b - 1, min(32, b + 7)] if b < 32 else [31, 32]
-                elif not any(seen[c] for c in range(a + 1, b)):
-                    brackets[index] = [max(-33, a - 7), a + 1] if a > -33 else [-33, -32]
-                else:
-                    first = min(c for c in range(a + 1, b) if not seen[c])
-                    brackets[index] = [first - 1, first]
-        return [b for a, b in brackets]
+        return [self.flip_bracket(seen)[1] for seen in known]
+
+    @staticmethod
+    def flip_bracket(seen):
+        """The lowest code known to decide 0 and the highest code below it known to decide 1."""
+        zero = min(code for code, one in seen.items() if not one)
+        one = max(code for code, one in seen.items() if one and code < zero)
+        return one, zero
+
+    def next_codes(self, seen, guess, width=7):
+        """Codes to try next: a window around the guess, then steps of a window towards the flip."""
+        one, zero = self.flip_bracket(seen)
+        gap = list(range(one + 1, zero))
+        if len(gap) <= width:
+            return gap
+        if one == -33 and zero == 32:
+            first = min(max(guess - width // 2, -32), 32 - width)
+            return list(range(first, first + width))
+        if zero == 32:
+            return gap[:width]
+        if one == -33:
+            return gap[-width:]
+        return sorted({gap[int(round(i))] for i in np.linspace(0, len(gap) - 1, width)})
 
     def decision_test(self, amplitude=2e-3):
         pattern = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0]
@@ -242,8 +261,14 @@ class Bench:
                 cases.append(dict(vin=points))
             ones = self.decisions(f"aperture_r{round_}", cases, cycles=2)
             row = list(ones)
-            last = max(i for i, one in enumerate(row) if one) if any(row) else 0
-            low, high = grid[last], grid[min(last + 1, len(grid) - 1)]
+
+            # the earliest step must decide 1 and the latest 0, else the aperture is outside the grid
+            if not row[0] or row[-1]:
+                raise spice.SimulationError(
+                    f"aperture round {round_}: decisions {''.join(str(int(one)) for one in row)} "
+                    f"from {low * 1e12:.1f} to {high * 1e12:.1f} ps do not turn from 1 to 0")
+            last = max(i for i, one in enumerate(row) if one)
+            low, high = grid[last], grid[last + 1]
         return (low + high) / 2 * 1e12
 
     def capacitance(self):

@@ -100,6 +100,8 @@ def read_columns(path, names):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != len(names) + 1:
         raise spice.SimulationError(f"waveform file {path} has shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"waveform file {path} holds values that are not finite")
     waves = {"time": data[:, 0]}
     for index, name in enumerate(names):
         waves[name] = data[:, index + 1]
@@ -116,18 +118,24 @@ def crossings(time, values, level, rising):
 
 
 def edge_times(time, values, low, high, start, rising, low_fraction=0.1, high_fraction=0.9):
-    """10-90% (or other) transition times of every full edge after start."""
+    """10-90% (or other) transition times of every full edge after start, however slow."""
     first = low + low_fraction * (high - low)
     second = low + high_fraction * (high - low)
     keep = time >= start
     time, values = time[keep], values[keep]
     a = crossings(time, values, first if rising else second, rising)
     b = crossings(time, values, second if rising else first, rising)
+
+    # an edge that turns back across its starting level before reaching the far one is a runt
+    back = crossings(time, values, first if rising else second, not rising)
     durations = []
     for t in a:
         later = b[b > t]
-        if later.size and (later[0] - t) < UI:
+        returns = back[back > t]
+        if later.size and not (returns.size and returns[0] < later[0]):
             durations.append(later[0] - t)
+    if not durations:
+        raise spice.SimulationError(f"no full {'rising' if rising else 'falling'} edge after {start:.4g} s")
     return np.array(durations)
 
 

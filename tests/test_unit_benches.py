@@ -119,14 +119,34 @@ def test_tx_edge_times_skip_a_runt():
     assert np.allclose(rising / PS, [16.0], rtol=0, atol=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="edge_times drops any full edge whose 10-90% time exceeds one UI, "
-                                       "so the slowest edge is missing from the maximum")
 def test_tx_edge_times_report_a_slow_full_edge():
     points = [(0.0, 0.0), (100 * PS, 0.0), (125 * PS, VDD), (300 * PS, VDD), (310 * PS, 0.0),
               (500 * PS, 0.0), (625 * PS, VDD), (800 * PS, VDD), (810 * PS, 0.0), (900 * PS, 0.0)]
     time, wave = pwl(points)
     rising = tx_unit.edge_times(time, wave, 0.0, VDD, 0.0, True)
     assert np.allclose(np.sort(rising) / PS, [20.0, 100.0], rtol=0, atol=1e-6)
+
+
+def test_tx_edge_times_report_a_slow_falling_edge():
+    points = [(0.0, 0.0), (100 * PS, 0.0), (110 * PS, VDD), (300 * PS, VDD), (450 * PS, 0.0), (700 * PS, 0.0)]
+    time, wave = pwl(points)
+    falling = tx_unit.edge_times(time, wave, 0.0, VDD, 0.0, False)
+    assert np.allclose(falling / PS, [120.0], rtol=0, atol=1e-6)
+
+
+def test_tx_edge_times_do_not_join_a_runt_to_the_next_edge():
+    points = [(0.0, 0.0), (100 * PS, 0.0), (110 * PS, 0.5 * VDD), (120 * PS, 0.0), (150 * PS, 0.0),
+              (175 * PS, VDD), (300 * PS, VDD)]
+    time, wave = pwl(points)
+    rising = tx_unit.edge_times(time, wave, 0.0, VDD, 0.0, True)
+    assert np.allclose(rising / PS, [20.0], rtol=0, atol=1e-6)
+
+
+def test_tx_edge_times_fail_without_a_full_edge():
+    points = [(0.0, 0.0), (100 * PS, 0.0), (110 * PS, 0.5 * VDD), (120 * PS, 0.0), (300 * PS, 0.0)]
+    time, wave = pwl(points)
+    with pytest.raises(spice.SimulationError):
+        tx_unit.edge_times(time, wave, 0.0, VDD, 0.0, True)
 
 
 # transmitter bench: bit recovery
@@ -209,7 +229,6 @@ def test_tx_read_columns_rejects_garbled_or_missing_files(tmp_path):
         tx_unit.read_columns(tmp_path / "absent.txt", ["a", "b"])
 
 
-@pytest.mark.xfail(strict=True, reason="read_columns accepts nan and inf, which spice.read_wrdata rejects")
 def test_tx_read_columns_rejects_values_that_are_not_finite(tmp_path):
     path = tmp_path / "lane.txt"
     path.write_text("0.0 0.1 0.2\n1e-12 nan 0.4\n2e-12 0.5 inf\n")
@@ -545,36 +564,47 @@ def test_slicer_thresholds_around_given_centres():
     assert found[1] * 1e3 == pytest.approx(-40.2, abs=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="thresholds moves the bracket up forever when the decision is "
-                                       "always 0, so a slicer that never resolves hangs the bench")
 def test_slicer_thresholds_fail_for_a_slicer_that_never_resolves():
     bench = ModelSlicer(lambda case: False)
     with pytest.raises((spice.SimulationError, ValueError)):
         bench.thresholds("t", [dict(code=0)])
 
 
+def test_slicer_thresholds_fail_for_a_slicer_that_always_decides_1():
+    bench = ModelSlicer(lambda case: True)
+    with pytest.raises(spice.SimulationError):
+        bench.thresholds("t", [dict(code=0)])
+
+
+def test_slicer_thresholds_fail_for_one_case_of_several():
+    bench = ModelSlicer(lambda case: case["code"] == 0 and case["vin"] > slicer_unit.REF + 2e-3)
+    with pytest.raises(spice.SimulationError, match="case 1"):
+        bench.thresholds("t", [dict(code=0), dict(code=1)])
+
+
 def flip_model(flips):
     return lambda case: case["code"] < flips[case["dvt"]["seed"]]
 
 
-FLIP_BUG = ("flip_codes returns the flip code plus 7 when the flip lies at the top of a bracket "
-            "it moved down to: guess 0 gives 4 for -3, -3 for -10, -10 for -17")
-
-
-@pytest.mark.parametrize("flip", [pytest.param(f, marks=pytest.mark.xfail(strict=True, reason=FLIP_BUG))
-                                  if f in (-3, -10, -17, -24, -31) else f for f in range(-34, 35)])
+@pytest.mark.parametrize("flip", range(-34, 35))
 def test_slicer_flip_code_from_a_guess_of_zero(flip):
     bench = ModelSlicer(flip_model({0: flip}))
     assert bench.flip_codes("f", [dict(seed=0)]) == [min(max(flip, -32), 32)]
 
 
 @pytest.mark.parametrize("flip, guess", [(12, 10), (18, 10), (26, 10), (-20, -20), (-27, -20), (6, 29),
-                                         pytest.param(7, 10, marks=pytest.mark.xfail(strict=True, reason=FLIP_BUG)),
-                                         pytest.param(-23, -20, marks=pytest.mark.xfail(strict=True, reason=FLIP_BUG)),
-                                         pytest.param(5, 29, marks=pytest.mark.xfail(strict=True, reason=FLIP_BUG))])
+                                         (7, 10), (-23, -20), (5, 29)])
 def test_slicer_flip_code_from_other_guesses(flip, guess):
     bench = ModelSlicer(flip_model({0: flip}))
     assert bench.flip_codes("f", [dict(seed=0)], [guess]) == [flip]
+
+
+@pytest.mark.parametrize("guess", [-40, -32, -17, -3, 5, 18, 31, 40])
+def test_slicer_flip_code_of_every_flip_from_any_guess(guess):
+    flips = {seed: flip for seed, flip in enumerate(range(-34, 35))}
+    bench = ModelSlicer(flip_model(flips), limit=20)
+    found = bench.flip_codes("f", [dict(seed=seed) for seed in flips], [guess] * len(flips))
+    assert found == [min(max(flip, -32), 32) for flip in flips.values()]
 
 
 def test_slicer_flip_codes_of_several_draws_keep_their_order():
@@ -598,9 +628,20 @@ def test_slicer_aperture_of_a_model(aperture_ps):
     assert bench.aperture() == pytest.approx(aperture_ps, abs=0.15)
 
 
-@pytest.mark.xfail(strict=True, reason="aperture returns the edge of its 80 ps search (about -39.9 ps) "
-                                       "instead of failing when no decision is 1")
 def test_slicer_aperture_fails_for_a_slicer_that_never_resolves():
     bench = ModelSlicer(lambda case: False)
     with pytest.raises((spice.SimulationError, ValueError)):
+        bench.aperture()
+
+
+def test_slicer_aperture_fails_for_a_slicer_that_always_decides_1():
+    bench = ModelSlicer(lambda case: True)
+    with pytest.raises(spice.SimulationError):
+        bench.aperture()
+
+
+@pytest.mark.parametrize("aperture_ps", [45.0, -45.0])
+def test_slicer_aperture_fails_outside_its_search(aperture_ps):
+    bench = ModelSlicer(step_model(aperture_ps * PS))
+    with pytest.raises(spice.SimulationError):
         bench.aperture()

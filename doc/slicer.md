@@ -34,7 +34,7 @@ The trim DAC is a set of binary-weighted PMOS varactors on the two integrating n
 
 Varactors were chosen over the alternatives for two reasons. A weighted current or differential pair cannot be made finer than one fin, and one fin beside the 10-fin input pair would be a step of several millivolts. A switched capacitor has its own inner net, which carries the 0.15 fF wire estimate and would swamp a unit of a few tens of attofarads. A varactor has no inner net, and its weights are exact fin counts.
 
-The DAC is not linear, and its largest step is over 2 mV at every corner. A varactor's effect falls as the capacitance already on its node grows, so the step is largest from code -32 to -31, where the `in` side carries the sign varactor and the `ref` side nothing, and from 0 to 1, where both sides are lightest. It is smallest near code 31. A DAC that drives the two nodes in complement, each bit's varactor on the `ref` side paired with one of the same size on the `in` side driven by the inverted bit, would keep the total capacitance the same at every code, at the cost of six inverters. It has not been tried. Where the calibration and data paths agree, the residual offset after trim stays below the local step.
+The DAC is not linear, and its largest step is over 2 mV at every corner. A varactor's effect falls as the capacitance already on its node grows, so the step is largest from code -32 to -31, where the `in` side carries the sign varactor and the `ref` side nothing, and from 0 to 1, where both sides are lightest. It is smallest near code 31. A DAC that drives the two nodes in complement, each bit's varactor on the `ref` side paired with one of the same size on the `in` side driven by the inverted bit, would keep the total capacitance the same at every code, at the cost of six inverters. It has not been tried. The residual offset after trim is positive and about one step at most, because the trained code is the first code whose threshold lies above zero.
 
 ## Timing and loads
 
@@ -88,7 +88,13 @@ Mismatch is drawn with delvtrand on the six devices of the table, with a sigma o
 | raw offset sigma, mV | 11.00 | not run | not run |
 | raw offset mean, mV | 1.58 | not run | not run |
 | largest raw offset, mV | 27.3 | not run | not run |
-| largest residual offset after trim, mV | 1.89 | 1.67 | 13.00 |
+| trained codes, lowest and highest | -19, 7 | -20, 9 | -17, 6 |
+| largest residual offset after trim, mV | 1.89 | 1.67 | 2.11 |
+| seeds with the largest residual | 10, 15 | 11, 16 | 8 |
 | seeds whose search ended at an end code | 0 | 0 | 0 |
 
-The raw offset was measured at tt_25c only. At ff_m40c two seeds, 3 and 13 (raw offsets of +27 mV at tt_25c), trained to code -10 with cal = 1 but then showed a threshold of 12 to 13 mV with cal = 0, so the worst residual there exceeds 12 mV. The difference between the calibration and data paths at this corner has not been explained yet.
+The trained codes and residual offsets come from `python3 benches/slicer_unit.py --corner C --parts mismatch` at each corner, which took 22 simulations at tt_25c and ss_125c and 21 at ff_m40c. The raw offsets come from the same bench with `--parts mismatch,raw` at tt_25c, and that run trained every seed to the code it has here. Every residual is positive. Seeds 3 and 13, with raw offsets of +27 mV at tt_25c, train to the lowest codes at every corner, and at ff_m40c they leave 0.11 and 1.00 mV.
+
+## Not done
+
+The raw offset was measured at tt_25c only. The residual offsets are for 20 seeds and noise-free decisions, because ngspice adds no device noise in a transient, so a trainer that sees noise near the flip was not modelled. The complementary trim DAC described under Offset trim has not been tried.
