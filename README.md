@@ -26,9 +26,9 @@ All figures come from simulation of the schematic netlists (pre-layout), with th
 | eye height at the slicer input, mV | at least 100 at ss_125c | 229.8 | 228.2 | 223.2 | lane bench |
 | eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.927 | 0.884 | 0.936 | lane bench |
 | energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.208 | 0.169 | 0.260 | lane bench |
-| strobe delay range, ps | at least 90 at ss_125c, 142 at ff_m40c | DELAY_TT_RANGE | 228.5 | DELAY_FF_RANGE | delay bench |
-| largest strobe delay step, ps | at most 5 at ss_125c | DELAY_TT_STEP | 4.69 | DELAY_FF_STEP | delay bench |
-| strobe duty-cycle error, ps | at most 3 | DELAY_TT_DUTY | 2.22 | DELAY_FF_DUTY | delay bench |
+| strobe delay range, ps | at least 90 at ss_125c, 142 at ff_m40c | 186.9 | 228.5 | 157.0 | delay bench |
+| largest strobe delay step, ps | at most 5 at ss_125c | 3.47 | 4.69 | 2.83 | delay bench |
+| strobe duty-cycle error, ps | at most 3 | 3.04 (not met) | 2.22 | 2.99 | delay bench |
 | victim insertion loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel bench (ladder .ac) |
 | coupling to each neighbour, share of the victim's capacitance | at least 0.15 | 0.150 | | | channel bench |
 | retimer latency cases (n 5 to 7, 33 skews) that are not exactly n | 0 | 0 of 99 | | | retimer bench (Icarus, RTL) |

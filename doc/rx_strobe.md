@@ -39,7 +39,7 @@ The last stage feeds two branches. The clk branch is a transmission gate, which 
 
 ## Delay bench
 
-benches/delay.py drives the path from a 50 ohm source with a 6 GHz square wave whose edges take 20 ps from 0 to 100%. The wire is `channel1` from spice/channel.spice when that file exists, else a 40-section RLC ladder with the line's constants. The drive level is set so that the static high level at the receiver is 265, 240 and 290 mV at tt_25c, ss_125c and ff_m40c. clk and clkb each drive eight slicers (inputs tied to a reference, trims at 0) and the divide-by-four when those cells are in the netlist, else 8 fF each. Each code is a separate ngspice run, two at a time.
+benches/delay.py drives the path from a 50 ohm source with a 6 GHz square wave whose edges take 20 ps from 0 to 100%. The wire is `channel1` from spice/channel.spice. The drive level is set so that the static high level at the receiver is 265, 240 and 290 mV at tt_25c, ss_125c and ff_m40c. clk and clkb each drive one real slicer (input tied to a reference, trims at 0), the switching charge per volt of seven more slicer clock pins with their wire load, and the real divide-by-four. Each code is a separate ngspice run, three at a time.
 
 The delay of a code is the time from the fourth rising crossing of the strobe through the reference to the fourth rising edge of clk at half supply. The duty error is the largest deviation, over all codes, of the spacing from a rising edge of clk to the next rising edge of clkb from half a period, which is the error in the spacing of the two slicers' sampling instants. It includes the effect of the reference position on the received strobe. The bench fails when a delay changes by more than 1 ps between the third and the fourth cycle, and it writes every code's figures to delay_codes.csv.
 
@@ -53,11 +53,12 @@ The delay of a code is the time from the fourth rising crossing of the strobe th
 
 ## Results
 
-All figures below come from the schematic netlists of the four cells through benches/delay.py, with `channel1` as the wire and the real slicers and divide-by-four as the load.
+All figures below come from the schematic netlists through benches/delay.py over all 64 codes, with `channel1` as the wire and the eight-lane clock load described above. The ss_125c and ff_m40c runs are `signoff sim signoff/petrel.toml delay --corner ss_125c` and `--corner ff_m40c`, the tt_25c run is `python3 benches/delay.py` with SIGNOFF_CORNER=tt_25c.
 
-| corner | codes run | code 0 delay, ps | range, ps | largest step, ps | smallest step, ps | duty error, ps |
-|---|---|---|---|---|---|---|
-| ss_125c | all 64 | 249.8 | 228.5 | 4.67 (code 19 to 20) | 2.74 | 2.09 |
-| ff_m40c | 0 and 63 | 119.4 | 157.0 | not run | not run | 2.5 at code 0 |
+| corner | code 0 delay, ps | range, ps | largest step, ps | smallest step, ps | duty error, ps |
+|---|---|---|---|---|---|
+| tt_25c | 172.4 | 186.9 | 3.47 | 2.56 | 3.04 |
+| ss_125c | 254.0 | 228.5 | 4.69 | 2.75 | 2.22 |
+| ff_m40c | 120.9 | 157.0 | 2.83 | 2.19 | 2.99 |
 
-At ss_125c, codes 0 to 61 come from one sweep and codes 62 and 63 from a rerun after the stop time of the bench was lengthened. Every delay changed by less than 0.4 ps between the third and fourth cycle, and the reference ripple stayed below 0.02 mV. The ff_m40c figures come from an earlier version of the bench that counted the fifth edge after 500 ps. The tt_25c corner has not been run with the final cells.
+The line is monotonic at every corner. The duty error at tt_25c is 0.04 ps over the 3 ps budget, and ff_m40c is at the budget. Both come from the spacing of the two output branches, which have not been trimmed against each other yet. An earlier sweep at ss_125c with eight real slicers on each phase gave a range of 228.5 ps, a largest step of 4.67 ps and a duty error of 2.09 ps, so the stand-in for seven slicers moved the duty error by 0.13 ps and the step by 0.02 ps.
