@@ -33,7 +33,7 @@ All figures come from simulation of the schematic netlists (pre-layout), with th
 | coupling to each neighbour, share of the victim's capacitance | at least 0.15 | 0.150 | | | channel bench |
 | retimer latency cases (n 5 to 7, 33 skews) that are not exactly n | 0 | 0 of 99 | | | retimer bench (Icarus, RTL) |
 
-The lane figures come from `python3 benches/lane.py --corner tt_25c` and `--corner ff_m40c`, and from `signoff sim signoff/petrel.toml lane --corner ss_125c`, each simulating 128 compared bits in 22 words (about 16 ns). The tt_25c run took 1194 CPU seconds including its delay sweep, on a shared 8-core machine. The delay figures come from `signoff sim signoff/petrel.toml delay` at ss_125c and ff_m40c and from `python3 benches/delay.py` at tt_25c, each over all 64 codes. The slicer, model and logic rows of the specification are not built yet.
+The lane and delay figures come from one `signoff run signoff/petrel.toml` in `.ci/run` on a clean clone. The whole CI run took 1717 s of wall time on 8 cores. Each lane corner simulated 128 compared bits in 22 words (about 16 ns), and the tt_25c lane took 1315 CPU seconds including its delay sweep. The delay bench covers all 64 codes at each corner. The slicer, model and logic rows of the specification are not built yet.
 
 ![eye at tt_25c](doc/eye_typical.png)
 

@@ -46,25 +46,25 @@ The eye is folded from the transistor waveform at the data lane's input node, ag
 
 ## Results
 
-All figures are from the schematic netlists. The tt_25c and ff_m40c runs are `python3 benches/lane.py --corner tt_25c`, whose eye plot is below, and `python3 benches/lane.py --corner ff_m40c`, the ss_125c run is `signoff sim signoff/petrel.toml lane --corner ss_125c`. Each simulated 22 words (about 16 ns) and compared 128 bits.
+All figures are from the schematic netlists, in one `signoff run signoff/petrel.toml` of `.ci/run` on a clean clone, where the three corners ran at once on an 8-core machine beside the delay bench. Each corner simulated 22 words (about 16 ns) and compared 128 bits. The eye plot below is from `python3 benches/lane.py --corner tt_25c` on the same netlists, before the delay code choice was corrected to the nearest code of its window (it then chose code 8, the figures below code 9, with the same eye).
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | bit errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 |
 | eye height, mV | 229.8 | 228.2 | 223.2 |
 | eye width, UI | 0.927 | 0.884 | 0.936 |
-| delay code | 8 | 7 | 32 |
-| sampling phase from eye centre, UI | -0.039 | -0.065 | +0.007 |
+| delay code | 9 | 7 | 32 |
+| sampling phase from eye centre, UI | -0.006 | -0.065 | +0.007 |
 | reference, mV | 126.5 | 120.2 | 132.8 |
 | energy per bit, pJ | 0.208 | 0.169 | 0.260 |
-| CPU time, s | 1194 | 1556 | 1503 |
+| CPU time, s | 1315 | 1496 | 1460 |
 
 | energy per bit, fJ | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | transmitter data path (vdd) | 162.8 | 131.4 | 203.3 |
 | receiver data lane (vdd) | 16.2 | 13.3 | 20.9 |
 | transmitter strobe path and divider (vdds), whole | 195.6 | 166.1 | 236.9 |
-| receiver strobe path and divide-by-four (vdds), whole | 33.5 | 26.4 | 48.8 |
+| receiver strobe path and divide-by-four (vdds), whole | 33.7 | 26.4 | 48.8 |
 
 The energy per bit counts the two data supplies whole and the two strobe supplies divided by eight. Most of the transmitter's data energy is the driver's current into the termination. The CPU times were measured with other simulations sharing the machine.
 
