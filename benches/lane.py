@@ -72,17 +72,20 @@ def clock_sources():
     ])
 
 
+def transient(title, corner, netlist, body, tran, output, probes):
+    """A batch transient deck that writes the probes to one wrdata file."""
+    return "\n".join([title, spice.header_text(corner), netlist, ".param wire_c=0.15f", *body, tran,
+                      ".control", "run", f"wrdata {output} {probes}", "quit", ".endc", ".end", ""])
+
+
 def tx_timing(corner, folder, simulate=True):
     """First rising edge of clk_1g5 after reset, and the bit grid on the wire, from a short tx_lane run."""
     stop = RESET_RELEASE + 3e-9
     strobe = "\n".join(f"Vs{i} s{i} 0 {{vdd*{1 - i % 2}}}" for i in range(8))
     data = "\n".join(f"Vd{i} d{i} 0 0" for i in range(8))
-    deck = "\n".join([
-        "transmitter timing after reset",
-        spice.header_text(corner),
-        spice.netlist_text(["tx_div", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]),
-        level_text(["ser8.sp", "tx_lane.sp"]),
-        ".param wire_c=0.15f",
+    netlist = "\n".join([spice.netlist_text(["tx_div", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]),
+                         level_text(["ser8.sp", "tx_lane.sp"])])
+    body = [
         f"Vdd vdd 0 {supply_ramp()}",
         clock_sources(),
         strobe,
@@ -92,8 +95,9 @@ def tx_timing(corner, folder, simulate=True):
         "Clogic c15 0 {5f*cscale}",
         "Rdata data 0 50",
         "Rstrobe strobe 0 50",
-        f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
-        ".control", "run", "wrdata timing.txt v(c15) v(strobe)", "quit", ".endc", ".end", ""])
+    ]
+    deck = transient("transmitter timing after reset", corner, netlist, body,
+                     f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic", "timing.txt", "v(c15) v(strobe)")
     if simulate:
         spice.run(deck, folder, name="timing")
     waves = spice.read_wrdata(folder / "timing.txt", ["c15", "strobe"])
@@ -173,11 +177,7 @@ def choose_code(delays_ps, aperture, tolerance=0.03):
 def driver_thevenin(corner, folder, simulate=True):
     """Open-circuit high level, output resistance and edge of the data driver, for the aggressors."""
     stop = 1.2e-9
-    deck = "\n".join([
-        "driver thevenin",
-        spice.header_text(corner),
-        spice.netlist_text(["tx_predriver", "tx_driver"]),
-        ".param wire_c=0.15f",
+    body = [
         f"Vdd vdd 0 {supply_ramp()}",
         f"Vin insrc 0 pwl(0 0 400p 0 {400e-12 + DATA_EDGE:.4e} {{vdd}})",
         f"Rin insrc in {LOGIC_SOURCE}",
@@ -185,8 +185,9 @@ def driver_thevenin(corner, folder, simulate=True):
           for k in (1, 2)),
         "Rl1 out1 0 50",
         "Rl2 out2 0 100",
-        f".tran 0.5p {stop:.4e} uic",
-        ".control", "run", "wrdata driver.txt v(out1) v(out2)", "quit", ".endc", ".end", ""])
+    ]
+    deck = transient("driver thevenin", corner, spice.netlist_text(["tx_predriver", "tx_driver"]), body,
+                     f".tran 0.5p {stop:.4e} uic", "driver.txt", "v(out1) v(out2)")
     if simulate:
         spice.run(deck, folder, name="driver")
     waves = spice.read_wrdata(folder / "driver.txt", ["out1", "out2"])
@@ -245,12 +246,7 @@ def lane_deck(corner, stimulus, code, thevenin, first_bit):
     supplies = "\n".join(f"V{name} {name} 0 {supply_ramp()}" for name in SUPPLIES)
     release = stimulus.strobe_start
     probes = " ".join(f"v({net})" for net in TRACE) + " " + " ".join(f"i(v{name})" for name in SUPPLIES)
-    return "\n".join([
-        "petrel lane at 12 Gb/s",
-        spice.header_text(corner),
-        spice.netlist_text(),
-        level_text(),
-        ".param wire_c=0.15f",
+    body = [
         supplies,
         clock_sources(),
         f"Vdivrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
@@ -261,8 +257,10 @@ def lane_deck(corner, stimulus, code, thevenin, first_bit):
         "Xchs strobe_near strobe_far channel1",
         aggressor_sources(stimulus, thevenin, first_bit),
         receiver_lanes(corner, code),
-        f".tran {STEP} {stimulus.stop:.4e} 0 {MAX_STEP} uic",
-        ".control", "run", f"wrdata lane.txt {probes}", "quit", ".endc", ".end", ""])
+    ]
+    netlist = "\n".join([spice.netlist_text(), level_text()])
+    return transient("petrel lane at 12 Gb/s", corner, netlist, body,
+                     f".tran {STEP} {stimulus.stop:.4e} 0 {MAX_STEP} uic", "lane.txt", probes)
 
 
 def received_bits(waves, vdd, after):
