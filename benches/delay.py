@@ -17,8 +17,6 @@ CODES = 64
 RECEIVED_HIGH = {"tt_25c": 0.265, "ss_125c": 0.240, "ff_m40c": 0.290}
 TERMINATION = 51.0
 LINE_DC_RESISTANCE = 24.0
-LINE_SECTIONS = 40
-LINE_LENGTH_MM = 4.0
 EDGE = 4
 START = 300e-12
 STEADY_PS = 1.0
@@ -54,19 +52,11 @@ def reference_level(corner, header, netlist, folder):
 
 
 def line_text():
-    """The strobe wire: the project's channel model when it has been built, else an RLC ladder."""
-    channel = ROOT / "spice" / "channel.spice"
-    if channel.exists():
-        text = channel.read_text()
-        if re.search(r"^\s*\.subckt\s+channel1\s+in\s+out\b", text, re.M):
-            return text + "\nXline line0 strobe channel1"
-    sections = []
-    per_mm = LINE_SECTIONS / LINE_LENGTH_MM
-    for i in range(LINE_SECTIONS):
-        sections.append(f"Rline{i} line{i} line{i}r {6 / per_mm:.4g}")
-        sections.append(f"Lline{i} line{i}r line{i + 1} {0.38 / per_mm:.4g}n")
-        sections.append(f"Cline{i} line{i + 1} 0 {150 / per_mm:.4g}f")
-    return "\n".join(sections).replace(f"line{LINE_SECTIONS}", "strobe")
+    """The strobe wire, the project's channel model."""
+    text = (ROOT / "spice" / "channel.spice").read_text()
+    if not re.search(r"^\s*\.subckt\s+channel1\s+in\s+out\b", text, re.M):
+        raise spice.SimulationError("spice/channel.spice has no channel1 subcircuit")
+    return text + "\nXline line0 strobe channel1"
 
 
 def subckt_ports(netlist, name):
