@@ -273,29 +273,27 @@ def integral(waves, values, start, end):
     return float(np.trapezoid(values[inside], time[inside]))
 
 
-def stand_in_delay(waves, times, vdd):
-    """Mean delay from a strobe edge to the next change of a slicer stand-in."""
+def delays_after_edges(waves, times, vdd, names, rising=None):
+    """Delay from the latest strobe edge to each crossing of the named waves in the second burst."""
     level = vdd / 2
     time = waves["time"]
     edges = crossings(time, waves["clk"], level)
     delays = []
-    for name in WIRING:
-        for t in crossings(time, waves[f"slicer_{name}"], level):
+    for name in names:
+        for t in crossings(time, waves[name], level, rising=rising):
             if t > times["second_start"]:
                 delays.append(t - edges[edges < t][-1])
-    return float(np.mean(delays))
+    return delays
+
+
+def stand_in_delay(waves, times, vdd):
+    """Mean delay from a strobe edge to the next change of a slicer stand-in."""
+    return float(np.mean(delays_after_edges(waves, times, vdd, [f"slicer_{name}" for name in WIRING])))
 
 
 def phase_delays(waves, times, vdd):
     """Smallest and largest delay from a strobe edge to the next rising phase."""
-    level = vdd / 2
-    time = waves["time"]
-    edges = crossings(time, waves["clk"], level)
-    delays = []
-    for phase in PHASES:
-        for t in crossings(time, waves[phase], level, rising=True):
-            if t > times["second_start"]:
-                delays.append(t - edges[edges < t][-1])
+    delays = delays_after_edges(waves, times, vdd, PHASES, rising=True)
     return min(delays), max(delays)
 
 
