@@ -21,6 +21,7 @@ SUPPLY_RAMP = 100e-12
 RESET_RELEASE = SUPPLY_RAMP + 2.9 * 2 * UI
 DATA_EDGE = 10e-12 / 0.8
 LOGIC_SOURCE = 200
+DRIVER_EDGE_AT = 400e-12
 CLOCK_SOURCE = 50
 IDLE_WORDS = 2
 DATA_WORDS = 16
@@ -41,6 +42,8 @@ SUPPLIES = ["vdd_tx", "vdds_tx", "vdd_rx", "vdds_rx"]
 
 
 def pwl(times, levels):
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL time points must increase")
     points = " ".join(f"{t:.4e} {v}" for t, v in zip(times, levels))
     return f"pwl({points})"
 
@@ -179,7 +182,7 @@ def driver_thevenin(corner, folder, simulate=True):
     stop = 1.2e-9
     body = [
         f"Vdd vdd 0 {supply_ramp()}",
-        f"Vin insrc 0 pwl(0 0 400p 0 {400e-12 + DATA_EDGE:.4e} {{vdd}})",
+        f"Vin insrc 0 pwl(0 0 {DRIVER_EDGE_AT:.4e} 0 {DRIVER_EDGE_AT + DATA_EDGE:.4e} {{vdd}})",
         f"Rin insrc in {LOGIC_SOURCE}",
         *(f"Xp{k} in up{k} dn{k} vdd 0 tx_predriver\nXd{k} up{k} dn{k} out{k} vdd 0 tx_driver"
           for k in (1, 2)),
@@ -198,11 +201,24 @@ def driver_thevenin(corner, folder, simulate=True):
         raise spice.SimulationError(f"driver levels out of order: {high_50}, {high_100}")
     resistance = (high_100 - high_50) / (high_50 / 50 - high_100 / 100)
     open_high = high_50 * (50 + resistance) / 50
-    t10 = measure.crossing_times(waves["time"], waves["out1"], 0.1 * high_50, edge="rise")
-    t90 = measure.crossing_times(waves["time"], waves["out1"], 0.9 * high_50, edge="rise")
-    if len(t10) == 0 or len(t90) == 0:
-        raise spice.SimulationError("driver edge not found")
-    return open_high, resistance, float(t90[-1] - t10[0])
+    return open_high, resistance, rise_time(waves["time"], waves["out1"], high_50, DRIVER_EDGE_AT)
+
+
+def rise_time(time, voltage, high, after):
+    """10 to 90% time of the first rising edge that starts after `after`.
+
+    Crossings before `after` belong to the supply ramp, which at ss_125c passes 10% of
+    the high level long before the input edge.
+    """
+    t10 = measure.crossing_times(time, voltage, 0.1 * high, edge="rise")
+    t10 = t10[t10 > after]
+    if len(t10) == 0:
+        raise spice.SimulationError("driver edge not found after the supply ramp")
+    t90 = measure.crossing_times(time, voltage, 0.9 * high, edge="rise")
+    t90 = t90[t90 > t10[0]]
+    if len(t90) == 0:
+        raise spice.SimulationError("driver edge does not reach 90%")
+    return float(t90[0] - t10[0])
 
 
 def level_text(names=("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "rx_lane.sp")):

@@ -12,6 +12,15 @@ CORNERS = {
     "ff_m40c": dict(process="ff", vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
 }
 
+# crossings of the specification's ranges, run once by hand outside the locked corners
+CROSSED = {
+    "x_ss_m40c": dict(process="ss", vdd=0.665, temp=-40, rscale=1.2, cscale=1.2),
+    "x_ff_125c_low": dict(process="ff", vdd=0.665, temp=125, rscale=0.8, cscale=0.8),
+    "x_ss_passive_low": dict(process="ss", vdd=0.665, temp=125, rscale=0.8, cscale=0.8),
+    "x_ff_passive_high": dict(process="ff", vdd=0.735, temp=-40, rscale=1.2, cscale=1.2),
+}
+CORNERS.update(CROSSED)
+
 
 # switching charge per volt of one clock pin, from the unit benches at each corner:
 # the slicer's clk pin (slicer unit bench) and a demux4 sample or output clock pin
@@ -96,6 +105,8 @@ def run(deck, folder, name="deck"):
         if low.startswith("error") or "fatal" in low or "aborted" in low or "timestep too small" in low:
             problems.append(line.strip())
         if re.search(r"\bmeas\w*.*failed", low) or "failed!" in low:
+            problems.append(line.strip())
+        if "non-increasing pwl" in low or ("warning" in low and re.search(r"\b(pwl|source)\b", low)):
             problems.append(line.strip())
     if "simulation interrupted" in text.lower():
         problems.append("transient interrupted")

@@ -364,3 +364,45 @@ def test_sampling_offset_fails_without_a_clock():
     waves["clk"] = np.zeros_like(waves["time"])
     with pytest.raises((spice.SimulationError, ValueError)):
         lane.sampling_offset(waves, VDD, eye_at(0.5), 1.0e-9, 0.0, 0.0)
+
+
+# driver edge after a supply ramp
+
+def ramped_driver(ramp_stop, edge_at, edge, high):
+    """Output that bumps to 15% of high during the supply ramp, settles low, then rises linearly at edge_at."""
+    time = np.array([0.0, ramp_stop, 2 * ramp_stop, edge_at, edge_at + edge / 0.8, 1.2e-9])
+    levels = np.array([0.0, 0.15 * high, 0.0, 0.0, high, high])
+    return time, levels
+
+
+@pytest.mark.parametrize("edge", [10 * PS, 25 * PS])
+def test_rise_time_ignores_the_supply_ramp(edge):
+    time, levels = ramped_driver(100 * PS, lane.DRIVER_EDGE_AT, edge, 0.3)
+    assert lane.rise_time(time, levels, 0.3, lane.DRIVER_EDGE_AT) == pytest.approx(edge, rel=1e-6)
+
+
+def test_rise_time_counts_from_ten_percent_after_the_start():
+    time = np.array([0.0, 400 * PS, 420 * PS, 1e-9])
+    levels = np.array([0.0, 0.0, 0.3, 0.3])
+    assert lane.rise_time(time, levels, 0.3, 100 * PS) == pytest.approx(16 * PS, rel=1e-6)
+
+
+def test_rise_time_fails_without_an_edge_after_the_start():
+    time = np.array([0.0, 50 * PS, 1e-9])
+    levels = np.array([0.0, 0.3, 0.3])
+    with pytest.raises(spice.SimulationError):
+        lane.rise_time(time, levels, 0.3, 100 * PS)
+
+
+def test_pwl_rejects_time_points_that_do_not_increase():
+    with pytest.raises(ValueError):
+        lane.pwl([0.0, 2e-12, 1e-12], ["0", "1", "0"])
+    with pytest.raises(ValueError):
+        lane.pwl([0.0, 1e-12, 1e-12], ["0", "1", "0"])
+
+
+def test_a_non_increasing_pwl_fails_the_run(tmp_path):
+    deck = "\n".join(["* non-increasing pwl", "V1 a 0 pwl(0 0 1n 1 0.5n 0.5 2n 0)", "R1 a 0 1k",
+                      ".control", "tran 10p 3n", "quit", ".endc", ".end", ""])
+    with pytest.raises(spice.SimulationError, match="(?i)pwl"):
+        spice.run(deck, tmp_path, name="pwl")

@@ -1,0 +1,74 @@
+"""Threshold mismatch drawn per device with fixed seeds, for the kit has no mismatch models."""
+import re
+
+import numpy as np
+
+# per-device threshold sigma is SIGMA_FIN / sqrt(nfin), set once so that the 20 slicer
+# seeds give 11 mV of raw offset at tt_25c
+SIGMA_FIN = 0.0172
+SEEDS = tuple(range(1, 21))
+
+_DEVICE = re.compile(r"^(N\S*)(\s.*)$", re.I)
+_NFIN = re.compile(r"\bnfin\s*=\s*(\d+)", re.I)
+
+
+def subckt_text(netlist, name):
+    """The lines of one subcircuit, .subckt to .ends, from a netlist."""
+    lines = netlist.splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"^\s*\.subckt\s+{re.escape(name)}\s", line, re.I)), None)
+    if start is None:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    end = next((i for i in range(start + 1, len(lines)) if re.match(r"^\s*\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return lines[start:end + 1]
+
+
+def draw(seed, devices, sigma_fin=SIGMA_FIN):
+    """Threshold shift of each device, in volts: a normal draw of sigma_fin / sqrt(nfin)."""
+    if seed < 0:
+        raise ValueError("seed must not be negative")
+    generator = np.random.default_rng(seed)
+    return {name: float(generator.standard_normal() * sigma_fin / np.sqrt(nfin)) for name, nfin in devices}
+
+
+def devices(lines):
+    """(instance name, nfin) of every transistor in the given subcircuit lines, in order."""
+    found = []
+    for line in lines:
+        match = _DEVICE.match(line.strip())
+        if not match:
+            continue
+        nfin = _NFIN.search(line)
+        if not nfin:
+            raise ValueError(f"transistor without nfin: {line.strip()}")
+        found.append((match.group(1), int(nfin.group(1))))
+    return found
+
+
+def mismatched(netlist, cell, new_name, seed, sigma_fin=SIGMA_FIN):
+    """A copy of a subcircuit, renamed, with every transistor given its own delvtrand.
+
+    Returns the copy's text and the draw. A device that already carries delvtrand in the
+    cell keeps its expression and gets the draw added to it.
+    """
+    lines = subckt_text(netlist, cell)
+    shifts = draw(seed, devices(lines), sigma_fin)
+    out = []
+    for line in lines:
+        stripped = line.strip()
+        match = _DEVICE.match(stripped)
+        if re.match(r"^\s*\.subckt\s", line, re.I):
+            out.append(re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{new_name}", line, flags=re.I))
+        elif match:
+            shift = shifts[match.group(1)]
+            given = re.search(r"\bdelvtrand\s*=\s*(\{[^}]*\}|\S+)", stripped, re.I)
+            if given:
+                value = given.group(1).strip("{}")
+                out.append(stripped[:given.start()] + f"delvtrand={{{value}+{shift:.6e}}}" + stripped[given.end():])
+            else:
+                out.append(f"{stripped} delvtrand={shift:.6e}")
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n", shifts
