@@ -6,6 +6,7 @@ module petrel_retimer #(
   input  logic [2:0]       n,
   input  logic             wake,
   input  logic             wclk,
+  input  logic             wtick,
   input  logic [WIDTH-1:0] wdata,
   input  logic             wstop,
   input  logic             rclk,
@@ -23,6 +24,7 @@ module petrel_retimer #(
   logic [LEAD_BITS-1:0] lead;
   logic                 stopped;
   logic                 write;
+  logic                 halt;
   logic                 write_clear_n;
   logic [2:0]           frame;
   logic [2:0]           n_held;
@@ -32,18 +34,21 @@ module petrel_retimer #(
   // write side
   // Wake clears the write side asynchronously because its clock is stopped
   // during idle. It must come from a flop and end before the next strobe edge.
+  // wclk edges with wtick low are not write edges, so that a faster clock can
+  // serve as wclk. wstop halts writing only on a frame boundary.
   assign write_clear_n = rst_n & ~wake;
-  assign write = (lead == LEAD_BITS'(FILL_EDGES)) && !stopped && !wstop;
+  assign halt = wstop && write_pointer == 3'd0;
+  assign write = wtick && (lead == LEAD_BITS'(FILL_EDGES)) && !stopped && !halt;
 
   always_ff @(posedge wclk or negedge write_clear_n) begin
     if (!write_clear_n) begin
       lead <= '0;
       stopped <= 1'b0;
       write_pointer <= 3'd0;
-    end else begin
+    end else if (wtick) begin
       if (lead != LEAD_BITS'(FILL_EDGES))
         lead <= lead + 1'b1;
-      if (wstop)
+      else if (halt)
         stopped <= 1'b1;
       if (write)
         write_pointer <= write_pointer + 3'd1;

@@ -48,13 +48,13 @@ module retimer_tb;
   // write counter that counts from the first strobe edge. The bench must see it.
   petrel_retimer #(.FILL_EDGES(FILL)) dut (
     .rst_n(rst_n), .n(n), .wake(wake),
-    .wclk(wclk), .wdata(wdata), .wstop(wstop),
+    .wclk(wclk), .wtick(1'b1), .wdata(wdata), .wstop(wstop),
     .rclk(rclk), .rdata(rdata_main), .rvalid(rvalid_main)
   );
 
   petrel_retimer #(.FILL_EDGES(FILL - 1)) dut_early (
     .rst_n(rst_n), .n(n), .wake(wake),
-    .wclk(wclk), .wdata(wdata), .wstop(wstop),
+    .wclk(wclk), .wtick(1'b1), .wdata(wdata), .wstop(wstop),
     .rclk(rclk), .rdata(rdata_early), .rvalid(rvalid_early)
   );
 

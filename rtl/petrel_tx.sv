@@ -1,0 +1,154 @@
+module petrel_tx #(
+  parameter logic [15:0] TRAINING_WORD = 16'h0F35
+) (
+  input  logic        rst_n,
+  input  logic        clk,
+  output logic        word_clk,
+
+  input  logic [15:0] word,
+  output logic        ready,
+
+  input  logic [3:0]  address,
+  input  logic        write,
+  input  logic [15:0] wdata,
+  output logic [15:0] rdata,
+
+  output logic [7:0]  d,
+  output logic [7:0]  s
+);
+
+  localparam logic [1:0] DATA = 2'd0;
+  localparam logic [1:0] PRBS = 2'd1;
+  localparam logic [1:0] TRAINING = 2'd2;
+  localparam logic [1:0] IDLE = 2'd3;
+
+  localparam logic [1:0] QUIET = 2'd0;
+  localparam logic [1:0] FILL = 2'd1;
+  localparam logic [1:0] BURST = 2'd2;
+  localparam logic [1:0] FLUSH = 2'd3;
+
+  localparam logic [7:0] STROBE = 8'b0101_0101;
+
+  logic        half;
+  logic        word_edge;
+  logic [1:0]  pattern;
+  logic [1:0]  mode;
+  logic [2:0]  position;
+  logic [1:0]  kind;
+  logic [1:0]  quiet_frames;
+  logic        taken;
+  logic        request;
+  logic        sending;
+  logic [15:0] source;
+  logic [7:0]  high;
+  logic [6:0]  prbs_state;
+  logic [15:0] prbs_bits;
+  logic [6:0]  prbs_next;
+  logic [1:0]  next_kind;
+
+  // word clock
+  // The word clock rises on the clk edges that take a word, so every
+  // word-rate register below is a clk register enabled on those edges.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      half <= 1'b0;
+    else
+      half <= ~half;
+  end
+
+  assign word_edge = ~half;
+  assign word_clk = half;
+
+  // registers
+  petrel_regs regs (
+    .clk(clk), .rst_n(rst_n), .tick(word_edge),
+    .address(address), .write(write), .wdata(wdata), .rdata(rdata),
+    .pattern(pattern), .mode(mode), .start(), .load_trim(), .load_delay(), .load_slip(),
+    .clear_errors(),
+    .busy(1'b0), .done(1'b0), .step(3'd0), .failures(6'd0),
+    .trim_a(6'd0), .trim_b(6'd0), .dly(6'd0), .duty(6'd0), .slip(4'd0),
+    .errors(16'd0), .n(3'd0), .ready(ready), .stopped(kind == QUIET)
+  );
+
+  assign request = pattern == IDLE;
+
+  // prbs7, x^7 + x^6 + 1, sixteen bits a word
+  always_comb begin
+    prbs_next = prbs_state;
+    for (int i = 0; i < 16; i++) begin
+      prbs_bits[i] = prbs_next[6] ^ prbs_next[5];
+      prbs_next = {prbs_next[5:0], prbs_bits[i]};
+    end
+  end
+
+  // word source
+  assign sending = kind == BURST;
+  assign ready = sending && mode == DATA;
+
+  always_comb begin
+    case (mode)
+      DATA: source = word;
+      PRBS: source = prbs_bits;
+      TRAINING: source = TRAINING_WORD;
+      default: source = 16'd0;
+    endcase
+    if (!sending)
+      source = 16'd0;
+  end
+
+  // frame plan
+  // An idle request is taken on the word at frame position 4, and the flush
+  // frame follows at the next frame boundary. The receiver takes the same
+  // request on the same enumerated word, so both ends agree on the last frame.
+  always_comb begin
+    next_kind = kind;
+    if (position == 3'd7) begin
+      case (kind)
+        QUIET: next_kind = (!request && quiet_frames != 2'd0) ? FILL : QUIET;
+        FILL, BURST: next_kind = taken ? FLUSH : BURST;
+        default: next_kind = QUIET;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      position <= 3'd0;
+      kind <= QUIET;
+      quiet_frames <= 2'd2;
+      taken <= 1'b0;
+      prbs_state <= 7'h7F;
+    end else if (word_edge) begin
+      position <= position + 3'd1;
+      kind <= next_kind;
+      if (position == 3'd4 && request && (kind == FILL || kind == BURST))
+        taken <= 1'b1;
+      else if (position == 3'd7)
+        taken <= 1'b0;
+      if (position == 3'd7) begin
+        if (kind == FLUSH)
+          quiet_frames <= 2'd0;
+        else if (kind == QUIET && quiet_frames != 2'd2)
+          quiet_frames <= quiet_frames + 2'd1;
+      end
+      if (sending && mode == PRBS)
+        prbs_state <= prbs_next;
+    end
+  end
+
+  // serialiser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      d <= 8'd0;
+      s <= 8'd0;
+      high <= 8'd0;
+    end else if (word_edge) begin
+      d <= source[7:0];
+      high <= source[15:8];
+      s <= kind == QUIET ? 8'd0 : STROBE;
+    end else begin
+      d <= high;
+    end
+  end
+
+endmodule

@@ -1,0 +1,60 @@
+"""Write the logic bench's special parameter sets, tests/cases/logic_*.json, from the model's sets."""
+import copy
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import params as parameter_set  # noqa: E402
+from model.frontend import FrontEnd  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+COMMAND = "python3 tb/logic_cases.py"
+
+
+def derived(base_name, change, **fields):
+    base = parameter_set.load(CASES / base_name)
+    params = copy.deepcopy(base)
+    params.update(fields)
+    params["generated_by"] = f"{COMMAND} (from {base_name}: {change})"
+    return params
+
+
+def straddled(base_name):
+    """The strobe moved so that delay code 0 samples the middle of an eye."""
+    from logic_test import reference_window
+
+    base = parameter_set.load(CASES / base_name)
+    frontend = FrontEnd(base)
+    passing, best = reference_window(frontend, 32, 0, 0)
+    if best is None:
+        raise SystemExit(f"{base_name} has no whole window to move")
+    centre = best[0] + (best[1] - 1) // 2
+    shift = base["delay_ps"][centre] - base["delay_ps"][0]
+    return derived(base_name, f"strobe_ps {shift:.1f} ps later, so that code 0 samples where "
+                              f"code {centre} did, in the middle of an eye",
+                   strobe_ps=base["strobe_ps"] + shift)
+
+
+def main():
+    sys.path.insert(0, str(ROOT / "tb"))
+    fast = sys.argv[1] if len(sys.argv) > 1 else "model_ff_m40c.json"
+    if not (CASES / fast).exists():
+        raise SystemExit(f"{fast} is missing")
+    sets = {
+        "logic_mismatch.json": derived(
+            "model_tt_25c.json", "slicer offsets of +12 and -9 mV, duty detector offset of 2 ps",
+            offset_mv=[12.0, -9.0], detector_offset_ps=2.0),
+        "logic_offset.json": derived(
+            "model_tt_25c.json", "slicer a offset of +70 mV, beyond the trim range",
+            offset_mv=[70.0, -8.0]),
+        "logic_straddle.json": straddled(fast),
+    }
+    for name, params in sets.items():
+        parameter_set.save(params, CASES / name)
+        print(f"wrote tests/cases/{name}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,388 @@
+"""The link around petrel_tx and petrel_rx in Icarus: clocks, front end, divider, demux and system."""
+import heapq
+import math
+
+import numpy as np
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+WORD_PS = 4000.0 / 3.0
+CLOCK_PS = WORD_PS / 2
+UI_PS = WORD_PS / 16
+FS = 1000
+MID_CODE = 32
+AGGRESSOR_SHIFTS = (31, 77)
+PAD = 64
+CLEARED_WORD = 0x80
+
+CONTROL, TRAIN, FAILURES, TRIM, DELAY, SLIP, ERRORS, STATUS = range(8)
+DATA, PRBS, TRAINING, IDLE = range(4)
+STEP_WAKE, STEP_DONE = 5, 7
+
+TX_RISE, TX_FALL, LOCAL_RISE, LOCAL_FALL, STROBE, RX_RISE, RX_FALL, TX_SAMPLE, RX_PRESENT = range(9)
+
+
+def signed6(value):
+    return value - 64 if value >= 32 else value
+
+
+class LinkError(RuntimeError):
+    pass
+
+
+class Link:
+    """One reset-to-end run of both logic blocks, driven event by event."""
+
+    def __init__(self, dut, frontend, n=5, skew_eighths=0, seed=1):
+        self.dut = dut
+        self.frontend = frontend
+        params = frontend.params
+        self.n = n
+        self.skew = skew_eighths / 8.0
+        self.delay_ps = params["delay_ps"]
+        self.base_ps = params["latency_words"] * WORD_PS - 20 * UI_PS
+        self.rng = np.random.default_rng(seed)
+        self.events = []
+        self.order = 0
+        self.data_bits = bytearray()
+        self.strobe_bits = bytearray()
+        self.tx_cycle = -1
+        self.local_cycle = -1
+        self.count = 0
+        self.groups = {}
+        self.rx_high = False
+        self.drop_next = 0
+        self.drop_steps = []
+        self.dropped = 0
+        self.sent = {}
+        self.delivered = {}
+        self.extra = []
+        self.data_mode = False
+        self.tx_writes = {}
+        self.rx_writes = {}
+        self.script = None
+        self.wait_cycles = 0
+        self.read_address = None
+        self.trace = None
+        self.shortfall = 0
+        self.skip_fall = False
+        self.check_from = None
+        self.codes = (MID_CODE, MID_CODE, 0, 0, 0, 0)
+        self.clearing = True
+        self.spacing = {}
+        self.tap_sets = {}
+
+    # events
+
+    def at(self, time_fs, kind, payload=None):
+        heapq.heappush(self.events, (int(round(time_fs)), self.order, kind, payload))
+        self.order += 1
+
+    async def reset(self):
+        dut = self.dut
+        dut.tx_clk.value = 0
+        dut.clk.value = 0
+        dut.rx_clk_1g5.value = 0
+        dut.q.value = CLEARED_WORD
+        dut.tx_write.value = 0
+        dut.rx_write.value = 0
+        dut.n.value = self.n
+        await Timer(1000, "ps")
+        dut.rst_n.value = 0
+        await Timer(1000, "ps")
+        dut.rst_n.value = 1
+        await Timer(1000, "ps")
+        self.start_fs = self.now_fs() + int(3 * WORD_PS * FS)
+        self.at(self.start_fs, TX_RISE, 0)
+        self.at(self.local_time(0), LOCAL_RISE, 0)
+
+    def now_fs(self):
+        return int(get_sim_time("fs"))
+
+    def tx_time(self, edge):
+        return self.start_fs + edge * CLOCK_PS * FS
+
+    def local_time(self, cycle):
+        return self.start_fs + (cycle + self.skew) * WORD_PS * FS
+
+    async def run(self, script, limit_cycles):
+        """Run the link until the script ends or the local cycle count reaches its limit."""
+        self.script = script
+        self.resume(None)
+        while self.events and self.script is not None:
+            time_fs, _, kind, payload = heapq.heappop(self.events)
+            if kind != STROBE:
+                step = time_fs - self.now_fs()
+                if step > 0:
+                    await Timer(step, "fs")
+            self.handle(kind, payload, time_fs)
+            if self.local_cycle >= limit_cycles:
+                raise LinkError(f"script did not finish within {limit_cycles} word cycles")
+
+    def handle(self, kind, payload, time_fs):
+        dut = self.dut
+        if kind == TX_RISE:
+            dut.tx_clk.value = 1
+            self.at(time_fs + FS, TX_SAMPLE, payload)
+            self.at(time_fs + CLOCK_PS * FS / 2, TX_FALL, payload)
+            self.at(self.tx_time(payload + 1), TX_RISE, payload + 1)
+        elif kind == TX_SAMPLE:
+            self.transmit(payload, time_fs - FS)
+        elif kind == TX_FALL:
+            dut.tx_clk.value = 0
+            self.system_tx(payload)
+        elif kind == LOCAL_RISE:
+            dut.clk.value = 1
+            self.at(time_fs + WORD_PS * FS / 2, LOCAL_FALL, payload)
+            self.at(self.local_time(payload + 1), LOCAL_RISE, payload + 1)
+        elif kind == LOCAL_FALL:
+            dut.clk.value = 0
+            self.receive(payload)
+        elif kind == STROBE:
+            self.strobe_edge(payload, time_fs)
+        elif kind == RX_RISE:
+            dut.rx_clk_1g5.value = 1
+            self.rx_high = True
+        elif kind == RX_FALL:
+            dut.rx_clk_1g5.value = 0
+            self.rx_high = False
+        elif kind == RX_PRESENT:
+            self.present(payload)
+
+    # transmitter side
+
+    def transmit(self, edge, time_fs):
+        dut = self.dut
+        d = int(dut.d.value)
+        s = int(dut.s.value)
+        first = len(self.data_bits)
+        assert first == 8 * edge
+        for i in range(8):
+            self.data_bits.append((d >> i) & 1)
+            self.strobe_bits.append((s >> i) & 1)
+        launch = self.tx_time(edge)
+        dly, duty = self.codes[:2]
+        spacing = self.spacing.get((dly, duty))
+        if spacing is None:
+            spacing = self.spacing[(dly, duty)] = self.frontend.spacing_ps(dly, duty)
+        shift = self.base_ps + self.delay_ps[dly] - self.delay_ps[MID_CODE]
+        for i in range(8):
+            j = first + i
+            previous = self.strobe_bits[j - 1] if j > 0 else 0
+            if self.strobe_bits[j] == previous:
+                continue
+            # a lost pulse takes its rising and its falling edge
+            if self.strobe_bits[j] and self.drop_next > 0:
+                self.drop_next -= 1
+                self.dropped += 1
+                self.skip_fall = True
+                continue
+            if not self.strobe_bits[j] and self.skip_fall:
+                self.skip_fall = False
+                continue
+            t = launch + (i * UI_PS + shift + (spacing if j % 2 else 0.0)) * FS
+            self.at(t, STROBE, j)
+
+    def system_tx(self, edge):
+        """The system's transmitter side, for the word taken at the next word edge."""
+        dut = self.dut
+        if edge % 2 == 0:
+            cycle = edge // 2 + 1
+            self.tx_cycle = cycle - 1
+            write = self.tx_writes.pop(cycle, None)
+            if write is None:
+                dut.tx_write.value = 0
+            else:
+                dut.tx_address.value = write[0]
+                dut.tx_wdata.value = write[1]
+                dut.tx_write.value = 1
+            word = int(self.rng.integers(0, 1 << 16))
+            dut.tx_word.value = word
+            if int(dut.ready.value):
+                self.sent[cycle] = word
+
+    # strobe path, divider and demux
+
+    def divider_cleared(self):
+        self.count = 0
+        self.groups = {}
+        if self.rx_high:
+            self.dut.rx_clk_1g5.value = 0
+            self.rx_high = False
+        self.dut.q.value = CLEARED_WORD
+
+    def strobe_edge(self, j, time_fs):
+        if self.clearing:
+            self.divider_cleared()
+            return
+        self.count += 1
+        self.groups.setdefault((self.count - 1) // 8, []).append(j)
+        if self.count % 8 == 5:
+            if self.count > 5:
+                self.at(time_fs - 2 * FS, RX_PRESENT, (self.count - 13) // 8)
+            self.at(time_fs + FS, RX_RISE)
+        elif self.count % 8 == 1 and self.count > 1:
+            self.at(time_fs + FS, RX_FALL)
+
+    def present(self, group):
+        """q for the next rising edge of clk_1g5: the decisions of strobe edges 8w+1 to 8w+8."""
+        dut = self.dut
+        edges = self.groups.pop(group, [])
+        dly, duty, trim_a, trim_b, cal, chop = self.codes
+        dut.dec.value = self.frontend.duty_decision(dly, duty, chop)
+        if len(edges) != 8:
+            raise LinkError(f"demux word {group} has {len(edges)} edges")
+        sets = self.taps(*self.codes[:2])
+        ahead = max(-int(offsets[0]) for offsets, _, _ in sets)
+        behind = max(int(offsets[-1]) for offsets, _, _ in sets)
+        low = max(0, (edges[0] - behind - 1) & ~1)
+        high = edges[-1] + max(ahead, 0) + 1
+        bits = np.zeros(high - low, dtype=np.int8)
+        known = min(high, len(self.data_bits))
+        bits[:known - low] = np.frombuffer(self.data_bits, dtype=np.int8, count=known - low,
+                                           offset=low)
+        if known < high:
+            self.shortfall += 1
+        aggressors = []
+        for shift in AGGRESSOR_SHIFTS:
+            pattern = np.zeros_like(bits)
+            start = max(low - shift, 0)
+            stop = max(known - shift, 0)
+            if stop > start:
+                pattern[start + shift - low:stop + shift - low] = np.frombuffer(
+                    self.data_bits, dtype=np.int8, count=stop - start, offset=start)
+            aggressors.append(pattern)
+        decisions = self.decide(bits, aggressors, low, edges)
+        q = 0
+        for i, j in enumerate(edges):
+            q |= int(decisions[i]) << i
+        dut.q.value = q
+
+    def taps(self, dly, duty):
+        """Pulse responses at the two slicers' sampling instants, one value for each bit offset.
+
+        Decision j of slicer a samples sum_i b_i p(ta + (j - i) T), and of slicer b
+        sum_i b_i p(tb - T + (j - i) T), with ta and tb from the front end. The responses come
+        from the front end's own superposition of a single bit.
+        """
+        found = self.tap_sets.get((dly, duty))
+        if found is not None:
+            return found
+        frontend = self.frontend
+        pulse = frontend.params["pulse"]
+        first = pulse["start_ps"]
+        last = first + pulse["step_ps"] * (len(pulse["victim_mv"]) - 1)
+        ta, tb = frontend.sample_times_ps(dly, duty)
+        sets = []
+        for phase in (ta, tb - UI_PS):
+            lowest = math.ceil((first - phase) / UI_PS)
+            highest = math.floor((last - phase) / UI_PS)
+            offsets = np.arange(lowest, highest + 1)
+            times = phase + offsets * UI_PS
+            victim = frontend.waveform_mv([1], times)
+            aggressors = [frontend.waveform_mv([0], times, [[1], [0]]),
+                          frontend.waveform_mv([0], times, [[0], [1]])]
+            sets.append((offsets, victim, aggressors))
+        self.tap_sets[(dly, duty)] = sets
+        return sets
+
+    def decide(self, bits, aggressors, low, edges):
+        """Decisions of the given strobe edges, as the front end's slice gives them."""
+        dly, duty, trim_a, trim_b, cal, chop = self.codes
+        theta = self.frontend.thresholds_mv(trim_a, trim_b)
+        if cal:
+            ref = self.frontend.params["ref_mv"]
+            return [int(ref - theta[j % 2] > 0) for j in edges]
+        sets = self.taps(dly, duty)
+        pad = PAD
+        stack = np.zeros((3, bits.size + 2 * pad))
+        stack[0, pad:pad + bits.size] = bits
+        stack[1, pad:pad + bits.size] = aggressors[0]
+        stack[2, pad:pad + bits.size] = aggressors[1]
+        edges = np.asarray(edges)
+        decisions = np.zeros(edges.size, dtype=int)
+        for parity in (0, 1):
+            chosen = np.flatnonzero(edges % 2 == parity)
+            offsets, victim, responses = sets[parity]
+            index = (edges[chosen] - low + pad)[:, None] - offsets[None, :]
+            level = stack[0][index] @ victim + stack[1][index] @ responses[0] \
+                + stack[2][index] @ responses[1]
+            decisions[chosen] = level - theta[parity] > 0
+        return decisions
+
+    # receiver side and the system
+
+    def receive(self, cycle):
+        dut = self.dut
+        self.local_cycle = cycle
+        self.codes = (int(dut.dly.value), int(dut.duty.value), signed6(int(dut.trim_a.value)),
+                      signed6(int(dut.trim_b.value)), int(dut.cal.value), int(dut.chop.value))
+        self.clearing = bool(int(dut.div_rst.value))
+        if self.clearing:
+            self.divider_cleared()
+        self.valid = int(dut.valid.value)
+        if self.valid:
+            word = int(dut.word.value)
+            launched = cycle - self.n
+            if self.check_from is not None and launched >= self.check_from:
+                if launched in self.delivered or self.sent.get(launched) != word:
+                    self.extra.append((cycle, word))
+                else:
+                    self.delivered[launched] = cycle
+        if self.trace is not None:
+            self.trace.append(self.snapshot(cycle))
+
+        # register port: a write lasts one cycle, a read is taken one cycle after its address
+        dut.rx_write.value = 0
+        write = self.rx_writes.pop(cycle + 1, None)
+        if write is not None:
+            dut.rx_address.value = write[0]
+            dut.rx_wdata.value = write[1]
+            dut.rx_write.value = 1
+        if self.wait_cycles > 0:
+            self.wait_cycles -= 1
+            return
+        if self.read_address is not None:
+            value = int(dut.rx_rdata.value)
+            self.read_address = None
+            self.resume(value)
+            return
+        self.resume(None)
+
+    def resume(self, value):
+        while self.script is not None:
+            try:
+                request = self.script.send(value)
+            except StopIteration:
+                self.script = None
+                return
+            value = None
+            if isinstance(request, int):
+                if request > 0:
+                    self.wait_cycles = request - 1
+                    return
+            elif request[0] == "read":
+                self.dut.rx_address.value = request[1]
+                self.read_address = request[1]
+                return
+            elif request[0] == "write":
+                self.rx_writes[self.local_cycle + 2] = (request[1], request[2])
+            elif request[0] == "both":
+                cycle = max(self.local_cycle, self.tx_cycle) + 3
+                while cycle in self.rx_writes or cycle in self.tx_writes:
+                    cycle += 1
+                self.rx_writes[cycle] = (request[1], request[2])
+                self.tx_writes[cycle] = (request[1], request[2])
+                value = cycle
+            else:
+                raise LinkError(f"unknown request {request!r}")
+
+    def snapshot(self, cycle):
+        dut = self.dut
+        dly, duty, trim_a, trim_b, cal, chop = self.codes
+        return (cycle, int(dut.rx.trainer.step.value), trim_a, trim_b, dly, duty, chop,
+                int(dut.rx.slip.value), int(dut.rx.word_errors.value) if self.valid else 0)
+
+    def missing(self, until):
+        """Words sent whose delivery cycle has passed without them."""
+        return sorted(c for c in self.sent if c + self.n < until and c not in self.delivered)

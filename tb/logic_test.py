@@ -1,0 +1,347 @@
+"""Cases of the logic bench, run by cocotb in Icarus; results go to a JSON file for the bench."""
+import json
+import os
+import pathlib
+
+import cocotb
+import numpy as np
+
+from logic_link import (CONTROL, DATA, DELAY, FAILURES, IDLE, PRBS, SLIP, STEP_WAKE, TRAIN,
+                        TRAINING, TRIM, Link, LinkError)
+from model import params as parameter_set
+from model.frontend import FrontEnd
+from petrel import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt_25c", "ss_125c", "ff_m40c")
+TRAIN_LIMIT = 9000
+DUTY_STEP = 3
+
+
+# system scripts
+
+def wake_with(link, pattern):
+    """Idle request at both ends, two frames and more of idle, then the new pattern."""
+    yield ("both", CONTROL, IDLE)
+    yield 48
+    cycle = yield ("both", CONTROL, pattern)
+    return cycle
+
+
+def training(link, result, drops=0):
+    """Bring the link up with PRBS7, train, and read the codes back."""
+    yield ("both", CONTROL, PRBS)
+    yield 40
+    yield ("write", TRAIN, 1)
+    next_drop = 0
+    woken = False
+    while True:
+        yield 4
+        status = yield ("read", TRAIN)
+        step = (status >> 4) & 7
+        if step == DUTY_STEP and link.dropped + link.drop_next < drops \
+                and link.local_cycle >= next_drop:
+            link.drop_next += 1
+            link.drop_steps.append(step)
+            next_drop = link.local_cycle + 60
+        if step == STEP_WAKE and not woken:
+            woken = True
+            yield from wake_with(link, TRAINING)
+        if status & 2:
+            break
+    result["failures"] = yield ("read", FAILURES)
+    trims = yield ("read", TRIM)
+    delays = yield ("read", DELAY)
+    result["slip"] = yield ("read", SLIP)
+    result["trim_a"] = signed(trims & 63)
+    result["trim_b"] = signed((trims >> 8) & 63)
+    result["dly"] = delays & 63
+    result["duty"] = (delays >> 8) & 63
+    result["train_cycles"] = link.local_cycle
+
+
+def data_run(link, words, idle_position=None, wake_words=0):
+    """Data words, an idle request at a frame position, a wake and more data."""
+    # the word taken on the edge that writes the pattern still carries the old one
+    start = yield ("both", CONTROL, DATA)
+    link.check_from = start + 1
+    yield words
+    if idle_position is None:
+        return
+    yield (idle_position - (link.local_cycle + 3)) % 8
+    request = yield ("both", CONTROL, IDLE)
+    link.idle_request = request
+    yield 48
+    link.wake_cycle = yield ("both", CONTROL, DATA)
+    yield wake_words
+
+
+def signed(code):
+    return code - 64 if code >= 32 else code
+
+
+# reference figures from the front end
+
+def self_check(decisions):
+    """Errors of a self-synchronising PRBS7 check, b[i] against b[i-6] xor b[i-7]."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size < 8:
+        raise ValueError("at least 8 decisions are needed")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    decisions = decisions.astype(np.int8)
+    return int(np.count_nonzero(decisions[7:] ^ decisions[1:-6] ^ decisions[:-7]))
+
+
+def prbs_errors(frontend, dly, duty, trim_a, trim_b):
+    """Check errors over two PRBS7 periods at one delay code, with both aggressors."""
+    bits = measure.prbs7(254 + 40)
+    aggressors = [np.roll(bits, shift) for shift in (31, 77)]
+    decisions = frontend.slice(bits, dly, duty, trim_a, trim_b, 0, aggressors)[20:254 + 20]
+    return self_check(decisions)
+
+
+def choose_window(passing):
+    """(start, length) of the earliest widest run of passing codes touching neither end, or None."""
+    best = None
+    code = 0
+    count = len(passing)
+    while code < count:
+        if passing[code]:
+            start = code
+            while code < count and passing[code]:
+                code += 1
+            if start > 0 and code < count and (best is None or code - start > best[1]):
+                best = (start, code - start)
+        code += 1
+    return best
+
+
+def reference_window(frontend, duty, trim_a, trim_b):
+    """The passing delay codes at these codes, and the window the trainer must choose."""
+    passing = [prbs_errors(frontend, code, duty, trim_a, trim_b) == 0 for code in range(64)]
+    return passing, choose_window(passing)
+
+
+def trim_residual(frontend, slicer, code):
+    p = frontend.params
+    return p["offset_mv"][slicer] + p["trim_mv"][code - parameter_set.TRIM_LOW]
+
+
+class Checks:
+    def __init__(self, log):
+        self.count = 0
+        self.failed = []
+        self.log = log
+
+    def expect(self, ok, text):
+        self.count += 1
+        if not ok:
+            self.failed.append(text)
+            self.log.info("FAILED: %s", text)
+        return ok
+
+
+def check_training(checks, name, frontend, result, expect_fail=0, trace=None):
+    p = frontend.params
+    failures = result["failures"]
+    checks.expect(failures == expect_fail,
+                  f"{name}: failure bits {failures:06b}, expected {expect_fail:06b}")
+
+    trim_step = max(abs(b - a) for a, b in zip(p["trim_mv"], p["trim_mv"][1:]))
+    for slicer, key in enumerate(("trim_a", "trim_b")):
+        residual = trim_residual(frontend, slicer, result[key])
+        if expect_fail & (1 << slicer):
+            end = -32 if p["offset_mv"][slicer] > 0 else 31
+            checks.expect(result[key] == end, f"{name}: {key} {result[key]} is not the end code {end}")
+        else:
+            checks.expect(abs(residual) <= trim_step,
+                          f"{name}: {key} {result[key]} leaves {residual:.2f} mV, step {trim_step:.2f}")
+
+    # duty against the code where the spacing changes sign, at the delay code of the duty step
+    duty_dly = result["dly"]
+    if trace:
+        during = [row[4] for row in trace if row[1] == DUTY_STEP]
+        if during:
+            duty_dly = during[-1]
+    spacing = [frontend.spacing_ps(duty_dly, code) for code in range(64)]
+    ideal = int(np.argmin(np.abs(np.array(spacing))))
+    checks.expect(abs(result["duty"] - ideal) <= 1,
+                  f"{name}: duty {result['duty']}, the spacing changes sign at {ideal}")
+
+    passing, best = reference_window(frontend, result["duty"], result["trim_a"], result["trim_b"])
+    if checks.expect(best is not None, f"{name}: the model has no whole window"):
+        centre = best[0] + (best[1] - 1) // 2
+        checks.expect(abs(result["dly"] - centre) <= 1,
+                      f"{name}: delay code {result['dly']}, window {best[0]} to "
+                      f"{best[0] + best[1] - 1} centred on {centre}")
+    result["window"] = best
+    result["passing"] = "".join("1" if ok else "0" for ok in passing)
+
+
+def check_words(checks, name, link, until):
+    missing = link.missing(until)
+    checks.expect(not link.extra, f"{name}: {len(link.extra)} words delivered that were not sent "
+                                  f"n cycles before (first {link.extra[:2]})")
+    checks.expect(not missing, f"{name}: {len(missing)} words sent and not delivered at n "
+                               f"(first {missing[:3]})")
+    checks.expect(len(link.delivered) > 0, f"{name}: no word delivered")
+    return len(missing) + len(link.extra)
+
+
+def wake_errors(link, until):
+    """Words in error delivered, or due, later than 64 word cycles after the wake."""
+    wake = getattr(link, "wake_cycle", None)
+    if wake is None:
+        return 0
+    late = [c for c in link.missing(until) if c + link.n > wake + 64]
+    late += [(m, w) for m, w in link.extra if m > wake + 64]
+    return len(late)
+
+
+def load_case(name):
+    return parameter_set.load(CASES / name)
+
+
+async def run_training(dut, name, params, log, n=6, drops=0, trace=False):
+    frontend = FrontEnd(params)
+    link = Link(dut, frontend, n=n, skew_eighths=3)
+    if trace:
+        link.trace = []
+    await link.reset()
+    result = {"case": name}
+    await link.run(training(link, result, drops), TRAIN_LIMIT)
+    result["dropped"] = link.dropped
+    result["shortfall"] = link.shortfall
+    log.info("%s: %s", name, {k: v for k, v in result.items() if k != "passing"})
+    return frontend, link, result
+
+
+async def after_training(dut, link, words, idle_position, wake_words):
+    await link.run(data_run(link, words, idle_position, wake_words), link.local_cycle + 400)
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    out = pathlib.Path(os.environ["LOGIC_OUT"])
+    mode = os.environ.get("LOGIC_MODE", "bench")
+    log = dut._log
+
+    if mode == "train":
+        params = parameter_set.load(os.environ["LOGIC_PARAMS"])
+        frontend = FrontEnd(params)
+        link = Link(dut, frontend, n=6, skew_eighths=3)
+        link.trace = []
+        await link.reset()
+        result = {"case": "train"}
+        try:
+            await link.run(training(link, result), TRAIN_LIMIT)
+            result["error"] = None
+        except LinkError as error:
+            result["error"] = str(error)
+        result["trace"] = link.trace
+        out.write_text(json.dumps(result))
+        return
+
+    checks = Checks(log)
+    figures = {"latency_errors": 0, "wake_errors": 0, "latency_cases": 0}
+    records = []
+    trace = None
+
+    # training at the three corners
+    trained = None
+    for corner in CORNERS:
+        path = CASES / f"model_{corner}.json"
+        if not checks.expect(path.exists(), f"parameter set {path.name} is missing"):
+            continue
+        frontend, link, result = await run_training(dut, corner, load_case(path.name), log,
+                                                    trace=corner == "tt_25c")
+        check_training(checks, corner, frontend, result, trace=link.trace)
+        await after_training(dut, link, 64, None, 0)
+        check_words(checks, f"{corner} data after training", link, link.local_cycle)
+        records.append(result)
+        if corner == "tt_25c":
+            trace = link.trace
+            trained = result
+
+    # mismatch on both slicers and an offset in the duty detector
+    frontend, link, result = await run_training(dut, "mismatch", load_case("logic_mismatch.json"),
+                                                log)
+    check_training(checks, "mismatch", frontend, result)
+    records.append(result)
+
+    # offset beyond the trim range
+    frontend, link, result = await run_training(dut, "offset", load_case("logic_offset.json"), log)
+    check_training(checks, "offset", frontend, result, expect_fail=1)
+    checks.expect(result["failures"] & 1 and result["train_cycles"] < TRAIN_LIMIT,
+                  "offset: training did not complete with the calibration failure bit")
+    records.append(result)
+
+    # eye straddling code 0 at the fast corner
+    frontend, link, result = await run_training(dut, "straddle", load_case("logic_straddle.json"),
+                                                log)
+    check_training(checks, "straddle", frontend, result)
+    passing = result["passing"]
+    checks.expect(passing.startswith("1"), "straddle: code 0 does not lie in an eye")
+    records.append(result)
+
+    # strobe pulses lost during the duty search, then words after a wake
+    frontend, link, result = await run_training(dut, "lost pulses", load_case("model_tt_25c.json"),
+                                                log, drops=3)
+    checks.expect(result["dropped"] == 3, f"lost pulses: {result['dropped']} pulses dropped, 3 asked")
+    checks.expect(link.drop_steps == [DUTY_STEP] * 3,
+                  f"lost pulses: dropped at steps {link.drop_steps}, not all in the duty search")
+    check_training(checks, "lost pulses", frontend, result)
+    await after_training(dut, link, 40, 3, 80)
+    check_words(checks, "lost pulses, words after the wake", link, link.local_cycle)
+    figures["wake_errors"] += wake_errors(link, link.local_cycle)
+    records.append(result)
+
+    # idle after a word in mid-frame, then wake with no retraining
+    frontend, link, result = await run_training(dut, "idle", load_case("model_tt_25c.json"), log)
+    await after_training(dut, link, 37, 6, 100)
+    check_words(checks, "idle in mid-frame and wake", link, link.local_cycle)
+    figures["wake_errors"] += wake_errors(link, link.local_cycle)
+    records.append(result)
+
+    # latency over n and skew with the trained codes
+    if trained is not None:
+        frontend = FrontEnd(load_case("model_tt_25c.json"))
+        for n in (5, 6, 7):
+            for skew in range(-16, 17):
+                link = Link(dut, frontend, n=n, skew_eighths=skew, seed=100 + skew)
+                await link.reset()
+                script = latency_script(link, trained, position=(skew + n) % 8)
+                try:
+                    await link.run(script, 400)
+                    failed = check_words(checks, f"latency n = {n}, skew {skew}/8", link,
+                                         link.local_cycle)
+                    figures["wake_errors"] += wake_errors(link, link.local_cycle)
+                except LinkError as error:
+                    checks.expect(False, f"latency n = {n}, skew {skew}/8: {error}")
+                    failed = 1
+                figures["latency_cases"] += 1
+                figures["latency_errors"] += failed > 0
+    else:
+        checks.expect(False, "latency cases not run: no trained codes at tt_25c")
+
+    shortfall = sum(record.get("shortfall", 0) for record in records)
+    checks.expect(shortfall == 0, f"{shortfall} demux words decided before the bits they need "
+                                  "were sent")
+
+    figures["checks"] = checks.count
+    figures["failures"] = len(checks.failed)
+    out.write_text(json.dumps({"figures": figures, "failed": checks.failed, "records": records,
+                               "trace": trace}))
+
+
+def latency_script(link, trained, position):
+    yield ("write", TRIM, (trained["trim_a"] & 63) | (trained["trim_b"] & 63) << 8)
+    yield 1
+    yield ("write", DELAY, trained["dly"] | trained["duty"] << 8)
+    yield 1
+    yield ("write", SLIP, trained["slip"])
+    yield 1
+    yield from data_run(link, 20, position, 24)
+    yield 12

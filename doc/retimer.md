@@ -4,7 +4,7 @@ The retimer (petrel_retimer) moves 16-bit words from the receiver's strobe-deriv
 
 The write side runs on wclk. Its write counter is cleared to 0 by reset or wake and advances on every write. The read side runs on rclk. Its read pointer is the local frame count minus n, which is -n mod 8 at reset. At every rclk edge the read register captures the slot at the read pointer and compares the slot's flag with the flag it saw on its previous visit to that slot. The word is marked valid when the two differ, so a slot that was not written since the last visit gives no word, and no word is delivered twice.
 
-The logic is synthesisable SystemVerilog with no latches. Every register has an asynchronous clear, and rdata and rvalid are 0 from reset on.
+The logic is synthesisable SystemVerilog with no latches. petrel_rx instantiates it with its write side on clk_1g5 and its read side on the local word clock. Every register has an asynchronous clear, and rdata and rvalid are 0 from reset on.
 
 ## Ports
 
@@ -13,23 +13,24 @@ The logic is synthesisable SystemVerilog with no latches. Every register has an 
 | rst_n | in | 1 | asynchronous | asynchronous reset, active low, applied while no clock runs |
 | n | in | 3 | read | latency in word cycles, 5 to 7, taken at the first rclk edge after reset and held until the next reset |
 | wake | in | 1 | asynchronous | re-enumeration of the write side, asserted while wclk is stopped |
-| wclk | in | 1 | write | write clock, the word clock divided from the delayed strobe |
-| wdata | in | 16 | write | word from the deserialiser |
-| wstop | in | 1 | write | high at the write edge of the first flush word, ends writing until the next reset or wake |
+| wclk | in | 1 | write | write clock, the word clock divided from the delayed strobe or a clock at twice its rate |
+| wtick | in | 1 | write | marks the wclk edges that are write edges; tied high when wclk is the word clock |
+| wdata | in | WIDTH | write | word from the deserialiser |
+| wstop | in | 1 | write | halts writing at the next frame boundary (write counter at 0) until the next reset or wake |
 | rclk | in | 1 | read | the receiver's local word clock |
-| rdata | out | 16 | read | word captured at the last rclk edge |
+| rdata | out | WIDTH | read | word captured at the last rclk edge |
 | rvalid | out | 1 | read | rdata is a new word |
 
 | parameter | default | function |
 |---|---|---|
-| WIDTH | 16 | word width |
-| FILL_EDGES | 8 | wclk edges after reset or wake that write nothing |
+| WIDTH | 16 | slot width; petrel_rx uses 31, the bits of a word at any slip |
+| FILL_EDGES | 8 | write edges after reset or wake that write nothing; petrel_rx uses 9 |
 
 ## Operation
 
 Reset is applied and released while every clock is stopped. The transmitter, the write side and the read side then count the edges of one mesochronous word clock from 0, each where that clock arrives. The word launched at transmitter edge c is written at write edge c, a path latency d after its launch, and captured by the read register at receiver edge c + n. It appears on rdata with rvalid high during the cycle after that edge. A skew s (in word cycles) places receiver edge c at s word cycles after transmitter edge c, with a positive skew for a late receiver clock.
 
-The write clock starts with the first strobe edge of a burst, a whole fill frame before the first data word. The write side therefore counts FILL_EDGES edges after reset or wake and writes from the next edge on, which is the edge that stores the first data word. That word lands in slot 0, and word k in slot k mod 8. FILL_EDGES is the number of write-clock edges from the moment rx_div4 leaves its cleared state to the edge that stores the first data word. It includes the fill frame and the deserialiser's pipeline, and petrel_rx sets it for its own pipeline. The testbench uses 8 because its write clock stores the eight fill words at edges 0 to 7.
+The write clock starts with the first strobe edge of a burst, a whole fill frame before the first data word. The write side therefore counts FILL_EDGES write edges after reset or wake and writes from the next one on, which is the edge that stores the first data word. That word lands in slot 0, and word k in slot k mod 8. FILL_EDGES is the number of write edges from the moment rx_div4 leaves its cleared state to the edge that stores the first data word. It includes the fill frame and the deserialiser's pipeline. In petrel_rx wclk is clk_1g5, every second edge of it is a write edge, and the first data word is written at the tenth, so FILL_EDGES is 9 (Logic, section Deserialiser and write edge). The testbench uses wclk at the word rate with wtick high and FILL_EDGES of 8, because its write clock stores the eight fill words at edges 0 to 7.
 
 ## Latency window
 
@@ -45,9 +46,9 @@ The paths from the slot registers through the read multiplexer to the read regis
 
 ## Idle and wake
 
-Padding and flush words around idle must never be delivered as valid. The fill frame is kept out by FILL_EDGES. The flush frame is kept out by wstop, which the idle controller in petrel_rx must drive high at the write edge that would store the first flush word, and may hold high until wake. The write enable then falls before any flush word is written, and the slots keep their flags, so the read side finds no new word in them. The wire carries no mark of the last data word, and the idle controller is not built yet, so this rule stands for that controller. The testbench drives wstop together with the flush words at the write port.
+Padding and flush words around idle must never be delivered as valid. The fill frame is kept out by FILL_EDGES. The flush frame is kept out by wstop. A burst always ends on a frame boundary, so wstop halts writing only at a write edge whose write counter is 0, and it may be raised any time in the last burst frame and held until wake. The write enable then falls before any flush word is written, and the slots keep their flags, so the read side finds no new word in them. The wire carries no mark of the last data word, so the idle controller of petrel_rx takes the idle request from the registers on the same enumerated word as the transmitter and raises wstop from its frame count (Logic, section Idle and wake). The testbench drives wstop together with the flush words at the write port.
 
-On wake the idle controller asserts wake for at least one rclk cycle while the strobe is stopped and releases it before the first strobe edge of the next burst. Idle lasts at least two frames, so both fit. Wake clears the write counter, the edge count and the stop, so the next burst again writes its first data word to slot 0. The read pointer needs no reload, because it is always the local frame count minus n and the local clock runs through idle. A burst starts on a frame boundary, so its first data word is read exactly n cycles after its launch. Wake must come from a register, because it clears the write side asynchronously.
+On wake the idle controller asserts wake (div_rst in petrel_rx, three rclk cycles) while the strobe is stopped and releases it before the first strobe edge of the next burst. Idle lasts at least two frames, so both fit. Wake clears the write counter, the edge count and the stop, so the next burst again writes its first data word to slot 0. The read pointer needs no reload, because it is always the local frame count minus n and the local clock runs through idle. A burst starts on a frame boundary, so its first data word is read exactly n cycles after its launch. Wake must come from a register, because it clears the write side asynchronously.
 
 ## Verification
 
@@ -64,5 +65,7 @@ Three sensitivity cases break the design on purpose and pass only when the check
 | tb/run_retimer.sh +d=2.95 | 99 | 99 | 0 | 3 of 3 |
 | tb/run_retimer.sh +d=0.95 | 99 | 98 | 1 (n = 7, s = +2) | 3 of 3 |
 | tb/run_retimer.sh +d=3.05 | 99 | 98 | 1 (n = 5, s = -2) | 3 of 3 |
+
+The table's runs were made before wtick and the frame-boundary stop were added. After that change only the first row was run again, with the same counts (102 passed, 0 failed). petrel_rx's own use of the retimer, with its 31-bit slots on clk_1g5, is covered by the logic bench (Logic, section Verification).
 
 The RTL has no setup or hold, so these runs show the window (1, 3) of the enumeration alone. The windows h and u come from timing of the synthesised logic, which has not been run for the retimer.

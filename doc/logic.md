@@ -1,0 +1,174 @@
+# Logic
+
+The logic of each end is synthesisable SystemVerilog. petrel_tx serialises 16-bit words onto the transmitter's 8-bit data and strobe ports at 1.5 GHz and plans the bursts of strobe. petrel_rx deserialises the receiver's 8-bit demux words, retimes them to the local word clock through the FIFO retimer, trains the analog codes, checks PRBS7 and runs idle and wake. Both blocks carry the same small register block, petrel_regs. The retimer has a datasheet of its own, FIFO retimer. The two blocks are hardened apart, 4 mm from each other, and neither has a latch.
+
+| module | block | function |
+|---|---|---|
+| petrel_tx | transmitter | word clock, 16:8 serialiser, strobe pattern, frame plan, ready, PRBS7 and training-word source |
+| petrel_rx | receiver | 8:16 deserialiser with slip, retimer, PRBS7 checker, duty decision synchroniser |
+| petrel_retimer | receiver | 8-word FIFO retimer with write enable and frame-boundary stop |
+| petrel_trainer | receiver | offset trim, three-pass deskew with the duty trim, wake step, word framing |
+| petrel_idle | receiver | stop detection, divider clear, wake, idle request for the write side |
+| petrel_checker | receiver | self-synchronising PRBS7 check of each word |
+| petrel_regs | both | register block on the word clock |
+
+## Ports
+
+| petrel_tx port | direction | width | clock | function |
+|---|---|---|---|---|
+| rst_n | in | 1 | asynchronous | reset, active low, applied with the clocks stopped |
+| clk | in | 1 | | clk_1g5 of tx_lane |
+| word_clk | out | 1 | clk | 750 MHz word clock, clk divided by two, rising on the edges that take a word |
+| word | in | 16 | word_clk | word to send, bit 0 first on the wire |
+| ready | out | 1 | word_clk | the word presented now is taken at the next rising edge of word_clk |
+| address, write, wdata | in | 4, 1, 16 | word_clk | register port |
+| rdata | out | 16 | word_clk | register read data, from address without a clock |
+| d | out | 8 | clk | data half-word to tx_lane, d[0] first on the wire |
+| s | out | 8 | clk | strobe half-word to tx_lane, 01010101 (s[0] = 1) in a burst, 0 in idle |
+
+| petrel_rx port | direction | width | clock | function |
+|---|---|---|---|---|
+| rst_n | in | 1 | asynchronous | reset, active low, applied with the clocks stopped |
+| clk_1g5 | in | 1 | | rx_div4's clk_1g5, running only while the strobe toggles |
+| q | in | 8 | clk_1g5 | demux word in wire order, q[0] the earliest decision (slicer a) |
+| div_rst | out | 1 | clk | clear of rx_div4 and the demux, high under reset and for three cycles after a stop |
+| clk | in | 1 | | the receiver's local 750 MHz word clock |
+| n | in | 3 | clk | latency in word cycles, 5 to 7, taken at the first edge of clk after reset |
+| dec | in | 1 | asynchronous | duty detector decision, synchronised by two flip-flops |
+| trim_a, trim_b | out | 6 | clk | slicer trim codes, two's complement |
+| cal | out | 1 | clk | calibration changeover of both slicers |
+| dly | out | 6 | clk | strobe delay code |
+| duty | out | 6 | clk | strobe duty code, 32 the middle |
+| chop | out | 1 | clk | duty detector chop |
+| word | out | 16 | clk | received word, valid during the cycle after the edge that read it |
+| valid | out | 1 | clk | word is a new data word |
+| address, write, wdata | in | 4, 1, 16 | clk | register port |
+| rdata | out | 16 | clk | register read data |
+
+## Registers
+
+Both ends have the same map. A write takes effect at the rising edge of the word clock that samples it, and a read returns the register selected by address without a clock. Fields that an end does not use read as zero there.
+
+| address | name | bits | access | function |
+|---|---|---|---|---|
+| 0 | CONTROL | 1:0 | read, write | pattern: 0 data, 1 PRBS7, 2 training word, 3 idle (the idle request); 3 at reset |
+| 1 | TRAIN | 0 | write 1 | start training (receiver) |
+| 1 | TRAIN | 0, 1, 6:4 | read | busy, done, step (table below) |
+| 2 | FAILURES | 5:0 | read | trim a, trim b, deskew, duty, wake, framing, from bit 0; cleared by a start |
+| 3 | TRIM | 5:0, 13:8 | read, write | trim_a, trim_b; a write overrides the trained codes |
+| 4 | DELAY | 5:0, 13:8 | read, write | dly, duty; a write overrides the trained codes |
+| 5 | SLIP | 3:0 | read, write | deserialiser slip; a write overrides the trained slip |
+| 6 | ERRORS | 15:0 | read, write | PRBS7 bit errors counted while the pattern is PRBS7 and training is not running; a write clears |
+| 7 | STATUS | 2:0, 4, 5 | read | n held by the receiver, ready of the transmitter, strobe stopped |
+
+Overrides are meant for a link that is not training. A write to DELAY moves the code at once, while the trainer moves it one step a word cycle.
+
+## Transmitter
+
+petrel_tx runs every register on clk. The word clock is a flip-flop that toggles on each edge, and the word-rate registers are enabled on the edges where it rises. At such an edge the word from the selected source is taken, its low byte goes to d and its high byte follows at the next edge of clk, so bit 0 leads on the wire. tx_lane takes each half-word at the next rising edge of clk.
+
+The frame counter counts words from reset, eight words a frame. Each frame is one of four kinds, decided at the last word of the frame before it.
+
+| frame | strobe | data | next frame |
+|---|---|---|---|
+| quiet | zeros | zeros | fill, after at least two quiet frames and with no idle request |
+| fill | 01010101 | zeros | burst, or flush when an idle request was taken in it |
+| burst | 01010101 | the selected pattern | burst, or flush when an idle request was taken in it |
+| flush | 01010101 | zeros | quiet |
+
+An idle request is taken on the word at frame position 4 of a fill or burst frame, and the flush frame follows at the next frame boundary. The words up to that boundary are still taken and sent, so ready stays high up to the flush frame and every word taken is delivered. The source keeps the last pattern other than idle while the request waits. ready is high for the words of burst frames when the pattern is data, and low from the flush frame until the first burst frame after the wake. Reset leaves the pattern at idle with both wires low, so the link starts when the system writes a pattern.
+
+PRBS7 is x^7 + x^6 + 1 from the all-ones seed, as petrel.measure.prbs7, sixteen bits a word and advanced only on PRBS7 words. The training word is 0x0F35, whose 16 rotations are all different.
+
+## Receiver
+
+### Deserialiser and write edge
+
+The demux word arrives at every rising edge of clk_1g5. The deserialiser keeps the last three demux words, and every second edge of clk_1g5 is a write edge of the retimer. A FIFO slot takes 31 bits at once, the newest demux word straight from q and the 23 newer bits of the three before it, which hold the 16-bit word at any slip from 0 to 15. There is no register between q and the slot, so the word is written at the same edge of clk_1g5 that captures its last demux word. The slip picks the word out of the 31 bits on the read side, on the local clock, where the trainer sets it.
+
+After div_rst falls, word k of a burst (k = 0 for the first fill word) is written at the (2k + 3)-th rising edge of clk_1g5, which comes with strobe edge 16k + 21. Its bits sit at strobe edges 16k + 1 - slip to 16k + 16 - slip, so the write edge does not depend on the slip, and no register stage sits between a demux word and the FIFO. The retimer counts 9 write edges from div_rst and writes from the 10th on, which stores the first word of the first burst frame (k = 8) in slot 0. The path latency d of the retimer's datasheet is measured to this edge.
+
+The demux holds its word for about 583 ps, and at typical the rising edge of clk_1g5 comes about 206 ps after the last change. The paths from q into the slot registers are one multiplexer deep for that reason.
+
+### Idle and wake
+
+A counter bit of the clk_1g5 side toggles every two words while the strobe runs. petrel_idle synchronises it to the local clock. Five local cycles with no toggle mean the strobe has stopped, and div_rst is then high for three cycles. It clears rx_div4, the demux, the deserialiser and the retimer's write side (write counter, fill count and stop) while clk_1g5 is stopped. The trained codes and the slip are kept. The read side needs no reload, because its pointer is always the local frame count minus n and the local clock runs through idle. The stop is seen 5 to 8 word cycles after the last strobe edge, so the clear ends within 11 word cycles, inside the two quiet frames (16 word cycles) that the transmitter keeps. The first toggle after the clear marks the wake.
+
+The receiver must stop writing at the first flush word, which the wire does not mark. The system therefore writes the idle request to both ends in the same enumerated word cycle, the transmitter on its word clock and the receiver on its local clock. The receiver takes the request on its local word at frame position 4, like the transmitter, and passes it through two flip-flops of clk_1g5 to the retimer's stop input, which halts writing at the next frame boundary it writes. The request reaches the write side between 3 and 2.5 word cycles before the boundary in local time. The last burst word is written no later than 4 word cycles before it (d up to 2 and a skew of +2), and the first flush word no earlier than 0.85 word cycles before it (d at least 1.15 and a skew of -2), so exactly the flush frame is kept out. A new pattern written to both ends clears the request.
+
+## Training
+
+The system writes the PRBS7 pattern to both ends, waits for the burst to start and writes TRAIN. The trainer then runs the steps below in order. Each step has a time-out in word cycles, counted from its start. A time-out sets that step's failure bit and training goes on with the codes it has. The step number is readable in TRAIN.
+
+| step | name | what it does | time-out, word cycles |
+|---|---|---|---|
+| 1 | offset trim | cal high, slip 0. Both slicers at once: the code moves one step, 12 word cycles pass, and the majority of the slicer's 8 bits in the next word is taken. The search goes up from a majority of ones and down from a majority of zeros and stops at the first code where the majority changes. An end code with no change sets the slicer's failure bit and keeps that code. | 1024 |
+| 2 | deskew, first pass | cal low, duty as it is (32 after reset). The delay code walks to 0 and then steps from 0 to 63, with 12 word cycles to settle and 8 words (128 bits) of PRBS7 check at each code. The chosen code is the centre of the earliest widest error-free run of codes that touches neither code 0 nor code 63, the lower one for an even run. With no such run the deskew failure bit is set and the code before the sweep is kept. The code then walks to the choice. | 2048 |
+| 3 | duty trim | At the chosen delay code the duty code is searched by the same sign-change rule on dec, with chop low and then with chop high (on dec XOR chop), 16 word cycles a step for the detector and its synchroniser. A high decision moves the code down. The duty code is set to the rounded mean of the two codes found. An end code with no change sets the duty failure bit. | 2048 |
+| 4 | deskew, second pass | as step 2, at the trimmed duty code | 2048 |
+| 5 | wake | The trainer waits for the strobe to stop and start again. The system writes idle to both ends, waits for the flush and two quiet frames, and writes the training-word pattern to both ends. | 4096 |
+| 6 | framing | From slip 0, two words after each slip are compared with the training word. Two matching words in a row end the step, and a mismatch adds one to the slip. No match at slip 15 sets the framing failure bit. | 512 |
+| 7 | done | busy low, done high, codes held | |
+
+Every trim, delay and duty code moves one step a word cycle at most during training, and none moves outside training unless the registers override it. The trainer never needs more than two consecutive words, so lost strobe pulses during the duty search only disturb the words of that step. They do move rx_div4 by two bits each, and the wake of step 5 restores the designed divider phase before framing, as every later wake does.
+
+A full training at the typical corner takes about 3350 word cycles (2.5 us) in the logic bench, most of it in the two sweeps.
+
+## Timing exceptions
+
+| path | treatment |
+|---|---|
+| q to the slot and history registers | input, valid from about 206 ps before to 377 ps after the capturing edge of clk_1g5 at typical |
+| slot registers (clk_1g5) to the read register (clk) | crossing, at least 0.6 word cycle of margin by the retimer's latency window |
+| div_rst (clk) to the clk_1g5 registers | asynchronous clear, released while clk_1g5 is stopped |
+| alive bit (clk_1g5) to petrel_idle, stop (clk) to the write side, dec to petrel_rx | two-flip-flop synchronisers |
+| word, ready and the register port of petrel_tx against word_clk | word_clk is a register output of clk, so these are clk paths of one word cycle |
+
+## Verification
+
+The logic bench (tb/logic_bench.py, cocotb 2.1 with Icarus Verilog 13) runs petrel_tx, petrel_rx and their register blocks against model.frontend and the model's parameter sets (tests/cases/model_*.json). The bench plays the clocks, rx_div4 and the demux at the level of strobe edges, and the system at both register ports. The transmitter's half-words leave at its clk_1g5 edges, and each strobe edge reaches the receiver at a time set by the model's latency_words at the middle delay code, moved by the delay code and, for the falling edges, by the spacing. clk_1g5 of the receiver rises at strobe edges 5, 13, 21 and so on after div_rst falls and stops with the strobe. A lost pulse removes a rising and a falling edge. The decisions of each demux word come from the front end's pulse responses at the sampling instants of the codes in force, with both aggressors carrying the victim's bits delayed by 31 and 77 bits. A pytest test checks these decisions against frontend.slice.
+
+| case | parameter set | checks |
+|---|---|---|
+| training at each corner | model_tt_25c, model_ss_125c, model_ff_m40c | no failure bit; each trim leaves at most one trim step of offset; duty within one code of the code where the spacing changes sign; delay code within one code of the centre of the model's own earliest widest whole window; 64 data words after training delivered at exactly n |
+| mismatch | logic_mismatch (offsets +12 and -9 mV, detector offset 2 ps) | as above, the chopped search cancelling the detector's offset |
+| offset beyond the trim range | logic_offset (slicer a +70 mV) | trim a failure bit alone, trim a at -32, training completes |
+| eye straddling code 0 | logic_straddle (the fast set with code 0 moved to an eye centre) | code 0 passes and the whole later eye is chosen |
+| lost pulses | model_tt_25c, three pulses dropped during the duty search | training as above, then data, an idle request in mid-frame and a wake, every word delivered at exactly n |
+| idle in mid-frame | model_tt_25c | data, idle request in mid-frame, wake, 100 more cycles: no fill, flush or stale word delivered, every word sent delivered at exactly n |
+| latency | the codes trained at tt_25c, written as overrides | n = 5, 6, 7 and skews of -2 to +2 word cycles in eighths (99 cases), each with 20 data words, an idle request at a frame position that varies with the case, a wake and 24 more words |
+
+A data word counts as delivered only at local cycle c + n for the word taken at transmitter word edge c, once. failures counts the failed checks, latency_errors the latency cases with any word missing, repeated, early, late or extra, and wake_errors the words in error more than 64 word cycles after a wake. The bench also writes the typical corner's training trace (codes and PRBS7 errors against word cycles) as training_trace.csv in its run folder, and `python3 tb/logic_bench.py --plot doc/training_trace.png` draws it.
+
+The reset test (tb/reset_test.py) runs both blocks in Icarus, asserts reset with every clock stopped, reads every register address during and after reset, then runs all three clocks for 400 word cycles with q changing. It prints unknown_outputs, the number of the 15 output ports that are X or Z at any of its 432 samples.
+
+tests/faults/fault_logic.patch passes the receiver's idle request straight to its write side instead of on the word at frame position 4.
+
+petrel/train.py runs the same bench in a training-only mode for the lane bench: train(params, folder) resets both blocks, trains on that parameter set and returns the codes, the slip, the failure bits and the trace.
+
+## Results
+
+The figures below come from one run of `python3 tb/logic_bench.py --plot doc/training_trace.png` and one of `python3 tb/reset_test.py`, RTL in Icarus Verilog 13 against the model's front end (no transistors). At the time of the run only the typical parameter set, model_tt_25c.json, existed, so the two training cases of the slow and fast corners failed as missing, and logic_straddle.json was derived from the typical set instead of the fast one. `python3 tb/logic_cases.py` derives it from model_ff_m40c.json once that set exists.
+
+| figure | value |
+|---|---|
+| checks, failed checks | 344, 2 (model_ss_125c.json and model_ff_m40c.json missing) |
+| latency cases not exactly n | 0 of 99 |
+| words in error later than 64 word cycles after a wake | 0 |
+| unknown outputs during and after reset | 0 of 15, 432 samples |
+| CPU time of the logic bench | 77 s |
+| tb/run_retimer.sh, sweep and sensitivity cases | 102 passed, 0 failed |
+
+| case | trim_a | trim_b | dly | duty | slip | failure bits | word cycles |
+|---|---|---|---|---|---|---|---|
+| tt_25c | -1 | -1 | 36 | 22 | 3 | none | 3351 |
+| mismatch | -8 | 7 | 36 | 22 | 3 | none | 3786 |
+| offset beyond the trim range | -32 | 6 | 36 | 22 | 3 | trim a | 3751 |
+| straddle (typical set) | -1 | -1 | 28 | 22 | 4 | none | 3366 |
+| lost pulses | -1 | -1 | 36 | 22 | 3 | none | 3351 |
+
+With the fault patch applied to a copy, the same bench counted 53 failed checks and 50 latency cases in error, because the receiver stopped writing a frame before the flush frame.
+
+Generic synthesis with Yosys (`synth` after `read_slang rtl/*.sv`, no cell library) infers no latch. petrel_rx maps to about 2500 generic cells with 513 flip-flops (248 of them the FIFO slots) and petrel_tx to about 200 cells with 39 flip-flops. Neither block has been through the ASAP7 flow yet.
+
+![training at the typical corner](training_trace.png)
