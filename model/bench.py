@@ -1,0 +1,193 @@
+"""Model bench: measures the blocks at one corner, builds the parameter set and runs the lane's model on it."""
+import argparse
+import concurrent.futures
+import importlib
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import blocks, latency, retimer, stateye, training  # noqa: E402
+from model import params as parameter_set  # noqa: E402
+from model.frontend import FrontEnd  # noqa: E402
+from petrel import spice  # noqa: E402
+
+UI_PS = 1e12 / 12e9
+JITTER_RMS_PS = 1.5
+OFFSET_SIGMA_MV = 11.0
+PARALLEL = 2
+BLOCKS = {
+    "delay": ("delay_ps", "spacing_ps", "spacing_vs_delay_ps", "detector_offset_ps"),
+    "slicer": ("aperture_ps", "trim_mv", "offset_mv"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def block_provider(name):
+    """block_figures(corner, folder, seed) of benches/<name>.py."""
+    try:
+        module = importlib.import_module(name)
+    except ImportError as error:
+        raise BenchError(f"benches/{name}.py cannot be imported: {error}") from None
+    function = getattr(module, "block_figures", None)
+    if function is None:
+        raise BenchError(f"benches/{name}.py has no block_figures(corner, folder, seed)")
+    return function
+
+
+def block_figures(name, provider, corner, folder, seed):
+    figures = provider(corner, folder, seed=seed)
+    missing = [key for key in BLOCKS[name] if key not in figures]
+    if missing:
+        raise BenchError(f"the {name} block figures lack {missing}")
+    return {key: figures[key] for key in BLOCKS[name]}
+
+
+def wire_figures(corner, folder):
+    """Pulse responses, the strobe crossing and the static levels, two runs at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        levels = pool.submit(blocks.static_levels, corner, folder)
+        strobe = pool.submit(blocks.strobe_crossing, corner, folder)
+        divider = pool.submit(latency.divider_start, corner, folder)
+        levels, strobe, divider = levels.result(), strobe.result(), divider.result()
+    pulse = blocks.pulse_responses(corner, folder)
+    return pulse, strobe, levels, divider
+
+
+def command(corner, seed):
+    return f"python3 -m model.bench --corner {corner}" + (f" --seed {seed}" if seed is not None else "")
+
+
+def run(corner, folder, seed=None, providers=None):
+    """Measure the blocks at the corner and run the model: returns (params, figures)."""
+    folder = pathlib.Path(folder)
+    providers = {name: (providers or {}).get(name) or block_provider(name) for name in BLOCKS}
+    pulse, strobe_ps, levels, (first_edge, divider_ps) = wire_figures(corner, folder)
+    measured = {}
+    for name, provider in providers.items():
+        measured.update(block_figures(name, provider, corner, folder / name, seed))
+
+    low_mv = pulse.pop("low_mv")
+    values = {
+        "generated_by": command(corner, seed),
+        "corner": corner,
+        "seed": seed,
+        "ui_ps": UI_PS,
+        "vdd": spice.CORNERS[corner]["vdd"],
+        "ref_mv": round(levels["ref_mv"], 3),
+        "pulse": pulse,
+        "strobe_ps": round(strobe_ps, 3),
+        "latency_words": 1.0,
+        "jitter_rms_ps": JITTER_RMS_PS,
+        "offset_sigma_mv": OFFSET_SIGMA_MV,
+    }
+    values.update(measured)
+    values = parameter_set.validate(values)
+
+    # codes as the trainer would set them
+    front = FrontEnd(values)
+    trained = training.train(front)
+    if trained["failures"]:
+        raise BenchError(f"training on the model failed: {trained['failures']}")
+    code, duty = trained["dly"], trained["duty"]
+    duty_error = abs(front.spacing_ps(code, duty))
+
+    serialiser_ps = latency.serialiser_delay(corner, folder, strobe_ps, levels["ref_mv"])
+    words = latency.latency_words(serialiser_ps, strobe_ps, values["delay_ps"][code], first_edge, divider_ps)
+    values["latency_words"] = round(words, 4)
+    values = parameter_set.validate(values)
+
+    eye = stateye.statistical_eye(values)
+    steps = np.diff(values["delay_ps"])
+    trim_steps = np.diff(values["trim_mv"])
+    victim = np.array(pulse["victim_mv"])
+    figures = {
+        "latency_errors": len(retimer.latency_errors(words)),
+        "wake_errors": retimer.wake_errors(words),
+        "timing_margin_ui": stateye.timing_margin_ui(eye, duty_error, float(steps.max())),
+        "eye_height_1e12_mv": eye.height_mv,
+        "eye_width_1e12_ui": eye.width_ui,
+        "latency_words": words,
+        "duty_error_ps": duty_error,
+        "delay_code": code,
+        "duty_code": duty,
+        "trim_a": trained["trim_a"],
+        "trim_b": trained["trim_b"],
+        "strobe_ps": strobe_ps,
+        "serialiser_ps": serialiser_ps,
+        "divider_first_edge": first_edge,
+        "divider_ps": divider_ps,
+        "fill_edges": latency.fill_edges(),
+        "static_high_mv": levels["high_mv"],
+        "static_low_mv": low_mv,
+        "ref_mv": levels["ref_mv"],
+        "pulse_peak_mv": float(victim.max()),
+        "pulse_area_mv": float(victim.sum() * pulse["step_ps"] / UI_PS),
+        "aggressor_peak_mv": float(max(np.abs(a).max() for a in pulse["aggressor_mv"])),
+        "aperture_ps": values["aperture_ps"],
+        "delay_range_ps": values["delay_ps"][-1] - values["delay_ps"][0],
+        "max_delay_step_ps": float(steps.max()),
+        "max_trim_step_mv": float(trim_steps.max()),
+        "detector_offset_ps": values["detector_offset_ps"],
+        "uncalibrated_share": eye.uncalibrated,
+    }
+    parameter_set.save(values, folder / f"model_{corner}.json")
+    return values, figures
+
+
+def plot_bathtub(values, path, title):
+    """log10 BER against the sampling phase at the reference, from the statistical eye."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    eye = stateye.statistical_eye(values)
+    phase = (eye.phase_ps - eye.centre_ps) / eye.ui_ps
+    figure, axes = plt.subplots(figsize=(4.5, 3), dpi=100)
+    axes.plot(phase, np.log10(np.maximum(eye.ber, 1e-30)), color="tab:blue")
+    axes.axhline(np.log10(stateye.TARGET), color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlim(-0.8, 0.8)
+    axes.set_ylim(-16, 0)
+    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_ylabel("log10 BER")
+    axes.set_title(f"{title}: {eye.width_ui:.3f} UI at 1e-12", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--output", default=None, help="also write the parameter set here")
+    parser.add_argument("--plot", default=None, help="write the bathtub to this PNG")
+    args = parser.parse_args(argv)
+    corner = args.corner or spice.corner_name()
+    folder = spice.run_folder("model")
+    try:
+        values, figures = run(corner, folder, args.seed)
+    except (spice.SimulationError, parameter_set.ParameterError, BenchError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    if args.output:
+        parameter_set.save(values, args.output)
+    if args.plot:
+        plot_bathtub(values, args.plot, f"model, {corner}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = os.times()
+    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,90 @@
+"""The trainer's searches run on the front end: offset trim, deskew sweep and the chopped duty trim."""
+import numpy as np
+
+from model import params as parameter_set
+from petrel import measure
+
+SWEEP_BITS = 256
+MAX_SHIFT = 12
+MIDDLE = parameter_set.MID_CODE
+
+
+def trim_code(front, slicer):
+    """c = the lowest code with offset + trim[c] > 0, where the calibrated decision turns to 0."""
+    params = front.params
+    offset = params["offset_mv"][slicer]
+    codes = range(parameter_set.TRIM_LOW, -parameter_set.TRIM_LOW)
+    for code in codes:
+        if offset + params["trim_mv"][code - parameter_set.TRIM_LOW] > 0:
+            # no sign change when even the lowest code leaves the threshold above zero
+            return code, code == codes[0]
+    return codes[-1], True
+
+
+def error_free(front, code, duty, trims, bits, aggressors):
+    """True when both slicers' decisions equal the sent bits at one shift within MAX_SHIFT."""
+    decisions = front.slice(bits, code, duty, trims[0], trims[1], 0, aggressors)
+    compared = bits.size - MAX_SHIFT
+    return any(np.array_equal(decisions[:compared], bits[shift:shift + compared])
+               for shift in range(MAX_SHIFT + 1))
+
+
+def sweep(front, duty, trims, bits=None, aggressors=None):
+    """Pass or fail of every delay code, and the centre of the earliest widest window touching neither end."""
+    if bits is None:
+        bits = measure.prbs7(SWEEP_BITS)
+        aggressors = [np.roll(bits, 31), np.roll(bits, 77)]
+    passing = [error_free(front, code, duty, trims, bits, aggressors)
+               for code in range(parameter_set.CODES)]
+    return passing, choose_window(passing)
+
+
+def choose_window(passing):
+    """c = start + (length - 1) // 2 of the earliest longest passing run that touches neither end, or None."""
+    best_start = best_length = None
+    start = None
+    for code, good in enumerate(list(passing) + [False]):
+        if good and start is None:
+            start = code
+        elif not good and start is not None:
+            length = code - start
+            if start != 0 and code != len(passing) and (best_length is None or length > best_length):
+                best_start, best_length = start, length
+            start = None
+    if best_length is None:
+        return None
+    return best_start + (best_length - 1) // 2
+
+
+def duty_search(front, delay_code, chop, start):
+    """Code where dec xor chop changes sign, walking from start in the direction the first vote gives."""
+    first = front.duty_decision(delay_code, start, chop) ^ chop
+    step = -1 if first else 1
+    code = start
+    while 0 <= code + step < parameter_set.CODES:
+        code += step
+        if front.duty_decision(delay_code, code, chop) ^ chop != first:
+            return code, False
+    return code, True
+
+
+def duty_trim(front, delay_code, start=MIDDLE):
+    """d = (c0 + c1 + 1) >> 1 of the searches with chop low and high, so the detector offset cancels."""
+    low, failed_low = duty_search(front, delay_code, 0, start)
+    high, failed_high = duty_search(front, delay_code, 1, low)
+    return (low + high + 1) >> 1, failed_low or failed_high
+
+
+def train(front):
+    """Trim, sweep at the middle duty code, duty trim at the chosen code, and the second sweep."""
+    trims = [trim_code(front, slicer) for slicer in (0, 1)]
+    codes = [code for code, _ in trims]
+    _, first = sweep(front, MIDDLE, codes)
+    if first is None:
+        return dict(trim_a=codes[0], trim_b=codes[1], dly=None, duty=MIDDLE, failures=["deskew"])
+    duty, duty_failed = duty_trim(front, first)
+    _, final = sweep(front, duty, codes)
+    failures = [name for name, failed in (("trim_a", trims[0][1]), ("trim_b", trims[1][1]),
+                                          ("duty", duty_failed), ("deskew", final is None)) if failed]
+    return dict(trim_a=codes[0], trim_b=codes[1], dly=final if final is not None else first,
+                first_dly=first, duty=duty, failures=failures)

@@ -1,0 +1,134 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from model import agreement, bench, training  # noqa: E402
+from model.frontend import FrontEnd  # noqa: E402
+from petrel import measure  # noqa: E402
+from test_model_frontend import UI, simple_params  # noqa: E402
+from test_model_stateye import pulse_params  # noqa: E402
+
+
+# offset trim
+
+@pytest.mark.parametrize("offset, code", [(5.0, -3), (-5.0, 4), (0.0, 1)])
+def test_trim_takes_the_first_code_above_zero(offset, code):
+    front = FrontEnd(simple_params(offset_mv=[offset, -offset]))
+    assert training.trim_code(front, 0) == (code, False)
+
+
+def test_trim_beyond_the_range_is_flagged():
+    front = FrontEnd(simple_params(offset_mv=[-60.0, 60.0]))
+    assert training.trim_code(front, 0) == (31, True)
+    assert training.trim_code(front, 1) == (-32, True)
+
+
+# deskew
+
+@pytest.mark.parametrize("passing, centre", [
+    ([0, 1, 1, 0, 1, 1, 1, 0], 5),
+    ([1, 1, 1, 1, 0, 1, 1, 0], 5),
+    ([0, 1, 1, 0, 1, 1, 0, 0], 1),
+    ([0, 1, 1, 0, 1, 1, 1, 1], 1),
+    ([0, 1, 1, 1, 1, 0, 0, 0], 2),
+])
+def test_window_is_the_earliest_widest_touching_neither_end(passing, centre):
+    assert training.choose_window([bool(p) for p in passing]) == centre
+
+
+def test_window_touching_both_ends_fails():
+    assert training.choose_window([True] * 8) is None
+    assert training.choose_window([False] * 8) is None
+
+
+def test_sweep_finds_the_narrow_eye():
+    # a 40 ps wide pulse: codes pass where both slicers sample inside it
+    values = pulse_params()
+    time = np.arange(0, 500, 0.25)
+    values["pulse"]["victim_mv"] = np.where((time >= 120) & (time < 160), 200.0, 0.0).tolist()
+    values["spacing_vs_delay_ps"] = [0.0] * 64
+    values["spacing_ps"] = [0.0] * 64
+    front = FrontEnd(values)
+    passing, centre = training.sweep(front, 32, [0, 0])
+    phases = [(front.sample_times_ps(code, 32)[0] - 120) % UI for code in range(64)]
+    assert passing == [phase < 40 for phase in phases]
+    assert centre is not None and passing[centre]
+
+
+# duty trim
+
+@pytest.mark.parametrize("offset", [-2.0, 0.0, 2.0])
+def test_chopped_duty_trim_cancels_the_detector_offset(offset):
+    front = FrontEnd(simple_params(detector_offset_ps=offset))
+    duty, failed = training.duty_trim(front, 32)
+    assert not failed
+    assert abs(front.spacing_ps(32, duty)) <= 0.5
+    # one search alone stops where spacing + offset changes sign
+    single, _ = training.duty_search(front, 32, 0, 32)
+    assert front.spacing_ps(32, single) == pytest.approx(-offset, abs=0.5)
+
+
+def test_duty_search_reaching_an_end_is_flagged():
+    front = FrontEnd(simple_params(spacing_ps=[10.0 + 0.1 * c for c in range(64)]))
+    assert training.duty_trim(front, 32)[1]
+
+
+# agreement eye
+
+def test_agreement_eye_of_a_single_cursor():
+    bits = measure.prbs7(127)
+    eye = agreement.agreement_eye(pulse_params(), bits)
+    assert eye.height_v == pytest.approx(0.200, abs=1e-4)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.03)
+
+
+@pytest.mark.parametrize("post, height", [(30.0, 0.170), (-30.0, 0.170), (0.0, 0.200)])
+def test_agreement_eye_sees_the_postcursor(post, height):
+    bits = measure.prbs7(127)
+    eye = agreement.agreement_eye(pulse_params(post=post), bits, first=8, count=100)
+    assert eye.height_v == pytest.approx(height, abs=1e-4)
+
+
+def test_agreement_eye_adds_the_aggressor_patterns():
+    bits = measure.prbs7(127)
+    aggressors = [np.roll(bits, 31), np.roll(bits, 77)]
+    eye = agreement.agreement_eye(pulse_params(aggressor=10.0), bits, aggressors)
+    assert eye.height_v == pytest.approx(0.180, abs=1e-4)
+    quiet = agreement.agreement_eye(pulse_params(aggressor=10.0), bits, [np.zeros(127, int)] * 2)
+    assert quiet.height_v == pytest.approx(0.200, abs=1e-4)
+
+
+def test_agreement_eye_refuses_bad_input():
+    with pytest.raises(ValueError):
+        agreement.agreement_eye(pulse_params(), [0, 1, 2, 1])
+    with pytest.raises(ValueError):
+        agreement.agreement_eye(pulse_params(), measure.prbs7(20), first=10, count=20)
+
+
+# block figures
+
+def test_missing_block_provider_fails():
+    with pytest.raises(bench.BenchError):
+        bench.block_provider("no_such_bench")
+    with pytest.raises(bench.BenchError):
+        bench.block_provider("lane")
+
+
+def test_block_figures_must_be_complete(tmp_path):
+    def stand_in(corner, folder, seed=None):
+        return {"delay_ps": [1.0] * 64, "spacing_ps": [0.0] * 64, "spacing_vs_delay_ps": [0.0] * 64}
+
+    with pytest.raises(bench.BenchError):
+        bench.block_figures("delay", stand_in, "tt_25c", tmp_path, None)
+
+    def complete(corner, folder, seed=None):
+        return dict(stand_in(corner, folder), detector_offset_ps=1.5, extra=3)
+
+    figures = bench.block_figures("delay", complete, "tt_25c", tmp_path, 4)
+    assert sorted(figures) == sorted(bench.BLOCKS["delay"])

@@ -1,0 +1,146 @@
+# Lane model
+
+The lane model (package `model/`) stands for the wire, the two slicers, the strobe path, the duty detector and the FIFO retimer of one lane. It is built from short transistor runs of the blocks at one corner, so that training, long runs and error rates at 1e-12 can use it where a transistor simulation cannot. The trainer's SystemVerilog closes its loops around the model's front end, the lane bench compares the model's eye with the transistors' eye over the same bits, and the statistical eye gives the margins at 1e-12.
+
+## Parameter set
+
+One JSON object holds the model of one corner and mismatch seed. `model.params` loads, checks and writes it. A missing field, an unknown field, a wrong count of values, a value that is not a finite number, or a negative step fails. Generated sets name the command that wrote them in `generated_by`.
+
+| field | meaning |
+|---|---|
+| generated_by | the command that wrote the set |
+| corner, seed | the corner, and the mismatch seed or null for the nominal part |
+| ui_ps, vdd | unit interval (83.333 ps) and supply |
+| ref_mv | the slicers' reference, from the operating point of vref_div |
+| pulse.step_ps, pulse.start_ps | grid of the responses, from the launch reference |
+| pulse.victim_mv | victim's response at the slicer input to a one-UI pulse launched at 0, above the static low level |
+| pulse.aggressor_mv | each aggressor's response at the victim's far end to its own one-UI pulse |
+| strobe_ps | launch of a rising strobe edge to its crossing of the strobe receiver's reference |
+| delay_ps | 64 values, that crossing to the rising edge of sclk at the slicer pins |
+| aperture_ps | the slicer's sampling instant after its clock edge |
+| spacing_ps | 64 values over the duty code: rising edge of sclkb less rising edge of sclk less half a strobe period, at delay code 32 |
+| spacing_vs_delay_ps | 64 values over the delay code, the same spacing at duty code 32 |
+| trim_mv | 64 values for trim codes -32 to 31, the threshold shift of the trim DAC |
+| offset_mv | raw input-referred offsets of slicers a and b |
+| detector_offset_ps | the duty detector's own offset, in ps of spacing |
+| latency_words | path latency d, in word cycles |
+| jitter_rms_ps, offset_sigma_mv | the specification's 1.5 ps rms strobe jitter and 11 mV raw offset sigma |
+
+The launch reference is the instant at which the serialiser's last stage is driven across half the supply. Data and strobe leave the transmitter through identical serialisers, predrivers and drivers, so one reference serves both.
+
+## Front end
+
+`model.frontend.FrontEnd(params)` gives the decisions that the logic receives. The wire voltage at the slicer input is
+
+v(t) = sum_k b_k p(t - kT) + sum_a sum_k a_k q_a(t - kT)
+
+where p is the victim's pulse response, q_a the response of aggressor a, T the unit interval, and b_k, a_k the bits on the wires (zero outside the sequences and p zero outside its window). The strobe edge launched at bit boundary 2m clocks slicer a at t_a + 2mT and slicer b at t_b + 2mT, with
+
+t_a = strobe_ps + delay_ps[dly] + aperture_ps, t_b = t_a + T + s(duty, dly)
+
+s(duty, dly) = spacing_ps[duty] + spacing_vs_delay_ps[dly] - spacing_vs_delay_ps[32]
+
+A decision is 1 when v(t) - ref - offset - trim_mv[code] > 0, where v = ref when cal = 1. The duty detector's raw decision is 1 when (1 - 2 chop) s + detector_offset_ps > 0.
+
+| method | result |
+|---|---|
+| slice(bits, delay_code, duty_code, trim_a, trim_b, cal, aggressors) | r[j], with r[2m] from slicer a and r[2m+1] from slicer b |
+| duty_decision(delay_code, duty_code, chop) | the comparator's raw dec |
+| sample_times_ps(delay_code, duty_code) | (t_a, t_b) for the edge launched at 0 |
+| latency_bits(delay_code) | L = ceil(max(t_a, t_b - T) / T): decision r[j] is taken before bit boundary j + L |
+| waveform_mv(bits, times, aggressors) | v(t) at the given times |
+
+## Measurements
+
+The model bench (`python3 -m model.bench --corner C`) measures the wire and the path latency itself and takes the strobe path's and the slicer's figures from the delay bench's and the slicer bench's `block_figures(corner, folder, seed)`.
+
+| figure | run |
+|---|---|
+| pulse responses | four transients of 1.7 ns (700 ps for the aggressors): a one-UI pulse on the victim, on each aggressor, and on none. Each wire has a source through 100 ohm with a 15 ps edge, a 5-fin inverter (the serialiser's last stage), tx_predriver and tx_driver, then channel3. The victim ends in rx_lane with 6 GHz clocks on its slicers, the aggressors in rx_term and 5 fF. The run with no pulse is subtracted, which removes the slicers' kickback. |
+| strobe_ps | the strobe's own source, predriver and driver, channel1 and rx_strobe, toggling at 6 GHz; the fifth and sixth rising crossings of the receiver's reference, which must agree within 1 ps |
+| static levels | operating point of the victim held high and of vref_div |
+| divider start | rx_div4 with its eight lanes' demux pins and the spine wire, cleared, then clocked; the clk edge j0 after which clk_1g5 first rises, and the delay T_div |
+| serialiser latency | tx_lane from reset with one word after idle words (data 1 at bit 0, strobe 10101010); the time T_ser from the clk_1g5 edge that launched it to the launch of its first strobe edge, found from that edge's crossing at the far end less strobe_ps |
+
+The path latency is
+
+d = (T_ser + strobe_ps + delay_ps[dly] + T_div) / T_word + (j0 + 8 F) / 8 - 8
+
+where F is FILL_EDGES of petrel_rx, read from the RTL: the retimer writes on every second rising edge of rx_div4's clk_1g5, four strobe periods apart, and its tick F stores the first data word, launched 8 words after the fill frame's first. The delay code is the one that the trainer's searches, run on the front end, choose. The lane clock buffer between the spine and the slicer pins is counted in delay_ps, although rx_div4 sits on the spine, so d comes out late by that buffer's delay (about 0.01 word cycle).
+
+## Training emulation
+
+`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest longest passing run that touches neither end. The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended, and takes (c0 + c1 + 1) / 2 rounded down. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result.
+
+## Statistical eye
+
+`model.stateye.statistical_eye` computes the bit error ratio at each sampling phase t and threshold theta around the main cursor:
+
+BER(theta, t) = (P(v1 - r < theta) + P(v0 - r > theta)) / 2
+
+v1 and v0 are the voltages for a sent 1 and 0, the main cursor plus every other victim cursor and every aggressor cursor, each bit fair and independent, convolved exactly on a 0.05 mV grid. r is the residual slicer offset after trim. A raw offset x drawn from a Gaussian of the stated 11 mV sigma trims to the first code c with x + trim[c] > 0, which leaves r = x + trim[c] uniform over (0, step] within each step of the measured DAC, weighted by the Gaussian. The spread of r is therefore the measured steps with their nonlinearity, at most the largest step. Parts beyond the DAC's range end at an end code with the calibration failure bit set and are left out, and their share is reported. The strobe jitter, 1.5 ps rms and Gaussian to 8 sigma, is mixed into the phase on a 0.5 ps grid.
+
+| figure | definition |
+|---|---|
+| eye_height_1e12_mv | the longest range of thresholds with BER at most 1e-12, at the best phase |
+| eye_width_1e12_ui | the range of phases with BER at most 1e-12 at theta = ref, ends interpolated in log BER |
+| timing_margin_ui | (eye width at 1e-12 - duty error - half the largest delay step) / T |
+
+The jitter is inside the width, so the margin follows the timing budget of the architecture. The bathtub below is from the tt_25c run listed under Results.
+
+![bathtub at tt_25c](bathtub.png)
+
+## Agreement eye
+
+`model.agreement.agreement_eye(params, bits, aggressor_bits, first, count, threshold_mv)` superposes the pulse responses over the lane's own bit sequence and aggressor patterns, on a 0.5 ps grid, and folds bits[first:first + count] with `petrel.measure.eye_opening`, the function that the lane bench applies to the transistors' waveform. The bit boundary comes from the waveform's own crossings of the reference (`petrel.measure.bit_boundary`). The height is in volts, like the lane's.
+
+## Retimer
+
+`model.retimer` follows the retimer word by word. The transmitter's edge c launches word c, and write edges come at c + d. After reset or wake the write side counts the fill frame's 8 edges, then writes the first data word to slot 0 and each next word to the next slot with its toggle flag, and stops at the first flush word. Receiver edge j, at j + s, reads slot (j - n) mod 8 and takes the word when its flag differs from the one last seen there. A read finds the slot's last write that came at least the setup window u before it. A write to the slot being read from u before the read to the hold window h after it leaves the read undecided, which counts as an error. Both windows are 0.15 word cycle (200 ps), the architecture's allowance, so the window for d is 1.15 < d < 2.85.
+
+| figure | definition |
+|---|---|
+| latency_errors | of the 99 cases (n from 5 to 7, skew from -2 to +2 word cycles in eighths), those in which a data word of a burst of 64 is not delivered exactly n word cycles after its launch, or a fill, flush or repeated word is delivered |
+| wake_errors | words in error at receiver cycles later than 64 word cycles after a wake, summed over the 99 cases, with a burst of 64 words, two idle frames and a second burst of 64 words that starts on a frame boundary |
+
+A d outside the window, a write enable one edge early or late, a wake that does not re-enumerate the write side and a burst that does not start on a frame boundary each give errors in the tests.
+
+## Results
+
+The figures below come from `model.bench.run` at each corner on the schematic netlists as they stood in the working tree, with stand-ins for the block figures that the delay and slicer benches did not give yet. At ff_m40c the transmitter bench's pin run did not converge, so the clock pin charges of the serialisers that tx_lane does not simulate were taken at tt_25c. delay_ps was linear over the delay bench's recorded code 0 delay and range, spacing_vs_delay_ps was its recorded duty error at every code, spacing_ps over the duty code was taken as 0.3 ps a code, the detector offset as 0, and aperture_ps and trim_mv (linear between the measured ends) came from the slicer unit bench's recorded figures. The pulse responses, strobe crossing, levels, divider start and serialiser latency were simulated at each corner. The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12, and no bit was simulated for them.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| latency errors, cases of 99 | 0 | 0 | 0 |
+| wake errors, words | 0 | 0 | 0 |
+| timing margin at 1e-12, UI | 0.669 | 0.660 | 0.673 |
+| eye height at 1e-12, mV | 223.3 | 213.3 | 206.0 |
+| eye width at 1e-12, UI | 0.688 | 0.683 | 0.692 |
+| path latency d, word cycles | 2.575 | 2.624 | 2.524 |
+| trained delay code | 35 | 29 | 31 |
+| duty error after trim (stand-in spacing), ps | 0.04 | 0.12 | 2.524UTY |
+| strobe_ps | 61.3 | 70.0 | 55.5 |
+| serialiser latency T_ser, ps | 1383.9 | 1338.2 | 1413.0 |
+| rx_div4 start: clk edge, delay in ps | 2, 44.6 | 2, 65.0 | 2.524IV |
+| static high level, mV | 261.4 | 255.0 | 263.2 |
+| reference, mV | 126.5 | 120.2 | 132.8 |
+| pulse peak, mV | 247.7 | 246.8 | 243.2 |
+| pulse area, mV | 249.6 | 250.5 | 244.5 |
+| aggressor peak at the victim, mV | 12.4 | 13.9 | 11.4 |
+| CPU time of the runs, s | 322 | 262 | 261 |
+
+The pulse area (the sum of the victim's cursors) falls about 12 mV short of the static high level at tt_25c. About 5 mV of that is the wire's slow approach to its DC level, which goes on beyond the 1.2 ns window, and the rest is the pulse coming out narrower than a UI through the driver. A long run of ones therefore sits a few millivolts lower in the model than on the wire, which lowers the model's levels of both symbols alike and leaves the eye height nearly unchanged.
+
+d lies inside the retimer's window at every corner, but above the 2 word cycles that the specification allows for serialiser, wire and deserialiser, because the serialiser alone takes T_ser, about one word cycle, from the word-clock edge to the first bit, and the write tick F = 9 comes one word cycle after the fill frame.
+
+The agreement eye over the lane bench's 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits) with the sets above is 237.6, 234.1 and 230.7 mV high and 0.929, 0.924 and 0.932 UI wide at tt_25c, ss_125c and ff_m40c. The transistor column of the comparison is filled in by the lane bench, which prints both eyes.
+
+| eye over the lane's bits | model | transistors |
+|---|---|---|
+| height at tt_25c, mV | 237.6 | from the lane bench |
+| height at ss_125c, mV | 234.1 | from the lane bench |
+| height at ff_m40c, mV | 230.7 | from the lane bench |
+
+## Not done
+
+The strobe path's and the slicer's block figures at each corner (delay over 64 codes, spacing over the duty and delay codes, the detector offset, aperture, the trim DAC and the raw offsets) were not measured by this bench, because the delay and slicer benches' `block_figures` did not exist yet. The model's wire figures do not depend on them. The drift of supply and temperature after training that the kept codes tolerate has not been computed.
