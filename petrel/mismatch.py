@@ -25,11 +25,25 @@ def subckt_text(netlist, name):
     return lines[start:end + 1]
 
 
+LANE_CELLS = ("slicer_a", "slicer_b", "strobe_rx", "duty_det")
+
+
+def lane_seed(seed, cell):
+    """Seed of one mismatched cell of the lane whose own seed is given, so that each cell draws apart."""
+    if cell not in LANE_CELLS:
+        raise ValueError(f"no lane cell {cell}; the lane's mismatched cells are {LANE_CELLS}")
+    return (seed, LANE_CELLS.index(cell) + 1)
+
+
 def draw(seed, devices, sigma_fin=SIGMA_FIN):
-    """Threshold shift of each device, in volts: a normal draw of sigma_fin / sqrt(nfin)."""
-    if seed < 0:
-        raise ValueError("seed must not be negative")
-    generator = np.random.default_rng(seed)
+    """Threshold shift of each device, in volts: a normal draw of sigma_fin / sqrt(nfin).
+
+    seed is an integer, or a tuple of integers such as lane_seed() gives.
+    """
+    parts = seed if isinstance(seed, tuple) else (seed,)
+    if not parts or any(int(part) != part or part < 0 for part in parts):
+        raise ValueError("seed must be a non-negative integer or a tuple of them")
+    generator = np.random.default_rng(list(parts) if len(parts) > 1 else parts[0])
     return {name: float(generator.standard_normal() * sigma_fin / np.sqrt(nfin)) for name, nfin in devices}
 
 
@@ -72,3 +86,12 @@ def mismatched(netlist, cell, new_name, seed, sigma_fin=SIGMA_FIN):
         else:
             out.append(line)
     return "\n".join(out) + "\n", shifts
+
+
+def rename_instance(level, instance, cell, new_cell):
+    """A SPICE level with one instance switched from cell to new_cell, for a mismatched copy."""
+    pattern = re.compile(rf"^(\s*{re.escape(instance)}\s.*\s){re.escape(cell)}(\s|$)", re.I | re.M)
+    renamed, count = pattern.subn(rf"\g<1>{new_cell}\g<2>", level)
+    if count != 1:
+        raise ValueError(f"instance {instance} of {cell} found {count} times")
+    return renamed

@@ -58,3 +58,25 @@ def test_missing_cell_or_fins_fail():
         mismatch.mismatched(".subckt bad a\nNM1 a a 0 0 nmos_rvt l=21n\n.ends\n", "bad", "x", seed=1)
     with pytest.raises(ValueError):
         mismatch.mismatched(".subckt open a\nNM1 a a 0 0 nmos_rvt l=21n nfin=1\n", "open", "x", seed=1)
+
+
+def test_lane_cells_draw_apart_and_repeat():
+    devices = [("a", 1), ("b", 2)]
+    a = mismatch.draw(mismatch.lane_seed(3, "slicer_a"), devices)
+    b = mismatch.draw(mismatch.lane_seed(3, "slicer_b"), devices)
+    assert a != b
+    assert a == mismatch.draw(mismatch.lane_seed(3, "slicer_a"), devices)
+    assert a != mismatch.draw(3, devices)
+    with pytest.raises(ValueError):
+        mismatch.lane_seed(3, "demux")
+    with pytest.raises(ValueError):
+        mismatch.draw(-1, devices)
+
+
+def test_rename_instance_switches_one_instance():
+    level = ".subckt lane x y\nXsa x y clk slicer\nXsb x y clkb slicer\n.ends\n"
+    renamed = mismatch.rename_instance(level, "Xsb", "slicer", "slicer_b1")
+    assert "Xsa x y clk slicer\n" in renamed
+    assert "Xsb x y clkb slicer_b1\n" in renamed
+    with pytest.raises(ValueError):
+        mismatch.rename_instance(level, "Xsc", "slicer", "slicer_c")
