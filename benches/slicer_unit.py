@@ -14,13 +14,14 @@ START = 20e-12
 REF = 0.13
 STEP = 0.5e-12
 RAMP = 10e-12
-CHUNK = 24
+CHUNK = 40
 MOVES = 8
 
-# per-device threshold sigma is SIGMA_FIN / sqrt(nfin), set once so that the 20 seeds give 11 mV at tt_25c
-SIGMA_FIN = 0.0172
-SEEDS = range(1, 21)
-OFFSET_DEVICES = {"dvt_in": 10, "dvt_ref": 10, "dvt_pa": 8, "dvt_pb": 8, "dvt_na": 6, "dvt_nb": 6}
+# decisions need no finer step than this, edge timing needs STEP
+DECISION_STEP = 2e-12
+
+# a decision is read this long after its clock edge, twice the clock-to-q delay at ss_125c
+READ_AFTER = 110e-12
 
 
 def edge_time(cycle):
@@ -29,12 +30,6 @@ def edge_time(cycle):
 
 def code_bits(code):
     return [(code >> i) & 1 for i in range(6)]
-
-
-def draw(seed):
-    generator = np.random.default_rng(seed)
-    return {name: float(generator.standard_normal() * SIGMA_FIN / np.sqrt(nfin))
-            for name, nfin in OFFSET_DEVICES.items()}
 
 
 def pwl_text(points):
@@ -50,32 +45,62 @@ def input_wave(values, ramp=10e-12):
     return points
 
 
-def instance_lines(k, vin, code=0, cal=0, dvt=None, own_clock=False):
-    bits = ["vdd" if b else "0" for b in code_bits(code)]
-    source = pwl_text(vin) if isinstance(vin, list) else f"{vin:.6f}"
-    params = " ".join(f"{name}={value:.6g}" for name, value in (dvt or {}).items())
+def code_sources(k, changes, edge=20e-12):
+    """Trim bit sources of instance k for a code that changes at the given (time, code) points."""
+    lines, nets = [], []
+    for bit in range(6):
+        level = code_bits(changes[0][1])[bit]
+        points = [(0.0, level)]
+        for time, code in changes[1:]:
+            after = code_bits(code)[bit]
+            if after != level:
+                points += [(time - edge / 2, level), (time + edge / 2, after)]
+                level = after
+        values = " ".join(f"{t:.6e} {'{vdd}' if v else '0'}" for t, v in points)
+        lines.append(f"vt{k}_{bit} t{k}_{bit} 0 pwl({values})")
+        nets.append(f"t{k}_{bit}")
+    return lines, nets
+
+
+def instance_lines(k, vin, code=0, cal=0, cell="slicer", own_clock=False):
+    """One slicer with its sources and loads.
+
+    vin is a level, a list of PWL points, or the name of a shared source node. code is a
+    code or a list of (time, code) changes starting at time 0.
+    """
+    if isinstance(code, list):
+        lines, bits = code_sources(k, code)
+    else:
+        lines, bits = [], ["vdd" if b else "0" for b in code_bits(code)]
+    if isinstance(vin, str):
+        source, node = [], vin
+    else:
+        source, node = [f"vin{k} ins{k} 0 {pwl_text(vin) if isinstance(vin, list) else f'{vin:.6f}'}"], f"ins{k}"
     clock = f"clks{k}" if own_clock else "clks"
-    lines = [
-        f"vin{k} ins{k} 0 {source}",
-        f"rin{k} ins{k} in{k} {{25*rscale}}",
+    lines += source + [
+        f"rin{k} {node} in{k} {{25*rscale}}",
         f"rref{k} refs ref{k} {{600*rscale}}",
         f"cref{k} ref{k} 0 {{200f*cscale}}",
         f"rclk{k} {clock} clk{k} {{50*rscale}}",
-        f"x{k} in{k} ref{k} clk{k} {'vdd' if cal else '0'} {' '.join(bits)} q{k} qb{k} vdd 0 slicer {params}",
+        f"x{k} in{k} ref{k} clk{k} {'vdd' if cal else '0'} {' '.join(bits)} q{k} qb{k} vdd 0 {cell}",
         f"cq{k} q{k} 0 {{1f*cscale}}",
         f"cqb{k} qb{k} 0 {{1f*cscale}}",
         f"cwq{k} q{k} 0 {{wire_c*cscale}}",
         f"cwqb{k} qb{k} 0 {{wire_c*cscale}}",
+
+        # the run starts from zero, with the reference's decoupling already charged
+        f".ic v(ref{k})={REF}",
     ]
     if own_clock:
         lines.insert(0, f"vclk{k} clks{k} 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
     return lines
 
 
-def deck_text(corner, body, analysis, probes, wire_c="0.15f", supply=None):
+def deck_text(corner, body, analysis, probes, wire_c="0.15f", supply=None, cells=""):
     return "\n".join([
         spice.header_text(corner),
         spice.netlist_text(["slicer"]),
+        cells,
         f".param wire_c={wire_c}",
         supply or f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
         f"vclk clks 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
@@ -91,16 +116,23 @@ def deck_text(corner, body, analysis, probes, wire_c="0.15f", supply=None):
 
 
 class Bench:
-    def __init__(self, corner, work, wire_c="0.15f"):
+    def __init__(self, corner, work, wire_c="0.15f", cells=""):
         self.corner = corner
         self.work = pathlib.Path(work)
         self.vdd = spice.CORNERS[corner]["vdd"] if corner in spice.CORNERS else 0.7
         self.wire_c = wire_c
+        self.cells = cells
         self.runs = 0
 
-    def transient(self, name, body, cycles, probes):
-        stop = edge_time(cycles) - 2e-12
-        deck = deck_text(self.corner, body, f"tran {STEP} {stop}", probes, self.wire_c)
+    def transient(self, name, body, cycles, probes, step=STEP, stop=None):
+        """A run from zero supply, to just before edge `cycles` unless a stop time is given.
+
+        The operating point is skipped (uic), because with many latches in one deck
+        ngspice reaches it only after failed gmin and source stepping.
+        """
+        stop = stop or edge_time(cycles) - 2e-12
+        analysis = f"tran {STEP} {stop} 0 {step} uic"
+        deck = deck_text(self.corner, body, analysis, probes, self.wire_c, cells=self.cells)
         folder = self.work / name
         spice.run(deck, folder)
         self.runs += 1
@@ -108,20 +140,21 @@ class Bench:
         spice.check_end(waves, stop)
         return waves
 
-    def decisions(self, name, cases, cycles):
+    def decisions(self, name, cases, cycles, step=DECISION_STEP):
         """Last decision of each case, each case a dict of instance_lines arguments."""
         found = []
         for start in range(0, len(cases), CHUNK):
             chunk = cases[start:start + CHUNK]
             body = [line for k, case in enumerate(chunk) for line in instance_lines(k, **case)]
             probes = [f"v(q{k},qb{k})" for k in range(len(chunk))]
-            waves = self.transient(f"{name}_{start // CHUNK}", body, cycles, probes)
-            sample = edge_time(cycles) - 4e-12
+            sample = edge_time(cycles - 1) + READ_AFTER
+            waves = self.transient(f"{name}_{start // CHUNK}", body, cycles, probes, step, stop=sample + 2e-12)
             for k in range(len(chunk)):
                 found.append(np.interp(sample, waves["time"], waves[f"v(q{k},qb{k})"]) > 0)
         return found
 
-    def thresholds(self, name, cases, low=-0.1, high=0.1, points=6, rounds=3, centres=None):
+    def thresholds(self, name, cases, low=-0.1, high=0.1, points=6, rounds=3, centres=None, cycles=2,
+                   step=DECISION_STEP):
         """Input offset (V) at which q turns from 0 to 1, found by parallel bisection."""
         centres = centres or [0.0 for _ in cases]
         brackets = [[centre + low, centre + high] for centre in centres]
@@ -136,7 +169,7 @@ class Bench:
                     for v in np.linspace(a, b, points + 2)[1:-1]:
                         trials.append(dict(case, vin=REF + float(v)))
                         owners.append(index)
-            ones = self.decisions(f"{name}_r{trial}", trials, cycles=2)
+            ones = self.decisions(f"{name}_r{trial}", trials, cycles, step)
             trial += 1
             for index in sorted(set(owners)):
                 a, b = brackets[index]
@@ -165,49 +198,6 @@ class Bench:
                 brackets[index] = [grid[first - 1], grid[first]]
                 done[index] += 1
         return [(a + b) / 2 for a, b in brackets]
-
-    def flip_codes(self, name, dvts, guesses=None):
-        """With cal = 1, the lowest code whose decision is 0 for each mismatch draw."""
-        guesses = guesses or [0 for _ in dvts]
-
-        # codes -33 and 32 stand in for the ends, known to decide 1 and 0
-        known = [{-33: True, 32: False} for _ in dvts]
-        trial = 0
-        while True:
-            trials, owners = [], []
-            for index, seen in enumerate(known):
-                for code in self.next_codes(seen, guesses[index]):
-                    trials.append(dict(vin=REF, code=code, cal=1, dvt=dvts[index]))
-                    owners.append((index, code))
-            if not trials:
-                break
-            ones = self.decisions(f"{name}_{trial}", trials, cycles=2)
-            trial += 1
-            for (index, code), one in zip(owners, ones):
-                known[index][code] = one
-        return [self.flip_bracket(seen)[1] for seen in known]
-
-    @staticmethod
-    def flip_bracket(seen):
-        """The lowest code known to decide 0 and the highest code below it known to decide 1."""
-        zero = min(code for code, one in seen.items() if not one)
-        one = max(code for code, one in seen.items() if one and code < zero)
-        return one, zero
-
-    def next_codes(self, seen, guess, width=7):
-        """Codes to try next: a window around the guess, then steps of a window towards the flip."""
-        one, zero = self.flip_bracket(seen)
-        gap = list(range(one + 1, zero))
-        if len(gap) <= width:
-            return gap
-        if one == -33 and zero == 32:
-            first = min(max(guess - width // 2, -32), 32 - width)
-            return list(range(first, first + width))
-        if zero == 32:
-            return gap[:width]
-        if one == -33:
-            return gap[-width:]
-        return sorted({gap[int(round(i))] for i in np.linspace(0, len(gap) - 1, width)})
 
     def decision_test(self, amplitude=2e-3):
         pattern = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0]
@@ -259,7 +249,7 @@ class Bench:
                 points = [(0.0, REF - amplitude), (centre - ramp / 2, REF - amplitude),
                           (centre + ramp / 2, REF + amplitude)]
                 cases.append(dict(vin=points))
-            ones = self.decisions(f"aperture_r{round_}", cases, cycles=2)
+            ones = self.decisions(f"aperture_r{round_}", cases, cycles=2, step=STEP)
             row = list(ones)
 
             # the earliest step must decide 1 and the latest 0, else the aperture is outside the grid
@@ -307,7 +297,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--work")
-    parser.add_argument("--parts", default="decision,aperture,trim,cap,mismatch,raw")
+    parser.add_argument("--parts", default="decision,aperture,trim,cap")
     parser.add_argument("--wire-c", default="0.15f")
     args = parser.parse_args()
     work = args.work or (os.environ.get("SIGNOFF_DIR") or spice.run_folder(f"slicer_unit_{args.corner}"))
@@ -340,32 +330,6 @@ def main():
 
     if "cap" in parts:
         figures.update(bench.capacitance())
-
-    if "mismatch" in parts:
-        dvts = [draw(seed) for seed in SEEDS]
-        figures["mismatch_seeds"] = len(dvts)
-        guesses = None
-        if "raw" in parts:
-            raw = np.array(bench.thresholds("raw", [dict(dvt=d) for d in dvts], low=-0.048, high=0.048,
-                                            points=5))
-            figures["raw_offset_sigma_mv"] = float(np.std(raw, ddof=1) * 1e3)
-            figures["raw_offset_mean_mv"] = float(np.mean(raw) * 1e3)
-            figures["raw_offset_worst_mv"] = float(np.max(np.abs(raw)) * 1e3)
-
-            # start the code search near the code that cancels the raw offset
-            guesses = [-int(round(offset / 1.5e-3)) for offset in raw]
-        flips = bench.flip_codes("search", dvts, guesses)
-
-        # the trained code is the first code, counting up, whose decision at zero input is 0
-        trained = [dict(code=min(c, 31), dvt=d) for c, d in zip(flips, dvts)]
-        after = np.array(bench.thresholds("residual", trained, low=-0.004, high=0.004, points=5, rounds=2))
-        figures["residual_offset_mv"] = float(np.max(np.abs(after)) * 1e3)
-        figures["trim_codes_at_end"] = sum(1 for c in flips if c <= -32 or c >= 32)
-        for seed, code, offset in zip(SEEDS, flips, after):
-            print(f"# seed {seed}: trained code {code}, residual {offset * 1e3:.2f} mV")
-        if "raw" in parts:
-            for seed, offset in zip(SEEDS, raw):
-                print(f"# seed {seed}: raw offset {offset * 1e3:.2f} mV")
 
     figures["simulations"] = bench.runs
     for name, value in figures.items():

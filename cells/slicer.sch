@@ -72,37 +72,37 @@ C {lab_pin.sym} -20 -200 0 0 {name=l34 lab=clkb}
 C {lab_pin.sym} 20 -230 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 20 -200 0 1 {name=l36 lab=vdd}
 T {integration speed at the slow corner} -60 -160 0 0 0.2 0.2 {}
-C {pmos.sym} -150 50 0 0 {name=MPin flavour=rvt l=21n nfin=10 extra="delvtrand=\{dvt_in\}"}
+C {pmos.sym} -150 50 0 0 {name=MPin flavour=rvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} -130 80 0 0 {name=l37 lab=xa}
 C {lab_pin.sym} -170 50 0 0 {name=l38 lab=inp}
 C {lab_pin.sym} -130 20 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} -130 50 0 1 {name=l40 lab=vdd}
 T {integration speed at the slow corner} -210 90 0 0 0.2 0.2 {}
-C {pmos.sym} 150 50 0 0 {name=MPref flavour=rvt l=21n nfin=10 extra="delvtrand=\{dvt_ref\}"}
+C {pmos.sym} 150 50 0 0 {name=MPref flavour=rvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 170 80 0 0 {name=l41 lab=xb}
 C {lab_pin.sym} 130 50 0 0 {name=l42 lab=inn}
 C {lab_pin.sym} 170 20 0 0 {name=l43 lab=tail}
 C {lab_pin.sym} 170 50 0 1 {name=l44 lab=vdd}
 T {integration speed at the slow corner} 90 90 0 0 0.2 0.2 {}
-C {pmos.sym} -150 300 0 0 {name=MPa flavour=slvt l=21n nfin=8 extra="delvtrand=\{dvt_pa\}"}
+C {pmos.sym} -150 300 0 0 {name=MPa flavour=slvt l=21n nfin=8 extra=""}
 C {lab_pin.sym} -130 330 0 0 {name=l45 lab=oa}
 C {lab_pin.sym} -170 300 0 0 {name=l46 lab=ob}
 C {lab_pin.sym} -130 270 0 0 {name=l47 lab=xa}
 C {lab_pin.sym} -130 300 0 1 {name=l48 lab=vdd}
 T {regeneration with the nmos pair} -210 340 0 0 0.2 0.2 {}
-C {pmos.sym} 150 300 0 0 {name=MPb flavour=slvt l=21n nfin=8 extra="delvtrand=\{dvt_pb\}"}
+C {pmos.sym} 150 300 0 0 {name=MPb flavour=slvt l=21n nfin=8 extra=""}
 C {lab_pin.sym} 170 330 0 0 {name=l49 lab=ob}
 C {lab_pin.sym} 130 300 0 0 {name=l50 lab=oa}
 C {lab_pin.sym} 170 270 0 0 {name=l51 lab=xb}
 C {lab_pin.sym} 170 300 0 1 {name=l52 lab=vdd}
 T {regeneration with the nmos pair} 90 340 0 0 0.2 0.2 {}
-C {nmos.sym} -150 550 0 0 {name=MNa flavour=slvt l=21n nfin=6 extra="delvtrand=\{dvt_na\}"}
+C {nmos.sym} -150 550 0 0 {name=MNa flavour=slvt l=21n nfin=6 extra=""}
 C {lab_pin.sym} -130 520 0 0 {name=l53 lab=oa}
 C {lab_pin.sym} -170 550 0 0 {name=l54 lab=ob}
 C {lab_pin.sym} -130 580 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} -130 550 0 1 {name=l56 lab=vss}
 T {regeneration with the pmos pair} -210 590 0 0 0.2 0.2 {}
-C {nmos.sym} 150 550 0 0 {name=MNb flavour=slvt l=21n nfin=6 extra="delvtrand=\{dvt_nb\}"}
+C {nmos.sym} 150 550 0 0 {name=MNb flavour=slvt l=21n nfin=6 extra=""}
 C {lab_pin.sym} 170 520 0 0 {name=l57 lab=ob}
 C {lab_pin.sym} 130 550 0 0 {name=l58 lab=oa}
 C {lab_pin.sym} 170 580 0 0 {name=l59 lab=vss}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname dvt_in=@dvt_in dvt_ref=@dvt_ref dvt_pa=@dvt_pa dvt_pb=@dvt_pb dvt_na=@dvt_na dvt_nb=@dvt_nb"
-template="name=x1 dvt_in=0 dvt_ref=0 dvt_pa=0 dvt_pb=0 dvt_na=0 dvt_nb=0"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}

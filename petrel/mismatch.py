@@ -5,7 +5,7 @@ import numpy as np
 
 # per-device threshold sigma is SIGMA_FIN / sqrt(nfin), set once so that the 20 slicer
 # seeds give 11 mV of raw offset at tt_25c
-SIGMA_FIN = 0.0172
+SIGMA_FIN = 0.0163
 SEEDS = tuple(range(1, 21))
 
 _DEVICE = re.compile(r"^(N\S*)(\s.*)$", re.I)

@@ -17,24 +17,15 @@ The input pair, the cross-coupled pair and the clock inverter are sized for spee
 | qb | out | complement of q |
 | vdd, vss | supply | |
 
-The symbol adds six mismatch parameters, all 0 by default. Each is the delvtrand of one device and shifts the input-referred threshold as the table shows at tt_25c. A positive delvtrand makes an ASAP7 device stronger for both polarities: +30 mV raised a pmos_rvt's current 1.9 times at a gate-source voltage of -0.3 V.
-
-| parameter | device | nfin | threshold shift for +10 mV |
-|---|---|---|---|
-| dvt_in | input transistor on `in` | 10 | +9.7 mV |
-| dvt_ref | input transistor on `ref` | 10 | -9.7 mV |
-| dvt_pa | cross-coupled pmos on the `in` side | 8 | +3.9 mV |
-| dvt_pb | cross-coupled pmos on the `ref` side | 8 | -3.9 mV |
-| dvt_na | cross-coupled nmos on the `in` side | 6 | -1.6 mV |
-| dvt_nb | cross-coupled nmos on the `ref` side | 6 | +1.5 mV |
-
 ## Offset trim
 
 The trim DAC is a set of binary-weighted PMOS varactors on the two integrating nodes, the drains of the input pair. Each varactor's gate is on the node and its source and drain are a trim bit. With the bit high the channel is inverted while the node is low, which is the integration phase, and the varactor adds its full gate capacitance. With the bit low it adds only its overlap. Bits t0 to t4 load the `ref` side with 1, 2, 4, 8 and 16 fins, which slows that side and raises the threshold. The sign bit t5 loads the `in` side with 32 fins, which lowers it by 32 steps, so the two's complement code needs no decoder. Every varactor has a dummy of the same size on the other node, with its source and drain at vss, so the two nodes match at code 0.
 
 Varactors were chosen over the alternatives for two reasons. A weighted current or differential pair cannot be made finer than one fin, and one fin beside the 10-fin input pair would be a step of several millivolts. A switched capacitor has its own inner net, which carries the 0.15 fF wire estimate and would swamp a unit of a few tens of attofarads. A varactor has no inner net, and its weights are exact fin counts.
 
-The DAC is not linear, and its largest step is over 2 mV at every corner. A varactor's effect falls as the capacitance already on its node grows, so the step is largest from code -32 to -31, where the `in` side carries the sign varactor and the `ref` side nothing, and from 0 to 1, where both sides are lightest. It is smallest near code 31. A DAC that drives the two nodes in complement, each bit's varactor on the `ref` side paired with one of the same size on the `in` side driven by the inverted bit, would keep the total capacitance the same at every code, at the cost of six inverters. It has not been tried. The residual offset after trim is positive and about one step at most, because the trained code is the first code whose threshold lies above zero.
+The DAC is not linear, and its largest step is over 2 mV at tt_25c and ff_m40c. A varactor's effect falls as the capacitance already on its node grows, so the step is largest from code -32 to -31, where the `in` side carries the sign varactor and the `ref` side nothing, and from 0 to 1, where both sides are lightest. It is smallest near code 31. A DAC that drives the two nodes in complement keeps the total capacitance the same at every code, and three such variants were simulated (see the failure note "Trim step over 2 mV after three attempts"). The best of them reached 2.12 mV at tt_25c and 2.43 mV at ff_m40c, because the weight-1 varactor can only sit on one node and the threshold is also steeper below code 0 than above it. The cell keeps the single-sided DAC, which has more range.
+
+The trim search stops at the first code whose decision differs from that of code 0, so the residual offset after trim is at most about one step, of either sign, plus the difference between the changeover's two states. It stays far inside 12 mV at every corner simulated, as the sign-off bench below shows.
 
 ## Timing and loads
 
@@ -75,26 +66,68 @@ The largest steps sit at the carries and ends below.
 
 In the lane, the strobe should be placed so that the eye centre arrives 8 to 13 ps after the strobe's rising edge at the slicer's clk pin. The decision holds from the clock-to-q delay after one edge to the same delay after the next, so a demux sample placed 80 to 130 ps after the edge sees a settled q at every corner for a 2 mV input. A larger input resolves sooner, and the earliest change of q was not measured. The receiver input adds the `in` capacitance above to the wire, and the strobe delay line sees the clk capacitance once for each of its 8 slicers on a phase.
 
-## Bench
+## Mismatch
 
-The unit bench drives clk from a 6 GHz pulse with 15 ps edges (10 to 90%) through 50 ohm, `in` through 25 ohm, and `ref` from a 0.13 V source through 600 ohm with 200 fF of decoupling, which is less than the divider gives each slicer in the lane. q and qb each carry 1 fF and the wire estimate. Each run ramps the supply from zero over 10 ps and reads the second decision, so the first decision also sets the latch's history.
+The kit has no mismatch models, so the benches draw a threshold shift for every transistor of the slicer (all 43, the varactors included) with `petrel.mismatch.mismatched`, which makes a renamed copy of the cell for each seed and gives each device its own `delvtrand`. The shift is a normal draw with a sigma of SIGMA_FIN divided by the square root of the device's fin count, and SIGMA_FIN is one constant, 16.3 mV, for every block. The seeds are fixed at 1 to 20.
 
-A threshold is the input offset at which the decision turns from 0 to 1, found by parallel bisection over slicers in one deck. The trim curve is measured at 13 codes around the major carries and both ends, to 0.03 mV. The trim search runs with cal = 1 and finds the code at which the decision changes sign, as the trainer does, and the trained code is the first code, counting up, whose decision is 0. The residual offset is that code's threshold with cal = 0, known to 0.1 mV.
+SIGMA_FIN was set so that these 20 seeds give a raw offset sigma of 11 mV at tt_25c. The offset scales linearly with it: 17.2 mV gave 11.64 mV and 16.26 mV gave 10.97 mV in sign-off bench runs at tt_25c, and 16.3 mV gives 10.99 mV (run `sb_tt`, below).
 
-Mismatch is drawn with delvtrand on the six devices of the table, with a sigma of 17.2 mV divided by the square root of the device's fin count and seeds 1 to 20. The constant was set from the threshold shifts above so that these 20 seeds give 11 mV at tt_25c.
+A positive `delvtrand` lowers the magnitude of the threshold voltage of both polarities. At tt_25c with 0.7 V across the channel, +30 mV raised the current of a 1-fin nmos_rvt 2.28 times at a gate-source voltage of 0.3 V and that of a 1-fin pmos_rvt 1.93 times at -0.3 V. The draws are symmetric, so the sign does not change the spread, only which seeds have a positive offset.
 
-| figure, 20 seeds | tt_25c | ss_125c | ff_m40c |
+## Sign-off bench
+
+The sign-off bench (`python3 benches/slicer.py`, corner from SIGNOFF_CORNER, or `--corner`) measures at one corner the trim curve of the nominal slicer, the raw offsets of the 20 mismatched copies, the trainer's offset search on each copy, and the offset left at the code it finds. Its sources and loads are those of the unit bench below. All decks hold many slicers, each with its own sources, and every deck starts from zero supply.
+
+A threshold is the input offset at which the decision turns from 0 to 1. It is found by halving an interval, with one trial slicer for each threshold in each round. A trial runs two clock cycles at a fixed input and code, and its decision is read 110 ps after the second rising edge. The trim curve is taken at every code: nine anchor codes (-32, -24 and so on to 24, and 31) over plus or minus 100 mV to 0.2 mV, then each other code within 1.5 mV of the line between its anchors to 0.09 mV. A step is therefore known to about 0.15 mV. The raw offsets are taken at code 0 to 0.4 mV.
+
+The search runs as the trainer's does, with cal = 1 while the data wire toggles. The wire carries PRBS7 at 12 Gb/s from 0.02 to 0.26 V with 25 ps edges through 25 ohm, and every second transition falls 10 ps after the clock's rising edge, at the sampling instant, because the delay code is not yet trained during offset trim. Each code is held for three clock cycles and changes in the reset half of the clock. The majority of the three decisions is taken, and the code steps by one from code 0 towards the sign change. The trained code is the first code whose majority differs from that of code 0, and a search that reaches code 31 or -32 without a change counts as a calibration failure. Five copies share a deck, and each walk is simulated to the code predicted from its raw offset and the trim curve, plus one. The walk is then checked: a walk that started the wrong way or ended before a change short of an end code is simulated again from code 0 with more codes, up to four passes. The residual offset is each copy's threshold at its trained code with cal = 0, to 0.13 mV, and the bench prints the largest magnitude.
+
+| figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| raw offset sigma, mV | 11.00 | not run | not run |
-| raw offset mean, mV | 1.58 | not run | not run |
-| largest raw offset, mV | 27.3 | not run | not run |
-| trained codes, lowest and highest | -19, 7 | -20, 9 | -17, 6 |
-| largest residual offset after trim, mV | 1.89 | 1.67 | 2.11 |
-| seeds with the largest residual | 10, 15 | 11, 16 | 8 |
-| seeds whose search ended at an end code | 0 | 0 | 0 |
+| trim range, smaller side, mV | 45.5 | 43.0 | 51.0 |
+| trim range above code 0 (code 31), mV | 45.5 | 43.0 | 51.0 |
+| trim range below code 0 (code -32), mV | 52.7 | 49.0 | 60.5 |
+| average step, mV | 1.56 | 1.46 | 1.77 |
+| largest step, mV | 2.17 | 1.95 | 2.65 |
+| code below the largest step | -32 | -30 | -32 |
+| smallest step, mV | 1.08 | 1.02 | 1.19 |
+| raw offset sigma, 20 seeds, mV | 10.99 | 11.74 | 10.77 |
+| raw offset mean, mV | 2.03 | 1.82 | 2.03 |
+| largest raw offset, mV | 24.0 | 27.1 | 23.2 |
+| trained codes, lowest and highest | -16, 14 | -18, 17 | -14, 11 |
+| calibration failures | 0 | 0 | 0 |
+| largest residual offset after trim, mV | 1.69 | 1.92 | 2.09 |
+| seed with the largest residual | 2 | 16 | 7 |
+| decisions taken in the searches | 495 | 588 | 450 |
+| simulations | 42 | 43 | 42 |
+| CPU time, s | 305 | 277 | 259 |
 
-The trained codes and residual offsets come from `python3 benches/slicer_unit.py --corner C --parts mismatch` at each corner, which took 22 simulations at tt_25c and ss_125c and 21 at ff_m40c. The raw offsets come from the same bench with `--parts mismatch,raw` at tt_25c, and that run trained every seed to the code it has here. Every residual is positive. Seeds 3 and 13, with raw offsets of +27 mV at tt_25c, train to the lowest codes at every corner, and at ff_m40c they leave 0.11 and 1.00 mV.
+The figures come from the transistor schematic, one ngspice thread, in the runs `sb_tt`, `sb_ss` and `sb_ff` (`python3 benches/slicer.py` with SIGNOFF_CORNER set), all with SIGMA_FIN at 16.3 mV. The residuals have both signs, up to 2.1 mV, because the search runs with the changeover in its calibration state and the threshold is then measured in the data state. No search ended at an end code.
+
+The crossings of the specification's ranges, run once outside sign-off with SIGNOFF_CORNER set to their names, gave the figures below (runs `sb_x_ss_m40c`, `sb_x_ff_125c_low`, `sb_x_ss_passive_low` and `sb_x_ff_passive_high`, schematic).
+
+| figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
+|---|---|---|---|---|
+| trim range above code 0 (code 31), mV | 28.7 | 56.3 | 44.5 | 49.6 |
+| trim range below code 0 (code -32), mV | 32.6 | 66.2 | 51.0 | 58.8 |
+| average step, mV | 0.97 | 1.94 | 1.52 | 1.72 |
+| largest step, mV | 1.31 | 2.87 | 2.09 | 2.55 |
+| raw offset sigma, 20 seeds, mV | 10.44 | 11.90 | 11.87 | 10.74 |
+| trained codes, lowest and highest | -23, 21 | -14, 12 | -18, 16 | -15, 12 |
+| calibration failures | 0 | 0 | 0 | 0 |
+| largest residual offset after trim, mV | 1.29 | 2.70 | 2.25 | 1.83 |
+| CPU time, s | 354 | 302 | 299 | 284 |
+
+At x_ss_m40c the trim range is 28.7 mV, under the 35 mV of the specification, because a capacitive trim scales with the input pair's overdrive, which is smallest with slow devices in the cold at low supply. The search still found every seed there, with codes up to 23 from 0. The failure note "Trim range short at the slow cold crossing" gives two changes that were simulated at the end codes and why the cell was left as it is.
+
+`block_figures(corner, folder, seed=None)` in the same script gives the model its slicer figures at a corner: the aperture as the unit bench measures it, the threshold shift of all 64 codes relative to code 0 from the same trim curve, and the raw offset of one seed (0 without a seed). At tt_25c with seed 3 it returned an aperture of 10.50 ps, shifts of -52.73 and +45.51 mV at codes -32 and 31, and an offset of 15.43 mV, in 162 CPU seconds. That run had SIGMA_FIN at 16.26 mV, and the run `sb_tt` at 16.3 mV gives seed 3 the same 15.43 mV.
+
+## Unit bench
+
+The unit bench (`python3 benches/slicer_unit.py --corner C`) drives clk from a 6 GHz pulse with 15 ps edges (10 to 90%) through 50 ohm, `in` through 25 ohm, and `ref` from a 0.13 V source through 600 ohm with 200 fF of decoupling, which is less than the divider gives each slicer in the lane. q and qb each carry 1 fF for the demux input and the wire estimate. Each run ramps the supply from zero over 10 ps with ngspice's operating point skipped and the reference's decoupling charged at the start, and reads the second decision, so the first decision also sets the latch's history. Decisions are simulated with a largest time step of 2 ps and edge timing with 0.5 ps.
+
+The timing, load and trim figures in the tables above come from this bench before it started its runs from zero supply and before the cell lost its six mismatch parameters, with a threshold search of six or seven points a round. The cell's devices are unchanged. With runs from zero supply, a threshold search at tt_25c put codes 0, 31 and -32 at 0.00, +45.40 and -52.89 mV, and the sign-off bench's curve agrees with the trim rows to 0.6 mV.
 
 ## Not done
 
-The raw offset was measured at tt_25c only. The residual offsets are for 20 seeds and noise-free decisions, because ngspice adds no device noise in a transient, so a trainer that sees noise near the flip was not modelled. The complementary trim DAC described under Offset trim has not been tried.
+The raw offset and the search are for 20 seeds and noise-free decisions, because ngspice adds no device noise in a transient, so a trainer that sees noise near the flip was not modelled. The largest trim step is over 2 mV at tt_25c and ff_m40c, and the trim range is under 35 mV at the crossing x_ss_m40c. The timing and capacitance figures of the unit bench were not rerun after the bench's change to runs from zero supply. `block_figures` was run at tt_25c only.
