@@ -25,7 +25,10 @@ WIRE_DELAY = 10e-12
 
 
 def cell_name(seed):
-    return "slicer" if seed is None else f"slicer_s{seed}"
+    if seed is None:
+        return "slicer"
+    parts = seed if isinstance(seed, tuple) else (seed,)
+    return "slicer_s" + "_".join(str(part) for part in parts)
 
 
 def seed_cells(netlist, seeds):
@@ -177,14 +180,17 @@ def search(bench, seeds, offsets, trim):
 
 
 def block_figures(corner, folder, seed=None):
-    """Slicer figures for the model: aperture, trim curve and the raw offset of one seed."""
+    """Slicer figures for the model: aperture, trim curve, and the raw offsets of a lane's two slicers.
+
+    seed is the lane's own mismatch seed; slicers a and b draw apart from it (petrel.mismatch.lane_seed).
+    """
     netlist = spice.netlist_text(["slicer"])
-    cells = seed_cells(netlist, [seed]) if seed is not None else ""
-    bench = unit.Bench(corner, folder, cells=cells)
+    seeds = [mismatch.lane_seed(seed, name) for name in ("slicer_a", "slicer_b")] if seed is not None else []
+    bench = unit.Bench(corner, folder, cells=seed_cells(netlist, seeds))
     aperture = bench.aperture()
     curve = trim_curve(bench)
-    offset = raw_offsets(bench, [seed])[0] * 1e3 if seed is not None else 0.0
-    return dict(aperture_ps=aperture, trim_mv=[(curve[c] - curve[0]) * 1e3 for c in CODES], offset_mv=offset)
+    offsets = [value * 1e3 for value in raw_offsets(bench, seeds)] if seeds else [0.0, 0.0]
+    return dict(aperture_ps=aperture, trim_mv=[(curve[c] - curve[0]) * 1e3 for c in CODES], offset_mv=offsets)
 
 
 def main():

@@ -26,10 +26,7 @@ LINE_LENGTH_MM = 4.0
 LINE_DC_RESISTANCE = 6 * LINE_LENGTH_MM
 LOGIC_CLOCK_LOAD = "10f"
 STROBE_PATTERN = (1, 0, 1, 0, 1, 0, 1, 0)
-GATE_CAPACITANCE_PER_FIN = 0.055e-15
-MUX_CLOCK_FINS = 15
-RETIME_CLOCK_FINS = 6
-DATA_CELLS = ["tx_div", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]
+DATA_CELLS = ["tx_div", "ser_clkbuf", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]
 
 
 def run_folder(name):
@@ -71,8 +68,8 @@ def clock_source(period=CLOCK_PERIOD):
             "Rclk clk_src clk 50\n")
 
 
-def reset_source():
-    return (f"Vrst rst_src 0 pwl(0 {{vdd}} {RESET_RELEASE:.6g} {{vdd}} {RESET_RELEASE + DATA_RAMP:.6g} 0)\n"
+def reset_source(release=RESET_RELEASE):
+    return (f"Vrst rst_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + DATA_RAMP:.6g} 0)\n"
             "Rrst rst_src rst 50\n")
 
 
@@ -166,33 +163,21 @@ def recover(time, values, sent, threshold, search_start, search_span):
     return 0, (phases[first] + phases[last]) / 2, phases[last] - phases[first]
 
 
-def first_clock_edge(corner, folder):
-    """First rising edge of clk_1g5 after reset, from the divider alone under the lane's clock load."""
-    deck = deck_start(corner, ["tx_div"]) + "Vvdd vdd 0 {vdd}\n" + clock_source() + reset_source()
-    deck += "Xdiv clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_div\n"
-    for name, load in product_clock_loads(serialisers=2).items():
-        deck += f"Cload_{name} {name} 0 {{{load * 1e15:.4g}f*cscale}}\n"
-    stop = RESET_RELEASE + 12 * CLOCK_PERIOD
-    deck, path = wrdata(folder, "edges", ["v(c15)"], deck + f".tran 0.5p {stop:.6g}\n")
-    spice.run(deck, folder, "edges")
-    waves = read_columns(path, ["c15"])
-    spice.check_end(waves, stop, 2e-12)
-    high = float(np.percentile(waves["c15"], 99))
-    rises = crossings(waves["time"], waves["c15"], high / 2, True)
-    return float(rises[rises > RESET_RELEASE][0])
-
-
 def lane(corner, words, reuse=False):
+    import tx
+
     folder = run_folder(f"lane_{corner}")
     bits = measure.prbs7(8 * words)
-    edge = first_clock_edge(corner, folder)
+    charges, edge = tx.pin_charges(corner, folder)
     launches = [edge + LAUNCH_DELAY + (FIRST_WORD_EDGE + w) * WORD for w in range(words)]
     stop = launches[-1] + WORD + 2.5e-9
 
     deck = deck_start(corner)
     deck += f".include {ROOT / 'spice/ser8.sp'}\n.include {ROOT / 'spice/tx_lane.sp'}\n"
+    deck += tx.pin_params(charges)
     deck += supplies(["vdd", "vdds"])
-    deck += clock_source() + reset_source()
+    # the clk_1g5 edge comes from the pin run, so reset is released as in that run
+    deck += clock_source() + reset_source(tx.RESET_RELEASE)
     for i in range(8):
         changes = [(launches[w], int(bits[8 * w + i])) for w in range(words)]
         deck += pwl_source(f"d{i}", f"d{i}", changes, stop)
@@ -306,27 +291,21 @@ def driver(corner):
     return figures, figures["far_high_dc_mv"] < 240
 
 
-def product_clock_loads(serialisers=9):
-    """Clock pin capacitance of the serialisers and the logic, from the gate fins on each pin."""
-    mux = MUX_CLOCK_FINS * GATE_CAPACITANCE_PER_FIN + 0.15e-15
-    flop = RETIME_CLOCK_FINS * GATE_CAPACITANCE_PER_FIN + 0.15e-15
-    logic = float(LOGIC_CLOCK_LOAD.rstrip("f")) * 1e-15
-    n = serialisers
-    loads = {"c6": n * mux, "c3": 2 * n * mux, "c15": 4 * n * mux + 8 * n * flop + logic}
-    loads.update({name + "b": loads[name] - (logic if name == "c15" else 0) for name in list(loads)})
-    return loads
-
-
 def div(corner, period_scale):
-    """tx_div with the clock pins of nine serialisers, checked by counting c15 cycles."""
+    """tx_div on its spine with nine phase buffers and their serialisers' pins, checked by counting c15 cycles."""
+    import tx
+
     folder = run_folder(f"div_{corner}_{period_scale}")
+    charges, _ = tx.pin_charges(corner, folder)
     period = CLOCK_PERIOD / period_scale
     stop = RESET_RELEASE + 28 * period
-    deck = deck_start(corner, ["tx_div"])
+    deck = deck_start(corner, ["tx_div", "ser_clkbuf"])
+    deck += f".include {ROOT / 'spice/ser8.sp'}\n.include {ROOT / 'spice/tx_lane.sp'}\n"
+    deck += tx.pin_params(charges)
     deck += "Vvdd vdd 0 {vdd}\n" + clock_source(period) + reset_source()
-    deck += "Xdiv clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_div\n"
-    for name, load in product_clock_loads().items():
-        deck += f"Cload_{name} {name} 0 {{{load * 1e15:.4g}f*cscale}}\n"
+    deck += "Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock\n"
+    deck += f"Clogic c15 0 {{{LOGIC_CLOCK_LOAD}*cscale}}\n"
+    deck += "".join(f"Xload{k} c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load\n" for k in range(9))
     deck += f".tran 0.5p {stop:.6g} 0 1p\n"
     names = ["clk", "c6", "c6b", "c3", "c3b", "c15", "c15b"]
     deck, path = wrdata(folder, "div", [f"v({n})" for n in names], deck)
@@ -393,7 +372,7 @@ def retime(corner, reuse=False):
                 changes.append((edges[k] + period / 2, level))
         stop = edges[-1] + period
         deck = base + pwl_source("d", "d", changes, stop)
-        deck += "Xr d c15 c15b q vdd 0 ser_retime\nXm q 0 c15b c15 y vdd 0 ser_mux2\n"
+        deck += "Xr d c15 c15b q vdd 0 ser_retime\nXm q 0 c15b c15 0 y vdd 0 ser_mux2\n"
         deck, path = wrdata(folder, side, ["v(c15)", "v(q)", "v(d)"], deck + f".tran 0.5p {stop:.6g}\n")
         if not (reuse and path.exists()):
             spice.run(deck, folder, side)

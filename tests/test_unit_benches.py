@@ -236,25 +236,6 @@ def test_tx_read_columns_rejects_values_that_are_not_finite(tmp_path):
         tx_unit.read_columns(path, ["a", "b"])
 
 
-def test_tx_clock_loads_of_nine_serialisers():
-    loads = {name: value / FEMTO for name, value in tx_unit.product_clock_loads().items()}
-    assert loads["c6"] == pytest.approx(8.775, rel=1e-9)
-    assert loads["c3"] == pytest.approx(17.55, rel=1e-9)
-    assert loads["c15"] == pytest.approx(79.66, rel=1e-9)
-    assert loads["c6b"] == pytest.approx(loads["c6"], rel=1e-12)
-    assert loads["c3b"] == pytest.approx(loads["c3"], rel=1e-12)
-
-    # the logic clocks on c15 only
-    assert loads["c15b"] == pytest.approx(69.66, rel=1e-9)
-
-
-def test_tx_clock_loads_scale_with_the_serialisers():
-    loads = {name: value / FEMTO for name, value in tx_unit.product_clock_loads(2).items()}
-    assert loads["c6"] == pytest.approx(1.95, rel=1e-9)
-    assert loads["c15"] == pytest.approx(25.48, rel=1e-9)
-    assert loads["c15b"] == pytest.approx(15.48, rel=1e-9)
-
-
 # transmitter bench: driver figures from a model driver
 
 def model_driver(open_high, rout_high, rout_low):
@@ -485,7 +466,7 @@ def test_demux_pin_capacitance_fails_without_a_charge(monkeypatch, tmp_path):
         demux_unit.pin_capacitance("tt_25c", "", "", tmp_path)
 
 
-# slicer bench: codes, draws and input
+# slicer bench: codes, sources and input
 
 def test_slicer_code_bits_are_twos_complement():
     assert slicer_unit.code_bits(0) == [0] * 6
@@ -495,15 +476,6 @@ def test_slicer_code_bits_are_twos_complement():
     assert slicer_unit.code_bits(-32) == [0, 0, 0, 0, 0, 1]
 
 
-def test_slicer_draws_repeat_and_scale_with_the_fins():
-    assert slicer_unit.draw(3) == slicer_unit.draw(3)
-    assert slicer_unit.draw(3) != slicer_unit.draw(4)
-    draws = [slicer_unit.draw(seed) for seed in range(1, 2001)]
-    for name, fins in slicer_unit.OFFSET_DEVICES.items():
-        sigma = np.std([draw[name] for draw in draws], ddof=1)
-        assert sigma / (slicer_unit.SIGMA_FIN / np.sqrt(fins)) == pytest.approx(1.0, abs=0.06)
-
-
 def test_slicer_input_holds_its_value_at_each_edge():
     values = [0.13, 0.15, 0.11, 0.11, 0.14]
     time, wave = pwl(slicer_unit.input_wave(values))
@@ -511,6 +483,34 @@ def test_slicer_input_holds_its_value_at_each_edge():
         for offset in (-20 * PS, 0.0, 20 * PS):
             at = slicer_unit.edge_time(k) + offset
             assert np.interp(at, time, wave) == pytest.approx(value, abs=1e-12)
+
+
+def source_wave(line):
+    """Time and value arrays of one PWL source line, with {vdd} taken as VDD."""
+    values = line.split("pwl(")[1].rstrip(")").replace("{vdd}", str(VDD)).split()
+    return np.array(values[0::2], dtype=float), np.array(values[1::2], dtype=float)
+
+
+def test_slicer_code_sources_follow_the_changes():
+    changes = [(0.0, 0), (300 * PS, 5), (600 * PS, -1), (900 * PS, -32)]
+    lines, nets = slicer_unit.code_sources(3, changes)
+    assert nets == [f"t3_{bit}" for bit in range(6)]
+    for bit, line in enumerate(lines):
+        assert line.startswith(f"vt3_{bit} t3_{bit} 0 pwl(")
+        time, value = source_wave(line)
+        assert np.all(np.diff(time) > 0)
+        for (start, code), stop in zip(changes, [c[0] for c in changes[1:]] + [1200 * PS]):
+            middle = (start + stop) / 2
+            assert np.interp(middle, time, value) == pytest.approx(VDD * slicer_unit.code_bits(code)[bit])
+
+
+def test_slicer_instance_on_a_shared_wire_with_changing_code():
+    lines = slicer_unit.instance_lines(2, "wires", code=[(0.0, 0), (300 * PS, 1)], cal=1, cell="slicer_s4")
+    assert not any(line.startswith("vin2") for line in lines)
+    assert "rin2 wires in2 {25*rscale}" in lines
+    device = next(line for line in lines if line.startswith("x2 "))
+    assert device.split() == ["x2", "in2", "ref2", "clk2", "vdd"] + [f"t2_{b}" for b in range(6)] + [
+        "q2", "qb2", "vdd", "0", "slicer_s4"]
 
 
 # slicer bench: searches against a model slicer
@@ -528,7 +528,7 @@ class ModelSlicer(slicer_unit.Bench):
         self.calls = 0
         self.limit = limit
 
-    def decisions(self, name, cases, cycles):
+    def decisions(self, name, cases, cycles, step=None):
         self.calls += 1
         if self.calls > self.limit:
             raise Runaway(f"{self.calls} rounds of decisions")
@@ -564,6 +564,13 @@ def test_slicer_thresholds_around_given_centres():
     assert found[1] * 1e3 == pytest.approx(-40.2, abs=0.02)
 
 
+@pytest.mark.parametrize("offset", [0.0123, -0.0331, 0.0917])
+def test_slicer_thresholds_by_halving(offset):
+    bench = ModelSlicer(comparator({0: offset}))
+    found = bench.thresholds("t", [dict(code=0)], low=-0.05, high=0.05, points=1, rounds=9)
+    assert found[0] * 1e3 == pytest.approx(offset * 1e3, abs=0.1)
+
+
 def test_slicer_thresholds_fail_for_a_slicer_that_never_resolves():
     bench = ModelSlicer(lambda case: False)
     with pytest.raises((spice.SimulationError, ValueError)):
@@ -580,38 +587,6 @@ def test_slicer_thresholds_fail_for_one_case_of_several():
     bench = ModelSlicer(lambda case: case["code"] == 0 and case["vin"] > slicer_unit.REF + 2e-3)
     with pytest.raises(spice.SimulationError, match="case 1"):
         bench.thresholds("t", [dict(code=0), dict(code=1)])
-
-
-def flip_model(flips):
-    return lambda case: case["code"] < flips[case["dvt"]["seed"]]
-
-
-@pytest.mark.parametrize("flip", range(-34, 35))
-def test_slicer_flip_code_from_a_guess_of_zero(flip):
-    bench = ModelSlicer(flip_model({0: flip}))
-    assert bench.flip_codes("f", [dict(seed=0)]) == [min(max(flip, -32), 32)]
-
-
-@pytest.mark.parametrize("flip, guess", [(12, 10), (18, 10), (26, 10), (-20, -20), (-27, -20), (6, 29),
-                                         (7, 10), (-23, -20), (5, 29)])
-def test_slicer_flip_code_from_other_guesses(flip, guess):
-    bench = ModelSlicer(flip_model({0: flip}))
-    assert bench.flip_codes("f", [dict(seed=0)], [guess]) == [flip]
-
-
-@pytest.mark.parametrize("guess", [-40, -32, -17, -3, 5, 18, 31, 40])
-def test_slicer_flip_code_of_every_flip_from_any_guess(guess):
-    flips = {seed: flip for seed, flip in enumerate(range(-34, 35))}
-    bench = ModelSlicer(flip_model(flips), limit=20)
-    found = bench.flip_codes("f", [dict(seed=seed) for seed in flips], [guess] * len(flips))
-    assert found == [min(max(flip, -32), 32) for flip in flips.values()]
-
-
-def test_slicer_flip_codes_of_several_draws_keep_their_order():
-    flips = {0: 9, 1: -14, 2: 2}
-    bench = ModelSlicer(flip_model(flips))
-    assert bench.flip_codes("f", [dict(seed=0), dict(seed=1), dict(seed=2)], [8, -15, 0]) == [9, -14, 2]
-    assert bench.flip_codes("f", [dict(seed=2), dict(seed=0), dict(seed=1)], [0, 8, -15]) == [2, 9, -14]
 
 
 def step_model(aperture):

@@ -1,6 +1,6 @@
 # Receiver divide-by-four and demux
 
-The receiver's deserialiser clock comes from rx_div4, a four-stage twisted-ring (Johnson) counter of double-edge-triggered flip-flops clocked by the delayed strobe. Each flip-flop holds two static latches of opposite transparency and a transmission-gate multiplexer that the strobe switches to whichever latch has just closed, the flip-flop of the input counter in "An On-Chip Delay- and Skew-Insensitive Multi-Cycle Communication Scheme" (Caputa and Svensson). Exactly one stage of the ring changes on every strobe edge, so the eight outputs are 1.5 GHz square waves whose rising edges follow one another at every strobe edge, 83.3 ps apart. One rx_div4 serves all eight lanes.
+The receiver's deserialiser clock comes from rx_div4, a four-stage twisted-ring (Johnson) counter of double-edge-triggered flip-flops clocked by the delayed strobe. Each flip-flop holds two static latches of opposite transparency and a transmission-gate multiplexer that the strobe switches to whichever latch has just closed, the flip-flop of the input counter in "An On-Chip Delay- and Skew-Insensitive Multi-Cycle Communication Scheme" (Caputa and Svensson). Exactly one stage of the ring changes on every strobe edge, so the eight outputs are 1.5 GHz square waves whose rising edges follow one another at every strobe edge, 83.3 ps apart. One rx_div4 serves all eight lanes. The first stage takes not(q3 or (not q0 and q2)) instead of not(q3), which agrees with the plain ring on every legal state and returns the ring to its legal sequence from any state, as described under Ring recovery.
 
 Each slicer feeds one demux4. Four sample flip-flops, each on its own phase, take the slicer's decisions one strobe edge after they were made, which is inside the 166.7 ps for which the slicer holds them. Four output flip-flops then move the four decisions together onto a common phase, where they stay for a whole 1.5 GHz period. All flip-flops are static master-slave transmission-gate flip-flops.
 
@@ -49,32 +49,59 @@ Word w (w = 0, 1, ...) holds the decisions of strobe edges 8w+1 to 8w+8. Demux A
 
 The first rising edge of clk_1g5 after reset (edge 5) captures the cleared word. It is zero in every bit except q3 of demux B, which its sample flip-flop took from slicer B on edge 1, before slicer B had decided anything after the wake. The write enable never stores this word. Since every burst starts from the cleared state with the strobe low, the word boundary is the same at reset and at every wake.
 
+## Ring recovery
+
+The four stages q0 to q3 have sixteen states, of which the eight of the count (0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001) are legal. A plain twisted ring never leaves the other eight, so a divider upset by a supply event or a runt strobe pulse would misframe every word until the next idle. The inverter that feeds the first stage is therefore an AOI21 of q3, q2 and not(q0), taken from the inverter that starts the clk_1g5 buffer, so the term adds no load to the ring's multiplexer nodes. On the legal states the term equals not(q3), and it does not glitch, because on every legal step that moves q0 or q2 the other inputs hold the output. From every illegal state the ring reaches the legal sequence within five strobe edges, inside one cycle of four strobe periods. rst still clears every latch, which gives 0000.
+
+## Divider bench
+
+`benches/divider.py` is the divider's sign-off bench, run from `signoff` or as `SIGNOFF_CORNER=<corner> python3 benches/divider.py`. It first measures the switching charge per volt of a demux4 clock pin at the corner, in the demux unit bench's short pin run. One transient then clocks nine dividers from one strobe source, each through its own 50 ohm with 15 ps edges (10 to 90%), for 24 strobe edges. Every phase of every divider carries the spine wire (16 fF times cscale), the clock pins of the eight lanes (16 on ph0 and ph1, 8 on the others) at the measured charge with 0.15 fF of wire each, and clk_1g5 carries 5 fF for the logic. The first divider is cleared by rst and drives the two real demux4 of one lane in place of two of its pins. The other eight start, with no reset, from the eight illegal states, set with .ic on the latches of each stage while clk is low. The ring state is read after every strobe edge. A divider has recovered at the first edge from which every state is legal and follows the one before in the count.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| illegal start states, and those not set | 8, 0 | 8, 0 | 8, 0 |
+| illegal states not recovered within 8 strobe edges | 0 | 0 | 0 |
+| most strobe edges to recover | 5 | 5 | 5 |
+| cleared divider, states out of the count over 24 edges | 0 | 0 | 0 |
+| slowest 10-90% phase edge on the spine (ps) | 19.8 | 34.0 | 12.1 |
+| demux4 clock pin charge per volt (fF) | 0.237 | 0.211 | 0.279 |
+
+The figures are from the schematic netlists, run by `SIGNOFF_CORNER=<corner> python3 benches/divider.py`, about 2.5 CPU minutes at each corner. The same divider without the correcting term, run by the same bench at tt_25c, recovered from none of the eight illegal states within 24 edges, and its 8-fin outputs gave 63 ps phase edges on the spine.
+
+The bench was also run once at the crossed corners of the specification's ranges with the same command.
+
+| figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
+|---|---|---|---|---|
+| illegal states not recovered within 8 strobe edges | 0 | 0 | 0 | 0 |
+| most strobe edges to recover | 5 | 5 | 5 | 5 |
+| slowest 10-90% phase edge on the spine (ps) | 26.0 | 16.8 | 25.3 | 16.0 |
+
 ## Timing
 
-The rising phase outputs follow the strobe edge by 32 to 41 ps at typical. A sample phase therefore rises 115 to 125 ps after the edge on which its slicer decided, a little later than the middle of the slicer's hold (108 ps for a slicer that changes 25 ps after its edge), so the hold side of the sample is the smaller one. The complement phases come from the multiplexer node through two inverters and the true phases through three, which makes the true phases the later ones. The divider's multiplexers and output stages and the clock inverters of the sample flip-flops are lvt to keep this delay short.
+The rising phase outputs follow the strobe edge by 31 to 47 ps at typical. A sample phase therefore rises 115 to 130 ps after the edge on which its slicer decided, a little later than the middle of the slicer's hold (108 ps for a slicer that changes 25 ps after its edge), so the hold side of the sample is the smaller one. The complement phases come from the multiplexer node through two inverters and the true phases through three, which makes the true phases the later ones. The divider's multiplexers and output stages and the clock inverters of the sample flip-flops are lvt to keep this delay short.
 
 Demux A and demux B update one strobe edge apart, so the eight outputs of a lane share a valid window of seven strobe edges (583 ps). The rising edge of clk_1g5 falls about 206 ps after the last change of that window at typical, which leaves room for the insertion delay of the logic's clock tree on the hold side.
 
 ## Loads and sizing
 
-Each phase output is an 8-fin lvt inverter sized for 16 demux4 clock pins, a wire allowance of 4 fF and the 0.15 fF net estimate. Every demux4 clock pin is one 2-fin lvt inverter, whose switching charge gives 0.24 fF at typical. In the eight-lane receiver ph0 and ph1 each drive 16 pins (one pin of each demux4), and the other six phases drive 8 pins. clk_1g5 is an 8-fin inverter for the root of the logic's clock tree, represented by 5 fF. Each demux4 output is loaded with 2 fF for a flip-flop input of the logic and its wire.
+Each phase output is a 28-fin lvt inverter behind an 8-fin one, sized for the spine wire that carries the phase across the eight lanes (0.2 fF/um over 80 um, 16 fF a phase), up to 16 demux4 clock pins and the 0.15 fF net estimate of each pin. Every demux4 clock pin is one 2-fin lvt inverter, whose switching charge gives 0.24 fF at typical. In the eight-lane receiver ph0 and ph1 each drive 16 pins (one pin of each demux4), and the other six phases drive 8 pins. clk_1g5 is an 8-fin inverter for the root of the logic's clock tree, represented by 5 fF. Each demux4 output is loaded with 2 fF for a flip-flop input of the logic and its wire.
 
 ## Simulated results
 
-The figures below come from the schematic netlists, run by `python3 benches/demux_unit.py CORNER` with the netlists from `make netlists`. The testbench drives clk and clkb from 50 ohm sources with 15 ps edges (10 to 90%), asserts rst with the strobe stopped low, runs 24 strobe edges with data, stops the strobe low, asserts and releases rst again, and then runs 144 strobe edges. Two inverter stand-ins for the slicers (2 fins, driven by 15 ps PWL edges) change about 25 ps after their strobe edges and carry PRBS7 (x^7 + x^6 + 1, all-ones seed) across both slicers in wire order. Each phase output carries the real demux4 pins of the testbench, capacitors for the rest of its 16 pins at the pin charge measured at the same corner, and the wire allowance. The last decisions of the first burst that demux A samples are not all zero and stay in its sample flip-flops when the strobe stops, so the cleared word after the second reset shows that rst clears the demux. Seventeen words (136 bits) are then compared with the bits sent.
+The figures below come from the schematic netlists, run by `python3 benches/demux_unit.py CORNER` with the netlists from `make netlists`. The testbench drives clk and clkb from 50 ohm sources with 15 ps edges (10 to 90%), asserts rst with the strobe stopped low, runs 24 strobe edges with data, stops the strobe low, asserts and releases rst again, and then runs 144 strobe edges. Two inverter stand-ins for the slicers (2 fins, driven by 15 ps PWL edges) change about 25 ps after their strobe edges and carry PRBS7 (x^7 + x^6 + 1, all-ones seed) across both slicers in wire order. Each phase output carries the real demux4 pins of the testbench, capacitors for the rest of its 16 pins at the pin charge measured at the same corner, and the wire allowance. The last decisions of the first burst that demux A samples are not all zero and stay in its sample flip-flops when the strobe stops, so the cleared word after the second reset shows that rst clears the demux. Seventeen words (136 bits) are then compared with the bits sent. The table was run again at the three corners after rx_div4 gained its correcting term and its larger output stages. The later true phases of that change cost about 6 ps of the sample hold at every corner.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | bits compared | 136 | 136 | 136 |
 | bit errors | 0 | 0 | 0 |
 | bits of the cleared word not cleared | 0 | 0 | 0 |
-| slicer stand-in delay, ps | 25.1 | 27.8 | 23.2 |
-| strobe edge to rising phase, ps | 32.0 to 41.2 | 44.9 to 57.2 | 24.2 to 31.3 |
-| shared output window at the logic, ps | 582.9 | 583.5 | 582.6 |
-| last output change to rising clk_1g5, ps | 205.5 | 184.2 | 218.8 |
-| rising clk_1g5 to next output change, ps | 377.2 | 398.9 | 363.7 |
-| slicer change to sample phase, smallest, ps | 89.2 | 98.4 | 83.7 |
-| sample phase to next slicer change, smallest, ps | 66.3 | 52.5 | 74.6 |
+| slicer stand-in delay, ps | 25.1 | 27.7 | 23.2 |
+| strobe edge to rising phase, ps | 31.2 to 46.8 | 42.4 to 63.3 | 24.3 to 36.8 |
+| shared output window at the logic, ps | 582.9 | 583.7 | 582.6 |
+| last output change to rising clk_1g5, ps | 216.1 | 201.0 | 225.2 |
+| rising clk_1g5 to next output change, ps | 366.6 | 382.3 | 357.3 |
+| slicer change to sample phase, smallest, ps | 88.4 | 95.8 | 83.8 |
+| sample phase to next slicer change, smallest, ps | 60.7 | 46.4 | 69.2 |
 | demux4 clock pin charge per volt, fF | 0.237 | 0.211 | 0.279 |
 
 The timing figures are measured at the pins at half the supply, over the compared words. The sample figures refer to the phase pin, so the two inverters inside demux4 take part of the hold side.
@@ -82,7 +109,7 @@ The timing figures are measured at the pins at half the supply, over the compare
 | energy at tt_25c | fJ/bit |
 |---|---|
 | two demux4 of a lane (per bit of the lane) | 1.84 |
-| rx_div4 with its sixteen-pin loads (per bit of all eight lanes) | 0.78 |
+| rx_div4 with its sixteen-pin loads (per bit of all eight lanes) | 1.05 |
 | charge into the clk and clkb pins of rx_div4, at the supply (per bit of all eight lanes) | 0.10 |
 
 The energies are averaged over 14 periods of clk_1g5 in the second burst. Together they stay far below the 50 fJ/bit that the architecture (section Budgets) allows for the demux and divide-by-four.

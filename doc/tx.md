@@ -1,57 +1,92 @@
 # Transmitter
 
-The transmitter lane (tx_lane) divides the 6 GHz bench clock by 2 and 4, retimes an 8-bit word from the logic on the 1.5 GHz clock, serialises it through a tree of seven latched 2:1 multiplexers and drives the 4 mm wire with an NMOS-over-NMOS driver into the ground termination at the receiver. The strobe path is a second serialiser, predriver and driver of the same cells, fed with 10101010, so a 6 GHz strobe leaves the transmitter through the same circuits as the data. The data path runs from vdd. The strobe path and the divider run from vdds, because the divider is shared by all nine serialisers of the product.
+The transmitter lane (tx_lane) divides the 6 GHz bench clock by 2 and 4, carries the three clocks and their complements on a spine across the nine serialisers of the product, retimes an 8-bit word from the logic on the 1.5 GHz clock, serialises it through a tree of seven latched 2:1 multiplexers and drives the 4 mm wire with an NMOS-over-NMOS driver into the ground termination at the receiver. Each serialiser takes its clocks and its reset from the spine through its own phase buffer. The strobe path is a second serialiser, predriver and driver of the same cells, fed with 10101010, so a 6 GHz strobe leaves the transmitter through the same circuits as the data. The data path runs from vdd. The strobe path, the divider and the phase buffers of the seven serialisers that a lane does not hold run from vdds.
 
-All cells are static CMOS on nmos_rvt and pmos_rvt, except the driver. Every latch is a clocked-inverter latch with a clocked keeper, and it takes both clock phases from the divider.
+All cells are static CMOS on nmos_rvt and pmos_rvt, except the driver. Every latch is a clocked-inverter latch with a clocked keeper, and it takes both clock phases from its phase buffer.
 
 ## Ports
 
 | subcircuit | pins, in order |
 |---|---|
 | tx_div | clk rst c6 c6b c3 c3b c15 c15b vdd vss |
+| ser_clkbuf | c6 c6b c3 c3b c15 c15b rst l6 l6b l3 l3b l15 l15b lrst vdd vss |
 | ser_retime | d clk clkb q vdd vss |
-| ser_mux2 | a b clk clkb y vdd vss |
+| ser_mux2 | a b clk clkb rst y vdd vss |
 | tx_predriver | in up dn vdd vss |
 | tx_driver | up dn out vdd vss |
-| ser8 | d0 d1 d2 d3 d4 d5 d6 d7 c6 c6b c3 c3b c15 c15b y vdd vss |
+| ser8 | d0 ... d7 c6 c6b c3 c3b c15 c15b rst y vdd vss |
+| tx_clock | clk rst c6 c6b c3 c3b c15 c15b vdd vss |
+| tx_ser | d0 ... d7 c6 c6b c3 c3b c15 c15b rst y vdd vss |
+| tx_ser_load | c6 c6b c3 c3b c15 c15b rst vdd vss |
 | tx_lane | clk rst d0 ... d7 s0 ... s7 clk_1g5 data strobe vdd vdds vss |
+
+tx_clock is tx_div with the spine wire on its six outputs. tx_ser is one serialiser behind its phase buffer. tx_ser_load is the phase buffer of a serialiser that a deck does not simulate, loaded by that serialiser's clock pins as capacitors.
 
 | pin | cell | function |
 |---|---|---|
 | clk | tx_div, tx_lane | 6 GHz clock at CMOS levels |
-| rst | tx_div, tx_lane | reset, active high, asynchronous |
-| c6, c6b | tx_div | 6 GHz clock and its complement, buffered |
+| rst | tx_div, ser_clkbuf, ser_mux2, tx_lane | reset, active high, asynchronous |
+| c6, c6b | tx_div | 6 GHz clock and its complement, on the spine |
 | c3, c3b | tx_div | 3 GHz clock, rises on a rising edge of c6 |
 | c15, c15b | tx_div | 1.5 GHz clock, rises on a rising edge of c3; c15 is clk_1g5 |
+| l6 ... l15b, lrst | ser_clkbuf | the six phases and rst at one serialiser's pins, in phase with c6 ... c15b and rst |
 | d, q | ser_retime | logic bit in, retimed bit out, q changes after the rising edge of clk |
-| a, b, y | ser_mux2 | y is a while clk is high and b while clk is low, both sampled at the rising edge of clk |
+| a, b, y | ser_mux2 | y is a while clk is high and b while clk is low, both sampled at the rising edge of clk; y is low while rst is high |
 | in, up, dn | tx_predriver | up follows in, dn is its complement |
 | up, dn, out | tx_driver | gate of the pull-up, gate of the pull-down, line output |
 | d0 ... d7 | ser8, tx_lane | data word, d0 first on the wire |
 | s0 ... s7 | tx_lane | strobe word, 10101010 (s0 = 1) for a 6 GHz strobe |
-| clk_1g5 | tx_lane | 1.5 GHz clock to the logic |
+| clk_1g5 | tx_lane | 1.5 GHz clock to the logic, c15 on the spine |
 | data, strobe | tx_lane | driver outputs to the data and strobe wires |
-| vdd, vdds | tx_lane | data path supply, strobe path and divider supply |
+| vdd, vdds | tx_lane | data path supply, strobe path and clock supply |
+
+A deck that holds tx_lane or tx_ser_load sets six parameters, ser_pin_c6, ser_pin_c6b, ser_pin_c3, ser_pin_c3b, ser_pin_c15 and ser_pin_c15b, to the switching charge per volt of one serialiser's clock pins at its corner. `clock_pin_params(corner, folder)` in `benches/tx.py` measures them in a short run and returns the `.param` lines. ngspice stops on a deck that leaves them unset.
 
 ## Clocks and reset
 
 The divider buffers clk to c6 and c6b through four and three inverters and aligns the two with a cross-coupled pair of inverters on the outputs. Each divide-by-2 is a master-slave flip-flop of two clocked-inverter latches with its inverted output fed back. Each latch has a NOR gate in its loop, so rst clears both latches of both dividers while it is high. After rst falls, c3 rises at the first rising edge of c6 and c15 rises with it, so c15 has a fixed phase to the bench clock. Reset is asynchronous. Its release must fall in the low half of c6, because a release near a rising edge of c6 can shift c3 and c15 by one 6 GHz cycle.
 
-The output drivers of tx_div are sized for the clock pins of nine serialisers and the logic. The design load is the gate capacitance of the clock pins at 0.055 fF per fin with 0.15 fF of wire per pin: 8.8 fF on c6 and c6b (9 ser_mux2), 17.6 fF on c3 and c3b (18 ser_mux2), and 69.7 fF on c15b and 79.7 fF on c15 (36 ser_mux2, 72 ser_retime and 10 fF for the logic clock). The clock route between the serialisers is not included.
+The six outputs cross the nine serialisers on a spine, estimated as a wire of 0.2 fF/um over 80 um, 16 fF a phase. Each output drives that wire and the inputs of nine phase buffers, 8 fins of gate on c6 and c6b, 12 on c3 and c3b and 24 on c15 and c15b, and c15 also drives the logic's clock. The output drivers are 40 fins on c6, 48 on c3 and 48 on c15, each with a cross-coupled pair that aligns the two complements.
+
+## Phase buffers
+
+Each serialiser has a phase buffer (ser_clkbuf) next to it. One inverter a phase makes each local clock from the complement on the spine, so l6 comes from c6b, and a small cross-coupled pair between the two local complements aligns them. The buffer also drives rst to the serialiser's latches through two small inverters.
+
+| phase | inverter (fins) | cross-coupled pair (fins) | load at the serialiser |
+|---|---|---|---|
+| l6, l6b | 4 | 1 | one ser_mux2 clock pin, 15 fins of gate |
+| l3, l3b | 6 | 2 | two ser_mux2 clock pins |
+| l15, l15b | 12 | 3 | eight ser_retime and four ser_mux2 clock pins, 108 fins of gate |
+
+The buffers take the clock pins off the spine, so the divider sees nine buffer inputs and the wire whatever the serialisers hold, and every serialiser sees the same clock edges wherever it sits on the spine. The buffers of one serialiser are matched, so the hand-offs inside it do not depend on the spine's delay.
 
 ## Serialiser
 
-ser8 retimes d0 to d7 on the rising edge of c15 and feeds them to the multiplexer tree below. A ser_mux2 samples a and b at the rising edge of its clk pin. It shows a while clk is high and b, held by a second latch, while clk is low.
+ser8 retimes d0 to d7 on the rising edge of l15 and feeds them to the multiplexer tree below. A ser_mux2 samples a and b at the rising edge of its clk pin. It shows a while clk is high and b, held by a second latch, while clk is low.
 
 | stage | instances | clk pin | a, b |
 |---|---|---|---|
-| 1.5 GHz | m1, m2, m3, m4 | c15b | (d0, d4), (d2, d6), (d1, d5), (d3, d7) |
-| 3 GHz | m5, m6 | c3b | (m1, m2), (m3, m4) |
-| 6 GHz | m7 | c6 | (m5, m6) |
+| 1.5 GHz | m1, m2, m3, m4 | l15b | (d0, d4), (d2, d6), (d1, d5), (d3, d7) |
+| 3 GHz | m5, m6 | l3 | (m1, m2), (m3, m4) |
+| 6 GHz | m7 | l6 | (m5, m6) |
 
-The first stage runs on c15b, so it samples the retimed bits half a cycle after they change. The 3 GHz stage samples on c3b, half a 3 GHz cycle after the rising edge of c3 that the first stage follows. The last stage samples on the rising edge of c6, after the 3 GHz stage has changed on the preceding rising edge of c6, so its hold margin is the delay of the divider and one multiplexer. The order d0, d1, ..., d7 on the wire follows from the wiring of the tree alone.
+The order d0, d1, ..., d7 on the wire follows from the wiring of the tree alone. The logic presents a word after a rising edge of clk_1g5, and the word is taken at the next rising edge.
 
-The logic presents a word after a rising edge of clk_1g5, and the word is taken at the next rising edge. The capture window is the clk_1g5 period less the setup and hold of ser_retime, given under Measured figures.
+## Hand-off timing
+
+Each stage of the tree samples its inputs a whole period of its own clock, or half a period of the slower clock, away from the edge that moves them.
+
+| hand-off | inputs change after | sampled at | setup, hold |
+|---|---|---|---|
+| ser_retime to m1 ... m4 | rising l15 | rising l15b, half a 1.5 GHz period later | 333 ps less the retime delay, and that delay |
+| m1 ... m4 to m5, m6 | every rising l3 (c15 toggles on it), through c15b and m1 ... m4 | the next rising l3 | 333 ps less the lag, and the lag |
+| m5, m6 to m7 | every rising l6 (c3 toggles on it), through c3 and m5, m6 | the next rising l6 | 167 ps less the lag, and the lag |
+
+The lag of the middle hand-off is the delay from a rising edge of c3 through the second divider, c15b and m1 to m4, 77 ps at tt_25c and 110 ps at ss_125c in the transmitter bench. m5 and m6 used to sample on c3b, half a c3 period after that edge, which left 167 ps less the lag and only 12 ps at ss_125c with the divider's full load. Clocking them on c3 keeps the order of the bits on the wire and adds one 6 GHz cycle of latency. The transmitter bench prints the setup and hold of all three hand-offs, as the spacing at half the supply between the last change of the inputs and the capturing edge, and between that edge and the next change, at the pins of the cells. The budget is 30 ps of each at ss_125c.
+
+## Reset state
+
+Every latch of ser_mux2 has a NOR in place of its output inverter, with rst as the second input, so rst clears all seven multiplexers of a serialiser. Under reset the serialiser's output is low, the predriver holds the pull-up gate low and the pull-down gate high, and both wires are pulled to ground. Only the leakage of the off pull-up flows from the driver supply. The wire stays low whether the clock runs during reset or not. After rst falls, the cleared tree sends zeros until the first word from the logic arrives, so no stray strobe edges reach the receiver. ser_retime is not reset, because after reset it takes its first word on the first rising edge of l15, before m1 to m4 first sample it. The stacked pmos of each NOR is 3 fins, which keeps the rise of the former 2-fin inverter.
 
 ## Predriver and driver
 
@@ -59,9 +94,69 @@ The driver is a source follower from vdd (nmos_slvt, 640 fins) over a pull-down 
 
 The predriver drives up through two inverters (10 and 64 fins) and dn through three (10, 8 and 24 fins), so the heavy pull-up gate and the light pull-down gate switch at about the same time.
 
-## Measured figures
+## Transmitter bench
 
-All figures are from the schematic netlists (netlist/*.spice with estimated wire load), through `benches/tx_unit.py`. The lane runs carry 25 words of PRBS7 (200 bits, seed 0x7F) with 10101010 on the strobe, and load data and strobe with a 4 mm RLC ladder of 40 sections (0.38 nH, 150 fF and 6 ohm per mm) into 50 ohm times rscale and 5 fF.
+`benches/tx.py` is the transmitter's sign-off bench. It runs from `signoff` or as `SIGNOFF_CORNER=<corner> python3 benches/tx.py`, and then takes the committed netlists. It makes three runs at the corner.
+
+1. A pin run holds the divider on its spine and one serialiser behind its phase buffer, with a 0 V source in each of the six clock pins. The current into each pin over its rising half-cycles, over one 1.5 GHz cycle, gives the switching charge per volt of the pin, which sets ser_pin_* for the buffers of the serialisers that the edge run and tx_lane do not hold. The run also gives the first rising edge of clk_1g5 after reset.
+2. An edge run holds the divider, the spine and nine phase buffers, each loaded by those charges, at a maximum step of 0.5 ps. It gives the slowest 10-90% edge of the six spine phases and of one buffer's outputs.
+3. The main run holds the divider, the spine, nine serialisers behind their phase buffers, nine predrivers and nine drivers, each driver into 50 ohm times rscale. The 6 GHz clock comes from 50 ohm with 15 ps edges (10 to 90%), and rst from 50 ohm, released in the low half of the clock after three cycles. Each of the 72 logic inputs is a PWL source with 10 ps edges behind 200 ohm, changing 150 ps after each rising edge of clk_1g5. The eight data serialisers carry PRBS7 (x^7 + x^6 + 1, all-ones seed), each shifted 37 bits from the one before, and the ninth carries the strobe word 10101010. Four words pass through each serialiser.
+
+The bits at every driver output are read at one sampling phase for all nine, the middle of the data outputs' error-free windows, against a threshold midway between the output's settled levels, and compared with the bits sent. A serialiser that put its word one bit late or out of order would show errors at that phase. The hand-off figures are taken over the data words of the eight data serialisers as described under Hand-off timing. The driver current under reset is the mean current from the drivers' own supply over two clock cycles before rst falls. The bench fails on any wrong bit, on a spread of the sampling phases over half a UI, and on a hand-off setup or hold under 30 ps.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| bits compared at the nine driver outputs (4 words each) | 288 | 288 | 288 |
+| wrong bits over the nine outputs | 0 | 0 | 0 |
+| spread of the nine outputs' sampling phases (ps) | 0.5 | 0.8 | 0.5 |
+| narrowest error-free sampling window (ps of 83.3) | 76.5 | 76.0 | 78.0 |
+| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 1431 | 1399 | 1451 |
+| ser_retime to m1 ... m4, setup, hold (ps) | 315, 346 | 306, 352 | 321, 342 |
+| m1 ... m4 to m5, m6, setup, hold (ps) | 248.7, 77.2 | 213.0, 109.8 | 272.3, 56.6 |
+| m5, m6 to m7, setup, hold (ps) | 87.8, 67.5 | 55.0, 95.5 | 108.8, 49.0 |
+| driver supply current under reset, nine drivers (uA) | 7.09 | 68.80 | 0.69 |
+| highest wire level under reset (mV) | 0.02 | 0.24 | 0.00 |
+| slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 17.7, 24.6, 24.7 | 29.7, 38.8, 40.2 | 10.9, 16.6, 16.4 |
+| slowest 10-90% edge at the serialiser pins, l6, l3, l15 (ps) | 8.4, 12.7, 14.0 | 13.1, 18.9, 21.0 | 5.9, 9.8, 10.0 |
+| clock pin charge per volt of one serialiser, l6, l3, l15 (fF) | 0.62, 1.14, 3.57 | 0.57, 1.08, 3.22 | 0.72, 1.27, 4.11 |
+| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 11.1 | 10.4 | 13.1 |
+
+The figures are from the schematic netlists with estimated wire load, run by `SIGNOFF_CORNER=<corner> python3 benches/tx.py` with a maximum step of 3 ps, 288 bits at each corner. A run took 605 s of CPU time at tt_25c and 542 s at ss_125c. The energy figure counts everything on vdd in the bench, that is the divider, the nine phase buffers, the nine serialisers and the nine predrivers, per bit of the eight data wires between the launches of the second and the last word, and leaves out the drivers and the bench clock.
+
+The run was repeated at the crossed corners of the specification's ranges with the same command.
+
+| figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
+|---|---|---|---|---|
+| bits compared at the nine driver outputs (4 words each) | 288 | 288 | 288 | 288 |
+| wrong bits over the nine outputs | 0 | 0 | 0 | 0 |
+| spread of the nine outputs' sampling phases (ps) | 0.5 | 0.5 | 1.2 | 0.5 |
+| narrowest error-free sampling window (ps of 83.3) | 76.0 | 77.5 | 76.0 | 77.0 |
+| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 1413 | 1434 | 1411 | 1446 |
+| ser_retime to m1 ... m4, setup, hold (ps) | 310, 349 | 317, 345 | 311, 349 | 319, 343 |
+| m1 ... m4 to m5, m6, setup, hold (ps) | 229.9, 94.9 | 252.0, 75.0 | 223.5, 100.9 | 267.3, 60.0 |
+| m5, m6 to m7, setup, hold (ps) | 70.3, 83.2 | 89.9, 65.1 | 63.1, 87.3 | 105.2, 53.4 |
+| driver supply current under reset, nine drivers (uA) | 0.22 | 158.50 | 68.90 | 0.69 |
+| highest wire level under reset (mV) | 0.00 | 0.38 | 0.19 | 0.00 |
+| slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 23.2, 29.8, 29.5 | 15.8, 23.9, 24.2 | 23.7, 33.7, 34.7 | 13.7, 18.8, 18.8 |
+| slowest 10-90% edge at the serialiser pins, l6, l3, l15 (ps) | 9.6, 14.3, 15.9 | 8.5, 13.4, 14.3 | 11.8, 17.8, 19.6 | 6.3, 10.2, 10.6 |
+| clock pin charge per volt of one serialiser, l6, l3, l15 (fF) | 0.54, 1.04, 3.14 | 0.71, 1.28, 4.02 | 0.56, 1.07, 3.20 | 0.72, 1.27, 4.13 |
+| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 9.6 | 10.8 | 9.2 | 14.1 |
+
+Every crossed corner passes. The highest driver current under reset, 158.5 uA for the nine drivers at x_ff_125c_low, is the leakage of the off slvt pull-ups at the fast, hot corner.
+
+## Using tx_lane in a deck
+
+A deck that holds tx_lane needs the cell ser_clkbuf among its netlists and the six ser_pin_* parameters of its corner. The lane bench takes both as follows.
+
+```python
+import tx
+pins = tx.clock_pin_params(corner, folder / "pins")   # a run of about a minute at the corner
+body = [pins, ...]                                     # in every deck that holds tx_lane
+```
+
+## Lane unit figures before the phase buffers
+
+The figures in this section were measured before the phase buffers, the spine wire, the hand-off on c3 and the reset of ser_mux2 were added, and they have not been run again since. They describe the drivers, which did not change, and the lane as it was. All figures are from the schematic netlists (netlist/*.spice with estimated wire load), through `benches/tx_unit.py`. The lane runs carry 25 words of PRBS7 (200 bits, seed 0x7F) with 10101010 on the strobe, and load data and strobe with a 4 mm RLC ladder of 40 sections (0.38 nH, 150 fF and 6 ohm per mm) into 50 ohm times rscale and 5 fF.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -104,4 +199,4 @@ The divider still divides correctly with clk at 7.8 GHz, 30% above its rate. The
 
 ## Not yet covered
 
-The lane has been run at 12 Gb/s only, with 200 bits at each corner and the stand-in line, not the project's channel ladder, and without aggressors. ngspice adds no device noise in a transient, so these runs show no bit error rate. The divider's load of nine serialisers is a capacitor per clock pin, and the retime setup and hold were measured at ss_125c alone. The 20 ps skew and the 61 ps edge of c15b under the full load come from the slow rise of the latch node that drives the complement buffer. The far-end high level at ff_m40c is 261 mV, because the termination falls to 40 ohm there.
+The transmitter bench runs four words through each serialiser at 12 Gb/s, and ngspice adds no device noise, so it shows no bit error rate. The drivers in that bench see 50 ohm, not the channel. The spine is a capacitance of 16 fF a phase with no resistance, and each phase buffer sits at the same point on it. The lane unit runs of `benches/tx_unit.py` (lane, divider and retime modes) were not repeated with the new cells.
