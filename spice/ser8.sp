@@ -2,21 +2,21 @@
 
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 c6 c6b c3 c3b c15 c15b rst y vdd vss
 
-* retime on the rising edge of c15
-Xr0 d0 c15 c15b r0 vdd vss ser_retime
-Xr1 d1 c15 c15b r1 vdd vss ser_retime
-Xr2 d2 c15 c15b r2 vdd vss ser_retime
-Xr3 d3 c15 c15b r3 vdd vss ser_retime
-Xr4 d4 c15 c15b r4 vdd vss ser_retime
-Xr5 d5 c15 c15b r5 vdd vss ser_retime
-Xr6 d6 c15 c15b r6 vdd vss ser_retime
-Xr7 d7 c15 c15b r7 vdd vss ser_retime
+* retime on the falling edge of c15, half a cycle after the logic's edge
+Xr0 d0 c15b c15 r0 vdd vss ser_retime
+Xr1 d1 c15b c15 r1 vdd vss ser_retime
+Xr2 d2 c15b c15 r2 vdd vss ser_retime
+Xr3 d3 c15b c15 r3 vdd vss ser_retime
+Xr4 d4 c15b c15 r4 vdd vss ser_retime
+Xr5 d5 c15b c15 r5 vdd vss ser_retime
+Xr6 d6 c15b c15 r6 vdd vss ser_retime
+Xr7 d7 c15b c15 r7 vdd vss ser_retime
 
-* 1.5 GHz stage samples on the falling edge of c15, half a cycle after the retime
-Xm1 r0 r4 c15b c15 rst m1 vdd vss ser_mux2
-Xm2 r2 r6 c15b c15 rst m2 vdd vss ser_mux2
-Xm3 r1 r5 c15b c15 rst m3 vdd vss ser_mux2
-Xm4 r3 r7 c15b c15 rst m4 vdd vss ser_mux2
+* 1.5 GHz stage samples on the rising edge of c15, half a cycle after the retime
+Xm1 r0 r4 c15 c15b rst m1 vdd vss ser_mux2
+Xm2 r2 r6 c15 c15b rst m2 vdd vss ser_mux2
+Xm3 r1 r5 c15 c15b rst m3 vdd vss ser_mux2
+Xm4 r3 r7 c15 c15b rst m4 vdd vss ser_mux2
 
 * 3 GHz stage samples on the rising edge of c3, a whole c3 cycle after the edge that moves m1 to m4
 Xm5 m1 m2 c3 c3b rst m5 vdd vss ser_mux2
