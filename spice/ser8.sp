@@ -2,38 +2,20 @@
 
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 c6 c6b c3 c3b c15 c15b rst y vdd vss
 
-* retime on the falling edge of c15, half a cycle after the logic's edge
-Xr0 d0 c15b c15 r0 vdd vss ser_retime
-Xr1 d1 c15b c15 r1 vdd vss ser_retime
-Xr2 d2 c15b c15 r2 vdd vss ser_retime
-Xr3 d3 c15b c15 r3 vdd vss ser_retime
-Xr4 d4 c15b c15 r4 vdd vss ser_retime
-Xr5 d5 c15b c15 r5 vdd vss ser_retime
-Xr6 d6 c15b c15 r6 vdd vss ser_retime
-Xr7 d7 c15b c15 r7 vdd vss ser_retime
+* 1.5 GHz stage takes the logic's bits on the falling edge of c15, half a cycle after the logic's edge
+Xm1 d0 d4 c15b c15 rst m1 vdd vss ser_mux2
+Xm2 d2 d6 c15b c15 rst m2 vdd vss ser_mux2
+Xm3 d1 d5 c15b c15 rst m3 vdd vss ser_mux2
+Xm4 d3 d7 c15b c15 rst m4 vdd vss ser_mux2
 
-* 1.5 GHz stage samples on the rising edge of c15, half a cycle after the retime
-Xm1 r0 r4 c15 c15b rst m1 vdd vss ser_mux2
-Xm2 r2 r6 c15 c15b rst m2 vdd vss ser_mux2
-Xm3 r1 r5 c15 c15b rst m3 vdd vss ser_mux2
-Xm4 r3 r7 c15 c15b rst m4 vdd vss ser_mux2
-
-* 3 GHz stage samples on the rising edge of c3, a whole c3 cycle after the edge that moves m1 to m4
-Xm5 m1 m2 c3 c3b rst m5 vdd vss ser_mux2
-Xm6 m3 m4 c3 c3b rst m6 vdd vss ser_mux2
+* 3 GHz stage samples on the rising edge of c3b, half a c3 cycle after the edge that moves m1 to m4
+Xm5 m1 m2 c3b c3 rst m5 vdd vss ser_mux2
+Xm6 m3 m4 c3b c3 rst m6 vdd vss ser_mux2
 
 * 6 GHz stage
 Xm7 m5 m6 c6 c6b rst y vdd vss ser_mux2
 
 * wire load between leaves
-Cw_r0 r0 0 {wire_c*cscale}
-Cw_r1 r1 0 {wire_c*cscale}
-Cw_r2 r2 0 {wire_c*cscale}
-Cw_r3 r3 0 {wire_c*cscale}
-Cw_r4 r4 0 {wire_c*cscale}
-Cw_r5 r5 0 {wire_c*cscale}
-Cw_r6 r6 0 {wire_c*cscale}
-Cw_r7 r7 0 {wire_c*cscale}
 Cw_m1 m1 0 {wire_c*cscale}
 Cw_m2 m2 0 {wire_c*cscale}
 Cw_m3 m3 0 {wire_c*cscale}

@@ -1,6 +1,6 @@
 # Transmitter
 
-The transmitter lane (tx_lane) divides the 6 GHz bench clock by 2 and 4, carries the three clocks and their complements on a spine across the nine serialisers of the product, retimes an 8-bit word from the logic on the 1.5 GHz clock, serialises it through a tree of seven latched 2:1 multiplexers and drives the 4 mm wire with an NMOS-over-NMOS driver into the ground termination at the receiver. Each serialiser takes its clocks and its reset from the spine through its own phase buffer. The strobe path is a second serialiser, predriver and driver of the same cells, fed with 10101010, so a 6 GHz strobe leaves the transmitter through the same circuits as the data. The data path runs from vdd. The strobe path, the divider and the phase buffers of the seven serialisers that a lane does not hold run from vdds.
+The transmitter lane (tx_lane) divides the 6 GHz bench clock by 2 and 4, carries the three clocks and their complements on a spine across the nine serialisers of the product, takes an 8-bit word from the logic on the falling edge of the 1.5 GHz clock, serialises it through a tree of seven latched 2:1 multiplexers and drives the 4 mm wire with an NMOS-over-NMOS driver into the ground termination at the receiver. Each serialiser takes its clocks and its reset from the spine through its own phase buffer. The strobe path is a second serialiser, predriver and driver of the same cells, fed with 10101010, so a 6 GHz strobe leaves the transmitter through the same circuits as the data. The data path runs from vdd. The strobe path, the divider and the phase buffers of the seven serialisers that a lane does not hold run from vdds.
 
 All cells are static CMOS on nmos_rvt and pmos_rvt, except the driver. Every latch is a clocked-inverter latch with a clocked keeper, and it takes both clock phases from its phase buffer.
 
@@ -10,7 +10,6 @@ All cells are static CMOS on nmos_rvt and pmos_rvt, except the driver. Every lat
 |---|---|
 | tx_div | clk rst c6 c6b c3 c3b c15 c15b vdd vss |
 | ser_clkbuf | c6 c6b c3 c3b c15 c15b rst l6 l6b l3 l3b l15 l15b lrst vdd vss |
-| ser_retime | d clk clkb q vdd vss |
 | ser_mux2 | a b clk clkb rst y vdd vss |
 | tx_predriver | in up dn vdd vss |
 | tx_driver | up dn out vdd vss |
@@ -30,7 +29,6 @@ tx_clock is tx_div with the spine wire on its six outputs. tx_ser is one seriali
 | c3, c3b | tx_div | 3 GHz clock, rises on a rising edge of c6 |
 | c15, c15b | tx_div | 1.5 GHz clock, rises on a rising edge of c3; c15 is clk_1g5 |
 | l6 ... l15b, lrst | ser_clkbuf | the six phases and rst at one serialiser's pins, in phase with c6 ... c15b and rst |
-| d, q | ser_retime | logic bit in, retimed bit out, q changes after the rising edge of clk |
 | a, b, y | ser_mux2 | y is a while clk is high and b while clk is low, both sampled at the rising edge of clk; y is low while rst is high |
 | in, up, dn | tx_predriver | up follows in, dn is its complement |
 | up, dn, out | tx_driver | gate of the pull-up, gate of the pull-down, line output |
@@ -56,37 +54,37 @@ Each serialiser has a phase buffer (ser_clkbuf) next to it. One inverter a phase
 |---|---|---|---|
 | l6, l6b | 4 | 1 | one ser_mux2 clock pin, 15 fins of gate |
 | l3, l3b | 6 | 2 | two ser_mux2 clock pins |
-| l15, l15b | 12 | 3 | eight ser_retime and four ser_mux2 clock pins, 108 fins of gate |
+| l15, l15b | 12 | 3 | four ser_mux2 clock pins, 60 fins of gate |
 
 The buffers take the clock pins off the spine, so the divider sees nine buffer inputs and the wire whatever the serialisers hold, and every serialiser sees the same clock edges wherever it sits on the spine. The buffers of one serialiser are matched, so the hand-offs inside it do not depend on the spine's delay.
 
 ## Serialiser
 
-ser8 retimes d0 to d7 on the rising edge of l15 and feeds them to the multiplexer tree below. A ser_mux2 samples a and b at the rising edge of its clk pin. It shows a while clk is high and b, held by a second latch, while clk is low.
+ser8 takes d0 to d7 from the logic straight into the multiplexer tree below. A ser_mux2 samples a and b at the rising edge of its clk pin. It shows a while clk is high and b, held by a second latch, while clk is low. The input latches of m1 to m4 are therefore the retime of the logic's bits on the serialiser's own 1.5 GHz phase, and no separate retime stage sits in front of them.
 
 | stage | instances | clk pin | a, b |
 |---|---|---|---|
 | 1.5 GHz | m1, m2, m3, m4 | l15b | (d0, d4), (d2, d6), (d1, d5), (d3, d7) |
-| 3 GHz | m5, m6 | l3 | (m1, m2), (m3, m4) |
+| 3 GHz | m5, m6 | l3b | (m1, m2), (m3, m4) |
 | 6 GHz | m7 | l6 | (m5, m6) |
 
-The order d0, d1, ..., d7 on the wire follows from the wiring of the tree alone. The logic presents a word after a rising edge of clk_1g5, and the word is taken at the next rising edge.
+The order d0, d1, ..., d7 on the wire follows from the wiring of the tree alone. The logic presents a half-word after a rising edge of clk_1g5, and m1 to m4 take it at the next falling edge, half a period later. Each later stage samples at the first edge of its own clock that leaves 30 ps of setup at ss_125c, so the first bit leaves m7 at the third rising edge of l6 after the logic's edge.
 
 ## Hand-off timing
 
-Each stage of the tree samples its inputs a whole period of its own clock, or half a period of the slower clock, away from the edge that moves them.
+Each stage of the tree samples its inputs half a period of the slower clock, or a whole period of its own clock, away from the edge that moves them.
 
 | hand-off | inputs change after | sampled at | setup, hold |
 |---|---|---|---|
-| ser_retime to m1 ... m4 | rising l15 | rising l15b, half a 1.5 GHz period later | 333 ps less the retime delay, and that delay |
-| m1 ... m4 to m5, m6 | every rising l3 (c15 toggles on it), through c15b and m1 ... m4 | the next rising l3 | 333 ps less the lag, and the lag |
+| logic to m1 ... m4 | rising c15 at the logic, after its clock-to-output | rising l15b, half a 1.5 GHz period later | 333 ps less the clock-to-output, and 333 ps plus it |
+| m1 ... m4 to m5, m6 | every rising l3 (c15 toggles on it), through c15b and m1 ... m4 | the next rising l3b, half a c3 period later | 167 ps less the lag, and 167 ps plus the lag |
 | m5, m6 to m7 | every rising l6 (c3 toggles on it), through c3 and m5, m6 | the next rising l6 | 167 ps less the lag, and the lag |
 
-The lag of the middle hand-off is the delay from a rising edge of c3 through the second divider, c15b and m1 to m4, 77 ps at tt_25c and 110 ps at ss_125c in the transmitter bench. m5 and m6 used to sample on c3b, half a c3 period after that edge, which left 167 ps less the lag and only 12 ps at ss_125c with the divider's full load. Clocking them on c3 keeps the order of the bits on the wire and adds one 6 GHz cycle of latency. The transmitter bench prints the setup and hold of all three hand-offs, as the spacing at half the supply between the last change of the inputs and the capturing edge, and between that edge and the next change, at the pins of the cells. The budget is 30 ps of each at ss_125c.
+The logic's clock-to-output is taken as 50 to 150 ps after the rising edge of clk_1g5, which leaves m1 to m4 about 180 ps of setup and over 380 ps of hold. The lag of the middle hand-off is the delay from a rising edge of c3 through the second divider, c15b and m1 to m4, 77 ps at tt_25c and 110 ps at ss_125c. Sampling on c3b leaves 63 ps of setup at ss_125c with the phase buffers. Before the phase buffers, with every clock pin of the nine serialisers on the divider, the lag left only 12 ps, and m5 and m6 sampled on c3 for a time at the cost of one 6 GHz cycle of latency. The transmitter bench prints the setup and hold of all three hand-offs, as the spacing at half the supply between the last change of the inputs and the capturing edge, and between that edge and the next change, at the pins of the cells. The budget is 30 ps of each at ss_125c.
 
 ## Reset state
 
-Every latch of ser_mux2 has a NOR in place of its output inverter, with rst as the second input, so rst clears all seven multiplexers of a serialiser. Under reset the serialiser's output is low, the predriver holds the pull-up gate low and the pull-down gate high, and both wires are pulled to ground. Only the leakage of the off pull-up flows from the driver supply. The wire stays low whether the clock runs during reset or not. After rst falls, the cleared tree sends zeros until the first word from the logic arrives, so no stray strobe edges reach the receiver. ser_retime is not reset, because after reset it takes its first word on the first rising edge of l15, before m1 to m4 first sample it. The stacked pmos of each NOR is 3 fins, which keeps the rise of the former 2-fin inverter.
+Every latch of ser_mux2 has a NOR in place of its output inverter, with rst as the second input, so rst clears all seven multiplexers of a serialiser. Under reset the serialiser's output is low, the predriver holds the pull-up gate low and the pull-down gate high, and both wires are pulled to ground. Only the leakage of the off pull-up flows from the driver supply. The wire stays low whether the clock runs during reset or not. After rst falls, the cleared tree sends zeros until the first word from the logic arrives, so no stray strobe edges reach the receiver. The stacked pmos of each NOR is 3 fins, which keeps the rise of the former 2-fin inverter.
 
 ## Predriver and driver
 
@@ -122,6 +120,19 @@ The bits at every driver output are read at one sampling phase for all nine, the
 | divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 11.1 | 10.4 | 13.1 |
 
 The figures are from the schematic netlists with estimated wire load, run by `SIGNOFF_CORNER=<corner> python3 benches/tx.py` with a maximum step of 3 ps, 288 bits at each corner. A run took 605 s of CPU time at tt_25c and 542 s at ss_125c. The energy figure counts everything on vdd in the bench, that is the divider, the nine phase buffers, the nine serialisers and the nine predrivers, per bit of the eight data wires between the launches of the second and the last word, and leaves out the drivers and the bench clock.
+
+The table above was measured with the earlier serialiser, in which ser_retime took the word on the rising edge of l15, m1 to m4 sampled on l15b and m5 and m6 on l3. The present serialiser was run at two corners by the same bench with its hand-off table changed to the present stages, m1 ... m4 to m5, m6 on l3b and m5, m6 to m7 on l6. The logic's own hand-off to m1 ... m4 is set by the bench's sources, which change 150 ps after each rising edge of clk_1g5. At ff_m40c the main run stops with "timestep too small" at 1.806 ns with a maximum step of 3 ps, so that corner was run with 2.5 ps.
+
+| figure | ss_125c | ff_m40c |
+|---|---|---|
+| maximum step (ps) | 3 | 2.5 |
+| bits compared at the nine driver outputs, wrong bits | 288, 0 | 288, 0 |
+| spread of the nine outputs' sampling phases (ps) | 1.0 | 0.5 |
+| narrowest error-free sampling window (ps of 83.3) | 75.5 | 77.5 |
+| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 565 | 617 |
+| m1 ... m4 to m5, m6, setup, hold (ps) | 63.1, 258.8 | 114.9, 214.1 |
+| m5, m6 to m7, setup, hold (ps) | 55.0, 95.9 | 108.8, 49.1 |
+| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 11.9 | 15.6 |
 
 The run was repeated at the crossed corners of the specification's ranges with the same command.
 
