@@ -23,6 +23,8 @@ RESET_RELEASE = 100e-12 + 2.9 * STROBE_PERIOD
 WORD_CHANGE = RESET_RELEASE + HALF_WORD + 400e-12
 LAUNCH_WINDOW = (50e-12, 450e-12)
 FILL_FRAME_WORDS = 8
+# petrel_tx starts and ends each burst of strobe this many bits ahead of the data
+STROBE_LEAD_BITS = 2
 LANES = 8
 SPINE = "16f"
 DEMUX_PINS = {"ph0": 2, "ph1": 2, "ph2": 1, "ph3": 1, "ph0b": 1, "ph1b": 1, "ph2b": 1, "ph3b": 1}
@@ -44,10 +46,10 @@ def latency_words(serialiser_ps, strobe_ps, delay_ps, first_edge, divider_ps, ed
     """d = (T_ser + strobe + delay + (j0 + 8 F) 2T_UI + T_div) / T_word - 8.
 
     The strobe's first rising edge of a burst is launched T_ser after the word-clock edge of the
-    fill frame's first word. rx_div4's first clk_1g5 rise follows clk edge j0 by T_div, and the
-    write ticks are every second clk_1g5 edge (four strobe periods apart), so tick F is
-    clk edge j0 + 8 F. That tick stores the first data word, launched 8 words after the fill
-    frame's first.
+    fill frame's first word, STROBE_LEAD_BITS ahead of that word's first bit. rx_div4's first
+    clk_1g5 rise follows clk edge j0 by T_div, and the write ticks are every second clk_1g5 edge
+    (four strobe periods apart), so tick F is clk edge j0 + 8 F. That tick stores the first data
+    word, launched 8 words after the fill frame's first.
     """
     edges = fill_edges() if edges is None else edges
     write = (serialiser_ps + strobe_ps + delay_ps + divider_ps) * 1e-12 \
@@ -68,7 +70,7 @@ def pin_params(corner, folder, levels):
 
 
 def transmitter_deck(corner, pins=""):
-    """tx_lane from reset, then one word (data 1 at bit 0, strobe 10101010) after idle words."""
+    """tx_lane from reset, then one word (data 1 at bit 0) after idle words, with petrel_tx's strobe."""
     levels = "\n".join(blocks.level_text(name) for name in ("ser8.sp", "tx_lane.sp"))
     ports = _ports(levels, "tx_lane")
     nets = {"clk": "clkin", "rst": "rst", "clk_1g5": "c15", "data": "data", "strobe": "strobe",
@@ -88,9 +90,11 @@ def transmitter_deck(corner, pins=""):
             if not high:
                 lines.append(f"V{port} {port} 0 0")
                 continue
-            # d holds the word for one half-word, the strobe keeps its pattern
+            # d holds the word for one half-word, the strobe keeps its pattern and its last
+            # STROBE_LEAD_BITS bits come in the half-word before
+            start = change - HALF_WORD if group == "s" and index >= 8 - STROBE_LEAD_BITS else change
             end = change + HALF_WORD if group == "d" else stop + 1e-9
-            points = [(0, 0), (change - LOGIC_EDGE / 2, 0), (change + LOGIC_EDGE / 2, 1),
+            points = [(0, 0), (start - LOGIC_EDGE / 2, 0), (start + LOGIC_EDGE / 2, 1),
                       (end - LOGIC_EDGE / 2, 1), (end + LOGIC_EDGE / 2, 0)]
             pwl = " ".join(f"{t:.5e} {{vdd*{v}}}" for t, v in points)
             lines += [f"V{port} {port}_src 0 pwl({pwl})", f"R{port} {port}_src {port} {LOGIC_OHM}"]
@@ -113,12 +117,13 @@ def transmitter_deck(corner, pins=""):
 
 
 def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
-    """T_ser: from the clk_1g5 edge that launches a word to the launch of its first bit, in ps.
+    """T_ser: from the clk_1g5 edge that launches a word to the launch of its first strobe edge, in ps.
 
     The word changes at a fixed time after reset, and the last clk_1g5 edge before it is the
     edge that launched it, which must lie a register's clock-to-output before the change. The
     word's first strobe edge at the far end was launched strobe_ps earlier. The data's first
-    rising edge must come with it, which shows that the edge is the word's bit 0.
+    rising edge must come STROBE_LEAD_BITS after it, which shows that the edge leads the word's
+    bit 0 as petrel_tx sets it.
     """
     folder = pathlib.Path(folder)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -137,14 +142,16 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
 
     strobe = measure.crossing_times(waves["time"], waves["strobe"], reference_mv * 1e-3, edge="rise")
     data = measure.crossing_times(waves["time"], waves["data"], float(np.max(waves["data"])) / 2, edge="rise")
-    strobe, data = strobe[strobe > WORD_CHANGE], data[data > WORD_CHANGE]
+    strobe = strobe[strobe > WORD_CHANGE - HALF_WORD]
+    data = data[data > WORD_CHANGE]
     if strobe.size == 0 or data.size == 0:
         raise spice.SimulationError("the word sent after reset reached neither wire")
     launch = strobe[0] - strobe_ps * 1e-12
     # the near-end data and the far-end strobe differ by the wire, well under one UI
-    if not 0 < data[0] - launch < UI:
+    lead = data[0] - launch - STROBE_LEAD_BITS * UI
+    if not 0 < lead < UI:
         raise spice.SimulationError(f"the first data edge lies {(data[0] - launch) * 1e12:.1f} ps "
-                                    "from the first strobe launch; the word's bit 0 was not found")
+                                    "after the first strobe launch; the word's bit 0 was not found")
     return float((launch - edge) * 1e12)
 
 

@@ -28,6 +28,8 @@ module petrel_tx #(
   localparam logic [1:0] FLUSH = 2'd3;
 
   localparam logic [7:0] STROBE = 8'b0101_0101;
+  localparam logic [7:0] STROBE_FIRST = 8'b0100_0000;
+  localparam logic [7:0] STROBE_LAST = 8'b0001_0101;
 
   logic        half;
   logic        word_edge;
@@ -41,6 +43,8 @@ module petrel_tx #(
   logic        sending;
   logic [15:0] source;
   logic [7:0]  high;
+  logic [7:0]  strobe_high;
+  logic [7:0]  strobe_next;
   logic [6:0]  prbs_state;
   logic [15:0] prbs_bits;
   logic [6:0]  prbs_next;
@@ -136,18 +140,35 @@ module petrel_tx #(
     end
   end
 
+  // strobe two bits ahead of the data
+  // A burst of strobe starts two bits before the fill frame and ends two bits
+  // before the end of the flush frame. The receiver's write tick, counted in
+  // strobe edges, then comes two UI sooner after each word. This holds while
+  // the trained delay makes each strobe edge sample a bit at least two places
+  // after its own.
+  always_comb begin
+    strobe_next = kind == QUIET ? 8'd0 : STROBE;
+    if (position == 3'd7 && kind == QUIET && next_kind == FILL)
+      strobe_next = STROBE_FIRST;
+    else if (position == 3'd7 && kind == FLUSH)
+      strobe_next = STROBE_LAST;
+  end
+
   // serialiser
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       d <= 8'd0;
       s <= 8'd0;
       high <= 8'd0;
+      strobe_high <= 8'd0;
     end else if (word_edge) begin
       d <= source[7:0];
       high <= source[15:8];
       s <= kind == QUIET ? 8'd0 : STROBE;
+      strobe_high <= strobe_next;
     end else begin
       d <= high;
+      s <= strobe_high;
     end
   end
 

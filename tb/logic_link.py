@@ -6,6 +6,8 @@ import numpy as np
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from model.latency import STROBE_LEAD_BITS
+
 WORD_PS = 4000.0 / 3.0
 CLOCK_PS = WORD_PS / 2
 UI_PS = WORD_PS / 16
@@ -40,7 +42,7 @@ class Link:
         self.n = n
         self.skew = skew_eighths / 8.0
         self.delay_ps = params["delay_ps"]
-        self.base_ps = params["latency_words"] * WORD_PS - 20 * UI_PS
+        self.base_ps = params["latency_words"] * WORD_PS - (20 - STROBE_LEAD_BITS) * UI_PS
         self.rng = np.random.default_rng(seed)
         self.events = []
         self.order = 0

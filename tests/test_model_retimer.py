@@ -77,3 +77,45 @@ def test_fill_edges_read_from_the_rtl(tmp_path):
         latency.fill_edges(path)
     with pytest.raises(Exception):
         latency.fill_edges(tmp_path / "absent.sv")
+
+
+def write_transmitter_waves(folder, launch_after_edge, data_after_launch, strobe_ps=60.0):
+    """tx.txt of the model's transmitter run: clk_1g5, the near-end data and the far-end strobe."""
+    import numpy as np
+
+    stop = latency.WORD_CHANGE + 2 * latency.HALF_WORD + 400e-12
+    time = np.arange(0, stop + 1e-12, 0.5e-12)
+    edge = latency.WORD_CHANGE - 200e-12
+    period = 2 * latency.HALF_WORD
+    phase = np.mod(time - edge, period)
+    clock = np.where(phase < period / 2, 0.7, 0.0)
+    launch = edge + launch_after_edge * 1e-12
+    data = np.where(time > launch + data_after_launch * 1e-12, 0.25, 0.0)
+    strobe_phase = np.mod(time - launch - strobe_ps * 1e-12, latency.STROBE_PERIOD)
+    strobe = np.where((time > launch + strobe_ps * 1e-12) & (strobe_phase < latency.UI), 0.25, 0.0)
+    columns = []
+    for wave in (clock, data, strobe):
+        columns += [time, wave]
+    path = folder / "tx_word"
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "tx.txt", np.column_stack(columns))
+
+
+def test_serialiser_delay_from_known_waves(tmp_path):
+    lead = latency.STROBE_LEAD_BITS * latency.UI * 1e12
+    write_transmitter_waves(tmp_path, 480.0, lead + 15.0)
+    found = latency.serialiser_delay("tt_25c", tmp_path, 60.0, 125.0, simulate=False)
+    assert found == pytest.approx(480.0, abs=1.0)
+
+
+def test_serialiser_delay_needs_the_strobe_lead(tmp_path):
+    ui = latency.UI * 1e12
+    for data_after_launch in (15.0, (latency.STROBE_LEAD_BITS + 1) * ui + 15.0):
+        write_transmitter_waves(tmp_path, 480.0, data_after_launch)
+        with pytest.raises(Exception, match="bit 0"):
+            latency.serialiser_delay("tt_25c", tmp_path, 60.0, 125.0, simulate=False)
+
+
+def test_serialiser_delay_fails_without_waves(tmp_path):
+    with pytest.raises(Exception, match="missing"):
+        latency.serialiser_delay("tt_25c", tmp_path, 60.0, 125.0, simulate=False)

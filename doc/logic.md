@@ -24,7 +24,7 @@ The logic of each end is synthesisable SystemVerilog. petrel_tx serialises 16-bi
 | address, write, wdata | in | 4, 1, 16 | word_clk | register port |
 | rdata | out | 16 | word_clk | register read data, from address without a clock |
 | d | out | 8 | clk | data half-word to tx_lane, d[0] first on the wire |
-| s | out | 8 | clk | strobe half-word to tx_lane, 01010101 (s[0] = 1) in a burst, 0 in idle |
+| s | out | 8 | clk | strobe half-word to tx_lane, 01010101 (s[0] = 1) in a burst, 0 in idle, with a burst's first and last half-words as under Transmitter |
 
 | petrel_rx port | direction | width | clock | function |
 |---|---|---|---|---|
@@ -76,6 +76,8 @@ The frame counter counts words from reset, eight words a frame. Each frame is on
 | burst | 01010101 | the selected pattern | burst, or flush when an idle request was taken in it |
 | flush | 01010101 | zeros | quiet |
 
+The strobe runs two bits ahead of the data. A burst of strobe begins in the last two bits of the half-word before the fill frame (s = 01000000) and ends two bits before the end of the flush frame (s = 00010101 in its last half-word), so it keeps whole edge pairs and stops low. Each strobe edge then samples the data bit two places later than it would with the strobe aligned to the frame, and the write tick of the receiver, counted in strobe edges, comes two UI sooner after the word's launch.
+
 An idle request is taken on the word at frame position 4 of a fill or burst frame, and the flush frame follows at the next frame boundary. The words up to that boundary are still taken and sent, so ready stays high up to the flush frame and every word taken is delivered. The source keeps the last pattern other than idle while the request waits. ready is high for the words of burst frames when the pattern is data, and low from the flush frame until the first burst frame after the wake. Reset leaves the pattern at idle with both wires low, so the link starts when the system writes a pattern.
 
 PRBS7 is x^7 + x^6 + 1 from the all-ones seed, as petrel.measure.prbs7, sixteen bits a word and advanced only on PRBS7 words. The training word is 0x0F35, whose 16 rotations are all different.
@@ -86,7 +88,7 @@ PRBS7 is x^7 + x^6 + 1 from the all-ones seed, as petrel.measure.prbs7, sixteen 
 
 The demux word arrives at every rising edge of clk_1g5. The deserialiser keeps the last three demux words, and every second edge of clk_1g5 is a write edge of the retimer. A FIFO slot takes 31 bits at once, the newest demux word straight from q and the 23 newer bits of the three before it, which hold the 16-bit word at any slip from 0 to 15. There is no register between q and the slot, so the word is written at the same edge of clk_1g5 that captures its last demux word. The slip picks the word out of the 31 bits on the read side, on the local clock, where the trainer sets it.
 
-After div_rst falls, word k of a burst (k = 0 for the first fill word) is written at the (2k + 3)-th rising edge of clk_1g5, which comes with strobe edge 16k + 21. Its bits sit at strobe edges 16k + 1 - slip to 16k + 16 - slip, so the write edge does not depend on the slip, and no register stage sits between a demux word and the FIFO. The retimer counts 9 write edges from div_rst and writes from the 10th on, which stores the first word of the first burst frame (k = 8) in slot 0. The path latency d of the retimer's datasheet is measured to this edge.
+After div_rst falls, word k of a burst (k = 0 for the first fill word) is written at the (2k + 3)-th rising edge of clk_1g5, which comes with strobe edge 16k + 21. Its bits sit at strobe edges 16k + 1 - slip to 16k + 16 - slip, so the write edge does not depend on the slip, and no register stage sits between a demux word and the FIFO. A demux word reaches the logic five strobe edges after its last bit, so this is the earliest write edge at which the word is complete for every slip from 0 up. The slip is the number of bits by which the trained strobe delay puts the sampled bit after the strobe edge's own bit, less the two bits by which the strobe leads the data. It is 1, 2 and 0 at the typical, slow and fast corners. The count therefore holds for strobe delays that place the sampling 2 to 17 bits after the edge's own bit. In the fast parameter set with the delay bench's line (121 ps at code 0, 2.5 ps a code), codes 0 to 13 sample one bit after, which the trainer never chooses, because that eye touches code 0, but which a DELAY override must avoid. The retimer counts 9 write edges from div_rst and writes from the 10th on, which stores the first word of the first burst frame (k = 8) in slot 0. The path latency d of the retimer's datasheet is measured to this edge.
 
 The demux holds its word for about 583 ps, and at typical the rising edge of clk_1g5 comes about 206 ps after the last change. The paths from q into the slot registers are one multiplexer deep for that reason.
 
@@ -148,26 +150,27 @@ petrel/train.py runs the same bench in a training-only mode for the lane bench: 
 
 ## Results
 
-The figures below come from one run of `python3 tb/logic_bench.py --plot doc/training_trace.png` and one of `python3 tb/reset_test.py`, RTL in Icarus Verilog 13 against the model's front end (no transistors). At the time of the run only the typical parameter set, model_tt_25c.json, existed, so the two training cases of the slow and fast corners failed as missing, and logic_straddle.json was derived from the typical set instead of the fast one. `python3 tb/logic_cases.py` derives it from model_ff_m40c.json once that set exists.
+The figures below come from one run of `python3 tb/logic_bench.py`, one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, whose latency_words (2.57, 2.62 and 2.52) predate the shorter serialiser, so the bench places the strobe edges later than the present path. The training trace plot was not drawn again.
 
 | figure | value |
 |---|---|
-| checks, failed checks | 344, 2 (model_ss_125c.json and model_ff_m40c.json missing) |
+| checks, failed checks | 362, 0 |
 | latency cases not exactly n | 0 of 99 |
 | words in error later than 64 word cycles after a wake | 0 |
 | unknown outputs during and after reset | 0 of 15, 432 samples |
-| CPU time of the logic bench | 77 s |
 | tb/run_retimer.sh, sweep and sensitivity cases | 102 passed, 0 failed |
 
 | case | trim_a | trim_b | dly | duty | slip | failure bits | word cycles |
 |---|---|---|---|---|---|---|---|
-| tt_25c | -1 | -1 | 36 | 22 | 3 | none | 3351 |
-| mismatch | -8 | 7 | 36 | 22 | 3 | none | 3786 |
-| offset beyond the trim range | -32 | 6 | 36 | 22 | 3 | trim a | 3751 |
-| straddle (typical set) | -1 | -1 | 28 | 22 | 4 | none | 3366 |
-| lost pulses | -1 | -1 | 36 | 22 | 3 | none | 3351 |
+| tt_25c | -1 | -1 | 35 | 22 | 1 | none | 3346 |
+| ss_125c | -1 | -1 | 29 | 25 | 2 | none | 3301 |
+| ff_m40c | -1 | -1 | 31 | 23 | 0 | none | 3326 |
+| mismatch | -8 | 7 | 36 | 22 | 1 | none | 3781 |
+| offset beyond the trim range | -32 | 6 | 36 | 22 | 1 | trim a | 3746 |
+| straddle (typical set) | -1 | -1 | 28 | 22 | 2 | none | 3356 |
+| lost pulses | -1 | -1 | 35 | 22 | 1 | none | 3346 |
 
-With the fault patch applied to a copy, the same bench counted 53 failed checks and 50 latency cases in error, because the receiver stopped writing a frame before the flush frame.
+With the fault patch applied to a copy, an earlier run of the bench, before the strobe led the data, counted 53 failed checks and 50 latency cases in error, because the receiver stopped writing a frame before the flush frame.
 
 Generic synthesis with Yosys (`synth` after `read_slang rtl/*.sv`, no cell library) infers no latch. petrel_rx maps to about 2500 generic cells with 513 flip-flops (248 of them the FIFO slots) and petrel_tx to about 200 cells with 39 flip-flops. Neither block has been through the ASAP7 flow yet.
 

@@ -60,13 +60,13 @@ The model bench (`python3 -m model.bench --corner C`) measures the wire and the 
 | strobe_ps | the strobe's own source, predriver and driver, channel1 and rx_strobe, toggling at 6 GHz; the fifth and sixth rising crossings of the receiver's reference, which must agree within 1 ps |
 | static levels | operating point of the victim held high and of vref_div |
 | divider start | rx_div4 with its eight lanes' demux pins and the spine wire, cleared, then clocked; the clk edge j0 after which clk_1g5 first rises, and the delay T_div |
-| serialiser latency | tx_lane from reset with one word after idle words (data 1 at bit 0, strobe 10101010); the time T_ser from the clk_1g5 edge that launched it to the launch of its first strobe edge, found from that edge's crossing at the far end less strobe_ps |
+| serialiser latency | tx_lane from reset with one word after idle words (data 1 at bit 0, strobe 10101010 starting two bits ahead of the word, as petrel_tx starts a burst); the time T_ser from the clk_1g5 edge that launched the word to the launch of its first strobe edge, found from that edge's crossing at the far end less strobe_ps. The word's first data edge must follow that launch by two to three UI |
 
 The path latency is
 
 d = (T_ser + strobe_ps + delay_ps[dly] + T_div) / T_word + (j0 + 8 F) / 8 - 8
 
-where F is FILL_EDGES of petrel_rx, read from the RTL: the retimer writes on every second rising edge of rx_div4's clk_1g5, four strobe periods apart, and its tick F stores the first data word, launched 8 words after the fill frame's first. The delay code is the one that the trainer's searches, run on the front end, choose. The lane clock buffer between the spine and the slicer pins is counted in delay_ps, although rx_div4 sits on the spine, so d comes out late by that buffer's delay (about 0.01 word cycle).
+where F is FILL_EDGES of petrel_rx, read from the RTL, and T_ser runs to the strobe's first edge, two UI ahead of the fill frame's first bit: the retimer writes on every second rising edge of rx_div4's clk_1g5, four strobe periods apart, and its tick F stores the first data word, launched 8 words after the fill frame's first. The delay code is the one that the trainer's searches, run on the front end, choose. The lane clock buffer between the spine and the slicer pins is counted in delay_ps, although rx_div4 sits on the spine, so d comes out late by that buffer's delay (about 0.01 word cycle).
 
 ## Training emulation
 
@@ -131,7 +131,14 @@ The figures below come from `model.bench.run` at each corner on the schematic ne
 
 The pulse area (the sum of the victim's cursors) falls about 12 mV short of the static high level at tt_25c. About 5 mV of that is the wire's slow approach to its DC level, which goes on beyond the 1.2 ns window, and the rest is the pulse coming out narrower than a UI through the driver. A long run of ones therefore sits a few millivolts lower in the model than on the wire, which lowers the model's levels of both symbols alike and leaves the eye height nearly unchanged.
 
-d lies inside the retimer's window at every corner, but above the 2 word cycles that the specification allows for serialiser, wire and deserialiser, because the serialiser alone takes T_ser, about one word cycle, from the word-clock edge to the first bit, and the write tick F = 9 comes one word cycle after the fill frame.
+d lies inside the retimer's window at every corner of that run, but above the 2 word cycles that the specification allows for serialiser, wire and deserialiser, because the serialiser took T_ser, about one word cycle, from the word-clock edge to the first bit. Since then m1 to m4 take the logic's bits on the falling edge of clk_1g5 with no retime stage before them, m5 and m6 sample on c3b, and the strobe runs two bits ahead of the data (Transmitter, section Serialiser, and Logic, section Transmitter). model.latency gives the figures below for that design, from serialiser_delay, divider_start and strobe_crossing on the schematic netlists at each corner. The strobe delay is the delay bench's line (172 + 3.0 code ps at tt_25c, 254 + 3.6 code at ss_125c, 121 + 2.5 code at ff_m40c) at the codes that model.training chose with it on the parameter sets above. The model bench itself was not run for them.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| serialiser latency T_ser, to the first strobe launch, ps | 396.4 | 353.1 | 423.8 |
+| trained delay code, strobe delay in ps | 35, 277.0 | 29, 358.4 | 30, 196.0 |
+| rx_div4 start: clk edge, delay in ps | 2, 56.4 | 2, 81.6 | 2, 41.0 |
+| path latency d, word cycles | 1.843 | 1.897 | 1.787 |
 
 The agreement eye over the lane bench's 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits) with the sets above is 237.6, 234.1 and 230.7 mV high and 0.929, 0.924 and 0.932 UI wide at tt_25c, ss_125c and ff_m40c. The transistor column of the comparison is filled in by the lane bench, which prints both eyes.
 

@@ -8,5 +8,13 @@ Each attempt below gives d from model.latency (serialiser_delay simulated on the
 |---|---|---|---|
 | before | | 2.593, 2.647, 2.537 | 1396 |
 | 1 | ser_retime on the falling edge of c15, m1 to m4 on its rising edge | 2.343, 2.397, 2.287 | 1063 |
+| 2 | no retime stage, m1 to m4 take the logic's bits on the falling edge of c15, m5 and m6 on c3b | 1.968, 2.022, 1.912 | 563 |
+| 3 | as 2, with the strobe two bits ahead of the data in petrel_tx | 1.843, 1.897, 1.787 | 396 |
 
 Attempt 1 saved half a 1.5 GHz cycle. The transmitter bench passed at ss_125c and ff_m40c with 288 bits each and no wrong bit, the retime hand-off at 307 ps of setup and 357 ps of hold at ss_125c, the other hand-offs unchanged.
+
+Attempt 2 took the whole wait of the retime stage out. The input latches of m1 to m4 sample the logic's bits on the serialiser's own phase, as ser_retime did, and m5 and m6 went back to c3b, which the phase buffers now allow with 63 ps of setup at ss_125c. The first bit leaves m7 at the third rising edge of l6 after the logic's edge, the earliest that the falling edge of c15 allows. The transmitter bench (its hand-off table changed to the new stages) passed at ss_125c with no wrong bit in 288. At ff_m40c its main run stopped with "timestep too small" at 1.806 ns with the bench's maximum step of 3 ps, a collapse that did not move with 0.15 fF more on the inputs or a smaller gmin, and that does not come at a maximum step of 2.5 ps. With 2.5 ps the run passed (423.8X). d at ss_125c stayed above 2.0, because the strobe delay there is 4.3 UI and rx_div4 adds 82 ps.
+
+Attempt 3 moved the strobe two bits ahead of the data. The write tick counts strobe edges, so it comes two UI sooner, and the slip falls by two. This holds while the trained delay samples at least two bits after the strobe edge's own bit, which it does at all three corners (slips 1, 2 and 0 in the logic bench). At ff_m40c the delay codes 0 to 13 sample only one bit after, and a word would then be written one word late, so a DELAY override must keep above them. The logic bench passed with no failed check, no latency case and no wake error out of 99, the reset test, the retimer bench and pytest passed. The serialiser is that of attempt 2, so its transmitter bench figures hold. In attempt 3 T_ser runs to the strobe's first launch, which leads the word's first bit by two UI.
+
+With attempt 3, d is at most 1.90 word cycles, 0.10 under the bound at ss_125c, the slowest corner. These figures come from model.latency alone. The model bench, the lane bench and the delay and slicer benches were not run with the change.
