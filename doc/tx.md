@@ -210,4 +210,4 @@ The divider still divides correctly with clk at 7.8 GHz, 30% above its rate. The
 
 ## Not yet covered
 
-The transmitter bench runs four words through each serialiser at 12 Gb/s, and ngspice adds no device noise, so it shows no bit error rate. The drivers in that bench see 50 ohm, not the channel. The spine is a capacitance of 16 fF a phase with no resistance, and each phase buffer sits at the same point on it. The lane unit runs of `benches/tx_unit.py` (lane, divider and retime modes) were not repeated with the new cells.
+The transmitter bench runs four words through each serialiser at 12 Gb/s, and ngspice adds no device noise, so it shows no bit error rate. The drivers in that bench see 50 ohm, not the channel. The spine is a capacitance of 16 fF a phase with no resistance, and each phase buffer sits at the same point on it. The lane unit runs of `benches/tx_unit.py` (lane, divider and retime modes) were not repeated with the new cells. The retime mode measures ser_retime, which ser8 no longer holds, and no bench in the repository measures the capture window of the input latches of m1 to m4 for the logic. The transmitter bench's main run at ff_m40c needs a maximum step of 2.5 ps with the present serialiser.
