@@ -28,16 +28,15 @@ WORDS = 4
 PRBS_SHIFT = 37
 LATENCY_SPAN = 3e-9
 STEP = "1p"
-MAX_STEP = "3p"
+MAX_STEP = "2.5p"
 PHASES = ["c6", "c6b", "c3", "c3b", "c15", "c15b"]
 LOCAL = {"c6": "l6", "c6b": "l6b", "c3": "l3", "c3b": "l3b", "c15": "l15", "c15b": "l15b"}
-CELLS = ["tx_div", "ser_clkbuf", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]
+CELLS = ["tx_div", "ser_clkbuf", "ser_mux2", "tx_predriver", "tx_driver"]
 HANDOFF_BUDGET = 30e-12
 
 # hand-offs inside ser8: launching nets, the capturing clock (rising edge) and its period
 HANDOFFS = {
-    "retime_to_1g5": ([f"xser.r{i}" for i in range(8)], "l15b", 4 * CLOCK_PERIOD),
-    "1g5_to_3g": ([f"xser.m{i}" for i in range(1, 5)], "l3", 2 * CLOCK_PERIOD),
+    "1g5_to_3g": ([f"xser.m{i}" for i in range(1, 5)], "l3b", 2 * CLOCK_PERIOD),
     "3g_to_6g": (["xser.m5", "xser.m6"], "l6", CLOCK_PERIOD),
 }
 

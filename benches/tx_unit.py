@@ -18,7 +18,6 @@ CLOCK_RAMP = 15e-12 / 0.8
 DATA_RAMP = 10e-12 / 0.8
 RESET_RELEASE = 4 * CLOCK_PERIOD + 125e-12
 SUPPLY_RAMP = 100e-12
-PUSH_OUT = 5e-12
 LAUNCH_DELAY = 100e-12
 FIRST_WORD_EDGE = 2
 LINE_SECTIONS = 40
@@ -26,7 +25,7 @@ LINE_LENGTH_MM = 4.0
 LINE_DC_RESISTANCE = 6 * LINE_LENGTH_MM
 LOGIC_CLOCK_LOAD = "10f"
 STROBE_PATTERN = (1, 0, 1, 0, 1, 0, 1, 0)
-DATA_CELLS = ["tx_div", "ser_clkbuf", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]
+DATA_CELLS = ["tx_div", "ser_clkbuf", "ser_mux2", "tx_predriver", "tx_driver"]
 
 
 def run_folder(name):
@@ -337,79 +336,6 @@ def div(corner, period_scale):
     return figures, failed
 
 
-def retime(corner, reuse=False):
-    """Setup and hold of ser_retime on the divider's own c15.
-
-    Setup is the shortest lead of the data that delays q by no more than PUSH_OUT. The
-    clock-to-q delay is near zero here, because c15b leads c15 and opens the slave early,
-    so a push-out in percent of it would mean nothing.
-    """
-    folder = run_folder(f"retime_{corner}")
-    cells = ["tx_div", "ser_retime", "ser_mux2"]
-    base = deck_start(corner, cells) + "Vvdd vdd 0 {vdd}\n" + clock_source() + reset_source()
-    base += "Xdiv clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_div\nCload c15 0 {20f*cscale}\n"
-    warmup = RESET_RELEASE + 16 * CLOCK_PERIOD
-    deck, path = wrdata(folder, "edges", ["v(c15)"], base + f".tran 0.5p {warmup:.6g}\n")
-    if not (reuse and path.exists()):
-        spice.run(deck, folder, "edges")
-    waves = read_columns(path, ["c15"])
-    vdd = float(np.percentile(waves["c15"], 99))
-    rises = crossings(waves["time"], waves["c15"], vdd / 2, True)
-    first, period = rises[-1], float(np.median(np.diff(rises)))
-
-    figures = {}
-    for side in ("setup", "hold"):
-        steps = np.append(np.arange(0, 61e-12, 5e-12), [150e-12, 150e-12])
-        edges = first + period * np.arange(2, 2 + 2 * len(steps) + 2, 2)
-        changes, level = [], 0
-        for k, step in enumerate(steps):
-            level = 1 - level
-            if side == "setup":
-                changes.append((edges[k] - step - DATA_RAMP / 2, level))
-            else:
-                changes.append((edges[k] - period / 2, level))
-                changes.append((edges[k] + step - DATA_RAMP / 2, 1 - level))
-                changes.append((edges[k] + period / 2, level))
-        stop = edges[-1] + period
-        deck = base + pwl_source("d", "d", changes, stop)
-        deck += "Xr d c15 c15b q vdd 0 ser_retime\nXm q 0 c15b c15 0 y vdd 0 ser_mux2\n"
-        deck, path = wrdata(folder, side, ["v(c15)", "v(q)", "v(d)"], deck + f".tran 0.5p {stop:.6g}\n")
-        if not (reuse and path.exists()):
-            spice.run(deck, folder, side)
-        waves = read_columns(path, ["c15", "q", "d"])
-        spice.check_end(waves, stop, 2e-12)
-        time = waves["time"]
-        c15 = crossings(time, waves["c15"], vdd / 2, True)
-        q = crossings(time, waves["q"], vdd / 2, None)
-        delays, clean = [], []
-        for k, step in enumerate(steps):
-            edge = c15[np.argmin(np.abs(c15 - edges[k]))]
-            after = q[(q > edge - 20e-12) & (q < edge + period / 2)]
-            delays.append(after[0] - edge if after.size else np.inf)
-            settled = np.interp(edge + period / 2, time, waves["q"]) > vdd / 2
-            clean.append(after.size == 1 and settled == bool(k % 2 == 0))
-        delays, clean = np.array(delays), np.array(clean)
-        rising = np.arange(len(steps)) % 2 == 0
-        if side == "setup":
-            setup = 0.0
-            for direction in (rising, ~rising):
-                leads, pushed = steps[direction], delays[direction]
-                reference = pushed[np.argmax(leads)]
-                figures[f"tcq_{'rise' if direction[0] else 'fall'}_ps"] = reference * 1e12
-                bad = leads[pushed > reference + PUSH_OUT]
-                setup = max(setup, float(leads[leads > bad.max()].min()) if bad.size else 0.0)
-            figures["setup_ps"] = setup * 1e12
-        else:
-            hold = 0.0
-            for direction in (rising, ~rising):
-                lags, ok = steps[direction], clean[direction]
-                bad = lags[~ok]
-                hold = max(hold, float(lags[lags > bad.max()].min()) if bad.size else 0.0)
-            figures["hold_ps"] = hold * 1e12
-    figures["capture_window_ps"] = (period - (figures["setup_ps"] + figures["hold_ps"]) * 1e-12) * 1e12
-    return figures
-
-
 def print_figures(prefix, figures):
     for name, value in figures.items():
         print(f"{prefix}{name} = {value:.6g}")
@@ -417,7 +343,7 @@ def print_figures(prefix, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["lane", "driver", "div", "retime"])
+    parser.add_argument("mode", choices=["lane", "driver", "div"])
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--words", type=int, default=25)
     parser.add_argument("--reuse", action="store_true", help="analyse the waveforms of the last lane run")
@@ -429,15 +355,11 @@ def main(argv=None):
     elif args.mode == "driver":
         figures, failed = driver(args.corner)
         print_figures("", figures)
-    elif args.mode == "div":
+    else:
         for scale, prefix in ((1.0, "nominal_"), (1.3, "fast_clock_")):
             figures, bad = div(args.corner, scale)
             print_figures(prefix, figures)
             failed |= bad and scale == 1.0
-    else:
-        figures = retime(args.corner, args.reuse)
-        print_figures("", figures)
-        failed = figures["capture_window_ps"] < 300
     return 1 if failed else 0
 
 

@@ -22,14 +22,6 @@ CROSSED = {
 CORNERS.update(CROSSED)
 
 
-# switching charge per volt of one clock pin, from the unit benches at each corner:
-# the slicer's clk pin (slicer unit bench) and a demux4 sample or output clock pin
-# (demux unit bench, typical corner only). Benches stand these in for the clock pins
-# of the seven lanes they do not simulate.
-SLICER_CLOCK_PIN = {"tt_25c": 1.07e-15, "ss_125c": 0.95e-15, "ff_m40c": 1.26e-15}
-DEMUX_CLOCK_PIN = {"tt_25c": 0.24e-15, "ss_125c": 0.24e-15, "ff_m40c": 0.24e-15}
-
-
 class SimulationError(RuntimeError):
     pass
 
