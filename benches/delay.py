@@ -7,33 +7,227 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from petrel import spice
+from petrel import measure, mismatch, spice
 
 PERIOD = 1 / 6e9
 CODES = 64
-RECEIVED_HIGH = {"tt_25c": 0.265, "ss_125c": 0.240, "ff_m40c": 0.290}
-TERMINATION = 51.0
-LINE_DC_RESISTANCE = 24.0
-EDGE = 4
-START = 300e-12
-STEADY_PS = 1.0
-MAX_DELAY = 520e-12
-SLICERS_PER_PHASE = 8
-STEP = "1p"
-PARALLEL = 3
+MIDDLE = 32
+LANES = 8
+PATTERN_SOURCE = 200
+PATTERN_EDGE = 15e-12 / 0.8
+CODE_SOURCE = 1000
+START = 100e-12
+WARM_PERIODS = 40
+CODE_LEAD = 120e-12
+DELAY_SETTLE = 100e-12
+DUTY_SETTLE = 30e-12
+CLEAR = 40e-12
+LINE_CLEAR = 10e-12
+MAX_DELAY = 900e-12
+DUTY_PERIODS = 5
+DUTY_PAIRS = 4
+RESTART_PERIODS = 5
+DECISION_PERIODS = 12
+DETECTOR_SPAN = 2
+PIN_RAMP = 20e-12
+PIN_SLOT = 400e-12
+STEP = "2p"
+PARALLEL = 2
+RECEIVER_PERIODS = 12
+DETECTOR_WARM = 40
+DETECTOR_PERIODS = 10
+DETECTOR_SEED = 100
+COMPARATOR_SEED = 200
+COMMON_MODE = 0.48
+STAIR_START = 200e-12
+STAIR_SPAN = 0.072
+STAIR_STEP = 0.004
+STAIR_STEPS = 37
+STAIR_PERIOD = 4 * PERIOD
 
-MEASURES = ("tin_r", "tin_f", "tclk_r", "tclk_f", "tclkb_r", "tclkb_f", "tin_early", "tclk_early", "ref_ripple")
+# demux4 clock pins of one lane on each rx_div4 phase (rx_lane wiring)
+DEMUX_PINS = {"ph0": ("clk_out", "clk3"), "ph1": ("clk0", "clk_out"), "ph2": ("clk0",), "ph3": ("clk1",),
+              "ph0b": ("clk1",), "ph1b": ("clk2",), "ph2b": ("clk2",), "ph3b": ("clk3",)}
+PHASES = tuple(DEMUX_PINS)
+PIN_NAMES = ("slicer", "clk0", "clk1", "clk2", "clk3", "clk_out")
+FILTER_NODES = ("u1", "u2", "u3", "n1", "n2", "n3")
 
 
-def source_level(corner):
-    """Open-circuit drive that gives the corner's received high level through the line's DC drop."""
-    if corner not in RECEIVED_HIGH:
-        raise spice.SimulationError(f"no received strobe level for corner {corner}")
-    termination = TERMINATION * spice.CORNERS[corner]["rscale"]
-    return RECEIVED_HIGH[corner] * (50 + LINE_DC_RESISTANCE + termination) / termination
+def delay_periods(code):
+    """Periods a delay code is held, so the measured edge pair clears the line before the next code."""
+    return 4 + code // 16
+
+
+def subckt_ports(netlist, name):
+    found = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)", netlist, re.I | re.M)
+    if not found:
+        return None
+    return [p for p in found.group(1).split() if "=" not in p]
+
+
+def level_text():
+    """The strobe wire, the strobe path and the duty detector levels."""
+    text = (ROOT / "spice" / "channel.spice").read_text()
+    if not re.search(r"^\s*\.subckt\s+channel1\s+in\s+out\b", text, re.M):
+        raise spice.SimulationError("spice/channel.spice has no channel1 subcircuit")
+    return "\n".join([text, (ROOT / "spice" / "rx_strobe.sp").read_text(), (ROOT / "spice" / "duty_det.sp").read_text()])
+
+
+# clock pins of the lanes not simulated as transistors
+
+def pin_deck(header, netlist):
+    slicer = subckt_ports(netlist, "slicer")
+    demux = subckt_ports(netlist, "demux4")
+    if slicer is None or demux is None:
+        raise spice.SimulationError("the netlist lacks the slicer or demux4 whose clock pins load the strobe path")
+    lines = ["* clock pin charge of the slicer and demux4", header, ".param wire_c=0.15f", netlist,
+             "Vdd vdd 0 {vdd}", "Xsref sref vdd 0 vref_div"]
+    for index, pin in enumerate(PIN_NAMES):
+        rise = 200e-12 + index * PIN_SLOT
+        fall = rise + PIN_SLOT / 2
+        lines.append(f"Vp_{pin} src_{pin} 0 pwl(0 0 {rise:.4e} 0 {rise + PIN_RAMP:.4e} {{vdd}} "
+                     f"{fall:.4e} {{vdd}} {fall + PIN_RAMP:.4e} 0)")
+        lines.append(f"Rp_{pin} src_{pin} drv_{pin} 50")
+        lines.append(f"Vsense_{pin} drv_{pin} pin_{pin} 0")
+    nets = []
+    for port in slicer:
+        if port in ("in", "ref"):
+            nets.append("sref")
+        elif port == "clk":
+            nets.append("pin_slicer")
+        elif port == "vdd":
+            nets.append("vdd")
+        elif port in ("q", "qb"):
+            nets.append(f"slicer_{port}")
+        else:
+            nets.append("0")
+    lines.append(f"Xslicer {' '.join(nets)} slicer")
+    nets = []
+    for port in demux:
+        if port in PIN_NAMES:
+            nets.append(f"pin_{port}")
+        elif port == "vdd":
+            nets.append("vdd")
+        elif re.fullmatch(r"q\d", port):
+            nets.append(f"demux_{port}")
+        else:
+            nets.append("0")
+    lines.append(f"Xdemux {' '.join(nets)} demux4")
+    lines += [f"Cq{k} demux_q{k} 0 {{2f*cscale}}" for k in range(4)]
+    stop = 200e-12 + len(PIN_NAMES) * PIN_SLOT
+    lines += [".option method=gear", f".tran 0.5p {stop:.4e} 0 1p uic"]
+    for index, pin in enumerate(PIN_NAMES):
+        rise = 200e-12 + index * PIN_SLOT
+        lines.append(f".meas tran q_{pin}_r integ i(Vsense_{pin}) from={rise - 50e-12:.4e} to={rise + PIN_SLOT / 2 - 10e-12:.4e}")
+        lines.append(f".meas tran q_{pin}_f integ i(Vsense_{pin}) from={rise + PIN_SLOT / 2 - 10e-12:.4e} "
+                     f"to={rise + PIN_SLOT - 10e-12:.4e}")
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def pin_charges(log, vdd):
+    """Switching charge per volt of each clock pin, from the pin deck's log."""
+    found = spice.measures(log)
+    pins = {}
+    for pin in PIN_NAMES:
+        rise, fall = found.get(f"q_{pin}_r"), found.get(f"q_{pin}_f")
+        if rise is None or fall is None:
+            raise spice.SimulationError(f"clock pin charge of {pin} not measured")
+        if not (rise > 0 > fall):
+            raise spice.SimulationError(f"clock pin {pin} drew {rise:.3g} C rising and {fall:.3g} C falling")
+        pins[pin] = (rise - fall) / 2 / vdd
+    return pins
+
+
+def measure_pins(corner, header, netlist, folder):
+    log = spice.run(pin_deck(header, netlist), folder, "pins", shared=True)
+    return pin_charges(log, spice.CORNERS[corner]["vdd"])
+
+
+# deck
+
+def pwl_bits(name, changes, bit):
+    """One bit of a code schedule as a PWL source at the logic's levels."""
+    level = (changes[0][1] >> bit) & 1
+    points = [f"0 {{vdd*{level}}}"]
+    for time, code in changes[1:]:
+        now = (code >> bit) & 1
+        if now != level:
+            points += [f"{time:.5e} {{vdd*{level}}}", f"{time + 10e-12:.5e} {{vdd*{now}}}"]
+            level = now
+    return f"V{name}{bit} {name}{bit}_src 0 pwl({' '.join(points)})"
+
+
+def code_sources(schedule, tags):
+    """Code sources of the schedule, each reaching every instance through the logic's output resistance."""
+    lines = []
+    for name, bits in (("dly", 6), ("duty", 6), ("chop", 1)):
+        for bit in range(bits):
+            lines.append(pwl_bits(name, schedule[name], bit))
+            pin = name if name == "chop" else f"{name}{bit}"
+            lines += [f"R{pin}{tag} {name}{bit}_src {pin}{tag} {CODE_SOURCE}" for tag in tags]
+    return lines
+
+
+def load_text(pins, detector="duty_det", tag=""):
+    """Spine, the eight lanes' clock buffers with one slicer pin on each phase, the duty detector on
+    lane 0, and rx_div4 with the demux pins of eight lanes and the spine on its phases. A detector
+    name starting with duty_pd places the phase detector alone, with its filters' first poles."""
+    lines = [f"Cspine_clk{tag} clk{tag} 0 {{16f*cscale}}", f"Cspine_clkb{tag} clkb{tag} 0 {{16f*cscale}}"]
+    for lane in range(LANES):
+        sclk, sclkb = f"sclk{lane}{tag}", f"sclkb{lane}{tag}"
+        lines.append(f"Xbuf{lane}{tag} clk{tag} clkb{tag} {sclk} {sclkb} vdd 0 lane_clkbuf")
+        for net in (sclk, sclkb):
+            lines.append(f"Cpin_{net} {net} 0 {pins['slicer']:.4e}")
+            lines.append(f"Cw_{net} {net} 0 {{2*wire_c*cscale}}")
+    if detector.startswith("duty_pd"):
+        lines.append(f"Xpd{tag} sclk0{tag} sclkb0{tag} chop{tag} up{tag} dn{tag} vdd 0 {detector}")
+        for net in (f"up{tag}", f"dn{tag}"):
+            lines += [f"Rf_{net} {net} f_{net} {{5k*rscale}}", f"Cf_{net} f_{net} 0 {{40f*cscale}}",
+                      f"Cw_{net} {net} 0 {{wire_c*cscale}}"]
+    else:
+        lines.append(f"Xdet{tag} sclk0{tag} sclkb0{tag} chop{tag} clk_1g5{tag} dec{tag} vdd 0 {detector}")
+        lines += [f"Cdec{tag} dec{tag} 0 {{2f*cscale}}", f"Cw_dec{tag} dec{tag} 0 {{wire_c*cscale}}"]
+    phases = " ".join(f"{phase}{tag}" for phase in PHASES)
+    lines.append(f"Xdiv{tag} clk{tag} clkb{tag} divrst {phases} clk_1g5{tag} vdd 0 rx_div4")
+    for phase, names in DEMUX_PINS.items():
+        charge = LANES * sum(pins[name] for name in names)
+        lines.append(f"Cpins_{phase}{tag} {phase}{tag} 0 {charge:.4e}")
+        lines.append(f"Cspine_{phase}{tag} {phase}{tag} 0 {{16f*cscale}}")
+        lines.append(f"Cw_{phase}{tag} {phase}{tag} 0 {{{LANES * len(names)}*wire_c*cscale}}")
+    lines += [f"Clogic{tag} clk_1g5{tag} 0 {{5f*cscale}}", f"Cw_clk_1g5{tag} clk_1g5{tag} 0 {{wire_c*cscale}}"]
+    return "\n".join(lines)
+
+
+def pattern_points(periods):
+    """10101010 at the supply levels with the serialiser's edges, starting at START and ending low
+    after the given count of strobe periods."""
+    points = ["0 0"]
+    for index in range(periods):
+        rise = START + index * PERIOD
+        fall = rise + PERIOD / 2
+        points += [f"{rise - PATTERN_EDGE / 2:.5e} 0", f"{rise + PATTERN_EDGE / 2:.5e} {{vdd}}",
+                   f"{fall - PATTERN_EDGE / 2:.5e} {{vdd}}", f"{fall + PATTERN_EDGE / 2:.5e} 0"]
+    return " ".join(points)
+
+
+def strobe_text(periods, suffix=""):
+    """The transmitter's strobe predriver and driver, fed with the pattern through a serialiser's
+    output resistance, and the strobe wire."""
+    return "\n".join([
+        f"Vpattern{suffix} pattern{suffix} 0 pwl({pattern_points(periods)})",
+        f"Rpattern{suffix} pattern{suffix} predrive{suffix} {PATTERN_SOURCE}",
+        f"Xpre{suffix} predrive{suffix} txup{suffix} txdn{suffix} vdd 0 tx_predriver",
+        f"Xdrv{suffix} txup{suffix} txdn{suffix} near{suffix} vdd 0 tx_driver",
+        f"Xline{suffix} near{suffix} strobe{suffix} channel1",
+        f"Cw_txup{suffix} txup{suffix} 0 {{wire_c*cscale}}",
+        f"Cw_txdn{suffix} txdn{suffix} 0 {{wire_c*cscale}}",
+    ])
 
 
 def reference_level(corner, header, netlist, folder):
@@ -44,209 +238,649 @@ def reference_level(corner, header, netlist, folder):
         "Vdd vdd 0 {vdd}", "Xref ref vdd 0 vref_div",
         ".control", "op", "let level = v(ref)", "let supply = v(vdd)", "echo level $&level $&supply",
         "quit", ".endc", ".end", ""])
-    log = spice.run(deck, folder / "reference", "reference")
+    log = spice.run(deck, folder / "reference", "reference", shared=True)
     found = re.search(r"^level\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", log, re.M)
     if not found:
         raise spice.SimulationError("no reference level in the operating point run")
     return float(found.group(1)), float(found.group(2))
 
 
-def line_text():
-    """The strobe wire, the project's channel model."""
-    text = (ROOT / "spice" / "channel.spice").read_text()
-    if not re.search(r"^\s*\.subckt\s+channel1\s+in\s+out\b", text, re.M):
-        raise spice.SimulationError("spice/channel.spice has no channel1 subcircuit")
-    return text + "\nXline line0 strobe channel1"
+def deck_text(title, header, netlist, pins, reference, schedule, stop, probes,
+              instances=(("", "rx_strobe", "duty_det"),), extra=()):
+    """One transient of the strobe path under its design load, with the codes as PWL sources.
+    Each instance (tag, path, detector) has its own strobe driver, wire, path and load. The pattern
+    stops MAX_DELAY before the stop time, so that every strobe edge reaches the slicer pins."""
+    vdd = float(reference[1])
+    periods = int((stop - MAX_DELAY - START) / PERIOD)
+    ics = []
+    for tag, path, detector in instances:
+        ics.append(f"v(xpath{tag}.ref)={reference[0]:.6g}")
+        if not detector.startswith("duty_pd"):
+            ics += [f"v(xdet{tag}.{node})={vdd / 2:.5g}" for node in FILTER_NODES]
+    lines = [f"* {title}", header, ".param wire_c=0.15f", netlist, level_text(), *extra,
+             ".option method=trap", "",
+             "* the path starts from rest, and the reference and detector filters start at their levels",
+             ".ic " + " ".join(ics), "Vdd vdd 0 {vdd}",
+             f"Vdivrst divrst_src 0 pwl(0 {{vdd}} {START:.4e} {{vdd}} {START + 20e-12:.4e} 0)",
+             f"Rdivrst divrst_src divrst {CODE_SOURCE}",
+             *code_sources(schedule, [tag for tag, _, _ in instances])]
+    for tag, path, detector in instances:
+        dly = " ".join(f"dly{k}{tag}" for k in range(6))
+        duty = " ".join(f"duty{k}{tag}" for k in range(6))
+        lines += ["", strobe_text(periods, tag), f"Xpath{tag} strobe{tag} {dly} {duty} clk{tag} clkb{tag} vdd 0 {path}",
+                  f"Cw_clk{tag} clk{tag} 0 {{wire_c*cscale}}", f"Cw_clkb{tag} clkb{tag} 0 {{wire_c*cscale}}",
+                  load_text(pins, detector, tag)]
+    saved = " ".join(f"v({p})" for p in probes)
+    lines += [".control", f"save {saved}", f"tran {STEP} {stop:.5e} uic", f"wrdata wave.txt {saved}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def subckt_ports(netlist, name):
-    found = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)", netlist, re.I | re.M)
-    if not found:
-        return None
-    return [p for p in found.group(1).split() if "=" not in p]
+# schedules
+
+def change_time(period):
+    return START + period * PERIOD - CODE_LEAD
 
 
-def load_text(netlist, corner):
-    """Clock loads of eight lanes: one real slicer on each phase, the other seven as their pins'
-    switching charge, and the real divide-by-four."""
-    slicer = subckt_ports(netlist, "slicer")
-    divider = subckt_ports(netlist, "rx_div4")
-    if slicer is None or divider is None:
-        raise spice.SimulationError("the netlist lacks the slicer or rx_div4 that load the delay line")
-    lines = ["Xslicer_ref slicer_ref vdd 0 vref_div"]
-    for phase in ("clk", "clkb"):
-        nets = []
-        for port in slicer:
-            if port in ("in", "ref"):
-                nets.append("slicer_ref")
-            elif port == "clk":
-                nets.append(phase)
-            elif port == "vdd":
-                nets.append("vdd")
-            elif port in ("vss", "cal") or re.fullmatch(r"t\d+", port):
-                nets.append("0")
-            else:
-                nets.append(f"{port}_{phase}")
-        lines.append(f"Xslicer_{phase} {' '.join(nets)} slicer")
-        lines += [f"Cw_{n} {n} 0 {{wire_c*cscale}}" for n in nets if n.endswith(f"_{phase}")]
-        others = SLICERS_PER_PHASE - 1
-        lines.append(f"Cpins_{phase} {phase} 0 {others * spice.SLICER_CLOCK_PIN[corner]:.4e}")
-        lines.append(f"Cw_pins_{phase} {phase} 0 {{{others}*wire_c*cscale}}")
+def delay_schedule():
+    """Delay codes 0 to 63 at duty code 32."""
+    period = WARM_PERIODS
+    dly, windows = [(0.0, 0)], []
+    for code in range(CODES):
+        begin = change_time(period)
+        if code:
+            dly.append((begin, code))
+        period += delay_periods(code)
+        windows.append((code, begin, change_time(period)))
+    stop = change_time(period) + PERIOD + MAX_DELAY
+    return {"dly": dly, "duty": [(0.0, MIDDLE)], "chop": [(0.0, 0)]}, windows, stop
 
-    nets = []
-    for index, port in enumerate(divider):
-        if index < 3:
-            nets.append(("clk", "clkb", "0")[index])
-        elif port in ("vdd", "vss"):
-            nets.append("vdd" if port == "vdd" else "0")
+
+def duty_schedule():
+    """Duty codes 0 to 63 at delay code 32."""
+    period = WARM_PERIODS + RESTART_PERIODS
+    duty, windows = [(0.0, 0)], []
+    for code in range(CODES):
+        begin = change_time(period)
+        if code:
+            duty.append((begin, code))
+        period += DUTY_PERIODS
+        windows.append((code, begin, change_time(period)))
+    stop = change_time(period) + PERIOD + MAX_DELAY
+    return {"dly": [(0.0, MIDDLE)], "duty": duty, "chop": [(0.0, 0)]}, windows, stop
+
+
+def detector_schedule(codes):
+    """Each duty code of the list with chop 0, then each again with chop 1, at delay code 32.
+    The first code is held one decision longer while the filters settle from their start."""
+    period = WARM_PERIODS + RESTART_PERIODS + DECISION_PERIODS
+    duty, chop = [(0.0, codes[0])], [(0.0, 0)]
+    windows = []
+    for state in (0, 1):
+        for code in codes:
+            begin = change_time(period)
+            if windows:
+                duty.append((begin, code))
+                chop.append((begin, state))
+            period += DECISION_PERIODS
+            windows.append((code, state, begin, change_time(period)))
+    stop = change_time(period) + PERIOD + MAX_DELAY
+    return {"dly": [(0.0, MIDDLE)], "duty": duty, "chop": chop}, windows, stop
+
+
+# edges
+
+def rising(waves, name, level):
+    return measure.crossing_times(waves["time"], waves[name], level, "rise")
+
+
+def edge_durations(time, voltage, low, high):
+    """10 to 90% durations of every whole rising and falling edge, in seconds."""
+    durations = []
+    for edge in ("rise", "fall"):
+        ends = measure.crossing_times(time, voltage, high if edge == "rise" else low, edge)
+        starts = measure.crossing_times(time, voltage, low if edge == "rise" else high, edge)
+        for end in ends:
+            before = starts[starts < end]
+            if before.size:
+                durations.append(end - before[-1])
+    return np.array(durations)
+
+
+def strobe_edges(waves, after):
+    """Rising and falling crossings of the received strobe through the receiver's reference."""
+    difference = waves["strobe"] - waves["ref"]
+    rises = measure.crossing_times(waves["time"], difference, 0.0, "rise")
+    falls = measure.crossing_times(waves["time"], difference, 0.0, "fall")
+    return rises[rises > after], falls[falls > after]
+
+
+def paired_edges(waves, vdd, after):
+    """Edge lists counted back from the last strobe edge, which the pattern's end lets through the
+    whole path: entry i of each list follows strobe rising edge i. The first strobe pulses off
+    the quiet wire may be lost in the path, so counting from the start would not hold."""
+    rises, falls = strobe_edges(waves, after)
+    if rises.size == 0:
+        raise spice.SimulationError("the received strobe never crosses the reference")
+    falls = falls[falls > rises[0]]
+    edges = {"strobe": rises, "strobe_fall": falls}
+    for name in ("line", "lineb", "sclk0", "sclkb0"):
+        edges[name] = rising(waves, name, vdd / 2)
+        edges[name] = edges[name][edges[name] > rises[0]]
+    count = min(len(v) for v in edges.values())
+    if count < 2:
+        raise spice.SimulationError("the strobe path does not toggle")
+    return {name: value[-count:] for name, value in edges.items()}
+
+
+def check_pairing(edges):
+    """Each clock edge must follow its strobe edge within reach, and the delay may not jump by a
+    period from one edge to the next, which is what a lost or added edge looks like."""
+    delays = edges["sclk0"] - edges["strobe"]
+    jumps = np.flatnonzero(np.abs(np.diff(delays)) > PERIOD / 2)
+    if jumps.size:
+        raise spice.SimulationError(f"the delay jumps by {np.diff(delays)[jumps[0]] * 1e12:.1f} ps after sclk edge "
+                                    f"{jumps[0]}; an edge was lost or added")
+    bad = np.flatnonzero((delays <= 0) | (delays > MAX_DELAY))
+    if bad.size:
+        raise spice.SimulationError(f"sclk edge {bad[0]} lies {delays[bad[0]] * 1e12:.1f} ps after its strobe edge; "
+                                    "an edge was lost or added")
+    skew = edges["sclkb0"] - edges["strobe_fall"]
+    bad = np.flatnonzero((skew <= 0) | (skew > MAX_DELAY))
+    if bad.size:
+        raise spice.SimulationError(f"sclkb edge {bad[0]} lies {skew[bad[0]] * 1e12:.1f} ps after its strobe edge; "
+                                    "an edge was lost or added")
+
+
+def window_edge(edges, begin, end, anchor, settle, clear=CLEAR):
+    """Index of the first edge pair whose anchor edge follows the code change by the settling time
+    and whose falling-strobe half has passed the changed stages before the next change."""
+    index = int(np.searchsorted(edges[anchor], begin + settle))
+    if index >= len(edges["lineb"]) or edges["lineb"][index] + clear > end:
+        raise spice.SimulationError(f"no whole edge pair between {begin * 1e12:.0f} and {end * 1e12:.0f} ps")
+    return index
+
+
+def delay_rows(edges, windows):
+    """Delay from the strobe crossing to sclk at the slicer pins, and the spacing error there, for
+    every delay code."""
+    rows = []
+    for code, begin, end in windows:
+        i = window_edge(edges, begin, end, "strobe", DELAY_SETTLE, LINE_CLEAR)
+        rows.append({"code": code,
+                     "delay_ps": (edges["sclk0"][i] - edges["strobe"][i]) * 1e12,
+                     "spacing_error_ps": (edges["sclkb0"][i] - edges["sclk0"][i] - PERIOD / 2) * 1e12,
+                     "strobe_high_ps": (edges["strobe_fall"][i] - edges["strobe"][i]) * 1e12})
+    return rows
+
+
+def duty_spacing(edges, windows, pairs=DUTY_PAIRS):
+    """Spacing error at the slicer pins for every duty code, the mean over consecutive edge pairs
+    that span one cycle of rx_div4, whose state moves the spacing from one cycle to the next."""
+    spacing = []
+    for code, begin, end in windows:
+        i = window_edge(edges, begin, end, "line", DUTY_SETTLE)
+        last = i + pairs - 1
+        if last >= len(edges["lineb"]) or edges["lineb"][last] + CLEAR > end:
+            raise spice.SimulationError(f"fewer than {pairs} edge pairs for duty code {code}")
+        errors = edges["sclkb0"][i:last + 1] - edges["sclk0"][i:last + 1] - PERIOD / 2
+        spacing.append(float(np.mean(errors)) * 1e12)
+    return spacing
+
+
+def clock_quality(waves, vdd, after, lanes=LANES):
+    """Worst 10 to 90% edge and the worst levels at every lane's slicer clock pins."""
+    late = waves["time"] > after
+    worst, low, high = 0.0, 0.0, vdd
+    for lane in range(lanes):
+        for name in (f"sclk{lane}", f"sclkb{lane}"):
+            time, voltage = waves["time"][late], waves[name][late]
+            durations = edge_durations(time, voltage, 0.1 * vdd, 0.9 * vdd)
+            if durations.size < 4:
+                raise spice.SimulationError(f"{name} does not swing from 10 to 90% of the supply")
+            worst = max(worst, float(durations.max()))
+            low = max(low, float(voltage.min()))
+            high = min(high, float(voltage.max()))
+    return {"clock_edge_ps": worst * 1e12, "clock_low_mv": low * 1e3, "clock_high_mv": high * 1e3}
+
+
+def spine_quality(waves, vdd, after):
+    """Slowest 10 to 90% edge and the lowest peak of clk and clkb on the spine."""
+    late = waves["time"] > after
+    worst, peak = 0.0, vdd
+    for name in ("clk", "clkb"):
+        time, voltage = waves["time"][late], waves[name][late]
+        durations = edge_durations(time, voltage, 0.1 * vdd, 0.9 * vdd)
+        if durations.size < 4:
+            raise spice.SimulationError(f"{name} does not swing from 10 to 90% of the supply")
+        worst = max(worst, float(durations.max()))
+        rises = measure.crossing_times(time, voltage, vdd / 2, "rise")
+        for begin, end in zip(rises[:-1], rises[1:]):
+            peak = min(peak, float(voltage[(time > begin) & (time < end)].max()))
+    return {"spine_edge_ps": worst * 1e12, "spine_lowest_peak_mv": peak * 1e3}
+
+
+def worse_quality(first, second):
+    found = {"clock_edge_ps": max(first["clock_edge_ps"], second["clock_edge_ps"]),
+             "clock_low_mv": max(first["clock_low_mv"], second["clock_low_mv"]),
+             "clock_high_mv": min(first["clock_high_mv"], second["clock_high_mv"])}
+    for extra in (first, second):
+        found.update({k: v for k, v in extra.items() if k.startswith("spine")})
+    return found
+
+
+# detector
+
+def decisions(waves, vdd, windows):
+    """The detector's decision at the end of every window, after at least one comparator clock."""
+    clocks = rising(waves, "clk_1g5", vdd / 2)
+    found = []
+    for code, state, begin, end in windows:
+        if not np.any((clocks > begin) & (clocks < end - 150e-12)):
+            raise spice.SimulationError(f"no comparator clock between {begin * 1e12:.0f} and {end * 1e12:.0f} ps")
+        level = float(measure.sample(waves["time"], waves["dec"], [end - 20e-12])[0])
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise spice.SimulationError(f"detector decision at {level:.3f} V is undecided")
+        found.append((code, state, int(level > vdd / 2)))
+    return found
+
+
+def sign_change(decided, start=MIDDLE):
+    """Trainer's search: step from the start code towards the side the decision points to, and stop
+    at the code before the decision changes sign. None when it reaches an end code."""
+    if start not in decided:
+        raise ValueError(f"no decision at the start code {start}")
+    first = decided[start]
+    step = -1 if first else 1
+    code = start
+    while True:
+        after = code + step
+        if after not in decided:
+            if 0 <= after < CODES:
+                raise ValueError(f"no decision at code {after}")
+            return None
+        if decided[after] != first:
+            return code
+        code = after
+
+
+def chopped_code(decisions_list, start=MIDDLE):
+    """Trim code from the two chopped searches as petrel_trainer sets it: the logic uses dec XOR
+    chop, each search's threshold lies half a code past the last code before the change, and the
+    code is the rounded mean of the two thresholds. A search starts at the decided code nearest
+    the start code."""
+    codes, thresholds = [], []
+    for state in (0, 1):
+        decided = {code: value ^ state for code, chop, value in decisions_list if chop == state}
+        if not decided:
+            raise ValueError(f"no decisions with chop {state}")
+        start = min(decided, key=lambda code: (abs(code - start), code))
+        found = sign_change(decided, start)
+        if found is None:
+            return None, codes
+        codes.append(found)
+        thresholds.append(2 * found + (-1 if decided[start] else 1))
+    return min((sum(thresholds) + 2) >> 2, CODES - 1), codes
+
+
+# runs
+
+def work_folder(folder):
+    return pathlib.Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay")
+
+
+def main_probes():
+    return (["strobe", "xpath.ref", "xpath.line", "xpath.lineb", "clk", "clkb"]
+            + [f"sclk{k}" for k in range(LANES)] + [f"sclkb{k}" for k in range(LANES)])
+
+
+def probe_names(probes):
+    return [p.replace("xpath.", "") for p in probes]
+
+
+def run_sweep(corner, header, netlist, pins, reference, folder, kind):
+    """The delay code sweep or the duty code sweep, as one transient each."""
+    if kind == "delay":
+        schedule, windows, stop = delay_schedule()
+        probes = main_probes()
+        lanes = LANES
+    else:
+        schedule, windows, stop = duty_schedule()
+        probes = ["strobe", "xpath.ref", "xpath.line", "xpath.lineb", "sclk0", "sclkb0"]
+        lanes = 1
+    deck = deck_text(f"strobe {kind} code sweep", header, netlist, pins, reference, schedule, stop, probes,
+                     (("", "rx_strobe", "duty_pd"),))
+    spice.run(deck, folder, "sweep", shared=True)
+    waves = spice.read_wrdata(folder / "wave.txt", probe_names(probes))
+    spice.check_end(waves, stop)
+    vdd = float(reference[1])
+    edges = paired_edges(waves, vdd, windows[0][1] - PERIOD - MAX_DELAY)
+    check_pairing(edges)
+    found = delay_rows(edges, windows) if kind == "delay" else duty_spacing(edges, windows)
+    quality = clock_quality(waves, vdd, change_time(WARM_PERIODS), lanes)
+    if kind == "delay":
+        quality.update(spine_quality(waves, vdd, change_time(WARM_PERIODS)))
+    return found, quality
+
+
+def detector_codes(spacing, span=DETECTOR_SPAN):
+    """Duty codes around the first code whose spacing is above half a period, where the searches end."""
+    values = np.asarray(spacing, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)):
+        raise ValueError("the spacing needs one finite value for each duty code")
+    above = np.flatnonzero(values > 0)
+    centre = int(above[0]) if above.size else CODES
+    low = max(0, centre - span)
+    high = min(CODES - 1, centre + span - 1)
+    return list(range(low, high + 1))
+
+
+def run_detector(corner, header, netlist, pins, reference, folder, codes):
+    schedule, windows, stop = detector_schedule(codes)
+    probes = ["strobe", "xpath.ref", "xpath.line", "xpath.lineb", "sclk0", "sclkb0", "clk_1g5", "dec"]
+    deck = deck_text("duty detector decisions", header, netlist, pins, reference, schedule, stop, probes)
+    spice.run(deck, folder, "detector", shared=True)
+    waves = spice.read_wrdata(folder / "wave.txt", probe_names(probes))
+    spice.check_end(waves, stop)
+    vdd = float(reference[1])
+    return decisions(waves, vdd, windows)
+
+
+# mismatch seeds
+
+def seeded_path_name(seed):
+    return "rx_strobe" if seed is None else f"rx_strobe_s{seed}"
+
+
+def seeded_detector_name(seed):
+    return "duty_det" if seed is None else f"duty_det_s{seed}"
+
+
+def seed_cells(netlist, seed):
+    """Mismatched copies of the cells that one seed moves: strobe_rx with the seed itself, the
+    phase detector with DETECTOR_SEED + seed and the detector's comparator with COMPARATOR_SEED + seed."""
+    if seed is None:
+        return ""
+    return "\n".join([mismatch.mismatched(netlist, "strobe_rx", f"strobe_rx_s{seed}", seed)[0],
+                      mismatch.mismatched(netlist, "duty_pd", f"duty_pd_s{seed}", DETECTOR_SEED + seed)[0],
+                      mismatch.mismatched(netlist, "slicer", f"duty_cmp_s{seed}", COMPARATOR_SEED + seed)[0]])
+
+
+def renamed_level(file_name, level, new_level, cells):
+    """A copy of a level under a new name, with the instances of some cells switched to other cells."""
+    text = (ROOT / "spice" / file_name).read_text()
+    text, count = re.subn(rf"^(\s*\.subckt\s+){level}\b", rf"\g<1>{new_level}", text, flags=re.M)
+    text = re.sub(rf"^(\s*\.ends\s+){level}\b", rf"\g<1>{new_level}", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError(f"spice/{file_name} has no single subcircuit {level}")
+    for cell, new_cell in cells.items():
+        text, found = re.subn(rf"^(X\S+\s.*\s){cell}\s*$", rf"\g<1>{new_cell}", text, flags=re.M)
+        if found != 1:
+            raise spice.SimulationError(f"{level} has no single instance of {cell}")
+    return text
+
+
+def seeded_path(seed):
+    """rx_strobe with the seed's strobe_rx, named by seeded_path_name."""
+    if seed is None:
+        return ""
+    return renamed_level("rx_strobe.sp", "rx_strobe", seeded_path_name(seed), {"strobe_rx": f"strobe_rx_s{seed}"})
+
+
+def seeded_detector(seed):
+    """duty_det with the seed's phase detector and comparator, named by seeded_detector_name."""
+    if seed is None:
+        return ""
+    return renamed_level("duty_det.sp", "duty_det", seeded_detector_name(seed),
+                         {"duty_pd": f"duty_pd_s{seed}", "slicer": f"duty_cmp_s{seed}"})
+
+
+def receiver_deck(header, netlist, reference, seeds, periods):
+    """The nominal strobe receiver and one copy for each seed on the same received strobe, each
+    loaded by the delay line's input stage."""
+    lines = [f"* strobe receiver seeds", header, ".param wire_c=0.15f", netlist, level_text()]
+    for seed in seeds:
+        text, _ = mismatch.mismatched(netlist, "strobe_rx", f"strobe_rx_s{seed}", seed)
+        lines.append(text)
+    stop = START + (periods + 2) * PERIOD
+    lines += [".option method=trap", f".ic v(ref)={reference[0]:.6g}", "Vdd vdd 0 {vdd}",
+              strobe_text(periods), "Xterm strobe 0 rx_term", "Xref ref vdd 0 vref_div",
+              "Cstub strobe 0 {3.1f*cscale}", "Cw_strobe strobe 0 {wire_c*cscale}", "Cw_ref ref 0 {wire_c*cscale}"]
+    for tag, cell in [("0", "strobe_rx")] + [(f"s{seed}", f"strobe_rx_s{seed}") for seed in seeds]:
+        lines += [f"Xrx{tag} strobe ref rxout{tag} vdd 0 {cell}",
+                  f"Xload{tag} rxout{tag} first{tag} vdd 0 first_stage",
+                  f"Cw_rxout{tag} rxout{tag} 0 {{wire_c*cscale}}",
+                  f"Cfirst{tag} first{tag} 0 {{2f*cscale}}"]
+    lines += ["* the delay line's first inverter", ".subckt first_stage a y vdd vss",
+              "NMp y a vdd vdd pmos_rvt l=21n nfin=4", "NMn y a vss vss nmos_rvt l=21n nfin=3", ".ends first_stage"]
+    saved = "v(rxout0) " + " ".join(f"v(rxouts{seed})" for seed in seeds)
+    lines += [".control", f"save {saved}", f"tran {STEP} {stop:.5e} uic", f"wrdata wave.txt {saved}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def high_time(time, voltage, vdd, after):
+    """Mean high time at half supply over the whole pulses after a time, and the levels reached."""
+    late = time > after
+    rises = measure.crossing_times(time[late], voltage[late], vdd / 2, "rise")
+    falls = measure.crossing_times(time[late], voltage[late], vdd / 2, "fall")
+    if rises.size < 3:
+        raise spice.SimulationError("the strobe receiver does not toggle")
+    falls = falls[falls > rises[0]]
+    count = min(rises.size, falls.size)
+    return float(np.mean(falls[:count] - rises[:count])), float(voltage[late].min()), float(voltage[late].max())
+
+
+def run_receivers(corner, header, netlist, reference, folder, seeds):
+    """Change of each seed's receiver high time from the nominal receiver's, in ps, with the
+    lowest high level and the highest low level of any copy."""
+    periods = WARM_PERIODS + RECEIVER_PERIODS
+    deck, stop = receiver_deck(header, netlist, reference, seeds, periods)
+    spice.run(deck, folder, "receivers", shared=True)
+    names = ["rxout0"] + [f"rxouts{seed}" for seed in seeds]
+    waves = spice.read_wrdata(folder / "wave.txt", names)
+    spice.check_end(waves, stop)
+    vdd = float(reference[1])
+    after = START + WARM_PERIODS * PERIOD
+    nominal, low, high = high_time(waves["time"], waves["rxout0"], vdd, after)
+    shifts = {}
+    for seed in seeds:
+        value, seed_low, seed_high = high_time(waves["time"], waves[f"rxouts{seed}"], vdd, after)
+        shifts[seed] = (value - nominal) * 1e12
+        low, high = max(low, seed_low), min(high, seed_high)
+    return shifts, {"receiver_low_mv": low * 1e3, "receiver_high_mv": high * 1e3}
+
+
+def detector_average(time, up, dn, start, vdd):
+    """Spacing that the phase detector's outputs stand for, from their mean difference over one period."""
+    grid = np.linspace(start, start + PERIOD, 401)
+    difference = np.interp(grid, time, up) - np.interp(grid, time, dn)
+    mean = float(np.mean((difference[1:] + difference[:-1]) / 2))
+    return PERIOD / 2 * (1 + mean / vdd)
+
+
+def detector_seed_schedule():
+    """Delay and duty codes at 32, chop 0 for ten periods and then chop 1. The phase detector's
+    outputs settle over several periods after the swap, through the filters they drive, so each
+    state is read on its last whole period."""
+    period = DETECTOR_WARM
+    windows = []
+    for state in (0, 1):
+        begin = change_time(period)
+        period += DETECTOR_PERIODS
+        windows.append((MIDDLE, state, begin, change_time(period)))
+    schedule = {"dly": [(0.0, MIDDLE)], "duty": [(0.0, MIDDLE)], "chop": [(0.0, 0), (windows[1][2], 1)]}
+
+    return schedule, windows, change_time(period) + PERIOD + MAX_DELAY
+
+
+def detector_seed_text(pins, seeds):
+    """A further lane buffer on the spine for each seed, with a slicer pin and that seed's phase
+    detector on its outputs."""
+    lines = []
+    for seed in seeds:
+        sclk, sclkb = f"sclk_s{seed}", f"sclkb_s{seed}"
+        lines += [f"Xbuf_s{seed} clk clkb {sclk} {sclkb} vdd 0 lane_clkbuf",
+                  f"Xpd_s{seed} {sclk} {sclkb} chop up_s{seed} dn_s{seed} vdd 0 duty_pd_s{seed}"]
+        for net in (sclk, sclkb):
+            lines += [f"Cpin_{net} {net} 0 {pins['slicer']:.4e}", f"Cw_{net} {net} 0 {{2*wire_c*cscale}}"]
+        for net in (f"up_s{seed}", f"dn_s{seed}"):
+            lines += [f"Rf_{net} {net} f_{net} {{5k*rscale}}", f"Cf_{net} f_{net} 0 {{40f*cscale}}",
+                      f"Cw_{net} {net} 0 {{wire_c*cscale}}"]
+    return lines
+
+
+def run_detector_seeds(corner, header, netlist, pins, reference, folder, seeds):
+    """Offset of each seed's phase detector in each chop state, in ps: the spacing its outputs
+    stand for less the spacing at its own clock pins (chop 1 measures the complement), less the
+    same for an unseeded copy. The further lane buffers make the spine slower than in the design,
+    so only the difference is taken; the nominal detector's offsets come from its decisions."""
+    schedule, windows, stop = detector_seed_schedule()
+    extra = [mismatch.mismatched(netlist, "duty_pd", f"duty_pd_s{seed}", DETECTOR_SEED + seed)[0] for seed in seeds]
+    extra.append(mismatch.mismatched(netlist, "duty_pd", "duty_pd_s0", 0, sigma_fin=0.0)[0])
+    seeds = [0] + list(seeds)
+    extra += detector_seed_text(pins, seeds)
+    probes = []
+    for seed in seeds:
+        probes += [f"sclk_s{seed}", f"sclkb_s{seed}", f"up_s{seed}", f"dn_s{seed}"]
+    deck = deck_text("phase detector seeds", header, netlist, pins, reference, schedule, stop, probes,
+                     (("", "rx_strobe", "duty_pd"),), extra)
+    spice.run(deck, folder, "detectors", shared=True)
+    waves = spice.read_wrdata(folder / "wave.txt", probes)
+    spice.check_end(waves, stop)
+    vdd = float(reference[1])
+    offsets = {}
+    for seed in seeds:
+        rises = rising(waves, f"sclk_s{seed}", vdd / 2)
+        risesb = rising(waves, f"sclkb_s{seed}", vdd / 2)
+        found = {}
+        for _, state, begin, end in windows:
+            inside = rises[(rises > begin + PERIOD / 2) & (rises < end - PERIOD)]
+            if inside.size == 0:
+                raise spice.SimulationError(f"no sclk edge of seed {seed} inside the chop {state} window")
+            start = inside[-1]
+            after = risesb[risesb > start]
+            if after.size == 0:
+                raise spice.SimulationError(f"no sclkb edge of seed {seed} after {start * 1e12:.0f} ps")
+            error = after[0] - start - PERIOD / 2
+            seen = detector_average(waves["time"], waves[f"up_s{seed}"], waves[f"dn_s{seed}"], start, vdd)
+            seen -= PERIOD / 2
+            found[state] = (seen - error if state == 0 else seen + error) * 1e12
+        offsets[seed] = found
+    return {seed: {state: offsets[seed][state] - offsets[0][state] for state in (0, 1)} for seed in seeds[1:]}
+
+
+def comparator_deck(header, netlist, seeds, vdd):
+    """Seeded slicers clocked at the comparator clock's 1.5 GHz while the input steps up through a
+    staircase around the filter's common mode, one step a clock."""
+    lines = ["* duty comparator offsets", header, ".param wire_c=0.15f", netlist]
+    for seed in seeds:
+        text, _ = mismatch.mismatched(netlist, "slicer", f"slicer_s{seed}", COMPARATOR_SEED + seed)
+        lines.append(text)
+    lines.append(mismatch.mismatched(netlist, "slicer", "slicer_s0", 0, sigma_fin=0.0)[0])
+    seeds = [0] + list(seeds)
+    common = COMMON_MODE * vdd
+    points = ["0", f"{common - STAIR_SPAN:.5f}"]
+    for step in range(1, STAIR_STEPS):
+        at = STAIR_START + step * STAIR_PERIOD - STAIR_PERIOD / 2
+        points += [f"{at:.5e}", f"{common - STAIR_SPAN + (step - 1) * STAIR_STEP:.5f}",
+                   f"{at + 5e-12:.5e}", f"{common - STAIR_SPAN + step * STAIR_STEP:.5f}"]
+    lines += ["Vdd vdd 0 {vdd}", f"Vin stair 0 pwl({' '.join(points)})", f"Vref mid 0 {common:.5f}",
+              f"Vclk clksrc 0 pulse(0 {{vdd}} {STAIR_START:.5e} {PATTERN_EDGE:.5e} {PATTERN_EDGE:.5e} "
+              f"{STAIR_PERIOD / 2 - PATTERN_EDGE:.5e} {STAIR_PERIOD:.5e})", "Rclk clksrc cmpclk 50"]
+    for seed in seeds:
+        lines += [f"Rin{seed} stair in{seed} 1k", f"Rref{seed} mid ref{seed} 1k",
+                  f"Cin{seed} in{seed} 0 {{4.5f*cscale}}", f"Cref{seed} ref{seed} 0 {{4.5f*cscale}}",
+                  f"X{seed} in{seed} ref{seed} cmpclk 0 0 0 0 0 0 0 q{seed} qb{seed} vdd 0 slicer_s{seed}"]
+    stop = STAIR_START + (STAIR_STEPS + 0.5) * STAIR_PERIOD
+    saved = "v(cmpclk) " + " ".join(f"v(q{seed})" for seed in seeds)
+    lines += [".option method=trap", ".control", f"save {saved}", f"tran {STEP} {stop:.5e} uic",
+              f"wrdata wave.txt {saved}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def stair_offsets(waves, vdd, seeds):
+    """Input offset of each comparator, in volts: the step where its decision first turns to 1."""
+    clocks = rising(waves, "cmpclk", vdd / 2)
+    clocks = clocks[(clocks > STAIR_START + STAIR_PERIOD / 4) & (clocks + STAIR_PERIOD / 3 < waves["time"][-1])]
+    offsets = {}
+    for seed in seeds:
+        levels = measure.sample(waves["time"], waves[f"q{seed}"], clocks + STAIR_PERIOD / 3)
+        if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+            raise spice.SimulationError(f"comparator of seed {seed} left a decision undecided")
+        high = np.flatnonzero(levels > vdd / 2)
+        if high.size == 0 or high[0] == 0 or np.any(levels[high[0]:] < vdd / 2):
+            raise spice.SimulationError(f"comparator of seed {seed} has no single change of sign in the staircase")
+        step = int(round((clocks[high[0]] - STAIR_START) / STAIR_PERIOD))
+        offsets[seed] = -STAIR_SPAN + (step - 0.5) * STAIR_STEP
+    return offsets
+
+
+def run_comparators(corner, header, netlist, folder, seeds):
+    """Each seeded comparator's input offset less the unseeded copy's, in volts."""
+    vdd = spice.CORNERS[corner]["vdd"]
+    deck, stop = comparator_deck(header, netlist, seeds, vdd)
+    spice.run(deck, folder, "comparators", shared=True)
+    names = [0] + list(seeds)
+    waves = spice.read_wrdata(folder / "wave.txt", ["cmpclk"] + [f"q{seed}" for seed in names])
+    spice.check_end(waves, stop)
+    found = stair_offsets(waves, vdd, names)
+    return {seed: found[seed] - found[0] for seed in seeds}
+
+
+# figures
+
+def seed_trim(nominal, shift, thresholds):
+    """Trimmed spacing error of one seed: its spacing is the nominal one over the duty code moved by
+    its shift, and the logic decision of chop state s is 1 where the spacing error is above the
+    threshold s. Returns (code, spacing error in ps), code None when a search ends."""
+    spacing = np.asarray(nominal, dtype=float) + shift
+    decided = []
+    for code, error in enumerate(spacing):
+        decided.append((code, 0, int(error > thresholds[0])))
+        decided.append((code, 1, 1 - int(error > thresholds[1])))
+    code, _ = chopped_code(decided)
+    return code, (None if code is None else float(spacing[code]))
+
+
+def seed_thresholds(nominal, comparator_ps, offsets):
+    """A seed's thresholds from the nominal detector's and its own comparator and phase detector
+    offsets, which enter chop 0 and chop 1 with opposite signs."""
+    return {0: nominal[0] + comparator_ps - offsets[0], 1: nominal[1] + offsets[1] - comparator_ps}
+
+
+def detector_thresholds(decided, spacing):
+    """Spacing errors where each chop state's logic decision changes sign, midway between codes."""
+    found = {}
+    for state in (0, 1):
+        values = {code: value ^ state for code, chop, value in decided if chop == state}
+        codes = sorted(values)
+        for low, high in zip(codes, codes[1:]):
+            if values[low] != values[high]:
+                found[state] = (spacing[low] + spacing[high]) / 2
+                break
         else:
-            nets.append(f"div_{port}")
-    lines.append(f"Xdivider {' '.join(nets)} rx_div4")
-    lines += [f"Cw_{n} {n} 0 {{wire_c*cscale}}" for n in nets if n.startswith("div_")]
-    return "\n".join(lines)
+            raise spice.SimulationError(f"the detector's decisions with chop {state} do not change sign "
+                                        f"over codes {codes[0]} to {codes[-1]}")
+    return found
 
 
-def deck_text(corner, codes, header, netlist, reference):
-    stop = START + EDGE * PERIOD + MAX_DELAY
-    rise = 20e-12
-    lines = [
-        f"* strobe delay bench, codes {codes[0]} to {codes[-1]}",
-        header,
-        ".param wire_c=0.15f",
-        f".param vopen={source_level(corner):.5g}",
-        "".join(f".param b{k}=0\n" for k in range(6)),
-        netlist,
-        (ROOT / "spice" / "rx_strobe.sp").read_text(),
-        ".option method=gear",
-        "",
-        "* the path starts from rest because its operating point does not converge, so the",
-        "* reference and its decoupling start charged and edges are counted after START",
-        f".ic v(xpath.ref)={reference[0]:.6g} v(vdd)={reference[1]:.6g}",
-        "",
-        "* supply and mid-supply level",
-        "Vdd vdd 0 {vdd}",
-        "Rhalf_top vdd half 10k",
-        "Rhalf_bottom half 0 10k",
-        "",
-        "* strobe driver and line",
-        f"Vstrobe drive 0 pulse(0 {{vopen}} {START * 1e12:g}p {rise * 1e12:g}p {rise * 1e12:g}p "
-        f"{(PERIOD / 2 - rise) * 1e12:.4f}p {PERIOD * 1e12:.4f}p)",
-        "Rsource drive line0 50",
-        line_text(),
-        "",
-        "* delay code through the logic's output resistance",
-    ]
-    for k in range(6):
-        lines.append(f"Vcode{k} code{k} 0 {{b{k}*vdd}}")
-        lines.append(f"Rcode{k} code{k} dly{k} 1k")
-    lines += [
-        "",
-        "Xpath strobe dly0 dly1 dly2 dly3 dly4 dly5 clk clkb vdd 0 rx_strobe",
-        "",
-        "* clock loads",
-        load_text(netlist, corner),
-        "",
-        ".control",
-        "set noaskquit",
-    ]
-    for code in codes:
-        for k in range(6):
-            lines.append(f"alterparam b{k}={(code >> k) & 1}")
-        lines += [
-            "reset",
-            f"tran {STEP} {stop * 1e12:.1f}p uic",
-            f"meas tran tin_r when v(strobe)=v(xpath.ref) rise={EDGE} td={START:.4g}",
-            f"meas tran tin_f when v(strobe)=v(xpath.ref) fall={EDGE} td={START:.4g}",
-            f"meas tran tclk_r when v(clk)=v(half) rise={EDGE} td={START:.4g}",
-            f"meas tran tclk_f when v(clk)=v(half) fall={EDGE} td={START:.4g}",
-            f"meas tran tclkb_r when v(clkb)=v(half) rise={EDGE} td={START:.4g}",
-            f"meas tran tclkb_f when v(clkb)=v(half) fall={EDGE} td={START:.4g}",
-            f"meas tran tin_early when v(strobe)=v(xpath.ref) rise={EDGE - 1} td={START:.4g}",
-            f"meas tran tclk_early when v(clk)=v(half) rise={EDGE - 1} td={START:.4g}",
-            f"meas tran ref_ripple pp v(xpath.ref) from={START + (EDGE - 2) * PERIOD:.4g} "
-            f"to={START + EDGE * PERIOD:.4g}",
-            f"meas tran end_level find v(clk) at={stop - 1e-12:.4g}",
-            f"echo row {code} " + " ".join(f"$&{name}" for name in MEASURES),
-        ]
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def parse_rows(log, codes):
-    rows = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 2 + len(MEASURES) and fields[0] == "row":
-            try:
-                rows[int(fields[1])] = dict(zip(MEASURES, map(float, fields[2:])))
-            except ValueError:
-                raise spice.SimulationError(f"garbled measure row: {line}") from None
-    missing = [c for c in codes if c not in rows]
-    if missing:
-        raise spice.SimulationError(f"no measures for codes {missing}")
-    return rows
-
-
-def code_row(code, times):
-    """Delay and clock timing of one code, in ps, from the edge times of the same strobe cycle."""
-    values = [times[name] for name in MEASURES]
-    if not all(math.isfinite(v) and v >= 0 for v in values):
-        raise spice.SimulationError(f"code {code}: bad edge times {values}")
-    delay = times["tclk_r"] - times["tin_r"]
-    if not 0 < delay < MAX_DELAY:
-        raise spice.SimulationError(f"code {code}: delay {delay * 1e12:.1f} ps is out of reach")
-    earlier = times["tclk_early"] - times["tin_early"]
-    return {
-        "code": code,
-        "delay_ps": delay * 1e12,
-        "settling_ps": (delay - earlier) * 1e12,
-        "spacing_error_ps": (times["tclkb_r"] - times["tclk_r"] - PERIOD / 2) * 1e12,
-        "fall_delay_ps": (times["tclk_f"] - times["tin_f"]) * 1e12,
-        "complement_skew_ps": (times["tclkb_r"] - times["tclk_f"]) * 1e12,
-        "ref_ripple_mv": times["ref_ripple"] * 1e3,
-    }
-
-
-def measure(corner=None, folder=None, codes=range(CODES)):
-    """Run the strobe path at one corner and return one timing row per delay code."""
-    corner = corner or spice.corner_name()
-    if folder is None:
-        folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay")
-    folder = pathlib.Path(folder)
-    header = spice.header_text(corner)
-    netlist = spice.netlist_text()
-
-    reference = reference_level(corner, header, netlist, folder)
-
-    def run_code(code):
-        log = spice.run(deck_text(corner, [code], header, netlist, reference), folder / f"code{code:02d}", "delay")
-        return parse_rows(log, [code])
-
-    times = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        for rows in pool.map(run_code, codes):
-            times.update(rows)
-    rows = [code_row(code, times[code]) for code in codes]
-    unsteady = [r["code"] for r in rows if abs(r["settling_ps"]) > STEADY_PS]
-    if unsteady:
-        raise spice.SimulationError(f"delay still moving at edge {EDGE} for codes {unsteady}")
-    return rows
-
-
-def code_delays(corner=None, folder=None):
-    """Delay from the strobe at the receiver input to clk, in ps, for codes 0 to 63."""
-    return [row["delay_ps"] for row in measure(corner, folder)]
-
-
-def summary(rows):
+def summary(rows, spacing, quality):
     delays = [row["delay_ps"] for row in rows]
+    errors = [row["spacing_error_ps"] for row in rows]
     steps = [b - a for a, b in zip(delays, delays[1:])]
     return {
         "range_ps": delays[-1] - delays[0],
         "max_step_ps": max(steps),
         "min_step_ps": min(steps),
-        "duty_error_ps": max(abs(row["spacing_error_ps"]) for row in rows),
         "code0_delay_ps": delays[0],
+        "spacing_change_ps": max(errors) - min(errors),
+        "duty_trim_range_ps": spacing[-1] - spacing[0],
+        "duty_trim_max_step_ps": max(b - a for a, b in zip(spacing, spacing[1:])),
+        "duty_trim_min_step_ps": min(b - a for a, b in zip(spacing, spacing[1:])),
+        "untrimmed_spacing_error_ps": spacing[MIDDLE],
+        **quality,
     }
 
 
@@ -258,16 +892,115 @@ def write_csv(rows, path):
             writer.writerow({k: (f"{v:.3f}" if isinstance(v, float) else v) for k, v in row.items()})
 
 
+def evaluate(corner, folder, seeds=mismatch.SEEDS):
+    """Every figure of the bench at one corner."""
+    folder = pathlib.Path(folder)
+    header = spice.header_text(corner)
+    netlist = spice.netlist_text()
+    reference = reference_level(corner, header, netlist, folder)
+    pins = measure_pins(corner, header, netlist, folder / "pins")
+    def duty_and_detector():
+        spacing, quality = run_sweep(corner, header, netlist, pins, reference, folder / "duty", "duty")
+        decided = run_detector(corner, header, netlist, pins, reference, folder / "detector", detector_codes(spacing))
+        return spacing, quality, decided
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        delay_job = pool.submit(run_sweep, corner, header, netlist, pins, reference, folder / "delay", "delay")
+        duty_job = pool.submit(duty_and_detector)
+        if seeds:
+            receiver_job = pool.submit(run_receivers, corner, header, netlist, reference, folder / "receivers", seeds)
+            comparator_job = pool.submit(run_comparators, corner, header, netlist, folder / "comparators", seeds)
+            detector_job = pool.submit(run_detector_seeds, corner, header, netlist, pins, reference,
+                                       folder / "detectors", seeds)
+        rows, delay_quality = delay_job.result()
+        spacing, duty_quality, decided = duty_job.result()
+        if seeds:
+            shifts, receiver_levels = receiver_job.result()
+            comparators = comparator_job.result()
+            detectors = detector_job.result()
+    quality = worse_quality(delay_quality, duty_quality)
+
+    figures = summary(rows, spacing, quality)
+    code, _ = chopped_code(decided)
+    if code is None:
+        raise spice.SimulationError("the nominal duty search reached an end code")
+    thresholds = detector_thresholds(decided, spacing)
+    figures["duty_code"] = code
+    figures["duty_error_ps"] = abs(spacing[code])
+    figures["detector_offset_ps"] = (thresholds[1] - thresholds[0]) / 2
+    figures["detector_residual_ps"] = (thresholds[0] + thresholds[1]) / 2
+
+    vdd = spice.CORNERS[corner]["vdd"]
+    gain = 2 * vdd / PERIOD * 1e-12
+    worst, seed_table = 0.0, []
+    for seed in seeds:
+        shift, offsets = shifts[seed], detectors[seed]
+        comparator_ps = comparators[seed] / gain
+        limits = seed_thresholds(thresholds, comparator_ps, offsets)
+        seed_code, trimmed = seed_trim(spacing, shift, limits)
+        if seed_code is None:
+            raise spice.SimulationError(f"seed {seed}: the duty search reached an end code")
+        worst = max(worst, abs(trimmed))
+        seed_table.append({"seed": seed, "shift_ps": shift, "untrimmed_ps": spacing[MIDDLE] + shift,
+                           "pd_offset_chop0_ps": offsets[0], "pd_offset_chop1_ps": offsets[1],
+                           "comparator_mv": comparators[seed] * 1e3, "threshold_chop0_ps": limits[0],
+                           "threshold_chop1_ps": limits[1], "duty_code": seed_code, "trimmed_ps": trimmed})
+    if seeds:
+        figures["duty_error_worst_ps"] = worst
+        figures["untrimmed_error_worst_ps"] = max(abs(row["untrimmed_ps"]) for row in seed_table)
+        figures.update(receiver_levels)
+    return figures, rows, spacing, decided, seed_table
+
+
+def block_figures(corner, folder, seed=None):
+    """Strobe path figures for the model's parameter set: delay and spacing curves of the nominal
+    path (with seed, of that strobe_rx and detector seed), and the detector's offset."""
+    figures, rows, spacing, decided, seed_table = evaluate(corner, folder, seeds=() if seed is None else (seed,))
+    shift = 0.0
+    offset = figures["detector_offset_ps"]
+    if seed is not None:
+        row = seed_table[0]
+        shift = row["shift_ps"]
+        offset = (row["threshold_chop1_ps"] - row["threshold_chop0_ps"]) / 2
+    return {
+        "delay_ps": [row["delay_ps"] for row in rows],
+        "spacing_ps": [value + shift for value in spacing],
+        "spacing_vs_delay_ps": [row["spacing_error_ps"] + shift for row in rows],
+        "detector_offset_ps": offset,
+        "strobe_reference": "rising crossing of the received strobe through the strobe receiver's reference",
+    }
+
+
+def code_rows(corner=None, folder=None, codes=range(CODES)):
+    """Timing rows of the chosen delay codes from one sweep of all codes at duty code 32."""
+    corner = corner or spice.corner_name()
+    folder = work_folder(folder)
+    header = spice.header_text(corner)
+    netlist = spice.netlist_text()
+    reference = reference_level(corner, header, netlist, folder)
+    pins = measure_pins(corner, header, netlist, folder / "pins")
+    rows, _ = run_sweep(corner, header, netlist, pins, reference, folder / "delay", "delay")
+    return [rows[code] for code in codes]
+
+
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay")
+    corner = spice.corner_name()
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / corner)
     try:
-        rows = measure(spice.corner_name(), folder)
-    except spice.SimulationError as error:
+        figures, rows, spacing, decided, seed_table = evaluate(corner, folder)
+    except (spice.SimulationError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
     write_csv(rows, folder / "delay_codes.csv")
-    for name, value in summary(rows).items():
-        print(f"{name} = {value:.3f}")
+    write_csv([{"code": code, "spacing_error_ps": value} for code, value in enumerate(spacing)],
+              folder / "duty_codes.csv")
+    write_csv([{"code": code, "chop": chop, "dec": value} for code, chop, value in decided],
+              folder / "detector_decisions.csv")
+    write_csv(seed_table, folder / "seeds.csv")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = os.times()
+    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
     return 0
 
 

@@ -1,7 +1,7 @@
-import math
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -11,179 +11,390 @@ sys.path.insert(0, str(ROOT / "benches"))
 import delay  # noqa: E402
 from petrel import spice  # noqa: E402
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 PS = 1e-12
+T = delay.PERIOD
 
 
-def edge_times(delay_ps=250.0, earlier_ps=249.6, spacing_ps=None, fall_ps=255.0, start_ps=800.0):
-    """Edge times of one strobe cycle, with clkb rising half a period after clk unless told."""
-    half = delay.PERIOD / 2 / PS
-    spacing_ps = half if spacing_ps is None else spacing_ps
-    tin_r = start_ps
-    tclk_r = tin_r + delay_ps
-    tin_f = tin_r + half
-    tclk_f = tin_f + fall_ps
-    times = {
-        "tin_r": tin_r, "tin_f": tin_f, "tclk_r": tclk_r, "tclk_f": tclk_f,
-        "tclkb_r": tclk_r + spacing_ps, "tclkb_f": tclk_f + spacing_ps,
-        "tin_early": tin_r - 2 * half, "tclk_early": tin_r - 2 * half + earlier_ps,
-    }
-    times = {name: value * PS for name, value in times.items()}
-    times["ref_ripple"] = 20e-6
-    return times
+def square(period, high, start, stop, vdd=0.7, edge=10 * PS, step=0.5 * PS, first_high=True):
+    """A clock with linear edges of `edge` from 0 to 100%, high for `high` of each period."""
+    time = np.arange(0.0, stop, step)
+    phase = (time - start) % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip(1 - (phase - high) / edge, 0, 1)
+    wave = np.where(phase < high, rise, fall) * vdd
+    wave[time < start] = 0.0 if first_high else vdd
+    return time, wave
 
 
-def row_line(code, times):
-    return f"row {code} " + " ".join(f"{times[name]:.6e}" for name in delay.MEASURES)
+# schedules
+
+def test_delay_schedule_holds_each_code_long_enough_for_its_period_count():
+    schedule, windows, stop = delay.delay_schedule()
+    assert [code for code, _, _ in windows] == list(range(64))
+    lengths = [(end - begin) / T for _, begin, end in windows]
+    assert lengths == pytest.approx([delay.delay_periods(code) for code in range(64)])
+    assert delay.delay_periods(0) == 4 and delay.delay_periods(63) == 7
+    assert [code for _, code in schedule["dly"]] == list(range(64))
+    assert windows[-1][2] < stop
 
 
-def rows_of(delays_ps, spacing_errors_ps=None):
-    spacing_errors_ps = spacing_errors_ps or [0.0] * len(delays_ps)
-    return [{"code": code, "delay_ps": value, "spacing_error_ps": error}
-            for code, (value, error) in enumerate(zip(delays_ps, spacing_errors_ps))]
+def test_duty_schedule_steps_every_code_at_the_middle_delay():
+    schedule, windows, _ = delay.duty_schedule()
+    assert schedule["dly"] == [(0.0, 32)]
+    assert [code for _, code in schedule["duty"]] == list(range(64))
+    assert all((end - begin) == pytest.approx(delay.DUTY_PERIODS * T) for _, begin, end in windows)
 
 
-# log rows
-
-def test_parse_reads_a_logged_row():
-    log = (CASES / "delay_code5.log").read_text()
-    rows = delay.parse_rows(log, [5])
-    assert list(rows) == [5]
-    assert rows[5]["tin_r"] / PS == pytest.approx(814.025, abs=1e-6)
-    assert rows[5]["tclk_r"] / PS == pytest.approx(1078.39, abs=1e-6)
-    assert rows[5]["tclk_early"] / PS == pytest.approx(911.593, abs=1e-6)
-    assert rows[5]["ref_ripple"] == pytest.approx(15.3e-6, rel=1e-9, abs=0)
+def test_detector_schedule_visits_each_code_in_both_chop_states():
+    schedule, windows, _ = delay.detector_schedule([20, 21, 22])
+    assert [(code, state) for code, state, _, _ in windows] == [(20, 0), (21, 0), (22, 0), (20, 1), (21, 1), (22, 1)]
+    assert [state for _, state in schedule["chop"]] == [0, 0, 0, 1, 1, 1]
+    assert schedule["chop"][3][0] == pytest.approx(windows[3][2])
 
 
-def test_parse_keeps_each_measure_in_its_place():
-    times = {name: (index + 1) * 100 * PS for index, name in enumerate(delay.MEASURES)}
-    rows = delay.parse_rows("noise\n" + row_line(3, times) + "\n", [3])
-    for name, value in times.items():
-        assert rows[3][name] == pytest.approx(value, rel=1e-9, abs=0)
+def test_pwl_bits_switch_only_where_the_bit_changes():
+    line = delay.pwl_bits("duty", [(0.0, 1), (1e-9, 3), (2e-9, 2)], 1)
+    points = line.split("pwl(")[1].rstrip(")").split()
+    assert line.startswith("Vduty1 duty1_src 0 pwl(")
+    assert points[:2] == ["0", "{vdd*0}"]
+    assert points[2:] == ["1.00000e-09", "{vdd*0}", "1.01000e-09", "{vdd*1}"]
 
 
-def test_parse_reads_rows_of_several_codes():
-    log = row_line(7, edge_times(300.0)) + "\n" + row_line(2, edge_times(200.0))
-    rows = delay.parse_rows(log, [2, 7])
-    assert (rows[7]["tclk_r"] - rows[7]["tin_r"]) / PS == pytest.approx(300.0, abs=1e-6)
-    assert (rows[2]["tclk_r"] - rows[2]["tin_r"]) / PS == pytest.approx(200.0, abs=1e-6)
+def test_code_sources_reach_every_instance_through_a_resistance():
+    schedule = {"dly": [(0.0, 32)], "duty": [(0.0, 5)], "chop": [(0.0, 0)]}
+    lines = delay.code_sources(schedule, ["_1", "_2"])
+    assert "Rduty0_1 duty0_src duty0_1 1000" in lines
+    assert "Rchop_2 chop0_src chop_2 1000" in lines
+    assert sum(line.startswith("V") for line in lines) == 13
 
 
-def test_parse_rejects_a_garbled_row():
-    line = row_line(4, edge_times()).replace("e-10", "e-1O", 1)
-    with pytest.raises(spice.SimulationError, match="garbled"):
-        delay.parse_rows(line, [4])
+# edges
+
+def test_edge_durations_of_a_known_ramp():
+    time, wave = square(T, T / 2, 100 * PS, 1e-9, edge=20 * PS)
+    durations = delay.edge_durations(time, wave, 0.07, 0.63)
+    assert durations.size >= 8
+    assert durations == pytest.approx(16 * PS, abs=0.6 * PS)
 
 
-def test_parse_rejects_a_missing_code():
-    log = (CASES / "delay_code5.log").read_text()
-    with pytest.raises(spice.SimulationError, match=r"\[6\]"):
-        delay.parse_rows(log, [5, 6])
+def test_edge_durations_takes_the_slower_edge_in_either_order():
+    time, wave = square(T, T / 2, 100 * PS, 1e-9, edge=10 * PS)
+    slow_time, slow_wave = square(T, T / 2, 100 * PS, 1e-9, edge=40 * PS)
+    assert delay.edge_durations(slow_time, slow_wave, 0.07, 0.63).max() > \
+        3 * delay.edge_durations(time, wave, 0.07, 0.63).max()
 
 
-def test_parse_does_not_take_a_short_row():
-    line = " ".join(row_line(4, edge_times()).split()[:-1])
-    with pytest.raises(spice.SimulationError):
-        delay.parse_rows(line, [4])
+def waves_of(delay_ps, spacing_ps, stop=3e-9, strobe_high_ps=None):
+    """Strobe, reference, line and lane-0 clocks for a path of known delay and spacing."""
+    strobe_high = (T / 2 / PS if strobe_high_ps is None else strobe_high_ps) * PS
+    start, edge = 200 * PS, 20 * PS
+    time, strobe = square(T, strobe_high, start, stop, vdd=0.24, edge=edge)
+    _, sclk = square(T, T / 2, start + delay_ps * PS, stop, edge=edge)
+    _, sclkb = square(T, T / 2, start + (delay_ps + spacing_ps) * PS, stop, edge=edge)
+    sclkb[time < start + delay_ps * PS] = 0.7
+    _, line = square(T, T / 2, start + delay_ps / 2 * PS, stop, edge=edge)
+    _, lineb = square(T, T / 2, start + delay_ps / 2 * PS + T / 2, stop, edge=edge)
+    lineb[time < start + delay_ps / 2 * PS] = 0.7
+    last = start + np.floor((stop - 700 * PS - start) / T) * T
+    strobe[time > last + strobe_high + edge] = 0.0
+    sclk[time > last + delay_ps * PS + T / 2 + edge] = 0.0
+    sclkb[time > last + (delay_ps + spacing_ps) * PS + edge] = 0.7
+    line[time > last + delay_ps / 2 * PS + T / 2 + edge] = 0.0
+    lineb[time > last + delay_ps / 2 * PS + T / 2 + edge] = 0.7
+    return {"time": time, "strobe": strobe, "ref": np.full_like(time, 0.12), "sclk0": sclk, "sclkb0": sclkb,
+            "line": line, "lineb": lineb}
 
 
-# one code
-
-def test_code_row_gives_the_known_delay_and_settling():
-    row = delay.code_row(9, edge_times(delay_ps=250.0, earlier_ps=249.6, fall_ps=255.0))
-    assert row["code"] == 9
-    assert row["delay_ps"] == pytest.approx(250.0, abs=1e-6)
-    assert row["settling_ps"] == pytest.approx(0.4, abs=1e-6)
-    assert row["fall_delay_ps"] == pytest.approx(255.0, abs=1e-6)
-    assert row["ref_ripple_mv"] == pytest.approx(0.02, abs=1e-9)
+def test_paired_edges_give_the_known_delay_and_spacing():
+    waves = waves_of(300.0, T / 2 / PS + 2.0)
+    edges = delay.paired_edges(waves, 0.7, 100 * PS)
+    delay.check_pairing(edges)
+    assert (edges["sclk0"] - edges["strobe"]) == pytest.approx(300 * PS, abs=0.5 * PS)
+    assert (edges["sclkb0"] - edges["sclk0"] - T / 2) == pytest.approx(2 * PS, abs=0.5 * PS)
 
 
-def test_code_row_settling_has_the_sign_of_the_change():
-    assert delay.code_row(0, edge_times(250.0, earlier_ps=252.0))["settling_ps"] == pytest.approx(-2.0, abs=1e-6)
+def test_delay_rows_report_delay_and_both_signs_of_spacing():
+    for error in (-3.0, 4.0):
+        waves = waves_of(250.0, T / 2 / PS + error)
+        edges = delay.paired_edges(waves, 0.7, 100 * PS)
+        begin = edges["strobe"][2] - 100 * PS
+        rows = delay.delay_rows(edges, [(7, begin, begin + 5 * T)])
+        assert rows[0]["code"] == 7
+        assert rows[0]["delay_ps"] == pytest.approx(250.0, abs=0.5)
+        assert rows[0]["spacing_error_ps"] == pytest.approx(error, abs=0.5)
 
 
-def test_code_row_spacing_error_from_half_a_period():
-    half = delay.PERIOD / 2 / PS
-    late = delay.code_row(0, edge_times(spacing_ps=half + 1.5))
-    early = delay.code_row(0, edge_times(spacing_ps=half - 2.5))
-    assert late["spacing_error_ps"] == pytest.approx(1.5, abs=1e-6)
-    assert early["spacing_error_ps"] == pytest.approx(-2.5, abs=1e-6)
+def test_duty_spacing_is_the_mean_over_one_divider_cycle():
+    waves = waves_of(250.0, T / 2 / PS - 2.5, stop=4e-9)
+    edges = delay.paired_edges(waves, 0.7, 100 * PS)
+    begin = edges["line"][3] - 50 * PS
+    found = delay.duty_spacing(edges, [(9, begin, begin + 6 * T)])
+    assert found == [pytest.approx(-2.5, abs=0.3)]
+    edges["sclkb0"] = edges["sclkb0"] + np.where(np.arange(len(edges["sclkb0"])) % 2, 1e-12, -1e-12)
+    assert delay.duty_spacing(edges, [(9, begin, begin + 6 * T)]) == [pytest.approx(-2.5, abs=0.3)]
+    with pytest.raises(spice.SimulationError, match="fewer than 4"):
+        delay.duty_spacing(edges, [(9, begin, begin + 3 * T)])
 
 
-def test_code_row_complement_skew():
-    half = delay.PERIOD / 2 / PS
-    times = edge_times(delay_ps=250.0, fall_ps=253.0, spacing_ps=half)
-    assert delay.code_row(0, times)["complement_skew_ps"] == pytest.approx(-3.0, abs=1e-6)
+def test_window_edge_refuses_a_pair_that_overruns_the_next_code():
+    waves = waves_of(250.0, T / 2 / PS)
+    edges = delay.paired_edges(waves, 0.7, 100 * PS)
+    begin = edges["strobe"][2] - 100 * PS
+    with pytest.raises(spice.SimulationError, match="no whole edge pair"):
+        delay.delay_rows(edges, [(0, begin, begin + T)])
 
 
-@pytest.mark.parametrize("name, value", [("tin_r", -1e-12), ("tclkb_f", float("nan")),
-                                         ("tclk_early", float("inf")), ("ref_ripple", -1e-6)])
-def test_code_row_rejects_a_bad_time(name, value):
-    times = edge_times()
-    times[name] = value
-    with pytest.raises(spice.SimulationError, match="bad edge times"):
-        delay.code_row(0, times)
+def test_check_pairing_catches_a_lost_edge():
+    waves = waves_of(300.0, T / 2 / PS)
+    edges = delay.paired_edges(waves, 0.7, 100 * PS)
+    edges["sclk0"] = np.concatenate([edges["sclk0"][:5], edges["sclk0"][6:], [edges["sclk0"][-1] + T]])
+    with pytest.raises(spice.SimulationError, match="lost or added"):
+        delay.check_pairing(edges)
 
 
-@pytest.mark.parametrize("delay_ps", [delay.MAX_DELAY / PS + 0.5, delay.MAX_DELAY / PS + 30.0, 0.0, -20.0])
-def test_code_row_rejects_a_delay_out_of_reach(delay_ps):
-    with pytest.raises(spice.SimulationError, match="out of reach"):
-        delay.code_row(0, edge_times(delay_ps=delay_ps, start_ps=1000.0))
+def test_paired_edges_count_back_from_the_end_past_a_lost_first_pulse():
+    waves = waves_of(300.0, T / 2 / PS + 1.0)
+    first = delay.paired_edges(waves, 0.7, 100 * PS)["sclk0"][0]
+    lost = waves["time"] < first + T / 2 + 20 * PS
+    waves["sclk0"][lost] = 0.0
+    edges = delay.paired_edges(waves, 0.7, 100 * PS)
+    delay.check_pairing(edges)
+    assert (edges["sclk0"] - edges["strobe"]) == pytest.approx(300 * PS, abs=0.5 * PS)
 
 
-def test_code_row_accepts_a_delay_just_inside_reach():
-    row = delay.code_row(0, edge_times(delay_ps=delay.MAX_DELAY / PS - 1.0))
-    assert row["delay_ps"] == pytest.approx(delay.MAX_DELAY / PS - 1.0, abs=1e-6)
+def test_paired_edges_fail_when_the_strobe_never_crosses():
+    waves = waves_of(300.0, T / 2 / PS)
+    waves["ref"] = np.full_like(waves["time"], 0.5)
+    with pytest.raises(spice.SimulationError, match="never crosses"):
+        delay.paired_edges(waves, 0.7, 100 * PS)
 
 
-def test_code_row_needs_every_measure():
-    times = edge_times()
-    del times["tclkb_r"]
-    with pytest.raises(KeyError):
-        delay.code_row(0, times)
+@pytest.mark.parametrize("slow_name, short_name", [("sclkb5", "sclk2"), ("sclk0", "sclkb7")])
+def test_clock_quality_finds_the_worst_lane_and_its_levels(slow_name, short_name):
+    time, fast = square(T, T / 2, 100 * PS, 1.5e-9, edge=10 * PS)
+    _, slow = square(T, T / 2, 100 * PS, 1.5e-9, edge=35 * PS)
+    waves = {"time": time}
+    for lane in range(delay.LANES):
+        waves[f"sclk{lane}"] = fast.copy()
+        waves[f"sclkb{lane}"] = fast.copy()
+    waves[slow_name] = slow
+    waves[short_name] = fast * 0.97
+    quality = delay.clock_quality(waves, 0.7, 0.0)
+    assert quality["clock_edge_ps"] == pytest.approx(28.0, abs=0.6)
+    assert quality["clock_high_mv"] == pytest.approx(679, abs=1)
+    assert quality["clock_low_mv"] == pytest.approx(0, abs=1)
 
 
-# sweep summary
-
-def test_summary_of_a_monotonic_sweep():
-    result = delay.summary(rows_of([120.0, 123.0, 127.5, 129.0, 134.0]))
-    assert result["range_ps"] == pytest.approx(14.0, abs=1e-9)
-    assert result["max_step_ps"] == pytest.approx(5.0, abs=1e-9)
-    assert result["min_step_ps"] == pytest.approx(1.5, abs=1e-9)
-    assert result["code0_delay_ps"] == pytest.approx(120.0, abs=1e-9)
-
-
-def test_summary_of_a_sweep_that_goes_back():
-    result = delay.summary(rows_of([120.0, 124.0, 122.5, 128.0]))
-    assert result["min_step_ps"] == pytest.approx(-1.5, abs=1e-9)
-    assert result["max_step_ps"] == pytest.approx(5.5, abs=1e-9)
-    assert result["range_ps"] == pytest.approx(8.0, abs=1e-9)
+def test_spine_quality_reports_the_slow_edge_and_the_low_peak():
+    time, fast = square(T, T / 2, 100 * PS, 1.5e-9, edge=10 * PS)
+    _, slow = square(T, T / 2, 100 * PS, 1.5e-9, edge=40 * PS)
+    for first, second in ((fast, slow * 0.95), (slow * 0.95, fast)):
+        quality = delay.spine_quality({"time": time, "clk": first, "clkb": second}, 0.7, 0.0)
+        assert quality["spine_edge_ps"] == pytest.approx(0.8 * 40 * 0.95 / 0.95, abs=4)
+        assert quality["spine_lowest_peak_mv"] == pytest.approx(665, abs=1)
 
 
-def test_summary_range_is_negative_for_a_falling_sweep():
-    result = delay.summary(rows_of([140.0, 130.0, 125.0]))
-    assert result["range_ps"] == pytest.approx(-15.0, abs=1e-9)
-    assert result["max_step_ps"] == pytest.approx(-5.0, abs=1e-9)
+def test_clock_quality_fails_on_a_clock_short_of_swing():
+    time, fast = square(T, T / 2, 100 * PS, 1.5e-9)
+    waves = {"time": time, **{f"sclk{k}": fast for k in range(8)}, **{f"sclkb{k}": fast for k in range(8)}}
+    waves["sclk3"] = fast * 0.5
+    with pytest.raises(spice.SimulationError, match="sclk3"):
+        delay.clock_quality(waves, 0.7, 0.0)
 
 
-@pytest.mark.parametrize("errors, worst", [([0.5, -2.0, 1.2], 2.0), ([0.5, 2.0, -1.2], 2.0),
-                                           ([-3.1, 0.2, 2.9], 3.1), ([2.9, 0.2, -3.1], 3.1)])
-def test_summary_duty_error_is_the_largest_magnitude(errors, worst):
-    result = delay.summary(rows_of([100.0, 103.0, 106.0], errors))
-    assert result["duty_error_ps"] == pytest.approx(worst, abs=1e-9)
+# pins
+
+def test_pin_charges_per_volt():
+    log = "\n".join(f"q_{pin}_r = {1.4e-15 * (k + 1):.4e}\nq_{pin}_f = {-1.4e-15 * (k + 1):.4e}"
+                    for k, pin in enumerate(delay.PIN_NAMES))
+    pins = delay.pin_charges(log, 0.7)
+    assert pins["slicer"] == pytest.approx(2e-15)
+    assert pins["clk_out"] == pytest.approx(12e-15)
 
 
-def test_summary_needs_two_codes():
+def test_pin_charges_refuse_a_missing_or_reversed_charge():
+    log = "\n".join(f"q_{pin}_r = 1e-15\nq_{pin}_f = -1e-15" for pin in delay.PIN_NAMES)
+    with pytest.raises(spice.SimulationError, match="clk2"):
+        delay.pin_charges(log.replace("q_clk2_f = -1e-15", ""), 0.7)
+    with pytest.raises(spice.SimulationError, match="slicer"):
+        delay.pin_charges(log.replace("q_slicer_r = 1e-15", "q_slicer_r = -1e-15"), 0.7)
+
+
+# detector
+
+def test_sign_change_walks_down_and_up():
+    falling = {code: int(code >= 20) for code in range(64)}
+    assert delay.sign_change(falling) == 20
+    rising = {code: int(code >= 40) for code in range(64)}
+    assert delay.sign_change(rising) == 39
+    assert delay.sign_change({code: 1 for code in range(64)}) is None
+
+
+def test_sign_change_needs_the_decisions_it_walks_over():
     with pytest.raises(ValueError):
-        delay.summary(rows_of([100.0]))
+        delay.sign_change({code: 1 for code in range(25, 40)}, 32)
+    with pytest.raises(ValueError):
+        delay.sign_change({code: 0 for code in range(40)}, 45)
 
 
-def test_summary_of_rows_made_by_code_row():
-    half = delay.PERIOD / 2 / PS
-    rows = [delay.code_row(code, edge_times(delay_ps=value, spacing_ps=half + error))
-            for code, (value, error) in enumerate([(200.0, 0.4), (203.5, -1.1), (206.0, 0.7)])]
-    result = delay.summary(rows)
-    assert result["range_ps"] == pytest.approx(6.0, abs=1e-6)
-    assert result["min_step_ps"] == pytest.approx(2.5, abs=1e-6)
-    assert result["duty_error_ps"] == pytest.approx(1.1, abs=1e-6)
-    assert math.isfinite(result["code0_delay_ps"])
+def test_chopped_code_cancels_an_offset_of_either_sign():
+    for offset in (3, -4):
+        decided = []
+        for code in range(64):
+            decided.append((code, 0, int(code + offset >= 30)))
+            decided.append((code, 1, int(code - offset < 30)))
+        code, found = delay.chopped_code(decided)
+        assert code in (29, 30)
+        assert found[0] != found[1]
+
+
+def test_chopped_code_starts_next_to_the_middle_inside_a_window():
+    decided = [(code, 0, int(code >= 12)) for code in range(9, 15)] + \
+              [(code, 1, int(code >= 11) ^ 1) for code in range(9, 15)]
+    code, found = delay.chopped_code(decided)
+    assert found == [12, 11] and code == 11
+
+
+def test_detector_codes_surround_the_first_positive_spacing():
+    spacing = np.linspace(-20, 10, 64)
+    centre = int(np.flatnonzero(spacing > 0)[0])
+    assert delay.detector_codes(spacing) == list(range(centre - 2, centre + 2))
+    assert delay.detector_codes(np.linspace(1, 5, 64)) == [0, 1]
+    with pytest.raises(ValueError):
+        delay.detector_codes([0.0] * 10)
+
+
+def test_detector_thresholds_and_their_order():
+    spacing = np.arange(64) - 30.0
+    decided = [(code, 0, int(code >= 31)) for code in range(28, 34)] + \
+              [(code, 1, int(code < 29)) for code in range(28, 34)]
+    found = delay.detector_thresholds(decided, spacing)
+    assert found[0] == pytest.approx(0.5) and found[1] == pytest.approx(-1.5)
+    with pytest.raises(spice.SimulationError, match="chop 1"):
+        delay.detector_thresholds([(c, s, v if s == 0 else 1) for c, s, v in decided], spacing)
+
+
+def test_decisions_read_the_level_and_reject_an_undecided_one():
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = 0.7 * (np.sin(2 * np.pi * 1.5e9 * time) > 0)
+    dec = np.where(time < 2e-9, 0.7, 0.0)
+    waves = {"time": time, "clk_1g5": clock, "dec": dec}
+    found = delay.decisions(waves, 0.7, [(5, 0, 0.0, 1.9e-9), (6, 1, 2e-9, 3.9e-9)])
+    assert found == [(5, 0, 1), (6, 1, 0)]
+    waves["dec"] = np.full_like(time, 0.35)
+    with pytest.raises(spice.SimulationError, match="undecided"):
+        delay.decisions(waves, 0.7, [(5, 0, 0.0, 1.9e-9)])
+
+
+def test_detector_average_of_a_known_duty():
+    for high in (0.45, 0.56):
+        time, up = square(T, high * T, 0.0, 2e-9, edge=1 * PS, step=0.1 * PS)
+        _, dn = square(T, (1 - high) * T, 0.0, 2e-9, edge=1 * PS, step=0.1 * PS)
+        dn = np.roll(dn, int(round(high * T / (0.1 * PS))))
+        seen = delay.detector_average(time, up, dn, 3 * T, 0.7)
+        assert seen == pytest.approx(high * T, abs=0.3 * PS)
+
+
+def test_seed_trim_lands_midway_between_the_thresholds():
+    nominal = np.linspace(-20, 20, 64)
+    code, trimmed = delay.seed_trim(nominal, 3.0, {0: -1.5, 1: 1.5})
+    assert abs(trimmed) < 0.7
+    code, trimmed = delay.seed_trim(nominal, -3.0, {0: 1.2 - 2.0, 1: 1.2 + 2.0})
+    assert trimmed == pytest.approx(1.2, abs=1.0)
+
+
+def test_seed_thresholds_move_apart_with_the_comparator_and_together_with_the_detector():
+    found = delay.seed_thresholds({0: 0.1, 1: 0.3}, 2.0, {0: 0.0, 1: 0.0})
+    assert found == {0: pytest.approx(2.1), 1: pytest.approx(-1.7)}
+    found = delay.seed_thresholds({0: 0.1, 1: 0.3}, 0.0, {0: -1.0, 1: 1.0})
+    assert found == {0: pytest.approx(1.1), 1: pytest.approx(1.3)}
+
+
+def test_seed_trim_reports_a_search_that_reaches_an_end():
+    code, trimmed = delay.seed_trim(np.linspace(-20, 20, 64), 30.0, {0: 0.0, 1: 0.0})
+    assert code is None and trimmed is None
+
+
+def test_stair_offsets_of_known_flips():
+    vdd = 0.7
+    period = delay.STAIR_PERIOD
+    clocks = delay.STAIR_START + np.arange(delay.STAIR_STEPS) * period
+    time = np.arange(0, clocks[-1] + period, 1 * PS)
+    waves = {"time": time, "cmpclk": vdd * ((time - delay.STAIR_START) % period < period / 2) * (time > delay.STAIR_START)}
+    for seed, flip in ((1, 5), (2, 18)):
+        waves[f"q{seed}"] = np.where(time > clocks[flip] + 10 * PS, vdd, 0.0)
+    found = delay.stair_offsets(waves, vdd, (1, 2))
+    assert found[1] == pytest.approx(-delay.STAIR_SPAN + 4.5 * delay.STAIR_STEP)
+    assert found[2] == pytest.approx(-delay.STAIR_SPAN + 17.5 * delay.STAIR_STEP)
+    waves["q2"] = np.zeros_like(time)
+    with pytest.raises(spice.SimulationError, match="seed 2"):
+        delay.stair_offsets(waves, vdd, (1, 2))
+
+
+# figures
+
+def test_summary_of_known_sweeps():
+    rows = [{"delay_ps": d, "spacing_error_ps": e} for d, e in [(100, 0.2), (104, -0.5), (107.5, 0.1)]]
+    spacing = list(np.linspace(-12, 9, 64))
+    quality = {"clock_edge_ps": 20.0, "clock_low_mv": 1.0, "clock_high_mv": 690.0}
+    result = delay.summary(rows, spacing, quality)
+    assert result["range_ps"] == pytest.approx(7.5)
+    assert result["max_step_ps"] == pytest.approx(4.0)
+    assert result["min_step_ps"] == pytest.approx(3.5)
+    assert result["spacing_change_ps"] == pytest.approx(0.7)
+    assert result["duty_trim_range_ps"] == pytest.approx(21.0)
+    assert result["clock_edge_ps"] == 20.0
+
+
+def test_summary_of_a_line_that_goes_back():
+    rows = [{"delay_ps": d, "spacing_error_ps": 0.0} for d in (100, 104, 102.5)]
+    result = delay.summary(rows, list(range(64)), {})
+    assert result["min_step_ps"] == pytest.approx(-1.5)
+
+
+def test_receiver_deck_has_a_copy_of_the_receiver_for_each_seed():
+    netlist = spice.netlist_text(["strobe_rx", "rx_term", "vref_div", "tx_predriver", "tx_driver"])
+    deck, stop = delay.receiver_deck(spice.header_text("tt_25c"), netlist, (0.127, 0.7), (3, 7), 10)
+    assert ".subckt strobe_rx_s3 " in deck and ".subckt strobe_rx_s7 " in deck
+    assert "Xrxs7 strobe ref rxouts7 vdd 0 strobe_rx_s7" in deck
+    assert deck.count("Xterm strobe 0 rx_term") == 1
+    assert stop > delay.START + 10 * T
+
+
+def test_high_time_of_a_known_pulse_and_a_stopped_receiver():
+    time, wave = square(T, 90 * PS, 100 * PS, 2e-9, edge=10 * PS)
+    value, low, high = delay.high_time(time, wave, 0.7, 0.3e-9)
+    assert value == pytest.approx(90 * PS, abs=0.2 * PS)
+    assert low == pytest.approx(0.0) and high == pytest.approx(0.7)
+    with pytest.raises(spice.SimulationError, match="does not toggle"):
+        delay.high_time(time, np.full_like(time, 0.7), 0.7, 0.3e-9)
+
+
+def test_worse_quality_takes_the_worst_of_each():
+    first = {"clock_edge_ps": 20.0, "clock_low_mv": 5.0, "clock_high_mv": 690.0}
+    second = {"clock_edge_ps": 25.0, "clock_low_mv": 2.0, "clock_high_mv": 695.0}
+    for a, b in ((first, second), (second, first)):
+        assert delay.worse_quality(a, b) == {"clock_edge_ps": 25.0, "clock_low_mv": 5.0, "clock_high_mv": 690.0}
+
+
+def test_seeded_levels_use_the_seed_copies_of_their_cells():
+    netlist = spice.netlist_text(["strobe_rx", "duty_pd", "slicer"])
+    cells = delay.seed_cells(netlist, 4)
+    assert ".subckt strobe_rx_s4 " in cells and ".subckt duty_pd_s4 " in cells and ".subckt duty_cmp_s4 " in cells
+    path = delay.seeded_path(4)
+    assert ".subckt rx_strobe_s4 " in path and " strobe_rx_s4\n" in path and ".ends rx_strobe_s4" in path
+    detector = delay.seeded_detector(4)
+    assert ".subckt duty_det_s4 " in detector and " duty_pd_s4\n" in detector and " duty_cmp_s4\n" in detector
+    assert delay.seeded_path_name(None) == "rx_strobe" and delay.seeded_detector(None) == ""
+
+
+def test_seed_cells_draw_the_same_devices_as_the_mismatch_decks():
+    netlist = spice.netlist_text(["strobe_rx", "duty_pd", "slicer"])
+    from petrel import mismatch
+    receiver, _ = mismatch.mismatched(netlist, "strobe_rx", "strobe_rx_s7", 7)
+    assert receiver in delay.seed_cells(netlist, 7)
+
+
+def test_renamed_level_refuses_a_missing_cell():
+    with pytest.raises(spice.SimulationError, match="nocell"):
+        delay.renamed_level("rx_strobe.sp", "rx_strobe", "copy", {"nocell": "other"})

@@ -1,6 +1,8 @@
 # Receiver strobe path
 
-The strobe path turns the forwarded 6 GHz strobe into the two sampling clocks of the receiver. The strobe wire ends in a resistor to ground, a PMOS-input receiver compares it with a reference from a supply divider, and a switched-load delay line sets its phase with a 6-bit code. The delay line drives clk and its complement clkb, which clock the 16 slicers of the eight lanes and the divide-by-four. The subcircuit `rx_strobe` (spice/rx_strobe.sp) joins the four leaf cells and adds the stub capacitor and the wire load of the nets between them.
+The strobe path turns the forwarded 6 GHz strobe into the two sampling clocks of the receiver. The strobe wire ends in a resistor to ground, a PMOS-input receiver compares it with a reference from a supply divider, a switched-load delay line sets its phase with a 6-bit code, and a duty trim sets the spacing of the two output phases with a second 6-bit code. The trim drives clk and its complement clkb onto the spine that crosses the eight lanes. In every lane a clock buffer takes both phases from the spine and drives that lane's two slicers. A duty detector at one lane's slicer clock pins tells the trainer whether the spacing from a rising edge of clk to the next rising edge of clkb is longer or shorter than half a strobe period.
+
+The subcircuit `rx_strobe` (spice/rx_strobe.sp) joins the termination, reference, receiver, delay line and trim, and adds the stub capacitor and the wire load of the nets between them. The lane buffer is part of `rx_lane` (spice/rx_lane.sp), and the detector is the subcircuit `duty_det` (spice/duty_det.sp).
 
 ## Ports
 
@@ -10,7 +12,11 @@ The strobe path turns the forwarded 6 GHz strobe into the two sampling clocks of
 | vref_div | ref vdd vss |
 | strobe_rx | in ref out vdd vss |
 | strobe_dly | in d0 d1 d2 d3 d4 d5 out outb vdd vss |
-| rx_strobe | strobe dly0 dly1 dly2 dly3 dly4 dly5 clk clkb vdd vss |
+| duty_trim | a ab d0 d1 d2 d3 d4 d5 clk clkb vdd vss |
+| rx_strobe | strobe dly0 dly1 dly2 dly3 dly4 dly5 duty0 duty1 duty2 duty3 duty4 duty5 clk clkb vdd vss |
+| lane_clkbuf | clk clkb sclk sclkb vdd vss |
+| duty_pd | sclk sclkb chop up dn vdd vss |
+| duty_det | sclk sclkb chop cmpclk dec vdd vss |
 
 | pin | meaning |
 |---|---|
@@ -18,47 +24,98 @@ The strobe path turns the forwarded 6 GHz strobe into the two sampling clocks of
 | ref | slicing level of the strobe receiver |
 | out (strobe_rx) | CMOS strobe in phase with the input |
 | d0 to d5, dly0 to dly5 | delay code, d0 the least significant bit, static during data |
-| out (strobe_dly), clk | delayed strobe in phase with the input |
-| outb (strobe_dly), clkb | complement of clk with the same delay |
+| out, outb (strobe_dly) | delayed strobe and its complement, into the duty trim |
+| duty0 to duty5 (d0 to d5 of duty_trim) | duty code, unsigned, 32 the middle; a higher code makes the spacing from a rising edge of clk to the next rising edge of clkb longer |
+| clk, clkb | the trim's outputs onto the spine |
+| sclk, sclkb | one lane's buffered clocks at its slicer clock pins |
+| chop | detector chop state; at 1 the detector's two clock inputs are swapped |
+| cmpclk | detector comparator clock, rx_div4's clk_1g5 |
+| dec | detector decision; with chop at 0, dec is 1 when the spacing is longer than half a period, and with chop at 1 the sense is inverted, so the logic uses dec XOR chop |
 
 ## Termination and reference
 
-The termination is one resistor of 51 ohm times rscale. The line is about 50.3 ohm (0.38 nH and 150 fF per mm), and 51 ohm centres the resistor spread on it, so the resistive reflection is 10.5% at ff_m40c (40.8 ohm) and 9.7% at ss_125c (61.2 ohm). These two figures are arithmetic on the resistor alone and were not simulated. The 5 fF of receiver, stub and wire load also reflects at high frequency. The stub capacitor in rx_strobe is 4.4 fF times cscale, chosen so that it makes 5 fF at tt_25c with the receiver's input gate (estimated at 0.45 fF for six PMOS fins) and 0.15 fF of wire. The receiver's input capacitance has not been measured.
+The termination is one resistor of 51 ohm times rscale. The line is about 50.3 ohm (0.38 nH and 150 fF per mm), and 51 ohm centres the resistor spread on it, so the resistive reflection is 10.5% at ff_m40c (40.8 ohm) and 9.7% at ss_125c (61.2 ohm). These two figures are arithmetic on the resistor alone and were not simulated. The stub capacitor in rx_strobe is 3.1 fF times cscale, chosen so that it makes 5 fF at tt_25c with the receiver's 24-fin input gate (estimated at 1.8 fF) and 0.15 fF of wire. The receiver's input capacitance has not been measured.
 
-The reference divider is 3.4 kohm over 750 ohm, which gives 0.181 of the supply (127 mV at tt_25c, 120 mV at ss_125c, 133 mV at ff_m40c). It draws 169 uA at tt_25c, 9.8 fJ per bit at 12 Gb/s. A 1 pF capacitor to ground holds the reference, and a 221 fF capacitor to the supply keeps the divider ratio the same at high frequency. The ratio puts the reference at mid-eye of a 265 mV high level at tt_25c. At ff_m40c it sits 12 mV below the middle of the 290 mV strobe, which lengthens the high time of the received strobe at the slicing level.
+The reference divider is 3.4 kohm over 750 ohm, which gives 0.181 of the supply (127 mV at tt_25c, 120 mV at ss_125c, 133 mV at ff_m40c). A 1 pF capacitor to ground holds the reference, and a 221 fF capacitor to the supply keeps the divider ratio the same at high frequency.
 
 ## Strobe receiver
 
-The input pair is PMOS because the strobe common mode is near 0.12 V. Its drains have diode loads with a smaller cross-coupled pair across them for gain without hysteresis. Two NMOS mirrors and a PMOS mirror turn the difference into a push-pull output, and two inverters restore full swing. The tail device has its gate at ground and needs no bias.
+The input pair is PMOS because the strobe common mode is near 0.12 V. Its drains have diode loads with a smaller cross-coupled pair across them for gain without hysteresis. Two NMOS mirrors and a PMOS mirror turn the difference into a push-pull output, and two inverters restore full swing. The tail device has its gate at ground and needs no bias. Every device of the amplifier is four times its first size (24-fin input pair, 12-fin loads and mirrors), which halves the input-referred offset. Over the 20 mismatch seeds of the project (delvtrand on every strobe_rx device, 17.2 mV over the square root of the fin count) a slow input ramp gave an offset sigma of 9.2 mV at tt_25c and 10.1 mV at ss_125c, against 18.0 and 19.7 mV before, with a systematic offset of 8.4 and 10.5 mV that the trim takes out with the rest.
 
 ## Delay line
 
-The line has sixteen inverter stages with 3 NMOS and 4 PMOS fins. Each delay code bit k switches 2 to the power k identical unit cells, spread over the stages. A unit cell is a 15-fin gate load with its source and drain on a private node and an 8-fin switch from that node to the rail. With the switch on, the load's channel charge flows to the rail and the stage sees the full gate capacitance. With the switch off, the private node floats and the load adds little. The first two stages of every group of four carry NMOS units switched to ground by the code, and the next two carry PMOS units switched to the supply by the inverted code. Rise and fall therefore see mirrored loads, which keeps the high time of clk independent of the code. Each stage carries three or four units, which keeps the edges short enough at ss_125c.
+The line has sixteen inverter stages with 3 NMOS and 4 PMOS fins. Each delay code bit k switches 2 to the power k identical unit cells, spread over the stages. A unit cell is a 15-fin gate load with its source and drain on a private node and an 8-fin switch from that node to the rail. With the switch on, the load's channel charge flows to the rail and the stage sees the full gate capacitance. With the switch off, the private node floats and the load adds little. A node left at the rail when its unit switches off keeps most of the load's capacitance until it drifts, over several nanoseconds, so the line remembers its last code (design failure note: delay line units remember their last state). The first two stages of every group of four carry NMOS units switched to ground by the code, and the next two carry PMOS units switched to the supply by the inverted code. Rise and fall therefore see mirrored loads, which keeps the high time of the line's output independent of the code. The inverters that make the inverted code are sized with the bit (16 fins for bit 5), so that a new code reaches the PMOS switches within a few picoseconds.
 
-The last stage feeds two branches. The clk branch is a transmission gate, which is always on, followed by two inverters, and the clkb branch is three inverters. A weak cross-coupled inverter pair between the branches aligns the two phases. The output inverters have 8 NMOS and 10 PMOS fins.
+The last stage feeds two branches. The out branch is a transmission gate, which is always on, followed by two inverters, and the outb branch is three inverters. A weak cross-coupled inverter pair between the branches aligns the two phases.
+
+## Duty trim
+
+The trim acts on the CMOS edges after the delay line, so no duty code can move the strobe receiver's threshold or stop it from toggling. Each phase passes through four loaded inverter stages (12 PMOS and 10 NMOS fins), a predriver and a 28 by 22 fin driver onto the spine. The first and third loaded stages of the clkb branch carry six NMOS capacitors each, of 4, 8, 16, 32, 64 and 128 fins, and the second and fourth six PMOS capacitors of the same sizes. A capacitor's gate is on the stage node, and its source and drain are driven from its code bit by a local inverter pair sized with the bit. An NMOS capacitor whose channel is held low inverts over most of the swing and loads the node, one whose channel is held high stays off, and the PMOS capacitors work the other way round. A higher code therefore delays clkb and lengthens the spacing from clk to the next clkb. Alternating NMOS and PMOS capacitors load rising and falling edges alike. The clk branch carries the same capacitors with their channels tied to the levels of code 36, so the two branches match near the middle of the range at every corner and the trim reaches further towards a shorter spacing, which the slow corner needs. Binary capacitors without a floating node keep the trim monotonic.
+
+## Spine and lane clock buffer
+
+The spine is estimated at 0.2 fF per micrometre over the 80 um of the eight lanes, 16 fF for each phase, and carries the eight lane buffers' inputs and rx_div4's clock inputs. The lane buffer is two inverters for each phase, 4 by 3 fins on the spine and 10 by 8 fins driving the lane's slicer clock pin (about 1.1 fF), the detector on the lane that carries it, and the wire.
+
+## Duty detector
+
+The phase detector (duty_pd) takes sclk and sclkb through two pairs of tristate inverters, which swap them when chop is 1. The input device of each tristate inverter sits on the rail side, so each clock sees the same gate load in either chop state. A rising edge of the first selected input makes a short low pulse (a NAND of the edge and its three-inverter delay), which pulls q up and qb down at once, and a rising edge of the second input pulls qb up and q down. A weak keeper holds q between pulses. q is therefore high from a rising edge of sclk to the next rising edge of sclkb. The outputs up (high while q is) and dn (the complement) drive two identical three-section RC filters (5 kohm and 40 fF, 15 kohm and 13 fF, 45 kohm and 4.5 fF), and a slicer cell with calibration off and trim code 0 compares their ends on each rising edge of cmpclk. The filter's ripple at 6 GHz is about 3 mV peak to peak at tt_25c, against 8 mV of signal for each picosecond of spacing, and the filter settles to a new code within about 2 ns. The trainer must hold a duty code that long before it reads dec.
+
+The swap moves everything behind it into the chop: the phase detector's own asymmetry, the filters and the comparator's offset all enter with opposite signs in the two chop states, and the average of the two searched codes cancels them. What remains is the mismatch of the four tristate inverters and the filter ripple at the sampling instant.
 
 ## Delay bench
 
-benches/delay.py drives the path from a 50 ohm source with a 6 GHz square wave whose edges take 20 ps from 0 to 100%. The wire is `channel1` from spice/channel.spice. The drive level is set so that the static high level at the receiver is 265, 240 and 290 mV at tt_25c, ss_125c and ff_m40c. clk and clkb each drive one real slicer (input tied to a reference, trims at 0), the switching charge per volt of seven more slicer clock pins with their wire load, and the real divide-by-four. Each code is a separate ngspice run, three at a time.
+benches/delay.py drives the path from the transmitter's strobe driver: a 10101010 pattern (a 6 GHz square wave at the supply levels with 15 ps edges, 10 to 90%) through 200 ohm into tx_predriver and tx_driver, and `channel1` of spice/channel.spice as the wire. The design load hangs on the trim's outputs: 16 fF of spine on each phase, the eight lanes' clock buffers, each with one slicer clock pin on each phase, the phase detector on lane 0, and rx_div4 with the demux clock pins of eight lanes and 16 fF of spine on each of its phases. The slicer and demux4 clock pins are capacitors of their switching charge per volt, measured at the same corner by a short run of one slicer and one demux4 at the start of the bench.
 
-The delay of a code is the time from the fourth rising crossing of the strobe through the reference to the fourth rising edge of clk at half supply. The duty error is the largest deviation, over all codes, of the spacing from a rising edge of clk to the next rising edge of clkb from half a period, which is the error in the spacing of the two slicers' sampling instants. It includes the effect of the reference position on the received strobe. The bench fails when a delay changes by more than 1 ps between the third and the fourth cycle, and it writes every code's figures to delay_codes.csv.
+The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. One transient then steps the delay code from 0 to 63 at duty code 32, and a second transient steps the duty code from 0 to 63 at delay code 32, five periods a code. Codes 0 to 15 are held four strobe periods, 16 to 31 five, 32 to 47 six and 48 to 63 seven, because the line's delay grows to over four periods at ss_125c. A delay code is measured on the first strobe edge at least 100 ps after its change, and the bench fails unless that edge's falling half has left the line before the next change. A duty code is the mean over four consecutive edge pairs, one cycle of rx_div4, whose state moves the spacing by a few tenths of a picosecond from cycle to cycle. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. The bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
+
+A third transient runs the full detector at delay code 32 on the duty codes around the one where the spacing changes sign, twelve strobe periods (three comparator clocks) for each code, first with chop at 0 and then at 1. The trainer's sign-change search runs on these decisions, from the decided code nearest 32, and the duty code is the one nearest the mean of the two searches' thresholds, as petrel_trainer sets it. The spacing at that code is the nominal duty error.
+
+The mismatch runs take the 20 seeds of petrel.mismatch.SEEDS. Seed s draws delvtrand on every strobe_rx device with seed s, on every phase detector device with seed 100 + s, and on every device of the detector's comparator (a slicer copy) with seed 200 + s, at the shared per-device sigma. Three short decks measure the parts that a seed moves, each against an unseeded copy in the same deck. The receiver deck hangs the nominal strobe_rx and the 20 seeded copies on one received strobe, each loaded by an inverter like the delay line's first stage, and gives each seed's change of high time, which the CMOS path after it carries unchanged to the spacing. The detector deck hangs 21 further lane buffers on the spine of the nominal path, each with a slicer pin and a phase detector (one unseeded, 20 seeded), and gives each seed's change of phase detector offset in each chop state from the mean difference of up and dn over one period, after ten periods in each state. The comparator deck clocks the 21 comparators at 1.5 GHz while their input steps through a staircase of 4 mV around the filters' common mode. Each seed's thresholds are the nominal detector's thresholds from its decisions, moved by its own phase detector and comparator offsets, which enter the two chop states with opposite signs. The chopped search is then run on the decisions these thresholds give over the nominal spacing curve moved by the seed's shift. The worst trimmed spacing over the 20 seeds is duty_error_worst_ps.
 
 | figure | meaning |
 |---|---|
 | range_ps | delay of code 63 less that of code 0 |
-| max_step_ps | largest increase from one code to the next |
-| min_step_ps | smallest increase, negative if the line is not monotonic |
-| duty_error_ps | largest deviation of the clk to clkb spacing from 83.3 ps |
+| max_step_ps, min_step_ps | largest and smallest increase from one delay code to the next |
 | code0_delay_ps | delay at code 0 |
+| spacing_change_ps | largest less smallest spacing error over the 64 delay codes at duty code 32 |
+| duty_trim_range_ps | spacing error at duty code 63 less that at code 0 |
+| duty_trim_max_step_ps, duty_trim_min_step_ps | largest and smallest duty step |
+| untrimmed_spacing_error_ps | spacing error at duty code 32 |
+| clock_edge_ps | slowest 10 to 90% edge at any lane's slicer clock pins |
+| clock_low_mv, clock_high_mv | highest low level and lowest high level there |
+| duty_code | nominal duty code from the chopped search |
+| duty_error_ps | magnitude of the nominal spacing error at that code |
+| detector_offset_ps | half the difference of the spacing errors where the two chop states change sign (the part that chopping cancels) |
+| detector_residual_ps | their mean (the part it does not) |
+| duty_error_worst_ps | worst magnitude of the trimmed spacing error over the 20 seeds |
+| untrimmed_error_worst_ps | worst magnitude of a seed's spacing error at duty code 32 |
+| cpu_seconds | CPU time of the bench's simulations |
+
+The bench writes delay_codes.csv, duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` gives the model the 64 delays, the spacing over the duty code at delay code 32, the spacing over the delay code at duty code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
 
 ## Results
 
-All figures below come from the schematic netlists through benches/delay.py over all 64 codes, with `channel1` as the wire and the eight-lane clock load described above. The ss_125c and ff_m40c runs are `signoff sim signoff/petrel.toml delay --corner ss_125c` and `--corner ff_m40c`, the tt_25c run is `python3 benches/delay.py` with SIGNOFF_CORNER=tt_25c.
+All figures are from the schematic netlists through benches/delay.py (`python3 benches/delay.py` with SIGNOFF_CORNER set, no SIGNOFF_HEADER), with the strobe driver and `channel1` as the wire and the eight-lane load described above, run on 2026-12-20 (runs delay_tt_25c, delay_ss_125c and delay_ff_m40c, whose figures were taken again by the same script from the same simulations after the duty code rule changed to the trainer's present one). No bits are compared in this bench; the delay sweep covers 64 codes and the duty sweep 64 codes in one transient each. The mismatch figures cover the 20 seeds.
 
-| corner | code 0 delay, ps | range, ps | largest step, ps | smallest step, ps | duty error, ps |
-|---|---|---|---|---|---|
-| tt_25c | 172.4 | 186.9 | 3.47 | 2.56 | 3.04 |
-| ss_125c | 254.0 | 228.5 | 4.69 | 2.75 | 2.22 |
-| ff_m40c | 120.9 | 157.0 | 2.83 | 2.19 | 2.99 |
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| code 0 delay, ps | 266.3 | 381.5 | 192.2 |
+| delay range, ps | 187.1 | 223.9 | 157.3 |
+| largest delay step, ps | 7.46 (over 5) | 7.48 (over 5) | 4.90 |
+| smallest delay step, ps | 2.05 | 1.93 | 1.97 |
+| spacing change over the delay codes, ps | 3.15 (over 1) | 5.84 (over 1) | 2.91 (over 1) |
+| duty trim range, ps | 44.1 | 52.2 | 40.2 |
+| largest and smallest duty step, ps | 0.76, 0.64 | 0.97, 0.64 | 0.78, 0.55 |
+| spacing error at duty code 32, ps | -3.98 | -0.28 | -5.54 |
+| nominal duty code and spacing error after trim, ps | 38, 0.18 | 33, 0.56 | 41, 0.04 |
+| detector offset and residual, ps | 0.00, -0.16 | -0.45, -0.31 | 0.31, 0.07 |
+| worst spacing error after trim over 20 seeds, ps | 0.65 | 1.18 | 0.55 |
+| worst spacing error at duty code 32 over 20 seeds, ps | 7.55 | 6.21 | 8.21 |
+| slowest 10 to 90% edge at a slicer pin, ps | 8.3 | 12.3 | 6.3 |
+| slowest edge on the spine, ps, and its lowest peak, mV | 21.7, 700 | 38.1, 644 | 13.7, 735 |
 
-The line is monotonic at every corner. The duty error at tt_25c is 0.04 ps over the 3 ps budget, and ff_m40c is at the budget. Both come from the spacing of the two output branches, which have not been trimmed against each other yet. An earlier sweep at ss_125c with eight real slicers on each phase gave a range of 228.5 ps, a largest step of 4.67 ps and a duty error of 2.09 ps, so the stand-in for seven slicers moved the duty error by 0.13 ps and the step by 0.02 ps.
+The receiver's mismatch moves the spacing by 1.7 ps rms at tt_25c (worst 3.6 ps), 2.9 ps rms at ss_125c (worst 5.9 ps) and 1.2 ps rms at ff_m40c (worst 2.7 ps) over the 20 seeds, and every seed's receiver toggled with full swing. The comparator seeds give about 7 mV rms of offset at the filters' common mode, which the chopped search cancels. No duty code stopped the clocks at any corner: both sweeps pair every strobe edge with a clock edge and fail on a lost one.
+
+Two figures are over the limits the path must meet. The largest delay step is 7.5 ps at ss_125c and tt_25c, at the steps from code 15 to 16 and 31 to 32, against the specification's 5 ps at ss_125c, and the spacing moves by 2.9 to 5.8 ps over the delay codes against the 1 ps that deskew after the duty trim needs. The step comes from the delay line's unit cells, whose floating private nodes keep a memory of the last code for several nanoseconds; three attempts at it are recorded in the design failure note on the delay line's memory. The spacing drift comes from the least significant units, which sit on one or two stages of one polarity, and from the line's growing load.
+
+The bench took 3339, 3488 and 3759 CPU seconds at tt_25c, ss_125c and ff_m40c on two ngspice processes, most of it in the delay sweep (64 codes held four to seven strobe periods each, about 66 ns) and the 58 ns duty sweep, each about 600 transistors.
