@@ -160,7 +160,7 @@ def pulse_responses(corner, folder, simulate=True):
     def run(name):
         where = folder / f"pulse_{name}"
         if simulate:
-            spice.run(pulse_deck(corner, runs[name], windows[name]), where, "pulse")
+            spice.run(pulse_deck(corner, runs[name], windows[name]), where, "pulse", shared=True)
         return far_end(where, windows[name])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -213,7 +213,7 @@ def strobe_crossing(corner, folder, simulate=True):
     folder = pathlib.Path(folder) / "strobe"
     deck, edges, stop = strobe_deck(corner)
     if simulate:
-        spice.run(deck, folder, "strobe")
+        spice.run(deck, folder, "strobe", shared=True)
     waves = spice.read_wrdata(folder / "strobe.txt", ["strobe", "ref"])
     spice.check_end(waves, stop)
     difference = waves["strobe"] - waves["ref"]
@@ -244,7 +244,7 @@ def static_levels(corner, folder, simulate=True):
                       *body, ".control", "op", "let high = v(far_v)", "let reference = v(ref)",
                       "echo levels $&high $&reference", "quit", ".endc", ".end", ""])
     if simulate:
-        spice.run(deck, folder, "levels")
+        spice.run(deck, folder, "levels", shared=True)
     log = (folder / "levels.log").read_text()
     found = re.search(r"^levels\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", log, re.M)
     if not found:

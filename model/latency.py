@@ -27,8 +27,8 @@ FILL_FRAME_WORDS = 8
 STROBE_LEAD_BITS = 2
 LANES = 8
 SPINE = "16f"
-DEMUX_PINS = {"ph0": 2, "ph1": 2, "ph2": 1, "ph3": 1, "ph0b": 1, "ph1b": 1, "ph2b": 1, "ph3b": 1}
-DEMUX_PIN_F = 0.24e-15
+DIVIDER_START = 200e-12
+DIVIDER_PERIODS = 12
 
 
 def fill_edges(path=None):
@@ -131,7 +131,7 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
     pins = pin_params(corner, folder, levels) if simulate else ""
     deck, stop = transmitter_deck(corner, pins)
     if simulate:
-        spice.run(deck, folder / "tx_word", "tx")
+        spice.run(deck, folder / "tx_word", "tx", shared=True)
     waves = spice.read_wrdata(folder / "tx_word" / "tx.txt", ["c15", "data", "strobe"])
     spice.check_end(waves, stop)
     rises = measure.crossing_times(waves["time"], waves["c15"], vdd / 2, edge="rise")
@@ -155,10 +155,18 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
     return float((launch - edge) * 1e12)
 
 
-def divider_deck(corner):
-    """rx_div4 with its design load, cleared, then clocked from the first rising clk edge."""
+def demux_pins(corner, folder):
+    """Switching charge per volt of the demux clock pins, measured at the corner by the delay bench's pin run."""
+    import delay
+    return delay.measure_pins(corner, spice.header_text(corner), spice.netlist_text(), pathlib.Path(folder) / "pins")
+
+
+def divider_deck(corner, pins):
+    """rx_div4 with its design load (eight lanes' demux clock pins and the spine), cleared, then
+    clocked from the first rising clk edge."""
+    import delay
     ports = _ports(spice.netlist_text(["rx_div4"]), "rx_div4")
-    start = 200e-12
+    start = DIVIDER_START
     half = UI - CLOCK_EDGE
     lines = [
         "Vdd vdd 0 {vdd}",
@@ -172,11 +180,13 @@ def divider_deck(corner):
     ]
     nets = {"clk": "clk", "clkb": "clkb", "rst": "rst", "clk_1g5": "clk_1g5", "vdd": "vdd", "vss": "0"}
     for port in ports:
-        if port in DEMUX_PINS:
+        if port in delay.DEMUX_PINS:
             nets[port] = port
-            pins = LANES * DEMUX_PINS[port]
-            lines.append(f"Cload_{port} {port} 0 {{{SPINE}*cscale+{pins * DEMUX_PIN_F:.3e}}}")
-    stop = start + 12 * STROBE_PERIOD
+            charge = LANES * sum(pins[name] for name in delay.DEMUX_PINS[port])
+            wires = LANES * len(delay.DEMUX_PINS[port])
+            lines += [f"Cload_{port} {port} 0 {{{SPINE}*cscale+{charge:.4e}}}",
+                      f"Cw_{port} {port} 0 {{{wires}*wire_c*cscale}}"]
+    stop = start + DIVIDER_PERIODS * STROBE_PERIOD
     netlist = spice.netlist_text(["rx_div4"])
     deck = "\n".join(["* model divider start", spice.header_text(corner), netlist, ".param wire_c=0.15f",
                       *lines, blocks.instance("Xdiv", "rx_div4", ports, nets), f".tran 0.5p {stop:.4e} 0 1p uic",
@@ -184,13 +194,14 @@ def divider_deck(corner):
     return deck, stop
 
 
-def divider_start(corner, folder, simulate=True):
+def divider_start(corner, folder, simulate=True, pins=None):
     """(j0, T_div): the clk rising edge after which clk_1g5 first rises, and the delay from it in ps."""
     folder = pathlib.Path(folder) / "divider"
     vdd = spice.CORNERS[corner]["vdd"]
-    deck, stop = divider_deck(corner)
+    stop = DIVIDER_START + DIVIDER_PERIODS * STROBE_PERIOD
     if simulate:
-        spice.run(deck, folder, "div")
+        deck, stop = divider_deck(corner, pins or demux_pins(corner, folder))
+        spice.run(deck, folder, "div", shared=True)
     waves = spice.read_wrdata(folder / "div.txt", ["clk", "clk_1g5"])
     spice.check_end(waves, stop)
     clock = measure.crossing_times(waves["time"], waves["clk"], vdd / 2, edge="rise")

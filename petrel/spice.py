@@ -1,7 +1,10 @@
 """Running ngspice decks for the project's benches."""
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -73,14 +76,96 @@ def run_folder(name):
     return folder
 
 
-def run(deck, folder, name="deck"):
+def run(deck, folder, name="deck", shared=False):
     """Run one deck in batch mode in its own folder and return its log text.
 
     A run fails on any ngspice error or failed measure. ngspice can abort a transient
     and still exit 0, so callers also check the end time of what it wrote (check_end).
+    With shared, a deck whose key (deck_key) was already run in this sign-off run is not
+    simulated again: its files are copied from the first run, which other benches wait for.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    store = cache_root() if shared else None
+    if store is None:
+        return simulate(deck, folder, name)
+    key = deck_key(deck, folder)
+    entry = store / key
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "done").exists():
+            for item in entry.iterdir():
+                if item.name != "done":
+                    shutil.copy2(item, folder / item.name.replace("@", name, 1))
+            return (folder / f"{name}.log").read_text(errors="replace")
+        before = {p.name: p.stat().st_mtime_ns for p in folder.iterdir()}
+        text = simulate(deck, folder, name)
+        entry.mkdir(exist_ok=True)
+        for item in folder.iterdir():
+            if item.is_file() and before.get(item.name) != item.stat().st_mtime_ns:
+                stored = "@" + item.name[len(name):] if item.name.startswith(name + ".") else item.name
+                shutil.copy2(item, entry / stored)
+        (entry / "done").write_text(key)
+    return text
+
+
+def cache_root():
+    """Shared runs live in one sign-off run's folder, so a new sign-off run starts empty."""
+    given = os.environ.get("PETREL_SIM_CACHE")
+    if given:
+        return pathlib.Path(given)
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if run_dir:
+        return pathlib.Path(run_dir).resolve().parent.parent / "petrel_shared_runs"
+    return None
+
+
+def deck_key(deck, folder):
+    """Hash of the deck without the subcircuits it never instantiates, and of every input file
+    of the folder that it reads (file=...), so benches with different cell lists share one run.
+    Output files of an earlier run in the folder do not count."""
+    digest = hashlib.sha256(reachable_text(deck).encode())
+    digest.update(spiceinit_text().encode())
+    for name in sorted(set(re.findall(r"\bfile\s*=\s*['\"]?([^\s'\")]+)", deck, re.I))):
+        path = pathlib.Path(folder) / name
+        digest.update(name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing"))
+    return digest.hexdigest()[:32]
+
+
+def reachable_text(deck):
+    """The deck's top level and the subcircuits reached from its instances."""
+    blocks, top, current = {}, [], None
+    for line in deck.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            current = line.split()[1].lower()
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if word == ".ends":
+                current = None
+        else:
+            top.append(line)
+
+    def used(lines):
+        names = set()
+        for line in lines:
+            fields = [f for f in line.split() if "=" not in f]
+            if fields and fields[0][0] in "xX" and len(fields) > 1:
+                names.add(fields[-1].lower())
+        return names
+
+    reached, todo = set(), used(top)
+    while todo:
+        cell = todo.pop()
+        if cell in blocks and cell not in reached:
+            reached.add(cell)
+            todo |= used(blocks[cell][1:])
+    return "\n".join(top + [line for cell in sorted(reached) for line in blocks[cell]])
+
+
+def simulate(deck, folder, name):
     (folder / ".spiceinit").write_text(spiceinit_text())
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
