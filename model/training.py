@@ -57,22 +57,25 @@ def choose_window(passing):
 
 
 def duty_search(front, delay_code, chop, start):
-    """Code where dec xor chop changes sign, walking from start in the direction the first vote gives."""
+    """Code where dec xor chop changes sign, walking from start in the direction the first vote
+    gives, and that direction (1 walking down)."""
     first = front.duty_decision(delay_code, start, chop) ^ chop
     step = -1 if first else 1
     code = start
     while 0 <= code + step < parameter_set.CODES:
         code += step
         if front.duty_decision(delay_code, code, chop) ^ chop != first:
-            return code, False
-    return code, True
+            return code, first, False
+    return code, first, True
 
 
 def duty_trim(front, delay_code, start=MIDDLE):
-    """d = (c0 + c1 + 1) >> 1 of the searches with chop low and high, so the detector offset cancels."""
-    low, failed_low = duty_search(front, delay_code, 0, start)
-    high, failed_high = duty_search(front, delay_code, 1, low)
-    return (low + high + 1) >> 1, failed_low or failed_high
+    """d = (t0 + t1 + 2) >> 2 with t = 2c - 1 walking up and 2c + 1 walking down: the mean of the
+    two searches' thresholds, half a code behind where each ended, so the detector offset cancels."""
+    low, down_low, failed_low = duty_search(front, delay_code, 0, start)
+    high, down_high, failed_high = duty_search(front, delay_code, 1, low)
+    total = sum(2 * code + (1 if down else -1) for code, down in ((low, down_low), (high, down_high)))
+    return min((total + 2) >> 2, parameter_set.CODES - 1), failed_low or failed_high
 
 
 def train(front):

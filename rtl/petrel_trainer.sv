@@ -81,6 +81,8 @@ module petrel_trainer #(
 
   logic        sign_duty;
   logic [5:0]  duty_first;
+  logic        first_down;
+  logic [8:0]  threshold_sum;
   logic        vote_duty;
   logic        seen_stop;
   logic        matched;
@@ -111,7 +113,11 @@ module petrel_trainer #(
   assign vote_b = ones_b > 4'd4;
   assign vote_duty = dec ^ chop;
   assign centre = {1'b0, best_start} + ((best_length - 7'd1) >> 1);
-  assign average = ({1'b0, duty_first} + {1'b0, duty} + 7'd1) >> 1;
+  // each search ends one code past its sign change, so its threshold lies
+  // half a code back: 2c - 1 walking up, 2c + 1 walking down
+  assign threshold_sum = {2'b0, duty_first, 1'b0} + (first_down ? 9'd1 : -9'd1)
+                       + {2'b0, duty, 1'b0} + (sign_duty ? 9'd1 : -9'd1) + 9'd2;
+  assign average = threshold_sum[8:2] > 7'd63 ? 7'd63 : threshold_sum[8:2];
 
   // a high vote means a spacing above half a period, which a lower code reduces
   assign duty_down = first ? vote_duty : sign_duty;
@@ -168,6 +174,7 @@ module petrel_trainer #(
       best_length <= '0;
       sign_duty <= 1'b0;
       duty_first <= MIDDLE;
+      first_down <= 1'b0;
       seen_stop <= 1'b0;
       matched <= 1'b0;
     end else begin
@@ -343,6 +350,7 @@ module petrel_trainer #(
                 chop <= 1'b1;
                 first <= 1'b1;
                 duty_first <= duty;
+                first_down <= sign_duty;
               end else begin
                 chop <= 1'b0;
                 duty_target <= average[5:0];

@@ -267,32 +267,33 @@ async def logic_bench(dut):
 
     # mismatch on both slicers and an offset in the duty detector
     frontend, link, result = await run_training(dut, "mismatch", load_case("logic_mismatch.json"),
-                                                log)
-    check_training(checks, "mismatch", frontend, result)
+                                                log, trace=True)
+    check_training(checks, "mismatch", frontend, result, trace=link.trace)
     records.append(result)
 
     # offset beyond the trim range
-    frontend, link, result = await run_training(dut, "offset", load_case("logic_offset.json"), log)
-    check_training(checks, "offset", frontend, result, expect_fail=1)
+    frontend, link, result = await run_training(dut, "offset", load_case("logic_offset.json"), log,
+                                                trace=True)
+    check_training(checks, "offset", frontend, result, expect_fail=1, trace=link.trace)
     checks.expect(result["failures"] & 1 and result["train_cycles"] < TRAIN_LIMIT,
                   "offset: training did not complete with the calibration failure bit")
     records.append(result)
 
     # eye straddling code 0 at the fast corner
     frontend, link, result = await run_training(dut, "straddle", load_case("logic_straddle.json"),
-                                                log)
-    check_training(checks, "straddle", frontend, result)
+                                                log, trace=True)
+    check_training(checks, "straddle", frontend, result, trace=link.trace)
     passing = result["passing"]
     checks.expect(passing.startswith("1"), "straddle: code 0 does not lie in an eye")
     records.append(result)
 
     # strobe pulses lost during the duty search, then words after a wake
     frontend, link, result = await run_training(dut, "lost pulses", load_case("model_tt_25c.json"),
-                                                log, drops=3)
+                                                log, drops=3, trace=True)
     checks.expect(result["dropped"] == 3, f"lost pulses: {result['dropped']} pulses dropped, 3 asked")
     checks.expect(link.drop_steps == [DUTY_STEP] * 3,
                   f"lost pulses: dropped at steps {link.drop_steps}, not all in the duty search")
-    check_training(checks, "lost pulses", frontend, result)
+    check_training(checks, "lost pulses", frontend, result, trace=link.trace)
     await after_training(dut, link, 40, 3, 80)
     check_words(checks, "lost pulses, words after the wake", link, link.local_cycle)
     figures["wake_errors"] += wake_errors(link, link.local_cycle)

@@ -70,8 +70,17 @@ def test_chopped_duty_trim_cancels_the_detector_offset(offset):
     assert not failed
     assert abs(front.spacing_ps(32, duty)) <= 0.5
     # one search alone stops where spacing + offset changes sign
-    single, _ = training.duty_search(front, 32, 0, 32)
+    single, _, _ = training.duty_search(front, 32, 0, 32)
     assert front.spacing_ps(32, single) == pytest.approx(-offset, abs=0.5)
+
+
+@pytest.mark.parametrize("start", [32, 50])
+def test_duty_trim_takes_the_code_nearest_the_sign_change_from_either_side(start):
+    spacing = [0.7 * (code - 39.6) for code in range(64)]
+    front = FrontEnd(simple_params(spacing_ps=spacing, detector_offset_ps=0.3))
+    duty, failed = training.duty_trim(front, 32, start)
+    assert not failed
+    assert duty == 40
 
 
 def test_duty_search_reaching_an_end_is_flagged():

@@ -106,7 +106,7 @@ The system writes the PRBS7 pattern to both ends, waits for the burst to start a
 |---|---|---|---|
 | 1 | offset trim | cal high, slip 0. Both slicers at once: the code moves one step, 12 word cycles pass, and the majority of the slicer's 8 bits in the next word is taken. The search goes up from a majority of ones and down from a majority of zeros and stops at the first code where the majority changes. An end code with no change sets the slicer's failure bit and keeps that code. | 1024 |
 | 2 | deskew, first pass | cal low, duty as it is (32 after reset). The delay code walks to 0 and then steps from 0 to 63, with 12 word cycles to settle and 8 words (128 bits) of PRBS7 check at each code. The chosen code is the centre of the earliest widest error-free run of codes that touches neither code 0 nor code 63, the lower one for an even run. With no such run the deskew failure bit is set and the code before the sweep is kept. The code then walks to the choice. | 2048 |
-| 3 | duty trim | At the chosen delay code the duty code is searched by the same sign-change rule on dec, with chop low and then with chop high (on dec XOR chop), 16 word cycles a step for the detector and its synchroniser. A high decision moves the code down. The duty code is set to the rounded mean of the two codes found. An end code with no change sets the duty failure bit. | 2048 |
+| 3 | duty trim | At the chosen delay code the duty code is searched by the same sign-change rule on dec, with chop low and then with chop high (on dec XOR chop), 16 word cycles a step for the detector and its synchroniser. A high decision moves the code down. Each search ends one code past its sign change, so its threshold is taken half a code back (2c - 1 in half codes after a walk up, 2c + 1 after a walk down), and the duty code is set to the code nearest the mean of the two thresholds, (t0 + t1 + 2) / 4. An end code with no change sets the duty failure bit. | 2048 |
 | 4 | deskew, second pass | as step 2, at the trimmed duty code | 2048 |
 | 5 | wake | The trainer waits for the strobe to stop and start again. The system writes idle to both ends, waits for the flush and two quiet frames, and writes the training-word pattern to both ends. | 4096 |
 | 6 | framing | From slip 0, two words after each slip are compared with the training word. Two matching words in a row end the step, and a mismatch adds one to the slip. No match at slip 15 sets the framing failure bit. | 512 |
@@ -150,7 +150,7 @@ petrel/train.py runs the same bench in a training-only mode for the lane bench: 
 
 ## Results
 
-The figures below come from one run of `python3 tb/logic_bench.py`, one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, whose latency_words (2.57, 2.62 and 2.52) predate the shorter serialiser, so the bench places the strobe edges later than the present path. The training trace plot was not drawn again.
+The figures below come from one run of `python3 tb/logic_bench.py` (run logic3 of 2026-12-20), one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks (d = 1.910, 2.023 and 1.851 word cycles), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot is that run's tt_25c case.
 
 | figure | value |
 |---|---|
@@ -162,13 +162,16 @@ The figures below come from one run of `python3 tb/logic_bench.py`, one of `pyth
 
 | case | trim_a | trim_b | dly | duty | slip | failure bits | word cycles |
 |---|---|---|---|---|---|---|---|
-| tt_25c | -1 | -1 | 35 | 22 | 1 | none | 3346 |
-| ss_125c | -1 | -1 | 29 | 25 | 2 | none | 3301 |
-| ff_m40c | -1 | -1 | 31 | 23 | 0 | none | 3326 |
-| mismatch | -8 | 7 | 36 | 22 | 1 | none | 3781 |
-| offset beyond the trim range | -32 | 6 | 36 | 22 | 1 | trim a | 3746 |
-| straddle (typical set) | -1 | -1 | 28 | 22 | 2 | none | 3356 |
-| lost pulses | -1 | -1 | 35 | 22 | 1 | none | 3346 |
+| tt_25c | -1 | -1 | 31 | 38 | 2 | none | 3261 |
+| ss_125c | -1 | -1 | 39 | 30 | 4 | none | 3186 |
+| ff_m40c | -1 | -1 | 35 | 41 | 1 | none | 3316 |
+| mismatch | -10 | 5 | 32 | 38 | 2 | none | 3416 |
+| offset beyond the trim range | -32 | 5 | 32 | 38 | 2 | trim a | 3661 |
+| straddle (fast set, code 0 in an eye) | -1 | -1 | 32 | 41 | 2 | none | 3316 |
+| lost pulses | -1 | -1 | 31 | 38 | 2 | none | 3261 |
+| idle | -1 | -1 | 31 | 38 | 2 | none | 3261 |
+
+The duty check compares the trained duty code with the code where the spacing changes sign at the delay code that the duty step ran at. Before the trainer took each search's threshold half a code back, the duty code came out two codes high at ff_m40c (42 against 40), which the check caught.
 
 With the fault patch applied to a copy, an earlier run of the bench, before the strobe led the data, counted 53 failed checks and 50 latency cases in error, because the receiver stopped writing a frame before the flush frame.
 
