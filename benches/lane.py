@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 through tx_lane, the channel and the receiver, on transistors."""
+"""Lane bench: PRBS7 through tx_lane, the channel and the receiver, on transistors, with the codes
+that petrel_rx trained on the model of the same corner and mismatch seed."""
 import argparse
+import concurrent.futures
+import json
 import os
 import pathlib
 import sys
@@ -11,8 +14,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from petrel import measure, spice  # noqa: E402
+from model import agreement  # noqa: E402
+from model import bench as model_bench  # noqa: E402
+from petrel import measure, mismatch, spice, train  # noqa: E402
 import delay  # noqa: E402
+import tx  # noqa: E402
 
 UI = 1 / 12e9
 WORD = 8 * UI
@@ -27,17 +33,16 @@ IDLE_WORDS = 2
 DATA_WORDS = 16
 TAIL_WORDS = 4
 LOGIC_DELAY = 150e-12
-MAX_SHIFT = 16
+MAX_SHIFT = 32
 ENERGY_WORDS = 14
 STEP = "2p"
 MAX_STEP = "2.5p"
-SLICER_APERTURE = {"tt_25c": 10.5e-12, "ss_125c": 12.8e-12, "ff_m40c": 8.2e-12}
-LOAD_LANES = 7
-DEMUX_PINS = {"ph0": 2, "ph1": 2, "ph2": 1, "ph3": 1, "ph0b": 1, "ph1b": 1, "ph2b": 1, "ph3b": 1}
-SWEEP_CODES = list(range(0, 64, 8)) + [63]
+LANE_SEED = 1
+OTHER_LANES = 7
 AGGRESSOR_SHIFTS = (31, 77)
-TRIM_CODE = 0
-TRACE = ["data_far", "xrx.ref", "strobe_far", "clk", "clkb", "clk_1g5"] + [f"q{i}" for i in range(8)]
+TERMINATION = 51.0
+TRACE = (["data_far", "data_near", "xrx.ref", "strobe_far", "clk", "clkb", "sclk", "sclkb", "clk_1g5"]
+         + [f"q{i}" for i in range(8)])
 SUPPLIES = ["vdd_tx", "vdds_tx", "vdd_rx", "vdds_rx"]
 
 
@@ -81,14 +86,14 @@ def transient(title, corner, netlist, body, tran, output, probes):
                       ".control", "run", f"wrdata {output} {probes}", "quit", ".endc", ".end", ""])
 
 
-def tx_timing(corner, folder, simulate=True):
+def tx_timing(corner, folder, pins, simulate=True):
     """First rising edge of clk_1g5 after reset, and the bit grid on the wire, from a short tx_lane run."""
     stop = RESET_RELEASE + 3e-9
     strobe = "\n".join(f"Vs{i} s{i} 0 {{vdd*{1 - i % 2}}}" for i in range(8))
     data = "\n".join(f"Vd{i} d{i} 0 0" for i in range(8))
-    netlist = "\n".join([spice.netlist_text(["tx_div", "ser_retime", "ser_mux2", "tx_predriver", "tx_driver"]),
-                         level_text(["ser8.sp", "tx_lane.sp"])])
+    netlist = "\n".join([spice.netlist_text(tx.CELLS), level_text(["ser8.sp", "tx_lane.sp"])])
     body = [
+        pins,
         f"Vdd vdd 0 {supply_ramp()}",
         clock_sources(),
         strobe,
@@ -125,7 +130,9 @@ class Stimulus:
         data = [list(self.data_bits[8 * k:8 * k + 8]) for k in range(DATA_WORDS)]
         self.words = [[0] * 8] * IDLE_WORDS + data + [[0] * 8] * TAIL_WORDS
         self.total = len(self.words)
-        self.strobe = [[0] * 8] * IDLE_WORDS + [[1, 0] * 4] * (self.total - IDLE_WORDS)
+        # the strobe leads the data by two bits, as petrel_tx sends it
+        self.strobe = ([[0] * 8] * (IDLE_WORDS - 1) + [[0] * 6 + [1, 0]]
+                       + [[1, 0] * 4] * (self.total - IDLE_WORDS))
         self.launch = first_edge + LOGIC_DELAY
         self.strobe_start = self.launch + IDLE_WORDS * WORD
         self.stop = self.launch + self.total * WORD + WORD
@@ -159,22 +166,6 @@ def aggressor_sources(stimulus, thevenin, first_bit):
 def code_sources(prefix, code):
     return "\n".join(f"V{prefix}{index} {prefix}{index} 0 {{vdd*{(code >> index) & 1}}}"
                       for index in range(6))
-
-
-def choose_code(delays_ps, aperture, tolerance=0.03):
-    """Code whose sampling instant lies nearest mid-bit of an edge-aligned strobe.
-
-    The earliest code within tolerance (UI) of the best is taken, then followed to the
-    nearest code of its own window, so a later eye wins only when it is clearly better.
-    """
-    if len(delays_ps) == 0:
-        raise ValueError("no delay codes to choose from")
-    phases = ((np.asarray(delays_ps, dtype=float) * 1e-12 + aperture) / UI) % 1.0
-    distance = np.abs(phases - 0.5)
-    code = int(np.argmax(distance <= distance.min() + tolerance))
-    while code + 1 < len(distance) and distance[code + 1] < distance[code]:
-        code += 1
-    return code
 
 
 def driver_thevenin(corner, folder, simulate=True):
@@ -221,48 +212,87 @@ def rise_time(time, voltage, high, after):
     return float(t90[0] - t10[0])
 
 
-def level_text(names=("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "rx_lane.sp")):
+def level_text(names=("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "rx_lane.sp", "duty_det.sp")):
     return "\n".join((ROOT / "spice" / name).read_text() for name in names)
 
 
-def receiver_lanes(corner, code):
-    """Shared strobe path, the simulated data lane, and the clock pins of the other seven lanes."""
-    phases = "ph0 ph1 ph2 ph3 ph0b ph1b ph2b ph3b"
+def seeded_levels(netlist, seed):
+    """The receiver's levels with this lane's mismatch on both slicers, strobe_rx and the detector.
+
+    Each mismatched cell is a renamed copy with its own delvtrand on every device, drawn from the
+    lane's seed as petrel.mismatch.lane_seed gives, the same draws that the model's block figures use.
+    """
+    copies = []
+    rx_lane = (ROOT / "spice" / "rx_lane.sp").read_text()
+    for instance, cell in (("Xsa", "slicer_a"), ("Xsb", "slicer_b")):
+        text, _ = mismatch.mismatched(netlist, "slicer", f"{cell}_lane", mismatch.lane_seed(seed, cell))
+        copies.append(text)
+        rx_lane = mismatch.rename_instance(rx_lane, instance, "slicer", f"{cell}_lane")
+    copies.append(delay.seed_cells(netlist, seed))
+    rx_strobe = delay.seeded_path(seed)
+    detector = delay.seeded_detector(seed)
+    return "\n".join(copies + [rx_strobe, rx_lane, detector])
+
+
+def signed_bits(code):
+    if not -32 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside -32 to 31")
+    return code & 63
+
+
+def receiver_lanes(pins, codes):
+    """Shared strobe path on its spine, this lane, the duty detector on its slicer clocks, the clock
+    buffers and slicer clock pins of the other seven lanes, and rx_div4 with eight lanes' demux pins."""
+    phases = " ".join(delay.PHASES)
     trims = " ".join(f"ta{i}" for i in range(6)) + " " + " ".join(f"tb{i}" for i in range(6))
     lines = [
-        "Xrs strobe_far " + " ".join(f"dly{i}" for i in range(6)) + " clk clkb vdds_rx 0 rx_strobe",
+        "Xrs strobe_far " + " ".join(f"dly{i}" for i in range(6)) + " " + " ".join(f"duty{i}" for i in range(6))
+        + " clk clkb vdds_rx 0 " + delay.seeded_path_name(LANE_SEED),
         f"Xdiv clk clkb div_rst {phases} clk_1g5 vdds_rx 0 rx_div4",
-        f"Xrx data_far clk clkb {phases} div_rst cal {trims} "
-        + " ".join(f"q{i}" for i in range(8)) + " vdd_rx 0 rx_lane",
+        f"Xrx data_far clk clkb {phases} div_rst cal {trims} " + " ".join(f"q{i}" for i in range(8))
+        + " sclk sclkb vdd_rx 0 rx_lane",
+        "Xdet sclk sclkb chop clk_1g5 dec vdds_rx 0 " + delay.seeded_detector_name(LANE_SEED),
+        "Cdec dec 0 {2f*cscale}",
+        "Vchop chop 0 0",
+        "Cspine_clk clk 0 {16f*cscale}",
+        "Cspine_clkb clkb 0 {16f*cscale}",
     ]
 
-    # seven more lanes as their clock pins' switching charge and wire
-    others = LOAD_LANES
-    for net in ("clk", "clkb"):
-        lines.append(f"Cpins_{net} {net} 0 {others * spice.SLICER_CLOCK_PIN[corner]:.4e}")
-    for net, pins in DEMUX_PINS.items():
-        lines.append(f"Cpins_{net} {net} 0 {others * pins * spice.DEMUX_CLOCK_PIN[corner]:.4e}")
-    for net, pins in [("clk", 1), ("clkb", 1)] + list(DEMUX_PINS.items()):
-        lines.append(f"Cw_pins_{net} {net} 0 {{{others * pins}*wire_c*cscale}}")
+    # seven more lanes: their clock buffers and slicer clock pins
+    for lane in range(1, OTHER_LANES + 1):
+        sclk, sclkb = f"sclk_other{lane}", f"sclkb_other{lane}"
+        lines.append(f"Xbuf{lane} clk clkb {sclk} {sclkb} vdd_others 0 lane_clkbuf")
+        for net in (sclk, sclkb):
+            lines.append(f"Cpin_{net} {net} 0 {pins['slicer']:.4e}")
+            lines.append(f"Cw_{net} {net} 0 {{2*wire_c*cscale}}")
+
+    # rx_div4's phases to the other lanes' demuxes on the spine
+    for phase, names in delay.DEMUX_PINS.items():
+        charge = OTHER_LANES * sum(pins[name] for name in names)
+        lines.append(f"Cpins_{phase} {phase} 0 {charge:.4e}")
+        lines.append(f"Cspine_{phase} {phase} 0 {{16f*cscale}}")
+        lines.append(f"Cw_pins_{phase} {phase} 0 {{{OTHER_LANES * len(names)}*wire_c*cscale}}")
 
     lines += [f"Cq{i} q{i} 0 {{2f*cscale}}" for i in range(8)]
     lines.append("Clogic clk_1g5 0 {5f*cscale}")
     lines.append("Clogic_tx clk_1g5_tx 0 {5f*cscale}")
     lines += [f"Cw_{net} {net} 0 {{wire_c*cscale}}" for net in
-              ["clk", "clkb", "clk_1g5", "clk_1g5_tx", "div_rst", "cal"] + phases.split()
-              + [f"q{i}" for i in range(8)]]
-    lines.append(code_sources("dly", code))
-    lines.append(code_sources("ta", TRIM_CODE & 63))
-    lines.append(code_sources("tb", TRIM_CODE & 63))
+              ["clk_1g5", "clk_1g5_tx", "div_rst", "cal", "dec", "chop"] + [f"q{i}" for i in range(8)]]
+    lines.append(code_sources("dly", codes["dly"]))
+    lines.append(code_sources("duty", codes["duty"]))
+    lines.append(code_sources("ta", signed_bits(codes["trim_a"])))
+    lines.append(code_sources("tb", signed_bits(codes["trim_b"])))
     lines.append("Vcal cal 0 0")
     return "\n".join(lines)
 
 
-def lane_deck(corner, stimulus, code, thevenin, first_bit):
-    supplies = "\n".join(f"V{name} {name} 0 {supply_ramp()}" for name in SUPPLIES)
+def lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins):
+    # the other lanes' clock buffers have a supply of their own, outside this lane's energy
+    supplies = "\n".join(f"V{name} {name} 0 {supply_ramp()}" for name in SUPPLIES + ["vdd_others"])
     release = stimulus.strobe_start
     probes = " ".join(f"v({net})" for net in TRACE) + " " + " ".join(f"i(v{name})" for name in SUPPLIES)
     body = [
+        tx_pins,
         supplies,
         clock_sources(),
         f"Vdivrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
@@ -272,10 +302,12 @@ def lane_deck(corner, stimulus, code, thevenin, first_bit):
         "Xch agg1 data_near agg2 agg1_far data_far agg2_far channel3",
         "Xchs strobe_near strobe_far channel1",
         aggressor_sources(stimulus, thevenin, first_bit),
-        receiver_lanes(corner, code),
+        receiver_lanes(rx_pins, codes),
     ]
-    netlist = "\n".join([spice.netlist_text(), level_text()])
-    return transient("petrel lane at 12 Gb/s", corner, netlist, body,
+    netlist = spice.netlist_text()
+    levels = level_text(("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp"))
+    text = "\n".join([netlist, levels, seeded_levels(netlist, LANE_SEED)])
+    return transient("petrel lane at 12 Gb/s", corner, text, body,
                      f".tran {STEP} {stimulus.stop:.4e} 0 {MAX_STEP} uic", "lane.txt", probes)
 
 
@@ -323,13 +355,106 @@ def lane_energy(waves, stimulus, vdd):
 
 def sampling_offset(waves, vdd, eye, first_bit_time, aperture, after):
     """Mean phase of slicer a's sampling instants from the eye centre, in UI."""
-    rises = measure.crossing_times(waves["time"], waves["clk"], vdd / 2, edge="rise")
+    rises = measure.crossing_times(waves["time"], waves["sclk"], vdd / 2, edge="rise")
     rises = rises[rises > after]
     if len(rises) == 0:
-        raise spice.SimulationError("clk did not run during the data")
+        raise spice.SimulationError("sclk did not run during the data")
     phases = ((rises + aperture - first_bit_time) / UI) % 1.0
     offsets = (phases - eye.centre_phase_ui + 0.5) % 1.0 - 0.5
     return float(np.mean(offsets))
+
+
+def slicer_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, aperture):
+    """Vertical opening at one slicer's own sampling instants: the lowest one less the highest zero.
+
+    Each instant is the clock's rising crossing of half the supply plus the aperture, and samples
+    the bit whose interval holds it.
+    """
+    instants = measure.crossing_times(time, clock, vdd / 2, edge="rise") + aperture
+    index = np.floor((instants - first_bit_time) / UI).astype(int)
+    inside = (index >= 0) & (index < len(bits)) & (instants < time[-1])
+    if not np.any(inside):
+        raise spice.SimulationError("no sampling instant falls on the compared bits")
+    values = measure.sample(time, voltage, instants[inside]) - threshold
+    sent = np.asarray(bits)[index[inside]]
+    if not (np.any(sent == 1) and np.any(sent == 0)):
+        raise spice.SimulationError("a slicer sampled only ones or only zeros")
+    return float(values[sent == 1].min() - values[sent == 0].max())
+
+
+def clock_edge(time, voltage, vdd, after):
+    """Slowest 10 to 90% edge, rising or falling, of a clock after a start time."""
+    keep = time > after
+    time, voltage = time[keep], voltage[keep]
+    worst = 0.0
+    for low, high, edge in ((0.1, 0.9, "rise"), (0.9, 0.1, "fall")):
+        starts = measure.crossing_times(time, voltage, low * vdd, edge=edge)
+        ends = measure.crossing_times(time, voltage, high * vdd, edge=edge)
+        if len(ends) < 2:
+            raise spice.SimulationError(f"the clock makes no full {edge} between 10 and 90% of the supply")
+        for end in ends:
+            before = starts[starts < end]
+            if before.size == 0:
+                continue
+            worst = max(worst, float(end - before[-1]))
+    if worst == 0.0:
+        raise spice.SimulationError("no clock edge found after the start")
+    return worst
+
+
+def spacing_errors(time, first, second, vdd, period, after):
+    """(second's rise) - (first's preceding rise) - period / 2, for each rise of second after a start."""
+    rises = measure.crossing_times(time, first, vdd / 2, edge="rise")
+    others = measure.crossing_times(time, second, vdd / 2, edge="rise")
+    others = others[others > after]
+    errors = []
+    for other in others:
+        before = rises[rises < other]
+        if before.size and other - before[-1] < period:
+            errors.append(other - before[-1] - period / 2)
+    if not errors:
+        raise spice.SimulationError("no clock edge pairs to space")
+    return np.array(errors)
+
+
+def aggressor_offset(time, near, stimulus, first_bit):
+    """m such that the victim's wire bit j leaves the driver with aggressor bit j + m.
+
+    The driver output is sampled in the middle of each bit of the aggressors' grid and aligned with
+    the data words sent.
+    """
+    start = stimulus.strobe_start
+    keep = time > start
+    threshold = (float(near[keep].max()) + float(near[keep].min())) / 2
+    count = int((time[-1] - first_bit) / UI) - 1
+    received = measure.sample(time, near, first_bit + (np.arange(count) + 0.5) * UI) > threshold
+    first = 8 * IDLE_WORDS
+    found = measure.compare_bits(stimulus.wire_bits[first:first + 8 * DATA_WORDS], received.astype(int),
+                                 count - 8 * DATA_WORDS)
+    if found.errors:
+        raise spice.SimulationError(f"the driver output does not carry the data words ({found.errors} errors)")
+    return found.shift - first
+
+
+def aggressor_patterns(stimulus, offset):
+    """Each aggressor's bits on the victim's bit grid, for the model's eye."""
+    patterns = []
+    count = len(stimulus.wire_bits)
+    for shift in AGGRESSOR_SHIFTS:
+        bits = np.roll(measure.prbs7(stimulus.total * 8), shift)
+        index = np.clip(np.arange(count) + offset, 0, len(bits) - 1)
+        patterns.append(bits[index])
+    return patterns
+
+
+def reset_current(waves, corner):
+    """Current into the data and strobe terminations just before reset ends, from the wire levels."""
+    window = (waves["time"] > RESET_RELEASE - 150e-12) & (waves["time"] < RESET_RELEASE)
+    if not np.any(window):
+        raise spice.SimulationError("no samples under reset")
+    resistance = TERMINATION * spice.CORNERS[corner]["rscale"]
+    level = float(np.mean(waves["data_far"][window])) + float(np.mean(waves["strobe_far"][window]))
+    return level / resistance
 
 
 def plot_eye(waves, bits, first_bit_time, threshold, eye, corner, path):
@@ -353,65 +478,113 @@ def plot_eye(waves, bits, first_bit_time, threshold, eye, corner, path):
     plt.close(figure)
 
 
+def trained_codes(corner, folder):
+    """The model at this corner with the lane's own mismatch seed, and petrel_rx trained on it."""
+    params, _ = model_bench.run(corner, folder / "model", seed=LANE_SEED)
+    codes = train.train(params, folder / "train")
+    (folder / "codes.json").write_text(json.dumps({"params": params, "codes": codes}))
+    return params, codes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--code", type=int, default=None, help="delay code instead of the sweep's choice")
     parser.add_argument("--plot", default=None, help="write the eye at the slicer input to this PNG")
     parser.add_argument("--reuse", action="store_true", help="analyse the waveforms of the last run again")
     args = parser.parse_args()
     corner = args.corner or spice.corner_name()
     vdd = spice.CORNERS[corner]["vdd"]
     folder = spice.run_folder("lane")
-
-    if args.code is None and not args.reuse:
-        rows = delay.measure(corner, folder / "delay", SWEEP_CODES)
-        delays = np.interp(range(64), SWEEP_CODES, [row["delay_ps"] for row in rows])
-        code = choose_code(delays, SLICER_APERTURE[corner])
-    else:
-        code = args.code if args.code is not None else -1
     simulate = not args.reuse
-    first_rise, bit_phase = tx_timing(corner, folder / "timing", simulate)
-    thevenin = driver_thevenin(corner, folder / "driver", simulate)
+
+    # codes from the model, and the transmitter and receiver loads, side by side
+    if simulate:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            training = pool.submit(trained_codes, corner, folder)
+            tx_pins = pool.submit(tx.clock_pin_params, corner, folder / "tx_pins")
+            rx_pins = pool.submit(delay.measure_pins, corner, spice.header_text(corner), spice.netlist_text(),
+                                  folder / "rx_pins")
+            thevenin = driver_thevenin(corner, folder / "driver")
+            tx_pins, rx_pins = tx_pins.result(), rx_pins.result()
+            params, codes = training.result()
+        (folder / "pins.json").write_text(json.dumps({"tx": tx_pins, "rx": rx_pins}))
+    else:
+        saved = json.loads((folder / "codes.json").read_text())
+        params, codes = saved["params"], saved["codes"]
+        pins = json.loads((folder / "pins.json").read_text())
+        tx_pins, rx_pins = pins["tx"], pins["rx"]
+        thevenin = driver_thevenin(corner, folder / "driver", simulate)
+    first_rise, bit_phase = tx_timing(corner, folder / "timing", tx_pins, simulate)
     stimulus = Stimulus(first_rise)
     first_bit = bit_phase + np.ceil((stimulus.launch - bit_phase) / UI) * UI
 
-    deck = lane_deck(corner, stimulus, code, thevenin, first_bit)
+    deck = lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins)
     if simulate:
         spice.run(deck, folder, name="lane")
     names = TRACE + [f"i_{name}" for name in SUPPLIES]
     waves = spice.read_wrdata(folder / "lane.txt", [n.replace("xrx.", "") for n in names])
     spice.check_end(waves, stimulus.stop)
+    time = waves["time"]
 
+    # bits and eyes
     received = received_bits(waves, vdd, stimulus.strobe_start)
     errors, compared, shift = measure.compare_bits(stimulus.data_bits, received, MAX_SHIFT)
-    threshold = float(np.mean(waves["ref"][waves["time"] > stimulus.strobe_start]))
+    threshold = float(np.mean(waves["ref"][time > stimulus.strobe_start]))
     eye, first_bit_time, bits = wire_eye(waves, stimulus, threshold)
+    aperture = params["aperture_ps"] * 1e-12
+    own = [slicer_eye(time, waves["data_far"], waves[clock], vdd, bits, first_bit_time, threshold, aperture)
+           for clock in ("sclk", "sclkb")]
+
+    # the model's eye over the same bits, aggressor patterns and reference
+    offset = aggressor_offset(time, waves["data_near"], stimulus, first_bit)
+    model_eye = agreement.agreement_eye(params, stimulus.wire_bits, aggressor_patterns(stimulus, offset),
+                                        first=8 * (IDLE_WORDS - 1), count=len(bits), threshold_mv=threshold * 1e3)
+
+    # clocks, energy and reset
+    data_start = stimulus.strobe_start + 3 * WORD
     energy, parts = lane_energy(waves, stimulus, vdd)
-    offset = sampling_offset(waves, vdd, eye, first_bit_time, SLICER_APERTURE[corner],
-                             stimulus.strobe_start + 3 * WORD)
+    sample_offset = sampling_offset(waves, vdd, eye, first_bit_time, aperture, data_start)
+    edge = max(clock_edge(time, waves[name], vdd, data_start) for name in ("sclk", "sclkb"))
+    spacing = spacing_errors(time, waves["sclk"], waves["sclkb"], vdd, 2 * UI, data_start)
     cpu = os.times()
     if args.plot:
         plot_eye(waves, bits, first_bit_time, threshold, eye, corner, args.plot)
 
-    print(f"bit_errors = {errors}")
-    print(f"bits_compared = {compared}")
-    print(f"eye_height_mv = {eye.height_v * 1e3:.2f}")
-    print(f"eye_width_ui = {eye.width_ui:.4f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"delay_code = {code}")
-    print(f"bit_shift = {shift}")
-    print(f"sample_offset_ui = {offset:.3f}")
-    print(f"reference_mv = {threshold * 1e3:.1f}")
-    print(f"eye_bits = {len(bits)}")
-    for name, value in parts.items():
-        print(f"energy_{name}_fj = {value * 1e15:.1f}")
-    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+    figures = {
+        "bit_errors": errors,
+        "bits_compared": compared,
+        "eye_height_mv": eye.height_v * 1e3,
+        "eye_width_ui": eye.width_ui,
+        "eye_height_a_mv": own[0] * 1e3,
+        "eye_height_b_mv": own[1] * 1e3,
+        "model_eye_height_mv": model_eye.height_v * 1e3,
+        "eye_height_error_pct": abs(model_eye.height_v - eye.height_v) / eye.height_v * 100,
+        "energy_pj_per_bit": energy * 1e12,
+        "delay_code": codes["dly"],
+        "duty_code": codes["duty"],
+        "trim_a": codes["trim_a"],
+        "trim_b": codes["trim_b"],
+        "slip": codes["slip"],
+        "training_failures": bin(codes["failures"]).count("1"),
+        "bit_shift": shift,
+        "spacing_error_ps": abs(float(np.mean(spacing))) * 1e12,
+        "spacing_error_worst_ps": float(np.max(np.abs(spacing))) * 1e12,
+        "clock_edge_ps": edge * 1e12,
+        "reset_current_ua": reset_current(waves, corner) * 1e6,
+        "sample_offset_ui": sample_offset,
+        "reference_mv": threshold * 1e3,
+        "eye_bits": len(bits),
+        "mismatch_seed": LANE_SEED,
+    }
+    figures.update({f"energy_{name}_fj": value * 1e15 for name, value in parts.items()})
+    figures["cpu_seconds"] = cpu.children_user + cpu.children_system
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, ValueError, train.TrainingError, model_bench.BenchError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

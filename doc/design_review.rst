@@ -19,42 +19,42 @@ Findings of the first review
      - The write clock starts with the first strobe edge, before word 0 is complete, so every word lands one slot late and comes out at latency n + 1.
      - fatal
      - The write enable rises a fixed count of write-clock edges after the divider leaves its cleared state, at reset and at every wake.
-     - retimer bench (Icarus): latency over n 5 to 7 and 33 skews, word 0 in slot 0, and a deliberately early write enable that must be caught. Model latency not covered.
+     - retimer bench (Icarus): latency over n 5 to 7 and 33 skews, word 0 in slot 0, and a deliberately early write enable that must be caught; model bench row latency_model at three corners; logic bench latency cases (row latency_logic).
    * - R2
      - The strobe stops while the last data word is still in the demux and deserialiser, and leftover half-words are delivered as valid after wake.
      - fatal
      - Bursts start with a fill frame and end with a flush frame, the receiver clears its divider, demux and deserialiser while the strobe is stopped, and idle lasts at least two frames.
-     - retimer bench covers the flags and the stop input only. Idle controller, model and wake rows *not covered*.
+     - petrel_tx frame plan and petrel_idle; logic bench case of an idle request in mid-frame and a wake (row wake_logic); model bench row wake_model.
    * - R3
      - With one UI of delay range at the fast corner the sweep cuts the eye in two and centres on a fragment.
      - major
      - At least 1.7 UI (142 ps) of range at the fast corner; the trainer takes the earliest widest window that touches neither end.
-     - delay bench at every corner with the project's row delay_range_fast. Trainer case *not covered*.
+     - delay bench at every corner with the project's row delay_range_fast; logic bench case of an eye straddling code 0 on the fast corner's parameter set.
    * - R4
      - Over one UI of untracked strobe delay moves the trained sample point by 12 to 21 ps when supply or temperature drift during idle.
      - major
      - Deskew picks the earliest whole eye, and the datasheet gives the drift the kept codes tolerate.
-     - *not covered* (model).
+     - *not covered*: the model's drift after training belongs to the layout study, and stands in the pending list as review_R4.
    * - R5
      - A noiseless slicer gives 0% or 100% ones at every trim code, so a search for 50% dithers until its time-out.
      - major
      - The trim search stops where the majority decision changes sign, and an end code without a change sets the failure bit.
-     - *not covered* (trainer).
+     - petrel_trainer's sign-change search; logic bench case of an offset beyond the trim range (failure bit set, training completes); slicer bench row calibration_failures.
    * - R6
      - With a true sigma of 11 mV, 20 fixed seeds measure 10 to 12 mV only 42% of the time.
      - major
      - One stated per-device sigma, set so that the fixed 20 seeds give 11 mV at typical.
-     - *not covered* (slicer bench).
+     - slicer bench: SIGMA_FIN set so that the 20 fixed seeds give 11 mV at tt_25c (row raw_offset_sigma).
    * - R7
      - A trim DAC budgeted at exactly 35 mV gives 28 to 33 mV at the weak corner.
      - major
      - Plus or minus 45 mV at typical and at least 35 mV at every corner, step 2 mV or less.
-     - slicer unit bench at three corners. Slicer bench row trim_range *not covered*.
+     - slicer bench row trim_range at three corners, the smaller side of the range at each; the step stands in the pending list as slicer_trim_step.
    * - R8
      - The model's statistical eye and the transistors' 127-bit eye are different quantities, so the agreement row passes by chance.
      - major
      - The model superposes its pulse responses over the lane's own sequence and offsets for the agreement row.
-     - *not covered* (model).
+     - model.agreement superposes the pulse responses over the lane's own bits, aggressor patterns and reference; lane bench row model_agreement.
    * - R9
      - Block measurement repeated in every bench takes over 30 minutes of CI on 8 cores.
      - major
@@ -82,12 +82,12 @@ Findings of the second review
      - Words after an idle request and the flush words are written with fresh flags and delivered as valid, because the write enable falls only after the strobe has stopped.
      - major
      - The retimer stops writing from the first flush word (input wstop) and keeps per-slot toggle flags. The idle controller must drive wstop from the frame count.
-     - retimer bench drives wstop as a stand-in. Idle controller *not covered*.
+     - petrel_idle drives wstop from the frame count; logic bench case of an idle request after a word in mid-frame, where no fill, flush or stale word may be delivered.
    * - S2
      - A calibration switch to the reference cannot zero the slicer input while the wire is driven, so trim sees the data or a divided offset of about 40 mV.
      - major
      - A changeover: in calibration one device disconnects the slicer input from the wire and another ties it to the reference.
-     - slicer cell and its unit bench. Trim search on the slicer bench with the wire toggling *not covered*.
+     - slicer bench: the trainer's sign-change search with the changeover on and the wire toggling at 12 Gb/s (row residual_offset).
    * - S3
      - The shared strobe path is sized and measured with one lane's load instead of eight, and the energy row divides by eight a path that serves one wire.
      - major
@@ -97,4 +97,90 @@ Findings of the second review
      - An untrimmed offset in the strobe receiver moves rising and falling edges apart, over the 3 ps duty-cycle budget.
      - major
      - Run the strobe receiver with the mismatch seeds, pass the worst duty-cycle error to the model, and size or trim it to stay within 3 ps.
-     - nominal duty error in the delay bench (row strobe_duty). Mismatch run *not covered*.
+     - delay bench over the 20 seeds on strobe_rx and the duty detector (row strobe_duty_seeds); model bench row strobe_duty; lane bench with seed 1 on strobe_rx (row strobe_duty_lane).
+
+Findings of the first transistor lane
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The 1.5-to-3 GHz serialiser hand-off failed at ss_125c with nine serialisers on tx_div: 10010110 came out as 11101101.
+     - fatal
+     - m5 and m6 sample on c3b, m1 to m4 take the logic's bits on the falling edge of clk_1g5, each serialiser has its phase buffers, and tx_div carries nine serialisers' clock pins and 16 fF of spine a phase in every bench that uses it.
+     - transmitter bench at three corners with PRBS words through nine serialisers (rows tx_word_errors, tx_handoff_setup, tx_handoff_hold); lane bench with the same divider load.
+   * - L2
+     - strobe_rx had no trim, and its offset of about 21 mV sigma gave about 10 ps of spacing error against the 3 ps budget.
+     - fatal
+     - A duty trim (duty_trim) after the delay line, set by the trainer inside deskew with the strobe running; strobe_rx sized four times larger.
+     - delay bench over the 20 seeds on strobe_rx and the detector (row strobe_duty_seeds); logic bench cases with a duty error; lane bench with seed 1 on strobe_rx.
+   * - L3
+     - The strobe duty row was measured with an ideal strobe at typed-in levels, 2.2 ps, while the lane with the real strobe gave 13.6 ps at ss_125c.
+     - major
+     - The delay bench drives the path from tx_predriver, tx_driver and the strobe wire; the model bench judges the spacing after trim on that strobe, and the lane bench prints it at the slicer pins.
+     - model bench row strobe_duty and lane bench row strobe_duty_lane at three corners.
+   * - L4
+     - At ss_125c the aggressor edges were taken during the supply ramp, the PWL points were not increasing, and 162 ngspice warnings passed.
+     - major
+     - Edges are measured after the ramp, pwl() rejects non-increasing times, and a run with a non-increasing PWL or a source warning fails.
+     - tests/test_lane_bench.py (edge of a ramped supply, non-increasing PWL); tests of petrel.spice.run on source warnings.
+   * - L5
+     - rx_div4 stayed in an illegal state for 20 strobe edges and more.
+     - minor
+     - A self-correcting term in the ring's feedback.
+     - divider bench from each of the eight illegal states at three corners (row divider_recovery).
+   * - L6
+     - Under reset both wires were driven high at about 5 mA each.
+     - minor
+     - The serialisers reset to a low wire.
+     - transmitter bench row tx_reset_current at three corners; the lane bench prints reset_current_ua.
+   * - L7
+     - At ss_125c the slicer clocks had 50 to 56 ps edges and did not reach the rails.
+     - major
+     - A clock buffer in each lane (lane_clkbuf) on a spine of 16 fF a phase, which the benches carry.
+     - lane bench row slicer_clock_edge at ss_125c; the delay bench prints clock_edge_ps at every lane's slicer pins at three corners.
+
+Findings on the plan's changes
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A comparator on the averages of clk and clkb cannot see a delay of clkb, and its own offset is never trimmed.
+     - major
+     - duty_det at lane 0's slicer clock pins: a phase detector from a rising edge of sclk to the next rising edge of sclkb, filtered and compared with its complement by a chopped comparator; the trainer averages the two chop states' codes.
+     - delay bench: detector run at three corners and the 20 seeds on the phase detector and comparator (row strobe_duty_seeds); lane bench with the detector on the lane's seed.
+   * - D2
+     - Per-slicer deskew windows cannot work with one self-synchronising PRBS7 checker, and the line's step was coarser than 3 ps.
+     - fatal
+     - The detector of D1 is used, not the windows; the duty trim's step is under 1 ps.
+     - logic bench: normal training at three corners' parameter sets with a duty error that the duty step must remove; delay bench duty_trim_max_step_ps.
+   * - D3
+     - A duty trim made before deskew is made at the wrong delay code.
+     - major
+     - Deskew runs in three passes: sweep, duty trim at the chosen code, and sweep again. The delay bench prints the spacing against the code.
+     - logic bench (trainer's three passes); delay bench row spacing_flat, which is not met and stands in the pending list.
+   * - D4
+     - The transmitter's divider budget counted only pins, not the 80 um of spine.
+     - major
+     - Both dividers carry 16 fF a phase of spine on top of the pins, and each serialiser has a phase buffer.
+     - transmitter bench with nine serialisers and the spine at three corners; rx_div4 with eight lanes' demux pins and the spine in the delay, model and lane benches.
+   * - D5
+     - A duty search through a threshold beyond the strobe's swing stops strobe_rx and misframes every word after a wake.
+     - fatal
+     - The duty trim acts on CMOS edges after the delay line, so no duty code can stop strobe_rx; before framing the trainer stops the strobe for two frames and restarts it as a wake does.
+     - delay bench duty sweep over all 64 codes, which fails on a lost edge; logic bench case that drops strobe pulses during the duty search and checks the words after a wake.

@@ -91,46 +91,6 @@ def test_bit_pwl_rejects_no_bits():
 
 # delay code choice
 
-def phase_of(delay_ps, aperture):
-    return ((delay_ps * PS + aperture) / UI) % 1.0
-
-
-def test_choose_code_nearest_mid_bit_in_the_earliest_window():
-    delays = [101.0 + 6.0 * code for code in range(64)]
-    code = lane.choose_code(delays, 10 * PS)
-    assert code == 2
-    assert abs(phase_of(delays[2], 10 * PS) - 0.5) == pytest.approx(0.024, abs=1e-9)
-
-    # later windows come within 0.03 UI of mid-bit and lose to the earlier one
-    assert abs(phase_of(delays[30], 10 * PS) - 0.5) < 0.01
-
-
-def test_choose_code_moves_down_with_a_longer_aperture():
-    delays = [101.0 + 6.0 * code for code in range(64)]
-    assert lane.choose_code(delays, 22 * PS) == 0
-    assert lane.choose_code(delays, 4 * PS) == 3
-
-
-@pytest.mark.parametrize("table, chosen", [([50.0, 80.0, 41.0], 2), ([41.0, 80.0, 50.0], 0),
-                                           ([50.0, 80.0, 125.0], 2), ([125.0, 80.0, 50.0], 0)])
-def test_choose_code_takes_the_clearly_better_window_in_either_order(table, chosen):
-    assert lane.choose_code(table, 0.0) == chosen
-
-
-@pytest.mark.parametrize("table", [[41.0, 80.0, 125.0], [125.0, 80.0, 41.0]])
-def test_choose_code_keeps_the_lower_code_when_windows_are_close(table):
-    assert lane.choose_code(table, 0.0) == 0
-
-
-def test_choose_code_takes_the_nearer_neighbour_in_one_window():
-    delays = [100.0 + 5.0 * code for code in range(64)]
-    assert lane.choose_code(delays, 12 * PS) == 3
-
-
-def test_choose_code_needs_a_table():
-    with pytest.raises(ValueError):
-        lane.choose_code([], 10 * PS)
-
 
 # received words
 
@@ -320,7 +280,7 @@ def test_lane_energy_needs_every_supply():
 def clock_waves(first_rise, count=30):
     rises = first_rise + np.arange(count) * 2 * UI
     time, clock = square_clock(rises, 2 * UI, 15 * PS, rises[-1] + 4 * UI)
-    return {"time": time, "clk": clock}
+    return {"time": time, "sclk": clock}
 
 
 def eye_at(centre):
@@ -351,7 +311,7 @@ def test_sampling_offset_ignores_edges_before_the_start():
     rises = np.concatenate(([first_bit + 1.9 * UI, first_bit + 3.9 * UI],
                             first_bit + 9.7 * UI + np.arange(20) * 2 * UI))
     time, clock = square_clock(rises, 2 * UI, 15 * PS, rises[-1] + 4 * UI)
-    waves = {"time": time, "clk": clock}
+    waves = {"time": time, "sclk": clock}
     found = lane.sampling_offset(waves, VDD, eye_at(0.5), first_bit, 0.0, first_bit + 8 * UI)
     assert found == pytest.approx(0.2, abs=1e-6)
     everything = lane.sampling_offset(waves, VDD, eye_at(0.5), first_bit, 0.0, 0.0)
@@ -361,7 +321,7 @@ def test_sampling_offset_ignores_edges_before_the_start():
 @pytest.mark.filterwarnings("ignore:Mean of empty slice", "ignore:invalid value encountered")
 def test_sampling_offset_fails_without_a_clock():
     waves = clock_waves(1.0e-9)
-    waves["clk"] = np.zeros_like(waves["time"])
+    waves["sclk"] = np.zeros_like(waves["time"])
     with pytest.raises((spice.SimulationError, ValueError)):
         lane.sampling_offset(waves, VDD, eye_at(0.5), 1.0e-9, 0.0, 0.0)
 
@@ -406,3 +366,157 @@ def test_a_non_increasing_pwl_fails_the_run(tmp_path):
                       ".control", "tran 10p 3n", "quit", ".endc", ".end", ""])
     with pytest.raises(spice.SimulationError, match="(?i)pwl"):
         spice.run(deck, tmp_path, name="pwl")
+
+
+# eye at a slicer's own instants
+
+def sampled_wave(bits, first_bit_time, levels):
+    """A wave that holds levels[k] over bit k, on a 0.1 ps grid."""
+    time = np.arange(0, first_bit_time + (len(bits) + 1) * UI, 0.1 * PS)
+    index = np.clip(np.floor((time - first_bit_time) / UI).astype(int), 0, len(levels) - 1)
+    return time, np.asarray(levels, dtype=float)[index]
+
+
+@pytest.mark.parametrize("low_one, high_zero", [(0.20, 0.05), (0.15, 0.09)])
+def test_slicer_eye_is_the_lowest_one_less_the_highest_zero(low_one, high_zero):
+    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0]
+    levels = [0.3 if b else 0.0 for b in bits]
+    levels[2], levels[5] = low_one, high_zero
+    first = 1e-9
+    time, voltage = sampled_wave(bits, first, levels)
+
+    # a clock rising every UI in mid-bit, less the aperture
+    aperture = 10 * PS
+    rises = first + (np.arange(len(bits)) + 0.5) * UI - aperture
+    clock_time, clock = square_clock(rises, UI, 5 * PS, time[-1])
+    clock = np.interp(time, clock_time, clock)
+    found = lane.slicer_eye(time, voltage, clock, VDD, bits, first, 0.1, aperture)
+    assert found == pytest.approx((low_one - 0.1) - (high_zero - 0.1), abs=1e-9)
+
+
+def test_slicer_eye_samples_only_its_own_instants():
+    bits = [1, 0, 1, 0, 1, 0]
+    levels = [0.3, 0.0, 0.3, 0.25, 0.3, 0.0]
+    first = 1e-9
+    time, voltage = sampled_wave(bits, first, levels)
+    rises = first + (np.array([0, 2, 4]) + 0.5) * UI
+    clock_time, clock = square_clock(rises, UI, 5 * PS, time[-1])
+    clock = np.interp(time, clock_time, clock)
+
+    # the bad zero at bit 3 lies between this slicer's instants, so only even bits count,
+    # and those are all ones
+    with pytest.raises(spice.SimulationError):
+        lane.slicer_eye(time, voltage, clock, VDD, bits, first, 0.1, 0.0)
+
+
+def test_slicer_eye_fails_when_no_instant_lands_on_the_bits():
+    bits = [1, 0]
+    time, voltage = sampled_wave(bits, 1e-9, [0.3, 0.0])
+    clock = np.zeros_like(time)
+    with pytest.raises(spice.SimulationError):
+        lane.slicer_eye(time, voltage, clock, VDD, bits, 1e-9, 0.1, 0.0)
+
+
+# clock edge and spacing
+
+def trapezoid_clock(rises, period, rise_edge, fall_edge, stop, high=VDD):
+    """Rises and falls as straight lines from 0 to high, each rise_edge or fall_edge long."""
+    times, levels = [0.0], [0.0]
+    for rise in rises:
+        times += [rise, rise + rise_edge, rise + period / 2, rise + period / 2 + fall_edge]
+        levels += [0.0, high, high, 0.0]
+    times.append(stop)
+    levels.append(0.0)
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("rise_edge, fall_edge", [(20 * PS, 30 * PS), (30 * PS, 20 * PS)])
+def test_clock_edge_takes_the_slower_of_rise_and_fall(rise_edge, fall_edge):
+    rises = 1e-9 + np.arange(10) * 2 * UI
+    time, clock = trapezoid_clock(rises, 2 * UI, rise_edge, fall_edge, rises[-1] + 4 * UI)
+    assert lane.clock_edge(time, clock, VDD, 0.0) == pytest.approx(0.8 * 30 * PS, rel=1e-6)
+
+
+def test_clock_edge_ignores_slow_edges_before_the_start():
+    rises = 1e-9 + np.arange(10) * 2 * UI
+    time, clock = trapezoid_clock(rises, 2 * UI, 20 * PS, 20 * PS, rises[-1] + 4 * UI)
+    early_time, early = trapezoid_clock([0.2e-9], 2 * UI, 60 * PS, 60 * PS, 0.9e-9)
+    time = np.concatenate([early_time[:-1], time[1:]])
+    clock = np.concatenate([early[:-1], clock[1:]])
+    assert lane.clock_edge(time, clock, VDD, 0.95e-9) == pytest.approx(16 * PS, rel=1e-6)
+    assert lane.clock_edge(time, clock, VDD, 0.0) == pytest.approx(48 * PS, rel=1e-6)
+
+
+def test_clock_edge_fails_for_a_clock_that_misses_the_rails():
+    rises = 1e-9 + np.arange(10) * 2 * UI
+    time, clock = trapezoid_clock(rises, 2 * UI, 20 * PS, 20 * PS, rises[-1] + 4 * UI, high=0.8 * VDD)
+    with pytest.raises(spice.SimulationError):
+        lane.clock_edge(time, clock, VDD, 0.0)
+
+
+@pytest.mark.parametrize("lag", [3 * PS, -3 * PS])
+def test_spacing_errors_keep_their_sign(lag):
+    period = 2 * UI
+    rises = 1e-9 + np.arange(10) * period
+    stop = rises[-1] + 2 * period
+    time = np.arange(0, stop, 0.1 * PS)
+    first = np.interp(time, *square_clock(rises, period, 10 * PS, stop))
+    second = np.interp(time, *square_clock(rises + period / 2 + lag, period, 10 * PS, stop))
+    errors = lane.spacing_errors(time, first, second, VDD, period, 0.0)
+    assert np.allclose(errors, lag, atol=0.05 * PS)
+
+
+def test_spacing_errors_fail_without_pairs():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(spice.SimulationError):
+        lane.spacing_errors(time, np.zeros_like(time), np.zeros_like(time), VDD, 2 * UI, 0.0)
+
+
+# crosstalk alignment for the model
+
+class FixedStimulus(lane.Stimulus):
+    def __init__(self):
+        super().__init__(0.5e-9)
+
+
+@pytest.mark.parametrize("lag_bits", [3, 11])
+def test_aggressor_offset_finds_the_driver_latency(lag_bits):
+    stimulus = FixedStimulus()
+    first_bit = stimulus.launch
+    bits = np.concatenate([np.zeros(lag_bits, dtype=int), stimulus.wire_bits, np.zeros(16, dtype=int)])
+    time, near = nrz(bits, first_bit, 0.2, low=0.0, high=0.3)
+    found = lane.aggressor_offset(time, near, stimulus, first_bit)
+    assert found == lag_bits
+
+
+def test_aggressor_offset_fails_on_a_wire_without_the_data():
+    stimulus = FixedStimulus()
+    bits = np.tile([1, 1, 0], 200)
+    time, near = nrz(bits, stimulus.launch, 0.2, low=0.0, high=0.3)
+    with pytest.raises(spice.SimulationError):
+        lane.aggressor_offset(time, near, stimulus, stimulus.launch)
+
+
+def test_aggressor_patterns_follow_the_offset():
+    stimulus = FixedStimulus()
+    shifted = lane.aggressor_patterns(stimulus, 5)
+    plain = lane.aggressor_patterns(stimulus, 0)
+    assert len(shifted) == len(lane.AGGRESSOR_SHIFTS)
+    assert np.array_equal(shifted[0][:-5], plain[0][5:])
+    assert len(shifted[1]) == len(stimulus.wire_bits)
+
+
+def test_signed_trim_bits():
+    assert lane.signed_bits(0) == 0
+    assert lane.signed_bits(-1) == 63
+    assert lane.signed_bits(-32) == 32
+    assert lane.signed_bits(31) == 31
+    with pytest.raises(ValueError):
+        lane.signed_bits(32)
+
+
+def test_reset_current_from_both_wires():
+    time = np.linspace(0, 1e-9, 1001)
+    waves = {"time": time, "data_far": np.full_like(time, 0.0102), "strobe_far": np.full_like(time, 0.0051)}
+    assert lane.reset_current(waves, "tt_25c") == pytest.approx(0.0153 / 51.0, rel=1e-9)
+    assert lane.reset_current(waves, "ss_125c") == pytest.approx(0.0153 / 61.2, rel=1e-9)

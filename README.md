@@ -1,57 +1,79 @@
 # petrel-link
 
-petrel-link is a source-synchronous global-bus PHY for a large accelerator die, designed pre-layout on the ASAP7 0.7 V FinFET predictive models. Eight repeaterless 4 mm data wires run at 12 Gb/s each beside a forwarded 6 GHz strobe. The transmitter serialises with a tree of latched 2:1 muxes and drives each wire with an NMOS-over-NMOS low-swing driver into a ground termination. The receiver samples each wire with two PMOS-input StrongARM slicers on opposite edges of the delayed strobe, demultiplexes on clocks divided from that strobe, and hands the words to a skew-insensitive FIFO retimer, so every word arrives exactly n word cycles after launch for any clock phase within two word cycles either way.
+petrel-link is a source-synchronous global-bus PHY for a large accelerator die, designed pre-layout on the ASAP7 0.7 V FinFET predictive models. Eight repeaterless 4 mm data wires run at 12 Gb/s each beside a forwarded 6 GHz strobe. The transmitter serialises with a tree of latched 2:1 muxes and drives each wire with an NMOS-over-NMOS low-swing driver into a ground termination. The receiver samples each wire with two PMOS-input StrongARM slicers on opposite edges of the delayed strobe, demultiplexes on clocks divided from that strobe, and hands the words to a skew-insensitive FIFO retimer, so every word arrives exactly n word cycles after launch for any clock phase within two word cycles either way. The receiver trains itself: it trims each slicer's offset, sets the strobe delay and its duty trim, and frames the words, and it stops and wakes the strobe for idle without retraining.
 
 ```
-  transmitter (tx_lane)                      4 mm wires          receiver
+  transmitter                                 4 mm wires          receiver
 
-  d[7:0] --> ser8 --> predriver --> driver ==== data ====> rx_lane: rx_term, slicer a, slicer b
-                                             aggressor x 2            |          |
-  6 GHz  --> tx_div (6, 3, 1.5 GHz)                                   v          v
-                                                               demux4 (a)   demux4 (b) --> q[7:0]
-  s[7:0] --> ser8 --> predriver --> driver === strobe ===> rx_strobe: rx_term, strobe_rx,
-  (10101010)                                                   strobe_dly --> clk, clkb --> rx_div4
-                                                               (shared by the eight lanes)   |
-                                                                                         clk_1g5
-  q[7:0] on clk_1g5 --> 8:16 deserialiser --> petrel_retimer (8 words) --> local word clock
+  petrel_tx --> d[7:0] --> ser8 --> predriver --> driver === data ===> rx_lane: rx_term, slicer a, slicer b,
+     |                         ^                          aggressor x 2         lane_clkbuf (sclk, sclkb)
+     |          tx_div (6, 3, 1.5 GHz) on a spine,                                 |         |
+     |          ser_clkbuf at each of nine serialisers                          demux4 (a) demux4 (b) --> q[7:0]
+     +-----> s[7:0] --> ser8 --> predriver --> driver === strobe ===> rx_strobe: rx_term, strobe_rx,
+             (10101010 in a burst, 0 in idle)                          strobe_dly (dly), duty_trim (duty)
+                                                                       --> clk, clkb on the spine --> rx_div4
+                                                                       duty_det at lane 0's slicer pins --> dec
+
+  q[7:0] on clk_1g5 --> petrel_rx: 8:16 deserialiser with slip, petrel_retimer (8 words), PRBS7 checker,
+                        petrel_trainer (trim_a, trim_b, cal, dly, duty, chop), petrel_idle (div_rst) --> word clock
 ```
 
 ## Results
 
-All figures come from simulation of the schematic netlists (pre-layout), with the estimated wire load of 0.15 fF on every local net. A short transient run proves no low error rate: the bit counts below are the bits simulated, and ngspice's devices are silent in transient.
+Every figure of a transistor bench comes from the schematic netlists (pre-layout), with the estimated wire load of 0.15 fF on every local net and 16 fF a phase of spine. No layout exists: ASAP7 has no analog layout. A short transient proves no low error rate: the bit counts below are the bits simulated, and ngspice's devices are silent in transient. The model's eye figures are estimates at 1e-12 with the specification's stated 1.5 ps rms strobe jitter and 11 mV raw slicer offset. The runs named are those of 2026-12-20 described under the table.
 
-| figure | limit | tt_25c | ss_125c | ff_m40c | run |
+| row | limit | tt_25c | ss_125c | ff_m40c | run, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 12 Gb/s (bits compared) | 0, at least 127 bits | 0 (128) | 0 (128) | 0 (128) | lane bench |
-| eye height at the slicer input, mV | at least 100 at ss_125c | 229.8 | 228.2 | 223.2 | lane bench |
-| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.927 | 0.884 | 0.936 | lane bench |
-| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.208 | 0.169 | 0.260 | lane bench |
-| strobe delay range, ps | at least 90 at ss_125c, 142 at ff_m40c | 186.9 | 228.5 | 157.0 | delay bench |
-| largest strobe delay step, ps | at most 5 at ss_125c | 3.47 | 4.69 | 2.83 | delay bench |
-| strobe duty-cycle error, ps | at most 3 | 3.04 (not met) | 2.22 | 2.99 | delay bench |
-| victim insertion loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel bench (ladder .ac) |
-| coupling to each neighbour, share of the victim's capacitance | at least 0.15 | 0.150 | | | channel bench |
-| retimer latency cases (n 5 to 7, 33 skews) that are not exactly n | 0 | 0 of 99 | | | retimer bench (Icarus, RTL) |
+| PRBS7 bit errors at 12 Gb/s, trained codes (bits compared) | 0, at least 127 bits | 0 (128) | **31 (128), not met** | 0 (128) | lane, schematic |
+| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 229.4 / 220.0, 225.1 | 225.7 / 202.9, 210.3 | 222.8 / 211.5, 211.8 | lane, schematic |
+| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.933 | 0.827 | 0.938 | lane, schematic |
+| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.231 | 0.191 | 0.289 | lane, schematic |
+| model eye against the transistors' eye over the same bits, height error % | at most 20 | 3.56 | 3.46 | 3.45 | lane, model and schematic |
+| residual slicer offset after trim, worst of 20 seeds, mV | at most 12 | 1.69 | 1.92 | 2.09 | slicer, schematic |
+| trim range, smaller side, mV | at least 35 | 45.5 | 43.0 | 51.0 | slicer, schematic |
+| raw slicer offset sigma, 20 seeds, mV | 10 to 12 at tt_25c | 10.99 | 11.74 | 10.77 | slicer, schematic |
+| strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 187.1 | 223.9 | 157.3 | delay, schematic |
+| largest strobe delay step, ps | at most 5 at ss_125c | 7.46 | **7.48, not met** | 4.90 | delay, schematic |
+| victim loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel, RLGC ladder |
+| coupling to each neighbour, share | at least 0.15 | 0.150 | | | channel, RLGC ladder |
+| latency cases not exactly n (of 99) | 0 | 0 | 0 | 0 | model |
+| words in error after a wake | 0 | 0 | 0 | 0 | model |
+| logic bench failed checks (of 362) / latency cases / wake errors | 0 | 0 / 0 / 0 | | | logic, RTL against the model |
+| unknown outputs during and after reset | 0 | 0 | | | reset, RTL |
+| flow setup and hold slack, route violations | at least 0, 0 | not built | | | flow |
+| timing margin at 1e-12, UI (stretch) | at least 0.3 | 0.641 | 0.636 | 0.656 | model |
+| lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
+| spacing error after the duty trim, nominal, ps (own) | at most 3 | 0.18 | 0.15 | 0.54 | model, from schematic blocks |
+| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.65 | 1.18 | 0.55 | delay, schematic |
+| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | **3.37, not met** | **5.34, not met** | 1.93 | lane, schematic |
+| spacing change over the delay codes, ps (own) | at most 1 | **3.15** | **5.84** | **2.91** | delay, schematic, not met |
+| path latency d, word cycles (own) | 1.15 to 2.0 | 1.910 | **2.023, not met** | 1.851 | model |
+| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 8.5 | 12.4 | 6.4 | lane, schematic |
+| training failure bits, lane seed 1 (own) | 0 | 0 | 0 | 0 | lane (petrel_rx in Icarus on the model) |
+| calibration failures, 20 seeds (own) | 0 | 0 | 0 | 0 | slicer, schematic |
+| transmitter: wrong bits of 288 / hand-off setup, hold, ps (own) | 0 / at least 30, 30 | 0 / 88.0, 67.5 | 0 / 55.1, 95.7 | 0 / 108.8, 49.1 | tx, schematic |
+| driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
+| rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-The lane and delay figures come from one `signoff run signoff/petrel.toml` in `.ci/run` on a clean clone. The whole CI run took 1717 s of wall time on 8 cores. Each lane corner simulated 128 compared bits in 22 words (about 16 ns), and the tt_25c lane took 1315 CPU seconds including its delay sweep. The delay bench covers all 64 codes at each corner. The slicer, model and logic rows of the specification are not built yet.
+The lane, delay, model, transmitter and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds (the lane's from its waveforms analysed again after the comparison's longest shift became 32 bits); the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1612, 1425 and 1829 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 3400 to 3800 CPU seconds a corner) that it shares with the delay and model benches. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+
+Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
 ![eye at tt_25c](doc/eye_typical.png)
 
-Rows of the specification that are not met or not built yet are listed in signoff/pending, which CI prints.
-
 ## Set-up
 
-The project needs the tools on this machine's PATH (ngspice 45, xschem, Icarus Verilog, Python 3 with the packages in requirements.txt) and the ASAP7 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command that judges the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run signoff/petrel.toml` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
+The project needs the tools on this machine's PATH (ngspice 45, xschem, Icarus Verilog, Python 3 with the packages in requirements.txt, among them cocotb) and the ASAP7 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command that judges the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run signoff/petrel.toml` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
 
-Run the lane at the typical corner and write its eye plot to doc/eye_typical.png:
+Run the lane at the typical corner (the model, training on the RTL, then the transistor lane) and write its eye plot to doc/eye_typical.png:
 
     make lane
 
-Run the tests (pytest and the retimer bench):
+Run the tests (pytest, the retimer bench):
 
     make test
 
-`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests, and runs `signoff run` on the configuration in signoff/.
+`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests, and runs `signoff run` on the configuration in signoff/. The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text, so a sign-off run simulates each such deck once.
 
 ## Layout of the repository
 
@@ -59,9 +81,11 @@ Run the tests (pytest and the retimer bench):
 |---|---|
 | cells/ | xschem leaf cells, and the project's ASAP7 device symbols in cells/sym |
 | netlist/ | SPICE netlists written from the cells by tools/netlist.py (generated) |
-| spice/ | hand-written SPICE levels (ser8, tx_lane, rx_strobe, rx_lane) and the generated channel ladder |
-| petrel/ | Python: simulation runner, channel model and measurement code |
-| benches/ | the channel, delay and lane benches run by signoff, and the unit benches of the blocks |
-| rtl/, tb/ | the FIFO retimer in SystemVerilog and its Icarus bench |
-| doc/ | block datasheets, the design review table and notes on design failures |
+| spice/ | hand-written SPICE levels (ser8, tx_lane, rx_strobe, rx_lane, duty_det) and the generated channel ladder |
+| petrel/ | Python: simulation runner, channel model, mismatch seeds, measurement code and the training entry point |
+| model/ | the lane's model: pulse responses, front end, training emulation, statistical eye, latency and retimer |
+| benches/ | the benches run by signoff (channel, delay, tx, divider, slicer, lane) and the unit benches of the blocks |
+| rtl/, tb/ | petrel_tx, petrel_rx and their modules in SystemVerilog; the logic bench, the reset test and the retimer bench |
+| doc/ | block datasheets, the design review tables, plots and notes on design failures |
+| tests/ | pytest tests, test inputs (tests/cases) and deliberate test bugs (tests/faults) |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |

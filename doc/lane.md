@@ -16,13 +16,12 @@ rx_lane presents its word in wire order on q0 to q7 (slicer a's decisions on q0,
 
 ## Bench
 
-The bench runs at the corner given by signoff (or `--corner`) in five steps.
+The bench runs at the corner given by signoff (or `--corner`) in these steps.
 
-1. A delay sweep of the strobe path at the same corner, with the delay bench's deck, at codes 0, 8, 16, ..., 56 and 63. The delays between these codes are interpolated.
-2. A short run of tx_lane alone gives the first rising edge of clk_1g5 after reset and the bit grid on the wire.
-3. A short run of the predriver and driver into 50 and 100 ohm gives the driver's open-circuit high level, output resistance and 10 to 90% edge, which the aggressor sources copy.
-4. The delay code is the earliest one whose sampling instant (the strobe's delay plus the slicer's aperture) lies nearest the middle of the bit, taking the strobe as edge-aligned with the data. Trim codes are 0 and cal is low.
-5. The lane runs for 2 idle words, 16 words of PRBS7 (x^7 + x^6 + 1, seed 0x7F, 128 bits) and 4 tail words.
+1. The model bench's measurement at the same corner, with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector (petrel.mismatch.lane_seed), gives the lane's parameter set.
+2. petrel/train.py runs petrel_tx and petrel_rx in Icarus against that model from reset through training and returns the trim, delay, duty and slip codes. No code is chosen by the bench itself.
+3. Short runs give the transmitter's clock pin charges, the receiver's clock pin charges, the first rising edge of clk_1g5 after reset with the bit grid on the wire, and the driver's Thevenin figures for the aggressor sources.
+4. The lane runs with those codes for 2 idle words, 16 words of PRBS7 (x^7 + x^6 + 1, seed 0x7F, 128 bits) and 4 tail words, with the strobe two bits ahead of the data as petrel_tx sends it.
 
 The 6 GHz clock comes from a 50 ohm source with 15 ps edges (10 to 90%). The words reach d0 to d7 and s0 to s7 through 200 ohm with 10 ps edges, 150 ps after each rising edge of the transmitter's clk_1g5. The strobe serialiser gets zeros during the idle words and 10101010 after them, so the strobe starts low on a word boundary, and div_rst is released as the first strobe word is presented. Every supply ramps from zero over 100 ps under reset, and the transient starts from that state (`uic`), because the latches give the operating point no unique solution. Each aggressor carries its own PRBS7, shifted by 31 and 77 bits, from a PWL source with the driver's open-circuit level, output resistance and edge, on the same bit grid as the victim, into 51 ohm and 5 fF at the far end.
 
@@ -46,26 +45,24 @@ The eye is folded from the transistor waveform at the data lane's input node, ag
 
 ## Results
 
-All figures are from the schematic netlists, in one `signoff run signoff/petrel.toml` of `.ci/run` on a clean clone, where the three corners ran at once on an 8-core machine beside the delay bench. Each corner simulated 22 words (about 16 ns) and compared 128 bits. The eye plot below is from `python3 benches/lane.py --corner tt_25c` on the same netlists, before the delay code choice was corrected to the nearest code of its window (it then chose code 8, the figures below code 9, with the same eye).
+All figures are from the schematic netlists, from runs of `python3 benches/lane.py --corner C` on 2026-12-20 (the comparison taken again from the same waveforms with `--reuse` after its longest shift became 32 bits). Each corner simulated 22 words and compared 128 bits.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| bit errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height, mV | 229.8 | 228.2 | 223.2 |
-| eye width, UI | 0.927 | 0.884 | 0.936 |
-| delay code | 9 | 7 | 32 |
-| sampling phase from eye centre, UI | -0.006 | -0.065 | +0.007 |
-| reference, mV | 126.5 | 120.2 | 132.8 |
-| energy per bit, pJ | 0.208 | 0.169 | 0.260 |
-| CPU time, s | 1315 | 1496 | 1460 |
+| bit errors / bits compared | 0 / 128 | 31 / 128 | 0 / 128 |
+| eye height at the best phase, mV | 229.4 | 225.7 | 222.8 |
+| eye height at slicer a's and b's own instants, mV | 220.0, 225.1 | 202.9, 210.3 | 211.5, 211.8 |
+| eye width, UI | 0.933 | 0.827 | 0.938 |
+| model eye over the same bits, mV, and its error | 237.6, 3.56% | 233.5, 3.46% | 230.5, 3.45% |
+| trained trim a, trim b, delay, duty, slip | 3, 3, 31, 40, 2 | 3, 3, 39, 34, 4 | 2, 3, 35, 43, 1 |
+| training failure bits | 0 | 0 | 0 |
+| sampling phase of slicer a from the eye centre, UI | -0.080 | -0.131 | -0.033 |
+| spacing error at the slicer pins, mean and worst, ps | 3.37, 3.68 | 5.34, 5.61 | 1.93, 2.76 |
+| slowest clock edge at the slicer pins, ps | 8.5 | 12.4 | 6.4 |
+| driver current under reset, uA | 6.75 | 17.51 | 3.16 |
+| energy per bit, pJ | 0.231 | 0.191 | 0.289 |
+| CPU time of the lane's own runs, s | 1612 | 1425 | 1829 |
 
-| energy per bit, fJ | tt_25c | ss_125c | ff_m40c |
-|---|---|---|---|
-| transmitter data path (vdd) | 162.8 | 131.4 | 203.3 |
-| receiver data lane (vdd) | 16.2 | 13.3 | 20.9 |
-| transmitter strobe path and divider (vdds), whole | 195.6 | 166.1 | 236.9 |
-| receiver strobe path and divide-by-four (vdds), whole | 33.7 | 26.4 | 48.8 |
-
-The energy per bit counts the two data supplies whole and the two strobe supplies divided by eight. Most of the transmitter's data energy is the driver's current into the termination. The CPU times were measured with other simulations sharing the machine.
+At ss_125c 31 of the 128 bits are wrong although the eye at both slicers' own instants is over 200 mV. Every wrong bit equals the same slicer's decision from two bits earlier, so demux4 samples before the slicer's output has changed, and 29 of the 31 are taken on rx_div4's complementary phases. The lane buffer now delays the slicer clocks while rx_div4 stays on the spine. The spacing error at the slicer pins is over 3 ps at tt_25c and ss_125c, because the model's spacing comes from the delay bench's strobe, which enters the predriver with an exact half-period high time, and leaves out the duty error of the transmitter's own serialiser; the trained duty code therefore does not remove it. Both stand in the pending list.
 
 ![eye at tt_25c](eye_typical.png)

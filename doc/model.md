@@ -70,7 +70,7 @@ where F is FILL_EDGES of petrel_rx, read from the RTL, and T_ser runs to the str
 
 ## Training emulation
 
-`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest longest passing run that touches neither end. The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended, and takes (c0 + c1 + 1) / 2 rounded down. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result.
+`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest longest passing run that touches neither end. The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result.
 
 ## Statistical eye
 
@@ -107,47 +107,47 @@ A d outside the window, a write enable one edge early or late, a wake that does 
 
 ## Results
 
-The figures below come from `model.bench.run` at each corner on the schematic netlists as they stood in the working tree, with stand-ins for the block figures that the delay and slicer benches did not give yet. At ff_m40c the transmitter bench's pin run did not converge, so the clock pin charges of the serialisers that tx_lane does not simulate were taken at tt_25c. delay_ps was linear over the delay bench's recorded code 0 delay and range, spacing_vs_delay_ps was its recorded duty error at every code, spacing_ps over the duty code was taken as 0.3 ps a code, the detector offset as 0, and aperture_ps and trim_mv (linear between the measured ends) came from the slicer unit bench's recorded figures. The pulse responses, strobe crossing, levels, divider start and serialiser latency were simulated at each corner. The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12, and no bit was simulated for them.
+The figures below come from the model bench, `python3 -m model.bench --corner C` with SIGNOFF_CORNER set, run on 2026-12-20 on the schematic netlists (runs model2_tt_25c, model2_ss_125c and model2_ff_m40c, with the strobe path's and the wire's simulations of the first model runs at each corner reused through the run store). Every block figure was simulated at the corner: the pulse responses, strobe crossing, levels, divider start and serialiser latency by the model bench itself, the strobe path's 64 delays, the spacing over the duty and delay codes and the detector offset by the delay bench's `block_figures`, and the aperture and the trim DAC's 64 thresholds by the slicer bench's. The part is the nominal one (no mismatch seed). The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12; no bit was simulated for them. The parameter sets are committed as tests/cases/model_*.json, which the logic bench reads.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | latency errors, cases of 99 | 0 | 0 | 0 |
 | wake errors, words | 0 | 0 | 0 |
-| timing margin at 1e-12, UI | 0.669 | 0.660 | 0.673 |
-| eye height at 1e-12, mV | 223.3 | 213.3 | 206.0 |
+| timing margin at 1e-12, UI | 0.641 | 0.636 | 0.656 |
+| eye height at 1e-12, mV | 223.0 | 213.2 | 205.7 |
 | eye width at 1e-12, UI | 0.688 | 0.683 | 0.692 |
-| path latency d, word cycles | 2.575 | 2.624 | 2.524 |
-| trained delay code | 35 | 29 | 31 |
-| duty error after trim (stand-in spacing), ps | 0.04 | 0.12 | 2.524UTY |
+| path latency d, word cycles | 1.910 | 2.023 (over 2) | 1.851 |
+| trained delay code, duty code | 32, 38 | 39, 30 | 35, 41 |
+| trained trim codes a, b | 1, 1 | 1, 1 | 1, 1 |
+| spacing error after the duty trim, ps | 0.18 | 0.15 | 0.54 |
 | strobe_ps | 61.3 | 70.0 | 55.5 |
-| serialiser latency T_ser, ps | 1383.9 | 1338.2 | 1413.0 |
-| rx_div4 start: clk edge, delay in ps | 2, 44.6 | 2, 65.0 | 2.524IV |
+| serialiser latency T_ser, to the first strobe launch, ps | 396.4 | 353.1 | 423.8 |
+| rx_div4 start: clk edge, delay in ps | 2, 56.4 | 2, 81.7 | 2, 41.0 |
 | static high level, mV | 261.4 | 255.0 | 263.2 |
 | reference, mV | 126.5 | 120.2 | 132.8 |
 | pulse peak, mV | 247.7 | 246.8 | 243.2 |
 | pulse area, mV | 249.6 | 250.5 | 244.5 |
-| aggressor peak at the victim, mV | 12.4 | 13.9 | 11.4 |
-| CPU time of the runs, s | 322 | 262 | 261 |
+| aggressor peak at the victim, mV | 12.4 | 13.9 | 11.5 |
+| slicer aperture, ps | 10.5 | 12.8 | 8.2 |
+| strobe delay range, largest step, ps | 187.1, 7.46 | 223.9, 7.48 | 157.3, 4.90 |
+| largest trim step, mV | 2.17 | 1.95 | 2.65 |
+| detector offset, ps | 0.00 | -0.45 | 0.30 |
+| share of parts beyond the trim range | 1.8e-5 | 5.1e-5 | 1.8e-6 |
 
 The pulse area (the sum of the victim's cursors) falls about 12 mV short of the static high level at tt_25c. About 5 mV of that is the wire's slow approach to its DC level, which goes on beyond the 1.2 ns window, and the rest is the pulse coming out narrower than a UI through the driver. A long run of ones therefore sits a few millivolts lower in the model than on the wire, which lowers the model's levels of both symbols alike and leaves the eye height nearly unchanged.
 
-d lies inside the retimer's window at every corner of that run, but above the 2 word cycles that the specification allows for serialiser, wire and deserialiser, because the serialiser took T_ser, about one word cycle, from the word-clock edge to the first bit. Since then m1 to m4 take the logic's bits on the falling edge of clk_1g5 with no retime stage before them, m5 and m6 sample on c3b, and the strobe runs two bits ahead of the data (Transmitter, section Serialiser, and Logic, section Transmitter). model.latency gives the figures below for that design, from serialiser_delay, divider_start and strobe_crossing on the schematic netlists at each corner. The strobe delay is the delay bench's line (172 + 3.0 code ps at tt_25c, 254 + 3.6 code at ss_125c, 121 + 2.5 code at ff_m40c) at the codes that model.training chose with it on the parameter sets above. The model bench itself was not run for them.
+d lies inside the retimer's window (1.15 to 2.85 word cycles) at every corner, so no latency case fails, but at ss_125c it is 0.023 word cycle over the two word cycles that the specification allows for serialiser, wire and deserialiser. The strobe path's duty trim and lane buffer add about 130 ps at code 0 there, so the sampling instant of the earliest whole eye needs one strobe period more of delay than with the line alone (design failure note: path latency above two word cycles).
 
-| figure | tt_25c | ss_125c | ff_m40c |
+The model and the transistors are compared on the same bits in the lane bench, which prints both eyes (see the lane's results in the README).
+
+| eye over the lane's 144 bits, lane seed 1 | model, mV | transistors, mV | error |
 |---|---|---|---|
-| serialiser latency T_ser, to the first strobe launch, ps | 396.4 | 353.1 | 423.8 |
-| trained delay code, strobe delay in ps | 35, 277.0 | 29, 358.4 | 30, 196.0 |
-| rx_div4 start: clk edge, delay in ps | 2, 56.4 | 2, 81.6 | 2, 41.0 |
-| path latency d, word cycles | 1.843 | 1.897 | 1.787 |
+| height at tt_25c | 237.6 | 229.4 | 3.56% |
+| height at ss_125c | 233.5 | 225.7 | 3.46% |
+| height at ff_m40c | 230.5 | 222.8 | 3.45% |
 
-The agreement eye over the lane bench's 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits) with the sets above is 237.6, 234.1 and 230.7 mV high and 0.929, 0.924 and 0.932 UI wide at tt_25c, ss_125c and ff_m40c. The transistor column of the comparison is filled in by the lane bench, which prints both eyes.
-
-| eye over the lane's bits | model | transistors |
-|---|---|---|
-| height at tt_25c, mV | 237.6 | from the lane bench |
-| height at ss_125c, mV | 234.1 | from the lane bench |
-| height at ff_m40c, mV | 230.7 | from the lane bench |
+The transistor column is the lane bench's eye at the slicer input at the best phase over the same 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits), from the lane runs of 2026-12-20. The model's eye is 8 mV higher than the transistors' at every corner; the cause has not been traced.
 
 ## Not done
 
-The strobe path's and the slicer's block figures at each corner (delay over 64 codes, spacing over the duty and delay codes, the detector offset, aperture, the trim DAC and the raw offsets) were not measured by this bench, because the delay and slicer benches' `block_figures` did not exist yet. The model's wire figures do not depend on them. The drift of supply and temperature after training that the kept codes tolerate has not been computed.
+The drift of supply and temperature after training that the kept codes tolerate has not been computed.

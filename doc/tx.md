@@ -106,54 +106,33 @@ The bits at every driver output are read at one sampling phase for all nine, the
 |---|---|---|---|
 | bits compared at the nine driver outputs (4 words each) | 288 | 288 | 288 |
 | wrong bits over the nine outputs | 0 | 0 | 0 |
-| spread of the nine outputs' sampling phases (ps) | 0.5 | 0.8 | 0.5 |
-| narrowest error-free sampling window (ps of 83.3) | 76.5 | 76.0 | 78.0 |
-| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 1431 | 1399 | 1451 |
-| ser_retime to m1 ... m4, setup, hold (ps) | 315, 346 | 306, 352 | 321, 342 |
-| m1 ... m4 to m5, m6, setup, hold (ps) | 248.7, 77.2 | 213.0, 109.8 | 272.3, 56.6 |
-| m5, m6 to m7, setup, hold (ps) | 87.8, 67.5 | 55.0, 95.5 | 108.8, 49.0 |
-| driver supply current under reset, nine drivers (uA) | 7.09 | 68.80 | 0.69 |
+| spread of the nine outputs' sampling phases (ps) | 0.75 | 0.75 | 0.5 |
+| narrowest error-free sampling window (ps of 83.3) | 77.0 | 76.0 | 77.5 |
+| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 597 | 565 | 617 |
+| m1 ... m4 to m5, m6 on l3b, setup, hold (ps) | 94.4, 231.7 | 63.2, 258.6 | 114.9, 214.1 |
+| m5, m6 to m7 on l6, setup, hold (ps) | 88.0, 67.5 | 55.1, 95.7 | 108.8, 49.1 |
+| driver supply current under reset, nine drivers (uA) | 7.09 | 68.78 | 0.69 |
 | highest wire level under reset (mV) | 0.02 | 0.24 | 0.00 |
-| slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 17.7, 24.6, 24.7 | 29.7, 38.8, 40.2 | 10.9, 16.6, 16.4 |
-| slowest 10-90% edge at the serialiser pins, l6, l3, l15 (ps) | 8.4, 12.7, 14.0 | 13.1, 18.9, 21.0 | 5.9, 9.8, 10.0 |
-| clock pin charge per volt of one serialiser, l6, l3, l15 (fF) | 0.62, 1.14, 3.57 | 0.57, 1.08, 3.22 | 0.72, 1.27, 4.11 |
-| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 11.1 | 10.4 | 13.1 |
+| slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 17.7, 24.6, 25.7 | 29.7, 38.9, 40.4 | 10.9, 16.6, 17.4 |
+| slowest 10-90% edge at the serialiser pins, l6, l3, l15 (ps) | 8.5, 12.4, 10.8 | 13.2, 18.6, 16.6 | 6.0, 9.6, 7.6 |
+| clock pin charge per volt of one serialiser, l6, l3, l15 (fF) | 0.65, 1.03, 2.00 | 0.59, 1.01, 1.81 | 0.75, 1.16, 2.31 |
+| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 13.2 | 11.9 | 15.6 |
 
-The figures are from the schematic netlists with estimated wire load, run by `SIGNOFF_CORNER=<corner> python3 benches/tx.py` with a maximum step of 3 ps, 288 bits at each corner. A run took 605 s of CPU time at tt_25c and 542 s at ss_125c. The energy figure counts everything on vdd in the bench, that is the divider, the nine phase buffers, the nine serialisers and the nine predrivers, per bit of the eight data wires between the launches of the second and the last word, and leaves out the drivers and the bench clock.
+The figures are from the schematic netlists with estimated wire load, run by `SIGNOFF_CORNER=<corner> python3 benches/tx.py` on 2026-12-20, 288 bits at each corner, with the serialiser whose m1 to m4 take the logic's bits on the falling edge of clk_1g5. The logic's own hand-off to m1 to m4 is set by the bench's sources, which change 150 ps after each rising edge of clk_1g5. The energy figure counts everything on vdd in the bench, that is the divider, the nine phase buffers, the nine serialisers and the nine predrivers, per bit of the eight data wires between the launches of the second and the last word, and leaves out the drivers and the bench clock.
 
-The table above was measured with the earlier serialiser, in which ser_retime took the word on the rising edge of l15, m1 to m4 sampled on l15b and m5 and m6 on l3. The present serialiser was run at two corners by the same bench with its hand-off table changed to the present stages, m1 ... m4 to m5, m6 on l3b and m5, m6 to m7 on l6. The logic's own hand-off to m1 ... m4 is set by the bench's sources, which change 150 ps after each rising edge of clk_1g5. At ff_m40c the main run stops with "timestep too small" at 1.806 ns with a maximum step of 3 ps, so that corner was run with 2.5 ps.
-
-| figure | ss_125c | ff_m40c |
-|---|---|---|
-| maximum step (ps) | 3 | 2.5 |
-| bits compared at the nine driver outputs, wrong bits | 288, 0 | 288, 0 |
-| spread of the nine outputs' sampling phases (ps) | 1.0 | 0.5 |
-| narrowest error-free sampling window (ps of 83.3) | 75.5 | 77.5 |
-| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 565 | 617 |
-| m1 ... m4 to m5, m6, setup, hold (ps) | 63.1, 258.8 | 114.9, 214.1 |
-| m5, m6 to m7, setup, hold (ps) | 55.0, 95.9 | 108.8, 49.1 |
-| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 11.9 | 15.6 |
-
-The run was repeated at the crossed corners of the specification's ranges with the same command.
+The run was repeated at the crossed corners of the specification's ranges with the same command before the retime stage was taken out of the serialiser (ser_retime then took the word on the rising edge of l15, m1 to m4 sampled on l15b, and m5 and m6 on l3). It has not been repeated with the present serialiser.
 
 | figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
 |---|---|---|---|---|
 | bits compared at the nine driver outputs (4 words each) | 288 | 288 | 288 | 288 |
 | wrong bits over the nine outputs | 0 | 0 | 0 | 0 |
-| spread of the nine outputs' sampling phases (ps) | 0.5 | 0.5 | 1.2 | 0.5 |
 | narrowest error-free sampling window (ps of 83.3) | 76.0 | 77.5 | 76.0 | 77.0 |
-| latency, clk_1g5 edge to the start of d0 at the driver output (ps) | 1413 | 1434 | 1411 | 1446 |
-| ser_retime to m1 ... m4, setup, hold (ps) | 310, 349 | 317, 345 | 311, 349 | 319, 343 |
 | m1 ... m4 to m5, m6, setup, hold (ps) | 229.9, 94.9 | 252.0, 75.0 | 223.5, 100.9 | 267.3, 60.0 |
 | m5, m6 to m7, setup, hold (ps) | 70.3, 83.2 | 89.9, 65.1 | 63.1, 87.3 | 105.2, 53.4 |
 | driver supply current under reset, nine drivers (uA) | 0.22 | 158.50 | 68.90 | 0.69 |
-| highest wire level under reset (mV) | 0.00 | 0.38 | 0.19 | 0.00 |
 | slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 23.2, 29.8, 29.5 | 15.8, 23.9, 24.2 | 23.7, 33.7, 34.7 | 13.7, 18.8, 18.8 |
-| slowest 10-90% edge at the serialiser pins, l6, l3, l15 (ps) | 9.6, 14.3, 15.9 | 8.5, 13.4, 14.3 | 11.8, 17.8, 19.6 | 6.3, 10.2, 10.6 |
-| clock pin charge per volt of one serialiser, l6, l3, l15 (fF) | 0.54, 1.04, 3.14 | 0.71, 1.28, 4.02 | 0.56, 1.07, 3.20 | 0.72, 1.27, 4.13 |
-| divider, phase buffers, serialisers and predrivers from vdd, per data bit (fJ) | 9.6 | 10.8 | 9.2 | 14.1 |
 
-Every crossed corner passes. The highest driver current under reset, 158.5 uA for the nine drivers at x_ff_125c_low, is the leakage of the off slvt pull-ups at the fast, hot corner.
+Every crossed corner passed. The highest driver current under reset, 158.5 uA for the nine drivers at x_ff_125c_low, is the leakage of the off slvt pull-ups at the fast, hot corner.
 
 ## Using tx_lane in a deck
 
@@ -193,7 +172,7 @@ The figures in this section were measured before the phase buffers, the spine wi
 
 The lane figures come from `python3 benches/tx_unit.py lane --corner <corner>`, the DC levels and output resistances from `python3 benches/tx_unit.py driver --corner <corner>`. The ff_m40c lane was run before the bench found the clk_1g5 edge from a run of the divider. Its words were placed 200 ps after a rising edge of the bench clock, which put them 63 ps after the rising edge of clk_1g5. The ff_m40c strobe offset is the printed offset taken modulo 2 UI. Energy is averaged over 20 words of PRBS7 and excludes the bench clock and the logic stand-in. The driver output edges are longer than the far-end edges, because the 24 ohm of the wire leaves a tail on the near-end step that settles over a round trip of the line.
 
-The divider was measured at ss_125c with the design load of nine serialisers as capacitors (`python3 benches/tx_unit.py div --corner ss_125c`). ser_retime was measured at ss_125c on the divider's c15 and c15b, with 20 fF on c15 and a ser_mux2 after q (`python3 benches/tx_unit.py retime --corner ss_125c`).
+The divider was measured at ss_125c with the design load of nine serialisers as capacitors (`python3 benches/tx_unit.py div --corner ss_125c`).
 
 | figure at ss_125c | value |
 |---|---|
@@ -203,11 +182,9 @@ The divider was measured at ss_125c with the design load of nine serialisers as 
 | slowest 10-90% edge, c3 and c3b (ps) | 36.5 |
 | slowest 10-90% edge, c15 and c15b (ps) | 61.3 |
 | largest skew between c6, c3, c15 and their complements (ps) | 1.2, 10.3, 20.1 |
-| ser_retime setup, hold, on c15 (ps) | 55, 0 or less |
-| capture window for the logic, period less setup and hold (ps) | 612 |
 
-The divider still divides correctly with clk at 7.8 GHz, 30% above its rate. The setup of ser_retime is measured to the rising edge of c15 as the shortest lead of the data that delays q by no more than 5 ps. The setup is long, and the clock-to-q delay is 21 ps for a rising q and about 0 ps for a falling q, because c15b leads c15 in that bench and closes the master and opens the slave early. Hold was checked down to 0 ps of lag only.
+The divider still divides correctly with clk at 7.8 GHz, 30% above its rate.
 
 ## Not yet covered
 
-The transmitter bench runs four words through each serialiser at 12 Gb/s, and ngspice adds no device noise, so it shows no bit error rate. The drivers in that bench see 50 ohm, not the channel. The spine is a capacitance of 16 fF a phase with no resistance, and each phase buffer sits at the same point on it. The lane unit runs of `benches/tx_unit.py` (lane, divider and retime modes) were not repeated with the new cells. The retime mode measures ser_retime, which ser8 no longer holds, and no bench in the repository measures the capture window of the input latches of m1 to m4 for the logic. The transmitter bench's main run at ff_m40c needs a maximum step of 2.5 ps with the present serialiser.
+The transmitter bench runs four words through each serialiser at 12 Gb/s, and ngspice adds no device noise, so it shows no bit error rate. The drivers in that bench see 50 ohm, not the channel. The spine is a capacitance of 16 fF a phase with no resistance, and each phase buffer sits at the same point on it. The lane unit runs of `benches/tx_unit.py` (lane and divider modes) were not repeated with the new cells, and no bench in the repository measures the capture window of the input latches of m1 to m4 for the logic.

@@ -18,3 +18,5 @@ Attempt 2 took the whole wait of the retime stage out. The input latches of m1 t
 Attempt 3 moved the strobe two bits ahead of the data. The write tick counts strobe edges, so it comes two UI sooner, and the slip falls by two. This holds while the trained delay samples at least two bits after the strobe edge's own bit, which it does at all three corners (slips 1, 2 and 0 in the logic bench). At ff_m40c the delay codes 0 to 13 sample only one bit after, and a word would then be written one word late, so a DELAY override must keep above them. The logic bench passed with no failed check, no latency case and no wake error out of 99, the reset test, the retimer bench and pytest passed. The serialiser is that of attempt 2, so its transmitter bench figures hold. In attempt 3 T_ser runs to the strobe's first launch, which leads the word's first bit by two UI.
 
 With attempt 3, d is at most 1.90 word cycles, 0.10 under the bound at ss_125c, the slowest corner. These figures come from model.latency alone. The model bench, the lane bench and the delay and slicer benches were not run with the change.
+
+The model bench, run on 2026-12-20 with the strobe path that has the duty trim after the delay line and a clock buffer in each lane, gives d = 1.910, 2.023 and 1.851 word cycles at tt_25c, ss_125c and ff_m40c. The trim and the buffer add about 130 ps at code 0 at ss_125c (381 ps against 254 ps for the line alone), so the earliest whole eye that the trainer finds there lies one strobe period later, at code 39 (about 520 ps), and d rose by about 0.125 word cycle. The bound is missed by 0.023 word cycle at ss_125c, and the row stays in the pending list at that figure after three recorded attempts.
