@@ -85,3 +85,10 @@ def test_outputs_of_an_earlier_run_do_not_count(fake, tmp_path):
     (tmp_path / "a" / "wave.txt").write_text("edited\n")
     spice.run(text, tmp_path / "a", "s", shared=True)
     assert len(fake) == 1
+
+
+def test_comments_do_not_count(fake, tmp_path):
+    spice.run(deck(), tmp_path / "a", "s", shared=True)
+    spice.run("* the cells of another bench\n" + deck().replace("* test", "* other title"), tmp_path / "b", "s",
+              shared=True)
+    assert len(fake) == 1
