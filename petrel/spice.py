@@ -134,11 +134,11 @@ def deck_key(deck, folder):
 
 
 def reachable_text(deck):
-    """The deck's top level and the subcircuits reached from its instances, without comments,
-    which differ between the benches' netlists but never change a simulation."""
+    """The deck's top level and the subcircuits reached from its instances, without comments and
+    blank lines, which differ between the benches' netlists but never change a simulation."""
     blocks, top, current = {}, [], None
     for line in deck.splitlines():
-        if line.lstrip().startswith("*"):
+        if not line.strip() or line.lstrip().startswith("*"):
             continue
         word = line.split()[0].lower() if line.split() else ""
         if word == ".subckt":

@@ -89,6 +89,6 @@ def test_outputs_of_an_earlier_run_do_not_count(fake, tmp_path):
 
 def test_comments_do_not_count(fake, tmp_path):
     spice.run(deck(), tmp_path / "a", "s", shared=True)
-    spice.run("* the cells of another bench\n" + deck().replace("* test", "* other title"), tmp_path / "b", "s",
+    spice.run("* the cells of another bench\n\n" + deck().replace("* test", "* other title"), tmp_path / "b", "s",
               shared=True)
     assert len(fake) == 1
