@@ -194,13 +194,13 @@ def divider_deck(corner, pins):
     return deck, stop
 
 
-def divider_start(corner, folder, simulate=True, pins=None):
+def divider_start(corner, folder, simulate=True):
     """(j0, T_div): the clk rising edge after which clk_1g5 first rises, and the delay from it in ps."""
     folder = pathlib.Path(folder) / "divider"
     vdd = spice.CORNERS[corner]["vdd"]
     stop = DIVIDER_START + DIVIDER_PERIODS * STROBE_PERIOD
     if simulate:
-        deck, stop = divider_deck(corner, pins or demux_pins(corner, folder))
+        deck, stop = divider_deck(corner, demux_pins(corner, folder))
         spice.run(deck, folder, "div", shared=True)
     waves = spice.read_wrdata(folder / "div.txt", ["clk", "clk_1g5"])
     spice.check_end(waves, stop)

@@ -134,13 +134,20 @@ def deck_key(deck, folder):
 
 
 def reachable_text(deck):
-    """The deck's top level and the subcircuits reached from its instances, without comments and
-    blank lines, which differ between the benches' netlists but never change a simulation."""
-    blocks, top, current = {}, [], None
+    """The deck's top level and the subcircuits reached from its instances, with continuation
+    lines joined, and without comments and blank lines, which differ between the benches'
+    netlists but never change a simulation."""
+    lines = []
     for line in deck.splitlines():
         if not line.strip() or line.lstrip().startswith("*"):
             continue
-        word = line.split()[0].lower() if line.split() else ""
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    blocks, top, current = {}, [], None
+    for line in lines:
+        word = line.split()[0].lower()
         if word == ".subckt":
             current = line.split()[1].lower()
             blocks[current] = [line]

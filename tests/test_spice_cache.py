@@ -92,3 +92,10 @@ def test_comments_do_not_count(fake, tmp_path):
     spice.run("* the cells of another bench\n\n" + deck().replace("* test", "* other title"), tmp_path / "b", "s",
               shared=True)
     assert len(fake) == 1
+
+
+def test_a_cell_named_on_a_continuation_line_counts(fake, tmp_path):
+    split = deck().replace("Xi in out vdd 0 inv", "Xi in out\n+ vdd 0 inv")
+    spice.run(split, tmp_path / "a", "s", shared=True)
+    spice.run(split.replace("nfin=1", "nfin=2"), tmp_path / "b", "s", shared=True)
+    assert len(fake) == 2
