@@ -63,32 +63,32 @@ The four stages q0 to q3 have sixteen states, of which the eight of the count (0
 | illegal states not recovered within 8 strobe edges | 0 | 0 | 0 |
 | most strobe edges to recover | 5 | 5 | 5 |
 | cleared divider, states out of the count over 24 edges | 0 | 0 | 0 |
-| slowest 10-90% phase edge on the spine (ps) | 19.8 | 34.0 | 12.1 |
+| slowest 10-90% phase edge on the spine (ps) | 21.2 | 35.8 | 13.3 |
 | demux4 clock pin charge per volt (fF) | 0.237 | 0.211 | 0.279 |
 
-The figures are from the schematic netlists, run by `SIGNOFF_CORNER=<corner> python3 benches/divider.py`, about 2.5 CPU minutes at each corner. The same divider without the correcting term, run by the same bench at tt_25c, recovered from none of the eight illegal states within 24 edges, and its 8-fin outputs gave 63 ps phase edges on the spine.
+The figures are from the schematic netlists, run by `SIGNOFF_CORNER=<corner> python3 benches/divider.py` on 2026-12-20 with the 4-fin buffer inputs and the lvt correcting gate, about 2.5 CPU minutes at each corner. The same divider without the correcting term, run by the same bench at tt_25c, recovered from none of the eight illegal states within 24 edges, and its 8-fin outputs gave 63 ps phase edges on the spine.
 
-The bench was also run once at the crossed corners of the specification's ranges with the same command.
+The bench was also run once at the crossed corners of the specification's ranges with the same command, on 2026-12-20 with the present divider.
 
 | figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
 |---|---|---|---|---|
 | illegal states not recovered within 8 strobe edges | 0 | 0 | 0 | 0 |
 | most strobe edges to recover | 5 | 5 | 5 | 5 |
-| slowest 10-90% phase edge on the spine (ps) | 26.0 | 16.8 | 25.3 | 16.0 |
+| slowest 10-90% phase edge on the spine (ps) | 27.4 | 18.4 | 27.2 | 17.1 |
 
 ## Timing
 
-The rising phase outputs follow the strobe edge by 31 to 47 ps at typical. A sample phase therefore rises 115 to 130 ps after the edge on which its slicer decided, a little later than the middle of the slicer's hold (108 ps for a slicer that changes 25 ps after its edge), so the hold side of the sample is the smaller one. The complement phases come from the multiplexer node through two inverters and the true phases through three, which makes the true phases the later ones. The divider's multiplexers and output stages and the clock inverters of the sample flip-flops are lvt to keep this delay short.
+The rising phase outputs follow the strobe edge by 33 to 42 ps at typical in the unit testbench. A sample phase therefore rises 116 to 126 ps after the edge on which its slicer decided, a little later than the middle of the slicer's hold (108 ps for a slicer that changes 25 ps after its edge), so the hold side of the sample is the smaller one. The complement phases come from the multiplexer node through two inverters and the true phases through three, which makes the true phases the later ones. The divider's multiplexers and output stages and the clock inverters of the sample flip-flops are lvt to keep this delay short. The same delay sets the ring's own loop: a stage must settle within one strobe edge into the next stage's latch, and for the first stage through the correcting gate, on the shorter of the two half periods of the spine, which the duty trim does not set.
 
 Demux A and demux B update one strobe edge apart, so the eight outputs of a lane share a valid window of seven strobe edges (583 ps). The rising edge of clk_1g5 falls about 206 ps after the last change of that window at typical, which leaves room for the insertion delay of the logic's clock tree on the hold side.
 
 ## Loads and sizing
 
-Each phase output is a 28-fin lvt inverter behind an 8-fin one, sized for the spine wire that carries the phase across the eight lanes (0.2 fF/um over 80 um, 16 fF a phase), up to 16 demux4 clock pins and the 0.15 fF net estimate of each pin. Every demux4 clock pin is one 2-fin lvt inverter, whose switching charge gives 0.24 fF at typical. In the eight-lane receiver ph0 and ph1 each drive 16 pins (one pin of each demux4), and the other six phases drive 8 pins. clk_1g5 is an 8-fin inverter for the root of the logic's clock tree, represented by 5 fF. Each demux4 output is loaded with 2 fF for a flip-flop input of the logic and its wire.
+Each phase output is a 28-fin lvt inverter behind a 4-fin one, sized for the spine wire that carries the phase across the eight lanes (0.2 fF/um over 80 um, 16 fF a phase), up to 16 demux4 clock pins and the 0.15 fF net estimate of each pin. The 4-fin first inverter keeps the ring's multiplexer and stage nodes light: with 8 fins there, the loop from a strobe edge through the correcting AOI21 into the first stage took about 81 ps at ss_125c, longer than the 77.9 ps between a clkb and the next clk edge on the lane's spine, and the ring skipped an edge (design failure note: divide-by-four skipped an edge at the slow corner). The AOI21 is lvt for the same loop. Every demux4 clock pin is one 2-fin lvt inverter, whose switching charge gives 0.24 fF at typical. In the eight-lane receiver ph0 and ph1 each drive 16 pins (one pin of each demux4), and the other six phases drive 8 pins. clk_1g5 is an 8-fin inverter for the root of the logic's clock tree, represented by 5 fF. Each demux4 output is loaded with 2 fF for a flip-flop input of the logic and its wire.
 
 ## Simulated results
 
-The figures below come from the schematic netlists, run by `python3 benches/demux_unit.py CORNER` with the netlists from `make netlists`. The testbench drives clk and clkb from 50 ohm sources with 15 ps edges (10 to 90%), asserts rst with the strobe stopped low, runs 24 strobe edges with data, stops the strobe low, asserts and releases rst again, and then runs 144 strobe edges. Two inverter stand-ins for the slicers (2 fins, driven by 15 ps PWL edges) change about 25 ps after their strobe edges and carry PRBS7 (x^7 + x^6 + 1, all-ones seed) across both slicers in wire order. Each phase output carries the real demux4 pins of the testbench, capacitors for the rest of its 16 pins at the pin charge measured at the same corner, and the wire allowance. The last decisions of the first burst that demux A samples are not all zero and stay in its sample flip-flops when the strobe stops, so the cleared word after the second reset shows that rst clears the demux. Seventeen words (136 bits) are then compared with the bits sent. The table was run again at the three corners after rx_div4 gained its correcting term and its larger output stages. The later true phases of that change cost about 6 ps of the sample hold at every corner.
+The figures below come from the schematic netlists, run by `python3 benches/demux_unit.py CORNER` with the netlists from `make netlists`. The testbench drives clk and clkb from 50 ohm sources with 15 ps edges (10 to 90%), asserts rst with the strobe stopped low, runs 24 strobe edges with data, stops the strobe low, asserts and releases rst again, and then runs 144 strobe edges. Two inverter stand-ins for the slicers (2 fins, driven by 15 ps PWL edges) change about 25 ps after their strobe edges and carry PRBS7 (x^7 + x^6 + 1, all-ones seed) across both slicers in wire order. Each phase output carries the real demux4 pins of the testbench, capacitors for the rest of its 16 pins at the pin charge measured at the same corner, and the wire allowance. The last decisions of the first burst that demux A samples are not all zero and stay in its sample flip-flops when the strobe stops, so the cleared word after the second reset shows that rst clears the demux. Seventeen words (136 bits) are then compared with the bits sent. The table was last run on 2026-12-20 at the three corners, after the first inverters of rx_div4's phase buffers went from 8 to 4 fins and its correcting gate to lvt. The stand-ins change about 25 ps after the edge, faster than the real slicers (36 to 43 ps at ss_125c in the lane), so the lane bench is the check of the sample setup with the real slicers and the lane's spine.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
@@ -96,12 +96,12 @@ The figures below come from the schematic netlists, run by `python3 benches/demu
 | bit errors | 0 | 0 | 0 |
 | bits of the cleared word not cleared | 0 | 0 | 0 |
 | slicer stand-in delay, ps | 25.1 | 27.7 | 23.2 |
-| strobe edge to rising phase, ps | 31.2 to 46.8 | 42.4 to 63.3 | 24.3 to 36.8 |
-| shared output window at the logic, ps | 582.9 | 583.7 | 582.6 |
-| last output change to rising clk_1g5, ps | 216.1 | 201.0 | 225.2 |
-| rising clk_1g5 to next output change, ps | 366.6 | 382.3 | 357.3 |
-| slicer change to sample phase, smallest, ps | 88.4 | 95.8 | 83.8 |
-| sample phase to next slicer change, smallest, ps | 60.7 | 46.4 | 69.2 |
+| strobe edge to rising phase, ps | 32.7 to 42.3 | 43.8 to 56.4 | 25.8 to 33.5 |
+| shared output window at the logic, ps | 583.1 | 583.7 | 582.7 |
+| last output change to rising clk_1g5, ps | 212.0 | 195.9 | 222.1 |
+| rising clk_1g5 to next output change, ps | 370.9 | 387.4 | 360.5 |
+| slicer change to sample phase, smallest, ps | 89.9 | 97.2 | 85.3 |
+| sample phase to next slicer change, smallest, ps | 65.2 | 53.3 | 72.5 |
 | demux4 clock pin charge per volt, fF | 0.237 | 0.211 | 0.279 |
 
 The timing figures are measured at the pins at half the supply, over the compared words. The sample figures refer to the phase pin, so the two inverters inside demux4 take part of the hold side.
@@ -109,7 +109,7 @@ The timing figures are measured at the pins at half the supply, over the compare
 | energy at tt_25c | fJ/bit |
 |---|---|
 | two demux4 of a lane (per bit of the lane) | 1.84 |
-| rx_div4 with its sixteen-pin loads (per bit of all eight lanes) | 1.05 |
+| rx_div4 with its sixteen-pin loads (per bit of all eight lanes) | 1.01 |
 | charge into the clk and clkb pins of rx_div4, at the supply (per bit of all eight lanes) | 0.10 |
 
 The energies are averaged over 14 periods of clk_1g5 in the second burst. Together they stay far below the 50 fJ/bit that the architecture (section Budgets) allows for the demux and divide-by-four.
