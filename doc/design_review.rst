@@ -124,8 +124,8 @@ Findings of the first transistor lane
    * - L3
      - The strobe duty row was measured with an ideal strobe at typed-in levels, 2.2 ps, while the lane with the real strobe gave 13.6 ps at ss_125c.
      - major
-     - The delay bench drives the path from tx_predriver, tx_driver and the strobe wire; the model bench judges the spacing after trim on that strobe, and the lane bench prints it at the slicer pins.
-     - model bench row strobe_duty and lane bench row strobe_duty_lane at three corners.
+     - The delay bench drives the path from tx_predriver, tx_driver and the strobe wire. The model adds the duty error of petrel_tx's own serialiser, measured in its transmitter run, to the spacing, so the trained duty code removes it, and judges the spacing after trim. The lane bench prints the spacing at the slicer pins.
+     - model bench rows strobe_duty and duty_headroom and lane bench row strobe_duty_lane at three corners; fault_circuit_model (a weak serialiser output that uses up the trim's range).
    * - L4
      - At ss_125c the aggressor edges were taken during the supply ramp, the PWL points were not increasing, and 162 ngspice warnings passed.
      - major

@@ -76,6 +76,9 @@ def run(corner, folder, seed=None, providers=None):
         measured.update(block_figures(name, provider, corner, folder / name, seed))
 
     low_mv = pulse.pop("low_mv")
+    serialiser_ps = latency.serialiser_delay(corner, folder, strobe_ps, levels["ref_mv"])
+    # the delay bench's strobe enters the driver with an exact half period high
+    tx_duty_ps = latency.transmitter_strobe_high_ps(folder, levels["ref_mv"]) - blocks.strobe_high_ps(folder)
     values = {
         "generated_by": command(corner, seed),
         "corner": corner,
@@ -85,6 +88,7 @@ def run(corner, folder, seed=None, providers=None):
         "ref_mv": round(levels["ref_mv"], 3),
         "pulse": pulse,
         "strobe_ps": round(strobe_ps, 3),
+        "tx_duty_ps": round(tx_duty_ps, 3),
         "latency_words": 1.0,
         "jitter_rms_ps": JITTER_RMS_PS,
         "offset_sigma_mv": OFFSET_SIGMA_MV,
@@ -95,12 +99,12 @@ def run(corner, folder, seed=None, providers=None):
     # codes as the trainer would set them
     front = FrontEnd(values)
     trained = training.train(front)
-    if trained["failures"]:
-        raise BenchError(f"training on the model failed: {trained['failures']}")
+    # a failed search sets its failure bit and training goes on with its end code (R5)
+    if trained["dly"] is None:
+        raise BenchError("training on the model found no delay window in the first sweep")
     code, duty = trained["dly"], trained["duty"]
     duty_error = abs(front.spacing_ps(code, duty))
 
-    serialiser_ps = latency.serialiser_delay(corner, folder, strobe_ps, levels["ref_mv"])
     words = latency.latency_words(serialiser_ps, strobe_ps, values["delay_ps"][code], first_edge, divider_ps)
     values["latency_words"] = round(words, 4)
     values = parameter_set.validate(values)
@@ -117,11 +121,14 @@ def run(corner, folder, seed=None, providers=None):
         "eye_width_1e12_ui": eye.width_ui,
         "latency_words": words,
         "duty_error_ps": duty_error,
+        "duty_headroom_ps": training.duty_headroom(front, code, duty),
+        "training_failures": len(trained["failures"]),
         "delay_code": code,
         "duty_code": duty,
         "trim_a": trained["trim_a"],
         "trim_b": trained["trim_b"],
         "strobe_ps": strobe_ps,
+        "tx_duty_ps": tx_duty_ps,
         "serialiser_ps": serialiser_ps,
         "divider_first_edge": first_edge,
         "divider_ps": divider_ps,

@@ -229,6 +229,17 @@ def strobe_crossing(corner, folder, simulate=True):
     return float(delays[-1] * 1e12)
 
 
+def strobe_high_ps(folder):
+    """High time of the received strobe at the reference, h = duty x 2 UI, over its last periods."""
+    waves = spice.read_wrdata(pathlib.Path(folder) / "strobe" / "strobe.txt", ["strobe", "ref"])
+    late = waves["time"] > LAUNCH + STROBE_EDGES * UI
+    try:
+        duty = measure.duty_cycle(waves["time"][late], (waves["strobe"] - waves["ref"])[late], 0.0)
+    except ValueError as error:
+        raise spice.SimulationError(f"received strobe: {error}") from None
+    return duty * 2 * UI * 1e12
+
+
 def static_levels(corner, folder, simulate=True):
     """Far-end high level of the victim (aggressors low) and the slicers' reference, by operating point, in mV."""
     folder = pathlib.Path(folder) / "levels"

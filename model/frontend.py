@@ -71,12 +71,13 @@ class FrontEnd:
     # timing
 
     def spacing_ps(self, delay_code, duty_code):
-        """s(duty, delay) = spacing[duty] + spacing_vs_delay[delay] - spacing_vs_delay[mid]."""
+        """s(duty, delay) = spacing[duty] + spacing_vs_delay[delay] - spacing_vs_delay[mid] + tx_duty."""
         delay_code = _code(delay_code, 0, parameter_set.CODES - 1, "delay code")
         duty_code = _code(duty_code, 0, parameter_set.CODES - 1, "duty code")
         p = self.params
         along = p["spacing_vs_delay_ps"]
-        return p["spacing_ps"][duty_code] + along[delay_code] - along[parameter_set.MID_CODE]
+        return (p["spacing_ps"][duty_code] + along[delay_code] - along[parameter_set.MID_CODE]
+                + p["tx_duty_ps"])
 
     def sample_times_ps(self, delay_code, duty_code):
         """ta = strobe + delay[code] + aperture; tb = ta + UI + s(duty, delay), for the edge launched at 0."""

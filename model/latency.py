@@ -155,6 +155,17 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
     return float((launch - edge) * 1e12)
 
 
+def transmitter_strobe_high_ps(folder, reference_mv):
+    """High time of petrel_tx's strobe at the far end at the reference, h = duty x 2 UI, after its first word."""
+    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", ["c15", "data", "strobe"])
+    late = waves["time"] > WORD_CHANGE + HALF_WORD
+    try:
+        duty = measure.duty_cycle(waves["time"][late], waves["strobe"][late], reference_mv * 1e-3)
+    except ValueError as error:
+        raise spice.SimulationError(f"transmitter strobe: {error}") from None
+    return duty * STROBE_PERIOD * 1e12
+
+
 def demux_pins(corner, folder):
     """Switching charge per volt of the demux clock pins, measured at the corner by the delay bench's pin run."""
     import delay

@@ -8,13 +8,13 @@ MID_CODE = 32
 TRIM_LOW = -32
 AGGRESSORS = 2
 
-SCALARS = ("ui_ps", "vdd", "ref_mv", "strobe_ps", "aperture_ps", "detector_offset_ps",
+SCALARS = ("ui_ps", "vdd", "ref_mv", "strobe_ps", "tx_duty_ps", "aperture_ps", "detector_offset_ps",
            "latency_words", "jitter_rms_ps", "offset_sigma_mv")
 POSITIVE = ("ui_ps", "vdd", "latency_words")
 NOT_NEGATIVE = ("jitter_rms_ps", "offset_sigma_mv")
 CURVES = ("delay_ps", "spacing_ps", "spacing_vs_delay_ps", "trim_mv")
-FIELDS = ("generated_by", "corner", "seed", "ui_ps", "vdd", "ref_mv", "pulse", "strobe_ps", "delay_ps",
-          "aperture_ps", "spacing_ps", "spacing_vs_delay_ps", "trim_mv", "offset_mv",
+FIELDS = ("generated_by", "corner", "seed", "ui_ps", "vdd", "ref_mv", "pulse", "strobe_ps", "tx_duty_ps",
+          "delay_ps", "aperture_ps", "spacing_ps", "spacing_vs_delay_ps", "trim_mv", "offset_mv",
           "detector_offset_ps", "latency_words", "jitter_rms_ps", "offset_sigma_mv")
 PULSE_FIELDS = ("step_ps", "start_ps", "victim_mv", "aggressor_mv")
 

@@ -78,6 +78,14 @@ def duty_trim(front, delay_code, start=MIDDLE):
     return min((total + 2) >> 2, parameter_set.CODES - 1), failed_low or failed_high
 
 
+def duty_headroom(front, delay_code, duty_code):
+    """h = min(s(63) - s(d), s(d) - s(0)): spacing the trim can still add or remove at its code."""
+    trained = front.spacing_ps(delay_code, duty_code)
+    up = front.spacing_ps(delay_code, parameter_set.CODES - 1) - trained
+    down = trained - front.spacing_ps(delay_code, 0)
+    return min(up, down)
+
+
 def train(front):
     """Trim, sweep at the middle duty code, duty trim at the chosen code, and the second sweep."""
     trims = [trim_code(front, slicer) for slicer in (0, 1)]

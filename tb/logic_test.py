@@ -44,7 +44,8 @@ def training(link, result, drops=0):
                 and link.local_cycle >= next_drop:
             link.drop_next += 1
             link.drop_steps.append(step)
-            next_drop = link.local_cycle + 60
+            # three drops must fit in the shortest duty search, two codes each way
+            next_drop = link.local_cycle + 20
         if step == STEP_WAKE and not woken:
             woken = True
             yield from wake_with(link, TRAINING)
@@ -256,7 +257,7 @@ async def logic_bench(dut):
         if not checks.expect(path.exists(), f"parameter set {path.name} is missing"):
             continue
         frontend, link, result = await run_training(dut, corner, load_case(path.name), log,
-                                                    trace=corner == "tt_25c")
+                                                    trace=True)
         check_training(checks, corner, frontend, result, trace=link.trace)
         await after_training(dut, link, 64, None, 0)
         check_words(checks, f"{corner} data after training", link, link.local_cycle)

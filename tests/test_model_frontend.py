@@ -33,6 +33,7 @@ def simple_params(**changes):
         "pulse": {"step_ps": step, "start_ps": 0.0, "victim_mv": victim.tolist(),
                   "aggressor_mv": [aggressor.tolist(), (-aggressor).tolist()]},
         "strobe_ps": 40.0,
+        "tx_duty_ps": 0.0,
         "delay_ps": (100.0 + 3.0 * codes).tolist(),
         "aperture_ps": 10.0,
         "spacing_ps": (0.5 * (codes - 30)).tolist(),
@@ -135,6 +136,15 @@ def test_sample_times_and_spacing():
     assert tb - ta - UI == pytest.approx(1.0 + 0.1 * (10 - 32))
     assert front.latency_bits(10) == 3
     assert front.latency_bits(0) == 2
+
+
+def test_transmitter_duty_moves_spacing_and_duty_decision():
+    plain, longer = FrontEnd(simple_params()), FrontEnd(simple_params(tx_duty_ps=1.5))
+    assert longer.spacing_ps(10, 32) - plain.spacing_ps(10, 32) == pytest.approx(1.5)
+    ta, tb = longer.sample_times_ps(10, 32)
+    assert ta == pytest.approx(plain.sample_times_ps(10, 32)[0])
+    # the duty decision now flips 3 codes lower, where 0.5 (duty - 30) = -1.5
+    assert [longer.duty_decision(32, code, 0) for code in (26, 28)] == [0, 1]
 
 
 def test_codes_out_of_range_fail():

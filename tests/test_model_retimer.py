@@ -116,6 +116,55 @@ def test_serialiser_delay_needs_the_strobe_lead(tmp_path):
             latency.serialiser_delay("tt_25c", tmp_path, 60.0, 125.0, simulate=False)
 
 
+def test_transmitter_strobe_high_time_from_known_waves(tmp_path):
+    # the strobe in write_transmitter_waves is high for one UI of each period
+    write_transmitter_waves(tmp_path, 480.0, 30.0)
+    high = latency.transmitter_strobe_high_ps(tmp_path, 125.0)
+    assert high == pytest.approx(latency.UI * 1e12, abs=1.0)
+
+
+def test_transmitter_strobe_high_time_fails_without_or_with_a_flat_strobe(tmp_path):
+    with pytest.raises(Exception, match="missing"):
+        latency.transmitter_strobe_high_ps(tmp_path, 125.0)
+    write_transmitter_waves(tmp_path, 480.0, 30.0)
+    # a reference above the strobe's swing never sees it cross
+    with pytest.raises(Exception, match="transmitter strobe"):
+        latency.transmitter_strobe_high_ps(tmp_path, 400.0)
+
+
 def test_serialiser_delay_fails_without_waves(tmp_path):
     with pytest.raises(Exception, match="missing"):
         latency.serialiser_delay("tt_25c", tmp_path, 60.0, 125.0, simulate=False)
+
+
+def write_strobe_waves(folder, high_ps, reference=0.12):
+    """strobe.txt of the model's strobe run: the received strobe and the receiver's reference."""
+    import numpy as np
+
+    from model import blocks
+
+    stop = blocks.LAUNCH + 2 * blocks.STROBE_EDGES * blocks.UI + blocks.UI
+    time = np.arange(0, stop, 0.25e-12)
+    phase = np.mod(time - blocks.LAUNCH, 2 * blocks.UI)
+    strobe = np.where((time > blocks.LAUNCH) & (phase < high_ps * 1e-12), 0.24, 0.0)
+    path = folder / "strobe"
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "strobe.txt", np.column_stack([time, strobe, time, np.full_like(time, reference)]))
+
+
+@pytest.mark.parametrize("high_ps", [75.0, 90.0])
+def test_received_strobe_high_time_from_known_waves(tmp_path, high_ps):
+    from model import blocks
+
+    write_strobe_waves(tmp_path, high_ps)
+    assert blocks.strobe_high_ps(tmp_path) == pytest.approx(high_ps, abs=0.5)
+
+
+def test_received_strobe_high_time_fails_without_or_with_a_flat_strobe(tmp_path):
+    from model import blocks
+
+    with pytest.raises(Exception, match="missing"):
+        blocks.strobe_high_ps(tmp_path)
+    write_strobe_waves(tmp_path, 80.0, reference=0.5)
+    with pytest.raises(Exception, match="received strobe"):
+        blocks.strobe_high_ps(tmp_path)

@@ -88,6 +88,21 @@ def test_duty_search_reaching_an_end_is_flagged():
     assert training.duty_trim(front, 32)[1]
 
 
+@pytest.mark.parametrize("duty, headroom", [(32, 15.5), (20, 10.0), (44, 9.5), (63, 0.0), (0, 0.0)])
+def test_duty_headroom_is_the_smaller_side(duty, headroom):
+    # spacing 0.5 (duty - 30) ps at delay code 32: 16.5 ps at code 63, -15 ps at code 0
+    front = FrontEnd(simple_params())
+    assert training.duty_headroom(front, 32, duty) == pytest.approx(headroom)
+
+
+def test_duty_headroom_follows_the_delay_code_and_refuses_a_bad_code():
+    front = FrontEnd(simple_params())
+    # the delay curve moves every duty code alike, so the headroom stays
+    assert training.duty_headroom(front, 10, 20) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        training.duty_headroom(front, 32, 64)
+
+
 # agreement eye
 
 def test_agreement_eye_of_a_single_cursor():

@@ -16,6 +16,7 @@ One JSON object holds the model of one corner and mismatch seed. `model.params` 
 | pulse.victim_mv | victim's response at the slicer input to a one-UI pulse launched at 0, above the static low level |
 | pulse.aggressor_mv | each aggressor's response at the victim's far end to its own one-UI pulse |
 | strobe_ps | launch of a rising strobe edge to its crossing of the strobe receiver's reference |
+| tx_duty_ps | high time of petrel_tx's strobe at the far end less that of the delay bench's strobe, both at the reference |
 | delay_ps | 64 values, that crossing to the rising edge of sclk at the slicer pins |
 | aperture_ps | the slicer's sampling instant after its clock edge |
 | spacing_ps | 64 values over the duty code: rising edge of sclkb less rising edge of sclk less half a strobe period, at delay code 32 |
@@ -38,7 +39,9 @@ where p is the victim's pulse response, q_a the response of aggressor a, T the u
 
 t_a = strobe_ps + delay_ps[dly] + aperture_ps, t_b = t_a + T + s(duty, dly)
 
-s(duty, dly) = spacing_ps[duty] + spacing_vs_delay_ps[dly] - spacing_vs_delay_ps[32]
+s(duty, dly) = spacing_ps[duty] + spacing_vs_delay_ps[dly] - spacing_vs_delay_ps[32] + tx_duty_ps
+
+The delay bench drives the strobe path with a pattern whose high time is exactly half a period, so the duty error of the transmitter's serialiser enters through tx_duty_ps. It is measured at the corner in the model's transmitter run (tx_lane with petrel_tx's strobe, channel1 and rx_term) against the model's strobe run, each over its last whole periods. A longer high time of the strobe lengthens the spacing from sclk to sclkb by the same amount.
 
 A decision is 1 when v(t) - ref - offset - trim_mv[code] > 0, where v = ref when cal = 1. The duty detector's raw decision is 1 when (1 - 2 chop) s + detector_offset_ps > 0.
 
@@ -70,7 +73,7 @@ where F is FILL_EDGES of petrel_rx, read from the RTL, and T_ser runs to the str
 
 ## Training emulation
 
-`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest longest passing run that touches neither end. The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result.
+`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest longest passing run that touches neither end. The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result. A search that ends without a sign change, or a second sweep with no window, sets its failure bit, and the bench goes on with the code it ended on, as petrel_rx does, and prints the count as training_failures. The duty headroom min(s(63, dly) - s(duty, dly), s(duty, dly) - s(0, dly)) is the spacing that the trim can still add or remove at the trained code. The row duty_headroom asks for at least 10 ps of it, which holds the worst strobe receiver seed of the delay bench (the 20 seeds move the spacing by up to 5.9 ps at ss_125c) with room for the detector's thresholds.
 
 ## Statistical eye
 
@@ -107,36 +110,38 @@ A d outside the window, a write enable one edge early or late, a wake that does 
 
 ## Results
 
-The figures below come from the model bench, `python3 -m model.bench --corner C` with SIGNOFF_CORNER set, run on 2026-12-20 on the schematic netlists (runs model2_tt_25c, model2_ss_125c and model2_ff_m40c, with the strobe path's and the wire's simulations of the first model runs at each corner reused through the run store). Every block figure was simulated at the corner: the pulse responses, strobe crossing, levels, divider start and serialiser latency by the model bench itself, the strobe path's 64 delays, the spacing over the duty and delay codes and the detector offset by the delay bench's `block_figures`, and the aperture and the trim DAC's 64 thresholds by the slicer bench's. The part is the nominal one (no mismatch seed). The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12; no bit was simulated for them. The parameter sets are committed as tests/cases/model_*.json, which the logic bench reads.
+The figures below come from the model bench, `python3 -m model.bench --corner C` with SIGNOFF_CORNER set, run on 2026-12-20 on the schematic netlists with rx_div4's lightened phase buffers (runs model_tt_25c, model_ss_125c and model_ff_m40c, every simulation run afresh). Every block figure was simulated at the corner: the pulse responses, strobe crossing, levels, divider start and serialiser latency by the model bench itself, the strobe path's 64 delays, the spacing over the duty and delay codes and the detector offset by the delay bench's `block_figures`, and the aperture and the trim DAC's 64 thresholds by the slicer bench's. The part is the nominal one (no mismatch seed). The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12; no bit was simulated for them. The parameter sets are committed as tests/cases/model_*.json, which the logic bench reads. The duty headroom in the table was computed with model.training.duty_headroom from those sets at the trained codes after the runs, which predate the bench's duty_headroom_ps figure.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | latency errors, cases of 99 | 0 | 0 | 0 |
 | wake errors, words | 0 | 0 | 0 |
-| timing margin at 1e-12, UI | 0.641 | 0.636 | 0.656 |
+| timing margin at 1e-12, UI | 0.635 | 0.631 | 0.649 |
 | eye height at 1e-12, mV | 223.0 | 213.2 | 205.7 |
 | eye width at 1e-12, UI | 0.688 | 0.683 | 0.692 |
-| path latency d, word cycles | 1.910 | 2.023 (over 2) | 1.851 |
-| trained delay code, duty code | 32, 38 | 39, 30 | 35, 41 |
+| path latency d, word cycles | 1.903 | 2.014 (over 2) | 1.846 |
+| trained delay code, duty code | 32, 34 | 39, 23 | 35, 39 |
 | trained trim codes a, b | 1, 1 | 1, 1 | 1, 1 |
-| spacing error after the duty trim, ps | 0.18 | 0.15 | 0.54 |
+| transmitter's strobe duty error tx_duty_ps, ps | 3.24 | 6.61 | 1.68 |
+| spacing error after the duty trim, ps | 0.69 | 0.66 | 1.06 |
+| duty headroom, ps | 19.8 | 20.0 | 15.0 |
 | strobe_ps | 61.3 | 70.0 | 55.5 |
 | serialiser latency T_ser, to the first strobe launch, ps | 396.4 | 353.1 | 423.8 |
-| rx_div4 start: clk edge, delay in ps | 2, 56.4 | 2, 81.7 | 2, 41.0 |
+| rx_div4 start: clk edge, delay in ps | 2, 47.7 | 2, 69.3 | 2, 34.6 |
 | static high level, mV | 261.4 | 255.0 | 263.2 |
 | reference, mV | 126.5 | 120.2 | 132.8 |
 | pulse peak, mV | 247.7 | 246.8 | 243.2 |
 | pulse area, mV | 249.6 | 250.5 | 244.5 |
 | aggressor peak at the victim, mV | 12.4 | 13.9 | 11.5 |
 | slicer aperture, ps | 10.5 | 12.8 | 8.2 |
-| strobe delay range, largest step, ps | 187.1, 7.46 | 223.9, 7.48 | 157.3, 4.90 |
+| strobe delay range, largest step, ps | 187.1, 7.46 | 223.9, 7.38 | 157.3, 4.91 |
 | largest trim step, mV | 2.17 | 1.95 | 2.65 |
-| detector offset, ps | 0.00 | -0.45 | 0.30 |
+| detector offset, ps | 0.00 | -0.45 | 0.00 |
 | share of parts beyond the trim range | 1.8e-5 | 5.1e-5 | 1.8e-6 |
 
 The pulse area (the sum of the victim's cursors) falls about 12 mV short of the static high level at tt_25c. About 5 mV of that is the wire's slow approach to its DC level, which goes on beyond the 1.2 ns window, and the rest is the pulse coming out narrower than a UI through the driver. A long run of ones therefore sits a few millivolts lower in the model than on the wire, which lowers the model's levels of both symbols alike and leaves the eye height nearly unchanged.
 
-d lies inside the retimer's window (1.15 to 2.85 word cycles) at every corner, so no latency case fails, but at ss_125c it is 0.023 word cycle over the two word cycles that the specification allows for serialiser, wire and deserialiser. The strobe path's duty trim and lane buffer add about 130 ps at code 0 there, so the sampling instant of the earliest whole eye needs one strobe period more of delay than with the line alone (design failure note: path latency above two word cycles).
+d lies inside the retimer's window (1.15 to 2.85 word cycles) at every corner, so no latency case fails, but at ss_125c it is 0.014 word cycle over the two word cycles that the specification allows for serialiser, wire and deserialiser. The strobe path's duty trim and lane buffer add about 130 ps at code 0 there, so the sampling instant of the earliest whole eye needs one strobe period more of delay than with the line alone (design failure note: path latency above two word cycles).
 
 The model and the transistors are compared on the same bits in the lane bench, which prints both eyes (see the lane's results in the README).
 
