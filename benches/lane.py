@@ -292,6 +292,8 @@ def lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins):
     release = stimulus.strobe_start
     probes = " ".join(f"v({net})" for net in TRACE) + " " + " ".join(f"i(v{name})" for name in SUPPLIES)
     body = [
+        # with trapezoidal steps the lane stopped at ff_m40c on a time step too small at the wire ladder
+        ".option method=gear",
         tx_pins,
         supplies,
         clock_sources(),

@@ -24,16 +24,16 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 12 Gb/s, trained codes (bits compared) | 0, at least 127 bits | 0 (128) | **31 (128), not met** | 0 (128) | lane, schematic |
-| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 229.4 / 220.0, 225.1 | 225.7 / 202.9, 210.3 | 222.8 / 211.5, 211.8 | lane, schematic |
-| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.933 | 0.827 | 0.938 | lane, schematic |
-| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.231 | 0.191 | 0.289 | lane, schematic |
-| model eye against the transistors' eye over the same bits, height error % | at most 20 | 3.56 | 3.46 | 3.45 | lane, model and schematic |
+| PRBS7 bit errors at 12 Gb/s, trained codes (bits compared) | 0, at least 127 bits | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
+| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 228.3 / 221.7, 225.7 | 224.8 / 204.2, 205.8 | 221.0 / 210.8, 211.0 | lane, schematic |
+| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.920 | 0.842 | 0.930 | lane, schematic |
+| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.231 | 0.191 | 0.288 | lane, schematic |
+| model eye against the transistors' eye over the same bits, height error % | at most 20 | 4.05 | 3.85 | 4.30 | lane, model and schematic |
 | residual slicer offset after trim, worst of 20 seeds, mV | at most 12 | 1.69 | 1.92 | 2.09 | slicer, schematic |
 | trim range, smaller side, mV | at least 35 | 45.5 | 43.0 | 51.0 | slicer, schematic |
 | raw slicer offset sigma, 20 seeds, mV | 10 to 12 at tt_25c | 10.99 | 11.74 | 10.77 | slicer, schematic |
 | strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 187.1 | 223.9 | 157.3 | delay, schematic |
-| largest strobe delay step, ps | at most 5 at ss_125c | 7.46 | **7.48, not met** | 4.90 | delay, schematic |
+| largest strobe delay step, ps | at most 5 at ss_125c | 7.46 | **7.38, not met** | 4.91 | model (delay bench's block figures), schematic |
 | victim loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel, RLGC ladder |
 | coupling to each neighbour, share | at least 0.15 | 0.150 | | | channel, RLGC ladder |
 | latency cases not exactly n (of 99) | 0 | 0 | 0 | 0 | model |
@@ -41,21 +41,22 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | logic bench failed checks (of 362) / latency cases / wake errors | 0 | 0 / 0 / 0 | | | logic, RTL against the model |
 | unknown outputs during and after reset | 0 | 0 | | | reset, RTL |
 | flow setup and hold slack, route violations | at least 0, 0 | not built | | | flow |
-| timing margin at 1e-12, UI (stretch) | at least 0.3 | 0.641 | 0.636 | 0.656 | model |
+| timing margin at 1e-12, UI (stretch) | at least 0.3 | 0.635 | 0.631 | 0.649 | model |
 | lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
-| spacing error after the duty trim, nominal, ps (own) | at most 3 | 0.18 | 0.15 | 0.54 | model, from schematic blocks |
+| spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.69 | 0.66 | 1.06 | model, from schematic blocks |
+| duty trim headroom at the trained code, ps (own) | at least 10 | 19.8 | 20.0 | 15.0 | model, from schematic blocks |
 | spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.65 | 1.18 | 0.55 | delay, schematic |
-| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | **3.37, not met** | **5.34, not met** | 1.93 | lane, schematic |
+| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 1.92 | 1.20 | 0.65 | lane, schematic |
 | spacing change over the delay codes, ps (own) | at most 1 | **3.15** | **5.84** | **2.91** | delay, schematic, not met |
-| path latency d, word cycles (own) | 1.15 to 2.0 | 1.910 | **2.023, not met** | 1.851 | model |
-| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 8.5 | 12.4 | 6.4 | lane, schematic |
+| path latency d, word cycles (own) | 1.15 to 2.0 | 1.903 | **2.014, not met** | 1.846 | model |
+| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 9.1 | 12.7 | 7.3 | lane, schematic |
 | training failure bits, lane seed 1 (own) | 0 | 0 | 0 | 0 | lane (petrel_rx in Icarus on the model) |
 | calibration failures, 20 seeds (own) | 0 | 0 | 0 | 0 | slicer, schematic |
 | transmitter: wrong bits of 288 / hand-off setup, hold, ps (own) | 0 / at least 30, 30 | 0 / 88.0, 67.5 | 0 / 55.1, 95.7 | 0 / 108.8, 49.1 | tx, schematic |
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-The lane, delay, model, transmitter and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds (the lane's from its waveforms analysed again after the comparison's longest shift became 32 bits); the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1612, 1425 and 1829 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 3400 to 3800 CPU seconds a corner) that it shares with the delay and model benches. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+The lane, model and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds; the delay and transmitter figures from the runs of the same day before rx_div4's phase buffers were lightened (the strobe path's figures at ss_125c moved by 0.1 ps with that change, in the model's runs), the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1475, 1283 and 1634 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 2800 to 3400 CPU seconds a corner in the model bench) that it shares with the delay and model benches. The duty headroom was computed from the committed parameter sets at the trained codes. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
@@ -73,7 +74,7 @@ Run the tests (pytest, the retimer bench):
 
     make test
 
-`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests, and runs `signoff run` on the configuration in signoff/. The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text, so a sign-off run simulates each such deck once.
+`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests, and runs `signoff run` on the configuration in signoff/. The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes.
 
 ## Layout of the repository
 

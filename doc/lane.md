@@ -45,24 +45,26 @@ The eye is folded from the transistor waveform at the data lane's input node, ag
 
 ## Results
 
-All figures are from the schematic netlists, from runs of `python3 benches/lane.py --corner C` on 2026-12-20 (the comparison taken again from the same waveforms with `--reuse` after its longest shift became 32 bits). Each corner simulated 22 words and compared 128 bits.
+All figures are from the schematic netlists, from runs of `python3 benches/lane.py --corner C` on 2026-12-20. Each corner simulated 22 words and compared 128 bits.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| bit errors / bits compared | 0 / 128 | 31 / 128 | 0 / 128 |
-| eye height at the best phase, mV | 229.4 | 225.7 | 222.8 |
-| eye height at slicer a's and b's own instants, mV | 220.0, 225.1 | 202.9, 210.3 | 211.5, 211.8 |
-| eye width, UI | 0.933 | 0.827 | 0.938 |
-| model eye over the same bits, mV, and its error | 237.6, 3.56% | 233.5, 3.46% | 230.5, 3.45% |
-| trained trim a, trim b, delay, duty, slip | 3, 3, 31, 40, 2 | 3, 3, 39, 34, 4 | 2, 3, 35, 43, 1 |
+| bit errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the best phase, mV | 228.3 | 224.8 | 221.0 |
+| eye height at slicer a's and b's own instants, mV | 221.7, 225.7 | 204.2, 205.8 | 210.8, 211.0 |
+| eye width, UI | 0.920 | 0.842 | 0.930 |
+| model eye over the same bits, mV, and its error | 237.6, 4.05% | 233.5, 3.85% | 230.5, 4.30% |
+| trained trim a, trim b, delay, duty, slip | 3, 3, 32, 35, 2 | 3, 3, 39, 27, 4 | 2, 3, 35, 40, 1 |
 | training failure bits | 0 | 0 | 0 |
-| sampling phase of slicer a from the eye centre, UI | -0.080 | -0.131 | -0.033 |
-| spacing error at the slicer pins, mean and worst, ps | 3.37, 3.68 | 5.34, 5.61 | 1.93, 2.76 |
-| slowest clock edge at the slicer pins, ps | 8.5 | 12.4 | 6.4 |
-| driver current under reset, uA | 6.75 | 17.51 | 3.16 |
-| energy per bit, pJ | 0.231 | 0.191 | 0.289 |
-| CPU time of the lane's own runs, s | 1612 | 1425 | 1829 |
+| sampling phase of slicer a from the eye centre, UI | -0.021 | -0.111 | -0.006 |
+| spacing error at the slicer pins, mean and worst, ps | 1.92, 3.04 | 1.20, 2.24 | 0.65, 1.60 |
+| slowest clock edge at the slicer pins, ps | 9.1 | 12.7 | 7.3 |
+| driver current under reset, uA | 6.25 | 17.40 | 2.99 |
+| energy per bit, pJ | 0.231 | 0.191 | 0.288 |
+| CPU time of the lane's own runs, s | 1475 | 1283 | 1634 |
 
-At ss_125c 31 of the 128 bits are wrong although the eye at both slicers' own instants is over 200 mV. Every wrong bit equals the same slicer's decision from two bits earlier, so demux4 samples before the slicer's output has changed, and 29 of the 31 are taken on rx_div4's complementary phases. The lane buffer now delays the slicer clocks while rx_div4 stays on the spine. The spacing error at the slicer pins is over 3 ps at tt_25c and ss_125c, because the model's spacing comes from the delay bench's strobe, which enters the predriver with an exact half-period high time, and leaves out the duty error of the transmitter's own serialiser; the trained duty code therefore does not remove it. Both stand in the pending list.
+The transient uses Gear integration. With trapezoidal steps the lane deck at ff_m40c stopped at 6.4 ns with a time step too small on the wire ladder, after singular-matrix warnings at a slicer's trim capacitor. The same deck with Gear integration ran through and gave the figures above.
+
+An earlier lane lost 31 of 128 bits at ss_125c, because rx_div4 skipped a strobe edge after reset and every demux sample came one edge early (design failure note: divide-by-four skipped an edge at the slow corner). The spacing error at the slicer pins was over 3 ps at tt_25c and ss_125c while the model left out the duty error of the transmitter's serialiser. The model now measures it and the trained duty code removes it (Lane model, section Front end).
 
 ![eye at tt_25c](eye_typical.png)

@@ -120,17 +120,17 @@ The bits at every driver output are read at one sampling phase for all nine, the
 
 The figures are from the schematic netlists with estimated wire load, run by `SIGNOFF_CORNER=<corner> python3 benches/tx.py` on 2026-12-20, 288 bits at each corner, with the serialiser whose m1 to m4 take the logic's bits on the falling edge of clk_1g5. The logic's own hand-off to m1 to m4 is set by the bench's sources, which change 150 ps after each rising edge of clk_1g5. The energy figure counts everything on vdd in the bench, that is the divider, the nine phase buffers, the nine serialisers and the nine predrivers, per bit of the eight data wires between the launches of the second and the last word, and leaves out the drivers and the bench clock.
 
-The run was repeated at the crossed corners of the specification's ranges with the same command before the retime stage was taken out of the serialiser (ser_retime then took the word on the rising edge of l15, m1 to m4 sampled on l15b, and m5 and m6 on l3). It has not been repeated with the present serialiser.
+The run was repeated once at the crossed corners of the specification's ranges with the same command on 2026-12-20, with the present serialiser.
 
 | figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
 |---|---|---|---|---|
 | bits compared at the nine driver outputs (4 words each) | 288 | 288 | 288 | 288 |
 | wrong bits over the nine outputs | 0 | 0 | 0 | 0 |
-| narrowest error-free sampling window (ps of 83.3) | 76.0 | 77.5 | 76.0 | 77.0 |
-| m1 ... m4 to m5, m6, setup, hold (ps) | 229.9, 94.9 | 252.0, 75.0 | 223.5, 100.9 | 267.3, 60.0 |
-| m5, m6 to m7, setup, hold (ps) | 70.3, 83.2 | 89.9, 65.1 | 63.1, 87.3 | 105.2, 53.4 |
-| driver supply current under reset, nine drivers (uA) | 0.22 | 158.50 | 68.90 | 0.69 |
-| slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 23.2, 29.8, 29.5 | 15.8, 23.9, 24.2 | 23.7, 33.7, 34.7 | 13.7, 18.8, 18.8 |
+| narrowest error-free sampling window (ps of 83.3) | 75.5 | 78.0 | 76.5 | 77.5 |
+| m1 ... m4 to m5, m6, setup, hold (ps) | 77.5, 247.1 | 97.8, 228.8 | 74.0, 249.7 | 110.1, 217.6 |
+| m5, m6 to m7, setup, hold (ps) | 70.5, 83.3 | 90.0, 65.2 | 63.3, 87.4 | 105.3, 53.1 |
+| driver supply current under reset, nine drivers (uA) | 0.22 | 158.46 | 68.88 | 0.69 |
+| slowest 10-90% edge on the spine, c6, c3, c15 (ps) | 23.2, 29.9, 30.7 | 15.8, 24.0, 25.2 | 23.7, 33.7, 35.5 | 13.7, 18.8, 19.6 |
 
 Every crossed corner passed. The highest driver current under reset, 158.5 uA for the nine drivers at x_ff_125c_low, is the leakage of the off slvt pull-ups at the fast, hot corner.
 
