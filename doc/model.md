@@ -147,11 +147,11 @@ The model and the transistors are compared on the same bits in the lane bench, w
 
 | eye over the lane's 144 bits, lane seed 1 | model, mV | transistors, mV | error |
 |---|---|---|---|
-| height at tt_25c | 237.6 | 229.4 | 3.56% |
-| height at ss_125c | 233.5 | 225.7 | 3.46% |
-| height at ff_m40c | 230.5 | 222.8 | 3.45% |
+| height at tt_25c | 237.6 | 228.3 | 4.05% |
+| height at ss_125c | 233.5 | 224.8 | 3.85% |
+| height at ff_m40c | 230.5 | 221.0 | 4.30% |
 
-The transistor column is the lane bench's eye at the slicer input at the best phase over the same 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits), from the lane runs of 2026-12-20. The model's eye is 8 mV higher than the transistors' at every corner; the cause has not been traced.
+The transistor column is the lane bench's eye at the slicer input at the best phase over the same 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits), from the lane runs of 2026-12-20 with Gear integration, which the sign-off run of .ci/run on that tree repeated with the same figures. The model's eye is 9 to 10 mV higher than the transistors' at every corner, and the cause has not been traced. With trapezoidal integration the transistors' eye came out about 1 mV higher at tt_25c and ss_125c.
 
 ## Not done
 
