@@ -33,7 +33,7 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | trim range, smaller side, mV | at least 35 | 45.5 | 43.0 | 51.0 | slicer, schematic |
 | raw slicer offset sigma, 20 seeds, mV | 10 to 12 at tt_25c | 10.99 | 11.74 | 10.77 | slicer, schematic |
 | strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 187.1 | 223.9 | 157.3 | delay, schematic |
-| largest strobe delay step, ps | at most 5 at ss_125c | 7.46 | **7.38, not met** | 4.91 | model (delay bench's block figures), schematic |
+| largest strobe delay step, ps | at most 5 at ss_125c | 7.46 | **7.38, not met** | 4.91 | delay, schematic |
 | victim loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel, RLGC ladder |
 | coupling to each neighbour, share | at least 0.15 | 0.150 | | | channel, RLGC ladder |
 | latency cases not exactly n (of 99) | 0 | 0 | 0 | 0 | model |
@@ -45,9 +45,9 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
 | spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.69 | 0.66 | 1.06 | model, from schematic blocks |
 | duty trim headroom at the trained code, ps (own) | at least 10 | 19.8 | 20.0 | 15.0 | model, from schematic blocks |
-| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.65 | 1.18 | 0.55 | delay, schematic |
+| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.65 | 1.19 | 0.55 | delay, schematic |
 | spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 1.92 | 1.20 | 0.65 | lane, schematic |
-| spacing change over the delay codes, ps (own) | at most 1 | **3.15** | **5.84** | **2.91** | delay, schematic, not met |
+| spacing change over the delay codes, ps (own) | at most 1 | **3.15** | **5.90** | **2.92** | delay, schematic, not met |
 | path latency d, word cycles (own) | 1.15 to 2.0 | 1.903 | **2.014, not met** | 1.846 | model |
 | slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 9.1 | 12.7 | 7.3 | lane, schematic |
 | training failure bits, lane seed 1 (own) | 0 | 0 | 0 | 0 | lane (petrel_rx in Icarus on the model) |
@@ -56,7 +56,7 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-The lane, model and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds; the delay and transmitter figures from the runs of the same day before rx_div4's phase buffers were lightened (the strobe path's figures at ss_125c moved by 0.1 ps with that change, in the model's runs), the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1475, 1283 and 1634 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 2800 to 3400 CPU seconds a corner in the model bench) that it shares with the delay and model benches. The duty headroom was computed from the committed parameter sets at the trained codes. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+The lane, model and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds; the delay figures from the delay bench in the sign-off run of `.ci/run` on that tree, the same day; the transmitter figures from its runs of the same day, before rx_div4's phase buffers were lightened, which the transmitter does not use; the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1475, 1283 and 1634 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 2800 to 3400 CPU seconds a corner in the model bench) that it shares with the delay and model benches. The duty headroom was computed from the committed parameter sets at the trained codes. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
