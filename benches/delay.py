@@ -85,7 +85,7 @@ def pin_deck(header, netlist):
     demux = subckt_ports(netlist, "demux4")
     if slicer is None or demux is None:
         raise spice.SimulationError("the netlist lacks the slicer or demux4 whose clock pins load the strobe path")
-    lines = ["* clock pin charge of the slicer and demux4", header, ".param wire_c=0.15f", netlist,
+    lines = ["* clock pin charge of the slicer and demux4", header, spice.wire_text(), netlist,
              "Vdd vdd 0 {vdd}", "Xsref sref vdd 0 vref_div"]
     for index, pin in enumerate(PIN_NAMES):
         rise = 200e-12 + index * PIN_SLOT
@@ -178,7 +178,7 @@ def load_text(pins, detector="duty_det", tag=""):
     """Spine, the eight lanes' clock buffers with one slicer pin on each phase, the duty detector on
     lane 0, and rx_div4 with the demux pins of eight lanes and the spine on its phases. A detector
     name starting with duty_pd places the phase detector alone, with its filters' first poles."""
-    lines = [f"Cspine_clk{tag} clk{tag} 0 {{16f*cscale}}", f"Cspine_clkb{tag} clkb{tag} 0 {{16f*cscale}}"]
+    lines = [f"Cspine_clk{tag} clk{tag} 0 {{spine_c*cscale}}", f"Cspine_clkb{tag} clkb{tag} 0 {{spine_c*cscale}}"]
     for lane in range(LANES):
         sclk, sclkb = f"sclk{lane}{tag}", f"sclkb{lane}{tag}"
         lines.append(f"Xbuf{lane}{tag} clk{tag} clkb{tag} {sclk} {sclkb} vdd 0 lane_clkbuf")
@@ -198,7 +198,7 @@ def load_text(pins, detector="duty_det", tag=""):
     for phase, names in DEMUX_PINS.items():
         charge = LANES * sum(pins[name] for name in names)
         lines.append(f"Cpins_{phase}{tag} {phase}{tag} 0 {charge:.4e}")
-        lines.append(f"Cspine_{phase}{tag} {phase}{tag} 0 {{16f*cscale}}")
+        lines.append(f"Cspine_{phase}{tag} {phase}{tag} 0 {{spine_c*cscale}}")
         lines.append(f"Cw_{phase}{tag} {phase}{tag} 0 {{{LANES * len(names)}*wire_c*cscale}}")
     lines += [f"Clogic{tag} clk_1g5{tag} 0 {{5f*cscale}}", f"Cw_clk_1g5{tag} clk_1g5{tag} 0 {{wire_c*cscale}}"]
     return "\n".join(lines)
@@ -234,7 +234,7 @@ def reference_level(corner, header, netlist, folder):
     """Static reference of the strobe receiver, which starts the transient because the path's
     operating point does not converge."""
     deck = "\n".join([
-        "* strobe reference level", header, ".param wire_c=0.15f", netlist,
+        "* strobe reference level", header, spice.wire_text(), netlist,
         "Vdd vdd 0 {vdd}", "Xref ref vdd 0 vref_div",
         ".control", "op", "let level = v(ref)", "let supply = v(vdd)", "echo level $&level $&supply",
         "quit", ".endc", ".end", ""])
@@ -257,7 +257,7 @@ def deck_text(title, header, netlist, pins, reference, schedule, stop, probes,
         ics.append(f"v(xpath{tag}.ref)={reference[0]:.6g}")
         if not detector.startswith("duty_pd"):
             ics += [f"v(xdet{tag}.{node})={vdd / 2:.5g}" for node in FILTER_NODES]
-    lines = [f"* {title}", header, ".param wire_c=0.15f", netlist, level_text(), *extra,
+    lines = [f"* {title}", header, spice.wire_text(), netlist, level_text(), *extra,
              ".option method=trap", "",
              "* the path starts from rest, and the reference and detector filters start at their levels",
              ".ic " + " ".join(ics), "Vdd vdd 0 {vdd}",
@@ -638,7 +638,7 @@ def seeded_detector(seed):
 def receiver_deck(header, netlist, reference, seeds, periods):
     """The nominal strobe receiver and one copy for each seed on the same received strobe, each
     loaded by the delay line's input stage."""
-    lines = [f"* strobe receiver seeds", header, ".param wire_c=0.15f", netlist, level_text()]
+    lines = [f"* strobe receiver seeds", header, spice.wire_text(), netlist, level_text()]
     for seed in seeds:
         text, _ = mismatch.mismatched(netlist, "strobe_rx", f"strobe_rx_s{seed}", seed)
         lines.append(text)
@@ -773,7 +773,7 @@ def run_detector_seeds(corner, header, netlist, pins, reference, folder, seeds):
 def comparator_deck(header, netlist, seeds, vdd):
     """Seeded slicers clocked at the comparator clock's 1.5 GHz while the input steps up through a
     staircase around the filter's common mode, one step a clock."""
-    lines = ["* duty comparator offsets", header, ".param wire_c=0.15f", netlist]
+    lines = ["* duty comparator offsets", header, spice.wire_text(), netlist]
     for seed in seeds:
         text, _ = mismatch.mismatched(netlist, "slicer", f"slicer_s{seed}", COMPARATOR_SEED + seed)
         lines.append(text)

@@ -107,7 +107,7 @@ def pin_deck(corner, header, cells):
     return f"""demux4 clock pin charge
 {header}
 {cells}
-.param wire_c=0.15f
+{spice.wire_text()}
 Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})
 Vclk src 0 {ramp}
 Rclk src pin 50
@@ -136,7 +136,7 @@ def pin_capacitance(corner, header, cells, folder):
 
 def main_deck(corner, header, cells, pin):
     times, sources, _ = stimulus(corner)
-    lines = ["demux4 and rx_div4 unit bench", header, cells, ".param wire_c=0.15f"]
+    lines = ["demux4 and rx_div4 unit bench", header, cells, spice.wire_text()]
 
     # ramp the supplies under reset because the latches give no operating point
     lines.append("\n* supplies")

@@ -16,7 +16,7 @@ import demux_unit  # noqa: E402
 
 HALF = demux_unit.HALF
 SOURCE = 50
-SPINE_WIRE = "16f"
+SPINE_WIRE = "spine_c"
 LANES = 8
 PHASES = demux_unit.PHASES
 PINS = {"ph0": 2, "ph1": 2, "ph2": 1, "ph3": 1, "ph0b": 1, "ph1b": 1, "ph2b": 1, "ph3b": 1}
@@ -78,7 +78,7 @@ def deck(corner, pin, stop):
     edges = demux_unit.edge_times(FIRST_EDGE, EDGES)
     clock = demux_unit.clock_changes(edges)
     lines = ["rx_div4 recovery and edges", spice.header_text(corner),
-             spice.netlist_text(["rx_div4", "demux4"]), ".param wire_c=0.15f", "Vdd vdd 0 {vdd}",
+             spice.netlist_text(["rx_div4", "demux4"]), spice.wire_text(), "Vdd vdd 0 {vdd}",
              f"Vclk clk_src 0 {demux_unit.pwl(demux_unit.step_points(0, clock, vdd))}",
              f"Vclkb clkb_src 0 {demux_unit.pwl(demux_unit.step_points(1, [(t, 1 - v) for t, v in clock], vdd))}",
              f"Vrst rst 0 {demux_unit.pwl(demux_unit.step_points(1, [(RESET_FALL, 0)], vdd))}",

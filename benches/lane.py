@@ -82,7 +82,7 @@ def clock_sources():
 
 def transient(title, corner, netlist, body, tran, output, probes):
     """A batch transient deck that writes the probes to one wrdata file."""
-    return "\n".join([title, spice.header_text(corner), netlist, ".param wire_c=0.15f", *body, tran,
+    return "\n".join([title, spice.header_text(corner), netlist, spice.wire_text(), *body, tran,
                       ".control", "run", f"wrdata {output} {probes}", "quit", ".endc", ".end", ""])
 
 
@@ -254,8 +254,8 @@ def receiver_lanes(pins, codes):
         "Xdet sclk sclkb chop clk_1g5 dec vdds_rx 0 " + delay.seeded_detector_name(LANE_SEED),
         "Cdec dec 0 {2f*cscale}",
         "Vchop chop 0 0",
-        "Cspine_clk clk 0 {16f*cscale}",
-        "Cspine_clkb clkb 0 {16f*cscale}",
+        "Cspine_clk clk 0 {spine_c*cscale}",
+        "Cspine_clkb clkb 0 {spine_c*cscale}",
     ]
 
     # seven more lanes: their clock buffers and slicer clock pins
@@ -270,7 +270,7 @@ def receiver_lanes(pins, codes):
     for phase, names in delay.DEMUX_PINS.items():
         charge = OTHER_LANES * sum(pins[name] for name in names)
         lines.append(f"Cpins_{phase} {phase} 0 {charge:.4e}")
-        lines.append(f"Cspine_{phase} {phase} 0 {{16f*cscale}}")
+        lines.append(f"Cspine_{phase} {phase} 0 {{spine_c*cscale}}")
         lines.append(f"Cw_pins_{phase} {phase} 0 {{{OTHER_LANES * len(names)}*wire_c*cscale}}")
 
     lines += [f"Cq{i} q{i} 0 {{2f*cscale}}" for i in range(8)]

@@ -96,12 +96,12 @@ def instance_lines(k, vin, code=0, cal=0, cell="slicer", own_clock=False):
     return lines
 
 
-def deck_text(corner, body, analysis, probes, wire_c="0.15f", supply=None, cells=""):
+def deck_text(corner, body, analysis, probes, wire_c=None, supply=None, cells=""):
     return "\n".join([
         spice.header_text(corner),
         spice.netlist_text(["slicer"]),
         cells,
-        f".param wire_c={wire_c}",
+        spice.wire_text() if wire_c is None else f".param wire_c={wire_c}",
         supply or f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
         f"vclk clks 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         f"vref refs 0 {REF}",
@@ -116,7 +116,7 @@ def deck_text(corner, body, analysis, probes, wire_c="0.15f", supply=None, cells
 
 
 class Bench:
-    def __init__(self, corner, work, wire_c="0.15f", cells=""):
+    def __init__(self, corner, work, wire_c=None, cells=""):
         self.corner = corner
         self.work = pathlib.Path(work)
         self.vdd = spice.CORNERS[corner]["vdd"] if corner in spice.CORNERS else 0.7
@@ -298,7 +298,7 @@ def main():
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--work")
     parser.add_argument("--parts", default="decision,aperture,trim,cap")
-    parser.add_argument("--wire-c", default="0.15f")
+    parser.add_argument("--wire-c")
     args = parser.parse_args()
     work = args.work or (os.environ.get("SIGNOFF_DIR") or spice.run_folder(f"slicer_unit_{args.corner}"))
     bench = Bench(args.corner, work, args.wire_c)

@@ -46,7 +46,7 @@ def levels_text():
 
 
 def deck_start(corner):
-    return "\n".join([f"* transmitter at {corner}", spice.header_text(corner), ".param wire_c=0.15f",
+    return "\n".join([f"* transmitter at {corner}", spice.header_text(corner), spice.wire_text(),
                       ".option method=gear", spice.netlist_text(CELLS), levels_text(), ""])
 
 

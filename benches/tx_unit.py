@@ -36,7 +36,7 @@ def run_folder(name):
 
 
 def deck_start(corner, cells=DATA_CELLS):
-    return (spice.header_text(corner) + ".param wire_c=0.15f\n.option method=gear\n"
+    return (spice.header_text(corner) + spice.wire_text() + "\n.option method=gear\n"
             + spice.netlist_text(cells) + "\n")
 
 

@@ -139,7 +139,7 @@ def pulse_deck(corner, driven, window=WINDOW):
     netlist = "\n".join([spice.netlist_text(), level_text("channel.spice"),
                          level_text("rx_lane.sp")])
     return "\n".join([f"* model pulse on {driven or 'no line'}", spice.header_text(corner), netlist,
-                      ".param wire_c=0.15f", *body, f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
+                      spice.wire_text(), *body, f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
                       ".control", "run", "wrdata far.txt v(far_v)", "quit", ".endc", ".end", ""])
 
 
@@ -197,12 +197,12 @@ def strobe_deck(corner, delay_code=MID_CODE, duty_code=MID_CODE):
         "Xchs strobe_near strobe_far channel1",
         instance("Xrs", "rx_strobe", ports, nets),
         # eight lane buffers and the spine wire on each phase
-        "Cload_clk clk 0 {24f*cscale}",
-        "Cload_clkb clkb 0 {24f*cscale}",
+        "Cload_clk clk 0 {(spine_c+8f)*cscale}",
+        "Cload_clkb clkb 0 {(spine_c+8f)*cscale}",
     ]
     netlist = "\n".join([spice.netlist_text(), level_text("channel.spice"),
                          level_text("rx_strobe.sp")])
-    deck = "\n".join(["* model strobe crossing", spice.header_text(corner), netlist, ".param wire_c=0.15f",
+    deck = "\n".join(["* model strobe crossing", spice.header_text(corner), netlist, spice.wire_text(),
                       *body, f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic", ".control", "run",
                       "wrdata strobe.txt v(strobe_far) v(xrs.ref)", "quit", ".endc", ".end", ""])
     return deck, edges, stop
@@ -251,7 +251,7 @@ def static_levels(corner, folder, simulate=True):
         "Xref ref vdd 0 vref_div",
     ]
     netlist = "\n".join([spice.netlist_text(), level_text("channel.spice")])
-    deck = "\n".join(["* model static levels", spice.header_text(corner), netlist, ".param wire_c=0.15f",
+    deck = "\n".join(["* model static levels", spice.header_text(corner), netlist, spice.wire_text(),
                       *body, ".control", "op", "let high = v(far_v)", "let reference = v(ref)",
                       "echo levels $&high $&reference", "quit", ".endc", ".end", ""])
     if simulate:

@@ -26,7 +26,7 @@ FILL_FRAME_WORDS = 8
 # petrel_tx starts and ends each burst of strobe this many bits ahead of the data
 STROBE_LEAD_BITS = 2
 LANES = 8
-SPINE = "16f"
+SPINE = "spine_c"
 DIVIDER_START = 200e-12
 DIVIDER_PERIODS = 12
 
@@ -110,7 +110,7 @@ def transmitter_deck(corner, pins=""):
               "Xterm strobe_far 0 rx_term",
               "Cload strobe_far 0 {5f*cscale}"]
     netlist = "\n".join([spice.netlist_text(), blocks.level_text("channel.spice"), levels])
-    deck = "\n".join(["* model transmitter timing", spice.header_text(corner), netlist, ".param wire_c=0.15f",
+    deck = "\n".join(["* model transmitter timing", spice.header_text(corner), netlist, spice.wire_text(),
                       pins, *lines, f".tran 1p {stop:.4e} 0 2p uic", ".control", "run",
                       "wrdata tx.txt v(c15) v(data) v(strobe_far)", "quit", ".endc", ".end", ""])
     return deck, stop
@@ -199,7 +199,7 @@ def divider_deck(corner, pins):
                       f"Cw_{port} {port} 0 {{{wires}*wire_c*cscale}}"]
     stop = start + DIVIDER_PERIODS * STROBE_PERIOD
     netlist = spice.netlist_text(["rx_div4"])
-    deck = "\n".join(["* model divider start", spice.header_text(corner), netlist, ".param wire_c=0.15f",
+    deck = "\n".join(["* model divider start", spice.header_text(corner), netlist, spice.wire_text(),
                       *lines, blocks.instance("Xdiv", "rx_div4", ports, nets), f".tran 0.5p {stop:.4e} 0 1p uic",
                       ".control", "run", "wrdata div.txt v(clk) v(clk_1g5)", "quit", ".endc", ".end", ""])
     return deck, stop

@@ -25,8 +25,31 @@ CROSSED = {
 CORNERS.update(CROSSED)
 
 
+# estimated wire loads; the layout study of this kit runs with every one of them doubled
+WIRE_C_FF = 0.15
+SPINE_C_FF = 16.0
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def wire_scale():
+    """Factor on every estimated wire load, from PETREL_WIRE_SCALE (1 when unset)."""
+    text = os.environ.get("PETREL_WIRE_SCALE", "1")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"PETREL_WIRE_SCALE is not a number: {text!r}") from None
+    if not 0 < value < 10:
+        raise SimulationError(f"PETREL_WIRE_SCALE out of range: {value}")
+    return value
+
+
+def wire_text():
+    """Local net load wire_c and spine load spine_c for a deck."""
+    scale = wire_scale()
+    return f".param wire_c={WIRE_C_FF * scale:g}f\n.param spine_c={SPINE_C_FF * scale:g}f"
 
 
 def pdk_root():

@@ -4,12 +4,12 @@
 * (0.2 fF/um over 80 um, 16 fF a phase)
 .subckt tx_clock clk rst c6 c6b c3 c3b c15 c15b vdd vss
 Xdiv clk rst c6 c6b c3 c3b c15 c15b vdd vss tx_div
-Cspine_c6 c6 0 {16f*cscale}
-Cspine_c6b c6b 0 {16f*cscale}
-Cspine_c3 c3 0 {16f*cscale}
-Cspine_c3b c3b 0 {16f*cscale}
-Cspine_c15 c15 0 {16f*cscale}
-Cspine_c15b c15b 0 {16f*cscale}
+Cspine_c6 c6 0 {spine_c*cscale}
+Cspine_c6b c6b 0 {spine_c*cscale}
+Cspine_c3 c3 0 {spine_c*cscale}
+Cspine_c3b c3b 0 {spine_c*cscale}
+Cspine_c15 c15 0 {spine_c*cscale}
+Cspine_c15b c15b 0 {spine_c*cscale}
 .ends tx_clock
 
 .subckt tx_lane clk rst d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 s4 s5 s6 s7 clk_1g5 data strobe vdd vdds vss

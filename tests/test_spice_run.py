@@ -15,3 +15,30 @@ def test_clean_deck_passes(tmp_path):
 def test_non_increasing_pwl_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="non-increasing"):
         spice.run(BACKWARDS, tmp_path / "back", "back")
+
+
+def test_wire_loads_at_estimate_and_doubled(monkeypatch):
+    monkeypatch.delenv("PETREL_WIRE_SCALE", raising=False)
+    assert spice.wire_text() == ".param wire_c=0.15f\n.param spine_c=16f"
+    monkeypatch.setenv("PETREL_WIRE_SCALE", "2")
+    assert spice.wire_text() == ".param wire_c=0.3f\n.param spine_c=32f"
+
+
+@pytest.mark.parametrize("text", ["", "two", "0", "-1"])
+def test_garbled_wire_scale_fails(monkeypatch, text):
+    monkeypatch.setenv("PETREL_WIRE_SCALE", text)
+    with pytest.raises(spice.SimulationError, match="PETREL_WIRE_SCALE"):
+        spice.wire_text()
+
+
+def test_doubled_wire_loads_slow_an_rc(tmp_path, monkeypatch):
+    deck = "* wire load\n{wire}\nV1 a 0 pwl(0 0 1p 1)\nR1 a b 100k\nC1 b 0 {{wire_c}}\nC2 b 0 {{spine_c/100}}\n" \
+           ".tran 0.1p 200p\n.meas tran half when v(b)=0.5 rise=1\n.end\n"
+    times = {}
+    for scale in ("1", "2"):
+        monkeypatch.setenv("PETREL_WIRE_SCALE", scale)
+        log = spice.run(deck.format(wire=spice.wire_text()), tmp_path / scale, "wire")
+        times[scale] = spice.measures(log)["half"]
+    # 100k on 0.31 fF, ln 2 of it
+    assert times["1"] == pytest.approx(0.693 * 100e3 * 0.31e-15, rel=0.05)
+    assert times["2"] == pytest.approx(2 * times["1"], rel=0.05)

@@ -196,4 +196,4 @@ def test_levels_give_every_serialiser_a_phase_buffer_and_the_spine_wire():
     assert lane.count(" tx_ser_load\n") == 7
     clock = levels[levels.index(".subckt tx_clock"):]
     clock = clock[:clock.index(".ends")]
-    assert clock.count("{16f*cscale}") == 6
+    assert clock.count("{spine_c*cscale}") == 6
