@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all views update test lane retimer clean
+.PHONY: all views update test lane retimer wire2x clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
@@ -31,6 +31,13 @@ retimer:
 
 lane:
 	$(PYTHON) benches/lane.py --corner tt_25c --plot doc/eye_typical.png
+
+# layout study: every estimated wire load doubled, beside the run at the estimate that
+# `signoff run signoff/petrel.toml` leaves in build/signoff/petrel; a failing study run is
+# still tabulated, so its sign-off status is ignored here and shown in the table
+wire2x: views
+	-signoff run signoff/petrel.toml -D wire_scale=2 --out build/signoff/petrel-wire2x
+	$(PYTHON) tools/wire_table.py --base build/signoff/petrel --doubled build/signoff/petrel-wire2x --out doc/wire2x.md
 
 clean:
 	rm -rf build

@@ -141,7 +141,7 @@ def test_sample_times_and_spacing():
 def test_transmitter_duty_moves_spacing_and_duty_decision():
     plain, longer = FrontEnd(simple_params()), FrontEnd(simple_params(tx_duty_ps=1.5))
     assert longer.spacing_ps(10, 32) - plain.spacing_ps(10, 32) == pytest.approx(1.5)
-    ta, tb = longer.sample_times_ps(10, 32)
+    ta, _ = longer.sample_times_ps(10, 32)
     assert ta == pytest.approx(plain.sample_times_ps(10, 32)[0])
     # the duty decision now flips 3 codes lower, where 0.5 (duty - 30) = -1.5
     assert [longer.duty_decision(32, code, 0) for code in (26, 28)] == [0, 1]
