@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -14,16 +15,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 from petrel import spice  # noqa: E402
 import demux_unit  # noqa: E402
 
+DECK = ROOT / "benches" / "divider.cir"
+PIN_DECK = ROOT / "benches" / "divider_pin.cir"
+CELLS = ["rx_div4", "demux4"]
 HALF = demux_unit.HALF
-SOURCE = 50
-SPINE_WIRE = "spine_c"
 LANES = 8
 PHASES = demux_unit.PHASES
 PINS = {"ph0": 2, "ph1": 2, "ph2": 1, "ph3": 1, "ph0b": 1, "ph1b": 1, "ph2b": 1, "ph3b": 1}
-LOGIC_CLOCK = "5f"
 RESET_FALL = 150e-12
 FIRST_EDGE = 250e-12
 EDGES = 24
+STOP = FIRST_EDGE + (EDGES + 1) * HALF
 RECOVERY_EDGES = 8
 SETTLE = 0.9
 LEGAL = [(0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (1, 1, 1, 0),
@@ -44,71 +46,67 @@ def recovery_edge(states):
     return None
 
 
-def initial_conditions(instance, state, clock, clockb):
-    """Storage nodes of each stage for a ring state held by the high latches while clk is low.
-
-    The run starts from these with uic, because the nine dividers give no operating point;
-    the clock pins start settled too, so no transmission gate opens at the start.
-    """
-    nodes = [f"v({clock})=0", f"v({clockb})={{vdd}}"]
-    for stage, value in enumerate(state):
-        high = "{vdd}" if value else "0"
-        low = "0" if value else "{vdd}"
-        for node, level in (("high_x", high), ("high_y", low), ("mux", low), ("q", high)):
-            nodes.append(f"v({instance}.stage{stage}_{node})={level}")
-    return ".ic " + " ".join(nodes)
-
-
-def loads(prefix, pin, real=None):
-    """Spine wire and the clock pins of eight lanes' demuxes on each phase."""
-    real = real or {}
-    lines = []
-    for phase in PHASES:
-        net = f"{prefix}{phase}"
-        pins = LANES * PINS[phase] - real.get(phase, 0)
-        lines.append(f"Cspine_{net} {net} 0 {{{SPINE_WIRE}*cscale}}")
-        lines.append(f"Cpins_{net} {net} 0 {pins * pin:.4e}")
-        lines.append(f"Cw_pins_{net} {net} 0 {{{pins}*wire_c*cscale}}")
-    lines.append(f"Clogic_{prefix} {prefix}clk_1g5 0 {{{LOGIC_CLOCK}*cscale}}")
-    return lines
-
-
-def deck(corner, pin, stop):
+def pin_clock(corner):
+    """The pin run's clock step, at the corner's supply."""
     vdd = spice.CORNERS[corner]["vdd"]
-    edges = demux_unit.edge_times(FIRST_EDGE, EDGES)
-    clock = demux_unit.clock_changes(edges)
-    lines = ["rx_div4 recovery and edges", spice.header_text(corner),
-             spice.netlist_text(["rx_div4", "demux4"]), spice.wire_text(), "Vdd vdd 0 {vdd}",
-             f"Vclk clk_src 0 {demux_unit.pwl(demux_unit.step_points(0, clock, vdd))}",
-             f"Vclkb clkb_src 0 {demux_unit.pwl(demux_unit.step_points(1, [(t, 1 - v) for t, v in clock], vdd))}",
-             f"Vrst rst 0 {demux_unit.pwl(demux_unit.step_points(1, [(RESET_FALL, 0)], vdd))}",
-             "Vlow low 0 0"]
+    ramp = demux_unit.RAMP
+    points = [(0, 0), (200e-12, 0), (200e-12 + ramp, vdd), (500e-12, vdd), (500e-12 + ramp, 0)]
+    return f"Vclk src 0 {demux_unit.pwl(points)}\n"
 
-    # divider cleared by rst, with the two demux4 of one lane on its phases
-    lines += [f"Rclk_r clk_src clk_r {SOURCE}", f"Rclkb_r clkb_src clkb_r {SOURCE}"]
-    phases = " ".join(f"r_{p}" for p in PHASES)
-    lines.append(f"Xr clk_r clkb_r rst {phases} r_clk_1g5 vdd 0 rx_div4")
-    real = {}
-    for name, wiring in demux_unit.WIRING.items():
-        pins = " ".join(f"r_{p}" for p in wiring)
-        outputs = " ".join(f"q{name}{k}" for k in range(4))
-        lines.append(f"Xdemux_{name} low rst {pins} {outputs} vdd 0 demux4")
-        lines += [f"Cq{name}{k} q{name}{k} 0 {{2f*cscale}}" for k in range(4)]
+
+def pin_capacitance(corner, folder):
+    """Switching charge per volt of one demux4 clock pin, from the pin deck."""
+    (folder / "pin_clock.sp").write_text(pin_clock(corner))
+    found = spice.measures(spice.run(PIN_DECK.read_text(), folder, "pin"))
+    rise, fall = found.get("charge_rise"), found.get("charge_fall")
+    if rise is None or fall is None:
+        raise spice.SimulationError("pin charge not measured")
+    return (abs(rise) + abs(fall)) / 2 / spice.CORNERS[corner]["vdd"]
+
+
+def real_pins():
+    """Clock pins of the two simulated demux4 on each phase of the cleared divider."""
+    real = dict.fromkeys(PHASES, 0)
+    for wiring in demux_unit.WIRING.values():
         for phase in wiring:
-            real[phase] = real.get(phase, 0) + 1
-    lines += loads("r_", pin, real)
+            real[phase] += 1
+    return real
 
-    # one divider started from each illegal state, no reset
-    for number, state in enumerate(ILLEGAL):
-        instance = f"xi{number}"
-        lines += [f"Rclk_i{number} clk_src clk_i{number} {SOURCE}", f"Rclkb_i{number} clkb_src clkb_i{number} {SOURCE}"]
-        phases = " ".join(f"i{number}_{p}" for p in PHASES)
-        lines.append(f"Xi{number} clk_i{number} clkb_i{number} low {phases} i{number}_clk_1g5 vdd 0 rx_div4")
-        lines += loads(f"i{number}_", pin)
-        lines.append(initial_conditions(instance, state, f"clk_i{number}", f"clkb_i{number}"))
-    lines.append(initial_conditions("xr", LEGAL[0], "clk_r", "clkb_r"))
-    lines += [".option method=gear", f".tran 0.5p {stop:.4e} 0 1p uic", ""]
-    return "\n".join(lines), edges
+
+def pin_params(pin):
+    """Loads of eight lanes' demux4 clock pins on a phase, less the simulated ones where they sit."""
+    real = real_pins()
+    counts = {LANES * PINS[phase] - taken for phase in PHASES for taken in (0, real[phase])}
+    return "".join(f".param demux_pins_{count}={count * pin:.4e}\n" for count in sorted(counts, reverse=True))
+
+
+def strobe_sources(corner, edges):
+    vdd = spice.CORNERS[corner]["vdd"]
+    clock = demux_unit.clock_changes(edges)
+    return "\n".join([
+        f"Vclk clk_src 0 {demux_unit.pwl(demux_unit.step_points(0, clock, vdd))}",
+        f"Vclkb clkb_src 0 {demux_unit.pwl(demux_unit.step_points(1, [(t, 1 - v) for t, v in clock], vdd))}",
+        f"Vrst rst 0 {demux_unit.pwl(demux_unit.step_points(1, [(RESET_FALL, 0)], vdd))}", ""])
+
+
+def prepare(corner, folder):
+    """Include files of both decks, with the pin run in between, in the run folder."""
+    (folder / "header.sp").write_text(spice.header_text(corner))
+    (folder / "cells.sp").write_text(spice.netlist_text(CELLS))
+    (folder / "wire.sp").write_text(spice.wire_text() + "\n")
+    pin = pin_capacitance(corner, folder)
+    edges = demux_unit.edge_times(FIRST_EDGE, EDGES)
+    (folder / "demux_pins.sp").write_text(pin_params(pin))
+    (folder / "strobe.sp").write_text(strobe_sources(corner, edges))
+    return pin, edges
+
+
+def write_decks(corner, out):
+    out.mkdir(parents=True, exist_ok=True)
+    prepare(corner, out)
+    (out / ".spiceinit").write_text(spice.spiceinit_text())
+    for deck in (PIN_DECK, DECK):
+        shutil.copyfile(deck, out / deck.name)
 
 
 def probes():
@@ -149,19 +147,14 @@ def phase_edges(waves, vdd, start):
 
 def run(corner):
     folder = spice.run_folder(f"divider_{corner}")
-    header = spice.header_text(corner)
-    pin = demux_unit.pin_capacitance(corner, header, spice.netlist_text(["rx_div4", "demux4"]), folder)
-    stop = FIRST_EDGE + (EDGES + 1) * HALF
-    text, edges = deck(corner, pin, stop)
-    names, vectors = probes()
-    control = (f".control\nset noaskquit\nset wr_singlescale\nrun\nwrdata {folder / 'divider.txt'} "
-               f"{' '.join(vectors)}\nquit\n.endc\n.end\n")
-    spice.run(text + control, folder, "divider")
+    pin, edges = prepare(corner, folder)
+    names, _ = probes()
+    spice.run(DECK.read_text(), folder, "divider")
     data = np.loadtxt(folder / "divider.txt")
     if data.ndim != 2 or data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
         raise spice.SimulationError("divider waveform file is garbled")
     waves = {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(names)}}
-    spice.check_end(waves, stop)
+    spice.check_end(waves, STOP)
     vdd = spice.CORNERS[corner]["vdd"]
 
     figures = {}
@@ -189,7 +182,16 @@ def run(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--write-only", action="store_true",
+                        help="run the pin deck, write both decks and their include files to --out, and stop")
+    parser.add_argument("--out", type=pathlib.Path, help="folder for --write-only")
     args = parser.parse_args(argv)
+    if args.write_only:
+        if args.out is None:
+            parser.error("--write-only needs --out")
+        write_decks(args.corner, args.out)
+        print(f"cd {args.out} && ngspice -b {DECK.name}")
+        return 0
     figures, failed = run(args.corner)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

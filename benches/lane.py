@@ -6,6 +6,7 @@ import concurrent.futures
 import json
 import os
 import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -20,23 +21,25 @@ from petrel import measure, mismatch, spice, train  # noqa: E402
 import delay  # noqa: E402
 import tx  # noqa: E402
 
+LANE_DECK = ROOT / "benches" / "lane.cir"
+TIMING_DECK = ROOT / "benches" / "lane_timing.cir"
+DRIVER_DECK = ROOT / "benches" / "lane_driver.cir"
+TX_LEVELS = ("ser8.sp", "tx_lane.sp")
+LANE_LEVELS = ("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp")
 UI = 1 / 12e9
 WORD = 8 * UI
-CLOCK_EDGE = 15e-12 / 0.8
 SUPPLY_RAMP = 100e-12
 RESET_RELEASE = SUPPLY_RAMP + 2.9 * 2 * UI
+TIMING_STOP = RESET_RELEASE + 3e-9
+DRIVER_STOP = 1.2e-9
 DATA_EDGE = 10e-12 / 0.8
-LOGIC_SOURCE = 200
 DRIVER_EDGE_AT = 400e-12
-CLOCK_SOURCE = 50
 IDLE_WORDS = 2
 DATA_WORDS = 16
 TAIL_WORDS = 4
 LOGIC_DELAY = 150e-12
 MAX_SHIFT = 32
 ENERGY_WORDS = 14
-STEP = "2p"
-MAX_STEP = "2.5p"
 LANE_SEED = 1
 OTHER_LANES = 7
 AGGRESSOR_SHIFTS = (31, 77)
@@ -66,48 +69,24 @@ def bit_pwl(bits, start, period, edge, high):
     return pwl(times, levels)
 
 
-def supply_ramp():
-    return f"pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})"
-
-
-def clock_sources():
-    period = 2 * UI
-    return "\n".join([
-        f"Vclk clksrc 0 pulse(0 {{vdd}} {SUPPLY_RAMP:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
-        f"{period / 2 - CLOCK_EDGE:.4e} {period:.4e})",
-        f"Rclk clksrc clkin {CLOCK_SOURCE}",
-        f"Vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 20e-12:.4e} 0)",
-    ])
-
-
-def transient(title, corner, netlist, body, tran, output, probes):
-    """A batch transient deck that writes the probes to one wrdata file."""
-    return "\n".join([title, spice.header_text(corner), netlist, spice.wire_text(), *body, tran,
-                      ".control", "run", f"wrdata {output} {probes}", "quit", ".endc", ".end", ""])
+def write_inputs(folder, corner, cells, levels=(), own=None):
+    """The include files of a deck in its run folder: corner header, cells, wire loads, copies of the
+    levels it takes from spice/, and the files of this run."""
+    files = {"header.sp": spice.header_text(corner), "cells.sp": cells, "wire.sp": spice.wire_text() + "\n"}
+    files.update({f"spice/{name}": (ROOT / "spice" / name).read_text() for name in levels})
+    files.update(own or {})
+    for name, text in files.items():
+        path = pathlib.Path(folder) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 
 def tx_timing(corner, folder, pins, simulate=True):
     """First rising edge of clk_1g5 after reset, and the bit grid on the wire, from a short tx_lane run."""
-    stop = RESET_RELEASE + 3e-9
-    strobe = "\n".join(f"Vs{i} s{i} 0 {{vdd*{1 - i % 2}}}" for i in range(8))
-    data = "\n".join(f"Vd{i} d{i} 0 0" for i in range(8))
-    netlist = "\n".join([spice.netlist_text(tx.CELLS), level_text(["ser8.sp", "tx_lane.sp"])])
-    body = [
-        pins,
-        f"Vdd vdd 0 {supply_ramp()}",
-        clock_sources(),
-        strobe,
-        data,
-        "Xtx clkin rst " + " ".join(f"d{i}" for i in range(8)) + " " + " ".join(f"s{i}" for i in range(8))
-        + " c15 data strobe vdd vdd 0 tx_lane",
-        "Clogic c15 0 {5f*cscale}",
-        "Rdata data 0 50",
-        "Rstrobe strobe 0 50",
-    ]
-    deck = transient("transmitter timing after reset", corner, netlist, body,
-                     f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic", "timing.txt", "v(c15) v(strobe)")
+    stop = TIMING_STOP
     if simulate:
-        spice.run(deck, folder, name="timing")
+        write_inputs(folder, corner, spice.netlist_text(tx.CELLS), TX_LEVELS, {"tx_pins.sp": pins})
+        spice.run(TIMING_DECK.read_text(), folder, name="timing")
     waves = spice.read_wrdata(folder / "timing.txt", ["c15", "strobe"])
     spice.check_end(waves, stop)
     vdd = spice.CORNERS[corner]["vdd"]
@@ -139,28 +118,25 @@ class Stimulus:
         self.wire_bits = np.array([bit for word in self.words for bit in word])
 
     def sources(self):
+        """PWL sources of the words at the logic's levels, ahead of its output resistance in the deck."""
         lines = []
         for group, words in (("d", self.words), ("s", self.strobe)):
             for index in range(8):
                 bits = [word[index] for word in words]
                 lines.append(f"V{group}{index} {group}src{index} 0 "
                              + bit_pwl(bits, self.launch, WORD, DATA_EDGE, "vdd"))
-                lines.append(f"R{group}{index} {group}src{index} {group}{index} {LOGIC_SOURCE}")
-        return "\n".join(lines)
+        return lines
 
 
 def aggressor_sources(stimulus, thevenin, first_bit):
     """Neighbouring wires: their own shifted PRBS7 through the driver's resistance and edge."""
     open_high, resistance, edge = thevenin
-    lines = []
+    lines = [f".param aggressor_r={resistance:.2f}"]
     for number, shift in enumerate(AGGRESSOR_SHIFTS, 1):
         bits = list(np.roll(measure.prbs7(stimulus.total * 8), shift))
         lines.append(f"Va{number} asrc{number} 0 "
                      + bit_pwl(bits, first_bit, UI, edge / 0.8, f"{open_high:.4f}"))
-        lines.append(f"Ra{number} asrc{number} agg{number} {resistance:.2f}")
-        lines.append(f"Rt{number} agg{number}_far 0 {{50*rscale}}")
-        lines.append(f"Ct{number} agg{number}_far 0 {{5f*cscale}}")
-    return "\n".join(lines)
+    return lines
 
 
 def code_sources(prefix, code):
@@ -170,20 +146,10 @@ def code_sources(prefix, code):
 
 def driver_thevenin(corner, folder, simulate=True):
     """Open-circuit high level, output resistance and edge of the data driver, for the aggressors."""
-    stop = 1.2e-9
-    body = [
-        f"Vdd vdd 0 {supply_ramp()}",
-        f"Vin insrc 0 pwl(0 0 {DRIVER_EDGE_AT:.4e} 0 {DRIVER_EDGE_AT + DATA_EDGE:.4e} {{vdd}})",
-        f"Rin insrc in {LOGIC_SOURCE}",
-        *(f"Xp{k} in up{k} dn{k} vdd 0 tx_predriver\nXd{k} up{k} dn{k} out{k} vdd 0 tx_driver"
-          for k in (1, 2)),
-        "Rl1 out1 0 50",
-        "Rl2 out2 0 100",
-    ]
-    deck = transient("driver thevenin", corner, spice.netlist_text(["tx_predriver", "tx_driver"]), body,
-                     f".tran 0.5p {stop:.4e} uic", "driver.txt", "v(out1) v(out2)")
+    stop = DRIVER_STOP
     if simulate:
-        spice.run(deck, folder, name="driver")
+        write_inputs(folder, corner, spice.netlist_text(["tx_predriver", "tx_driver"]))
+        spice.run(DRIVER_DECK.read_text(), folder, name="driver")
     waves = spice.read_wrdata(folder / "driver.txt", ["out1", "out2"])
     spice.check_end(waves, stop)
     high_50 = float(measure.sample(waves["time"], waves["out1"], [stop - 50e-12])[0])
@@ -212,10 +178,6 @@ def rise_time(time, voltage, high, after):
     return float(t90[0] - t10[0])
 
 
-def level_text(names=("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "rx_lane.sp", "duty_det.sp")):
-    return "\n".join((ROOT / "spice" / name).read_text() for name in names)
-
-
 def seeded_levels(netlist, seed):
     """The receiver's levels with this lane's mismatch on both slicers, strobe_rx and the detector.
 
@@ -240,77 +202,33 @@ def signed_bits(code):
     return code & 63
 
 
-def receiver_lanes(pins, codes):
-    """Shared strobe path on its spine, this lane, the duty detector on its slicer clocks, the clock
-    buffers and slicer clock pins of the other seven lanes, and rx_div4 with eight lanes' demux pins."""
-    phases = " ".join(delay.PHASES)
-    trims = " ".join(f"ta{i}" for i in range(6)) + " " + " ".join(f"tb{i}" for i in range(6))
-    lines = [
-        "Xrs strobe_far " + " ".join(f"dly{i}" for i in range(6)) + " " + " ".join(f"duty{i}" for i in range(6))
-        + " clk clkb vdds_rx 0 " + delay.seeded_path_name(LANE_SEED),
-        f"Xdiv clk clkb div_rst {phases} clk_1g5 vdds_rx 0 rx_div4",
-        f"Xrx data_far clk clkb {phases} div_rst cal {trims} " + " ".join(f"q{i}" for i in range(8))
-        + " sclk sclkb vdd_rx 0 rx_lane",
-        "Xdet sclk sclkb chop clk_1g5 dec vdds_rx 0 " + delay.seeded_detector_name(LANE_SEED),
-        "Cdec dec 0 {2f*cscale}",
-        "Vchop chop 0 0",
-        "Cspine_clk clk 0 {spine_c*cscale}",
-        "Cspine_clkb clkb 0 {spine_c*cscale}",
-    ]
-
-    # seven more lanes: their clock buffers and slicer clock pins
-    for lane in range(1, OTHER_LANES + 1):
-        sclk, sclkb = f"sclk_other{lane}", f"sclkb_other{lane}"
-        lines.append(f"Xbuf{lane} clk clkb {sclk} {sclkb} vdd_others 0 lane_clkbuf")
-        for net in (sclk, sclkb):
-            lines.append(f"Cpin_{net} {net} 0 {pins['slicer']:.4e}")
-            lines.append(f"Cw_{net} {net} 0 {{2*wire_c*cscale}}")
-
-    # rx_div4's phases to the other lanes' demuxes on the spine
+def rx_pin_params(pins):
+    """Clock pin loads of the other seven lanes: one slicer's pin, and their demux4 pins on each phase."""
+    lines = [f".param slicer_pin={pins['slicer']:.4e}"]
     for phase, names in delay.DEMUX_PINS.items():
-        charge = OTHER_LANES * sum(pins[name] for name in names)
-        lines.append(f"Cpins_{phase} {phase} 0 {charge:.4e}")
-        lines.append(f"Cspine_{phase} {phase} 0 {{spine_c*cscale}}")
-        lines.append(f"Cw_pins_{phase} {phase} 0 {{{OTHER_LANES * len(names)}*wire_c*cscale}}")
-
-    lines += [f"Cq{i} q{i} 0 {{2f*cscale}}" for i in range(8)]
-    lines.append("Clogic clk_1g5 0 {5f*cscale}")
-    lines.append("Clogic_tx clk_1g5_tx 0 {5f*cscale}")
-    lines += [f"Cw_{net} {net} 0 {{wire_c*cscale}}" for net in
-              ["clk_1g5", "clk_1g5_tx", "div_rst", "cal", "dec", "chop"] + [f"q{i}" for i in range(8)]]
-    lines.append(code_sources("dly", codes["dly"]))
-    lines.append(code_sources("duty", codes["duty"]))
-    lines.append(code_sources("ta", signed_bits(codes["trim_a"])))
-    lines.append(code_sources("tb", signed_bits(codes["trim_b"])))
-    lines.append("Vcal cal 0 0")
-    return "\n".join(lines)
+        lines.append(f".param demux_pins_{phase}={OTHER_LANES * sum(pins[name] for name in names):.4e}")
+    return "\n".join(lines) + "\n"
 
 
-def lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins):
-    # the other lanes' clock buffers have a supply of their own, outside this lane's energy
-    supplies = "\n".join(f"V{name} {name} 0 {supply_ramp()}" for name in SUPPLIES + ["vdd_others"])
-    release = stimulus.strobe_start
-    probes = " ".join(f"v({net})" for net in TRACE) + " " + " ".join(f"i(v{name})" for name in SUPPLIES)
-    body = [
-        # with trapezoidal steps the lane stopped at ff_m40c on a time step too small at the wire ladder
-        ".option method=gear",
-        tx_pins,
-        supplies,
-        clock_sources(),
-        f"Vdivrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
-        stimulus.sources(),
-        "Xtx clkin rst " + " ".join(f"d{i}" for i in range(8)) + " " + " ".join(f"s{i}" for i in range(8))
-        + " clk_1g5_tx data_near strobe_near vdd_tx vdds_tx 0 tx_lane",
-        "Xch agg1 data_near agg2 agg1_far data_far agg2_far channel3",
-        "Xchs strobe_near strobe_far channel1",
-        aggressor_sources(stimulus, thevenin, first_bit),
-        receiver_lanes(rx_pins, codes),
-    ]
+def code_text(codes):
+    return "\n".join([code_sources("dly", codes["dly"]), code_sources("duty", codes["duty"]),
+                      code_sources("ta", signed_bits(codes["trim_a"])),
+                      code_sources("tb", signed_bits(codes["trim_b"]))]) + "\n"
+
+
+def write_lane_inputs(corner, folder, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins):
     netlist = spice.netlist_text()
-    levels = level_text(("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp"))
-    text = "\n".join([netlist, levels, seeded_levels(netlist, LANE_SEED)])
-    return transient("petrel lane at 12 Gb/s", corner, text, body,
-                     f".tran {STEP} {stimulus.stop:.4e} 0 {MAX_STEP} uic", "lane.txt", probes)
+    release = stimulus.strobe_start
+    sources = [f".param lane_stop={stimulus.stop:.4e}",
+               f"Vdivrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
+               *stimulus.sources(), *aggressor_sources(stimulus, thevenin, first_bit)]
+    write_inputs(folder, corner, netlist, LANE_LEVELS, {
+        "mismatch.sp": seeded_levels(netlist, LANE_SEED),
+        "tx_pins.sp": tx_pins,
+        "rx_pins.sp": rx_pin_params(rx_pins),
+        "codes.sp": code_text(codes),
+        "stimulus.sp": "\n".join(sources) + "\n",
+    })
 
 
 def received_bits(waves, vdd, after):
@@ -493,10 +411,14 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--plot", default=None, help="write the eye at the slicer input to this PNG")
     parser.add_argument("--reuse", action="store_true", help="analyse the waveforms of the last run again")
+    parser.add_argument("--write-only", action="store_true",
+                        help="run the short decks, write the lane deck and its include files, and stop before the lane")
+    parser.add_argument("--out", type=pathlib.Path, default=None, help="bench folder in place of the run folder")
     args = parser.parse_args()
     corner = args.corner or spice.corner_name()
     vdd = spice.CORNERS[corner]["vdd"]
-    folder = spice.run_folder("lane")
+    folder = args.out or spice.run_folder("lane")
+    folder.mkdir(parents=True, exist_ok=True)
     simulate = not args.reuse
 
     # codes from the model, and the transmitter and receiver loads, side by side
@@ -520,9 +442,16 @@ def main():
     stimulus = Stimulus(first_rise)
     first_bit = bit_phase + np.ceil((stimulus.launch - bit_phase) / UI) * UI
 
-    deck = lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins)
+    if simulate or args.write_only:
+        write_lane_inputs(corner, folder, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins)
+    if args.write_only:
+        (folder / ".spiceinit").write_text(spice.spiceinit_text())
+        for deck, place in ((LANE_DECK, folder), (TIMING_DECK, folder / "timing"), (DRIVER_DECK, folder / "driver")):
+            shutil.copyfile(deck, place / deck.name)
+        print(f"cd {folder} && ngspice -b {LANE_DECK.name}")
+        return
     if simulate:
-        spice.run(deck, folder, name="lane")
+        spice.run(LANE_DECK.read_text(), folder, name="lane")
     names = TRACE + [f"i_{name}" for name in SUPPLIES]
     waves = spice.read_wrdata(folder / "lane.txt", [n.replace("xrx.", "") for n in names])
     spice.check_end(waves, stimulus.stop)

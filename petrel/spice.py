@@ -153,7 +153,24 @@ def deck_key(deck, folder):
     for name in sorted(set(re.findall(r"\bfile\s*=\s*['\"]?([^\s'\")]+)", deck, re.I))):
         path = pathlib.Path(folder) / name
         digest.update(name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing"))
+    # a plain deck reads its corner, cells and stimulus through .include, so those count too
+    for name, path in included_files(deck, pathlib.Path(folder)):
+        digest.update(name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing"))
     return digest.hexdigest()[:32]
+
+
+def included_files(deck, folder, seen=None):
+    """(name as written, path) of every file that a deck's .include and .inc lines reach,
+    nested ones too, in order."""
+    seen = [] if seen is None else seen
+    for name in re.findall(r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)", deck, re.I | re.M):
+        path = pathlib.Path(name) if pathlib.Path(name).is_absolute() else folder / name
+        if path in [known for _, known in seen]:
+            continue
+        seen.append((name, path))
+        if path.is_file():
+            included_files(path.read_text(errors="replace"), path.parent, seen)
+    return seen
 
 
 def reachable_text(deck):

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 from petrel import measure, spice  # noqa: E402
+from test_divider_bench import differences, expanded, statements  # noqa: E402
 
 UI = lane.UI
 WORD = lane.WORD
@@ -520,3 +521,231 @@ def test_reset_current_from_both_wires():
     waves = {"time": time, "data_far": np.full_like(time, 0.0102), "strobe_far": np.full_like(time, 0.0051)}
     assert lane.reset_current(waves, "tt_25c") == pytest.approx(0.0153 / 51.0, rel=1e-9)
     assert lane.reset_current(waves, "ss_125c") == pytest.approx(0.0153 / 61.2, rel=1e-9)
+
+
+# decks against the bench's former generated decks
+
+def former_transient(title, corner, netlist, body, tran, output, probes):
+    return "\n".join([title, spice.header_text(corner), netlist, spice.wire_text(), *body, tran,
+                      ".control", "run", f"wrdata {output} {probes}", "quit", ".endc", ".end", ""])
+
+
+def former_levels(names):
+    return "\n".join((ROOT / "spice" / name).read_text() for name in names)
+
+
+SUPPLY = "pwl(0 0 1.0000e-10 {vdd})"
+CLOCK = "\n".join([
+    f"Vclk clksrc 0 pulse(0 {{vdd}} {100e-12:.4e} {15e-12 / 0.8:.4e} {15e-12 / 0.8:.4e} "
+    f"{UI - 15e-12 / 0.8:.4e} {2 * UI:.4e})",
+    "Rclk clksrc clkin 50",
+    f"Vrst rst 0 pwl(0 {{vdd}} {lane.RESET_RELEASE:.4e} {{vdd}} {lane.RESET_RELEASE + 20e-12:.4e} 0)",
+])
+
+
+def former_timing_deck(corner, pins):
+    netlist = "\n".join([spice.netlist_text(lane.tx.CELLS), former_levels(["ser8.sp", "tx_lane.sp"])])
+    body = [
+        pins,
+        f"Vdd vdd 0 {SUPPLY}",
+        CLOCK,
+        "\n".join(f"Vs{i} s{i} 0 {{vdd*{1 - i % 2}}}" for i in range(8)),
+        "\n".join(f"Vd{i} d{i} 0 0" for i in range(8)),
+        "Xtx clkin rst " + " ".join(f"d{i}" for i in range(8)) + " " + " ".join(f"s{i}" for i in range(8))
+        + " c15 data strobe vdd vdd 0 tx_lane",
+        "Clogic c15 0 {5f*cscale}",
+        "Rdata data 0 50",
+        "Rstrobe strobe 0 50",
+    ]
+    return former_transient("transmitter timing after reset", corner, netlist, body,
+                            f".tran 2p {lane.RESET_RELEASE + 3e-9:.4e} 0 2.5p uic", "timing.txt", "v(c15) v(strobe)")
+
+
+def former_driver_deck(corner):
+    body = [
+        f"Vdd vdd 0 {SUPPLY}",
+        f"Vin insrc 0 pwl(0 0 {lane.DRIVER_EDGE_AT:.4e} 0 {lane.DRIVER_EDGE_AT + lane.DATA_EDGE:.4e} {{vdd}})",
+        "Rin insrc in 200",
+        *(f"Xp{k} in up{k} dn{k} vdd 0 tx_predriver\nXd{k} up{k} dn{k} out{k} vdd 0 tx_driver" for k in (1, 2)),
+        "Rl1 out1 0 50",
+        "Rl2 out2 0 100",
+    ]
+    return former_transient("driver thevenin", corner, spice.netlist_text(["tx_predriver", "tx_driver"]), body,
+                            ".tran 0.5p 1.2000e-09 uic", "driver.txt", "v(out1) v(out2)")
+
+
+def former_receiver(pins, codes):
+    phases = " ".join(lane.delay.PHASES)
+    trims = " ".join(f"ta{i}" for i in range(6)) + " " + " ".join(f"tb{i}" for i in range(6))
+    lines = [
+        "Xrs strobe_far " + " ".join(f"dly{i}" for i in range(6)) + " " + " ".join(f"duty{i}" for i in range(6))
+        + " clk clkb vdds_rx 0 " + lane.delay.seeded_path_name(lane.LANE_SEED),
+        f"Xdiv clk clkb div_rst {phases} clk_1g5 vdds_rx 0 rx_div4",
+        f"Xrx data_far clk clkb {phases} div_rst cal {trims} " + " ".join(f"q{i}" for i in range(8))
+        + " sclk sclkb vdd_rx 0 rx_lane",
+        "Xdet sclk sclkb chop clk_1g5 dec vdds_rx 0 " + lane.delay.seeded_detector_name(lane.LANE_SEED),
+        "Cdec dec 0 {2f*cscale}",
+        "Vchop chop 0 0",
+        "Cspine_clk clk 0 {spine_c*cscale}",
+        "Cspine_clkb clkb 0 {spine_c*cscale}",
+    ]
+    for other in range(1, lane.OTHER_LANES + 1):
+        sclk, sclkb = f"sclk_other{other}", f"sclkb_other{other}"
+        lines.append(f"Xbuf{other} clk clkb {sclk} {sclkb} vdd_others 0 lane_clkbuf")
+        for net in (sclk, sclkb):
+            lines.append(f"Cpin_{net} {net} 0 {pins['slicer']:.4e}")
+            lines.append(f"Cw_{net} {net} 0 {{2*wire_c*cscale}}")
+    for phase, names in lane.delay.DEMUX_PINS.items():
+        charge = lane.OTHER_LANES * sum(pins[name] for name in names)
+        lines.append(f"Cpins_{phase} {phase} 0 {charge:.4e}")
+        lines.append(f"Cspine_{phase} {phase} 0 {{spine_c*cscale}}")
+        lines.append(f"Cw_pins_{phase} {phase} 0 {{{lane.OTHER_LANES * len(names)}*wire_c*cscale}}")
+    lines += [f"Cq{i} q{i} 0 {{2f*cscale}}" for i in range(8)]
+    lines.append("Clogic clk_1g5 0 {5f*cscale}")
+    lines.append("Clogic_tx clk_1g5_tx 0 {5f*cscale}")
+    lines += [f"Cw_{net} {net} 0 {{wire_c*cscale}}" for net in
+              ["clk_1g5", "clk_1g5_tx", "div_rst", "cal", "dec", "chop"] + [f"q{i}" for i in range(8)]]
+    lines.append(lane.code_sources("dly", codes["dly"]))
+    lines.append(lane.code_sources("duty", codes["duty"]))
+    lines.append(lane.code_sources("ta", lane.signed_bits(codes["trim_a"])))
+    lines.append(lane.code_sources("tb", lane.signed_bits(codes["trim_b"])))
+    lines.append("Vcal cal 0 0")
+    return "\n".join(lines)
+
+
+def former_lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_pins):
+    supplies = "\n".join(f"V{name} {name} 0 {SUPPLY}" for name in lane.SUPPLIES + ["vdd_others"])
+    release = stimulus.strobe_start
+    probes = " ".join(f"v({net})" for net in lane.TRACE) + " " + " ".join(f"i(v{name})" for name in lane.SUPPLIES)
+    words = []
+    for group, sent in (("d", stimulus.words), ("s", stimulus.strobe)):
+        for index in range(8):
+            bits = [word[index] for word in sent]
+            words.append(f"V{group}{index} {group}src{index} 0 "
+                         + lane.bit_pwl(bits, stimulus.launch, WORD, lane.DATA_EDGE, "vdd"))
+            words.append(f"R{group}{index} {group}src{index} {group}{index} 200")
+    open_high, resistance, edge = thevenin
+    aggressors = []
+    for number, shift in enumerate(lane.AGGRESSOR_SHIFTS, 1):
+        bits = list(np.roll(measure.prbs7(stimulus.total * 8), shift))
+        aggressors.append(f"Va{number} asrc{number} 0 " + lane.bit_pwl(bits, first_bit, UI, edge / 0.8, f"{open_high:.4f}"))
+        aggressors.append(f"Ra{number} asrc{number} agg{number} {resistance:.2f}")
+        aggressors.append(f"Rt{number} agg{number}_far 0 {{50*rscale}}")
+        aggressors.append(f"Ct{number} agg{number}_far 0 {{5f*cscale}}")
+    body = [
+        ".option method=gear",
+        tx_pins,
+        supplies,
+        CLOCK,
+        f"Vdivrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
+        "\n".join(words),
+        "Xtx clkin rst " + " ".join(f"d{i}" for i in range(8)) + " " + " ".join(f"s{i}" for i in range(8))
+        + " clk_1g5_tx data_near strobe_near vdd_tx vdds_tx 0 tx_lane",
+        "Xch agg1 data_near agg2 agg1_far data_far agg2_far channel3",
+        "Xchs strobe_near strobe_far channel1",
+        "\n".join(aggressors),
+        former_receiver(rx_pins, codes),
+    ]
+    netlist = spice.netlist_text()
+    levels = former_levels(("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp"))
+    text = "\n".join([netlist, levels, lane.seeded_levels(netlist, lane.LANE_SEED)])
+    return former_transient("petrel lane at 12 Gb/s", corner, text, body,
+                            f".tran 2p {stimulus.stop:.4e} 0 2.5p uic", "lane.txt", probes)
+
+
+TX_PINS = "".join(f".param ser_pin_{phase}={charge:.4e}\n" for phase, charge in
+                  zip(["c6", "c6b", "c3", "c3b", "c15", "c15b"], [0.61e-15, 0.63e-15, 0.42e-15, 0.44e-15, 0.3e-15, 0.31e-15]))
+RX_PINS = {"slicer": 1.0712e-15, "clk0": 0.2371e-15, "clk1": 0.2382e-15, "clk2": 0.2393e-15, "clk3": 0.2404e-15,
+           "clk_out": 0.2415e-15}
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.fixture
+def deck_folder(tmp_path, monkeypatch):
+    """Corner header and cells as outside sign-off, and spice.run replaced by a recorder that stops the bench."""
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PETREL_WIRE_SCALE"):
+        monkeypatch.delenv(name, raising=False)
+    decks = []
+
+    def run(deck, folder, name="deck", shared=False):
+        decks.append((deck, pathlib.Path(folder), name))
+        raise Captured
+
+    monkeypatch.setattr(spice, "run", run)
+    return tmp_path, decks
+
+
+def run_deck(decks):
+    """Expanded statements of the deck the bench handed to spice.run, from its run folder."""
+    (deck, folder, name), = decks
+    (folder / f"{name}.sp").write_text(deck)
+    return statements(expanded(folder, f"{name}.sp"))
+
+
+@pytest.mark.parametrize("corner", ["tt_25c", "ss_125c"])
+def test_timing_deck_equals_the_generated_one(deck_folder, corner):
+    folder, decks = deck_folder
+    with pytest.raises(Captured):
+        lane.tx_timing(corner, folder / "timing", TX_PINS)
+    assert decks[0][0] == lane.TIMING_DECK.read_text() and decks[0][2] == "timing"
+    former = statements(former_timing_deck(corner, TX_PINS).splitlines())
+    assert differences(run_deck(decks), former) == []
+
+
+@pytest.mark.parametrize("corner", ["tt_25c", "ff_m40c"])
+def test_driver_deck_equals_the_generated_one(deck_folder, corner):
+    folder, decks = deck_folder
+    with pytest.raises(Captured):
+        lane.driver_thevenin(corner, folder / "driver")
+    assert decks[0][0] == lane.DRIVER_DECK.read_text() and decks[0][2] == "driver"
+    assert differences(run_deck(decks), statements(former_driver_deck(corner).splitlines())) == []
+
+
+@pytest.mark.parametrize("corner, codes", [
+    ("tt_25c", {"dly": 32, "duty": 35, "trim_a": 3, "trim_b": -3}),
+    ("ss_125c", {"dly": 39, "duty": 27, "trim_a": -32, "trim_b": 31}),
+])
+def test_lane_deck_equals_the_generated_one(deck_folder, corner, codes):
+    folder, _ = deck_folder
+    stimulus = lane.Stimulus(1.2345e-9)
+    thevenin = (0.3312, 48.7149, 13.7e-12)
+    first_bit = stimulus.launch + 0.31 * UI
+    lane.write_lane_inputs(corner, folder, stimulus, codes, thevenin, first_bit, TX_PINS, RX_PINS)
+    (folder / "lane.sp").write_text(lane.LANE_DECK.read_text())
+    former = statements(former_lane_deck(corner, stimulus, codes, thevenin, first_bit, TX_PINS, RX_PINS).splitlines())
+    assert differences(statements(expanded(folder, "lane.sp")), former) == []
+
+
+def test_lane_deck_comparison_sees_a_code_and_a_load(deck_folder):
+    folder, _ = deck_folder
+    stimulus = lane.Stimulus(1.2345e-9)
+    codes = {"dly": 32, "duty": 35, "trim_a": 3, "trim_b": -3}
+    thevenin = (0.3312, 48.7149, 13.7e-12)
+    lane.write_lane_inputs("tt_25c", folder, stimulus, codes, thevenin, stimulus.launch, TX_PINS, RX_PINS)
+    (folder / "lane.sp").write_text(lane.LANE_DECK.read_text())
+    other = dict(codes, dly=33)
+    former = statements(former_lane_deck("tt_25c", stimulus, other, thevenin, stimulus.launch, TX_PINS,
+                                         RX_PINS).splitlines())
+    assert sorted(differences(statements(expanded(folder, "lane.sp")), former)) == [
+        "deck only: Vdly0 dly0 0 {vdd*0}", "generated only: Vdly0 dly0 0 {vdd*1}"]
+
+    heavier = dict(RX_PINS, clk2=0.25e-15)
+    former = statements(former_lane_deck("tt_25c", stimulus, codes, thevenin, stimulus.launch, TX_PINS,
+                                         heavier).splitlines())
+    assert len(differences(statements(expanded(folder, "lane.sp")), former)) == 4
+
+
+def test_lane_inputs_name_every_include_of_the_deck(deck_folder):
+    folder, _ = deck_folder
+    stimulus = lane.Stimulus(1.2345e-9)
+    codes = {"dly": 1, "duty": 2, "trim_a": 0, "trim_b": 0}
+    lane.write_lane_inputs("tt_25c", folder, stimulus, codes, (0.3, 50.0, 14e-12), stimulus.launch, TX_PINS, RX_PINS)
+    included = [line.split()[1] for line in lane.LANE_DECK.read_text().splitlines() if line.startswith(".include")]
+    assert all((folder / name).is_file() for name in included)
+    written = {str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file()}
+    assert written == set(included)
+    assert f".param lane_stop={stimulus.stop:.4e}" in (folder / "stimulus.sp").read_text()

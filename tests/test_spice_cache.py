@@ -99,3 +99,23 @@ def test_a_cell_named_on_a_continuation_line_counts(fake, tmp_path):
     spice.run(split, tmp_path / "a", "s", shared=True)
     spice.run(split.replace("nfin=1", "nfin=2"), tmp_path / "b", "s", shared=True)
     assert len(fake) == 2
+
+
+def test_included_files_count_nested_ones_too(fake, tmp_path):
+    for name, corner in (("a", "tt"), ("b", "ss"), ("c", "ss")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "corner.sp").write_text(".include models.sp\n.param vdd=0.7\n")
+        (tmp_path / name / "models.sp").write_text(f"* {corner} models\n.model nmos_rvt nmos level=1\n")
+    text = deck(extra=".include corner.sp\n")
+    for name in ("a", "b", "c"):
+        spice.run(text, tmp_path / name, "s", shared=True)
+    # a and b differ only in the file that corner.sp includes; b and c are equal
+    assert len(fake) == 2
+
+
+def test_missing_include_still_runs_and_counts(fake, tmp_path):
+    spice.run(deck(extra=".include absent.sp\n"), tmp_path / "a", "s", shared=True)
+    (tmp_path / "b").mkdir()
+    (tmp_path / "b" / "absent.sp").write_text("R9 a 0 1k\n")
+    spice.run(deck(extra=".include absent.sp\n"), tmp_path / "b", "s", shared=True)
+    assert len(fake) == 2

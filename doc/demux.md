@@ -55,7 +55,22 @@ The four stages q0 to q3 have sixteen states, of which the eight of the count (0
 
 ## Divider bench
 
-`benches/divider.py` is the divider's sign-off bench, run from `signoff` or as `SIGNOFF_CORNER=<corner> python3 benches/divider.py`. It first measures the switching charge per volt of a demux4 clock pin at the corner, in the demux unit bench's short pin run. One transient then clocks nine dividers from one strobe source, each through its own 50 ohm with 15 ps edges (10 to 90%), for 24 strobe edges. Every phase of every divider carries the spine wire (16 fF times cscale), the clock pins of the eight lanes (16 on ph0 and ph1, 8 on the others) at the measured charge with 0.15 fF of wire each, and clk_1g5 carries 5 fF for the logic. The first divider is cleared by rst and drives the two real demux4 of one lane in place of two of its pins. The other eight start, with no reset, from the eight illegal states, set with .ic on the latches of each stage while clk is low. The ring state is read after every strobe edge. A divider has recovered at the first edge from which every state is legal and follows the one before in the count.
+`benches/divider.py` is the divider's sign-off bench, run from `signoff` or as `SIGNOFF_CORNER=<corner> python3 benches/divider.py`. It first measures the switching charge per volt of a demux4 clock pin at the corner, in a short pin run on the same circuit as the demux unit bench's. One transient then clocks nine dividers from one strobe source, each through its own 50 ohm with 15 ps edges (10 to 90%), for 24 strobe edges. Every phase of every divider carries the spine wire (16 fF times cscale), the clock pins of the eight lanes (16 on ph0 and ph1, 8 on the others) at the measured charge with 0.15 fF of wire each, and clk_1g5 carries 5 fF for the logic. The first divider is cleared by rst and drives the two real demux4 of one lane in place of two of its pins. The other eight start, with no reset, from the eight illegal states, set with .ic on the latches of each stage while clk is low. The ring state is read after every strobe edge. A divider has recovered at the first edge from which every state is legal and follows the one before in the count.
+
+Both circuits are plain ngspice decks, benches/divider_pin.cir for the pin run and benches/divider.cir for the transient, and the bench only writes their include files into the run folder and reads the results.
+
+| include file | contents |
+|---|---|
+| header.sp | corner header: models, temperature, vdd, rscale and cscale |
+| cells.sp | the rx_div4 and demux4 netlists |
+| wire.sp | the wire load parameters wire_c and spine_c |
+| pin_clock.sp | the pin run's clock step at the corner's supply |
+| demux_pins.sp | the measured pin charge times 16, 14, 8 and 7 pins, as .param lines |
+| strobe.sp | the clk, clkb and rst sources at the corner's supply |
+
+`python3 benches/divider.py --write-only --corner ss_125c --out DIR` runs the pin deck in DIR, writes the include files and copies both decks there, and stops. `cd DIR && ngspice -b divider.cir` then runs the divider by hand and writes divider.txt.
+
+On 2026-12-21 the bench was run at tt_25c from the schematic netlists once with its deck built as a string in Python and once with these decks. Both runs printed the same eight figures, and their waveform files have the same time points and differ by at most 17 nV. The difference comes from the .param lines, because ngspice rounds a value read through a parameter one unit in the last place away from the same number written in an element line. A control run of the same deck with the pin loads written as numbers gave a waveform file identical byte for byte with the Python-built deck's.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|

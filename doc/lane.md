@@ -27,6 +27,26 @@ The 6 GHz clock comes from a 50 ohm source with 15 ps edges (10 to 90%). The wor
 
 The strobe path is loaded as in the eight-lane receiver. The simulated lane's two slicers and two demuxes are real. The clock pins of the other seven lanes are capacitors of their switching charge per volt, measured in the unit benches (slicer clk 1.07, 0.95 and 1.26 fF at tt_25c, ss_125c and ff_m40c, demux4 clock pin 0.24 fF at tt_25c), with 0.15 fF of wire for each pin. Each demux output carries 2 fF for the logic's flip-flop, and each clk_1g5 5 fF for the root of the logic's clock tree.
 
+## Decks
+
+The bench's circuits are plain ngspice decks: benches/lane.cir for the lane, benches/lane_timing.cir for the transmitter timing run and benches/lane_driver.cir for the driver's Thevenin run. Each is run in its own folder, and the bench writes the files that it includes there before the run.
+
+| include file | decks | contents |
+|---|---|---|
+| header.sp | all | corner header: models, temperature, vdd, rscale and cscale |
+| cells.sp | all | leaf cell netlists (all cells for the lane, the transmitter's for the timing run, predriver and driver for the Thevenin run) |
+| wire.sp | all | the wire load parameters wire_c and spine_c |
+| spice/*.sp, spice/channel.spice | lane, timing | copies of the levels from spice/ |
+| tx_pins.sp | lane, timing | switching charge of a serialiser's clock pins, as .param lines |
+| mismatch.sp | lane | the cells that mismatch seed 1 moves, and rx_strobe, rx_lane and duty_det on those copies |
+| rx_pins.sp | lane | clock pin loads of the other seven lanes (one slicer pin, demux4 pins on each phase), as .param lines |
+| codes.sp | lane | the trained delay, duty and trim codes as static sources |
+| stimulus.sp | lane | the word and aggressor PWL sources, the release of div_rst, the aggressors' source resistance and the stop time |
+
+`python3 benches/lane.py --write-only --corner ss_125c --out DIR` runs every step ahead of the lane in DIR (model and training, pin runs, Thevenin and timing decks), writes the lane's include files, copies the three decks to DIR, DIR/timing and DIR/driver, and stops. `cd DIR && ngspice -b lane.cir` then runs the lane by hand and writes lane.txt. With `--reuse` as well, the include files are written from the codes, pin charges and waveforms of an earlier run in DIR, with no simulation.
+
+On 2026-12-21 the timing and Thevenin decks were run at tt_25c from the schematic netlists, once as built in Python and once from benches/, and gave waveform files identical byte for byte. The lane deck was compared line for line with the deck built in Python, but its transient was not rerun. A 20 ps start of it, in a folder written by `--write-only --reuse`, read every include and ran without an error. Its .param lines can move the lane's waveforms by rounding in the last place, as they did by 17 nV in the divider bench (Receiver divide-by-four and demux, section Divider bench).
+
 ## Figures
 
 | figure | meaning |
