@@ -1,3 +1,4 @@
+import argparse
 import os
 import pathlib
 import sys
@@ -15,6 +16,7 @@ STEP = 0.5e-12
 COMPARED = 1.5e-9
 WINDOW = 8e-9
 AC_BAND = (10e6, 24e9)
+DECKS = pathlib.Path(__file__).resolve().parent
 
 
 def pulse_points():
@@ -22,25 +24,27 @@ def pulse_points():
             (START + BIT, 1.0), (START + BIT + EDGE, 0.0)]
 
 
-def pulse_deck(ladder_path):
-    points = " ".join(f"{time:.6e} {value:g}" for time, value in pulse_points())
-    loads = "\n".join(f"Rload_{port} {port} 0 {channel.PORT_IMPEDANCE:g}"
-                      for port in channel.PORTS if port != "v_in")
-    return f"""channel ladder pulse response
-.include {pathlib.Path(ladder_path).resolve()}
-.param wire_c=0.15f
-.option method=gear
-Vsource source 0 pwl({points})
-Rsource source v_in {channel.PORT_IMPEDANCE:g}
-{loads}
-Xchannel {' '.join(channel.PORTS)} channel3
-.tran {STEP:g} {COMPARED:g} 0 {STEP:g}
-.control
-run
-wrdata pulse.txt v(v_out)
-.endc
-.end
-"""
+def write_deck(name, folder):
+    """Copy the deck NAME.cir into a folder beside its ladder include, and return its text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ladder.inc").write_text(f".include {channel.LADDER_PATH.resolve()}\n")
+    text = (DECKS / f"{name}.cir").read_text()
+    (folder / f"{name}.cir").write_text(text)
+    return text
+
+
+def ladder_ac(folder):
+    """Victim S21 of the ladder from ngspice .ac, over the sweep and at the target frequency."""
+    channel.read_ladder(channel.LADDER_PATH)
+    spice.run(write_deck("channel_ac", folder), folder, name="channel_ac")
+    frequency, (through, _, _) = channel.read_complex(pathlib.Path(folder) / "sweep.txt", 3)
+    point, (at_target,) = channel.read_complex(pathlib.Path(folder) / "point.txt", 1)
+    if len(frequency) < 300 or abs(point[0] - channel.TARGET_FREQUENCY) > 1:
+        raise spice.SimulationError("ladder .ac did not cover its frequencies")
+
+    # a 50 ohm source into a 50 ohm load gives half the source voltage at S21 = 1
+    return dict(frequency=frequency, s21=2 * through, s21_target=2 * at_target[0])
 
 
 def reference_pulse(time):
@@ -61,7 +65,7 @@ def measure(folder):
     shares = channel.coupling_shares(ladder)
     figures["coupling_share"] = min(shares)
 
-    ac = channel.ladder_ac(folder / "ac")
+    ac = ladder_ac(folder / "ac")
     frequency = ac["frequency"]
     band = (frequency >= AC_BAND[0] * 0.999) & (frequency <= AC_BAND[1] * 1.001)
     if (not band.any() or frequency[band][0] > AC_BAND[0] * 1.01
@@ -73,7 +77,7 @@ def measure(folder):
                                            - channel.loss_db(reference)))
 
     pulse_folder = folder / "pulse"
-    spice.run(pulse_deck(channel.LADDER_PATH), pulse_folder, name="channel_pulse")
+    spice.run(write_deck("channel_pulse", pulse_folder), pulse_folder, name="channel_pulse")
     waves = spice.read_wrdata(pulse_folder / "pulse.txt", ["far"])
     spice.check_end(waves, COMPARED)
     expected = reference_pulse(waves["time"])
@@ -84,7 +88,23 @@ def measure(folder):
     return figures
 
 
-def main():
+def write_only(folder):
+    for name in ("channel_ac", "channel_pulse"):
+        write_deck(name, folder)
+    (folder / ".spiceinit").write_text(spice.spiceinit_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write-only", action="store_true", help="write the decks and their includes, run nothing")
+    parser.add_argument("--out", help="folder for --write-only")
+    args = parser.parse_args(argv)
+    if args.write_only:
+        if not args.out:
+            parser.error("--write-only needs --out")
+        write_only(pathlib.Path(args.out))
+        return 0
+
     base = os.environ.get("SIGNOFF_DIR")
     folder = pathlib.Path(base) if base else spice.ROOT / "build" / "chan"
     try:

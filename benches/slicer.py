@@ -197,10 +197,22 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--work")
+    parser.add_argument("--write-only", action="store_true",
+                        help="write the first decks of the trim curve and of the raw offsets, run nothing")
+    parser.add_argument("--out", help="folder for --write-only")
     args = parser.parse_args()
-    work = pathlib.Path(args.work) if args.work else spice.run_folder(f"slicer_{args.corner}")
+    if args.write_only and not args.out:
+        parser.error("--write-only needs --out")
+    work = pathlib.Path(args.out or args.work or spice.run_folder(f"slicer_{args.corner}"))
     seeds = list(mismatch.SEEDS)
     bench = unit.Bench(args.corner, work, cells=seed_cells(spice.netlist_text(["slicer"]), seeds))
+
+    # the search and the residual decks follow from these runs' results
+    if args.write_only:
+        for folder in unit.write_first_decks(bench, [lambda: trim_curve(bench), lambda: raw_offsets(bench, seeds)]):
+            print(f"wrote {folder}")
+        return
+
     figures = {}
 
     # nominal trim curve

@@ -8,12 +8,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from petrel import spice
 
+DECKS = pathlib.Path(__file__).resolve().parent
 PERIOD = 1 / 6e9
 EDGE = 15e-12 / 0.8
 START = 20e-12
 REF = 0.13
 STEP = 0.5e-12
-RAMP = 10e-12
 CHUNK = 40
 MOVES = 8
 
@@ -96,23 +96,19 @@ def instance_lines(k, vin, code=0, cal=0, cell="slicer", own_clock=False):
     return lines
 
 
-def deck_text(corner, body, analysis, probes, wire_c=None, supply=None, cells=""):
-    return "\n".join([
-        spice.header_text(corner),
-        spice.netlist_text(["slicer"]),
-        cells,
-        spice.wire_text() if wire_c is None else f".param wire_c={wire_c}",
-        supply or f"vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})",
-        f"vclk clks 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-        f"vref refs 0 {REF}",
-        *body,
-        ".option method=gear",
-        ".control",
-        analysis,
-        f"wrdata waves.txt {' '.join(probes)}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+class DeckWritten(Exception):
+    """A deck written with write_only set, at the point where its results would be read."""
+
+
+def write_deck(name, folder, includes):
+    """Copy the deck NAME.cir into a folder beside its include files, and return its text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for file, content in includes.items():
+        (folder / file).write_text(content if content.endswith("\n") or not content else content + "\n")
+    text = (DECKS / f"{name}.cir").read_text()
+    (folder / f"{name}.cir").write_text(text)
+    return text
 
 
 class Bench:
@@ -123,6 +119,18 @@ class Bench:
         self.wire_c = wire_c
         self.cells = cells
         self.runs = 0
+        self.write_only = False
+
+    def includes(self):
+        wires = spice.wire_text() if self.wire_c is None else f".param wire_c={self.wire_c}"
+        return {"corner.inc": spice.header_text(self.corner), "cells.inc": spice.netlist_text(["slicer"]),
+                "wires.inc": wires}
+
+    def prepare(self, deck, folder, includes):
+        text = write_deck(deck, folder, {**self.includes(), **includes})
+        if self.write_only:
+            (pathlib.Path(folder) / ".spiceinit").write_text(spice.spiceinit_text())
+        return text
 
     def transient(self, name, body, cycles, probes, step=STEP, stop=None):
         """A run from zero supply, to just before edge `cycles` unless a stop time is given.
@@ -131,9 +139,12 @@ class Bench:
         ngspice reaches it only after failed gmin and source stepping.
         """
         stop = stop or edge_time(cycles) - 2e-12
-        analysis = f"tran {STEP} {stop} 0 {step} uic"
-        deck = deck_text(self.corner, body, analysis, probes, self.wire_c, cells=self.cells)
         folder = self.work / name
+        transient = f"tran {STEP} {stop} 0 {step} uic\nwrdata waves.txt {' '.join(probes)}"
+        deck = self.prepare("slicer", folder, {"seed_cells.inc": self.cells, "slicers.inc": "\n".join(body),
+                                               "transient.inc": transient})
+        if self.write_only:
+            raise DeckWritten(folder)
         spice.run(deck, folder)
         self.runs += 1
         waves = spice.read_wrdata(folder / "waves.txt", probes)
@@ -265,26 +276,12 @@ class Bench:
         """Small-signal capacitance of in and clk at 1 GHz, with the clock held low and high."""
         found = {}
         for state, level in (("reset", "0"), ("evaluate", "{vdd}")):
-            body = [
-                "vin ins 0 dc 0.13 ac 1", "rin ins in {25*rscale}",
-                "rref refs ref {600*rscale}", "cref ref 0 {200f*cscale}",
-                f"vck ck 0 dc {level}", "rclk ck clk {50*rscale}",
-                "x0 in ref clk 0 0 0 0 0 0 0 q qb vdd 0 slicer",
-                "cq q 0 {1f*cscale}", "cqb qb 0 {1f*cscale}",
-                "x1 in1 ref1 clk1 0 0 0 0 0 0 0 q1 qb1 vdd 0 slicer",
-                "vin1 in1 0 0.13", "vref1 ref1 0 0.13",
-                f"vck1 ck1 0 dc {level} ac 1", "rclk1 ck1 clk1 {50*rscale}",
-                "cq1 q1 0 {1f*cscale}", "cqb1 qb1 0 {1f*cscale}",
-            ]
-            analysis = "\n".join([
-                "ac lin 1 1g 1g",
-                "let in_cap = imag(-i(vin) / v(in)) / (2 * pi * 1e9)",
-                "let clk_cap = imag(-i(vck1) / v(clk1)) / (2 * pi * 1e9)",
-                "print in_cap clk_cap",
-            ])
-            deck = deck_text(self.corner, body, analysis, ["v(in)"], self.wire_c, supply="vdd vdd 0 {vdd}")
-            deck = deck.replace("wrdata waves.txt v(in)\n", "")
-            values = spice.measures(spice.run(deck, self.work / f"cap_{state}"))
+            folder = self.work / f"cap_{state}"
+            clock = f"vck ck 0 dc {level}\nvck1 ck1 0 dc {level} ac 1"
+            deck = self.prepare("slicer_cap", folder, {"clock_state.inc": clock})
+            if self.write_only:
+                continue
+            values = spice.measures(spice.run(deck, folder))
             self.runs += 1
             for port in ("in", "clk"):
                 if f"{port}_cap" not in values:
@@ -293,18 +290,63 @@ class Bench:
         return found
 
 
+def trim_figures(bench):
+    ends = bench.thresholds("ends", [dict(code=-32), dict(code=31)], low=-0.12, high=0.12, points=7, rounds=2)
+    codes = [-32, -31, -17, -16, -1, 0, 1, 7, 8, 15, 16, 30, 31]
+    guesses = [code * (ends[1] / 31 if code > 0 else -ends[0] / 32) for code in codes]
+    levels = bench.thresholds("trim", [dict(code=c) for c in codes], low=-0.006, high=0.006, points=5,
+                              centres=guesses)
+    mv = dict(zip(codes, np.array(levels) * 1e3))
+    figures = {}
+    for code in codes:
+        figures[f"threshold_code_{code}_mv".replace("-", "m")] = mv[code]
+    pairs = [(a, b) for a, b in zip(codes, codes[1:]) if b - a == 1]
+    figures["trim_positive_mv"] = mv[31] - mv[0]
+    figures["trim_negative_mv"] = mv[0] - mv[-32]
+    figures["trim_range_mv"] = min(figures["trim_positive_mv"], figures["trim_negative_mv"])
+    figures["trim_step_mv"] = (mv[31] - mv[-32]) / 63
+    figures["trim_step_max_mv"] = max(mv[b] - mv[a] for a, b in pairs)
+    figures["trim_step_min_mv"] = min(mv[b] - mv[a] for a, b in pairs)
+    return figures
+
+
+def write_first_decks(bench, steps):
+    """Write the first deck of each step into the bench's folder, with write_only set, and run none."""
+    bench.write_only = True
+    for step in steps:
+        try:
+            step()
+        except DeckWritten:
+            pass
+    return sorted(path.parent for path in bench.work.glob("*/*.cir"))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--work")
     parser.add_argument("--parts", default="decision,aperture,trim,cap")
     parser.add_argument("--wire-c")
+    parser.add_argument("--write-only", action="store_true", help="write the first deck of each part, run nothing")
+    parser.add_argument("--out", help="folder for --write-only")
     args = parser.parse_args()
-    work = args.work or (os.environ.get("SIGNOFF_DIR") or spice.run_folder(f"slicer_unit_{args.corner}"))
+    if args.write_only and not args.out:
+        parser.error("--write-only needs --out")
+    work = args.out or args.work or (os.environ.get("SIGNOFF_DIR") or spice.run_folder(f"slicer_unit_{args.corner}"))
     bench = Bench(args.corner, work, args.wire_c)
     parts = args.parts.split(",")
-    figures = {}
+    steps = {"decision": bench.decision_test, "aperture": bench.aperture, "trim": lambda: trim_figures(bench),
+             "cap": bench.capacitance}
+    unknown = [part for part in parts if part not in steps]
+    if unknown:
+        parser.error(f"unknown parts {unknown}")
 
+    if args.write_only:
+        for folder in write_first_decks(bench, [steps[part] for part in parts]):
+            print(f"wrote {folder}")
+        return
+
+    figures = {}
     if "decision" in parts:
         figures.update(bench.decision_test())
 
@@ -312,21 +354,7 @@ def main():
         figures["aperture_ps"] = bench.aperture()
 
     if "trim" in parts:
-        ends = bench.thresholds("ends", [dict(code=-32), dict(code=31)], low=-0.12, high=0.12, points=7, rounds=2)
-        codes = [-32, -31, -17, -16, -1, 0, 1, 7, 8, 15, 16, 30, 31]
-        guesses = [code * (ends[1] / 31 if code > 0 else -ends[0] / 32) for code in codes]
-        levels = bench.thresholds("trim", [dict(code=c) for c in codes], low=-0.006, high=0.006, points=5,
-                                  centres=guesses)
-        mv = dict(zip(codes, np.array(levels) * 1e3))
-        for code in codes:
-            figures[f"threshold_code_{code}_mv".replace("-", "m")] = mv[code]
-        pairs = [(a, b) for a, b in zip(codes, codes[1:]) if b - a == 1]
-        figures["trim_positive_mv"] = mv[31] - mv[0]
-        figures["trim_negative_mv"] = mv[0] - mv[-32]
-        figures["trim_range_mv"] = min(figures["trim_positive_mv"], figures["trim_negative_mv"])
-        figures["trim_step_mv"] = (mv[31] - mv[-32]) / 63
-        figures["trim_step_max_mv"] = max(mv[b] - mv[a] for a, b in pairs)
-        figures["trim_step_min_mv"] = min(mv[b] - mv[a] for a, b in pairs)
+        figures.update(trim_figures(bench))
 
     if "cap" in parts:
         figures.update(bench.capacitance())

@@ -2,6 +2,7 @@
 """Transmitter bench: tx_div on its spine with nine serialisers, each behind its phase buffer."""
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -21,7 +22,6 @@ SUPPLY_RAMP = tx_unit.SUPPLY_RAMP
 LOGIC_SOURCE = 200
 LOGIC_EDGE = 10e-12 / 0.8
 LOGIC_DELAY = 150e-12
-LOGIC_CLOCK_LOAD = "5f"
 SERIALISERS = 9
 STROBE = SERIALISERS - 1
 WORDS = 4
@@ -32,6 +32,8 @@ MAX_STEP = "2.5p"
 PHASES = ["c6", "c6b", "c3", "c3b", "c15", "c15b"]
 LOCAL = {"c6": "l6", "c6b": "l6b", "c3": "l3", "c3b": "l3b", "c15": "l15", "c15b": "l15b"}
 CELLS = ["tx_div", "ser_clkbuf", "ser_mux2", "tx_predriver", "tx_driver"]
+LEVELS = ("ser8.sp", "tx_lane.sp")
+DECKS = ROOT / "benches"
 HANDOFF_BUDGET = 30e-12
 
 # hand-offs inside ser8: launching nets, the capturing clock (rising edge) and its period
@@ -42,34 +44,46 @@ HANDOFFS = {
 
 
 def levels_text():
-    return "\n".join((ROOT / "spice" / name).read_text() for name in ("ser8.sp", "tx_lane.sp"))
+    return "\n".join((ROOT / "spice" / name).read_text() for name in LEVELS)
 
 
-def deck_start(corner):
-    return "\n".join([f"* transmitter at {corner}", spice.header_text(corner), spice.wire_text(),
-                      ".option method=gear", spice.netlist_text(CELLS), levels_text(), ""])
+def write_deck(name, folder, includes):
+    """Copy the deck NAME.cir into a folder beside its include files, and return its text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for file, content in includes.items():
+        (folder / file).write_text(content if content.endswith("\n") else content + "\n")
+    text = (DECKS / f"{name}.cir").read_text()
+    (folder / f"{name}.cir").write_text(text)
+    return text
 
 
-def sources():
-    return tx_unit.clock_source() + tx_unit.reset_source(RESET_RELEASE)
+def deck_includes(corner, charges=None):
+    """Corner header, wire loads, cells and levels of every transmitter deck, and the pin charges."""
+    files = {"corner.inc": spice.header_text(corner), "wires.inc": spice.wire_text(),
+             "cells.inc": spice.netlist_text(CELLS),
+             "levels.inc": "".join(f".include {ROOT / 'spice' / name}\n" for name in LEVELS)}
+    if charges is not None:
+        files["pin_charges.inc"] = pin_params(charges)
+    return files
 
 
-def pin_deck(corner, stop):
-    """One serialiser behind its phase buffer on the spine, a 0 V sense source in each clock pin."""
-    lines = [deck_start(corner), "Vvdd vdd 0 pwl(0 0 {:.4g} {{vdd}})".format(SUPPLY_RAMP), sources()]
-    lines.append("Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock")
-    lines.append(f"Clogic c15 0 {{{LOGIC_CLOCK_LOAD}*cscale}}")
-    lines.append("Xbuf c6 c6b c3 c3b c15 c15b rst l6 l6b l3 l3b l15 l15b lrst vdd 0 ser_clkbuf")
-    for phase in PHASES:
-        lines.append(f"Vsense_{phase} {LOCAL[phase]} pin_{phase} 0")
-    for i, bit in enumerate(tx_unit.STROBE_PATTERN):
-        lines.append(f"Vd{i} d{i} 0 {{vdd*{bit}}}")
-    data = " ".join(f"d{i}" for i in range(8))
-    pins = " ".join(f"pin_{phase}" for phase in PHASES)
-    lines.append(f"Xser {data} {pins} lrst y vdd 0 ser8")
-    lines.append("Cy y 0 {1f*cscale}")
-    lines.append(f".tran 0.5p {stop:.6g} 0 1p uic")
-    return "\n".join(lines) + "\n"
+def written_vectors(deck, path):
+    """Vectors of the deck's wrdata line for a file, continuation lines joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", deck)
+    found = re.findall(rf"^wrdata\s+{re.escape(path)}\s+(.*)$", joined, re.M)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the deck has {len(found)} wrdata lines for {path}")
+    return found[0].split()
+
+
+def run_deck(name, folder, includes, vectors, output):
+    """Run a deck and read its probes, which must be the vectors that the bench expects."""
+    deck = write_deck(name, folder, includes)
+    if written_vectors(deck, f"{output}.txt") != vectors:
+        raise spice.SimulationError(f"{name}.cir writes other vectors than the bench reads")
+    spice.run(deck, folder, output)
+    return deck
 
 
 def pin_charges(corner, folder):
@@ -82,9 +96,8 @@ def pin_charges(corner, folder):
     stop = start + 4 * CLOCK_PERIOD
     vectors = ["v(c15)", "v(pin_c6)"] + [f"i(vsense_{phase})" for phase in PHASES]
     names = ["c15", "pin_c6"] + [f"i_{phase}" for phase in PHASES]
-    deck, path = tx_unit.wrdata(folder, "pins", vectors, pin_deck(corner, stop))
-    spice.run(deck, folder, "pins")
-    waves = tx_unit.read_columns(path, names)
+    run_deck("tx_pins", folder, deck_includes(corner), vectors, "pins")
+    waves = tx_unit.read_columns(folder / "pins.txt", names)
     spice.check_end(waves, stop, 2e-12)
     time = waves["time"]
     vdd = float(np.percentile(waves["pin_c6"][time > start], 99))
@@ -131,16 +144,6 @@ def clock_pin_params(corner, folder):
     return pin_params(charges)
 
 
-def edge_deck(corner, charges, stop):
-    """The divider on its spine with the nine phase buffers, each loaded by its serialiser's pins."""
-    lines = [deck_start(corner), pin_params(charges), f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})", sources()]
-    lines.append("Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock")
-    lines.append(f"Clogic c15 0 {{{LOGIC_CLOCK_LOAD}*cscale}}")
-    lines += [f"Xload{k} c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load" for k in range(SERIALISERS)]
-    lines.append(f".tran 0.25p {stop:.6g} 0 0.5p uic")
-    return "\n".join(lines) + "\n"
-
-
 def clock_edges(corner, folder, charges):
     """Slowest 10-90% edges of the spine phases and of the phase buffers' outputs."""
     start = RESET_RELEASE + 4 * CLOCK_PERIOD
@@ -148,9 +151,8 @@ def clock_edges(corner, folder, charges):
     local = {phase: f"xload4.{LOCAL[phase]}" for phase in PHASES}
     names = PHASES + [f"pin_{phase}" for phase in PHASES]
     vectors = [f"v({phase})" for phase in PHASES] + [f"v({local[phase]})" for phase in PHASES]
-    deck, path = tx_unit.wrdata(folder, "edges", vectors, edge_deck(corner, charges, stop))
-    spice.run(deck, folder, "edges")
-    waves = tx_unit.read_columns(path, names)
+    run_deck("tx_edges", folder, deck_includes(corner, charges), vectors, "edges")
+    waves = tx_unit.read_columns(folder / "edges.txt", names)
     spice.check_end(waves, stop, 2e-12)
     time = waves["time"]
     vdd = float(np.percentile(waves["c6"][time > start], 99))
@@ -191,24 +193,10 @@ def logic_source(node, changes, stop):
     return f"V{node} {node}_src 0 pwl({' '.join(points)})\nR{node} {node}_src {node} {LOGIC_SOURCE}\n"
 
 
-def main_deck(corner, launches, stop, charges):
-    lines = [deck_start(corner), pin_params(charges)]
-    lines.append(f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})")
-    lines.append(f"Vdrv vdrv 0 pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})")
-    lines.append(sources())
-    lines.append(logic_sources(launches, stop))
-    lines.append("Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock")
-    lines.append(f"Clogic c15 0 {{{LOGIC_CLOCK_LOAD}*cscale}}")
-    for k in range(SERIALISERS):
-        data = " ".join(f"d{k}_{i}" for i in range(8))
-        lines.append(f"Xs{k} {data} c6 c6b c3 c3b c15 c15b rst y{k} vdd 0 tx_ser")
-        lines.append(f"Xp{k} y{k} up{k} dn{k} vdd 0 tx_predriver")
-        lines.append(f"Xd{k} up{k} dn{k} out{k} vdrv 0 tx_driver")
-        lines.append(f"Rload{k} out{k} 0 {{50*rscale}}")
-        for net in (f"y{k}", f"up{k}", f"dn{k}", f"out{k}"):
-            lines.append(f"Cw_{net} {net} 0 {{wire_c*cscale}}")
-    lines.append(f".tran {STEP} {stop:.6g} 0 {MAX_STEP} uic")
-    return "\n".join(lines) + "\n"
+def main_includes(corner, charges, launches, stop):
+    """Includes of the main deck: the logic's 72 outputs over the words, and the .tran line that ends at stop."""
+    words = logic_sources(launches, stop) + f".tran {STEP} {stop:.6g} 0 {MAX_STEP} uic\n"
+    return {**deck_includes(corner, charges), "words.inc": words}
 
 
 def probes():
@@ -290,15 +278,33 @@ def edge_figures(time, waves, vdd, start, names):
     return slowest
 
 
+def word_times(clock_edge, words):
+    """Launch times of the words after the first clk_1g5 edge, and the end of the main run."""
+    launches = [clock_edge + LOGIC_DELAY + w * WORD for w in range(words)]
+    return launches, launches[-1] + WORD + 1.5e-9
+
+
+def write_only(corner, folder, words=WORDS):
+    """Write the three decks and their includes into a folder, and run only the pin deck.
+
+    The edge and main decks take the pin run's charges, and the main deck times its words from the
+    pin run's clk_1g5 edge.
+    """
+    folder = pathlib.Path(folder)
+    charges, clock_edge = pin_charges(corner, folder)
+    launches, stop = word_times(clock_edge, words)
+    write_deck("tx_edges", folder, deck_includes(corner, charges))
+    write_deck("tx", folder, main_includes(corner, charges, launches, stop))
+    (folder / ".spiceinit").write_text(spice.spiceinit_text())
+
+
 def run(corner, words=WORDS):
     folder = spice.run_folder(f"tx_{corner}")
     charges, clock_edge = pin_charges(corner, folder)
-    launches = [clock_edge + LOGIC_DELAY + w * WORD for w in range(words)]
-    stop = launches[-1] + WORD + 1.5e-9
+    launches, stop = word_times(clock_edge, words)
     names, vectors = probes()
-    deck, path = tx_unit.wrdata(folder, "tx", vectors, main_deck(corner, launches, stop, charges))
-    spice.run(deck, folder, "tx")
-    waves = tx_unit.read_columns(path, names)
+    run_deck("tx", folder, main_includes(corner, charges, launches, stop), vectors, "tx")
+    waves = tx_unit.read_columns(folder / "tx.txt", names)
     spice.check_end(waves, stop, 2e-12)
     time = waves["time"]
     vdd = float(np.percentile(waves["c6"][time > RESET_RELEASE], 99))
@@ -346,7 +352,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--words", type=int, default=WORDS)
+    parser.add_argument("--write-only", action="store_true", help="write the decks, running only the pin deck")
+    parser.add_argument("--out", help="folder for --write-only")
     args = parser.parse_args(argv)
+    if args.write_only:
+        if not args.out:
+            parser.error("--write-only needs --out")
+        write_only(args.corner, args.out, args.words)
+        return 0
     figures, failed = run(args.corner, args.words)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

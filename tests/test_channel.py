@@ -208,3 +208,39 @@ wrdata strobe.txt v(out)
     frequency, (far,) = channel.read_complex(tmp_path / "strobe.txt", 1)
     expected = channel.reference_network(frequency, conductors=1).s[:, 1, 0]
     assert np.max(np.abs(channel.loss_db(2 * far) - channel.loss_db(expected))) < 0.2
+
+
+# decks against the decks that the bench and the ladder generator built as strings
+
+from test_tx_bench import expanded, reference, statements  # noqa: E402
+
+
+def test_pulse_deck_equals_the_built_deck(tmp_path):
+    load_bench().write_deck("channel_pulse", tmp_path / "new")
+    assert statements(expanded(tmp_path / "new" / "channel_pulse.cir")) == reference("channel_pulse", tmp_path)
+
+
+def test_ac_deck_equals_the_generators_deck(tmp_path):
+    load_bench().write_deck("channel_ac", tmp_path / "new")
+    built = tmp_path / "built.sp"
+    built.write_text(channel.ac_deck(channel.LADDER_PATH))
+    found = statements(expanded(tmp_path / "new" / "channel_ac.cir"))
+    assert found == statements(expanded(built))
+    assert len(found[0]) > 3000
+
+
+def test_pulse_deck_follows_the_bench_constants():
+    bench = load_bench()
+    deck = (ROOT / "benches" / "channel_pulse.cir").read_text().splitlines()
+    points = " ".join(f"{time:.6e} {value:g}" for time, value in bench.pulse_points())
+    assert f"Vsource source 0 pwl({points})" in deck
+    assert f".tran {bench.STEP:g} {bench.COMPARED:g} 0 {bench.STEP:g}" in deck
+    assert f"ac lin 1 {channel.TARGET_FREQUENCY:g} {channel.TARGET_FREQUENCY:g}" in (
+        ROOT / "benches" / "channel_ac.cir").read_text().splitlines()
+
+
+def test_write_only_writes_both_decks_and_runs_nothing(tmp_path):
+    assert load_bench().main(["--write-only", "--out", str(tmp_path)]) == 0
+    names = sorted(path.name for path in tmp_path.iterdir())
+    assert names == [".spiceinit", "channel_ac.cir", "channel_pulse.cir", "ladder.inc"]
+    assert (tmp_path / "ladder.inc").read_text() == f".include {channel.LADDER_PATH.resolve()}\n"

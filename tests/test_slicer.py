@@ -255,3 +255,65 @@ def test_slicer_draws_scale_with_the_fins():
 def test_stated_sigma_is_in_volts():
     # one fin's sigma between 5 and 50 mV: a value in millivolts would be 1000 times larger
     assert 0.005 < mismatch.SIGMA_FIN < 0.05
+
+
+# decks against the decks that the bench built as strings
+
+from test_tx_bench import CASES, expanded, fixed_views, reference, statements  # noqa: E402, F401
+
+CORNER = "ss_125c"
+SEED_CELLS = ("\n".join(f".subckt slicer_s{seed} in ref clk cal t0 t1 t2 t3 t4 t5 q qb vdd vss\n.ends"
+                        for seed in (1, 2)) + "\n")
+
+
+def written(call):
+    """Folder of the first deck that a step writes with write_only set."""
+    try:
+        call()
+    except slicer_unit.DeckWritten as deck:
+        return pathlib.Path(deck.args[0])
+    raise AssertionError("no deck written")
+
+
+def bench(folder, **options):
+    made = slicer_unit.Bench(CORNER, folder, **options)
+    made.write_only = True
+    return made
+
+
+@pytest.mark.parametrize("name, step", [
+    ("slicer_decision", lambda b: b.decision_test()),
+    ("slicer_aperture", lambda b: b.aperture()),
+    ("slicer_ends", lambda b: slicer_unit.trim_figures(b)),
+])
+def test_unit_decks_equal_the_built_decks(fixed_views, tmp_path, name, step):
+    folder = written(lambda: step(bench(tmp_path / "new")))
+    assert statements(expanded(folder / "slicer.cir")) == reference(name, tmp_path)
+
+
+def test_capacitance_decks_equal_the_built_decks(fixed_views, tmp_path):
+    assert bench(tmp_path / "new", wire_c="0.3f").capacitance() == {}
+    for state in ("reset", "evaluate"):
+        found = statements(expanded(tmp_path / "new" / f"cap_{state}" / "slicer_cap.cir"))
+        assert found == reference(f"slicer_cap_{state}", tmp_path)
+    assert (statements(expanded(tmp_path / "new" / "cap_reset" / "slicer_cap.cir"))
+            != reference("slicer_cap_evaluate", tmp_path))
+
+
+def test_seed_decks_equal_the_built_decks(fixed_views, tmp_path):
+    seeded = bench(tmp_path / "new", cells=SEED_CELLS)
+    folder = written(lambda: slicer.raw_offsets(seeded, [1, 2]))
+    assert statements(expanded(folder / "slicer.cir")) == reference("slicer_raw", tmp_path)
+    walks = [("slicer_s1", [0, 1, 2, 3]), ("slicer_s2", [0, -1, -2])]
+    folder = written(lambda: slicer.walk_decisions(seeded, "walk", walks))
+    assert statements(expanded(folder / "slicer.cir")) == reference("slicer_walk", tmp_path)
+
+
+def test_decks_follow_the_bench_constants():
+    unit = slicer_unit
+    timing = f"{unit.START} {unit.EDGE} {unit.EDGE} {unit.PERIOD / 2 - unit.EDGE} {unit.PERIOD}"
+    clock = f"vclk clks 0 pulse(0 {{vdd}} {timing})"
+    for name in ("slicer", "slicer_cap"):
+        deck = (ROOT / "benches" / f"{name}.cir").read_text().splitlines()
+        assert clock in deck
+        assert f"vref refs 0 {unit.REF}" in deck

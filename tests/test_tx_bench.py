@@ -197,3 +197,129 @@ def test_levels_give_every_serialiser_a_phase_buffer_and_the_spine_wire():
     clock = levels[levels.index(".subckt tx_clock"):]
     clock = clock[:clock.index(".ends")]
     assert clock.count("{spine_c*cscale}") == 6
+
+
+# decks against the decks that the bench built as strings
+
+CASES = ROOT / "tests" / "cases" / "decks"
+CORNER = "ss_125c"
+CHARGES = {"c6": 6.1e-16, "c6b": 5.2e-16, "c3": 1.01e-15, "c3b": 1.07e-15, "c15": 1.93e-15, "c15b": 2.11e-15}
+
+
+def expanded(path):
+    """A deck's lines with every .include replaced by the lines of its file."""
+    path = pathlib.Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines += expanded(path.parent / words[1])
+        else:
+            lines.append(line)
+    return lines
+
+
+def statements(lines):
+    """Element lines sorted and control lines in order, after the title, with continuations joined
+    and without comments, blank lines and spacing."""
+    joined = []
+    for line in lines[1:]:
+        text = " ".join(line.split())
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:].strip()
+        elif text and not text.startswith("*"):
+            joined.append(text)
+    elements, control, inside = [], [], False
+    for text in joined:
+        word = text.split()[0].lower()
+        if word in (".control", ".endc"):
+            inside = word == ".control"
+        else:
+            (control if inside else elements).append(text)
+    return sorted(elements), control
+
+
+def reference(name, folder):
+    """A deck as the string-building bench wrote it for the same inputs, with this repository's path.
+
+    The references hold the levels in spice/ as .include lines where those decks held their text,
+    and the wrdata files without the run folder's path.
+    """
+    path = pathlib.Path(folder) / f"{name}.sp"
+    path.write_text((CASES / f"{name}.sp").read_text().replace("@ROOT@", str(ROOT)))
+    return statements(expanded(path))
+
+
+@pytest.fixture
+def fixed_views(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "cells.spice"))
+    monkeypatch.delenv("PETREL_WIRE_SCALE", raising=False)
+
+
+def test_pin_deck_equals_the_built_deck(fixed_views, tmp_path):
+    tx.write_deck("tx_pins", tmp_path / "new", tx.deck_includes(CORNER))
+    assert statements(expanded(tmp_path / "new" / "tx_pins.cir")) == reference("tx_pins", tmp_path)
+
+
+def test_edge_deck_equals_the_built_deck(fixed_views, tmp_path):
+    tx.write_deck("tx_edges", tmp_path / "new", tx.deck_includes(CORNER, CHARGES))
+    assert statements(expanded(tmp_path / "new" / "tx_edges.cir")) == reference("tx_edges", tmp_path)
+
+
+def test_main_deck_equals_the_built_deck(fixed_views, tmp_path):
+    launches, stop = tx.word_times(1.2345e-9, 3)
+    tx.write_deck("tx", tmp_path / "new", tx.main_includes(CORNER, CHARGES, launches, stop))
+    assert statements(expanded(tmp_path / "new" / "tx.cir")) == reference("tx_main", tmp_path)
+
+
+def test_deck_comparison_sees_a_changed_value_and_a_moved_control_line(fixed_views, tmp_path):
+    tx.write_deck("tx_edges", tmp_path / "new", tx.deck_includes(CORNER, {**CHARGES, "c3": 1.02e-15}))
+    assert statements(expanded(tmp_path / "new" / "tx_edges.cir")) != reference("tx_edges", tmp_path)
+
+    moved = tmp_path / "moved.cir"
+    moved.write_text((ROOT / "benches" / "tx_pins.cir").read_text().replace("run\nwrdata", "wrdata").replace(
+        "quit\n", "run\nquit\n"))
+    tx.write_deck("tx_pins", tmp_path, tx.deck_includes(CORNER))
+    assert statements(expanded(moved)) != reference("tx_pins", tmp_path)
+
+
+def test_deck_with_a_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.cir"
+    deck.write_text("title\n.include absent.inc\n.end\n")
+    with pytest.raises(FileNotFoundError):
+        expanded(deck)
+
+
+def test_decks_follow_the_bench_constants():
+    decks = {name: (ROOT / "benches" / f"{name}.cir").read_text() for name in ("tx_pins", "tx_edges", "tx")}
+    sources = tx.tx_unit.clock_source() + tx.tx_unit.reset_source(tx.RESET_RELEASE)
+    stop = tx.RESET_RELEASE + 8 * tx.CLOCK_PERIOD
+    for deck in decks.values():
+        assert sources in deck
+        assert f"Vvdd vdd 0 pwl(0 0 {tx.SUPPLY_RAMP:.4g} {{vdd}})\n" in deck
+    assert f".tran 0.5p {stop:.6g} 0 1p uic\n" in decks["tx_pins"]
+    assert f".tran 0.25p {stop:.6g} 0 0.5p uic\n" in decks["tx_edges"]
+    assert ".tran" not in decks["tx"].replace("* the logic's 72 outputs, and the .tran", "")
+    assert tx.written_vectors(decks["tx"], "tx.txt") == tx.probes()[1]
+
+
+def test_written_vectors_join_continuation_lines():
+    deck = "t\n.control\nrun\nwrdata a.txt v(x) v(y)\n+ i(vz)\nwrdata b.txt v(w)\n.endc\n"
+    assert tx.written_vectors(deck, "a.txt") == ["v(x)", "v(y)", "i(vz)"]
+    assert tx.written_vectors(deck, "b.txt") == ["v(w)"]
+    with pytest.raises(spice.SimulationError, match="0 wrdata"):
+        tx.written_vectors(deck, "c.txt")
+    with pytest.raises(spice.SimulationError, match="2 wrdata"):
+        tx.written_vectors(deck + "wrdata a.txt v(q)\n", "a.txt")
+
+
+def test_run_deck_refuses_probes_that_the_bench_does_not_read(fixed_views, monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: runs.append(name))
+    vectors = ["v(c15)", "v(pin_c6)"] + [f"i(vsense_{phase})" for phase in tx.PHASES]
+    with pytest.raises(spice.SimulationError, match="other vectors"):
+        tx.run_deck("tx_pins", tmp_path, tx.deck_includes(CORNER), vectors[::-1], "pins")
+    assert runs == []
+    tx.run_deck("tx_pins", tmp_path, tx.deck_includes(CORNER), vectors, "pins")
+    assert runs == ["pins"]

@@ -40,6 +40,10 @@ The skin branches add internal inductance at low frequency, up to 2.1 nH per mm 
 | channel3 | a1_in v_in a2_in a1_out v_out a2_out | a data wire (v) between its two aggressors (a1, a2), near ends first |
 | channel1 | in out | the strobe wire |
 
+## Decks
+
+The bench runs two plain ngspice decks, `benches/channel_ac.cir` and `benches/channel_pulse.cir`, which hold their sources, terminations, analysis and probes. Each includes `ladder.inc` from its run folder, a single `.include` line for the committed ladder that the bench writes beside the deck. `python3 benches/channel.py --write-only --out DIR` writes both decks, that include and ngspice's start-up file (.spiceinit) into DIR and runs nothing, and `cd DIR && ngspice -b channel_pulse.cir` (or `channel_ac.cir`) then runs one of them by hand. The pulse deck writes pulse.txt, and the ac deck writes sweep.txt and point.txt. The `--plot` option of the ladder generator runs the generator's own .ac deck, which holds the same lines as `channel_ac.cir`.
+
 ## Results
 
 The figures below come from one run of `python3 benches/channel.py` on the generated ladder in ngspice and on the scikit-rf reference. The bench runs once, not per corner. The coupling share is read from the ladder's capacitor values, and the pulse response is one 83.3 ps bit with 15 ps edges (10 to 90%) from a 1 V source through 50 ohm, compared over 1.5 ns against the inverse FFT of the reference S21.
@@ -51,6 +55,8 @@ The figures below come from one run of `python3 benches/channel.py` on the gener
 | coupling to each neighbour over the victim's total capacitance (coupling_share) | 0.150 | at least 0.15 |
 | largest difference of victim insertion loss, 10 MHz to 24 GHz (ac_error_db) | 0.038 dB | 0.2 dB |
 | largest pulse response difference over the pulse peak (pulse_error) | 1.4% | a few percent |
+
+On 2026-12-21 the bench was run once with its decks built as strings in Python and once with the decks in benches/. Both runs printed the same five figures, and their sweep, point and pulse files were identical byte for byte.
 
 The largest pulse differences sit at the foot and the top of the leading edge, where the discrete sections add a small ripple. The edges cross their midpoints within 0.2 ps of each other, and the pulse peak is 0.380 V in both.
 

@@ -128,6 +128,12 @@ The unit bench (`python3 benches/slicer_unit.py --corner C`) drives clk from a 6
 
 The timing, load and trim figures in the tables above come from this bench before it started its runs from zero supply and before the cell lost its six mismatch parameters, with a threshold search of six or seven points a round. The cell's devices are unchanged. With runs from zero supply, a threshold search at tt_25c put codes 0, 31 and -32 at 0.00, +45.40 and -52.89 mV, and the sign-off bench's curve agrees with the trim rows to 0.6 mV.
 
+## Decks
+
+Every run of both slicer benches is one of two plain ngspice decks, `benches/slicer.cir` for the transients and `benches/slicer_cap.cir` for the capacitance, whose clock level is in clock_state.inc. Both include the corner header (corner.inc), the slicer cell (cells.inc) and the wire load (wires.inc) from the run folder. slicer.cir holds the supply ramp, the clock and the reference, and includes the mismatched copies of the cell (seed_cells.inc), the slicers of the run with their own sources and loads (slicers.inc), and its `tran` and `wrdata` lines (transient.inc), because the count of slicers and the length of the run change from run to run. Each run folder keeps its deck beside its includes, so any run can be repeated there by `ngspice -b` on its deck. `python3 benches/slicer_unit.py --write-only --corner ss_125c --out DIR` (or `benches/slicer.py`) writes the first deck of each part into a folder of DIR, with ngspice's start-up file, and runs nothing. Later rounds of a threshold search, the trainer's search and the residual offsets depend on earlier results, so only a full run writes their decks.
+
+On 2026-12-21 the sign-off bench at tt_25c and the unit bench's decision, aperture and capacitance parts at tt_25c were each run once with their decks built as strings in Python and once with the decks in benches/, on the schematic netlists. Each pair printed the same figures to the last digit.
+
 ## Not done
 
 The raw offset and the search are for 20 seeds and noise-free decisions, because ngspice adds no device noise in a transient, so a trainer that sees noise near the flip was not modelled. The largest trim step is over 2 mV at tt_25c and ff_m40c, and the trim range is under 35 mV at the crossing x_ss_m40c. The timing and capacitance figures of the unit bench were not rerun after the bench's change to runs from zero supply. `block_figures` was run at tt_25c only.

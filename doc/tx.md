@@ -100,6 +100,10 @@ The predriver drives up through two inverters (10 and 64 fins) and dn through th
 2. An edge run holds the divider, the spine and nine phase buffers, each loaded by those charges, at a maximum step of 0.5 ps. It gives the slowest 10-90% edge of the six spine phases and of one buffer's outputs.
 3. The main run holds the divider, the spine, nine serialisers behind their phase buffers, nine predrivers and nine drivers, each driver into 50 ohm times rscale. The 6 GHz clock comes from 50 ohm with 15 ps edges (10 to 90%), and rst from 50 ohm, released in the low half of the clock after three cycles. Each of the 72 logic inputs is a PWL source with 10 ps edges behind 200 ohm, changing 150 ps after each rising edge of clk_1g5. The eight data serialisers carry PRBS7 (x^7 + x^6 + 1, all-ones seed), each shifted 37 bits from the one before, and the ninth carries the strobe word 10101010. Four words pass through each serialiser.
 
+The three runs are plain ngspice decks, `benches/tx_pins.cir`, `benches/tx_edges.cir` and `benches/tx.cir`. Each includes from its run folder the corner header (corner.inc), the wire loads (wires.inc), the cells (cells.inc) and the `.include` lines of spice/ser8.sp and spice/tx_lane.sp (levels.inc), which the bench writes there. The edge and main decks also include the measured pin charges as `.param` lines (pin_charges.inc). The main deck includes the 72 logic sources together with its `.tran` line (words.inc), because the word times and the length of the run follow from the clk_1g5 edge of the pin run and from `--words`. `python3 benches/tx.py --write-only --corner ss_125c --out DIR` runs the pin deck in DIR (under a minute at tt_25c), writes the other two decks with their includes and ngspice's start-up file (.spiceinit), and runs nothing more. `cd DIR && ngspice -b tx.cir` then runs the main deck by hand, and writes tx.txt as in a bench run.
+
+On 2026-12-21 the bench was run at tt_25c once with its decks built as strings in Python and once with the decks in benches/, on the schematic netlists, 288 bits each. Both runs printed the same figures to the last digit, and their pins.txt, edges.txt and tx.txt files were identical byte for byte. Each run took about 600 s of wall time.
+
 The bits at every driver output are read at one sampling phase for all nine, the middle of the data outputs' error-free windows, against a threshold midway between the output's settled levels, and compared with the bits sent. A serialiser that put its word one bit late or out of order would show errors at that phase. The hand-off figures are taken over the data words of the eight data serialisers as described under Hand-off timing. The driver current under reset is the mean current from the drivers' own supply over two clock cycles before rst falls. The bench fails on any wrong bit, on a spread of the sampling phases over half a UI, and on a hand-off setup or hold under 30 ps.
 
 | figure | tt_25c | ss_125c | ff_m40c |
