@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all views update test lane retimer wire2x clean
+.PHONY: all views update test lane retimer wire2x deck clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
@@ -31,6 +31,13 @@ retimer:
 
 lane:
 	$(PYTHON) benches/lane.py --corner tt_25c --plot doc/eye_typical.png
+
+# a bench's deck with its include files, to run by hand: make deck BENCH=tx CORNER=ss_125c,
+# then ngspice -b NAME.cir in that folder
+DECK_DIR ?= build/decks/$(BENCH)$(if $(CORNER),_$(CORNER))
+
+deck:
+	$(PYTHON) benches/$(BENCH).py --write-only $(if $(CORNER),--corner $(CORNER)) --out $(DECK_DIR)
 
 # layout study: every estimated wire load doubled, beside the run at the estimate that
 # `signoff run signoff/petrel.toml` leaves in build/signoff/petrel; a failing study run is

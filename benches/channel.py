@@ -16,7 +16,6 @@ STEP = 0.5e-12
 COMPARED = 1.5e-9
 WINDOW = 8e-9
 AC_BAND = (10e6, 24e9)
-DECKS = pathlib.Path(__file__).resolve().parent
 
 
 def pulse_points():
@@ -25,13 +24,9 @@ def pulse_points():
 
 
 def write_deck(name, folder):
-    """Copy the deck NAME.cir into a folder beside its ladder include, and return its text."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ladder.inc").write_text(f".include {channel.LADDER_PATH.resolve()}\n")
-    text = (DECKS / f"{name}.cir").read_text()
-    (folder / f"{name}.cir").write_text(text)
-    return text
+    """The channel deck NAME.cir in a folder beside its ladder include."""
+    ladder = f".include {channel.LADDER_PATH.resolve()}\n"
+    return spice.write_deck(name, folder, {"ladder.inc": ladder})
 
 
 def ladder_ac(folder):

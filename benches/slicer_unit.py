@@ -8,7 +8,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from petrel import spice
 
-DECKS = pathlib.Path(__file__).resolve().parent
 PERIOD = 1 / 6e9
 EDGE = 15e-12 / 0.8
 START = 20e-12
@@ -100,17 +99,6 @@ class DeckWritten(Exception):
     """A deck written with write_only set, at the point where its results would be read."""
 
 
-def write_deck(name, folder, includes):
-    """Copy the deck NAME.cir into a folder beside its include files, and return its text."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for file, content in includes.items():
-        (folder / file).write_text(content if content.endswith("\n") or not content else content + "\n")
-    text = (DECKS / f"{name}.cir").read_text()
-    (folder / f"{name}.cir").write_text(text)
-    return text
-
-
 class Bench:
     def __init__(self, corner, work, wire_c=None, cells=""):
         self.corner = corner
@@ -127,7 +115,7 @@ class Bench:
                 "wires.inc": wires}
 
     def prepare(self, deck, folder, includes):
-        text = write_deck(deck, folder, {**self.includes(), **includes})
+        text = spice.write_deck(deck, folder, {**self.includes(), **includes})
         if self.write_only:
             (pathlib.Path(folder) / ".spiceinit").write_text(spice.spiceinit_text())
         return text

@@ -33,7 +33,6 @@ PHASES = ["c6", "c6b", "c3", "c3b", "c15", "c15b"]
 LOCAL = {"c6": "l6", "c6b": "l6b", "c3": "l3", "c3b": "l3b", "c15": "l15", "c15b": "l15b"}
 CELLS = ["tx_div", "ser_clkbuf", "ser_mux2", "tx_predriver", "tx_driver"]
 LEVELS = ("ser8.sp", "tx_lane.sp")
-DECKS = ROOT / "benches"
 HANDOFF_BUDGET = 30e-12
 
 # hand-offs inside ser8: launching nets, the capturing clock (rising edge) and its period
@@ -45,17 +44,6 @@ HANDOFFS = {
 
 def levels_text():
     return "\n".join((ROOT / "spice" / name).read_text() for name in LEVELS)
-
-
-def write_deck(name, folder, includes):
-    """Copy the deck NAME.cir into a folder beside its include files, and return its text."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for file, content in includes.items():
-        (folder / file).write_text(content if content.endswith("\n") else content + "\n")
-    text = (DECKS / f"{name}.cir").read_text()
-    (folder / f"{name}.cir").write_text(text)
-    return text
 
 
 def deck_includes(corner, charges=None):
@@ -79,7 +67,7 @@ def written_vectors(deck, path):
 
 def run_deck(name, folder, includes, vectors, output):
     """Run a deck and read its probes, which must be the vectors that the bench expects."""
-    deck = write_deck(name, folder, includes)
+    deck = spice.write_deck(name, folder, includes)
     if written_vectors(deck, f"{output}.txt") != vectors:
         raise spice.SimulationError(f"{name}.cir writes other vectors than the bench reads")
     spice.run(deck, folder, output)
@@ -293,8 +281,8 @@ def write_only(corner, folder, words=WORDS):
     folder = pathlib.Path(folder)
     charges, clock_edge = pin_charges(corner, folder)
     launches, stop = word_times(clock_edge, words)
-    write_deck("tx_edges", folder, deck_includes(corner, charges))
-    write_deck("tx", folder, main_includes(corner, charges, launches, stop))
+    spice.write_deck("tx_edges", folder, deck_includes(corner, charges))
+    spice.write_deck("tx", folder, main_includes(corner, charges, launches, stop))
     (folder / ".spiceinit").write_text(spice.spiceinit_text())
 
 

@@ -88,6 +88,17 @@ def netlist_text(cells=None):
     return "\n".join((folder / f"{name}.spice").read_text() for name in names)
 
 
+def write_deck(name, folder, includes=None):
+    """Copy the deck benches/NAME.cir into a folder beside its include files, and return its text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for file, content in (includes or {}).items():
+        (folder / file).write_text(content if content.endswith("\n") or not content else content + "\n")
+    text = (ROOT / "benches" / f"{name}.cir").read_text()
+    (folder / f"{name}.cir").write_text(text)
+    return text
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt_25c")
 

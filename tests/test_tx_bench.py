@@ -258,29 +258,29 @@ def fixed_views(monkeypatch):
 
 
 def test_pin_deck_equals_the_built_deck(fixed_views, tmp_path):
-    tx.write_deck("tx_pins", tmp_path / "new", tx.deck_includes(CORNER))
+    spice.write_deck("tx_pins", tmp_path / "new", tx.deck_includes(CORNER))
     assert statements(expanded(tmp_path / "new" / "tx_pins.cir")) == reference("tx_pins", tmp_path)
 
 
 def test_edge_deck_equals_the_built_deck(fixed_views, tmp_path):
-    tx.write_deck("tx_edges", tmp_path / "new", tx.deck_includes(CORNER, CHARGES))
+    spice.write_deck("tx_edges", tmp_path / "new", tx.deck_includes(CORNER, CHARGES))
     assert statements(expanded(tmp_path / "new" / "tx_edges.cir")) == reference("tx_edges", tmp_path)
 
 
 def test_main_deck_equals_the_built_deck(fixed_views, tmp_path):
     launches, stop = tx.word_times(1.2345e-9, 3)
-    tx.write_deck("tx", tmp_path / "new", tx.main_includes(CORNER, CHARGES, launches, stop))
+    spice.write_deck("tx", tmp_path / "new", tx.main_includes(CORNER, CHARGES, launches, stop))
     assert statements(expanded(tmp_path / "new" / "tx.cir")) == reference("tx_main", tmp_path)
 
 
 def test_deck_comparison_sees_a_changed_value_and_a_moved_control_line(fixed_views, tmp_path):
-    tx.write_deck("tx_edges", tmp_path / "new", tx.deck_includes(CORNER, {**CHARGES, "c3": 1.02e-15}))
+    spice.write_deck("tx_edges", tmp_path / "new", tx.deck_includes(CORNER, {**CHARGES, "c3": 1.02e-15}))
     assert statements(expanded(tmp_path / "new" / "tx_edges.cir")) != reference("tx_edges", tmp_path)
 
     moved = tmp_path / "moved.cir"
     moved.write_text((ROOT / "benches" / "tx_pins.cir").read_text().replace("run\nwrdata", "wrdata").replace(
         "quit\n", "run\nquit\n"))
-    tx.write_deck("tx_pins", tmp_path, tx.deck_includes(CORNER))
+    spice.write_deck("tx_pins", tmp_path, tx.deck_includes(CORNER))
     assert statements(expanded(moved)) != reference("tx_pins", tmp_path)
 
 
