@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
+import argparse
 import concurrent.futures
 import csv
-import math
 import os
 import pathlib
 import re
@@ -56,11 +56,13 @@ DEMUX_PINS = {"ph0": ("clk_out", "clk3"), "ph1": ("clk0", "clk_out"), "ph2": ("c
 PHASES = tuple(DEMUX_PINS)
 PIN_NAMES = ("slicer", "clk0", "clk1", "clk2", "clk3", "clk_out")
 FILTER_NODES = ("u1", "u2", "u3", "n1", "n2", "n3")
+SWEEP_DECK = ROOT / "benches" / "delay_sweep.cir"
+INCLUDES = ("corner.inc", "wires.inc", "cells.inc", "levels.inc", "pin_charges.inc", "stimulus.inc")
 
 
 def delay_periods(code):
     """Periods a delay code is held, so the measured edge pair clears the line before the next code."""
-    return 4 + code // 16
+    return 4 + code // 32
 
 
 def subckt_ports(netlist, name):
@@ -539,15 +541,14 @@ def probe_names(probes):
 
 
 def run_sweep(corner, header, netlist, pins, reference, folder, kind):
-    """The delay code sweep or the duty code sweep, as one transient each."""
+    """The delay code sweep (the deck benches/delay_sweep.cir) or the duty code sweep, as one
+    transient each."""
     if kind == "delay":
-        schedule, windows, stop = delay_schedule()
-        probes = main_probes()
-        lanes = LANES
-    else:
-        schedule, windows, stop = duty_schedule()
-        probes = ["strobe", "xpath.ref", "xpath.line", "xpath.lineb", "sclk0", "sclkb0"]
-        lanes = 1
+        deck, windows, stop = write_sweep(folder, header, netlist, pins, reference)
+        spice.run(deck, folder, "sweep", shared=True)
+        return sweep_results(folder, windows, stop, float(reference[1]))
+    schedule, windows, stop = duty_schedule()
+    probes = ["strobe", "xpath.ref", "xpath.line", "xpath.lineb", "sclk0", "sclkb0"]
     deck = deck_text(f"strobe {kind} code sweep", header, netlist, pins, reference, schedule, stop, probes,
                      (("", "rx_strobe", "duty_pd"),))
     spice.run(deck, folder, "sweep", shared=True)
@@ -556,11 +557,79 @@ def run_sweep(corner, header, netlist, pins, reference, folder, kind):
     vdd = float(reference[1])
     edges = paired_edges(waves, vdd, windows[0][1] - PERIOD - MAX_DELAY)
     check_pairing(edges)
-    found = delay_rows(edges, windows) if kind == "delay" else duty_spacing(edges, windows)
-    quality = clock_quality(waves, vdd, change_time(WARM_PERIODS), lanes)
-    if kind == "delay":
-        quality.update(spine_quality(waves, vdd, change_time(WARM_PERIODS)))
-    return found, quality
+    return duty_spacing(edges, windows), clock_quality(waves, vdd, change_time(WARM_PERIODS), 1)
+
+
+# delay sweep deck
+
+def pin_params(pins):
+    """Deck lines that give the sweep's loads the measured clock pin charges."""
+    missing = [name for name in PIN_NAMES if not pins.get(name, 0) > 0]
+    if missing:
+        raise spice.SimulationError(f"no clock pin charge measured for {missing}")
+    return "".join(f".param pin_{name}={pins[name]:.4e}\n" for name in PIN_NAMES)
+
+
+def stimulus_text(schedule, stop, reference):
+    """Stop time, the reference's start, and the PWL sources of the divider reset, the codes and
+    the strobe pattern."""
+    periods = int((stop - MAX_DELAY - START) / PERIOD)
+    lines = [f".param sweep_stop={stop:.5e}", f".ic v(xpath.ref)={reference[0]:.6g}",
+             f"Vdivrst divrst_src 0 pwl(0 {{vdd}} {START:.4e} {{vdd}} {START + 20e-12:.4e} 0)"]
+    for name, bits in (("dly", 6), ("duty", 6), ("chop", 1)):
+        lines += [pwl_bits(name, schedule[name], bit) for bit in range(bits)]
+    lines.append(f"Vpattern pattern 0 pwl({pattern_points(periods)})")
+    return "\n".join(lines) + "\n"
+
+
+def sweep_includes(header, netlist, pins, reference):
+    schedule, _, stop = delay_schedule()
+    return {"corner.inc": header, "wires.inc": spice.wire_text(), "cells.inc": netlist, "levels.inc": level_text(),
+            "pin_charges.inc": pin_params(pins), "stimulus.inc": stimulus_text(schedule, stop, reference)}
+
+
+def written_vectors(deck):
+    """Vectors of the deck's wrdata line for wave.txt, continuation lines joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", deck)
+    found = re.findall(r"^wrdata\s+wave\.txt\s+(.*)$", joined, re.M)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{SWEEP_DECK.name} has {len(found)} wrdata lines for wave.txt")
+    return found[0].split()
+
+
+def write_sweep(folder, header, netlist, pins, reference):
+    """The sweep deck and its include files in a folder, for the bench or a run by hand."""
+    deck = spice.write_deck(SWEEP_DECK.stem, folder, sweep_includes(header, netlist, pins, reference))
+    included = re.findall(r"^\s*\.include\s+(\S+)", deck, re.M | re.I)
+    missing = [name for name in INCLUDES if name not in included]
+    if missing:
+        raise spice.SimulationError(f"{SWEEP_DECK.name} does not include {', '.join(missing)}")
+    if written_vectors(deck) != [f"v({probe})" for probe in main_probes()]:
+        raise spice.SimulationError(f"{SWEEP_DECK.name} writes other vectors than the bench reads")
+    _, windows, stop = delay_schedule()
+    return deck, windows, stop
+
+
+def supply_of(folder):
+    """The supply that the corner include of a written sweep sets."""
+    path = pathlib.Path(folder) / "corner.inc"
+    if not path.exists():
+        raise spice.SimulationError(f"missing {path}")
+    found = re.search(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", path.read_text(), re.M | re.I)
+    if not found:
+        raise spice.SimulationError(f"{path} sets no supply")
+    return float(found.group(1))
+
+
+def sweep_results(folder, windows, stop, vdd):
+    """Delay rows and the clock quality from the sweep's wave file."""
+    waves = spice.read_wrdata(pathlib.Path(folder) / "wave.txt", probe_names(main_probes()))
+    spice.check_end(waves, stop)
+    edges = paired_edges(waves, vdd, windows[0][1] - PERIOD - MAX_DELAY)
+    check_pairing(edges)
+    quality = clock_quality(waves, vdd, change_time(WARM_PERIODS), LANES)
+    quality.update(spine_quality(waves, vdd, change_time(WARM_PERIODS)))
+    return delay_rows(edges, windows), quality
 
 
 def detector_codes(spacing, span=DETECTOR_SPAN):
@@ -866,9 +935,12 @@ def detector_thresholds(decided, spacing):
     return found
 
 
-def summary(rows, spacing, quality):
+def delay_summary(rows):
+    """Figures of the delay code sweep."""
     delays = [row["delay_ps"] for row in rows]
     errors = [row["spacing_error_ps"] for row in rows]
+    if len(delays) < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("the delay sweep needs a finite delay for at least two codes")
     steps = [b - a for a, b in zip(delays, delays[1:])]
     return {
         "range_ps": delays[-1] - delays[0],
@@ -876,12 +948,22 @@ def summary(rows, spacing, quality):
         "min_step_ps": min(steps),
         "code0_delay_ps": delays[0],
         "spacing_change_ps": max(errors) - min(errors),
-        "duty_trim_range_ps": spacing[-1] - spacing[0],
-        "duty_trim_max_step_ps": max(b - a for a, b in zip(spacing, spacing[1:])),
-        "duty_trim_min_step_ps": min(b - a for a, b in zip(spacing, spacing[1:])),
-        "untrimmed_spacing_error_ps": spacing[MIDDLE],
-        **quality,
     }
+
+
+def duty_summary(spacing):
+    """Figures of the duty code sweep."""
+    steps = [b - a for a, b in zip(spacing, spacing[1:])]
+    return {
+        "duty_trim_range_ps": spacing[-1] - spacing[0],
+        "duty_trim_max_step_ps": max(steps),
+        "duty_trim_min_step_ps": min(steps),
+        "untrimmed_spacing_error_ps": spacing[MIDDLE],
+    }
+
+
+def summary(rows, spacing, quality):
+    return {**delay_summary(rows), **duty_summary(spacing), **quality}
 
 
 def write_csv(rows, path):
@@ -892,35 +974,42 @@ def write_csv(rows, path):
             writer.writerow({k: (f"{v:.3f}" if isinstance(v, float) else v) for k, v in row.items()})
 
 
-def evaluate(corner, folder, seeds=mismatch.SEEDS):
-    """Every figure of the bench at one corner."""
-    folder = pathlib.Path(folder)
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = os.times()
+    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+
+
+def prepare(corner, folder):
+    """Header, cells, the receiver's reference level and the clock pin charges at the corner."""
     header = spice.header_text(corner)
     netlist = spice.netlist_text()
     reference = reference_level(corner, header, netlist, folder)
     pins = measure_pins(corner, header, netlist, folder / "pins")
+    return header, netlist, reference, pins
+
+
+def submit_duty(pool, corner, header, netlist, pins, reference, folder, seeds):
+    """Queue the duty sweep with the detector decisions after it, and the three seed decks.
+    Returns a function that waits for them and gives their results."""
     def duty_and_detector():
         spacing, quality = run_sweep(corner, header, netlist, pins, reference, folder / "duty", "duty")
         decided = run_detector(corner, header, netlist, pins, reference, folder / "detector", detector_codes(spacing))
         return spacing, quality, decided
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        delay_job = pool.submit(run_sweep, corner, header, netlist, pins, reference, folder / "delay", "delay")
-        duty_job = pool.submit(duty_and_detector)
-        if seeds:
-            receiver_job = pool.submit(run_receivers, corner, header, netlist, reference, folder / "receivers", seeds)
-            comparator_job = pool.submit(run_comparators, corner, header, netlist, folder / "comparators", seeds)
-            detector_job = pool.submit(run_detector_seeds, corner, header, netlist, pins, reference,
-                                       folder / "detectors", seeds)
-        rows, delay_quality = delay_job.result()
-        spacing, duty_quality, decided = duty_job.result()
-        if seeds:
-            shifts, receiver_levels = receiver_job.result()
-            comparators = comparator_job.result()
-            detectors = detector_job.result()
-    quality = worse_quality(delay_quality, duty_quality)
+    jobs = [pool.submit(duty_and_detector)]
+    if seeds:
+        jobs += [pool.submit(run_receivers, corner, header, netlist, reference, folder / "receivers", seeds),
+                 pool.submit(run_comparators, corner, header, netlist, folder / "comparators", seeds),
+                 pool.submit(run_detector_seeds, corner, header, netlist, pins, reference, folder / "detectors", seeds)]
+    return lambda: [job.result() for job in jobs]
 
-    figures = summary(rows, spacing, quality)
+
+def duty_figures(corner, results, seeds):
+    """Duty figures from the collected duty jobs: (figures, spacing, quality, decided, seed table)."""
+    (spacing, quality, decided), *seed_results = results
+    figures = duty_summary(spacing)
     code, _ = chopped_code(decided)
     if code is None:
         raise spice.SimulationError("the nominal duty search reached an end code")
@@ -929,7 +1018,10 @@ def evaluate(corner, folder, seeds=mismatch.SEEDS):
     figures["duty_error_ps"] = abs(spacing[code])
     figures["detector_offset_ps"] = (thresholds[1] - thresholds[0]) / 2
     figures["detector_residual_ps"] = (thresholds[0] + thresholds[1]) / 2
+    if not seeds:
+        return figures, spacing, quality, decided, []
 
+    (shifts, receiver_levels), comparators, detectors = seed_results
     vdd = spice.CORNERS[corner]["vdd"]
     gain = 2 * vdd / PERIOD * 1e-12
     worst, seed_table = 0.0, []
@@ -945,10 +1037,23 @@ def evaluate(corner, folder, seeds=mismatch.SEEDS):
                            "pd_offset_chop0_ps": offsets[0], "pd_offset_chop1_ps": offsets[1],
                            "comparator_mv": comparators[seed] * 1e3, "threshold_chop0_ps": limits[0],
                            "threshold_chop1_ps": limits[1], "duty_code": seed_code, "trimmed_ps": trimmed})
-    if seeds:
-        figures["duty_error_worst_ps"] = worst
-        figures["untrimmed_error_worst_ps"] = max(abs(row["untrimmed_ps"]) for row in seed_table)
-        figures.update(receiver_levels)
+    figures["duty_error_worst_ps"] = worst
+    figures["untrimmed_error_worst_ps"] = max(abs(row["untrimmed_ps"]) for row in seed_table)
+    figures.update(receiver_levels)
+    return figures, spacing, quality, decided, seed_table
+
+
+def evaluate(corner, folder, seeds=mismatch.SEEDS):
+    """Every figure of the delay and duty benches at one corner, from one set of runs."""
+    folder = pathlib.Path(folder)
+    header, netlist, reference, pins = prepare(corner, folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        delay_job = pool.submit(run_sweep, corner, header, netlist, pins, reference, folder / "delay", "delay")
+        duty_results = submit_duty(pool, corner, header, netlist, pins, reference, folder, seeds)
+        rows, delay_quality = delay_job.result()
+        results = duty_results()
+    duty, spacing, duty_quality, decided, seed_table = duty_figures(corner, results, seeds)
+    figures = {**delay_summary(rows), **worse_quality(delay_quality, duty_quality), **duty}
     return figures, rows, spacing, decided, seed_table
 
 
@@ -983,24 +1088,38 @@ def code_rows(corner=None, folder=None, codes=range(CODES)):
     return [rows[code] for code in codes]
 
 
-def main():
-    corner = spice.corner_name()
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / corner)
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="strobe delay code sweep under the eight-lane load")
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--out", type=pathlib.Path, help="folder for --write-only and --read-only")
+    parser.add_argument("--write-only", action="store_true",
+                        help="run the reference and pin runs, write the sweep deck and its includes, and stop")
+    parser.add_argument("--read-only", action="store_true", help="take the figures from a sweep run by hand in --out")
+    args = parser.parse_args(argv)
+    if (args.write_only or args.read_only) and not args.out:
+        parser.error("--write-only and --read-only need --out")
+    if args.corner not in spice.CORNERS:
+        print(f"delay bench failed: unknown corner {args.corner}", file=sys.stderr)
+        return 1
+    folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / args.corner)
     try:
-        figures, rows, spacing, decided, seed_table = evaluate(corner, folder)
+        if args.read_only:
+            _, windows, stop = delay_schedule()
+            rows, quality = sweep_results(folder, windows, stop, supply_of(folder))
+        else:
+            header, netlist, reference, pins = prepare(args.corner, folder)
+            if args.write_only:
+                write_sweep(folder, header, netlist, pins, reference)
+                (folder / ".spiceinit").write_text(spice.spiceinit_text())
+                print(f"cd {folder} && ngspice -b {SWEEP_DECK.name}")
+                return 0
+            rows, quality = run_sweep(args.corner, header, netlist, pins, reference, folder / "delay", "delay")
+        figures = {**delay_summary(rows), **quality}
     except (spice.SimulationError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
     write_csv(rows, folder / "delay_codes.csv")
-    write_csv([{"code": code, "spacing_error_ps": value} for code, value in enumerate(spacing)],
-              folder / "duty_codes.csv")
-    write_csv([{"code": code, "chop": chop, "dec": value} for code, chop, value in decided],
-              folder / "detector_decisions.csv")
-    write_csv(seed_table, folder / "seeds.csv")
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    cpu = os.times()
-    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+    print_figures(figures)
     return 0
 
 

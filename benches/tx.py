@@ -18,6 +18,10 @@ UI = tx_unit.UI
 WORD = tx_unit.WORD
 CLOCK_PERIOD = tx_unit.CLOCK_PERIOD
 RESET_RELEASE = 3 * tx_unit.CLOCK_PERIOD + 125e-12
+# two whole cycles of c15 after the divider has settled, so an edge that straddles the start of
+# the window still leaves one full edge of each kind (tx_edges.cir's .tran stops at EDGE_STOP)
+EDGE_START = RESET_RELEASE + 4 * CLOCK_PERIOD
+EDGE_STOP = EDGE_START + 8 * CLOCK_PERIOD
 SUPPLY_RAMP = tx_unit.SUPPLY_RAMP
 LOGIC_SOURCE = 200
 LOGIC_EDGE = 10e-12 / 0.8
@@ -134,8 +138,7 @@ def clock_pin_params(corner, folder):
 
 def clock_edges(corner, folder, charges):
     """Slowest 10-90% edges of the spine phases and of the phase buffers' outputs."""
-    start = RESET_RELEASE + 4 * CLOCK_PERIOD
-    stop = start + 4 * CLOCK_PERIOD
+    start, stop = EDGE_START, EDGE_STOP
     local = {phase: f"xload4.{LOCAL[phase]}" for phase in PHASES}
     names = PHASES + [f"pin_{phase}" for phase in PHASES]
     vectors = [f"v({phase})" for phase in PHASES] + [f"v({local[phase]})" for phase in PHASES]

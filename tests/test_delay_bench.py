@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import delay  # noqa: E402
+import duty  # noqa: E402
 from petrel import spice  # noqa: E402
 
 PS = 1e-12
@@ -33,7 +35,7 @@ def test_delay_schedule_holds_each_code_long_enough_for_its_period_count():
     assert [code for code, _, _ in windows] == list(range(64))
     lengths = [(end - begin) / T for _, begin, end in windows]
     assert lengths == pytest.approx([delay.delay_periods(code) for code in range(64)])
-    assert delay.delay_periods(0) == 4 and delay.delay_periods(63) == 7
+    assert delay.delay_periods(0) == 4 and delay.delay_periods(31) == 4 and delay.delay_periods(63) == 5
     assert [code for _, code in schedule["dly"]] == list(range(64))
     assert windows[-1][2] < stop
 
@@ -398,3 +400,197 @@ def test_seed_cells_draw_the_same_devices_as_the_mismatch_decks():
 def test_renamed_level_refuses_a_missing_cell():
     with pytest.raises(spice.SimulationError, match="nocell"):
         delay.renamed_level("rx_strobe.sp", "rx_strobe", "copy", {"nocell": "other"})
+
+
+# sweep deck
+
+def deck_lines():
+    return delay.SWEEP_DECK.read_text().splitlines()
+
+
+def test_sweep_deck_has_a_title_and_includes_every_written_file():
+    lines = deck_lines()
+    assert lines[0].strip() and not lines[0].startswith((".", "*", "+"))
+    included = [line.split()[1] for line in lines if line.lower().startswith(".include")]
+    assert "stimulus.inc" in included
+    assert sorted(included) == sorted(delay.INCLUDES)
+    assert lines[-1].strip().lower() == ".end"
+
+
+def test_sweep_deck_writes_the_probes_the_bench_reads():
+    written = [line for line in deck_lines() if line.startswith("wrdata ")]
+    assert len(written) == 1
+    fields = written[0].split()
+    assert fields[1] == "wave.txt"
+    assert fields[2:] == [f"v({probe})" for probe in delay.main_probes()]
+
+
+def test_sweep_deck_loads_eight_lanes_and_the_demux_pins_of_each_phase():
+    text = delay.SWEEP_DECK.read_text()
+    assert sorted(re.findall(r"^Xbuf(\d) clk clkb sclk\1 sclkb\1 vdd 0 lane_clkbuf$", text, re.M)) == \
+        [str(lane) for lane in range(delay.LANES)]
+    for phase, names in delay.DEMUX_PINS.items():
+        found = re.search(rf"^Cpins_{phase} {phase} 0 \{{(\d+)\*\(?([a-z_0-9+]+)\)?\}}$", text, re.M)
+        assert found, phase
+        assert int(found.group(1)) == delay.LANES
+        assert sorted(found.group(2).split("+")) == sorted(f"pin_{name}" for name in names)
+        wires = re.search(rf"^Cw_{phase} {phase} 0 \{{(\d+)\*wire_c\*cscale\}}$", text, re.M)
+        assert int(wires.group(1)) == delay.LANES * len(names)
+    assert "Xline near strobe channel1" in text and "vdd 0 rx_strobe" in text and "vdd 0 duty_pd" in text
+
+
+def test_stimulus_sets_the_schedule_stop_and_every_code_bit():
+    schedule, _, stop = delay.delay_schedule()
+    text = delay.stimulus_text(schedule, stop, (0.1234, 0.7))
+    assert f".param sweep_stop={stop:.5e}" in text.splitlines()
+    assert ".ic v(xpath.ref)=0.1234" in text
+    for name in [f"dly{k}" for k in range(6)] + [f"duty{k}" for k in range(6)] + ["chop0"]:
+        assert re.search(rf"^V{name} {name}_src 0 pwl\(", text, re.M), name
+    assert re.search(r"^Vpattern pattern 0 pwl\(", text, re.M)
+    assert re.search(r"^Vdivrst divrst_src 0 pwl\(", text, re.M)
+
+
+def test_write_sweep_puts_the_deck_and_its_includes_in_the_folder(tmp_path):
+    pins = {name: (k + 1) * 1e-16 for k, name in enumerate(delay.PIN_NAMES)}
+    header = "* corner\n.param vdd=0.7\n"
+    deck, windows, stop = delay.write_sweep(tmp_path / "delay", header, "* cells\n", pins, (0.12, 0.7))
+    for name in delay.INCLUDES + (delay.SWEEP_DECK.name,):
+        assert (tmp_path / "delay" / name).is_file(), name
+    assert (tmp_path / "delay" / delay.SWEEP_DECK.name).read_text() == deck
+    assert ".param pin_clk_out=6.0000e-16" in (tmp_path / "delay" / "pin_charges.inc").read_text()
+    assert delay.supply_of(tmp_path / "delay") == pytest.approx(0.7)
+    assert len(windows) == delay.CODES and windows[-1][2] < stop
+
+
+def test_supply_of_refuses_a_missing_or_supply_free_corner(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        delay.supply_of(tmp_path)
+    (tmp_path / "corner.inc").write_text("* corner\n.temp 25\n")
+    with pytest.raises(spice.SimulationError, match="no supply"):
+        delay.supply_of(tmp_path)
+
+
+# split figures
+
+DELAY_FIGURES = {"range_ps", "max_step_ps", "min_step_ps", "code0_delay_ps", "spacing_change_ps"}
+DUTY_FIGURES = {"duty_trim_range_ps", "duty_trim_max_step_ps", "duty_trim_min_step_ps", "untrimmed_spacing_error_ps"}
+
+
+def test_the_delay_and_duty_figures_are_split_between_the_benches():
+    rows = [{"delay_ps": 100.0 + 3 * k, "spacing_error_ps": 0.0} for k in range(64)]
+    spacing = list(np.linspace(-20, 20, 64))
+    assert set(delay.delay_summary(rows)) == DELAY_FIGURES
+    assert set(delay.duty_summary(spacing)) == DUTY_FIGURES
+    assert set(delay.summary(rows, spacing, {"clock_edge_ps": 9.0})) == DELAY_FIGURES | DUTY_FIGURES | {"clock_edge_ps"}
+
+
+def test_duty_figures_of_known_decisions_and_seeds():
+    spacing = list(np.arange(64) * 0.5 - 17.2)
+    decided = [(code, 0, int(spacing[code] > 0.2)) for code in range(30, 38)] + \
+              [(code, 1, 1 - int(spacing[code] > -0.6)) for code in range(30, 38)]
+    quality = {"clock_edge_ps": 8.0, "clock_low_mv": 0.0, "clock_high_mv": 700.0}
+    figures, found, _, _, table = delay.duty_figures("tt_25c", [(spacing, quality, decided)], ())
+    assert set(figures) == DUTY_FIGURES | {"duty_code", "duty_error_ps", "detector_offset_ps", "detector_residual_ps"}
+    assert figures["duty_code"] == 34 and figures["duty_error_ps"] == pytest.approx(0.2)
+    assert figures["detector_offset_ps"] == pytest.approx(-0.25)
+    assert figures["detector_residual_ps"] == pytest.approx(-0.2)
+    assert table == [] and found == spacing
+    seeds = ({5: 1.5, 6: -2.5}, {"receiver_low_mv": 1.0, "receiver_high_mv": 690.0})
+    comparators = {5: 0.0, 6: 0.0}
+    detectors = {5: {0: 0.0, 1: 0.0}, 6: {0: 0.0, 1: 0.0}}
+    figures, _, _, _, table = delay.duty_figures("tt_25c", [(spacing, quality, decided), seeds, comparators, detectors],
+                                                 (5, 6))
+    assert [row["seed"] for row in table] == [5, 6]
+    assert figures["untrimmed_error_worst_ps"] == pytest.approx(abs(spacing[32] - 2.5))
+    assert figures["duty_error_worst_ps"] == pytest.approx(max(abs(row["trimmed_ps"]) for row in table))
+    assert figures["duty_error_worst_ps"] < 1.0 and figures["receiver_high_mv"] == 690.0
+
+
+# smallest step
+
+def staircase_edges(delays_ps, windows):
+    """Paired edges of a path whose delay follows the code held at each strobe edge."""
+    strobe = delay.START + 60 * PS + np.arange(int(windows[-1][2] / T) + 8) * T
+    codes = np.zeros(strobe.size, dtype=int)
+    for code, begin, _ in windows:
+        codes[strobe >= begin] = code
+    late = np.asarray(delays_ps, dtype=float)[codes] * PS
+    return {"strobe": strobe, "strobe_fall": strobe + T / 2, "line": strobe + 0.6 * late,
+            "lineb": strobe + T / 2 + 0.6 * late, "sclk0": strobe + late, "sclkb0": strobe + late + T / 2}
+
+
+@pytest.mark.parametrize("down", [None, 47, 16])
+def test_min_step_of_a_staircase_with_and_without_a_step_down(down):
+    _, windows, _ = delay.delay_schedule()
+    delays = 250.0 + 3.0 * np.arange(64)
+    if down is not None:
+        delays[down:] -= 4.5
+    rows = delay.delay_rows(staircase_edges(delays, windows), windows)
+    figures = delay.delay_summary(rows)
+    if down is None:
+        assert figures["min_step_ps"] == pytest.approx(3.0, abs=0.01)
+        assert figures["range_ps"] == pytest.approx(189.0, abs=0.01)
+    else:
+        assert figures["min_step_ps"] == pytest.approx(-1.5, abs=0.01)
+        assert int(np.argmin(np.diff([row["delay_ps"] for row in rows]))) == down - 1
+        assert figures["range_ps"] == pytest.approx(184.5, abs=0.01)
+    assert figures["max_step_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["code0_delay_ps"] == pytest.approx(250.0, abs=0.01)
+
+
+# missing or garbled results
+
+def written_sweep(tmp_path):
+    folder = tmp_path / "delay"
+    folder.mkdir()
+    (folder / "corner.inc").write_text("* tt_25c\n.param vdd=0.7\n")
+    return folder
+
+
+def test_sweep_results_fail_on_a_missing_wave_file(tmp_path):
+    _, windows, stop = delay.delay_schedule()
+    with pytest.raises(spice.SimulationError, match="missing"):
+        delay.sweep_results(written_sweep(tmp_path), windows, stop, 0.7)
+
+
+def test_sweep_results_fail_on_a_garbled_or_short_wave_file(tmp_path):
+    _, windows, stop = delay.delay_schedule()
+    folder = written_sweep(tmp_path)
+    (folder / "wave.txt").write_text("1e-12 0.1 garbled\n")
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        delay.sweep_results(folder, windows, stop, 0.7)
+    columns = 2 * len(delay.main_probes())
+    (folder / "wave.txt").write_text("\n".join(" ".join(["1e-12"] * columns) for _ in range(3)) + "\n")
+    with pytest.raises(spice.SimulationError, match="stopped"):
+        delay.sweep_results(folder, windows, stop, 0.7)
+    (folder / "wave.txt").write_text("\n".join(" ".join(["1e-12"] * (columns - 2)) for _ in range(3)) + "\n")
+    with pytest.raises(spice.SimulationError, match="columns"):
+        delay.sweep_results(folder, windows, stop, 0.7)
+
+
+def test_reading_a_hand_run_without_results_fails(tmp_path, capsys):
+    folder = written_sweep(tmp_path)
+    assert delay.main(["--read-only", "--out", str(folder), "--corner", "tt_25c"]) == 1
+    assert "missing waveform file" in capsys.readouterr().err
+    assert delay.main(["--read-only", "--out", str(tmp_path), "--corner", "tt_25c"]) == 1
+    assert "corner.inc" in capsys.readouterr().err
+    assert delay.main(["--read-only", "--out", str(folder), "--corner", "nokit_25c"]) == 1
+
+
+def test_duty_bench_refuses_an_unknown_corner(tmp_path, capsys):
+    assert duty.main(["--corner", "nokit_25c", "--out", str(tmp_path)]) == 1
+    assert "unknown corner" in capsys.readouterr().err
+
+
+def test_a_shared_sweep_is_keyed_on_every_included_file(tmp_path):
+    pins = {name: 1e-16 for name in delay.PIN_NAMES}
+    keys = []
+    for name, pin_slicer in (("first", 1e-16), ("second", 2e-16)):
+        pins["slicer"] = pin_slicer
+        deck, _, _ = delay.write_sweep(tmp_path / name, "* corner\n.param vdd=0.7\n", "* cells\n", pins, (0.12, 0.7))
+        keys.append(spice.deck_key(deck, tmp_path / name))
+    assert keys[0] != keys[1]
+    deck, _, _ = delay.write_sweep(tmp_path / "third", "* corner\n.param vdd=0.7\n", "* cells\n", pins, (0.12, 0.7))
+    assert spice.deck_key(deck, tmp_path / "third") == keys[1]
+    (tmp_path / "third" / "corner.inc").write_text("* corner\n.param vdd=0.665\n")
+    assert spice.deck_key(deck, tmp_path / "third") != keys[1]

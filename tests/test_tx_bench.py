@@ -299,7 +299,7 @@ def test_decks_follow_the_bench_constants():
         assert sources in deck
         assert f"Vvdd vdd 0 pwl(0 0 {tx.SUPPLY_RAMP:.4g} {{vdd}})\n" in deck
     assert f".tran 0.5p {stop:.6g} 0 1p uic\n" in decks["tx_pins"]
-    assert f".tran 0.25p {stop:.6g} 0 0.5p uic\n" in decks["tx_edges"]
+    assert f".tran 0.25p {tx.EDGE_STOP:.6g} 0 0.5p uic\n" in decks["tx_edges"]
     assert ".tran" not in decks["tx"].replace("* the logic's 72 outputs, and the .tran", "")
     assert tx.written_vectors(decks["tx"], "tx.txt") == tx.probes()[1]
 

@@ -42,7 +42,7 @@ Xload5 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload6 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload7 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload8 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
-.tran 0.25p 1.95833e-09 0 0.5p uic
+.tran 0.25p 2.625e-09 0 0.5p uic
 .control
 set noaskquit
 set wr_singlescale

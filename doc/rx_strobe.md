@@ -62,48 +62,107 @@ The phase detector (duty_pd) takes sclk and sclkb through two pairs of tristate 
 
 The swap moves everything behind it into the chop: the phase detector's own asymmetry, the filters and the comparator's offset all enter with opposite signs in the two chop states, and the average of the two searched codes cancels them. What remains is the mismatch of the four tristate inverters and the filter ripple at the sampling instant.
 
-## Delay bench
+## Delay and duty benches
 
-benches/delay.py drives the path from the transmitter's strobe driver: a 10101010 pattern (a 6 GHz square wave at the supply levels with 15 ps edges, 10 to 90%) through 200 ohm into tx_predriver and tx_driver, and `channel1` of spice/channel.spice as the wire. The design load hangs on the trim's outputs: 16 fF of spine on each phase, the eight lanes' clock buffers, each with one slicer clock pin on each phase, the phase detector on lane 0, and rx_div4 with the demux clock pins of eight lanes and 16 fF of spine on each of its phases. The slicer and demux4 clock pins are capacitors of their switching charge per volt, measured at the same corner by a short run of one slicer and one demux4 at the start of the bench.
+The strobe path has two command benches, run at every corner. The delay bench (benches/delay.py) sweeps the delay code under the eight-lane load. The duty bench (benches/duty.py) sweeps the duty code, reads the detector's decisions and runs the mismatch seeds.
 
-The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. One transient then steps the delay code from 0 to 63 at duty code 32, and a second transient steps the duty code from 0 to 63 at delay code 32, five periods a code. Codes 0 to 15 are held four strobe periods, 16 to 31 five, 32 to 47 six and 48 to 63 seven, because the line's delay grows to over four periods at ss_125c. A delay code is measured on the first strobe edge at least 100 ps after its change, and the bench fails unless that edge's falling half has left the line before the next change. A duty code is the mean over four consecutive edge pairs, one cycle of rx_div4, whose state moves the spacing by a few tenths of a picosecond from cycle to cycle. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. The bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
+Both benches drive the path from the transmitter's strobe driver: a 10101010 pattern (a 6 GHz square wave at the supply levels with 15 ps edges, 10 to 90%) through 200 ohm into tx_predriver and tx_driver, and `channel1` of spice/channel.spice as the wire. The design load hangs on the trim's outputs: 16 fF of spine on each phase, the eight lanes' clock buffers, each with one slicer clock pin on each phase, the phase detector on lane 0, and rx_div4 with the demux clock pins of eight lanes and 16 fF of spine on each of its phases. The slicer and demux4 clock pins are capacitors of their switching charge per volt, measured at the same corner by a short run of one slicer and one demux4 at the start of each bench. An operating point of the reference divider gives the receiver's reference its starting level, because the path's own operating point does not converge.
 
-A third transient runs the full detector at delay code 32 on the duty codes around the one where the spacing changes sign, twelve strobe periods (three comparator clocks) for each code, first with chop at 0 and then at 1. The trainer's sign-change search runs on these decisions, from the decided code nearest 32, and the duty code is the one nearest the mean of the two searches' thresholds, as petrel_trainer sets it. The spacing at that code is the nominal duty error.
+The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. A delay code is measured on the first strobe edge at least 100 ps after its change, and the bench fails unless that edge's falling half has left the line before the next change. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. Either bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
+
+### Delay bench
+
+One transient steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the measured edge pair leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31.
+
+The transient is the plain ngspice deck benches/delay_sweep.cir. It holds the strobe driver, the wire, rx_strobe, the spine, the eight lane buffers with their slicer pins, the phase detector on lane 0, and rx_div4 with the demux pins, and it writes its probes with wrdata. The bench writes the deck's include files beside a copy of it in the run folder, runs it, and reads wave.txt.
+
+| include | contents |
+|---|---|
+| corner.inc | corner header ($SIGNOFF_HEADER, or the corner's models, temperature, vdd, rscale and cscale) |
+| wires.inc | wire_c and spine_c, scaled by PETREL_WIRE_SCALE |
+| cells.inc | leaf subcircuits ($SIGNOFF_NETLIST, or netlist/*.spice) |
+| levels.inc | channel1, rx_strobe and duty_det |
+| pin_charges.inc | switching charge per volt of the slicer and demux4 clock pins, as .param pin_slicer, pin_clk0 and so on |
+| stimulus.inc | stop time, the reference's starting level, and the PWL sources of the pattern, the codes and rx_div4's reset |
+
+The deck can be run by hand at any corner. `make deck BENCH=delay CORNER=ss_125c` (or `python3 benches/delay.py --write-only --corner ss_125c --out DIR`) runs the two short runs in the folder, writes the deck, its include files and ngspice's start-up file (.spiceinit) there, and stops. The sweep then runs by hand, and the bench takes the figures from its wave file:
+
+```
+make deck BENCH=delay CORNER=ss_125c
+cd build/decks/delay_ss_125c && ngspice -b delay_sweep.cir
+python3 benches/delay.py --read-only --corner ss_125c --out build/decks/delay_ss_125c
+```
+
+| figure | meaning |
+|---|---|
+| range_ps | delay of code 63 less that of code 0 |
+| max_step_ps, min_step_ps | largest and smallest increase from one delay code to the next (a negative min_step_ps is a line that goes back) |
+| code0_delay_ps | delay at code 0 |
+| spacing_change_ps | largest less smallest spacing error over the 64 delay codes at duty code 32 |
+| clock_edge_ps | slowest 10 to 90% edge at any lane's slicer clock pins |
+| clock_low_mv, clock_high_mv | highest low level and lowest high level there |
+| spine_edge_ps, spine_lowest_peak_mv | slowest 10 to 90% edge of clk and clkb on the spine, and their lowest peak |
+| cpu_seconds | CPU time of the bench's simulations |
+
+The bench writes delay_codes.csv to its folder.
+
+### Duty bench
+
+One transient steps the duty code from 0 to 63 at delay code 32, five periods a code. A duty code is the mean over four consecutive edge pairs, one cycle of rx_div4, whose state moves the spacing by a few tenths of a picosecond from cycle to cycle. Only lane 0's clocks are probed in this sweep.
+
+A second transient runs the full detector at delay code 32 on the duty codes around the one where the spacing changes sign, twelve strobe periods (three comparator clocks) for each code, first with chop at 0 and then at 1. The trainer's sign-change search runs on these decisions, from the decided code nearest 32, and the duty code is the one nearest the mean of the two searches' thresholds, as petrel_trainer sets it. The spacing at that code is the nominal duty error.
 
 The mismatch runs take the 20 seeds of petrel.mismatch.SEEDS. Seed s draws delvtrand on every strobe_rx device with seed s, on every phase detector device with seed 100 + s, and on every device of the detector's comparator (a slicer copy) with seed 200 + s, at the shared per-device sigma. Three short decks measure the parts that a seed moves, each against an unseeded copy in the same deck. The receiver deck hangs the nominal strobe_rx and the 20 seeded copies on one received strobe, each loaded by an inverter like the delay line's first stage, and gives each seed's change of high time, which the CMOS path after it carries unchanged to the spacing. The detector deck hangs 21 further lane buffers on the spine of the nominal path, each with a slicer pin and a phase detector (one unseeded, 20 seeded), and gives each seed's change of phase detector offset in each chop state from the mean difference of up and dn over one period, after ten periods in each state. The comparator deck clocks the 21 comparators at 1.5 GHz while their input steps through a staircase of 4 mV around the filters' common mode. Each seed's thresholds are the nominal detector's thresholds from its decisions, moved by its own phase detector and comparator offsets, which enter the two chop states with opposite signs. The chopped search is then run on the decisions these thresholds give over the nominal spacing curve moved by the seed's shift. The worst trimmed spacing over the 20 seeds is duty_error_worst_ps.
 
 | figure | meaning |
 |---|---|
-| range_ps | delay of code 63 less that of code 0 |
-| max_step_ps, min_step_ps | largest and smallest increase from one delay code to the next |
-| code0_delay_ps | delay at code 0 |
-| spacing_change_ps | largest less smallest spacing error over the 64 delay codes at duty code 32 |
 | duty_trim_range_ps | spacing error at duty code 63 less that at code 0 |
 | duty_trim_max_step_ps, duty_trim_min_step_ps | largest and smallest duty step |
 | untrimmed_spacing_error_ps | spacing error at duty code 32 |
-| clock_edge_ps | slowest 10 to 90% edge at any lane's slicer clock pins |
-| clock_low_mv, clock_high_mv | highest low level and lowest high level there |
 | duty_code | nominal duty code from the chopped search |
 | duty_error_ps | magnitude of the nominal spacing error at that code |
 | detector_offset_ps | half the difference of the spacing errors where the two chop states change sign (the part that chopping cancels) |
 | detector_residual_ps | their mean (the part it does not) |
 | duty_error_worst_ps | worst magnitude of the trimmed spacing error over the 20 seeds |
 | untrimmed_error_worst_ps | worst magnitude of a seed's spacing error at duty code 32 |
+| receiver_low_mv, receiver_high_mv | highest low level and lowest high level of the nominal and seeded receivers' outputs |
+| clock_edge_ps, clock_low_mv, clock_high_mv | as in the delay bench, at lane 0 over the duty sweep |
 | cpu_seconds | CPU time of the bench's simulations |
 
-The bench writes delay_codes.csv, duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` gives the model the 64 delays, the spacing over the duty code at delay code 32, the spacing over the delay code at duty code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
+The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` in benches/delay.py runs both sweeps and the detector and gives the model the 64 delays, the spacing over the duty code at delay code 32, the spacing over the delay code at duty code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
 
 ## Results
 
-All figures are from the schematic netlists through benches/delay.py (`python3 benches/delay.py` with SIGNOFF_CORNER set, no SIGNOFF_HEADER), with the strobe driver and `channel1` as the wire and the eight-lane load described above, run on 2026-12-20 (runs delay_tt_25c, delay_ss_125c and delay_ff_m40c, whose figures were taken again by the same script from the same simulations after the duty code rule changed to the trainer's present one). No bits are compared in this bench; the delay sweep covers 64 codes and the duty sweep 64 codes in one transient each. The mismatch figures cover the 20 seeds.
+### Delay bench
+
+The delay figures are from the schematic netlists through the delay bench as split above, run by `signoff sim signoff/petrel.toml delay --corner C` on 2026-12-21 (runs sim_tt, sim_ss and sim_ff), with the strobe driver and `channel1` as the wire, the eight-lane load and wire_scale 1. No bits are compared in this bench. Each run is one transient over the 64 codes, 55.7 ns long. The column "before" gives the figures of the earlier bench at the same corner, which held the codes four to seven periods in a 66.4 ns transient, as last recorded for it on the same schematic netlists.
+
+| figure | tt_25c | before | ss_125c | before | ff_m40c | before |
+|---|---|---|---|---|---|---|
+| code 0 delay, ps | 266.27 | 266.27 | 381.40 | 381.40 | 192.23 | 192.23 |
+| delay range, ps | 187.05 | 187.10 | 224.02 | 223.94 | 157.25 | 157.35 |
+| largest delay step, ps | 7.43 (over 5) | 7.46 | 7.58 (over 5) | 7.38 | 4.81 | 4.91 |
+| smallest delay step, ps | 2.14 | 2.04 | 2.13 | 2.08 | 1.99 | 1.97 |
+| spacing change over the delay codes, ps | 3.20 (over 1) | 3.15 | 5.74 (over 1) | 5.90 | 2.97 (over 1) | 2.92 |
+| slowest 10 to 90% edge at a slicer pin, ps | 8.3 | | 12.3 | | 6.3 | |
+| slowest edge on the spine, ps, and its lowest peak, mV | 21.7, 700 | | 38.1, 646 | | 13.7, 735 | |
+| CPU seconds | 1065 | | 955 | | 1252 | |
+| wall minutes | 26.0 | | 23.0 | | 28.8 | |
+
+The shorter hold moves no figure by more than 0.2 ps. The largest change is in the largest step at ss_125c, from code 31 to 32, which grows by 0.20 ps because the units switched off at the previous codes have had less time to lose their charge (design failure note: delay line units remember their last state). The time step is unchanged. The transient has 32563 time points at ss_125c against 38707 before, 16% fewer. The wall times were taken on a machine running about 13 other single-threaded simulations on 8 cores, so they are longer than the CPU times, and the aim of 10 minutes at ss_125c is not met under that load. A partial run with a 3 ps maximum step at ss_125c reached 28.9 ns in the time that the 2 ps run reached 24.2 ns, and was stopped before its figures could be compared.
+
+The largest step is over the specification's 5 ps at ss_125c, at the step from code 31 to 32, and the spacing moves by 3.0 to 5.7 ps over the delay codes against the 1 ps that deskew after the duty trim needs. The step comes from the delay line's unit cells, whose floating private nodes keep a memory of the last code for several nanoseconds; the attempts at it are recorded in the design failure note on the delay line's memory. The smallest step stays above 1.9 ps at every corner, so the line is monotonic.
+
+With the test bug tests/faults/fault_circuit_delay.patch applied to a copy of the tree (one unit cell of bit 4 switched by d3), the same bench gave a smallest step of -1.99, -2.10 and -2.39 ps at tt_25c, ss_125c and ff_m40c, at the step from code 47 to 48, and a second negative step from code 15 to 16 (-1.09, -0.52 and -1.86 ps). The range moved by at most 0.01 ps (187.05, 224.02 and 157.26 ps), and the largest step became 7.44, 9.11 and 6.21 ps (runs fsim_tt, fsim_ss and fsim_ff, 2026-12-21). A smallest step below zero therefore finds a unit wired to the wrong bit. The range does not change with such a slip, and the largest step at ss_125c is over its limit with or without it.
+
+The runs sim_* and fsim_* used the deck before two of its include files took their present names (wires.inc and pin_charges.inc), with the same elements. With its includes expanded, the deck as written for tt_25c holds the same 5227 element lines as the deck that the earlier bench built in Python for the same inputs, apart from its `.tran` and `run` lines. The deck built in Python from the inputs of run sim_tt was also run in full at tt_25c (run gen_tt). It gave the same figures to the last printed digit and the same 64 delays, and its wave file differed from that of sim_tt by at most 0.13 uV over 35196 time points. It took 15.7 minutes of wall time and 910 CPU seconds, on a less loaded machine than sim_tt.
+
+### Duty bench
+
+The duty figures below are from the earlier bench, which ran the same duty sweep, detector decisions and seed decks as the duty bench, on the schematic netlists on 2026-12-20 (runs delay_tt_25c, delay_ss_125c and delay_ff_m40c, whose figures were taken again by the same script from the same simulations after the duty code rule changed to the trainer's present one). The mismatch figures cover the 20 seeds.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
-| code 0 delay, ps | 266.3 | 381.5 | 192.2 |
-| delay range, ps | 187.1 | 223.9 | 157.3 |
-| largest delay step, ps | 7.46 (over 5) | 7.48 (over 5) | 4.90 |
-| smallest delay step, ps | 2.05 | 1.93 | 1.97 |
-| spacing change over the delay codes, ps | 3.15 (over 1) | 5.84 (over 1) | 2.91 (over 1) |
 | duty trim range, ps | 44.1 | 52.2 | 40.2 |
 | largest and smallest duty step, ps | 0.76, 0.64 | 0.97, 0.64 | 0.78, 0.55 |
 | spacing error at duty code 32, ps | -3.98 | -0.28 | -5.54 |
@@ -111,11 +170,9 @@ All figures are from the schematic netlists through benches/delay.py (`python3 b
 | detector offset and residual, ps | 0.00, -0.16 | -0.45, -0.31 | 0.31, 0.07 |
 | worst spacing error after trim over 20 seeds, ps | 0.65 | 1.18 | 0.55 |
 | worst spacing error at duty code 32 over 20 seeds, ps | 7.55 | 6.21 | 8.21 |
-| slowest 10 to 90% edge at a slicer pin, ps | 8.3 | 12.3 | 6.3 |
-| slowest edge on the spine, ps, and its lowest peak, mV | 21.7, 700 | 38.1, 644 | 13.7, 735 |
+
+The duty bench itself was run once, at tt_25c, by `signoff sim` on a copy of the sign-off configuration with a duty bench entry, on 2026-12-21 (run duty_tt, the 20 seeds). It gave the figures of the tt_25c column above to within 0.01 ps: a trim range of 44.13 ps, steps of 0.762 and 0.640 ps, -3.974 ps at duty code 32, duty code 38 with 0.182 ps left, a detector offset of 0.000 and a residual of -0.155 ps, 0.650 ps after trim and 7.548 ps before it for the worst seed. It took 28.2 minutes of wall time and 2835 CPU seconds on two ngspice processes. The duty bench was not run at ss_125c or ff_m40c.
 
 The receiver's mismatch moves the spacing by 1.7 ps rms at tt_25c (worst 3.6 ps), 2.9 ps rms at ss_125c (worst 5.9 ps) and 1.2 ps rms at ff_m40c (worst 2.7 ps) over the 20 seeds, and every seed's receiver toggled with full swing. The comparator seeds give about 7 mV rms of offset at the filters' common mode, which the chopped search cancels. No duty code stopped the clocks at any corner: both sweeps pair every strobe edge with a clock edge and fail on a lost one.
 
-Two figures are over the limits the path must meet. The largest delay step is 7.5 ps at ss_125c and tt_25c, at the steps from code 15 to 16 and 31 to 32, against the specification's 5 ps at ss_125c, and the spacing moves by 2.9 to 5.8 ps over the delay codes against the 1 ps that deskew after the duty trim needs. The step comes from the delay line's unit cells, whose floating private nodes keep a memory of the last code for several nanoseconds; three attempts at it are recorded in the design failure note on the delay line's memory. The spacing drift comes from the least significant units, which sit on one or two stages of one polarity, and from the line's growing load.
-
-The bench took 3339, 3488 and 3759 CPU seconds at tt_25c, ss_125c and ff_m40c on two ngspice processes, most of it in the delay sweep (64 codes held four to seven strobe periods each, about 66 ns) and the 58 ns duty sweep, each about 600 transistors.
+The earlier bench took 3339, 3488 and 3759 CPU seconds at tt_25c, ss_125c and ff_m40c on two ngspice processes, most of it in the delay sweep and the 58 ns duty sweep, each about 600 transistors.
