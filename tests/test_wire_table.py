@@ -79,3 +79,15 @@ def test_duty_figures_fall_back_to_the_delay_bench(tmp_path):
     text, missing = wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21")
     assert missing == 0
     assert "| duty error after trim, worst seed | ps | tt_25c | 3.500 | 1.000 | -2.500 |" in text
+
+
+def test_rerun_replaces_one_bench_of_the_doubled_run(tmp_path):
+    base = fake_run(tmp_path / "one", HEIGHTS, 1.9)
+    doubled = fake_run(tmp_path / "two", HEIGHTS, 1.9)
+    later = fake_run(tmp_path / "later", LOWER, 1.9)
+    text, missing = wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21", {"lane": str(later)})
+    assert missing == 0
+    assert "| eye height at the slicer input | mV | tt_25c | 228.0 | 200.0 | -28.0 |" in text
+    assert f"lane figures come from the later run {later}" in text
+    # a bench of the rerun folder that was not named stays from the doubled run
+    assert "| delay range | ps | tt_25c | 1.000 | 1.000 | 0.000 |" in text

@@ -79,15 +79,17 @@ def verdict(run):
     return data["verdict"], failed, date
 
 
-def collect(run, benches):
+def collect(run, benches, reruns=None):
+    """Figures of every bench at every corner; reruns maps a bench to a later run that replaces it."""
     table = {}
     for choice in benches:
         names = choice.split("|")
         for corner in CORNERS:
             for bench in names:
-                log = pathlib.Path(run) / "spec" / bench / corner / "command.log"
+                source = (reruns or {}).get(bench, run)
+                log = pathlib.Path(source) / "spec" / bench / corner / "command.log"
                 if log.is_file() or bench == names[-1]:
-                    table[choice, corner] = bench_figures(run, bench, corner)
+                    table[choice, corner] = bench_figures(source, bench, corner)
                     break
     return table
 
@@ -114,9 +116,11 @@ def rows(base, doubled):
     return out
 
 
-def markdown(base_run, doubled_run, command, date):
+def markdown(base_run, doubled_run, command, date, reruns=None):
+    """The table as markdown, and the count of missing figures. reruns: {bench: run} of the
+    doubled loads, for a bench whose figures come from a later run than doubled_run."""
     benches = sorted({bench for bench, *_ in FIGURES})
-    base, doubled = collect(base_run, benches), collect(doubled_run, benches)
+    base, doubled = collect(base_run, benches), collect(doubled_run, benches, reruns)
     base_verdict, base_failed, base_date = verdict(base_run)
     doubled_verdict, doubled_failed, doubled_date = verdict(doubled_run)
     lines = [
@@ -127,6 +131,9 @@ def markdown(base_run, doubled_run, command, date):
         "(0.15 fF on every local net, 16 fF of spine a phase) and one with every estimated wire load "
         f"doubled (0.3 fF and 32 fF). Command: `{command}`. Lane figures come from 128 simulated bits "
         "at each corner, model figures are estimates from the statistical eye.",
+        "",
+        *[f"The doubled loads' {bench} figures come from the later run {run} of that bench alone, "
+          "after a change to the bench." for bench, run in sorted((reruns or {}).items())],
         "",
         "| run | date | verdict | rows failed |",
         "|---|---|---|---|",
@@ -154,9 +161,12 @@ def main(argv=None):
     parser.add_argument("--doubled", default="build/signoff/petrel-wire2x")
     parser.add_argument("--out", default="doc/wire2x.md")
     parser.add_argument("--command", default="make wire2x")
+    parser.add_argument("--rerun", action="append", default=[], metavar="BENCH=RUN",
+                        help="take a bench's doubled-load figures from a later run of it")
     args = parser.parse_args(argv)
     try:
-        text, missing = markdown(args.base, args.doubled, args.command, datetime.date.today().isoformat())
+        reruns = dict(item.split("=", 1) for item in args.rerun)
+        text, missing = markdown(args.base, args.doubled, args.command, datetime.date.today().isoformat(), reruns)
     except (TableError, KeyError, ValueError) as error:
         print(f"wire table failed: {error}", file=sys.stderr)
         return 1
