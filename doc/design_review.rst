@@ -34,7 +34,7 @@ Findings of the first review
      - Over one UI of untracked strobe delay moves the trained sample point by 12 to 21 ps when supply or temperature drift during idle.
      - major
      - Deskew picks the earliest whole eye, and the datasheet gives the drift the kept codes tolerate.
-     - *not covered*: the model's drift after training belongs to the layout study, and stands in the pending list as review_R4.
+     - drift bench (model.drift on the model's codes trained at each corner, every wake simulated) with the project's row drift_supply and tests/test_model_drift.py. The case fails at all three corners (drift_errors 1, 2 and 1 in the runs of 2026-12-21), and the row stands in the pending list.
    * - R5
      - A noiseless slicer gives 0% or 100% ones at every trim code, so a search for 50% dithers until its time-out.
      - major

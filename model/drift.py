@@ -1,0 +1,452 @@
+"""Sampling instants of the kept codes after a wake at another supply or temperature, and their place in the 1e-12 eye."""
+import argparse
+import concurrent.futures
+import csv
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model import blocks, stateye  # noqa: E402
+from model import params as parameter_set  # noqa: E402
+from model.frontend import FrontEnd  # noqa: E402
+from petrel import spice  # noqa: E402
+
+SUPPLY_STEPS = (-0.05, -0.025, 0.025, 0.05)
+SUPPLY_RANGE = (0.665, 0.735)
+TEMPERATURE_RANGE = (-40.0, 125.0)
+RANGE_SUPPLIES = (0.665, 0.700, 0.735)
+SAME_SUPPLY = 1e-4
+SAME_TEMPERATURE = 0.5
+ROUNDING_PS = 1e-6
+PARALLEL = 2
+MEASURED_PAIRS = 4
+MEASURED_PERIODS = 6
+PATH_PROBES = ("strobe", "xpath.ref", "xpath.line", "xpath.lineb", "sclk0", "sclkb0")
+FULL_FIGURES = ("ref_mv", "high_mv", "strobe_ps", "aperture_ps", "victim_mv", "path_delay_ps", "path_spacing_ps")
+PATH_FIGURES = ("path_delay_ps", "path_spacing_ps")
+
+
+class DriftError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Wake:
+    kind: str
+    vdd: float
+    temp: float
+    step: float
+
+    @property
+    def name(self):
+        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"v{round(self.vdd * 1e4)}_t{temp}".replace(".", "p")
+
+
+# corner header
+
+def header_condition(header):
+    """(vdd, temperature) of a corner header."""
+    supply = re.findall(r"^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header, re.M | re.I)
+    temperature = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", header, re.M | re.I)
+    if len(supply) != 1 or len(temperature) != 1:
+        raise DriftError(f"the corner header has {len(supply)} '.param vdd=' and {len(temperature)} "
+                         "'.temp' lines, one of each expected")
+    return float(supply[0]), float(temperature[0])
+
+
+def rewrite_header(header, vdd, temp):
+    """The corner header with its supply and temperature lines replaced."""
+    header_condition(header)
+    text = re.sub(r"^(\s*\.param\s+vdd\s*=\s*)[-+0-9.eE]+(\s*)$", rf"\g<1>{vdd:.6g}\g<2>", header,
+                  flags=re.M | re.I)
+    return re.sub(r"^(\s*\.temp\s+)[-+0-9.eE]+(\s*)$", rf"\g<1>{temp:g}\g<2>", text, flags=re.M | re.I)
+
+
+# wake conditions
+
+def supply_wakes(vdd, temp):
+    """The corner's supply stepped by SUPPLY_STEPS and clipped to the specification's range."""
+    wakes = {}
+    for step in SUPPLY_STEPS:
+        supply = min(max(vdd * (1 + step), SUPPLY_RANGE[0]), SUPPLY_RANGE[1])
+        if abs(supply - vdd) > SAME_SUPPLY:
+            wakes[round(supply, 6)] = Wake("supply", round(supply, 6), temp, (supply / vdd - 1) * 100)
+    return list(wakes.values())
+
+
+def range_wakes(vdd, temp, others=()):
+    """The specification's three supplies at the corner's temperature, less the corner's own and those measured anyway."""
+    taken = [vdd] + [wake.vdd for wake in others if wake.temp == temp]
+    return [Wake("range", supply, temp, (supply / vdd - 1) * 100) for supply in RANGE_SUPPLIES
+            if all(abs(supply - other) > SAME_SUPPLY for other in taken)]
+
+
+def temperature_wakes(vdd, temp, ends=TEMPERATURE_RANGE):
+    return [Wake("temperature", vdd, end, end - temp) for end in ends if abs(end - temp) > SAME_TEMPERATURE]
+
+
+def nearer_wake(wake, temp):
+    """Halfway between the corner's temperature and a temperature wake."""
+    middle = (wake.temp + temp) / 2
+    return Wake("temperature", wake.vdd, middle, middle - temp)
+
+
+# arithmetic
+
+def eye_edges(eye):
+    """(left, right) ends of the 1e-12 eye at the reference, in ps from the launch; a closed eye
+    has both at its best phase."""
+    half = eye.width_ps / 2
+    return eye.centre_ps - half, eye.centre_ps + half
+
+
+def instants(values, delay_code, duty_code, delay_change=0.0, spacing_change=0.0):
+    """t_a = strobe + delay[dly] + change + aperture, t_b = t_a + T + s(duty, dly) + its change."""
+    front = FrontEnd(values)
+    ta, tb = front.sample_times_ps(delay_code, duty_code)
+    return ta + delay_change, tb + delay_change + spacing_change
+
+
+def bits_back(instant, centre, ui):
+    """Whole UIs between a sampling instant and the eye centre, which the kept framing fixes."""
+    return int(round((instant - centre) / ui))
+
+
+def margins(edges, placed):
+    """(left, right): the smallest distance of any placed instant from each end of the eye."""
+    left, right = edges
+    if right <= left:
+        # a closed eye leaves no margin, and every instant counts as lost by half a UI
+        return -math.inf, -math.inf
+    return min(x - left for x in placed), min(right - x for x in placed)
+
+
+def lost(left, right):
+    """True when an instant lies outside the eye; a shift of exactly the margin is the limit, kept."""
+    return min(left, right) < -ROUNDING_PS
+
+
+def tolerated(points):
+    """The step reached before the margin falls below zero, from (step, margin) points of one
+    direction that start at the trained condition: interpolated linearly at the first loss, else
+    the largest step measured. 0 when the trained condition itself is lost or no step was measured."""
+    points = sorted(points, key=lambda point: abs(point[0]))
+    if not points or points[0][0] != 0:
+        raise DriftError("the steps must start at the trained condition")
+    if points[0][1] < -ROUNDING_PS:
+        return 0.0
+    for (step0, margin0), (step1, margin1) in zip(points, points[1:]):
+        if margin1 < -ROUNDING_PS:
+            if math.isinf(margin1):
+                return abs(step0)
+            return abs(step0 + (step1 - step0) * margin0 / (margin0 - margin1))
+    return abs(points[-1][0])
+
+
+# measurement at one condition
+
+def path_timing(corner, folder, delay_code, duty_code):
+    """Delay from the received strobe's crossing to sclk at the slicer pins of lane 0 and the
+    spacing error there, at codes held from the start, under the eight-lane load."""
+    import delay
+
+    folder = pathlib.Path(folder)
+    header = spice.header_text(corner)
+    netlist = spice.netlist_text()
+    reference = delay.reference_level(corner, header, netlist, folder)
+    pins = delay.measure_pins(corner, header, netlist, folder / "pins")
+    warm = delay.START + delay.WARM_PERIODS * delay.PERIOD
+    stop = warm + MEASURED_PERIODS * delay.PERIOD + delay.MAX_DELAY
+    schedule = {"dly": [(0.0, delay_code)], "duty": [(0.0, duty_code)], "chop": [(0.0, 0)]}
+    deck = delay.deck_text("strobe path at the kept codes", header, netlist, pins, reference, schedule, stop,
+                           list(PATH_PROBES), (("", "rx_strobe", "duty_pd"),))
+    spice.run(deck, folder / "path", "path", shared=True)
+    waves = spice.read_wrdata(folder / "path" / "wave.txt", delay.probe_names(list(PATH_PROBES)))
+    spice.check_end(waves, stop)
+    edges = delay.paired_edges(waves, float(reference[1]), delay.START)
+    delay.check_pairing(edges)
+
+    # the last pair may meet the pattern's end, so the pairs before it are taken
+    late = np.flatnonzero(edges["strobe"] > warm)[-MEASURED_PAIRS - 1:-1]
+    if late.size < MEASURED_PAIRS:
+        raise spice.SimulationError(f"{late.size} edge pairs after the warm-up, {MEASURED_PAIRS} needed")
+    delays = edges["sclk0"][late] - edges["strobe"][late]
+    spacing = edges["sclkb0"][late] - edges["sclk0"][late] - delay.PERIOD / 2
+    return float(np.mean(delays) * 1e12), float(np.mean(spacing) * 1e12)
+
+
+def victim_run(corner, folder, name, driven):
+    """The far end of one of the model bench's pulse runs."""
+    where = pathlib.Path(folder) / f"pulse_{name}"
+    spice.run(blocks.pulse_deck(corner, driven), where, "pulse", shared=True)
+    return blocks.far_end(where, blocks.WINDOW)
+
+
+def victim_response(victim, none):
+    """The victim's pulse response above the run with no pulse, in mV, as the model bench takes it."""
+    return ((np.asarray(victim) - np.asarray(none)) * 1e3).round(4).tolist()
+
+
+def aperture(corner, folder):
+    import slicer_unit
+    return slicer_unit.Bench(corner, pathlib.Path(folder) / "aperture").aperture()
+
+
+def measure(corner, folder, delay_code, duty_code, full=True):
+    """Every figure that the sampling instants and the eye take from the condition of the header."""
+    folder = pathlib.Path(folder)
+    # every job runs one simulation at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        path = pool.submit(path_timing, corner, folder, delay_code, duty_code)
+        if full:
+            victim = pool.submit(victim_run, corner, folder, "v", "v")
+            none = pool.submit(victim_run, corner, folder, "none", None)
+            levels = pool.submit(blocks.static_levels, corner, folder)
+            strobe = pool.submit(blocks.strobe_crossing, corner, folder)
+            opening = pool.submit(aperture, corner, folder)
+        found = dict(zip(PATH_FIGURES, path.result()))
+        if full:
+            levels = levels.result()
+            found.update(ref_mv=levels["ref_mv"], high_mv=levels["high_mv"], strobe_ps=strobe.result(),
+                         aperture_ps=opening.result(), victim_mv=victim_response(victim.result(), none.result()))
+    return found
+
+
+def check_measurement(found, full=True):
+    """A measurement with every figure present and finite; anything else raises DriftError."""
+    if not isinstance(found, dict):
+        raise DriftError("a measurement must be an object")
+    names = FULL_FIGURES if full else PATH_FIGURES
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DriftError(f"the measurement lacks {missing}")
+    for name in names:
+        values = found[name] if name == "victim_mv" else [found[name]]
+        if not isinstance(values, list) or len(values) < (2 if name == "victim_mv" else 1):
+            raise DriftError(f"{name} is not a list of values")
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise DriftError(f"{name} holds {value!r}, not a finite number")
+    return found
+
+
+def read_measurement(path, full=True):
+    path = pathlib.Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except OSError as error:
+        raise DriftError(f"cannot read {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise DriftError(f"{path} is not JSON: {error}") from None
+    return check_measurement(found, full)
+
+
+def run_condition(corner, folder, header, wake_vdd, wake_temp, delay_code, duty_code, full=True):
+    """Measure one condition in a child process whose corner header is rewritten to it, so that every
+    block deck of the model bench is built at that supply and temperature."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.spice"
+    header_path.write_text(rewrite_header(header, wake_vdd, wake_temp))
+    output = folder / "measured.json"
+    output.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "model.drift", "--corner", corner, "--vdd", f"{wake_vdd:.6g}",
+               "--temp", f"{wake_temp:g}", "--delay-code", str(delay_code), "--duty-code", str(duty_code),
+               "--folder", str(folder), "--output", str(output)] + ([] if full else ["--path-only"])
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header_path.resolve()))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (folder / "measure.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise DriftError(f"the measurement at {wake_vdd:g} V and {wake_temp:g} C failed: {tail}")
+    return read_measurement(output, full)
+
+
+# evaluation
+
+def wake_values(values, found, wake):
+    """The parameter set at a wake: the victim's response, reference, strobe crossing and aperture
+    measured there, everything else as trained."""
+    changed = dict(values)
+    changed["pulse"] = dict(values["pulse"], victim_mv=found["victim_mv"])
+    changed.update(vdd=wake.vdd, ref_mv=found["ref_mv"], strobe_ps=found["strobe_ps"],
+                   aperture_ps=found["aperture_ps"])
+    return parameter_set.validate(changed)
+
+
+def place(values, delay_code, duty_code, trained_path, found=None, wake=None):
+    """Sampling instants of both slicers at a condition (the trained one when found is None), the
+    eye at 1e-12 there and the margins left on each side."""
+    if found is None:
+        current, delay_change, spacing_change = values, 0.0, 0.0
+    else:
+        current = wake_values(values, found, wake)
+        delay_change = found["path_delay_ps"] - trained_path["path_delay_ps"]
+        spacing_change = found["path_spacing_ps"] - trained_path["path_spacing_ps"]
+    eye = stateye.statistical_eye(current)
+    placed = instants(current, delay_code, duty_code, delay_change, spacing_change)
+    return eye, placed
+
+
+def evaluate(values, delay_code, duty_code, trained_path, measured):
+    """One row per condition: instant shift, eye centre shift and margins, the trained condition first.
+
+    measured maps each Wake to its measurement. The instants keep the bits that the trained
+    condition sampled, because the kept framing holds them.
+    """
+    ui = values["ui_ps"]
+    eye, placed = place(values, delay_code, duty_code, trained_path)
+    backs = [bits_back(x, eye.centre_ps, ui) for x in placed]
+    trained = (eye, placed)
+    rows = []
+    for wake, found in [(None, None)] + list(measured.items()):
+        eye, placed = trained if wake is None else place(values, delay_code, duty_code, trained_path, found, wake)
+        kept = [x - back * ui for x, back in zip(placed, backs)]
+        left, right = margins(eye_edges(eye), kept)
+        rows.append({
+            "kind": "trained" if wake is None else wake.kind,
+            "vdd": values["vdd"] if wake is None else wake.vdd,
+            "temp": None if wake is None else wake.temp,
+            "step": 0.0 if wake is None else wake.step,
+            "instant_a_ps": kept[0], "instant_b_ps": kept[1],
+            "shift_ps": kept[0] - (trained[1][0] - backs[0] * ui),
+            "centre_ps": eye.centre_ps, "width_ps": eye.width_ps,
+            "left_ps": left, "right_ps": right, "margin_ps": min(left, right),
+            "lost": lost(left, right),
+        })
+    return rows
+
+
+def figures(rows, vdd, temp):
+    """Tolerated steps each way, and the count of the specification's supplies where the eye is lost."""
+    trained = rows[0]
+    supply = [row for row in rows if row["kind"] in ("supply", "range") and row["temp"] == temp]
+    heat = [row for row in rows if row["kind"] == "temperature"]
+
+    def side(rows, sign):
+        return tolerated([(0.0, trained["margin_ps"])] + [(row["step"], row["margin_ps"]) for row in rows
+                                                          if row["step"] * sign > 0])
+
+    errors = 0
+    for target in RANGE_SUPPLIES:
+        if abs(target - vdd) <= SAME_SUPPLY:
+            errors += trained["lost"]
+            continue
+        found = [row for row in supply if abs(row["vdd"] - target) <= SAME_SUPPLY]
+        if not found:
+            raise DriftError(f"no wake measured at {target} V")
+        errors += found[0]["lost"]
+    inside = [trained] + [row for row in supply if SUPPLY_RANGE[0] - SAME_SUPPLY <= row["vdd"] <= SUPPLY_RANGE[1] + SAME_SUPPLY]
+    return {
+        "drift_supply_down_pct": side([row for row in supply if row["kind"] == "supply"], -1),
+        "drift_supply_up_pct": side([row for row in supply if row["kind"] == "supply"], 1),
+        "drift_temp_down_c": side(heat, -1),
+        "drift_temp_up_c": side(heat, 1),
+        "drift_errors": int(errors),
+        "drift_margin_ps": min(row["margin_ps"] for row in inside),
+    }
+
+
+def run(values, delay_code, duty_code, folder, header=None):
+    """Measure the kept codes at every wake condition of the corner and return (figures, rows)."""
+    folder = pathlib.Path(folder)
+    corner = values["corner"]
+    header = header or spice.header_text(corner)
+    vdd, temp = header_condition(header)
+    before = os.times()
+
+    def condition(wake, full=True):
+        return run_condition(corner, folder / wake.name, header, wake.vdd, wake.temp, delay_code, duty_code, full)
+
+    trained_path = run_condition(corner, folder / "trained", header, vdd, temp, delay_code, duty_code, full=False)
+    wakes = supply_wakes(vdd, temp) + temperature_wakes(vdd, temp)
+    wakes += range_wakes(vdd, temp, wakes)
+    measured = {wake: condition(wake) for wake in wakes}
+    rows = evaluate(values, delay_code, duty_code, trained_path, measured)
+
+    # a lost end of the temperature range is measured again halfway, so the loss is interpolated nearer
+    ends = [(wake, row) for wake, row in zip(measured, rows[1:]) if wake.kind == "temperature" and row["lost"]]
+    if ends:
+        for wake, _ in ends:
+            middle = nearer_wake(wake, temp)
+            measured[middle] = condition(middle)
+        rows = evaluate(values, delay_code, duty_code, trained_path, measured)
+
+    found = figures(rows, vdd, temp)
+    after = os.times()
+    found["drift_cpu_seconds"] = round(after.children_user + after.children_system
+                                       - before.children_user - before.children_system)
+    write_rows(rows, folder / "drift.csv")
+    return found, rows
+
+
+def write_rows(rows, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: cell(k, v) for k, v in row.items()})
+
+
+def cell(name, value):
+    if not isinstance(value, float):
+        return value
+    return f"{value:.6g}" if name in ("vdd", "temp") else f"{value:.3f}"
+
+
+def row_figures(rows):
+    """Each wake's shift of the sampling instant and the margin left, named by its condition."""
+    found = {}
+    for row in rows[1:]:
+        name = Wake(row["kind"], row["vdd"], row["temp"], row["step"]).name
+        found[f"drift_{name}_shift_ps"] = row["shift_ps"]
+        found[f"drift_{name}_margin_ps"] = row["margin_ps"]
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="measure one wake condition in this process")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--temp", type=float, required=True)
+    parser.add_argument("--delay-code", type=int, required=True)
+    parser.add_argument("--duty-code", type=int, required=True)
+    parser.add_argument("--folder", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--path-only", action="store_true")
+    args = parser.parse_args(argv)
+
+    # the block benches look up the supply by corner name, so the wake gets its own
+    name = f"{args.corner}_wake"
+    base = spice.CORNERS.get(args.corner)
+    if base is None:
+        print(f"unknown corner {args.corner}", file=sys.stderr)
+        return 1
+    spice.CORNERS[name] = dict(base, vdd=args.vdd, temp=args.temp)
+    try:
+        header_vdd, header_temp = header_condition(spice.header_text(name))
+        if abs(header_vdd - args.vdd) > 1e-9 or abs(header_temp - args.temp) > 1e-9:
+            raise DriftError(f"the header is at {header_vdd} V and {header_temp} C, not the wake's")
+        found = measure(name, args.folder, args.delay_code, args.duty_code, full=not args.path_only)
+    except (spice.SimulationError, DriftError, ValueError) as error:
+        print(f"drift measurement failed: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.output).write_text(json.dumps(found) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

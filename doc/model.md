@@ -153,6 +153,75 @@ The model and the transistors are compared on the same bits in the lane bench, w
 
 The transistor column is the lane bench's eye at the slicer input at the best phase over the same 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits), from the lane runs of 2026-12-20 with Gear integration, which the sign-off run of .ci/run on that tree repeated with the same figures. The model's eye is 9 to 10 mV higher than the transistors' at every corner, and the cause has not been traced. With trapezoidal integration the transistors' eye came out about 1 mV higher at tt_25c and ss_125c.
 
-## Not done
+## Drift after training
 
-The drift of supply and temperature after training that the kept codes tolerate has not been computed.
+The trained codes are kept through idle, so a part that wakes at another supply or temperature samples with the delay, duty and trim codes found at the trained condition, and nothing retrains them. `model.drift` places the sampling instants of those kept codes in the eye at 1e-12 at the wake condition. The drift bench (`benches/drift.py`) runs the model bench's measurement and training at the corner, sharing its simulations through the run store, and then the wakes, so neither the model bench nor the lane bench repeats them.
+
+Each wake condition is simulated on the corner header with its `.param vdd=` and `.temp` lines rewritten, in a child process whose $SIGNOFF_HEADER names the rewritten header, so that the model bench's own block decks are built and run at that supply and temperature. The process and the resistor and capacitor spread stay those of the corner.
+
+| figure | run at the wake condition |
+|---|---|
+| strobe path at the kept codes | the delay bench's deck (strobe driver and channel1, rx_strobe, the spine, eight lane buffers with their slicer pins, the phase detector on lane 0, rx_div4 with eight lanes' demux pins), with the delay and duty codes held from the start; the delay from the received strobe's crossing of the receiver's reference to sclk at lane 0's slicer pins and the spacing error there, each the mean of four edge pairs after 40 warm-up periods |
+| strobe_ps | the model bench's strobe run |
+| victim pulse response | the model bench's pulse runs with a pulse on the victim and with none |
+| ref_mv, static high level | the model bench's operating point |
+| aperture_ps | the slicer bench's aperture search |
+
+The strobe path's change is taken from the same deck run at the trained condition, because the delay bench's figure at a code comes from a sweep in which the line still remembers the codes before it (design failure note: delay line units remember their last state). The sampling instants at the wake condition are then
+
+t_a = strobe_ps + delay_ps[dly] + (D - D_0) + aperture_ps, t_b = t_a + T + s(duty, dly) + (S - S_0)
+
+where D and S are the held-code delay and spacing error at the wake and D_0 and S_0 those at the trained condition, and strobe_ps and aperture_ps are measured at the wake. The eye at 1e-12 is computed at the wake from the victim's response and the reference measured there. Data and strobe leave the transmitter through identical stages, so a change of the driver's delay appears in both strobe_ps and the eye's position and cancels between them.
+
+Each slicer keeps the bit that it sampled at the trained condition, because the framing is kept too, so its instant is placed the same whole number of unit intervals from the eye centre as after training. The margin on each side is the distance of the nearer of the two instants from that end of the eye, and an instant outside the eye (a negative margin) is lost. A shift of exactly the margin is kept.
+
+The following are held at the trained condition. The aggressors' responses are held because crosstalk sets the eye's depth more than its position. The trim DAC's curve and the residual offset's spread are held because the trim codes are kept and the spread is set by the step. The slicers' raw offsets are the stated 11 mV sigma at every condition, so the drift of a trimmed offset with temperature is not modelled. The transmitter's strobe duty error tx_duty_ps is held because its run (tx_lane from reset with petrel_tx's strobe) is the longest block run of the model bench. The stated 1.5 ps rms strobe jitter (JITTER_RMS_PS in model/bench.py) and 11 mV raw offset sigma (OFFSET_SIGMA_MV) are assumed at every condition, as in the eye after training.
+
+The wake conditions of a corner are its supply stepped by -5, -2.5, +2.5 and +5%, clipped to the specification's 0.665 to 0.735 V, and the two ends of the specification's -40 to 125 C at the corner's supply. A temperature end that loses the eye is measured again halfway, so that the loss is interpolated over the nearer half. The supplies 0.665, 0.700 and 0.735 V at the corner's temperature are measured as well where they are not among the steps.
+
+| figure | definition |
+|---|---|
+| drift_supply_down_pct, drift_supply_up_pct | the supply step each way, in % of the corner's supply, at which the margin reaches zero, interpolated linearly between the measured steps; the largest step measured when none is lost; 0 where the range leaves no step (down at ss_125c, up at ff_m40c) |
+| drift_temp_down_c, drift_temp_up_c | the same for the temperature, in C |
+| drift_errors | the supplies of 0.665, 0.700 and 0.735 V at the corner's temperature at which an instant of the kept codes leaves the eye |
+| drift_margin_ps | the smallest margin over the trained condition and every supply measured at the corner's temperature |
+| drift_V_T_shift_ps, drift_V_T_margin_ps | for each wake (V the supply in 0.1 mV, T the temperature), the move of slicer a's instant from the trained one and the margin left |
+| drift_cpu_seconds | CPU time of the drift runs |
+
+The table of every wake (instants, eye centre and width, margins) is written to drift/drift.csv in the bench's folder.
+
+### Drift results
+
+The figures below come from `model.drift.run` on the parameter set of each corner, at the codes that `model.training` trains on it, as the drift bench calls it, on 2026-12-21 (runs drift_tt_25c, drift_ss_125c and drift_ff_m40c). The tt_25c set is that of a model bench run of the same day (run base_tt_25c, every block simulated at the corner), which equals tests/cases/model_tt_25c.json in every field. The ss_125c and ff_m40c sets are tests/cases/model_ss_125c.json and model_ff_m40c.json, from the model bench runs of 2026-12-20 on the same circuits. Every wake condition was simulated on the schematic netlists. The drift bench itself was not run whole for this table. The figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset at 1e-12, and no bit was simulated for them.
+
+| corner | trained codes (delay, duty) | supply step tolerated down, up | temperature change tolerated down, up | drift_errors | smallest margin in the supply range | source |
+|---|---|---|---|---|---|---|
+| tt_25c | 32, 34 | 4.35%, 5% (none lost) | 65 C (none lost), 78.3 C | 1 | -3.9 ps at 0.665 V | model |
+| ss_125c | 39, 23 | no step in the range, 4.24% | 83.1 C, no step in the range | 2 | -34.6 ps at 0.735 V | model |
+| ff_m40c | 35, 39 | 5% (none lost), no step in the range | no step in the range, 81.9 C | 1 | -11.5 ps at 0.665 V | model |
+
+The kept codes lose the eye inside the specification's supply range at every corner, so the model case drift_errors fails at all three (design failure note: kept codes leave the eye after a supply droop or a hot wake). The trained instants sit 24.5 to 28.1 ps from the nearer end of the eye, and the untracked strobe path moves them by 4 to 7 ps for each 1% of supply and 0.3 to 0.46 ps for each degree, while the eye centre moves by a twentieth of that. A lower supply or a higher temperature makes the path slower and moves the instants later.
+
+| corner | wake | move of the sampling instant, ps | eye centre move, ps | margin left, ps |
+|---|---|---|---|---|
+| tt_25c | 0.665 V | 30.4 | 1.8 | -3.9 |
+| tt_25c | 0.6825 V | 14.2 | 0.9 | 11.3 |
+| tt_25c | 0.7175 V | -12.8 | -0.8 | 20.3 |
+| tt_25c | 0.735 V | -24.1 | -1.5 | 9.9 |
+| tt_25c | -40 C | -29.2 | -1.6 | 4.5 |
+| tt_25c | 75 C | 17.3 | 0.9 | 7.9 |
+| tt_25c | 125 C | 32.0 | 1.7 | -6.0 |
+| ss_125c | 0.6816 V | -18.5 | -1.0 | 10.8 |
+| ss_125c | 0.6983 V | -35.3 | -2.1 | -4.8 |
+| ss_125c | 0.700 V | -37.0 | -2.2 | -6.3 |
+| ss_125c | 0.735 V | -67.6 | -4.0 | -34.6 |
+| ss_125c | 42.5 C | -28.1 | -1.5 | 0.3 |
+| ss_125c | -40 C | -75.3 | -4.2 | -45.6 |
+| ff_m40c | 0.665 V | 42.6 | 2.8 | -11.5 |
+| ff_m40c | 0.69825 V | 19.6 | 1.3 | 9.8 |
+| ff_m40c | 0.700 V | 18.7 | 1.2 | 10.7 |
+| ff_m40c | 0.7166 V | 9.1 | 0.6 | 19.6 |
+| ff_m40c | 42.5 C | 29.2 | 1.5 | -0.2 |
+| ff_m40c | 125 C | 51.9 | 2.7 | -21.8 |
+
+The drift part took 2464, 1487 and 1790 CPU seconds at tt_25c, ss_125c and ff_m40c, with up to two simulations at a time, for eight, seven and seven conditions. The held-code strobe path run is about half of each condition's time.
