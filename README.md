@@ -20,7 +20,7 @@ petrel-link is a source-synchronous global-bus PHY for a large accelerator die, 
 
 ## Results
 
-Every figure of a transistor bench comes from the schematic netlists (pre-layout), with the estimated wire load of 0.15 fF on every local net and 16 fF a phase of spine. No layout exists: ASAP7 has no analog layout. A short transient proves no low error rate: the bit counts below are the bits simulated, and ngspice's devices are silent in transient. The model's eye figures are estimates at 1e-12 with the specification's stated 1.5 ps rms strobe jitter and 11 mV raw slicer offset. The runs named are those of 2026-12-20 described under the table.
+The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at the three corners with the estimated and with doubled wire loads, which is the layout study of this kit, the drift that the kept codes tolerate after an idle wake, and the plots. Every figure of a transistor bench comes from the schematic netlists (pre-layout), with the estimated wire load of 0.15 fF on every local net and 16 fF a phase of spine. No layout exists: ASAP7 has no analog layout. A short transient proves no low error rate: the bit counts below are the bits simulated, and ngspice's devices are silent in transient. The model's eye figures are estimates at 1e-12 with the specification's stated 1.5 ps rms strobe jitter and 11 mV raw slicer offset. The runs named are those of 2026-12-20 described under the table.
 
 | row | limit | tt_25c | ss_125c | ff_m40c | run, source |
 |---|---|---|---|---|---|
@@ -34,6 +34,7 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | raw slicer offset sigma, 20 seeds, mV | 10 to 12 at tt_25c | 10.99 | 11.74 | 10.77 | slicer, schematic |
 | strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 187.1 | 223.9 | 157.3 | delay, schematic |
 | largest strobe delay step, ps | at most 5 at ss_125c | 7.46 | **7.38, not met** | 4.91 | delay, schematic |
+| smallest strobe delay step, ps (own) | at least 0 | 2.14 | 2.13 | 1.99 | delay (short sweep), schematic |
 | victim loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel, RLGC ladder |
 | coupling to each neighbour, share | at least 0.15 | 0.150 | | | channel, RLGC ladder |
 | latency cases not exactly n (of 99) | 0 | 0 | 0 | 0 | model |
@@ -45,9 +46,10 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
 | spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.69 | 0.66 | 1.06 | model, from schematic blocks |
 | duty trim headroom at the trained code, ps (own) | at least 10 | 19.8 | 20.0 | 15.0 | model, from schematic blocks |
-| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.65 | 1.19 | 0.55 | delay, schematic |
+| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.65 | 1.19 | 0.55 | duty, schematic |
 | spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 1.92 | 1.20 | 0.65 | lane, schematic |
 | spacing change over the delay codes, ps (own) | at most 1 | **3.15** | **5.90** | **2.92** | delay, schematic, not met |
+| supplies of 0.665, 0.700, 0.735 V where the kept codes lose the 1e-12 eye after a wake (own) | 0 | **1** | **2** | **1** | drift, model from schematic blocks, not met |
 | path latency d, word cycles (own) | 1.15 to 2.0 | 1.903 | **2.014, not met** | 1.846 | model |
 | slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 9.1 | 12.7 | 7.3 | lane, schematic |
 | training failure bits, lane seed 1 (own) | 0 | 0 | 0 | 0 | lane (petrel_rx in Icarus on the model) |
@@ -56,7 +58,7 @@ Every figure of a transistor bench comes from the schematic netlists (pre-layout
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-The lane, model and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds; the delay figures from the delay bench in the sign-off run of `.ci/run` on that tree, the same day; the transmitter figures from its runs of the same day, before rx_div4's phase buffers were lightened, which the transmitter does not use; the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1475, 1283 and 1634 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 2800 to 3400 CPU seconds a corner in the model bench) that it shares with the delay and model benches. The duty headroom was computed from the committed parameter sets at the trained codes. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+The lane, model and divider figures come from runs of the benches' own commands with SIGNOFF_CORNER set on 2026-12-20, on the working tree that this commit holds; the delay and duty figures from the delay bench in the sign-off run of `.ci/run` on that tree, the same day, before its duty part became the duty bench and its sweep was shortened (the short sweep's smallest step is from its runs of 2026-12-21, and it moves no figure by more than 0.2 ps); the drift figures from the drift runs of 2026-12-21 on the model's parameter sets; the transmitter figures from its runs of the same day, before rx_div4's phase buffers were lightened, which the transmitter does not use; the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane took 1475, 1283 and 1634 CPU seconds of its own at tt_25c, ss_125c and ff_m40c, besides the strobe path's sweeps (about 2800 to 3400 CPU seconds a corner in the model bench) that it shares with the delay and model benches. The duty headroom was computed from the committed parameter sets at the trained codes. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
@@ -74,7 +76,9 @@ Run the tests (pytest, the retimer bench):
 
     make test
 
-`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests, and runs `signoff run` on the configuration in signoff/. The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes.
+`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests, and runs `signoff run` on the configuration in signoff/. The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text and the files it includes, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes.
+
+Two longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand.
 
 ## Layout of the repository
 
@@ -84,8 +88,9 @@ Run the tests (pytest, the retimer bench):
 | netlist/ | SPICE netlists written from the cells by tools/netlist.py (generated) |
 | spice/ | hand-written SPICE levels (ser8, tx_lane, rx_strobe, rx_lane, duty_det) and the generated channel ladder |
 | petrel/ | Python: simulation runner, channel model, mismatch seeds, measurement code and the training entry point |
-| model/ | the lane's model: pulse responses, front end, training emulation, statistical eye, latency and retimer |
-| benches/ | the benches run by signoff (channel, delay, tx, divider, slicer, lane) and the unit benches of the blocks |
+| model/ | the lane's model: pulse responses, front end, training emulation, statistical eye, latency, retimer and drift after training |
+| benches/ | the benches run by signoff (channel, delay, duty, tx, divider, slicer, drift, lane) and the unit benches of the blocks; the circuits of the channel, delay sweep, transmitter, divider, slicer and lane benches are plain ngspice decks (*.cir) beside the Python that writes their include files and reads their results, while the duty bench and the model's block runs still build their decks in Python |
+| tools/ | the netlister and the generator of the wire-load table |
 | rtl/, tb/ | petrel_tx, petrel_rx and their modules in SystemVerilog; the logic bench, the reset test and the retimer bench |
 | doc/ | block datasheets, the design review tables, plots and notes on design failures |
 | tests/ | pytest tests, test inputs (tests/cases) and deliberate test bugs (tests/faults) |
