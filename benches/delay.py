@@ -588,15 +588,6 @@ def sweep_includes(header, netlist, pins, reference):
             "pin_charges.inc": pin_params(pins), "stimulus.inc": stimulus_text(schedule, stop, reference)}
 
 
-def written_vectors(deck):
-    """Vectors of the deck's wrdata line for wave.txt, continuation lines joined."""
-    joined = re.sub(r"\n[ \t]*\+", " ", deck)
-    found = re.findall(r"^wrdata\s+wave\.txt\s+(.*)$", joined, re.M)
-    if len(found) != 1:
-        raise spice.SimulationError(f"{SWEEP_DECK.name} has {len(found)} wrdata lines for wave.txt")
-    return found[0].split()
-
-
 def write_sweep(folder, header, netlist, pins, reference):
     """The sweep deck and its include files in a folder, for the bench or a run by hand."""
     deck = spice.write_deck(SWEEP_DECK.stem, folder, sweep_includes(header, netlist, pins, reference))
@@ -604,7 +595,7 @@ def write_sweep(folder, header, netlist, pins, reference):
     missing = [name for name in INCLUDES if name not in included]
     if missing:
         raise spice.SimulationError(f"{SWEEP_DECK.name} does not include {', '.join(missing)}")
-    if written_vectors(deck) != [f"v({probe})" for probe in main_probes()]:
+    if spice.written_vectors(deck, "wave.txt") != [f"v({probe})" for probe in main_probes()]:
         raise spice.SimulationError(f"{SWEEP_DECK.name} writes other vectors than the bench reads")
     _, windows, stop = delay_schedule()
     return deck, windows, stop

@@ -2,7 +2,6 @@
 """Transmitter bench: tx_div on its spine with nine serialisers, each behind its phase buffer."""
 import argparse
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -60,19 +59,10 @@ def deck_includes(corner, charges=None):
     return files
 
 
-def written_vectors(deck, path):
-    """Vectors of the deck's wrdata line for a file, continuation lines joined."""
-    joined = re.sub(r"\n[ \t]*\+", " ", deck)
-    found = re.findall(rf"^wrdata\s+{re.escape(path)}\s+(.*)$", joined, re.M)
-    if len(found) != 1:
-        raise spice.SimulationError(f"the deck has {len(found)} wrdata lines for {path}")
-    return found[0].split()
-
-
 def run_deck(name, folder, includes, vectors, output):
     """Run a deck and read its probes, which must be the vectors that the bench expects."""
     deck = spice.write_deck(name, folder, includes)
-    if written_vectors(deck, f"{output}.txt") != vectors:
+    if spice.written_vectors(deck, f"{output}.txt") != vectors:
         raise spice.SimulationError(f"{name}.cir writes other vectors than the bench reads")
     spice.run(deck, folder, output)
     return deck

@@ -99,6 +99,15 @@ def write_deck(name, folder, includes=None):
     return text
 
 
+def written_vectors(deck, path):
+    """Vectors of the deck's wrdata line for a file, continuation lines joined."""
+    joined = re.sub(r"\n[ \t]*\+", " ", deck)
+    found = re.findall(rf"^wrdata\s+{re.escape(path)}\s+(.*)$", joined, re.M)
+    if len(found) != 1:
+        raise SimulationError(f"the deck has {len(found)} wrdata lines for {path}")
+    return found[0].split()
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt_25c")
 

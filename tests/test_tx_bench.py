@@ -301,17 +301,17 @@ def test_decks_follow_the_bench_constants():
     assert f".tran 0.5p {stop:.6g} 0 1p uic\n" in decks["tx_pins"]
     assert f".tran 0.25p {tx.EDGE_STOP:.6g} 0 0.5p uic\n" in decks["tx_edges"]
     assert ".tran" not in decks["tx"].replace("* the logic's 72 outputs, and the .tran", "")
-    assert tx.written_vectors(decks["tx"], "tx.txt") == tx.probes()[1]
+    assert spice.written_vectors(decks["tx"], "tx.txt") == tx.probes()[1]
 
 
 def test_written_vectors_join_continuation_lines():
     deck = "t\n.control\nrun\nwrdata a.txt v(x) v(y)\n+ i(vz)\nwrdata b.txt v(w)\n.endc\n"
-    assert tx.written_vectors(deck, "a.txt") == ["v(x)", "v(y)", "i(vz)"]
-    assert tx.written_vectors(deck, "b.txt") == ["v(w)"]
+    assert spice.written_vectors(deck, "a.txt") == ["v(x)", "v(y)", "i(vz)"]
+    assert spice.written_vectors(deck, "b.txt") == ["v(w)"]
     with pytest.raises(spice.SimulationError, match="0 wrdata"):
-        tx.written_vectors(deck, "c.txt")
+        spice.written_vectors(deck, "c.txt")
     with pytest.raises(spice.SimulationError, match="2 wrdata"):
-        tx.written_vectors(deck + "wrdata a.txt v(q)\n", "a.txt")
+        spice.written_vectors(deck + "wrdata a.txt v(q)\n", "a.txt")
 
 
 def test_run_deck_refuses_probes_that_the_bench_does_not_read(fixed_views, monkeypatch, tmp_path):
