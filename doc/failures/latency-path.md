@@ -21,4 +21,4 @@ With attempt 3, d is at most 1.90 word cycles, 0.10 under the bound at ss_125c, 
 
 The model bench, run on 2026-12-20 with the strobe path that has the duty trim after the delay line and a clock buffer in each lane, gives d = 1.910, 2.023 and 1.851 word cycles at tt_25c, ss_125c and ff_m40c. The trim and the buffer add about 130 ps at code 0 at ss_125c (381 ps against 254 ps for the line alone), so the earliest whole eye that the trainer finds there lies one strobe period later, at code 39 (about 520 ps), and d rose by about 0.125 word cycle. The bound is missed by 0.023 word cycle at ss_125c, and the row stays in the pending list at that figure after three recorded attempts.
 
-After rx_div4's phase buffers were lightened (design failure note: divide-by-four skipped an edge at the slow corner) and the model took in the transmitter's strobe duty error, the model bench gave d = 1.903, 2.014 and 1.846 word cycles (runs of 2026-12-20 under /work/runs/main/s6). The faster divider moved d by 0.009 word cycle at ss_125c, and the row stays in the pending list at 2.014.
+After rx_div4's phase buffers were lightened (design failure note: divide-by-four skipped an edge at the slow corner) and the model took in the transmitter's strobe duty error, the model bench gave d = 1.903, 2.014 and 1.846 word cycles (model bench runs of 2026-12-20). The faster divider moved d by 0.009 word cycle at ss_125c, and the row stays in the pending list at 2.014.
