@@ -165,32 +165,45 @@ def cache_root():
 
 
 def deck_key(deck, folder):
-    """Hash of the deck without the subcircuits it never instantiates, and of every input file
-    of the folder that it reads (file=...), so benches with different cell lists share one run.
-    Output files of an earlier run in the folder do not count."""
-    digest = hashlib.sha256(reachable_text(deck).encode())
+    """Hash of the deck, with the files it includes from the folder written in place, without the
+    subcircuits it never instantiates, and of every input file of the folder that it reads
+    (file=...) or includes by an absolute path, so benches with different cell lists share one
+    run. Output files of an earlier run in the folder do not count."""
+    folder = pathlib.Path(folder)
+    whole = expanded_text(deck, folder)
+    digest = hashlib.sha256(reachable_text(whole).encode())
     digest.update(spiceinit_text().encode())
-    for name in sorted(set(re.findall(r"\bfile\s*=\s*['\"]?([^\s'\")]+)", deck, re.I))):
-        path = pathlib.Path(folder) / name
+    for name in sorted(set(re.findall(r"\bfile\s*=\s*['\"]?([^\s'\")]+)", whole, re.I))):
+        path = folder / name
         digest.update(name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing"))
-    # a plain deck reads its corner, cells and stimulus through .include, so those count too
-    for name, path in included_files(deck, pathlib.Path(folder)):
+    for name in re.findall(INCLUDE, whole, re.I | re.M):
+        path = pathlib.Path(name)
         digest.update(name.encode() + b"\0" + (path.read_bytes() if path.is_file() else b"missing"))
     return digest.hexdigest()[:32]
 
 
-def included_files(deck, folder, seen=None):
-    """(name as written, path) of every file that a deck's .include and .inc lines reach,
-    nested ones too, in order."""
-    seen = [] if seen is None else seen
-    for name in re.findall(r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)", deck, re.I | re.M):
-        path = pathlib.Path(name) if pathlib.Path(name).is_absolute() else folder / name
-        if path in [known for _, known in seen]:
+INCLUDE = r"^\s*\.inc(?:lude)?\s+['\"]?([^\s'\"]+)"
+
+
+def expanded_text(deck, folder, seen=None):
+    """The deck with every file that it includes by a relative path written in its place, nested
+    ones too; a missing file leaves a line that names it."""
+    seen = set() if seen is None else seen
+    lines = []
+    for line in deck.splitlines():
+        found = re.match(INCLUDE, line, re.I)
+        if not found or pathlib.Path(found.group(1)).is_absolute():
+            lines.append(line)
             continue
-        seen.append((name, path))
+        path = folder / found.group(1)
+        if path in seen:
+            continue
+        seen.add(path)
         if path.is_file():
-            included_files(path.read_text(errors="replace"), path.parent, seen)
-    return seen
+            lines.append(expanded_text(path.read_text(errors="replace"), path.parent, seen))
+        else:
+            lines.append(f".missing_include {found.group(1)}")
+    return "\n".join(lines)
 
 
 def reachable_text(deck):

@@ -105,7 +105,7 @@ def test_included_files_count_nested_ones_too(fake, tmp_path):
     for name, corner in (("a", "tt"), ("b", "ss"), ("c", "ss")):
         (tmp_path / name).mkdir()
         (tmp_path / name / "corner.sp").write_text(".include models.sp\n.param vdd=0.7\n")
-        (tmp_path / name / "models.sp").write_text(f"* {corner} models\n.model nmos_rvt nmos level=1\n")
+        (tmp_path / name / "models.sp").write_text(f"* models\n.param corner_{corner}=1\n")
     text = deck(extra=".include corner.sp\n")
     for name in ("a", "b", "c"):
         spice.run(text, tmp_path / name, "s", shared=True)
@@ -118,4 +118,18 @@ def test_missing_include_still_runs_and_counts(fake, tmp_path):
     (tmp_path / "b").mkdir()
     (tmp_path / "b" / "absent.sp").write_text("R9 a 0 1k\n")
     spice.run(deck(extra=".include absent.sp\n"), tmp_path / "b", "s", shared=True)
+    assert len(fake) == 2
+
+
+def test_unused_subcircuit_of_an_included_file_does_not_count(fake, tmp_path):
+    for name, spare in (("a", UNUSED), ("b", UNUSED.replace("1k", "2k"))):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "cells.inc").write_text(USED + spare)
+    text = "* test\n.include cells.inc\nXi in out vdd 0 inv\n.end\n"
+    spice.run(text, tmp_path / "a", "s", shared=True)
+    spice.run(text, tmp_path / "b", "s", shared=True)
+    assert len(fake) == 1
+    (tmp_path / "c").mkdir()
+    (tmp_path / "c" / "cells.inc").write_text(USED.replace("nfin=1", "nfin=2") + UNUSED)
+    spice.run(text, tmp_path / "c", "s", shared=True)
     assert len(fake) == 2
