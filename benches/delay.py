@@ -966,10 +966,7 @@ def write_csv(rows, path):
 
 
 def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    cpu = os.times()
-    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+    spice.print_figures(figures, ".3f")
 
 
 def prepare(corner, folder):

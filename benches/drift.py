@@ -1,5 +1,4 @@
 """Drift bench: the model's codes trained at the corner, kept through an idle wake at other supplies and temperatures."""
-import os
 import pathlib
 import sys
 
@@ -26,10 +25,7 @@ def main():
     found.update(drift.row_figures(rows))
     found["delay_code"] = trained["delay_code"]
     found["duty_code"] = trained["duty_code"]
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    cpu = os.times()
-    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+    spice.print_figures(found)
     return 0
 
 

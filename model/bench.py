@@ -2,7 +2,6 @@
 import argparse
 import concurrent.futures
 import importlib
-import os
 import pathlib
 import sys
 
@@ -189,10 +188,7 @@ def main(argv=None):
         parameter_set.save(values, args.output)
     if args.plot:
         plot_bathtub(values, args.plot, f"model, {corner}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    cpu = os.times()
-    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+    spice.print_figures(figures)
     return 0
 
 

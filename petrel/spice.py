@@ -108,6 +108,14 @@ def written_vectors(deck, path):
     return found[0].split()
 
 
+def print_figures(figures, style=".6g"):
+    """A bench's figures as `name = number` lines, then the CPU time of its simulations."""
+    for name, value in figures.items():
+        print(f"{name} = {value:{style}}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = os.times()
+    print(f"cpu_seconds = {cpu.children_user + cpu.children_system:.0f}")
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt_25c")
 

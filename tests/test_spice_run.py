@@ -42,3 +42,13 @@ def test_doubled_wire_loads_slow_an_rc(tmp_path, monkeypatch):
     # 100k on 0.31 fF, ln 2 of it
     assert times["1"] == pytest.approx(0.693 * 100e3 * 0.31e-15, rel=0.05)
     assert times["2"] == pytest.approx(2 * times["1"], rel=0.05)
+
+
+def test_figures_print_in_the_bench_format(capsys):
+    spice.print_figures({"range_ps": 187.04812, "delay_code": 32}, ".3f")
+    spice.print_figures({"latency_words": 1.9031549})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "range_ps = 187.048"
+    assert lines[1] == "delay_code = 32"
+    assert lines[2].startswith("cpu_seconds = ")
+    assert lines[3] == "latency_words = 1.90315"
