@@ -578,12 +578,21 @@ def spine_quality(waves, vdd, after):
     return {"spine_edge_ps": worst * 1e12, "spine_lowest_peak_mv": peak * 1e3}
 
 
+WORSE = {"clock_edge_ps": max, "clock_low_mv": max, "clock_high_mv": min,
+         "spine_edge_ps": max, "spine_lowest_peak_mv": min}
+
+
 def worse_quality(first, second):
-    found = {"clock_edge_ps": max(first["clock_edge_ps"], second["clock_edge_ps"]),
-             "clock_low_mv": max(first["clock_low_mv"], second["clock_low_mv"]),
-             "clock_high_mv": min(first["clock_high_mv"], second["clock_high_mv"])}
-    for extra in (first, second):
-        found.update({k: v for k, v in extra.items() if k.startswith("spine")})
+    """The worse of two runs' clock quality. Both runs must have the lane's clock figures, and a
+    spine figure that only one run measured is taken from that run."""
+    found = {}
+    for name, pick in WORSE.items():
+        values = [quality[name] for quality in (first, second) if name in quality]
+        if name.startswith("spine") and not values:
+            continue
+        if not name.startswith("spine") and len(values) < 2:
+            raise ValueError(f"a run's clock quality lacks {name}")
+        found[name] = pick(values)
     return found
 
 
@@ -770,10 +779,7 @@ def joined_parts(results):
     rows = sorted((row for part_rows, _ in results for row in part_rows), key=lambda row: row["code"])
     if [row["code"] for row in rows] != list(range(CODES)):
         raise spice.SimulationError("the sweep's parts do not cover codes 0 to 63 once each")
-    qualities = [quality for _, quality in results]
-    worst = {"clock_edge_ps": max, "clock_low_mv": max, "clock_high_mv": min,
-             "spine_edge_ps": max, "spine_lowest_peak_mv": min}
-    return rows, {name: pick(quality[name] for quality in qualities) for name, pick in worst.items()}
+    return rows, functools.reduce(worse_quality, [quality for _, quality in results])
 
 
 def supply_of(folder):

@@ -699,6 +699,19 @@ def test_worse_quality_takes_the_worst_of_each():
         assert delay.worse_quality(a, b) == {"clock_edge_ps": 25.0, "clock_low_mv": 5.0, "clock_high_mv": 690.0}
 
 
+def test_worse_quality_takes_the_spine_from_the_run_that_measured_it_or_the_worse_of_two():
+    lane = {"clock_edge_ps": 20.0, "clock_low_mv": 5.0, "clock_high_mv": 690.0}
+    spine = dict(lane, spine_edge_ps=30.0, spine_lowest_peak_mv=650.0)
+    other = dict(lane, spine_edge_ps=35.0, spine_lowest_peak_mv=660.0)
+    for a, b in ((lane, spine), (spine, lane)):
+        assert delay.worse_quality(a, b) == spine
+    for a, b in ((spine, other), (other, spine)):
+        found = delay.worse_quality(a, b)
+        assert found["spine_edge_ps"] == 35.0 and found["spine_lowest_peak_mv"] == 650.0
+    with pytest.raises(ValueError, match="clock_low_mv"):
+        delay.worse_quality(lane, {"clock_edge_ps": 20.0, "clock_high_mv": 690.0})
+
+
 def test_seeded_levels_use_the_seed_copies_of_their_cells():
     netlist = spice.netlist_text(["strobe_rx", "duty_pd", "slicer"])
     cells = delay.seed_cells(netlist, 4)
