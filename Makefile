@@ -42,9 +42,22 @@ deck:
 # layout study: every estimated wire load doubled, beside the run at the estimate that
 # `signoff run signoff/petrel.toml` leaves in build/signoff/petrel; a failing study run is
 # still tabulated, so its sign-off status is ignored here and shown in the table
+# WIRE2X_CORNERS=ss_125c runs the benches of the table at those corners only (signoff sim, its
+# printed rows kept in signoff.log), beside a whole sign-off run at the estimate
+WIRE2X_CORNERS ?=
+WIRE2X_BENCHES ?= lane model delay duty slicer tx divider
+
 wire2x: views
+ifeq ($(WIRE2X_CORNERS),)
 	-signoff run signoff/petrel.toml -D wire_scale=2 --out build/signoff/petrel-wire2x
 	$(PYTHON) tools/wire_table.py --base build/signoff/petrel --doubled build/signoff/petrel-wire2x --out doc/wire2x.md
+else
+	-signoff sim signoff/petrel.toml $(WIRE2X_BENCHES) -D wire_scale=2 --corner $(WIRE2X_CORNERS) \
+		--out build/signoff/petrel-wire2x > build/signoff-wire2x.log 2>&1
+	cp build/signoff-wire2x.log build/signoff/petrel-wire2x/signoff.log
+	$(PYTHON) tools/wire_table.py --base build/signoff/petrel --doubled build/signoff/petrel-wire2x \
+		--corners $(WIRE2X_CORNERS) --command "make wire2x WIRE2X_CORNERS=$(WIRE2X_CORNERS)" --out doc/wire2x.md
+endif
 
 # drift study outside CI: every wake of the drift bench's grid form, tabulated in doc/drift_grid.md
 DRIFT_CORNERS ?= tt_25c,ss_125c,ff_m40c

@@ -88,6 +88,53 @@ def test_rerun_replaces_one_bench_of_the_doubled_run(tmp_path):
     text, missing = wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21", {"lane": str(later)})
     assert missing == 0
     assert "| eye height at the slicer input | mV | tt_25c | 228.0 | 200.0 | -28.0 |" in text
-    assert f"lane figures come from the later run {later}" in text
+    assert "lane figures come from a later run of that bench alone" in text
+    assert str(later) not in text
     # a bench of the rerun folder that was not named stays from the doubled run
     assert "| delay range | ps | tt_25c | 1.000 | 1.000 | 0.000 |" in text
+
+
+def sim_run(folder, rows):
+    """A signoff sim run at ss_125c only, with its printed rows kept in signoff.log."""
+    for bench, name, _, _ in wire_table.FIGURES:
+        log = folder / "spec" / bench.split("|")[0] / "ss_125c" / "command.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        with log.open("a") as handle:
+            handle.write(f"{name} = {2.0 if name == 'eye_height_mv' else 1.0}\n")
+    (folder / wire_table.SIM_LOG).write_text("\n".join(rows) + "\nNot a sign-off.\n")
+    return folder
+
+
+def test_one_corner_of_a_sim_run_is_tabulated_with_its_unmet_rows(tmp_path):
+    base = fake_run(tmp_path / "one", HEIGHTS, 1.9)
+    doubled = sim_run(tmp_path / "two", ["row eye_height, met: 2 mV", "row delay_step, not met: 7.1 ps",
+                                         "row prbs_bits, met: 0"])
+    text, missing = wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21",
+                                        corners=("ss_125c",))
+    assert missing == 0
+    assert "| eye height at the slicer input | mV | ss_125c | 224.0 | 2.000 | -222.0 |" in text
+    assert "tt_25c" not in text.split("| figure |")[1]
+    assert "| 2x |" in text and "delay_step" in text.split("| 2x |")[1].splitlines()[0]
+    assert "eye_height" not in text.split("| 2x |")[1].splitlines()[0]
+    assert str(tmp_path) not in text
+
+
+def test_sim_run_without_its_kept_log_fails(tmp_path):
+    base = fake_run(tmp_path / "one", HEIGHTS, 1.9)
+    doubled = sim_run(tmp_path / "two", [])
+    (doubled / wire_table.SIM_LOG).unlink()
+    with pytest.raises(wire_table.TableError):
+        wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21", corners=("ss_125c",))
+
+
+def test_sim_log_without_rows_fails(tmp_path):
+    base = fake_run(tmp_path / "one", HEIGHTS, 1.9)
+    doubled = sim_run(tmp_path / "two", ["garbled"])
+    with pytest.raises(wire_table.TableError):
+        wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21", corners=("ss_125c",))
+
+
+def test_unknown_corner_fails(tmp_path):
+    base = fake_run(tmp_path / "one", HEIGHTS, 1.9)
+    assert wire_table.main(["--base", str(base), "--doubled", str(base), "--corners", "nokit_25c",
+                            "--out", str(tmp_path / "table.md")]) == 1
