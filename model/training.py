@@ -30,7 +30,7 @@ def error_free(front, code, duty, trims, bits, aggressors):
 
 
 def sweep(front, duty, trims, bits=None, aggressors=None):
-    """Pass or fail of every delay code, and the centre of the earliest widest window touching neither end."""
+    """Pass or fail of every delay code, and the centre of the window that choose_window takes."""
     if bits is None:
         bits = measure.prbs7(SWEEP_BITS)
         aggressors = [np.roll(bits, 31), np.roll(bits, 77)]
@@ -39,21 +39,28 @@ def sweep(front, duty, trims, bits=None, aggressors=None):
     return passing, choose_window(passing)
 
 
-def choose_window(passing):
-    """c = start + (length - 1) // 2 of the earliest longest passing run that touches neither end, or None."""
-    best_start = best_length = None
+def interior_windows(passing):
+    """(start, length) of every passing run that touches neither end, earliest first."""
+    windows = []
     start = None
     for code, good in enumerate(list(passing) + [False]):
         if good and start is None:
             start = code
         elif not good and start is not None:
-            length = code - start
-            if start != 0 and code != len(passing) and (best_length is None or length > best_length):
-                best_start, best_length = start, length
+            if start != 0 and code != len(passing):
+                windows.append((start, code - start))
             start = None
-    if best_length is None:
+    return windows
+
+
+def choose_window(passing):
+    """c = start + (length - 1) // 2 of the earliest interior run with 4 length >= 3 longest, or None."""
+    windows = interior_windows(passing)
+    if not windows:
         return None
-    return best_start + (best_length - 1) // 2
+    longest = max(length for _, length in windows)
+    start, length = next(window for window in windows if 4 * window[1] >= 3 * longest)
+    return start + (length - 1) // 2
 
 
 def duty_search(front, delay_code, chop, start):
@@ -87,15 +94,16 @@ def duty_headroom(front, delay_code, duty_code):
 
 
 def train(front):
-    """Trim, sweep at the middle duty code, duty trim at the chosen code, and the second sweep."""
+    """Trim, sweep at the middle duty code, duty trim at the chosen code, and the second sweep with its map."""
     trims = [trim_code(front, slicer) for slicer in (0, 1)]
     codes = [code for code, _ in trims]
-    _, first = sweep(front, MIDDLE, codes)
+    passing, first = sweep(front, MIDDLE, codes)
     if first is None:
-        return dict(trim_a=codes[0], trim_b=codes[1], dly=None, duty=MIDDLE, failures=["deskew"])
+        return dict(trim_a=codes[0], trim_b=codes[1], dly=None, duty=MIDDLE, failures=["deskew"],
+                    passing=passing)
     duty, duty_failed = duty_trim(front, first)
-    _, final = sweep(front, duty, codes)
+    passing, final = sweep(front, duty, codes)
     failures = [name for name, failed in (("trim_a", trims[0][1]), ("trim_b", trims[1][1]),
                                           ("duty", duty_failed), ("deskew", final is None)) if failed]
     return dict(trim_a=codes[0], trim_b=codes[1], dly=final if final is not None else first,
-                first_dly=first, duty=duty, failures=failures)
+                first_dly=first, duty=duty, failures=failures, passing=passing)

@@ -76,8 +76,11 @@ module petrel_trainer #(
   logic        code_failed;
   logic [5:0]  run_start;
   logic [6:0]  run_length;
-  logic [5:0]  best_start;
-  logic [6:0]  best_length;
+  logic [6:0]  longest;
+  logic [63:0] pass_map;
+  logic [6:0]  scan_code;
+  logic        scan_pass;
+  logic        wide_enough;
 
   logic        sign_duty;
   logic [5:0]  duty_first;
@@ -112,7 +115,9 @@ module petrel_trainer #(
   assign vote_a = ones_a > 4'd4;
   assign vote_b = ones_b > 4'd4;
   assign vote_duty = dec ^ chop;
-  assign centre = {1'b0, best_start} + ((best_length - 7'd1) >> 1);
+  assign centre = {1'b0, run_start} + ((run_length - 7'd1) >> 1);
+  assign scan_pass = !scan_code[6] && pass_map[scan_code[5:0]];
+  assign wide_enough = {run_length, 2'b00} >= {2'b00, longest} + {1'b0, longest, 1'b0};
   // each search ends one code past its sign change, so its threshold lies
   // half a code back: 2c - 1 walking up, 2c + 1 walking down
   assign threshold_sum = {2'b0, duty_first, 1'b0} + (first_down ? 9'd1 : -9'd1)
@@ -170,8 +175,9 @@ module petrel_trainer #(
       code_failed <= 1'b0;
       run_start <= '0;
       run_length <= '0;
-      best_start <= '0;
-      best_length <= '0;
+      longest <= '0;
+      pass_map <= '0;
+      scan_code <= '0;
       sign_duty <= 1'b0;
       duty_first <= MIDDLE;
       first_down <= 1'b0;
@@ -262,7 +268,7 @@ module petrel_trainer #(
                   wait_count <= '0;
                   measuring <= 1'b0;
                   run_length <= '0;
-                  best_length <= '0;
+                  longest <= '0;
                 end
               end
 
@@ -284,33 +290,46 @@ module petrel_trainer #(
                   if (measure_count == 4'(MEASURE - 1)) begin
                     measuring <= 1'b0;
                     wait_count <= '0;
+                    pass_map[dly] <= !code_failed && errors == '0;
                     if (!code_failed && errors == '0) begin
                       if (run_length == '0)
                         run_start <= dly;
                       run_length <= run_length + 7'd1;
                     end else begin
-                      if (run_length != '0 && run_start != '0 && run_length > best_length) begin
-                        best_start <= run_start;
-                        best_length <= run_length;
-                      end
+                      if (run_length != '0 && run_start != '0 && run_length > longest)
+                        longest <= run_length;
                       run_length <= '0;
                     end
                     if (dly != 6'd63)
                       dly_target <= dly + 6'd1;
-                    else
+                    else begin
                       phase <= CHOOSE;
+                      run_length <= '0;
+                      scan_code <= '0;
+                    end
                   end
                 end
               end
 
-              // earliest widest window that touches neither end
+              // second pass over the map, a code a cycle
+              // The first interior run with 4 length >= 3 longest is taken. A run
+              // still open at code 64 touches code 63 and is never taken.
               CHOOSE: begin
-                phase <= WALK_OUT;
-                if (best_length != '0)
-                  dly_target <= centre[5:0];
-                else begin
-                  failures[FAIL_DESKEW] <= 1'b1;
-                  dly_target <= dly_before;
+                scan_code <= scan_code + 7'd1;
+                if (scan_pass) begin
+                  if (run_length == '0)
+                    run_start <= scan_code[5:0];
+                  run_length <= run_length + 7'd1;
+                end else begin
+                  run_length <= '0;
+                  if (!scan_code[6] && run_length != '0 && run_start != '0 && wide_enough) begin
+                    phase <= WALK_OUT;
+                    dly_target <= centre[5:0];
+                  end else if (scan_code[6]) begin
+                    phase <= WALK_OUT;
+                    failures[FAIL_DESKEW] <= 1'b1;
+                    dly_target <= dly_before;
+                  end
                 end
               end
 

@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import params as parameter_set  # noqa: E402
+from model import training  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -37,6 +38,18 @@ def straddled(base_name):
                    strobe_ps=base["strobe_ps"] + shift)
 
 
+def early_eye(base_name, shift):
+    """The strobe moved so that the earliest interior eye is shorter than a later one."""
+    base = parameter_set.load(CASES / base_name)
+    params = dict(base, strobe_ps=base["strobe_ps"] + shift)
+    windows = training.interior_windows(training.train(FrontEnd(params))["passing"])
+    if len(windows) < 2 or windows[0][1] >= max(length for _, length in windows):
+        raise SystemExit(f"{base_name} with {shift} ps has no longer eye after the earliest")
+    spans = " and ".join(f"{start} to {start + length - 1}" for start, length in windows)
+    return derived(base_name, f"strobe_ps {shift} ps later, so that the model's sweep passes codes "
+                              f"{spans}", strobe_ps=base["strobe_ps"] + shift)
+
+
 def main():
     sys.path.insert(0, str(ROOT / "tb"))
     fast = sys.argv[1] if len(sys.argv) > 1 else "model_ff_m40c.json"
@@ -50,6 +63,8 @@ def main():
             "model_tt_25c.json", "slicer a offset of +70 mV, beyond the trim range",
             offset_mv=[70.0, -8.0]),
         "logic_straddle.json": straddled(fast),
+        "logic_early_tt.json": early_eye("model_tt_25c.json", 40),
+        "logic_early_ss.json": early_eye("model_ss_125c.json", 70),
     }
     for name, params in sets.items():
         parameter_set.save(params, CASES / name)

@@ -9,6 +9,7 @@ import numpy as np
 from logic_link import (CONTROL, DATA, DELAY, FAILURES, IDLE, PRBS, SLIP, STEP_WAKE, TRAIN,
                         TRAINING, TRIM, Link, LinkError)
 from model import params as parameter_set
+from model.training import interior_windows, train as train_model
 from model.frontend import FrontEnd
 from petrel import measure
 
@@ -104,8 +105,9 @@ def prbs_errors(frontend, dly, duty, trim_a, trim_b):
 
 
 def choose_window(passing):
-    """(start, length) of the earliest widest run of passing codes touching neither end, or None."""
-    best = None
+    """(start, length) of the earliest run of passing codes touching neither end that is at least
+    three quarters as long as the longest such run, or None."""
+    runs = []
     code = 0
     count = len(passing)
     while code < count:
@@ -113,10 +115,13 @@ def choose_window(passing):
             start = code
             while code < count and passing[code]:
                 code += 1
-            if start > 0 and code < count and (best is None or code - start > best[1]):
-                best = (start, code - start)
+            if start > 0 and code < count:
+                runs.append((start, code - start))
         code += 1
-    return best
+    if not runs:
+        return None
+    longest = max(length for _, length in runs)
+    return next(run for run in runs if 4 * run[1] >= 3 * longest)
 
 
 def reference_window(frontend, duty, trim_a, trim_b):
@@ -287,6 +292,19 @@ async def logic_bench(dut):
     passing = result["passing"]
     checks.expect(passing.startswith("1"), "straddle: code 0 does not lie in an eye")
     records.append(result)
+
+    # earliest interior eye shorter than a later one, at two data phases
+    for name, case in (("early eye tt", "logic_early_tt.json"), ("early eye ss", "logic_early_ss.json")):
+        frontend, link, result = await run_training(dut, name, load_case(case), log, trace=True)
+        check_training(checks, name, frontend, result, trace=link.trace)
+        model = train_model(frontend)
+        windows = interior_windows(model["passing"])
+        checks.expect(len(windows) > 1 and windows[0][1] < max(length for _, length in windows),
+                      f"{name}: the model's earliest window {windows[:1]} is the longest")
+        checks.expect(result["dly"] == model["dly"],
+                      f"{name}: delay code {result['dly']}, the model trains to {model['dly']}")
+        result["model_dly"] = model["dly"]
+        records.append(result)
 
     # strobe pulses lost during the duty search, then words after a wake
     frontend, link, result = await run_training(dut, "lost pulses", load_case("model_tt_25c.json"),

@@ -25,9 +25,12 @@ def runs(*spans, count=64):
     return passing
 
 
-def test_window_widest_in_either_order():
+def test_window_earliest_of_three_quarters_the_longest_in_either_order():
     assert choose_window(runs((2, 5), (10, 15))) == (10, 6)
     assert choose_window(runs((2, 7), (10, 13))) == (2, 6)
+    assert choose_window(runs((7, 26), (29, 49))) == (7, 20)
+    assert choose_window(runs((5, 19), (30, 49))) == (5, 15)
+    assert choose_window(runs((5, 18), (30, 49))) == (30, 20)
 
 
 def test_window_earliest_of_equal_width():
@@ -37,6 +40,7 @@ def test_window_earliest_of_equal_width():
 def test_window_touching_an_end_is_refused():
     assert choose_window(runs((0, 20), (30, 34))) == (30, 5)
     assert choose_window(runs((5, 7), (40, 63))) == (5, 3)
+    assert choose_window(runs((0, 30), (33, 63))) is None
     assert choose_window(runs((0, 63))) is None
     assert choose_window(runs()) is None
 

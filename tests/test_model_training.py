@@ -9,10 +9,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from model import agreement, bench, training  # noqa: E402
+from model import params as parameter_set  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
 from petrel import measure  # noqa: E402
 from test_model_frontend import UI, simple_params  # noqa: E402
 from test_model_stateye import pulse_params  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 
 # offset trim
@@ -31,20 +34,35 @@ def test_trim_beyond_the_range_is_flagged():
 
 # deskew
 
+def spans(*runs, count=64):
+    passing = [False] * count
+    for first, last in runs:
+        passing[first:last + 1] = [True] * (last - first + 1)
+    return passing
+
+
 @pytest.mark.parametrize("passing, centre", [
     ([0, 1, 1, 0, 1, 1, 1, 0], 5),
     ([1, 1, 1, 1, 0, 1, 1, 0], 5),
     ([0, 1, 1, 0, 1, 1, 0, 0], 1),
     ([0, 1, 1, 0, 1, 1, 1, 1], 1),
     ([0, 1, 1, 1, 1, 0, 0, 0], 2),
+    (spans((7, 26), (29, 49)), 16),
+    (spans((10, 29), (32, 54)), 19),
+    (spans((5, 19), (30, 49)), 12),
+    (spans((5, 18), (30, 49)), 39),
+    (spans((2, 4), (10, 40)), 25),
+    (spans((0, 30), (33, 62)), 47),
+    (spans((5, 7), (40, 63)), 6),
 ])
-def test_window_is_the_earliest_widest_touching_neither_end(passing, centre):
+def test_window_is_the_earliest_of_three_quarters_the_longest_touching_neither_end(passing, centre):
     assert training.choose_window([bool(p) for p in passing]) == centre
 
 
 def test_window_touching_both_ends_fails():
     assert training.choose_window([True] * 8) is None
     assert training.choose_window([False] * 8) is None
+    assert training.choose_window(spans((0, 30), (33, 63))) is None
 
 
 def test_sweep_finds_the_narrow_eye():
@@ -59,6 +77,33 @@ def test_sweep_finds_the_narrow_eye():
     phases = [(front.sample_times_ps(code, 32)[0] - 120) % UI for code in range(64)]
     assert passing == [phase < 40 for phase in phases]
     assert centre is not None and passing[centre]
+
+
+# deskew over one UI of data phase
+
+@pytest.mark.parametrize("corner, blind, longest_misses", [
+    ("tt_25c", 0, True), ("ss_125c", 0, True), ("ff_m40c", 4, False)])
+def test_deskew_takes_the_earliest_interior_eye_at_every_data_phase(corner, blind, longest_misses):
+    # The earliest longest window, the rule before, misses the earliest eye at 15 of these 84
+    # phases at tt_25c and 69 at ss_125c. At ff_m40c the 157 ps line holds no interior window at
+    # 4 phases (50 to 53 ps), which must set the deskew failure bit.
+    values = parameter_set.load(CASES / f"model_{corner}.json")
+    no_window = []
+    missed_by_longest = []
+    for shift in range(int(values["ui_ps"]) + 1):
+        trained = training.train(FrontEnd(dict(values, strobe_ps=values["strobe_ps"] + shift)))
+        windows = training.interior_windows(trained["passing"])
+        if not windows:
+            assert "deskew" in trained["failures"], f"{corner}, {shift} ps"
+            no_window.append(shift)
+            continue
+        start, length = windows[0]
+        assert "deskew" not in trained["failures"], f"{corner}, {shift} ps"
+        assert trained["dly"] == start + (length - 1) // 2, f"{corner}, {shift} ps: {windows}"
+        if max(windows, key=lambda window: window[1]) != windows[0]:
+            missed_by_longest.append(shift)
+    assert len(no_window) <= blind, no_window
+    assert bool(missed_by_longest) == longest_misses, missed_by_longest
 
 
 # duty trim

@@ -105,7 +105,7 @@ The system writes the PRBS7 pattern to both ends, waits for the burst to start a
 | step | name | what it does | time-out, word cycles |
 |---|---|---|---|
 | 1 | offset trim | cal high, slip 0. Both slicers at once: the code moves one step, 12 word cycles pass, and the majority of the slicer's 8 bits in the next word is taken. The search goes up from a majority of ones and down from a majority of zeros and stops at the first code where the majority changes. An end code with no change sets the slicer's failure bit and keeps that code. | 1024 |
-| 2 | deskew, first pass | cal low, duty as it is (32 after reset). The delay code walks to 0 and then steps from 0 to 63, with 12 word cycles to settle and 8 words (128 bits) of PRBS7 check at each code. The chosen code is the centre of the earliest widest error-free run of codes that touches neither code 0 nor code 63, the lower one for an even run. With no such run the deskew failure bit is set and the code before the sweep is kept. The code then walks to the choice. | 2048 |
+| 2 | deskew, first pass | cal low, duty as it is (32 after reset). The delay code walks to 0 and then steps from 0 to 63, with 12 word cycles to settle and 8 words (128 bits) of PRBS7 check at each code. The trainer keeps a pass bit for each code and the length of the longest error-free run that touches neither code 0 nor code 63. After code 63 it scans the 64 bits again, one code a word cycle, and chooses the centre of the first such run that is at least three quarters as long as the longest (4 length >= 3 longest), the lower one for an even run. With no such run the deskew failure bit is set and the code before the sweep is kept. The code then walks to the choice. | 2048 |
 | 3 | duty trim | At the chosen delay code the duty code is searched by the same sign-change rule on dec, with chop low and then with chop high (on dec XOR chop), 16 word cycles a step for the detector and its synchroniser. A high decision moves the code down. Each search ends one code past its sign change, so its threshold is taken half a code back (2c - 1 in half codes after a walk up, 2c + 1 after a walk down), and the duty code is set to the code nearest the mean of the two thresholds, (t0 + t1 + 2) / 4. An end code with no change sets the duty failure bit. | 2048 |
 | 4 | deskew, second pass | as step 2, at the trimmed duty code | 2048 |
 | 5 | wake | The trainer waits for the strobe to stop and start again. The system writes idle to both ends, waits for the flush and two quiet frames, and writes the training-word pattern to both ends. | 4096 |
@@ -114,7 +114,7 @@ The system writes the PRBS7 pattern to both ends, waits for the burst to start a
 
 Every trim, delay and duty code moves one step a word cycle at most during training, and none moves outside training unless the registers override it. The trainer never needs more than two consecutive words, so lost strobe pulses during the duty search only disturb the words of that step. They do move rx_div4 by two bits each, and the wake of step 5 restores the designed divider phase before framing, as every later wake does.
 
-A full training at the typical corner takes about 3350 word cycles (2.5 us) in the logic bench, most of it in the two sweeps.
+A full training at the typical corner takes about 3300 word cycles (2.5 us) in the logic bench, most of it in the two sweeps.
 
 ## Timing exceptions
 
@@ -132,15 +132,18 @@ The logic bench (tb/logic_bench.py, cocotb 2.1 with Icarus Verilog 13) runs petr
 
 | case | parameter set | checks |
 |---|---|---|
-| training at each corner | model_tt_25c, model_ss_125c, model_ff_m40c | no failure bit; each trim leaves at most one trim step of offset; duty within one code of the code where the spacing changes sign; delay code within one code of the centre of the model's own earliest widest whole window; 64 data words after training delivered at exactly n |
+| training at each corner | model_tt_25c, model_ss_125c, model_ff_m40c | no failure bit; each trim leaves at most one trim step of offset; duty within one code of the code where the spacing changes sign; delay code within one code of the centre of the window that the same rule takes from the bench's own PRBS7 check of each code; 64 data words after training delivered at exactly n |
 | mismatch | logic_mismatch (offsets +12 and -9 mV, detector offset 2 ps) | as above, the chopped search cancelling the detector's offset |
 | offset beyond the trim range | logic_offset (slicer a +70 mV) | trim a failure bit alone, trim a at -32, training completes |
 | eye straddling code 0 | logic_straddle (the fast set with code 0 moved to an eye centre) | code 0 passes and the whole later eye is chosen |
+| earliest eye shorter than a later one | logic_early_tt and logic_early_ss (the typical set with the strobe 40 ps later, the slow set with it 70 ps later) | as above, the model's second sweep has a longer window after its earliest interior one, and the delay code equals the one that model.training chooses |
 | lost pulses | model_tt_25c, three pulses dropped during the duty search | training as above, then data, an idle request in mid-frame and a wake, every word delivered at exactly n |
 | idle in mid-frame | model_tt_25c | data, idle request in mid-frame, wake, 100 more cycles: no fill, flush or stale word delivered, every word sent delivered at exactly n |
 | latency | the codes trained at tt_25c, written as overrides | n = 5, 6, 7 and skews of -2 to +2 word cycles in eighths (99 cases), each with 20 data words, an idle request at a frame position that varies with the case, a wake and 24 more words |
 
 A data word counts as delivered only at local cycle c + n for the word taken at transmitter word edge c, once. failures counts the failed checks, latency_errors the latency cases with any word missing, repeated, early, late or extra, and wake_errors the words in error more than 64 word cycles after a wake. The bench also writes the typical corner's training trace (codes and PRBS7 errors against word cycles) as training_trace.csv in its run folder, and `python3 tb/logic_bench.py --plot doc/training_trace.png` draws it.
+
+A pytest test (tests/test_trainer_window.py) runs petrel_trainer alone in Icarus, with 2 word cycles to settle and 2 words to check at each code, on 312 pass maps (12 chosen and 300 random with a fixed seed). After the first sweep of each map the delay code and the deskew failure bit must equal what model.training.choose_window gives, the code before the sweep with the bit set when no window qualifies.
 
 The reset test (tb/reset_test.py) runs both blocks in Icarus, asserts reset with every clock stopped, reads every register address during and after reset, then runs all three clocks for 400 word cycles with q changing. It prints unknown_outputs, the number of the 15 output ports that are X or Z at any of its 432 samples.
 
@@ -150,11 +153,11 @@ petrel/train.py runs the same bench in a training-only mode for the lane bench: 
 
 ## Results
 
-The figures below come from one run of `python3 tb/logic_bench.py` (run logic3 of 2026-12-20), one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks (d = 1.910, 2.023 and 1.851 word cycles), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot is that run's tt_25c case.
+The figures below come from one run of `python3 tb/logic_bench.py` (logic bench run of 2026-12-21, with the three-quarter deskew rule), one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-20 with the earlier rule (d = 1.903, 2.014 and 1.846 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot is from an earlier run (logic3 of 2026-12-20), before the rule changed, and was not drawn again.
 
 | figure | value |
 |---|---|
-| checks, failed checks | 362, 0 |
+| checks, failed checks | 378, 0 |
 | latency cases not exactly n | 0 of 99 |
 | words in error later than 64 word cycles after a wake | 0 |
 | unknown outputs during and after reset | 0 of 15, 432 samples |
@@ -162,14 +165,18 @@ The figures below come from one run of `python3 tb/logic_bench.py` (run logic3 o
 
 | case | trim_a | trim_b | dly | duty | slip | failure bits | word cycles |
 |---|---|---|---|---|---|---|---|
-| tt_25c | -1 | -1 | 31 | 38 | 2 | none | 3261 |
-| ss_125c | -1 | -1 | 39 | 30 | 4 | none | 3186 |
-| ff_m40c | -1 | -1 | 35 | 41 | 1 | none | 3316 |
-| mismatch | -10 | 5 | 32 | 38 | 2 | none | 3416 |
-| offset beyond the trim range | -32 | 5 | 32 | 38 | 2 | trim a | 3661 |
-| straddle (fast set, code 0 in an eye) | -1 | -1 | 32 | 41 | 2 | none | 3316 |
-| lost pulses | -1 | -1 | 31 | 38 | 2 | none | 3261 |
-| idle | -1 | -1 | 31 | 38 | 2 | none | 3261 |
+| tt_25c | -1 | -1 | 32 | 31 | 2 | none | 3276 |
+| ss_125c | -1 | -1 | 16 | 22 | 3 | none | 3426 |
+| ff_m40c | -1 | -1 | 35 | 39 | 1 | none | 3381 |
+| mismatch | -10 | 5 | 32 | 33 | 2 | none | 3486 |
+| offset beyond the trim range | -32 | 5 | 32 | 34 | 2 | trim a | 3686 |
+| straddle (fast set, code 0 in an eye) | -1 | -1 | 32 | 39 | 2 | none | 3376 |
+| earliest eye, typical set 40 ps later (model: code 18) | -1 | -1 | 18 | 32 | 2 | none | 3256 |
+| earliest eye, slow set 70 ps later (model: code 20) | -1 | -1 | 20 | 22 | 4 | none | 3411 |
+| lost pulses | -1 | -1 | 32 | 31 | 2 | none | 3276 |
+| idle | -1 | -1 | 32 | 31 | 2 | none | 3276 |
+
+In the two earliest-eye cases the bench's own check passed codes 6 to 31 and 33 to 59 (typical) and 10 to 30 and 32 to 54 (slow), and the earlier rule would have taken the later, longer window in both. At ss_125c the trainer now takes the earlier eye of the committed set (codes 7 to 26) where it took code 39 before.
 
 The duty check compares the trained duty code with the code where the spacing changes sign at the delay code that the duty step ran at. Before the trainer took each search's threshold half a code back, the duty code came out two codes high at ff_m40c (42 against 40), which the check caught.
 

@@ -73,7 +73,7 @@ where F is FILL_EDGES of petrel_rx, read from the RTL, and T_ser runs to the str
 
 ## Training emulation
 
-`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest longest passing run that touches neither end. The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result. A search that ends without a sign change, or a second sweep with no window, sets its failure bit, and the bench goes on with the code it ended on, as petrel_rx does, and prints the count as training_failures. The duty headroom min(s(63, dly) - s(duty, dly), s(duty, dly) - s(0, dly)) is the spacing that the trim can still add or remove at the trained code. The row duty_headroom asks for at least 10 ps of it, which holds the worst strobe receiver seed of the delay bench (the 20 seeds move the spacing by up to 5.9 ps at ss_125c) with room for the detector's thresholds.
+`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest passing run that touches neither end and is at least three quarters as long as the longest such run (4 length >= 3 longest). The earliest whole eye gives the shortest path latency, and an eye spans more codes where the line's step is finer, so the longest run is often a later eye. The three-quarter bound keeps a short run of marginal codes from being taken. A test trains on each corner's committed set with the strobe moved later in 1 ps steps over one UI (84 phases) and requires the centre of the earliest interior window of the second sweep at every phase. Only at ff_m40c may up to four phases have no interior window, and then with the deskew failure bit (design failure note: no interior window at four data phases at the fast corner). The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result. A search that ends without a sign change, or a second sweep with no window, sets its failure bit, and the bench goes on with the code it ended on, as petrel_rx does, and prints the count as training_failures. The duty headroom min(s(63, dly) - s(duty, dly), s(duty, dly) - s(0, dly)) is the spacing that the trim can still add or remove at the trained code. The row duty_headroom asks for at least 10 ps of it, which holds the worst strobe receiver seed of the delay bench (the 20 seeds move the spacing by up to 5.9 ps at ss_125c) with room for the detector's thresholds.
 
 ## Statistical eye
 
@@ -141,7 +141,7 @@ The figures below come from the model bench, `python3 -m model.bench --corner C`
 
 The pulse area (the sum of the victim's cursors) falls about 12 mV short of the static high level at tt_25c. About 5 mV of that is the wire's slow approach to its DC level, which goes on beyond the 1.2 ns window, and the rest is the pulse coming out narrower than a UI through the driver. A long run of ones therefore sits a few millivolts lower in the model than on the wire, which lowers the model's levels of both symbols alike and leaves the eye height nearly unchanged.
 
-d lies inside the retimer's window (1.15 to 2.85 word cycles) at every corner, so no latency case fails, but at ss_125c it is 0.014 word cycle over the two word cycles that the specification allows for serialiser, wire and deserialiser. The strobe path's duty trim and lane buffer add about 130 ps at code 0 there, so the sampling instant of the earliest whole eye needs one strobe period more of delay than with the line alone (design failure note: path latency above two word cycles).
+d lies inside the retimer's window (1.15 to 2.85 word cycles) at every corner, so no latency case fails, but at ss_125c it is 0.014 word cycle over the two word cycles that the specification allows for serialiser, wire and deserialiser. Those runs trained to the longest interior window, the later of two eyes there (codes 29 to 49 against 7 to 26). With the present rule, model.training chooses code 16 (duty 22) on the committed ss_125c set and leaves the codes at tt_25c and ff_m40c as they were. d then becomes 1.952 word cycles at ss_125c, the set's latency_words moved by the 82.0 ps less strobe delay (design failure note: path latency above two word cycles). The model bench has not been run with the rule.
 
 The model and the transistors are compared on the same bits in the lane bench, which prints both eyes (see the lane's results in the README).
 

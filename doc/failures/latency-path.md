@@ -10,6 +10,7 @@ Each attempt below gives d from model.latency (serialiser_delay simulated on the
 | 1 | ser_retime on the falling edge of c15, m1 to m4 on its rising edge | 2.343, 2.397, 2.287 | 1063 |
 | 2 | no retime stage, m1 to m4 take the logic's bits on the falling edge of c15, m5 and m6 on c3b | 1.968, 2.022, 1.912 | 563 |
 | 3 | as 2, with the strobe two bits ahead of the data in petrel_tx | 1.843, 1.897, 1.787 | 396 |
+| 4 | deskew takes the earliest interior window at least three quarters as long as the longest, on the model bench's parameter sets of 2026-12-20 | 1.903, 1.952, 1.846 | 396 |
 
 Attempt 1 saved half a 1.5 GHz cycle. The transmitter bench passed at ss_125c and ff_m40c with 288 bits each and no wrong bit, the retime hand-off at 307 ps of setup and 357 ps of hold at ss_125c, the other hand-offs unchanged.
 
@@ -22,3 +23,7 @@ With attempt 3, d is at most 1.90 word cycles, 0.10 under the bound at ss_125c, 
 The model bench, run on 2026-12-20 with the strobe path that has the duty trim after the delay line and a clock buffer in each lane, gives d = 1.910, 2.023 and 1.851 word cycles at tt_25c, ss_125c and ff_m40c. The trim and the buffer add about 130 ps at code 0 at ss_125c (381 ps against 254 ps for the line alone), so the earliest whole eye that the trainer finds there lies one strobe period later, at code 39 (about 520 ps), and d rose by about 0.125 word cycle. The bound is missed by 0.023 word cycle at ss_125c, and the row stays in the pending list at that figure after three recorded attempts.
 
 After rx_div4's phase buffers were lightened (design failure note: divide-by-four skipped an edge at the slow corner) and the model took in the transmitter's strobe duty error, the model bench gave d = 1.903, 2.014 and 1.846 word cycles (model bench runs of 2026-12-20). The faster divider moved d by 0.009 word cycle at ss_125c, and the row stays in the pending list at 2.014.
+
+Attempt 4 changed the deskew rule in petrel_trainer and model.training. The trainer took the longest passing window that touches neither end, and at ss_125c the later eye (codes 29 to 49) is one code longer than the earlier one (codes 7 to 26), because the line's step is coarser over the lower codes. It now takes the earliest such window whose length is at least three quarters of the longest one's (4 length >= 3 longest), which still refuses a short run of marginal codes beside an eye. On the committed parameter sets from the model bench runs of 2026-12-20, model.training chose code 16 (duty 22) at ss_125c instead of 39 (duty 23), 82.0 ps less strobe delay, and the codes at tt_25c (32) and ff_m40c (35) stayed. d is the set's latency_words moved by that delay over one word cycle (1333 ps), the only term of model.latency that the code changes. That gives 1.903, 1.952 and 1.846 word cycles, 0.048 under the bound at ss_125c. The model bench was not run with the rule, so these figures do not come from new circuit runs.
+
+The logic bench of 2026-12-21 trained the RTL to code 16 at ss_125c with no failed check of 378, no latency case and no wake error. With the strobe moved later in 1 ps steps over one UI, model training took the earliest interior eye at every one of the 84 phases at all three corners, where the old rule missed it at 15 phases at tt_25c and 69 at ss_125c, and a rule of "within two codes of the longest" at 1 and 9. The margin depends on where the earliest eye lies. The early eye at ss_125c starts 25.6 ps above code 0. In the same phase sweep, a strobe 25 ps or more later than in the set pushes that eye below code 0, the trainer takes the next one a UI later, and d lies between 2.012 and 2.017. The strobe path's delay at code 0 must therefore not grow by more than about 25 ps at ss_125c.
