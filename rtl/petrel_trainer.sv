@@ -116,7 +116,7 @@ module petrel_trainer #(
   assign vote_b = ones_b > 4'd4;
   assign vote_duty = dec ^ chop;
   assign centre = {1'b0, run_start} + ((run_length - 7'd1) >> 1);
-  assign scan_pass = !scan_code[6] && pass_map[scan_code[5:0]];
+  assign scan_pass = !scan_code[6] && pass_map[0];
   assign wide_enough = {run_length, 2'b00} >= {2'b00, longest} + {1'b0, longest, 1'b0};
   // each search ends one code past its sign change, so its threshold lies
   // half a code back: 2c - 1 walking up, 2c + 1 walking down
@@ -290,7 +290,7 @@ module petrel_trainer #(
                   if (measure_count == 4'(MEASURE - 1)) begin
                     measuring <= 1'b0;
                     wait_count <= '0;
-                    pass_map[dly] <= !code_failed && errors == '0;
+                    pass_map <= {!code_failed && errors == '0, pass_map[63:1]};
                     if (!code_failed && errors == '0) begin
                       if (run_length == '0)
                         run_start <= dly;
@@ -312,10 +312,12 @@ module petrel_trainer #(
               end
 
               // second pass over the map, a code a cycle
-              // The first interior run with 4 length >= 3 longest is taken. A run
-              // still open at code 64 touches code 63 and is never taken.
+              // The sweep shifts each code's result in from the top, so code 0 leaves
+              // first. The first interior run with 4 length >= 3 longest is taken, and a
+              // run still open at code 64 touches code 63.
               CHOOSE: begin
                 scan_code <= scan_code + 7'd1;
+                pass_map <= pass_map >> 1;
                 if (scan_pass) begin
                   if (run_length == '0)
                     run_start <= scan_code[5:0];
