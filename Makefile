@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all views update test lane retimer wire2x drift-grid deck clean
+.PHONY: all views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse deck clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
@@ -53,6 +53,20 @@ DRIFT_DIR ?= build/drift-grid
 drift-grid: views
 	-signoff sim signoff/petrel.toml drift -D drift_form=grid --corner $(DRIFT_CORNERS) --out $(DRIFT_DIR)
 	$(PYTHON) tools/drift_table.py --run $(DRIFT_DIR) --corners $(DRIFT_CORNERS) --out doc/drift_grid.md
+
+# delay sweep against codes started settled, outside CI: make delay-settled CORNER=ss_125c, with
+# SETTLED_CODES=4,8 for some codes only, and SWEEP=path/delay_codes.csv SWEEP_RUN="delay bench, ss_125c,
+# date" to compare with a delay run's codes rather than run the sweep again; PETREL_JOBS runs at once
+SETTLED_DIR ?= build/delay-settled/$(or $(CORNER),tt_25c)
+
+delay-settled: views
+	$(PYTHON) benches/delay.py --settled --corner $(or $(CORNER),tt_25c) --out $(SETTLED_DIR) \
+		$(if $(SETTLED_CODES),--codes $(SETTLED_CODES)) $(if $(SWEEP),--sweep $(SWEEP) --sweep-run "$(SWEEP_RUN)") \
+		--table doc/delay_settled.md
+
+# single spine pulses through lane_clkbuf, for the spine_pulse row's bound
+clkbuf-pulse: views
+	$(PYTHON) benches/delay.py --pulse --corner $(or $(CORNER),ss_125c) --out build/clkbuf-pulse/$(or $(CORNER),ss_125c)
 
 clean:
 	rm -rf build

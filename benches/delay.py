@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import csv
+import datetime
 import functools
 import os
 import pathlib
@@ -45,6 +46,7 @@ PIN_SLOT = 400e-12
 STEP = "2p"
 SWEEP_PARTS = ((0, 31), (32, 63))
 CARRY_CODES = (47, 49)
+SETTLED_CODES = tuple(range(4, 64, 4))
 CARRY_WARM_PERIODS = 24
 JOBS = 4
 RECEIVER_PERIODS = 12
@@ -515,17 +517,44 @@ def window_edge(edges, begin, end, anchor, settle, clear=CLEAR):
     return index
 
 
+def last_window_edge(edges, end, first, clear=CLEAR):
+    """Index of the last edge pair whose falling-strobe half has passed the changed stages before
+    the next change, at or after the first such pair."""
+    index = int(np.searchsorted(edges["lineb"], end - clear, side="right")) - 1
+    if index < first:
+        raise spice.SimulationError(f"no whole edge pair before {end * 1e12:.0f} ps")
+    return index
+
+
+def pair_timing(edges, index):
+    return {"delay_ps": (edges["sclk0"][index] - edges["strobe"][index]) * 1e12,
+            "spacing_error_ps": (edges["sclkb0"][index] - edges["sclk0"][index] - PERIOD / 2) * 1e12,
+            "strobe_high_ps": (edges["strobe_fall"][index] - edges["strobe"][index]) * 1e12}
+
+
 def delay_rows(edges, windows):
     """Delay from the strobe crossing to sclk at the slicer pins, and the spacing error there, for
-    every delay code."""
+    every delay code, on the last whole edge pair of the code's hold, where the line has settled as
+    far as it does before the trainer counts. The first pair after DELAY_SETTLE is kept beside it."""
     rows = []
     for code, begin, end in windows:
-        i = window_edge(edges, begin, end, "strobe", DELAY_SETTLE, LINE_CLEAR)
-        rows.append({"code": code,
-                     "delay_ps": (edges["sclk0"][i] - edges["strobe"][i]) * 1e12,
-                     "spacing_error_ps": (edges["sclkb0"][i] - edges["sclk0"][i] - PERIOD / 2) * 1e12,
-                     "strobe_high_ps": (edges["strobe_fall"][i] - edges["strobe"][i]) * 1e12})
+        first = window_edge(edges, begin, end, "strobe", DELAY_SETTLE, LINE_CLEAR)
+        last = last_window_edge(edges, end, first, LINE_CLEAR)
+        early = pair_timing(edges, first)
+        rows.append({"code": code, **pair_timing(edges, last), "first_delay_ps": early["delay_ps"],
+                     "first_spacing_error_ps": early["spacing_error_ps"], "later_pairs": last - first})
     return rows
+
+
+def first_edge_excess(rows):
+    """Largest excess of the first pair's delay over the settled one, its code, and the count of
+    codes whose hold has no whole pair after the first, where the two readings are one."""
+    excess = [(row["first_delay_ps"] - row["delay_ps"], row["code"]) for row in rows]
+    if not excess or not all(np.isfinite(value) for value, _ in excess):
+        raise ValueError("the first edge excess needs a finite first and settled delay for every code")
+    value, code = max(excess)
+    return {"first_edge_excess_ps": float(value), "first_edge_excess_code": code,
+            "codes_read_on_first_pair": sum(row["later_pairs"] == 0 for row in rows)}
 
 
 def duty_spacing(edges, windows, pairs=DUTY_PAIRS):
@@ -562,10 +591,23 @@ def clock_quality(waves, vdd, after, lanes=LANES):
     return {"clock_edge_ps": worst * 1e12, "clock_low_mv": low * 1e3, "clock_high_mv": high * 1e3}
 
 
+def pulse_widths(time, voltage, level):
+    """Widths at the level of every whole high and every whole low pulse, in seconds."""
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.size < 2 or not np.all(np.isfinite(voltage)):
+        raise ValueError("a pulse width needs a finite waveform of two samples or more")
+    rises = measure.crossing_times(time, voltage, level, "rise")
+    falls = measure.crossing_times(time, voltage, level, "fall")
+    highs = [fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)]
+    lows = [rise - falls[falls < rise][-1] for rise in rises if np.any(falls < rise)]
+    return np.array(highs), np.array(lows)
+
+
 def spine_quality(waves, vdd, after):
-    """Slowest 10 to 90% edge and the lowest peak of clk and clkb on the spine."""
+    """Slowest 10 to 90% edge, the lowest peak and the narrowest pulse at half supply of clk and
+    clkb on the spine."""
     late = waves["time"] > after
-    worst, peak = 0.0, vdd
+    worst, peak, narrowest = 0.0, vdd, {}
     for name in ("clk", "clkb"):
         time, voltage = waves["time"][late], waves[name][late]
         durations = edge_durations(time, voltage, 0.1 * vdd, 0.9 * vdd)
@@ -575,11 +617,18 @@ def spine_quality(waves, vdd, after):
         rises = measure.crossing_times(time, voltage, vdd / 2, "rise")
         for begin, end in zip(rises[:-1], rises[1:]):
             peak = min(peak, float(voltage[(time > begin) & (time < end)].max()))
-    return {"spine_edge_ps": worst * 1e12, "spine_lowest_peak_mv": peak * 1e3}
+        highs, lows = pulse_widths(time, voltage, vdd / 2)
+        if highs.size < 2 or lows.size < 2:
+            raise spice.SimulationError(f"{name} has no whole pulse at half supply")
+        narrowest[name] = min(highs.min(), lows.min())
+    return {"spine_edge_ps": worst * 1e12, "spine_lowest_peak_mv": peak * 1e3,
+            "spine_narrowest_pulse_ps": min(narrowest.values()) * 1e12,
+            "spine_narrowest_clk_ps": narrowest["clk"] * 1e12, "spine_narrowest_clkb_ps": narrowest["clkb"] * 1e12}
 
 
 WORSE = {"clock_edge_ps": max, "clock_low_mv": max, "clock_high_mv": min,
-         "spine_edge_ps": max, "spine_lowest_peak_mv": min}
+         "spine_edge_ps": max, "spine_lowest_peak_mv": min, "spine_narrowest_pulse_ps": min,
+         "spine_narrowest_clk_ps": min, "spine_narrowest_clkb_ps": min}
 
 
 def worse_quality(first, second):
@@ -735,23 +784,22 @@ def stimulus_text(schedule, stop, reference):
     return "\n".join(lines) + "\n"
 
 
-def sweep_includes(header, netlist, pins, reference, codes=(0, CODES - 1), warm=WARM_PERIODS):
-    schedule, _, stop = delay_schedule(codes[0], codes[1], warm)
+def sweep_includes(header, netlist, pins, reference, schedule, stop):
     return {"corner.inc": header, "wires.inc": spice.wire_text(), "cells.inc": netlist, "levels.inc": level_text(),
             "pin_charges.inc": pin_params(pins), "stimulus.inc": stimulus_text(schedule, stop, reference)}
 
 
-def write_sweep(folder, header, netlist, pins, reference, codes=(0, CODES - 1), warm=WARM_PERIODS):
-    """The sweep deck for a range of codes and its include files in a folder, for the bench or a
-    run by hand."""
-    deck = spice.write_deck(SWEEP_DECK.stem, folder, sweep_includes(header, netlist, pins, reference, codes, warm))
+def write_sweep(folder, header, netlist, pins, reference, codes=(0, CODES - 1), warm=WARM_PERIODS, plan=None):
+    """The sweep deck for a range of codes, or for a plan of (schedule, windows, stop), and its
+    include files in a folder, for the bench or a run by hand."""
+    schedule, windows, stop = plan or delay_schedule(codes[0], codes[1], warm)
+    deck = spice.write_deck(SWEEP_DECK.stem, folder, sweep_includes(header, netlist, pins, reference, schedule, stop))
     included = re.findall(r"^\s*\.include\s+(\S+)", deck, re.M | re.I)
     missing = [name for name in INCLUDES if name not in included]
     if missing:
         raise spice.SimulationError(f"{SWEEP_DECK.name} does not include {', '.join(missing)}")
     if spice.written_vectors(deck, "wave.txt") != [f"v({probe})" for probe in main_probes()]:
         raise spice.SimulationError(f"{SWEEP_DECK.name} writes other vectors than the bench reads")
-    _, windows, stop = delay_schedule(codes[0], codes[1], warm)
     return deck, windows, stop
 
 
@@ -1357,6 +1405,249 @@ def read_plan(folder, carry=False):
     return results[0] if carry else joined_parts(results)
 
 
+# settled starts
+
+def settled_schedule(code, warm=WARM_PERIODS):
+    """One code held from the start and read over the hold that the sweep gives it, at the same
+    place in the replay cycle as in the sweep."""
+    period = warm + (code_start(code) - warm) % REPLAY_CYCLE
+    windows = [(code, change_time(period), change_time(period + delay_periods(code)))]
+    stop = windows[0][2] + PERIOD + MAX_DELAY
+    return {"dly": [(0.0, code)], "duty": [(0.0, MIDDLE)], "chop": [(0.0, 0)]}, windows, stop
+
+
+def run_settled_code(folder, header, netlist, pins, reference, code):
+    deck, windows, stop = write_sweep(folder, header, netlist, pins, reference, plan=settled_schedule(code))
+    spice.run(deck, folder, "sweep", shared=True)
+    rows, _ = sweep_results(folder, windows, stop, float(reference[1]))
+    return rows[0]
+
+
+def run_settled(header, netlist, pins, reference, folder, codes):
+    """Settled-start rows of the codes, PETREL_JOBS transients at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        found = [pool.submit(run_settled_code, pathlib.Path(folder) / f"settled_{code}", header, netlist, pins,
+                             reference, code) for code in codes]
+        return [job.result() for job in found]
+
+
+def read_codes(path):
+    """Rows of a delay run's codes CSV, keyed by code."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing codes file {path}")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        # a file without the first pair's delay is from a sweep that read the first pair only
+        missing = {"code", "delay_ps", "spacing_error_ps", "first_delay_ps"} - set(reader.fieldnames or ())
+        if missing:
+            raise spice.SimulationError(f"{path} has no column {', '.join(sorted(missing))}")
+        rows = {}
+        try:
+            for row in reader:
+                rows[int(row["code"])] = {"delay_ps": float(row["delay_ps"]),
+                                          "spacing_error_ps": float(row["spacing_error_ps"])}
+        except (TypeError, ValueError) as error:
+            raise spice.SimulationError(f"garbled codes file {path}: {error}") from None
+    return rows
+
+
+def settled_comparison(sweep, settled):
+    """Sweep minus settled-start delay and spacing error for every settled code, and the largest
+    absolute differences."""
+    table = []
+    for row in settled:
+        code = row["code"]
+        if code not in sweep:
+            raise spice.SimulationError(f"the sweep has no code {code}")
+        table.append({"code": code, "sweep_delay_ps": sweep[code]["delay_ps"], "settled_delay_ps": row["delay_ps"],
+                      "delay_difference_ps": sweep[code]["delay_ps"] - row["delay_ps"],
+                      "sweep_spacing_error_ps": sweep[code]["spacing_error_ps"],
+                      "settled_spacing_error_ps": row["spacing_error_ps"],
+                      "spacing_difference_ps": sweep[code]["spacing_error_ps"] - row["spacing_error_ps"]})
+    if not table:
+        raise ValueError("no settled-start code to compare")
+    figures = {"settled_difference_ps": max(abs(row["delay_difference_ps"]) for row in table),
+               "settled_spacing_difference_ps": max(abs(row["spacing_difference_ps"]) for row in table)}
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise ValueError("a delay or spacing error in the comparison is not finite")
+    return table, figures
+
+
+TABLE_COLUMNS = (("code", "code", "d"), ("sweep_delay_ps", "sweep delay, ps", ".2f"),
+                 ("settled_delay_ps", "settled-start delay, ps", ".2f"),
+                 ("delay_difference_ps", "delay difference, ps", "+.2f"),
+                 ("sweep_spacing_error_ps", "sweep spacing error, ps", ".2f"),
+                 ("settled_spacing_error_ps", "settled-start spacing error, ps", ".2f"),
+                 ("spacing_difference_ps", "spacing difference, ps", "+.2f"))
+
+
+def corner_section(corner, table, figures, sweep_run, settled_run):
+    lines = [f"## {corner}", "",
+             f"The sweep is the {sweep_run}. The settled starts were {settled_run}, for codes "
+             f"{', '.join(str(row['code']) for row in table)}. The largest difference is "
+             f"{figures['settled_difference_ps']:.2f} ps in delay and {figures['settled_spacing_difference_ps']:.2f} ps "
+             "in spacing error.", "",
+             "| " + " | ".join(title for _, title, _ in TABLE_COLUMNS) + " |",
+             "|" + "---|" * len(TABLE_COLUMNS)]
+    for row in table:
+        lines.append("| " + " | ".join(f"{row[key]:{style}}" for key, _, style in TABLE_COLUMNS) + " |")
+    return "\n".join(lines) + "\n"
+
+
+SETTLED_TITLE = "# Strobe delay sweep against settled starts"
+SETTLED_SOURCE = "Generated by benches/delay.py --settled (make delay-settled), one corner's section at a time."
+SETTLED_TEXT = ("Each code below is a carry into bit 2 or higher. Its settled start holds the code from the start of "
+                "a transient with the sweep's warm-up, and both read the last whole edge pair of the code's hold. "
+                "The differences are the sweep's figure minus the settled start's.")
+
+
+def settled_table(old, corner, section):
+    """The table document with the corner's section put in place of its old one, corners in the
+    order tt_25c, ss_125c, ff_m40c and then by name."""
+    sections = {}
+    for block in re.split(r"^(?=## )", old, flags=re.M)[1:]:
+        name = block.split()[1]
+        sections[name] = block.rstrip("\n") + "\n"
+    sections[corner] = section
+    order = ["tt_25c", "ss_125c", "ff_m40c"]
+    names = sorted(sections, key=lambda name: (order.index(name) if name in order else len(order), name))
+    return "\n".join([SETTLED_SOURCE, "", SETTLED_TITLE, "", SETTLED_TEXT, ""] + [sections[name] for name in names])
+
+
+# lane buffer under single pulses
+
+PULSE_WIDTHS = tuple(range(30, 81, 5))
+PULSE_EDGE = 40e-12
+PULSE_START = 400e-12
+PULSE_STOP = 1e-9
+
+
+def pulse_points(width, edge, start, high_first):
+    """A single pulse of the given width at half supply with linear edges of the given 10 to 90%
+    time, from low (high_first) or from high. A pulse narrower than its edge stops short of the rail."""
+    ramp = edge / 0.8
+    top = min(1.0, (ramp + width) / (2 * ramp))
+    rise = ramp * top
+    low, high = ("0", f"{{vdd*{top:.4f}}}") if high_first else ("{vdd}", f"{{vdd*{1 - top:.4f}}}")
+    points = [("0", low), (f"{start:.5e}", low), (f"{start + rise:.5e}", high)]
+    if width > ramp * (1 + 1e-6):
+        points.append((f"{start + width:.5e}", high))
+    points.append((f"{start + width + ramp:.5e}", low))
+    return " ".join(f"{time} {level}" for time, level in points)
+
+
+def pulse_deck(header, netlist, pins, widths=PULSE_WIDTHS, edge=PULSE_EDGE):
+    """One lane_clkbuf for each width, its clk pulsed high and its clkb pulsed low, with the clock
+    pins, wires and duty detector of lane 0 on its outputs."""
+    lines = ["* lane clock buffer under single spine pulses", header, spice.wire_text(), netlist,
+             "Vdd vdd 0 {vdd}", "Vchop chop 0 0"]
+    probes = []
+    for width in widths:
+        tag = f"w{width}"
+        lines += [f"Vclk_{tag} clk_{tag} 0 pwl({pulse_points(width * 1e-12, edge, PULSE_START, True)})",
+                  f"Vclkb_{tag} clkb_{tag} 0 pwl({pulse_points(width * 1e-12, edge, PULSE_START, False)})",
+                  f"Xbuf_{tag} clk_{tag} clkb_{tag} sclk_{tag} sclkb_{tag} vdd 0 lane_clkbuf",
+                  f"Xpd_{tag} sclk_{tag} sclkb_{tag} chop up_{tag} dn_{tag} vdd 0 duty_pd"]
+        for net in (f"sclk_{tag}", f"sclkb_{tag}"):
+            lines += [f"Cpin_{net} {net} 0 {pins['slicer']:.4e}", f"Cw_{net} {net} 0 {{2*wire_c*cscale}}"]
+        for net in (f"up_{tag}", f"dn_{tag}"):
+            lines += [f"Rf_{net} {net} f_{net} {{5k*rscale}}", f"Cf_{net} f_{net} 0 {{40f*cscale}}",
+                      f"Cw_{net} {net} 0 {{wire_c*cscale}}"]
+        probes += [f"clk_{tag}", f"clkb_{tag}", f"sclk_{tag}", f"sclkb_{tag}"]
+    saved = " ".join(f"v({probe})" for probe in probes)
+    lines += [".option method=gear", ".control", f"save {saved}", f"tran 0.5p {PULSE_STOP:.4e}",
+              f"wrdata wave.txt {saved}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+def pulse_passes(waves, vdd, widths=PULSE_WIDTHS):
+    """For each width, the output pulse widths at half supply of sclk (high pulse) and sclkb (low
+    pulse), None where the output does not swing from 10 to 90% of the supply and back."""
+    found = {}
+    late = waves["time"] > PULSE_START - 50e-12
+    for width in widths:
+        row = {}
+        for name, high in ((f"sclk_w{width}", True), (f"sclkb_w{width}", False)):
+            time, voltage = waves["time"][late], waves[name][late]
+            rail, far = (0.1 * vdd, 0.9 * vdd) if high else (0.9 * vdd, 0.1 * vdd)
+            if not (voltage[0] < rail if high else voltage[0] > rail) or not (voltage[-1] < rail if high
+                                                                               else voltage[-1] > rail):
+                raise spice.SimulationError(f"{name} does not rest at its rail before and after the pulse")
+            swung = voltage.max() >= far if high else voltage.min() <= far
+            highs, lows = pulse_widths(time, voltage, vdd / 2)
+            widths_found = highs if high else lows
+            row["high" if high else "low"] = float(widths_found[0]) * 1e12 if swung and widths_found.size else None
+        found[width] = row
+    return found
+
+
+def narrowest_passing(found):
+    """Narrowest input width of each polarity from which every wider pulse still swings the output."""
+    result = {}
+    for polarity in ("high", "low"):
+        passing = None
+        for width in sorted(found, reverse=True):
+            if found[width][polarity] is None:
+                break
+            passing = width
+        if passing is None:
+            raise spice.SimulationError(f"no {polarity} pulse of {max(found)} ps or less swings the lane buffer")
+        result[f"clkbuf_narrowest_{polarity}_ps"] = passing
+    return result
+
+
+def run_pulses(corner, folder):
+    folder = pathlib.Path(folder)
+    header = spice.header_text(corner)
+    netlist = spice.netlist_text()
+    pins = measure_pins(corner, header, netlist, folder / "pins")
+    deck, probes = pulse_deck(header, netlist, pins)
+    spice.run(deck, folder / "pulses", "pulses")
+    waves = spice.read_wrdata(folder / "pulses" / "wave.txt", probes)
+    spice.check_end(waves, PULSE_STOP)
+    found = pulse_passes(waves, spice.CORNERS[corner]["vdd"])
+    for width, row in found.items():
+        text = {key: ("lost" if value is None else f"{value:.1f} ps") for key, value in row.items()}
+        print(f"input {width} ps: output high pulse {text['high']}, low pulse {text['low']}")
+    return narrowest_passing(found)
+
+
+def settled_main(args, folder):
+    """The settled-start runs of the chosen codes against a sweep's codes CSV, or against a sweep
+    run here, with the table section for the corner when asked."""
+    codes = SETTLED_CODES if args.codes is None else args.codes
+    header, netlist, reference, pins = prepare(args.corner, folder)
+    today = datetime.date.today().isoformat()
+    if args.sweep:
+        sweep, sweep_run = read_codes(args.sweep), args.sweep_run
+    else:
+        rows, _ = run_delay_parts(header, netlist, pins, reference, folder / "delay")
+        write_csv(rows, folder / "delay_codes.csv")
+        sweep = {row["code"]: row for row in rows}
+        sweep_run = f"delay bench sweep run beside them at {args.corner} on {today}"
+    settled = run_settled(header, netlist, pins, reference, folder, codes)
+    folder.mkdir(parents=True, exist_ok=True)
+    table, figures = settled_comparison(sweep, settled)
+    write_csv(table, folder / "settled_codes.csv")
+    for row in table:
+        print(f"code {row['code']}: delay {row['delay_difference_ps']:+.3f} ps, "
+              f"spacing {row['spacing_difference_ps']:+.3f} ps")
+    if args.table:
+        settled_run = f"run at {args.corner} on {today}"
+        old = args.table.read_text() if args.table.exists() else ""
+        section = corner_section(args.corner, table, figures, sweep_run, settled_run)
+        args.table.write_text(settled_table(old, args.corner, section))
+    return figures
+
+
+def code_list(text):
+    codes = [int(item) for item in text.split(",") if item.strip()]
+    if not codes or any(not 0 <= code < CODES for code in codes):
+        raise argparse.ArgumentTypeError(f"not a list of delay codes: {text!r}")
+    return codes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="strobe delay code sweep under the eight-lane load")
     parser.add_argument("--corner", default=spice.corner_name())
@@ -1366,14 +1657,32 @@ def main(argv=None):
     parser.add_argument("--write-only", action="store_true",
                         help="run the reference and pin runs, write the sweep decks and their includes, and stop")
     parser.add_argument("--read-only", action="store_true", help="take the figures from sweeps run by hand in --out")
+    parser.add_argument("--settled", action="store_true",
+                        help="start each carry code settled and compare it with the sweep")
+    parser.add_argument("--codes", type=code_list, help="with --settled, these codes only (comma separated)")
+    parser.add_argument("--sweep", type=pathlib.Path, help="with --settled, a delay run's delay_codes.csv")
+    parser.add_argument("--sweep-run", help="with --sweep, what that run was (bench, corner, date) for the table")
+    parser.add_argument("--table", type=pathlib.Path, help="with --settled, the table document to update")
+    parser.add_argument("--pulse", action="store_true",
+                        help="single pulses of 30 to 80 ps through lane_clkbuf under lane 0's load")
     args = parser.parse_args(argv)
     if (args.write_only or args.read_only) and not args.out:
         parser.error("--write-only and --read-only need --out")
+    if args.sweep and not args.sweep_run:
+        parser.error("--sweep needs --sweep-run")
+    if (args.codes or args.sweep or args.table) and not args.settled:
+        parser.error("--codes, --sweep and --table go with --settled")
     if args.corner not in spice.CORNERS:
         print(f"delay bench failed: unknown corner {args.corner}", file=sys.stderr)
         return 1
     folder = args.out or pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "delay" / args.corner)
     try:
+        if args.pulse:
+            print_figures(run_pulses(args.corner, folder))
+            return 0
+        if args.settled:
+            print_figures(settled_main(args, folder))
+            return 0
         if args.read_only:
             rows, quality = read_plan(folder, args.carry)
         else:
@@ -1390,7 +1699,7 @@ def main(argv=None):
                                          reference, CARRY_CODES, CARRY_WARM_PERIODS)
             else:
                 rows, quality = run_delay_parts(header, netlist, pins, reference, folder / "delay")
-        figures = carry_summary(rows) if args.carry else {**delay_summary(rows), **quality}
+        figures = carry_summary(rows) if args.carry else {**delay_summary(rows), **first_edge_excess(rows), **quality}
     except (spice.SimulationError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1

@@ -1065,6 +1065,9 @@ def test_hand_run_of_the_split_sweep_joins_its_parts(tmp_path, capsys):
     assert float(printed["max_step_ps"]) == pytest.approx(3.0, abs=0.01)
     assert float(printed["spacing_change_ps"]) == pytest.approx(0.0, abs=0.01)
     assert float(printed["clock_edge_ps"]) == pytest.approx(9.6, abs=0.1)
+    assert float(printed["first_edge_excess_ps"]) == pytest.approx(0.0, abs=0.01)
+    # the step back at code 40 shortens one low pulse of the spine by 1.5 ps
+    assert float(printed["spine_narrowest_pulse_ps"]) == pytest.approx(T / 2 / PS - 1.5, abs=0.2)
     assert "cpu_seconds" in printed
     (delay.part_folder(tmp_path, delay.SWEEP_PARTS[-1]) / "wave.txt").write_text("garbled\n")
     assert delay.main(["--read-only", "--out", str(tmp_path), "--corner", "tt_25c"]) == 1
@@ -1085,3 +1088,314 @@ def test_the_carry_walk_is_simulated_again_when_the_delay_line_changes(tmp_path)
         keys[name] = spice.deck_key(deck, folder)
     assert keys["faulty"] != keys["clean"]
     assert keys["other"] == keys["clean"]
+
+
+# settled reading
+
+def settling_edges(windows, settled_ps, excess_ps, spacing_ps=1.0, decay=T):
+    """Paired edges of a path whose delay after each code change starts at the settled delay plus
+    the excess and decays towards it, with the spacing error doing the same."""
+    strobe = delay.START + 60 * PS + np.arange(int(windows[-1][2] / T) + 8) * T
+    late = np.zeros(strobe.size)
+    spacing = np.zeros(strobe.size)
+    for code, begin, _ in windows:
+        after = strobe >= begin
+        since = strobe[after] - begin
+        late[after] = (settled_ps[code] + excess_ps[code] * np.exp(-since / decay)) * PS
+        spacing[after] = (spacing_ps + excess_ps[code] / 2 * np.exp(-since / decay)) * PS
+    return {"strobe": strobe, "strobe_fall": strobe + T / 2, "line": strobe + 0.6 * late,
+            "lineb": strobe + T / 2 + 0.6 * late, "sclk0": strobe + late, "sclkb0": strobe + late + T / 2 + spacing}
+
+
+def test_delay_rows_read_the_last_pair_of_the_hold_and_keep_the_first():
+    _, windows, _ = delay.delay_schedule(0, 5)
+    settled = {code: 250.0 + 3.0 * code for code in range(6)}
+    excess = {code: 4.0 for code in range(6)}
+    edges = settling_edges(windows, settled, excess)
+    rows = delay.delay_rows(edges, windows)
+    for row in rows:
+        code, begin, end = windows[row["code"]]
+        last = delay.last_window_edge(edges, end, 0, delay.LINE_CLEAR)
+        first = delay.window_edge(edges, begin, end, "strobe", delay.DELAY_SETTLE, delay.LINE_CLEAR)
+        assert last > first
+        assert edges["lineb"][last] + delay.LINE_CLEAR <= end < edges["lineb"][last + 1] + delay.LINE_CLEAR
+        for key, index in (("delay_ps", last), ("first_delay_ps", first)):
+            since = edges["strobe"][index] - begin
+            assert row[key] == pytest.approx(settled[code] + 4.0 * np.exp(-since / T), abs=1e-6)
+        assert row["first_delay_ps"] - row["delay_ps"] > 0.8
+        assert row["spacing_error_ps"] < row["first_spacing_error_ps"] - 0.4
+    assert delay.delay_summary(rows)["max_step_ps"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_last_window_edge_stops_before_the_next_change():
+    edges = {"lineb": np.array([1.0, 2.0, 3.0, 4.0]) * 1e-10}
+    assert delay.last_window_edge(edges, 3.5e-10, 0, 0.0) == 2
+    assert delay.last_window_edge(edges, 3.5e-10, 0, 0.6e-10) == 1
+    assert delay.last_window_edge(edges, 4.0e-10, 0, 0.0) == 3
+    with pytest.raises(spice.SimulationError, match="no whole edge pair"):
+        delay.last_window_edge(edges, 3.5e-10, 3, 0.0)
+
+
+def test_settled_delay_shows_a_doubled_delay_and_swapped_clocks():
+    _, windows, _ = delay.delay_schedule(0, 2)
+    settled = {0: 250.0, 1: 253.0, 2: 256.0}
+    edges = settling_edges(windows, settled, {code: 0.0 for code in settled}, spacing_ps=2.0)
+    assert [row["delay_ps"] for row in delay.delay_rows(edges, windows)] == pytest.approx([250.0, 253.0, 256.0])
+    doubled = dict(edges, sclk0=edges["strobe"] + 2 * (edges["sclk0"] - edges["strobe"]))
+    assert [row["delay_ps"] for row in delay.delay_rows(doubled, windows)] == pytest.approx([500.0, 506.0, 512.0])
+    swapped = dict(edges, sclk0=edges["sclkb0"] - T, sclkb0=edges["sclk0"])
+    assert [row["spacing_error_ps"] for row in delay.delay_rows(swapped, windows)] == pytest.approx([-2.0] * 3)
+
+
+@pytest.mark.parametrize("worst", [2, 4])
+def test_first_edge_excess_is_the_largest_first_minus_settled_and_its_code(worst):
+    _, windows, _ = delay.delay_schedule(0, 5)
+    settled = {code: 250.0 + 3.0 * code for code in range(6)}
+    excess = {code: 1.0 for code in range(6)}
+    excess[worst] = 3.0
+    excess[6 - worst] = -5.0
+    rows = delay.delay_rows(settling_edges(windows, settled, excess), windows)
+    figures = delay.first_edge_excess(rows)
+    assert figures["first_edge_excess_code"] == worst
+    ratio = (rows[0]["first_delay_ps"] - rows[0]["delay_ps"]) / 1.0
+    assert ratio > 0.2
+    assert figures["first_edge_excess_ps"] == pytest.approx(3.0 * ratio, abs=1e-6)
+    assert figures["codes_read_on_first_pair"] == 0
+    rows = [{"code": 0, "delay_ps": 250.0, "first_delay_ps": 248.0, "later_pairs": 0},
+            {"code": 1, "delay_ps": 253.0, "first_delay_ps": 252.5, "later_pairs": 1}]
+    assert delay.first_edge_excess(rows) == {"first_edge_excess_ps": -0.5, "first_edge_excess_code": 1,
+                                             "codes_read_on_first_pair": 1}
+    with pytest.raises(ValueError):
+        delay.first_edge_excess([])
+    with pytest.raises(ValueError):
+        delay.first_edge_excess([{"code": 0, "delay_ps": 250.0, "first_delay_ps": float("nan"), "later_pairs": 1}])
+
+
+# pulse widths
+
+def pulse_train(widths, vdd=0.7, edge=20 * PS, step=0.5 * PS):
+    """Alternate high and low pulses of the given widths at half supply, starting low."""
+    level, points, levels, now = 0.0, [0.0], [0.0], 100 * PS
+    for width in widths:
+        target = vdd - level
+        points += [now - edge / 2, now + edge / 2]
+        levels += [level, target]
+        level, now = target, now + width
+    points += [now - edge / 2, now + edge / 2, now + 200 * PS]
+    levels += [level, vdd - level, vdd - level]
+    time = np.arange(0.0, points[-1], step)
+    return time, np.interp(time, points, levels)
+
+
+@pytest.mark.parametrize("high_ps, low_ps", [(50.0, 70.0), (70.0, 50.0)])
+def test_pulse_widths_of_known_high_and_low_pulses(high_ps, low_ps):
+    widths = [T / 2 / PS, T / 2 / PS, high_ps, low_ps, T / 2 / PS, T / 2 / PS]
+    time, wave = pulse_train([w * PS for w in widths])
+    highs, lows = delay.pulse_widths(time, wave, 0.35)
+    assert highs.min() == pytest.approx(min(high_ps, T / 2 / PS) * PS, abs=0.1 * PS)
+    assert lows.min() == pytest.approx(min(low_ps, T / 2 / PS) * PS, abs=0.1 * PS)
+    assert highs.size == 3 and lows.size == 3
+
+
+def test_pulse_widths_refuse_a_garbled_waveform():
+    time, wave = pulse_train([80 * PS] * 4)
+    wave[40] = np.nan
+    with pytest.raises(ValueError):
+        delay.pulse_widths(time, wave, 0.35)
+    with pytest.raises(ValueError):
+        delay.pulse_widths(time[:1], wave[:1], 0.35)
+
+
+@pytest.mark.parametrize("short_name", ["clk", "clkb"])
+def test_spine_quality_finds_the_narrowest_pulse_on_either_phase(short_name):
+    half = T / 2
+    regular = [half] * 12
+    time, wave = pulse_train(regular)
+    _, short = pulse_train(regular[:5] + [half - 25 * PS, half + 25 * PS] + regular[7:])
+    waves = {"time": time, "clk": wave, "clkb": wave}
+    waves[short_name] = short
+    other = "clkb" if short_name == "clk" else "clk"
+    quality = delay.spine_quality(waves, 0.7, 0.0)
+    assert quality["spine_narrowest_pulse_ps"] == pytest.approx(half / PS - 25, abs=0.2)
+    assert quality[f"spine_narrowest_{short_name}_ps"] == pytest.approx(half / PS - 25, abs=0.2)
+    assert quality[f"spine_narrowest_{other}_ps"] == pytest.approx(half / PS, abs=0.2)
+
+
+def test_spine_quality_fails_without_whole_pulses():
+    time, wave = pulse_train([T / 2] * 6)
+    with pytest.raises(spice.SimulationError, match="clkb"):
+        delay.spine_quality({"time": time, "clk": wave, "clkb": np.full_like(wave, 0.7)}, 0.7, 0.0)
+
+
+def test_worse_quality_takes_the_narrower_spine_pulse_in_either_order():
+    lane = {"clock_edge_ps": 20.0, "clock_low_mv": 5.0, "clock_high_mv": 690.0}
+    first = dict(lane, spine_narrowest_pulse_ps=60.0, spine_narrowest_clk_ps=60.0, spine_narrowest_clkb_ps=75.0)
+    second = dict(lane, spine_narrowest_pulse_ps=70.0, spine_narrowest_clk_ps=80.0, spine_narrowest_clkb_ps=70.0)
+    for a, b in ((first, second), (second, first)):
+        found = delay.worse_quality(a, b)
+        assert (found["spine_narrowest_pulse_ps"], found["spine_narrowest_clk_ps"],
+                found["spine_narrowest_clkb_ps"]) == (60.0, 60.0, 70.0)
+
+
+# lane buffer pulses
+
+def pwl_wave(text, vdd=0.7, step=0.25 * PS):
+    values = text.replace("{vdd}", str(vdd)).split()
+    points = [float(values[k]) for k in range(0, len(values), 2)]
+    levels = [float(eval(values[k].strip("{}"), {"vdd": vdd})) for k in range(1, len(values), 2)]
+    time = np.arange(0.0, delay.PULSE_STOP, step)
+    return time, np.interp(time, points, levels)
+
+
+@pytest.mark.parametrize("width_ps", [30, 50, 80])
+def test_pulse_points_give_the_width_at_half_supply_and_the_edge(width_ps):
+    for high_first in (True, False):
+        time, wave = pwl_wave(delay.pulse_points(width_ps * PS, 40 * PS, delay.PULSE_START, high_first))
+        highs, lows = delay.pulse_widths(time, wave, 0.35)
+        found = highs if high_first else lows
+        assert found.size == 1 and found[0] == pytest.approx(width_ps * PS, abs=0.3 * PS)
+        if width_ps >= 50:
+            assert delay.edge_durations(time, wave, 0.07, 0.63) == pytest.approx(40 * PS, abs=0.5 * PS)
+        else:
+            assert (wave.max() if high_first else 0.7 - wave.min()) < 0.7 * 0.85
+
+
+def buffer_waves(lost_high=(), lost_low=(), vdd=0.7):
+    """Lane buffer outputs that copy each input pulse, except the widths given as lost, which
+    only reach 60% of the swing."""
+    time = np.arange(0.0, delay.PULSE_STOP, 0.5 * PS)
+    waves = {"time": time}
+    for width in delay.PULSE_WIDTHS:
+        _, high = pwl_wave(delay.pulse_points(width * PS, 20 * PS, delay.PULSE_START + 20 * PS, True), vdd, 0.5 * PS)
+        _, low = pwl_wave(delay.pulse_points(width * PS, 20 * PS, delay.PULSE_START + 20 * PS, False), vdd, 0.5 * PS)
+        waves[f"sclk_w{width}"] = high * (0.6 if width in lost_high else 1.0)
+        waves[f"sclkb_w{width}"] = vdd - (vdd - low) * (0.6 if width in lost_low else 1.0)
+    return waves
+
+
+def test_narrowest_passing_width_of_each_polarity_in_either_order():
+    for lost_high, lost_low, high, low in (((30, 35), (30,), 40, 35), ((30,), (30, 35, 40), 35, 45)):
+        found = delay.pulse_passes(buffer_waves(lost_high, lost_low), 0.7)
+        assert found[60]["high"] == pytest.approx(60.0, abs=0.3) and found[60]["low"] == pytest.approx(60.0, abs=0.3)
+        assert found[lost_high[-1]]["high"] is None
+        assert delay.narrowest_passing(found) == {"clkbuf_narrowest_high_ps": high, "clkbuf_narrowest_low_ps": low}
+
+
+def test_narrowest_passing_starts_above_a_lost_width_and_fails_when_all_are_lost():
+    found = delay.pulse_passes(buffer_waves((30, 50)), 0.7)
+    assert delay.narrowest_passing(found)["clkbuf_narrowest_high_ps"] == 55
+    with pytest.raises(spice.SimulationError, match="high"):
+        delay.narrowest_passing(delay.pulse_passes(buffer_waves(delay.PULSE_WIDTHS), 0.7))
+
+
+def test_pulse_passes_refuse_an_output_off_its_rail():
+    waves = buffer_waves()
+    waves["sclkb_w45"] = np.full_like(waves["time"], 0.3)
+    with pytest.raises(spice.SimulationError, match="sclkb_w45"):
+        delay.pulse_passes(waves, 0.7)
+
+
+def test_pulse_deck_loads_each_buffer_as_lane_0():
+    pins = {name: 1e-16 for name in delay.PIN_NAMES}
+    deck, probes = delay.pulse_deck("* corner\n", "* cells\n", pins, (30, 40))
+    assert re.search(r"^Xbuf_w30 clk_w30 clkb_w30 sclk_w30 sclkb_w30 vdd 0 lane_clkbuf$", deck, re.M)
+    assert re.search(r"^Xpd_w40 sclk_w40 sclkb_w40 chop up_w40 dn_w40 vdd 0 duty_pd$", deck, re.M)
+    assert "Cpin_sclkb_w40 sclkb_w40 0 1.0000e-16" in deck and "Cw_sclk_w30 sclk_w30 0 {2*wire_c*cscale}" in deck
+    assert spice.written_vectors(deck, "wave.txt") == [f"v({probe})" for probe in probes]
+    assert len(probes) == 8
+
+
+# settled starts
+
+@pytest.mark.parametrize("code", [4, 32, 60])
+def test_settled_schedule_holds_the_code_and_reads_it_where_the_sweep_does(code):
+    schedule, windows, stop = delay.settled_schedule(code)
+    assert schedule == {"dly": [(0.0, code)], "duty": [(0.0, delay.MIDDLE)], "chop": [(0.0, 0)]}
+    (found, begin, end), = windows
+    period = (begin - delay.change_time(0)) / T
+    assert found == code and period == pytest.approx(round(period))
+    assert round(period) >= delay.WARM_PERIODS
+    assert (round(period) - delay.code_start(code)) % delay.REPLAY_CYCLE == 0
+    assert (end - begin) / T == pytest.approx(delay.delay_periods(code))
+    assert stop == pytest.approx(end + T + delay.MAX_DELAY)
+
+
+def test_settled_codes_are_the_carries_into_bit_2_and_above():
+    assert delay.SETTLED_CODES == tuple(code for code in range(1, 64) if code % 4 == 0)
+
+
+def codes_file(path, rows):
+    delay.write_csv([{"code": code, "delay_ps": value, "spacing_error_ps": spacing, "strobe_high_ps": 83.0,
+                      "first_delay_ps": value + 1.0, "first_spacing_error_ps": spacing}
+                     for code, value, spacing in rows], path)
+    return path
+
+
+def test_read_codes_of_a_written_file_and_a_missing_garbled_or_short_one(tmp_path):
+    path = codes_file(tmp_path / "delay_codes.csv", [(4, 262.5, 0.25), (8, 275.0, -0.5)])
+    assert delay.read_codes(path) == {4: {"delay_ps": 262.5, "spacing_error_ps": 0.25},
+                                      8: {"delay_ps": 275.0, "spacing_error_ps": -0.5}}
+    with pytest.raises(spice.SimulationError, match="missing"):
+        delay.read_codes(tmp_path / "none.csv")
+    (tmp_path / "garbled.csv").write_text("code,delay_ps,spacing_error_ps,first_delay_ps\n4,abc,0.1,1.0\n")
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        delay.read_codes(tmp_path / "garbled.csv")
+    (tmp_path / "short.csv").write_text("code,delay_ps\n4,250.0\n")
+    with pytest.raises(spice.SimulationError, match="spacing_error_ps"):
+        delay.read_codes(tmp_path / "short.csv")
+    (tmp_path / "first.csv").write_text("code,delay_ps,spacing_error_ps,strobe_high_ps\n4,250.0,0.1,83.0\n")
+    with pytest.raises(spice.SimulationError, match="first_delay_ps"):
+        delay.read_codes(tmp_path / "first.csv")
+
+
+def test_settled_comparison_is_sweep_minus_settled_and_takes_the_largest_of_either_sign():
+    sweep = {4: {"delay_ps": 262.0, "spacing_error_ps": 0.5}, 8: {"delay_ps": 275.0, "spacing_error_ps": -0.25},
+             12: {"delay_ps": 280.0, "spacing_error_ps": 0.0}}
+    settled = [{"code": 4, "delay_ps": 261.0, "spacing_error_ps": 0.75},
+               {"code": 8, "delay_ps": 276.5, "spacing_error_ps": -0.5}]
+    table, figures = delay.settled_comparison(sweep, settled)
+    assert [row["delay_difference_ps"] for row in table] == pytest.approx([1.0, -1.5])
+    assert [row["spacing_difference_ps"] for row in table] == pytest.approx([-0.25, 0.25])
+    assert figures == {"settled_difference_ps": pytest.approx(1.5), "settled_spacing_difference_ps": pytest.approx(0.25)}
+    settled[1]["delay_ps"] = 274.5
+    assert delay.settled_comparison(sweep, settled)[1]["settled_difference_ps"] == pytest.approx(1.0)
+    with pytest.raises(spice.SimulationError, match="no code 16"):
+        delay.settled_comparison(sweep, settled + [{"code": 16, "delay_ps": 1.0, "spacing_error_ps": 0.0}])
+    with pytest.raises(ValueError):
+        delay.settled_comparison(sweep, [])
+
+
+def test_settled_table_replaces_its_corner_and_keeps_the_others():
+    table, figures = delay.settled_comparison({4: {"delay_ps": 262.0, "spacing_error_ps": 0.5}},
+                                              [{"code": 4, "delay_ps": 261.0, "spacing_error_ps": 0.75}])
+    first = delay.corner_section("ss_125c", table, figures, "sweep A", "starts A")
+    text = delay.settled_table("", "ss_125c", first)
+    assert text.splitlines()[0] == delay.SETTLED_SOURCE
+    assert "| 4 | 262.00 | 261.00 | +1.00 | 0.50 | 0.75 | -0.25 |" in text
+    second = delay.corner_section("tt_25c", table, figures, "sweep B", "starts B")
+    text = delay.settled_table(text, "tt_25c", second)
+    assert text.index("## tt_25c") < text.index("## ss_125c") and "sweep A" in text
+    again = delay.settled_table(text, "ss_125c", first.replace("sweep A", "sweep C"))
+    assert "sweep A" not in again and "sweep C" in again and "sweep B" in again
+    assert again.count("## ss_125c") == 1
+
+
+def test_settled_mode_compares_with_a_given_sweep_and_writes_the_table(tmp_path, monkeypatch, capsys):
+    path = codes_file(tmp_path / "delay_codes.csv", [(4, 262.5, 0.25), (8, 275.0, -0.5)])
+    monkeypatch.setattr(delay, "prepare", lambda corner, folder: ("", "", (0.12, 0.7), {}))
+    monkeypatch.setattr(delay, "run_settled", lambda header, netlist, pins, reference, folder, codes: [
+        {"code": code, "delay_ps": 260.0 + 3 * code, "spacing_error_ps": 0.0} for code in codes])
+    table = tmp_path / "delay_settled.md"
+    assert delay.main(["--settled", "--codes", "4,8", "--sweep", str(path), "--sweep-run", "delay bench, tt_25c",
+                       "--table", str(table), "--out", str(tmp_path / "run"), "--corner", "tt_25c"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settled_difference_ps"]) == pytest.approx(9.5)
+    assert float(printed["settled_spacing_difference_ps"]) == pytest.approx(0.5)
+    assert "## tt_25c" in table.read_text() and "delay bench, tt_25c" in table.read_text()
+    assert delay.main(["--settled", "--codes", "4,12", "--sweep", str(path), "--sweep-run", "x",
+                       "--out", str(tmp_path / "run"), "--corner", "tt_25c"]) == 1
+    assert "no code 12" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        delay.main(["--settled", "--sweep", str(path), "--corner", "tt_25c"])
+    with pytest.raises(SystemExit):
+        delay.main(["--codes", "4", "--corner", "tt_25c"])

@@ -68,7 +68,7 @@ The strobe path has two command benches, run at every corner. The delay bench (b
 
 Both benches drive the path from the transmitter's strobe driver: a 10101010 pattern (a 6 GHz square wave at the supply levels with 15 ps edges, 10 to 90%) through 200 ohm into tx_predriver and tx_driver, and `channel1` of spice/channel.spice as the wire. The design load hangs on the trim's outputs: 16 fF of spine on each phase, the eight lanes' clock buffers, each with one slicer clock pin on each phase, the phase detector on lane 0, and rx_div4 with the demux clock pins of eight lanes and 16 fF of spine on each of its phases. The slicer and demux4 clock pins are capacitors of their switching charge per volt, measured at the same corner by a short run of one slicer and one demux4 at the start of each bench. An operating point of the reference divider gives the receiver's reference its starting level, because the path's own operating point does not converge.
 
-The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. A delay code is measured on the first strobe edge at least 100 ps after its change, and the bench fails unless that edge's falling half has left the line before the next change. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. Either bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
+The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. A delay code is measured on the last edge pair of its hold whose falling half has left the line 10 ps before the next change. The trainer waits 16 ns after a code change before it counts errors, so the delay that it and the data see is the settled one, and the last pair is the nearest the sweep comes to it. The bench also reads the first edge pair at least 100 ps after the change, and fails unless that pair's falling half has left the line before the next change. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. Either bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
 
 ### Delay bench
 
@@ -105,9 +105,24 @@ python3 benches/delay.py --read-only --corner ss_125c --out build/decks/delay_ss
 | clock_edge_ps | slowest 10 to 90% edge at any lane's slicer clock pins |
 | clock_low_mv, clock_high_mv | highest low level and lowest high level there |
 | spine_edge_ps, spine_lowest_peak_mv | slowest 10 to 90% edge of clk and clkb on the spine, and their lowest peak |
+| spine_narrowest_pulse_ps | narrowest high or low pulse of clk or clkb on the spine, at half supply, from the first measured code on |
+| spine_narrowest_clk_ps, spine_narrowest_clkb_ps | the same for each phase |
+| first_edge_excess_ps | largest delay of the first edge pair less that of the last, over the 64 codes (signed) |
+| first_edge_excess_code | the code where it occurs |
+| codes_read_on_first_pair | codes whose hold has no whole pair after the first, so that both readings are one |
 | cpu_seconds | CPU time of the bench's simulations |
 
-The bench writes delay_codes.csv to its folder.
+The row spine_pulse requires the narrowest spine pulse to be at least 50 ps at every corner. The bench writes delay_codes.csv to its folder, with both readings of each code and the count of pairs between them (later_pairs).
+
+### Lane buffer under single pulses
+
+The bound of spine_pulse comes from one short transient at ss_125c (`make clkbuf-pulse`, or `python3 benches/delay.py --pulse --corner ss_125c`). It holds one lane_clkbuf for each width from 30 to 80 ps in 5 ps steps. Each buffer's clk input gets one high pulse and its clkb input one low pulse of that width at half supply, from ideal sources with 40 ps edges (10 to 90%), the spine's slowest edge at ss_125c. A pulse narrower than 50 ps stops short of the rail, as a shrunk spine pulse does. Each buffer carries lane 0's load: a slicer clock pin and twice the local wire on each output, and the phase detector with its filters' first poles. A width passes when the output swings from 10 to 90% of the supply and back, and the run prints the narrowest width from which every wider one passes, for each polarity.
+
+### Settled starts
+
+`benches/delay.py --settled` checks the sweep's reading against codes held from the start. It runs one transient of the sweep deck for each carry into bit 2 or higher (codes 4, 8 and so on to 60), with the code held from the start and read on the last pair of the hold that the sweep gives it. The hold begins after at least the sweep's 40 periods of warm-up, at the same place in the 12-period replay cycle as in the sweep. The runs go PETREL_JOBS at a time. The mode compares them with the codes of a delay run (`--sweep` with its delay_codes.csv and `--sweep-run` naming the run), or runs the sweep itself first, and prints each code's sweep less settled-start delay and spacing error and the largest magnitude of each (settled_difference_ps and settled_spacing_difference_ps). It refuses a codes file without the first pair's column, which a sweep that read only the first pair wrote.
+
+`make delay-settled CORNER=ss_125c` runs every carry code at the corner and puts that corner's section into the generated table Delay sweep against settled starts, leaving the other corners' sections as they were. SETTLED_CODES narrows the codes, and SWEEP and SWEEP_RUN compare with an earlier delay run instead of running the sweep again. The comparison is recorded outside CI, because the 15 settled starts at one corner cost about as much as the sweep.
 
 ### Carry walk
 
