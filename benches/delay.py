@@ -534,8 +534,8 @@ def pair_timing(edges, index):
 
 def delay_rows(edges, windows):
     """Delay from the strobe crossing to sclk at the slicer pins, and the spacing error there, for
-    every delay code, on the last whole edge pair of the code's hold, where the line has settled as
-    far as it does before the trainer counts. The first pair after DELAY_SETTLE is kept beside it."""
+    every delay code, on the last whole edge pair of the code's hold, the nearest the sweep comes to
+    the settled delay that the trainer counts on. The first pair after DELAY_SETTLE is kept beside it."""
     rows = []
     for code, begin, end in windows:
         first = window_edge(edges, begin, end, "strobe", DELAY_SETTLE, LINE_CLEAR)

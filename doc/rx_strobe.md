@@ -72,7 +72,7 @@ The codes come from PWL sources through 1 kohm. Each transient first runs 40 str
 
 ### Delay bench
 
-The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the measured edge pair leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31.
+The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the first edge pair after 100 ps leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31. The hold therefore has room for at most one whole pair after the first, and codes near the end of each hold length have none.
 
 The sweep runs as two transients side by side, codes 0 to 31 and codes 32 to 63 (SWEEP_PARTS in benches/delay.py). Each part replays the whole sweep of codes 0 to 63 from at least 40 strobe periods before its first code, and from a whole number of 12-period cycles, so the part of codes 32 to 63 starts at code 20 and walks codes 20 to 31 over 48 periods while the received strobe settles. The cycle is four periods of rx_div4, whose state moves the delay by a few hundredths of a picosecond, and three strobe periods (500 ps, a whole number of 2 ps steps), without which single codes moved by up to 0.23 ps at ss_125c (section Results). The first part is therefore the start of the whole sweep. The split is placed at the carry into bit 5 because of the line's memory (design failure note: delay line units remember their last state). At code 32 the units of bits 0 to 4 have just been switched off, in the part as in the whole sweep, and the units of bit 5 have never been on in either, so the second part meets the line in the state that the whole sweep leaves. A split at a code where a unit is off after being on long before the part's replay would not be exact.
 
@@ -122,7 +122,7 @@ The bound of spine_pulse comes from one short transient at ss_125c (`make clkbuf
 
 `benches/delay.py --settled` checks the sweep's reading against codes held from the start. It runs one transient of the sweep deck for each carry into bit 2 or higher (codes 4, 8 and so on to 60), with the code held from the start and read on the last pair of the hold that the sweep gives it. The hold begins after at least the sweep's 40 periods of warm-up, at the same place in the 12-period replay cycle as in the sweep. The runs go PETREL_JOBS at a time. The mode compares them with the codes of a delay run (`--sweep` with its delay_codes.csv and `--sweep-run` naming the run), or runs the sweep itself first, and prints each code's sweep less settled-start delay and spacing error and the largest magnitude of each (settled_difference_ps and settled_spacing_difference_ps). It refuses a codes file without the first pair's column, which a sweep that read only the first pair wrote.
 
-`make delay-settled CORNER=ss_125c` runs every carry code at the corner and puts that corner's section into the generated table Delay sweep against settled starts, leaving the other corners' sections as they were. SETTLED_CODES narrows the codes, and SWEEP and SWEEP_RUN compare with an earlier delay run instead of running the sweep again. The comparison is recorded outside CI, because the 15 settled starts at one corner cost about as much as the sweep.
+`make delay-settled CORNER=ss_125c` runs every carry code at the corner and puts that corner's section into the generated table Strobe delay sweep against settled starts, leaving the other corners' sections as they were. SETTLED_CODES narrows the codes, and SWEEP and SWEEP_RUN compare with an earlier delay run instead of running the sweep again. The comparison is recorded outside CI, because the 15 settled starts at one corner cost about 1.8 times the sweep's CPU time.
 
 ### Carry walk
 
@@ -236,6 +236,35 @@ The carry walk was run by hand at the three corners on 2026-12-21, on the schema
 The walk's smallest step on the clean tree is its step from 48 to 49, within 0.06 ps of the sweep's. With the test bug the step from 47 to 48 falls below zero at every corner, by less than in the whole sweep (-1.99, -2.10 and -2.39 ps) because the walk's code 47 is faster, as described above. The fault is aimed at this row: a [[fault]] reruns its row's bench at every corner, and the walk costs about an eighth of the sweep. The walk's deck reaches strobe_dly, so the patched netlist gives it a new key in the shared run store and it is simulated again, while the pin and reference runs, which do not reach the line, are shared.
 
 The bench run by `signoff sim signoff/petrel.toml delay_carry --corner tt_25c` gave the same smallest step, 2.484 ps, and printed cpu_seconds = 110 for the walk and its pin and reference runs.
+
+With the settled reading (below) the walk at tt_25c gave a smallest step of 2.55 ps at code 48 and a largest of 5.09 ps, and with the test bug -1.13 ps at code 47 (runs carry_tt and carry_fault_tt, 2026-12-21, by hand), so the fault is still caught.
+
+#### Settled reading
+
+The bench has read each code on the last whole edge pair of its hold since 2026-12-21. Before, it read the first pair at least 100 ps after the change, which the design review found up to 3 ps slower than the settled delay at ss_125c. The table compares both readings of one run of the delay bench (`signoff sim signoff/petrel.toml delay --corner tt_25c`, run sim_tt of 2026-12-21, on the line of that date), whose first-pair figures agree with the tt_25c parts column above to 0.001 ps.
+
+| figure | first pair | last pair |
+|---|---|---|
+| code 0 delay, ps | 266.27 | 266.30 |
+| delay range, ps | 187.05 | 187.07 |
+| largest delay step, ps (31 to 32) | 7.42 | 7.19 |
+| smallest delay step, ps | 2.14 | 2.26 |
+| spacing change over the delay codes, ps | 3.20 | 3.19 |
+
+The first pair's delay exceeds the last pair's by at most 0.23 ps, at code 32 (first_edge_excess_ps). Codes 27 to 31 have no whole pair after the first, so both readings are one there, and every other code has exactly one. The narrowest spine pulse was 69.95 ps on clk and 70.05 ps on clkb. The bench printed cpu_seconds = 1085 and took 10.2 minutes of wall time with its two parts side by side, against 1102 and 9.6 minutes for the first-pair bench on the same day. It runs no further transient, and the two readings and the pulse widths come from the same wave files.
+
+One period later is far from settled on this line. The settled-start runs (table Strobe delay sweep against settled starts) held codes 4, 32 and 48 from the start at tt_25c. They were faster than the sweep's last pair by 0.31, 3.75 and 1.77 ps, with spacing errors within 0.21 ps, so the settled step from 31 to 32 at tt_25c is about 3.4 ps plus the difference at code 31, which was not run. These three runs took 386 CPU seconds with their pin and reference runs, two at a time, so the 15 carry codes at one corner cost about 1.8 times the sweep. The other 12 codes and the corners ss_125c and ff_m40c were not run.
+
+#### Lane buffer under single pulses
+
+The pulse run at ss_125c (`python3 benches/delay.py --pulse --corner ss_125c`, 2026-12-21) gave these output pulse widths at half supply.
+
+| input width, ps | 30 | 35 | 40 | 45 | 50 | 60 | 80 |
+|---|---|---|---|---|---|---|---|
+| sclk (high pulse), ps | lost | 31.7 | 38.8 | 44.4 | 49.5 | 59.6 | 79.6 |
+| sclkb (low pulse), ps | 24.9 | 33.7 | 39.9 | 45.3 | 50.3 | 60.4 | 80.4 |
+
+Every high pulse from 35 ps and every low pulse from 30 ps swung the output from 10 to 90% of the supply and back. The row spine_pulse adds 15 ps to the 35 ps, which covers the 5 ps grid, the lower peak of a spine pulse shrunk by a slow driver (the sources have the full edge rate up to the peak) and the buffers' mismatch. The run took 71 CPU seconds with its pin run.
 
 ### Duty bench
 
