@@ -72,7 +72,7 @@ The codes come from PWL sources through 1 kohm. Each transient first runs 40 str
 
 ### Delay bench
 
-The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the first edge pair after 100 ps leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31. The hold therefore has room for at most one whole pair after the first, and codes near the end of each hold length have none.
+The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the first edge pair after 100 ps leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31. At ss_125c the hold therefore has room for at most one whole pair after the first, and codes near the end of each hold length have none.
 
 The sweep runs as two transients side by side, codes 0 to 31 and codes 32 to 63 (SWEEP_PARTS in benches/delay.py). Each part replays the whole sweep of codes 0 to 63 from at least 40 strobe periods before its first code, and from a whole number of 12-period cycles, so the part of codes 32 to 63 starts at code 20 and walks codes 20 to 31 over 48 periods while the received strobe settles. The cycle is four periods of rx_div4, whose state moves the delay by a few hundredths of a picosecond, and three strobe periods (500 ps, a whole number of 2 ps steps), without which single codes moved by up to 0.23 ps at ss_125c (section Results). The first part is therefore the start of the whole sweep. The split is placed at the carry into bit 5 because of the line's memory (design failure note: delay line units remember their last state). At code 32 the units of bits 0 to 4 have just been switched off, in the part as in the whole sweep, and the units of bit 5 have never been on in either, so the second part meets the line in the state that the whole sweep leaves. A split at a code where a unit is off after being on long before the part's replay would not be exact.
 
@@ -163,7 +163,7 @@ The bench keeps up to four simulations going at once (PETREL_JOBS sets another c
 | clock_edge_ps, clock_low_mv, clock_high_mv | as in the delay bench, at lane 0 over the duty sweep |
 | cpu_seconds | CPU time of the bench's simulations |
 
-The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` in benches/delay.py runs both sweeps and the detector and gives the model the 64 delays, the spacing over the duty code at delay code 32, the spacing over the delay code at duty code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
+The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` in benches/delay.py runs both sweeps and the detector and gives the model the 64 delays and the spacing over the delay code at duty code 32, both read on the last pair as above, the spacing over the duty code at delay code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
 
 ## Results
 
@@ -241,17 +241,22 @@ With the settled reading (below) the walk at tt_25c gave a smallest step of 2.55
 
 #### Settled reading
 
-The bench has read each code on the last whole edge pair of its hold since 2026-12-21. Before, it read the first pair at least 100 ps after the change, which the design review found up to 3 ps slower than the settled delay at ss_125c. The table compares both readings of one run of the delay bench (`signoff sim signoff/petrel.toml delay --corner tt_25c`, run sim_tt of 2026-12-21, on the line of that date), whose first-pair figures agree with the tt_25c parts column above to 0.001 ps.
+The bench has read each code on the last whole edge pair of its hold since 2026-12-21. Before, it read the first pair at least 100 ps after the change, which the design review found up to 3 ps slower than the settled delay at ss_125c. The table compares both readings of one run of the delay bench at each corner (`signoff sim signoff/petrel.toml delay --corner C`, runs sim_tt, sim_ss and sim_ff of 2026-12-21, on the line of that date). Their first-pair figures agree with the parts columns above to 0.001 ps.
 
-| figure | first pair | last pair |
-|---|---|---|
-| code 0 delay, ps | 266.27 | 266.30 |
-| delay range, ps | 187.05 | 187.07 |
-| largest delay step, ps (31 to 32) | 7.42 | 7.19 |
-| smallest delay step, ps | 2.14 | 2.26 |
-| spacing change over the delay codes, ps | 3.20 | 3.19 |
+| figure | tt_25c, first pair | tt_25c, last pair | ss_125c, first pair | ss_125c, last pair | ff_m40c, first pair | ff_m40c, last pair |
+|---|---|---|---|---|---|---|
+| code 0 delay, ps | 266.27 | 266.30 | 381.40 | 381.40 | 192.23 | 192.25 |
+| delay range, ps | 187.05 | 187.07 | 224.00 | 224.00 | 157.27 | 157.19 |
+| largest delay step, ps (31 to 32) | 7.42 | 7.19 | 7.59 | 7.16 | 4.70 | 4.47 |
+| smallest delay step, ps | 2.14 | 2.26 | 2.07 | 2.34 | 1.99 | 2.02 |
+| spacing change over the delay codes, ps | 3.20 | 3.19 | 5.90 | 5.85 | 2.93 | 3.02 |
+| largest excess of the first pair, ps (code) | | 0.23 (32) | | 0.43 (32) | | 0.28 (32) |
+| codes with no whole pair after the first | | 5 (27 to 31) | | 51 (0 to 31, 45 to 63) | | 0 |
+| narrowest spine pulse on clk and clkb, ps | | 69.95, 70.05 | | 69.80, 58.45 | | 66.31, 73.93 |
+| lowest peak on the spine, mV | | 700 | | 643 | | 735 |
+| CPU seconds, wall minutes | | 1085, 10.2 | | 946, 8.7 | | 1297, 11.9 |
 
-The first pair's delay exceeds the last pair's by at most 0.23 ps, at code 32 (first_edge_excess_ps). Codes 27 to 31 have no whole pair after the first, so both readings are one there, and every other code has exactly one. The narrowest spine pulse was 69.95 ps on clk and 70.05 ps on clkb. The bench printed cpu_seconds = 1085 and took 10.2 minutes of wall time with its two parts side by side, against 1102 and 9.6 minutes for the first-pair bench on the same day. It runs no further transient, and the two readings and the pulse widths come from the same wave files.
+At ss_125c the hold leaves room for a second pair only at codes 32 to 44, so most codes there are read on the only pair they have, 100 to 270 ps after their change. At ff_m40c every code has one or two pairs after the first. The bench runs no further transient, and both readings and the pulse widths come from the same wave files. It printed 1085 CPU seconds at tt_25c against 1102 for the first-pair bench on the same day, on a machine shared with other simulations.
 
 One period later is far from settled on this line. The settled-start runs (table Strobe delay sweep against settled starts) held codes 4, 32 and 48 from the start at tt_25c. They were faster than the sweep's last pair by 0.31, 3.75 and 1.77 ps, with spacing errors within 0.21 ps, so the settled step from 31 to 32 at tt_25c is about 3.4 ps plus the difference at code 31, which was not run. These three runs took 386 CPU seconds with their pin and reference runs, two at a time, so the 15 carry codes at one corner cost about 1.8 times the sweep. The other 12 codes and the corners ss_125c and ff_m40c were not run.
 
@@ -264,7 +269,7 @@ The pulse run at ss_125c (`python3 benches/delay.py --pulse --corner ss_125c`, 2
 | sclk (high pulse), ps | lost | 31.7 | 38.8 | 44.4 | 49.5 | 59.6 | 79.6 |
 | sclkb (low pulse), ps | 24.9 | 33.7 | 39.9 | 45.3 | 50.3 | 60.4 | 80.4 |
 
-Every high pulse from 35 ps and every low pulse from 30 ps swung the output from 10 to 90% of the supply and back. The row spine_pulse adds 15 ps to the 35 ps, which covers the 5 ps grid, the lower peak of a spine pulse shrunk by a slow driver (the sources have the full edge rate up to the peak) and the buffers' mismatch. The run took 71 CPU seconds with its pin run.
+Every high pulse from 35 ps and every low pulse from 30 ps swung the output from 10 to 90% of the supply and back. The row spine_pulse adds 15 ps to the 35 ps, which covers the 5 ps grid, the lower peak of a spine pulse shrunk by a slow driver (the sources have the full edge rate up to the peak) and the buffers' mismatch. The same run at tt_25c and ff_m40c passed every width from 30 ps, so ss_125c sets the bound. Each run starts from rest (design failure note: lane buffer pulse run operating point at ff_m40c) and took about 50 CPU seconds with its pin run.
 
 ### Duty bench
 
