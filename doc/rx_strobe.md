@@ -68,11 +68,11 @@ The strobe path has two command benches, run at every corner. The delay bench (b
 
 Both benches drive the path from the transmitter's strobe driver: a 10101010 pattern (a 6 GHz square wave at the supply levels with 15 ps edges, 10 to 90%) through 200 ohm into tx_predriver and tx_driver, and `channel1` of spice/channel.spice as the wire. The design load hangs on the trim's outputs: 16 fF of spine on each phase, the eight lanes' clock buffers, each with one slicer clock pin on each phase, the phase detector on lane 0, and rx_div4 with the demux clock pins of eight lanes and 16 fF of spine on each of its phases. The slicer and demux4 clock pins are capacitors of their switching charge per volt, measured at the same corner by a short run of one slicer and one demux4 at the start of each bench. An operating point of the reference divider gives the receiver's reference its starting level, because the path's own operating point does not converge.
 
-The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. A delay code is measured on the first strobe edge at least 100 ps after its change, and the bench fails unless that edge's falling half has left the line before the next change. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. Either bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
+The codes come from PWL sources through 1 kohm. Each transient first runs 40 strobe periods, because the received strobe's mean level settles slowly on the wire. A delay code is measured on the last edge pair of its hold whose falling half has left the line 10 ps before the next change. The trainer waits 16 ns after a code change before it counts errors, so the delay that it and the data see is the settled one, and the last pair is the nearest the sweep comes to it. The bench also reads the first edge pair at least 100 ps after the change, and fails unless that pair's falling half has left the line before the next change. The pattern stops before the end of each transient, and edges are paired counting back from the last one, because the first pulses off the quiet wire can be lost in the path. Either bench fails when the delay jumps by more than half a period from one edge to the next, which is what a lost or added edge looks like. The delay of a code is the time from the received strobe's rising crossing of the receiver's reference to the rising edge of sclk at lane 0's slicer pin, at half supply. The spacing error is the time from that edge to the next rising edge of sclkb, less half a period.
 
 ### Delay bench
 
-The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the measured edge pair leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31.
+The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are held four strobe periods and codes 32 to 63 five. At ss_125c the first edge pair after 100 ps leaves the line 3.0 strobe periods after the change at code 0, 3.7 at code 31 and 4.3 at code 63 (run sim_ss below), so the smallest margin before the next change is 57 ps, at code 31. At ss_125c the hold therefore has room for at most one whole pair after the first, and codes near the end of each hold length have none.
 
 The sweep runs as two transients side by side, codes 0 to 31 and codes 32 to 63 (SWEEP_PARTS in benches/delay.py). Each part replays the whole sweep of codes 0 to 63 from at least 40 strobe periods before its first code, and from a whole number of 12-period cycles, so the part of codes 32 to 63 starts at code 20 and walks codes 20 to 31 over 48 periods while the received strobe settles. The cycle is four periods of rx_div4, whose state moves the delay by a few hundredths of a picosecond, and three strobe periods (500 ps, a whole number of 2 ps steps), without which single codes moved by up to 0.23 ps at ss_125c (section Results). The first part is therefore the start of the whole sweep. The split is placed at the carry into bit 5 because of the line's memory (design failure note: delay line units remember their last state). At code 32 the units of bits 0 to 4 have just been switched off, in the part as in the whole sweep, and the units of bit 5 have never been on in either, so the second part meets the line in the state that the whole sweep leaves. A split at a code where a unit is off after being on long before the part's replay would not be exact.
 
@@ -105,9 +105,24 @@ python3 benches/delay.py --read-only --corner ss_125c --out build/decks/delay_ss
 | clock_edge_ps | slowest 10 to 90% edge at any lane's slicer clock pins |
 | clock_low_mv, clock_high_mv | highest low level and lowest high level there |
 | spine_edge_ps, spine_lowest_peak_mv | slowest 10 to 90% edge of clk and clkb on the spine, and their lowest peak |
+| spine_narrowest_pulse_ps | narrowest high or low pulse of clk or clkb on the spine, at half supply, from the first measured code on |
+| spine_narrowest_clk_ps, spine_narrowest_clkb_ps | the same for each phase |
+| first_edge_excess_ps | largest delay of the first edge pair less that of the last, over the 64 codes (signed) |
+| first_edge_excess_code | the code where it occurs |
+| codes_read_on_first_pair | codes whose hold has no whole pair after the first, so that both readings are one |
 | cpu_seconds | CPU time of the bench's simulations |
 
-The bench writes delay_codes.csv to its folder.
+The row spine_pulse requires the narrowest spine pulse to be at least 50 ps at every corner. The bench writes delay_codes.csv to its folder, with both readings of each code and the count of pairs between them (later_pairs).
+
+### Lane buffer under single pulses
+
+The bound of spine_pulse comes from one short transient at ss_125c (`make clkbuf-pulse`, or `python3 benches/delay.py --pulse --corner ss_125c`). It holds one lane_clkbuf for each width from 30 to 80 ps in 5 ps steps. Each buffer's clk input gets one high pulse and its clkb input one low pulse of that width at half supply, from ideal sources with 40 ps edges (10 to 90%), the spine's slowest edge at ss_125c. A pulse narrower than 50 ps stops short of the rail, as a shrunk spine pulse does. Each buffer carries lane 0's load: a slicer clock pin and twice the local wire on each output, and the phase detector with its filters' first poles. A width passes when the output swings from 10 to 90% of the supply and back, and the run prints the narrowest width from which every wider one passes, for each polarity.
+
+### Settled starts
+
+`benches/delay.py --settled` checks the sweep's reading against codes held from the start. It runs one transient of the sweep deck for each carry into bit 2 or higher (codes 4, 8 and so on to 60), with the code held from the start and read on the last pair of the hold that the sweep gives it. The hold begins after at least the sweep's 40 periods of warm-up, at the same place in the 12-period replay cycle as in the sweep. The runs go PETREL_JOBS at a time. The mode compares them with the codes of a delay run (`--sweep` with its delay_codes.csv and `--sweep-run` naming the run), or runs the sweep itself first, and prints each code's sweep less settled-start delay and spacing error and the largest magnitude of each (settled_difference_ps and settled_spacing_difference_ps). It refuses a codes file without the first pair's column, which a sweep that read only the first pair wrote.
+
+`make delay-settled CORNER=ss_125c` runs every carry code at the corner and puts that corner's section into the generated table Strobe delay sweep against settled starts, leaving the other corners' sections as they were. SETTLED_CODES narrows the codes, and SWEEP and SWEEP_RUN compare with an earlier delay run instead of running the sweep again. The comparison is recorded outside CI, because the 15 settled starts at one corner cost about 1.8 times the sweep's CPU time.
 
 ### Carry walk
 
@@ -148,7 +163,7 @@ The bench keeps up to four simulations going at once (PETREL_JOBS sets another c
 | clock_edge_ps, clock_low_mv, clock_high_mv | as in the delay bench, at lane 0 over the duty sweep |
 | cpu_seconds | CPU time of the bench's simulations |
 
-The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` in benches/delay.py runs both sweeps and the detector and gives the model the 64 delays, the spacing over the duty code at delay code 32, the spacing over the delay code at duty code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
+The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its folder. `block_figures(corner, folder, seed)` in benches/delay.py runs both sweeps and the detector and gives the model the 64 delays and the spacing over the delay code at duty code 32, both read on the last pair as above, the spacing over the duty code at delay code 32 and the detector's offset, for the nominal part or for one seed. Its delays start at the received strobe's rising crossing of the strobe receiver's reference.
 
 ## Results
 
@@ -221,6 +236,40 @@ The carry walk was run by hand at the three corners on 2026-12-21, on the schema
 The walk's smallest step on the clean tree is its step from 48 to 49, within 0.06 ps of the sweep's. With the test bug the step from 47 to 48 falls below zero at every corner, by less than in the whole sweep (-1.99, -2.10 and -2.39 ps) because the walk's code 47 is faster, as described above. The fault is aimed at this row: a [[fault]] reruns its row's bench at every corner, and the walk costs about an eighth of the sweep. The walk's deck reaches strobe_dly, so the patched netlist gives it a new key in the shared run store and it is simulated again, while the pin and reference runs, which do not reach the line, are shared.
 
 The bench run by `signoff sim signoff/petrel.toml delay_carry --corner tt_25c` gave the same smallest step, 2.484 ps, and printed cpu_seconds = 110 for the walk and its pin and reference runs.
+
+With the settled reading (below) the walk at tt_25c gave a smallest step of 2.55 ps at code 48 and a largest of 5.09 ps, and with the test bug -1.13 ps at code 47 (runs carry_tt and carry_fault_tt, 2026-12-21, by hand), so the fault is still caught.
+
+#### Settled reading
+
+The bench has read each code on the last whole edge pair of its hold since 2026-12-21. Before, it read the first pair at least 100 ps after the change, which the design review found up to 3 ps slower than the settled delay at ss_125c. The table compares both readings of one run of the delay bench at each corner (`signoff sim signoff/petrel.toml delay --corner C`, runs sim_tt, sim_ss and sim_ff of 2026-12-21, on the line of that date). Their first-pair figures agree with the parts columns above to 0.001 ps.
+
+| figure | tt_25c, first pair | tt_25c, last pair | ss_125c, first pair | ss_125c, last pair | ff_m40c, first pair | ff_m40c, last pair |
+|---|---|---|---|---|---|---|
+| code 0 delay, ps | 266.27 | 266.30 | 381.40 | 381.40 | 192.23 | 192.25 |
+| delay range, ps | 187.05 | 187.07 | 224.00 | 224.00 | 157.27 | 157.19 |
+| largest delay step, ps (31 to 32) | 7.42 | 7.19 | 7.59 | 7.16 | 4.70 | 4.47 |
+| smallest delay step, ps | 2.14 | 2.26 | 2.07 | 2.34 | 1.99 | 2.02 |
+| spacing change over the delay codes, ps | 3.20 | 3.19 | 5.90 | 5.85 | 2.93 | 3.02 |
+| largest excess of the first pair, ps (code) | | 0.23 (32) | | 0.43 (32) | | 0.28 (32) |
+| codes with no whole pair after the first | | 5 (27 to 31) | | 51 (0 to 31, 45 to 63) | | 0 |
+| narrowest spine pulse on clk and clkb, ps | | 69.95, 70.05 | | 69.80, 58.45 | | 66.31, 73.93 |
+| lowest peak on the spine, mV | | 700 | | 643 | | 735 |
+| CPU seconds, wall minutes | | 1085, 10.2 | | 946, 8.7 | | 1297, 11.9 |
+
+At ss_125c the hold leaves room for a second pair only at codes 32 to 44, so most codes there are read on the only pair they have, 100 to 270 ps after their change. At ff_m40c every code has one or two pairs after the first. The bench runs no further transient, and both readings and the pulse widths come from the same wave files. It printed 1085 CPU seconds at tt_25c against 1102 for the first-pair bench on the same day, on a machine shared with other simulations.
+
+One period later is far from settled on this line. The settled-start runs (table Strobe delay sweep against settled starts) held codes 4, 32 and 48 from the start at tt_25c. They were faster than the sweep's last pair by 0.31, 3.75 and 1.77 ps, with spacing errors within 0.21 ps, so the settled step from 31 to 32 at tt_25c is about 3.4 ps plus the difference at code 31, which was not run. These three runs took 386 CPU seconds with their pin and reference runs, two at a time, so the 15 carry codes at one corner cost about 1.8 times the sweep. The other 12 codes and the corners ss_125c and ff_m40c were not run.
+
+#### Lane buffer under single pulses
+
+The pulse run at ss_125c (`python3 benches/delay.py --pulse --corner ss_125c`, 2026-12-21) gave these output pulse widths at half supply.
+
+| input width, ps | 30 | 35 | 40 | 45 | 50 | 60 | 80 |
+|---|---|---|---|---|---|---|---|
+| sclk (high pulse), ps | lost | 31.7 | 38.8 | 44.4 | 49.5 | 59.6 | 79.6 |
+| sclkb (low pulse), ps | 24.9 | 33.7 | 39.9 | 45.3 | 50.3 | 60.4 | 80.4 |
+
+Every high pulse from 35 ps and every low pulse from 30 ps swung the output from 10 to 90% of the supply and back. The row spine_pulse adds 15 ps to the 35 ps, which covers the 5 ps grid, the lower peak of a spine pulse shrunk by a slow driver (the sources have the full edge rate up to the peak) and the buffers' mismatch. The same run at tt_25c and ff_m40c passed every width from 30 ps, so ss_125c sets the bound. Each run starts from rest (design failure note: lane buffer pulse run operating point at ff_m40c) and took about 50 CPU seconds with its pin run.
 
 ### Duty bench
 
