@@ -186,24 +186,24 @@ C {lab_pin.sym} 1220 170 0 0 {name=l125 lab=a4}
 C {lab_pin.sym} 1220 230 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l127 lab=a3}
 C {lab_pin.sym} 1220 200 0 1 {name=l128 lab=vss}
-C {pmos.sym} 1200 400 0 0 {name=MA5p flavour=rvt l=21n nfin=14 extra=""}
+C {pmos.sym} 1200 400 0 0 {name=MA5p flavour=rvt l=21n nfin=24 extra=""}
 C {lab_pin.sym} 1220 430 0 0 {name=l129 lab=a5}
 C {lab_pin.sym} 1220 370 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l131 lab=a4}
 C {lab_pin.sym} 1220 400 0 1 {name=l132 lab=vdd}
-T {predriver} 1280 390 0 0 0.2 0.2 {}
-C {nmos.sym} 1200 600 0 0 {name=MA5n flavour=rvt l=21n nfin=12 extra=""}
+T {predriver, a third of the driver, no larger because it loads the last trim node} 1280 390 0 0 0.2 0.2 {}
+C {nmos.sym} 1200 600 0 0 {name=MA5n flavour=rvt l=21n nfin=20 extra=""}
 C {lab_pin.sym} 1220 570 0 0 {name=l133 lab=a5}
 C {lab_pin.sym} 1220 630 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l135 lab=a4}
 C {lab_pin.sym} 1220 600 0 1 {name=l136 lab=vss}
-C {pmos.sym} 1200 800 0 0 {name=MA6p flavour=rvt l=21n nfin=28 extra=""}
+C {pmos.sym} 1200 800 0 0 {name=MA6p flavour=rvt l=21n nfin=70 extra=""}
 C {lab_pin.sym} 1220 830 0 0 {name=l137 lab=clk}
 C {lab_pin.sym} 1220 770 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l139 lab=a5}
 C {lab_pin.sym} 1220 800 0 1 {name=l140 lab=vdd}
-T {drives the spine and the eight lane buffers} 1280 790 0 0 0.2 0.2 {}
-C {nmos.sym} 1200 1000 0 0 {name=MA6n flavour=rvt l=21n nfin=22 extra=""}
+T {spine driver, 30 ps edges at ss with the spine doubled, so a pulse shortened by a delay code change keeps its full swing} 1280 790 0 0 0.2 0.2 {}
+C {nmos.sym} 1200 1000 0 0 {name=MA6n flavour=rvt l=21n nfin=56 extra=""}
 C {lab_pin.sym} 1220 970 0 0 {name=l141 lab=clk}
 C {lab_pin.sym} 1220 1030 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 1180 1000 0 0 {name=l143 lab=a5}
@@ -373,24 +373,24 @@ C {lab_pin.sym} 2420 1370 0 0 {name=l269 lab=b4}
 C {lab_pin.sym} 2420 1430 0 0 {name=l270 lab=vss}
 C {lab_pin.sym} 2380 1400 0 0 {name=l271 lab=b3}
 C {lab_pin.sym} 2420 1400 0 1 {name=l272 lab=vss}
-C {pmos.sym} 2400 1600 0 0 {name=MB5p flavour=rvt l=21n nfin=14 extra=""}
+C {pmos.sym} 2400 1600 0 0 {name=MB5p flavour=rvt l=21n nfin=24 extra=""}
 C {lab_pin.sym} 2420 1630 0 0 {name=l273 lab=b5}
 C {lab_pin.sym} 2420 1570 0 0 {name=l274 lab=vdd}
 C {lab_pin.sym} 2380 1600 0 0 {name=l275 lab=b4}
 C {lab_pin.sym} 2420 1600 0 1 {name=l276 lab=vdd}
-T {predriver} 2480 1590 0 0 0.2 0.2 {}
-C {nmos.sym} 2400 1800 0 0 {name=MB5n flavour=rvt l=21n nfin=12 extra=""}
+T {predriver, a third of the driver, no larger because it loads the last trim node} 2480 1590 0 0 0.2 0.2 {}
+C {nmos.sym} 2400 1800 0 0 {name=MB5n flavour=rvt l=21n nfin=20 extra=""}
 C {lab_pin.sym} 2420 1770 0 0 {name=l277 lab=b5}
 C {lab_pin.sym} 2420 1830 0 0 {name=l278 lab=vss}
 C {lab_pin.sym} 2380 1800 0 0 {name=l279 lab=b4}
 C {lab_pin.sym} 2420 1800 0 1 {name=l280 lab=vss}
-C {pmos.sym} 2800 0 0 0 {name=MB6p flavour=rvt l=21n nfin=28 extra=""}
+C {pmos.sym} 2800 0 0 0 {name=MB6p flavour=rvt l=21n nfin=70 extra=""}
 C {lab_pin.sym} 2820 30 0 0 {name=l281 lab=clkb}
 C {lab_pin.sym} 2820 -30 0 0 {name=l282 lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l283 lab=b5}
 C {lab_pin.sym} 2820 0 0 1 {name=l284 lab=vdd}
-T {drives the spine and the eight lane buffers} 2880 -10 0 0 0.2 0.2 {}
-C {nmos.sym} 2800 200 0 0 {name=MB6n flavour=rvt l=21n nfin=22 extra=""}
+T {spine driver, 30 ps edges at ss with the spine doubled, so a pulse shortened by a delay code change keeps its full swing} 2880 -10 0 0 0.2 0.2 {}
+C {nmos.sym} 2800 200 0 0 {name=MB6n flavour=rvt l=21n nfin=56 extra=""}
 C {lab_pin.sym} 2820 170 0 0 {name=l285 lab=clkb}
 C {lab_pin.sym} 2820 230 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 2780 200 0 0 {name=l287 lab=b5}
