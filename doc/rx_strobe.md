@@ -50,11 +50,15 @@ The last stage feeds two branches. The out branch is a transmission gate, which 
 
 ## Duty trim
 
-The trim acts on the CMOS edges after the delay line, so no duty code can move the strobe receiver's threshold or stop it from toggling. Each phase passes through four loaded inverter stages (12 PMOS and 10 NMOS fins), a predriver and a 28 by 22 fin driver onto the spine. The first and third loaded stages of the clkb branch carry six NMOS capacitors each, of 4, 8, 16, 32, 64 and 128 fins, and the second and fourth six PMOS capacitors of the same sizes. A capacitor's gate is on the stage node, and its source and drain are driven from its code bit by a local inverter pair sized with the bit. An NMOS capacitor whose channel is held low inverts over most of the swing and loads the node, one whose channel is held high stays off, and the PMOS capacitors work the other way round. A higher code therefore delays clkb and lengthens the spacing from clk to the next clkb. Alternating NMOS and PMOS capacitors load rising and falling edges alike. The clk branch carries the same capacitors with their channels tied to the levels of code 36, so the two branches match near the middle of the range at every corner and the trim reaches further towards a shorter spacing, which the slow corner needs. Binary capacitors without a floating node keep the trim monotonic.
+The trim acts on the CMOS edges after the delay line, so no duty code can move the strobe receiver's threshold or stop it from toggling. Each phase passes through four loaded inverter stages (12 PMOS and 10 NMOS fins), a 24 by 20 fin predriver and a 70 by 56 fin driver onto the spine. The first and third loaded stages of the clkb branch carry six NMOS capacitors each, of 4, 8, 16, 32, 64 and 128 fins, and the second and fourth six PMOS capacitors of the same sizes. A capacitor's gate is on the stage node, and its source and drain are driven from its code bit by a local inverter pair sized with the bit. An NMOS capacitor whose channel is held low inverts over most of the swing and loads the node, one whose channel is held high stays off, and the PMOS capacitors work the other way round. A higher code therefore delays clkb and lengthens the spacing from clk to the next clkb. Alternating NMOS and PMOS capacitors load rising and falling edges alike. The clk branch carries the same capacitors with their channels tied to the levels of code 36, so the two branches match near the middle of the range at every corner and the trim reaches further towards a shorter spacing, which the slow corner needs. Binary capacitors without a floating node keep the trim monotonic.
 
 ## Spine and lane clock buffer
 
 The spine is estimated at 0.2 fF per micrometre over the 80 um of the eight lanes, 16 fF for each phase, and carries the eight lane buffers' inputs and rx_div4's clock inputs. The lane buffer is two inverters for each phase, 4 by 3 fins on the spine and 10 by 8 fins driving the lane's slicer clock pin (about 1.1 fF), the detector on the lane that carries it, and the wire.
+
+The trim's 70 by 56 fin driver is sized for the spine at twice its estimated load. A change of the delay code while a strobe pulse is inside the line shortens that pulse for one or two periods, to 65 ps high at lineb at ss_125c with doubled loads, and the loaded trim stages shorten it further. The driver must carry that pulse onto the spine at full swing, so that every lane buffer passes it. Its 24 by 20 fin predriver is the load of the last trim node, which is why it is kept at about a third of the driver. Figures are given under Results (section Spine driver).
+
+The benches lump the spine into one capacitor on each phase. They show the driver's edge on the whole load but not the wire's resistance, nor the later and slower edge at the far lanes, so they cannot tell a driver at one end of the spine from one at its centre. The driver stays beside the trim, and where the trim sits along the spine is a choice for the layout that these benches cannot judge.
 
 ## Duty detector
 
@@ -154,7 +158,7 @@ The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its fol
 
 ### Delay bench
 
-The delay figures are from the schematic netlists through the delay bench as split above, run by `signoff sim signoff/petrel.toml delay --corner C` on 2026-12-21 (runs sim_tt, sim_ss and sim_ff), with the strobe driver and `channel1` as the wire, the eight-lane load and wire_scale 1. No bits are compared in this bench. Each run is one transient over the 64 codes, 55.7 ns long. The column "before" gives the figures of the earlier bench at the same corner, which held the codes four to seven periods in a 66.4 ns transient, as last recorded for it on the same schematic netlists.
+The delay figures are from the schematic netlists through the delay bench as split above, run by `signoff sim signoff/petrel.toml delay --corner C` on 2026-12-21 (runs sim_tt, sim_ss and sim_ff), with the strobe driver and `channel1` as the wire, the eight-lane load and wire_scale 1. No bits are compared in this bench. These runs, and those of the subsections below, were made with the earlier 28 by 22 fin spine driver, and the section Spine driver gives the bench's figures with the present one. Each run is one transient over the 64 codes, 55.7 ns long. The column "before" gives the figures of the earlier bench at the same corner, which held the codes four to seven periods in a 66.4 ns transient, as last recorded for it on the same schematic netlists.
 
 | figure | tt_25c | before | ss_125c | before | ff_m40c | before |
 |---|---|---|---|---|---|---|
@@ -224,7 +228,7 @@ The bench run by `signoff sim signoff/petrel.toml delay_carry --corner tt_25c` g
 
 ### Duty bench
 
-The duty figures below are from the duty bench as described above, run by `signoff sim signoff/petrel.toml duty --corner C` on the schematic netlists on 2026-12-21 with the 20 seeds (duty bench runs at tt_25c, ss_125c and ff_m40c). The columns "before" give the same bench before its sweep was split and its seed decks were merged, run the same way on the same day.
+The duty figures below are from the duty bench as described above, run by `signoff sim signoff/petrel.toml duty --corner C` on the schematic netlists on 2026-12-21 with the 20 seeds (duty bench runs at tt_25c, ss_125c and ff_m40c). They were made with the earlier 28 by 22 fin spine driver (section Spine driver). The columns "before" give the same bench before its sweep was split and its seed decks were merged, run the same way on the same day.
 
 | figure | tt_25c | before | ss_125c | before | ff_m40c |
 |---|---|---|---|---|---|
@@ -251,3 +255,39 @@ The receiver shifts moved by up to 0.19 ps and the phase detector offsets by up 
 The receiver's mismatch moves the spacing by 1.65 ps rms at tt_25c (worst 3.42 ps), 2.88 ps rms at ss_125c (worst 5.74 ps) and 1.07 ps rms at ff_m40c (worst 2.21 ps) over the 20 seeds, and every seed's receiver toggled with full swing. The comparator seeds give about 7 mV rms of offset at the filters' common mode, which the chopped search cancels. No duty code stopped the clocks at any corner: the sweep pairs every strobe edge with a clock edge and fails on a lost one.
 
 The bench took 1994 CPU seconds at tt_25c against 2527 before, the two run side by side on the same day with one ngspice process each, and 1725 at ss_125c (2179 before, on a more loaded machine) and 2438 at ff_m40c with two. At tt_25c the four duty parts took 258 to 293 CPU seconds each, 1130 in all against 1042 for the single transient, whose 39045 time points became four of 10306. The two detector transients took 188 and 207 (415 before), the seed deck 270 (55 for the receivers and 638 for the phase detectors before) and the two comparator runs 96 and 85 (363 before). With four simulations at once, the duty sweep and the detector decisions, which the model, lane and drift benches wait for, take the time of one part and one detector transient, about 500 CPU seconds at tt_25c against about 1460 before.
+
+### Spine driver
+
+The figures below are from the present cell, with the 70 by 56 fin driver and the 24 by 20 fin predriver in both branches, on the schematic netlists. The delay and duty benches were run by `signoff sim signoff/petrel.toml delay --corner C` and `signoff sim signoff/petrel.toml duty --corner C` on 2026-12-21, the delay bench at ss_125c also with `-D wire_scale=2`, and the duty bench with PETREL_JOBS=2. The columns "before" repeat the figures of the earlier 28 by 22 fin driver from the tables above. The narrowest pulses were read from the delay bench's waves over every code change of both parts, as the shortest high or low time at half supply, with its peak or trough. For the earlier driver they come from the parts of codes 32 to 63 of the split sweep runs alone.
+
+| figure | tt_25c | before | ss_125c | before | ss_125c, doubled loads | FF_HEAD
+|---|---|---|---|---|---|FF_RULE
+| code 0 delay, ps | 261.09 | 266.27 | 371.10 | 381.40 | | FF_CODE0
+| delay range, ps | 187.09 | 187.05 | 223.93 | 224.02 | | FF_RANGE
+| largest and smallest delay step, ps | 7.44, 2.13 | 7.43, 2.14 | 7.53, 2.11 | 7.58, 2.13 | | FF_STEP
+| spacing change over the delay codes, ps | 3.30 | 3.20 | 5.94 | 5.74 | | FF_SPACING
+| slowest edge at a slicer pin, ps | 8.0 | 8.3 | 11.5 | 12.3 | 13.6 | FF_PIN
+| slowest edge on the spine, ps | 10.6 | 21.7 | 17.8 | 38.1 | 29.3 | FF_SPINE
+| narrowest clk pulse on the spine, ps, mV | 69.7 high, 719 | 70.0 high, 712 | 69.3 low, -10 | 69.8 low, -2 | 58.6 low, -3 | FF_CLK
+| narrowest clkb pulse on the spine, ps, mV | 69.9 high, 717 | 70.8 high, 712 | 59.4 high, 678 | 58.4 high, 643 | 48.7 high, 645 | FF_CLKB
+| narrowest sclkb pulse at lane 0, ps, mV | 69.7 high, 727 | 70.7 high, 725 | 59.1 high, 689 | 57.3 high, 683 | 47.6 high, 682 | FF_SCLKB
+| CPU seconds | 955 | | 902 | | not printed | FF_CPU
+
+In every run, each rising edge of line and of lineb from the first measured code on was followed by exactly one rising edge of clk or clkb on the spine and of sclk or sclkb at every lane's slicer clock pins. At ss_125c with doubled loads the narrowest clkb pulse, after the change to code 60, still peaks at 97% of the supply. The bench stops there at the hold of code 31, before it prints its figures (design failure note: code 31 outlasts its hold with doubled wire loads). The spacing change over the delay codes grew by 0.10 ps at tt_25c and 0.19 ps at ss_125c.
+
+| duty bench figure | tt_25c | before | ss_125c | before |
+|---|---|---|---|---|
+| duty trim range, ps | 44.18 | 44.11 | 52.44 | 52.15 |
+| largest and smallest duty step, ps | 0.771, 0.616 | 0.764, 0.634 | 0.913, 0.747 | 0.908, 0.745 |
+| spacing error at duty code 32, ps | -4.03 | -4.01 | 0.04 | -0.06 |
+| nominal duty code and spacing error after trim, ps | 38, 0.23 | 38, 0.19 | 33, 0.88 | 33, 0.77 |
+| detector offset and residual, ps | 0.00, -0.14 | 0.00, -0.15 | 0.00, 0.46 | 0.00, 0.35 |
+| worst spacing error after trim over 20 seeds, ps | 0.68 | 0.68 | 1.52 | 1.40 |
+| worst spacing error at duty code 32 over 20 seeds, ps | 7.45 | 7.43 | 5.70 | 5.80 |
+| receivers' highest low and lowest high level, mV | -39.2, 740.4 | -39.2, 740.5 | -28.5, 695.6 | -28.5, 695.6 |
+| slowest edge at lane 0's slicer pins, ps | 8.00 | 8.31 | 11.52 | 12.28 |
+| CPU seconds | 2023 | 1994 | 1771 | 1725 |
+
+The trim keeps its range and its steps to within 0.3 ps and 0.02 ps, and stays monotonic. At ss_125c the whole spacing curve moved up by about 0.1 ps, so code 33, which the detector still chooses, lies 0.11 ps further from the ideal spacing, and the worst seed (seed 8, which ends on duty code 30) by 0.12 ps. The model bench, which gives the rows strobe_duty and duty_headroom, was not run with the new driver.
+
+In a short run of the delay deck at ss_125c (the sweep's codes 48 to 57), the mean supply current of the whole bench circuit rose from 3696 to 3745 uA at the estimated loads, so the larger drivers cost about 50 uA there, 1.3% of the circuit's current.
