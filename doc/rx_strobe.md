@@ -84,7 +84,7 @@ Each part is the plain ngspice deck benches/delay_sweep.cir with its own stimulu
 
 | include | contents |
 |---|---|
-| corner.inc | corner header ($SIGNOFF_HEADER, or the corner's models, temperature, vdd, rscale and cscale) |
+| corner.inc | corner header ($SIGNOff_m40c | before |ER, or the corner's models, temperature, vdd, rscale and cscale) |
 | wires.inc | wire_c and spine_c, scaled by PETREL_WIRE_SCALE |
 | cells.inc | leaf subcircuits ($SIGNOFF_NETLIST, or netlist/*.spice) |
 | levels.inc | channel1, rx_strobe and duty_det |
@@ -258,22 +258,22 @@ The bench took 1994 CPU seconds at tt_25c against 2527 before, the two run side 
 
 ### Spine driver
 
-The figures below are from the present cell, with the 70 by 56 fin driver and the 24 by 20 fin predriver in both branches, on the schematic netlists. The delay and duty benches were run by `signoff sim signoff/petrel.toml delay --corner C` and `signoff sim signoff/petrel.toml duty --corner C` on 2026-12-21, the delay bench at ss_125c also with `-D wire_scale=2`, and the duty bench with PETREL_JOBS=2. The columns "before" repeat the figures of the earlier 28 by 22 fin driver from the tables above. The narrowest pulses were read from the delay bench's waves over every code change of both parts, as the shortest high or low time at half supply, with its peak or trough. For the earlier driver they come from the parts of codes 32 to 63 of the split sweep runs alone.
+The figures below are from the present cell, with the 70 by 56 fin driver and the 24 by 20 fin predriver in both branches, on the schematic netlists. The delay and duty benches were run by `signoff sim signoff/petrel.toml delay --corner C` and `signoff sim signoff/petrel.toml duty --corner C` on 2026-12-21, the delay bench at ss_125c also with `-D wire_scale=2`, and the duty bench with PETREL_JOBS=2. The columns "before" repeat the figures of the earlier 28 by 22 fin driver from the tables above. The narrowest pulses were read from the delay bench's waves over every code change of both parts, as the shortest high or low time at half supply, with its peak or trough. For the earlier driver they come from the split sweep runs, at tt_25c and ss_125c from their part of codes 32 to 63 alone.
 
-| figure | tt_25c | before | ss_125c | before | ss_125c, doubled loads | FF_HEAD
-|---|---|---|---|---|---|FF_RULE
-| code 0 delay, ps | 261.09 | 266.27 | 371.10 | 381.40 | | FF_CODE0
-| delay range, ps | 187.09 | 187.05 | 223.93 | 224.02 | | FF_RANGE
-| largest and smallest delay step, ps | 7.44, 2.13 | 7.43, 2.14 | 7.53, 2.11 | 7.58, 2.13 | | FF_STEP
-| spacing change over the delay codes, ps | 3.30 | 3.20 | 5.94 | 5.74 | | FF_SPACING
-| slowest edge at a slicer pin, ps | 8.0 | 8.3 | 11.5 | 12.3 | 13.6 | FF_PIN
-| slowest edge on the spine, ps | 10.6 | 21.7 | 17.8 | 38.1 | 29.3 | FF_SPINE
-| narrowest clk pulse on the spine, ps, mV | 69.7 high, 719 | 70.0 high, 712 | 69.3 low, -10 | 69.8 low, -2 | 58.6 low, -3 | FF_CLK
-| narrowest clkb pulse on the spine, ps, mV | 69.9 high, 717 | 70.8 high, 712 | 59.4 high, 678 | 58.4 high, 643 | 48.7 high, 645 | FF_CLKB
-| narrowest sclkb pulse at lane 0, ps, mV | 69.7 high, 727 | 70.7 high, 725 | 59.1 high, 689 | 57.3 high, 683 | 47.6 high, 682 | FF_SCLKB
-| CPU seconds | 955 | | 902 | | not printed | FF_CPU
+| figure | tt_25c | before | ss_125c | before | ss_125c, doubled loads | ff_m40c | before |
+|---|---|---|---|---|---|---|---|
+| code 0 delay, ps | 261.09 | 266.27 | 371.10 | 381.40 | | 189.84 | 192.23 |
+| delay range, ps | 187.09 | 187.05 | 223.93 | 224.02 | | 157.35 | 157.25 |
+| largest and smallest delay step, ps | 7.44, 2.13 | 7.43, 2.14 | 7.53, 2.11 | 7.58, 2.13 | | 4.67, 2.03 | 4.81, 1.99 |
+| spacing change over the delay codes, ps | 3.30 | 3.20 | 5.94 | 5.74 | | 3.05 | 2.97 |
+| slowest edge at a slicer pin, ps | 8.0 | 8.3 | 11.5 | 12.3 | 13.6 | 6.1 | 6.3 |
+| slowest edge on the spine, ps | 10.6 | 21.7 | 17.8 | 38.1 | 29.3 | 7.1 | 13.7 |
+| narrowest clk pulse on the spine, ps, mV | 69.7 high, 719 | 70.0 high, 712 | 69.3 low, -10 | 69.8 low, -2 | 58.6 low, -3 | 66.1 high, 757 | 66.3 high, 751 |
+| narrowest clkb pulse on the spine, ps, mV | 69.9 high, 717 | 70.8 high, 712 | 59.4 high, 678 | 58.4 high, 643 | 48.7 high, 645 | 73.7 high, 758 | 73.9 high, 751 |
+| narrowest sclkb pulse at lane 0, ps, mV | 69.7 high, 727 | 70.7 high, 725 | 59.1 high, 689 | 57.3 high, 683 | 47.6 high, 682 | 73.8 high, 772 | 74.1 high, 765 |
+| CPU seconds | 955 | | 902 | | not printed | 891 | |
 
-In every run, each rising edge of line and of lineb from the first measured code on was followed by exactly one rising edge of clk or clkb on the spine and of sclk or sclkb at every lane's slicer clock pins. At ss_125c with doubled loads the narrowest clkb pulse, after the change to code 60, still peaks at 97% of the supply. The bench stops there at the hold of code 31, before it prints its figures (design failure note: code 31 outlasts its hold with doubled wire loads). The spacing change over the delay codes grew by 0.10 ps at tt_25c and 0.19 ps at ss_125c.
+In every delay bench run, each rising edge of line and of lineb from the first measured code on was followed by exactly one rising edge of clk or clkb on the spine and of sclk or sclkb at every lane's slicer clock pins. At ss_125c with doubled loads the narrowest clkb pulse, after the change to code 60, still peaks at 97% of the supply. That bench then stops at the hold of code 31 without printing its figures (design failure note: code 31 outlasts its hold with doubled wire loads), so its column was read from the waves with the bench's own edge rule. The code 0 delay fell by 5.2, 10.3 and 2.4 ps at tt_25c, ss_125c and ff_m40c. The spacing change over the delay codes grew by 0.10, 0.19 and 0.08 ps, and the row spacing_flat is missed at every corner, as before.
 
 | duty bench figure | tt_25c | before | ss_125c | before |
 |---|---|---|---|---|

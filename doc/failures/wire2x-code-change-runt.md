@@ -22,7 +22,10 @@ The attempts were first compared on a short run of the delay sweep deck at ss_12
 | 4 | 24 by 20, 70 by 56 | short run, 2x | 29.2 | 51.3 ps, 652 mV | 61.0 ps low, -4 mV | |
 | 4 | 24 by 20, 70 by 56 | delay bench, ss_125c, 1x | 17.8 | 59.4 ps, 678 mV | 69.3 ps low, -10 mV | 371.10 |
 | 4 | 24 by 20, 70 by 56 | delay bench, ss_125c, 2x | 29.3 | 48.7 ps, 645 mV | 58.6 ps low, -3 mV | bench stopped at code 31 |
-CORNER_ROWS
+| before | 14 by 12, 28 by 22 | delay bench, tt_25c, 1x | 21.7 | 70.8 ps, 712 mV (codes 32 to 63) | 70.0 ps high, 712 mV (codes 32 to 63) | 266.27 |
+| 4 | 24 by 20, 70 by 56 | delay bench, tt_25c, 1x | 10.6 | 69.9 ps, 717 mV | 69.7 ps high, 719 mV | 261.09 |
+| before | 14 by 12, 28 by 22 | delay bench, ff_m40c, 1x | 13.7 | 73.9 ps, 751 mV | 66.3 ps high, 751 mV | 192.23 |
+| 4 | 24 by 20, 70 by 56 | delay bench, ff_m40c, 1x | 7.1 | 73.7 ps, 758 mV | 66.1 ps high, 757 mV | 189.84 |
 
 Attempt 1 met the edge at the estimated loads but left a runt of 567 mV with doubled loads, which lane 0's buffer still passed. Attempt 2 kept every pulse above 90% of the supply, with 35 ps edges with doubled loads. Attempt 3 gained nothing on attempt 4 and lowered b4's peak by 11 mV. Attempt 4 is the cell. In both delay bench runs at ss_125c every strobe edge has its sclk and sclkb edge at every lane, and the narrowest pulse at lane 0's slicer pins is 59.1 ps high at the estimated loads and 47.6 ps with doubled loads, both at full swing, after the change to code 60. In the short run, the whole circuit's mean supply current at ss_125c rose from 3696 to 3745 uA at the estimated loads, 50 uA more for the larger drivers.
 
