@@ -288,6 +288,6 @@ In every delay bench run, each rising edge of line and of lineb from the first m
 | slowest edge at lane 0's slicer pins, ps | 8.00 | 8.31 | 11.52 | 12.28 |
 | CPU seconds | 2023 | 1994 | 1771 | 1725 |
 
-The trim keeps its range and its steps to within 0.3 ps and 0.02 ps, and stays monotonic. At ss_125c the whole spacing curve moved up by about 0.1 ps, so code 33, which the detector still chooses, lies 0.11 ps further from the ideal spacing, and the worst seed (seed 8, which ends on duty code 30) by 0.12 ps. The model bench, which gives the rows strobe_duty and duty_headroom, was not run with the new driver.
+The trim keeps its range and its steps to within 0.3 ps and 0.02 ps, and stays monotonic. At ss_125c the whole spacing curve moved up by about 0.1 ps, so code 33, which the detector still chooses, lies 0.11 ps further from the ideal spacing, and the worst seed (seed 8, which ends on duty code 30) by 0.12 ps. At tt_25c the error at the chosen code 38 rose by 0.03 ps and the worst seed did not move. The model bench, which gives the rows strobe_duty and duty_headroom, was not run with the new driver.
 
 In a short run of the delay deck at ss_125c (the sweep's codes 48 to 57), the mean supply current of the whole bench circuit rose from 3696 to 3745 uA at the estimated loads, so the larger drivers cost about 50 uA there, 1.3% of the circuit's current.
