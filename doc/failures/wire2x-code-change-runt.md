@@ -29,7 +29,7 @@ The attempts were first compared on a short run of the delay sweep deck at ss_12
 
 Attempt 1 met the edge at the estimated loads but left a runt of 567 mV with doubled loads, which lane 0's buffer still passed. Attempt 2 kept every pulse above 90% of the supply, with 35 ps edges with doubled loads. Attempt 3 gained nothing on attempt 4 and lowered b4's peak by 11 mV. Attempt 4 is the cell. In both delay bench runs at ss_125c every strobe edge has its sclk and sclkb edge at every lane, and the narrowest pulse at lane 0's slicer pins is 59.1 ps high at the estimated loads and 47.6 ps with doubled loads, both at full swing, after the change to code 60. In the short run, the whole circuit's mean supply current at ss_125c rose from 3696 to 3745 uA at the estimated loads, 50 uA more for the larger drivers.
 
-With doubled loads the delay bench now gets past the pairing check and stops at the hold of code 31 instead (design failure note: code 31 outlasts its hold with doubled wire loads), so the bench prints no figures there, and the duty, model and lane benches were not run with doubled loads.
+With doubled loads the delay bench now gets past the pairing check and stops at the hold of code 31 instead (design failure note: code 31 outlasts its hold with doubled wire loads), so the bench prints no figures there. The duty bench with doubled loads keeps every edge but stops at the hold of its duty codes from 52 on (same note). The model and lane benches were not run with doubled loads.
 
 The bench lumps the spine into one capacitor on each phase. It can show the driver's edge on that lumped load, but not the wire's resistance or the later edge at the far lanes, so it cannot tell a driver at the end of the spine from one at its centre, and the driver stays at the trim.
 
