@@ -1,10 +1,10 @@
 # Clock spacing drifts with the delay code
 
-The delay bench measured the spacing from a rising edge of sclk to the next rising edge of sclkb moving by 3.15, 5.84 and 2.91 ps over the 64 delay codes at tt_25c, ss_125c and ff_m40c, against the 1 ps that a duty trim made at one code needs to hold at another. Two causes were found. Bit 0 was a single PMOS unit on one stage and bit 1 a pair of NMOS units, so each odd code lengthened the spacing by about 1 ps at ss_125c. In a chain of inverters at ss_125c (run /work/runs/dly/char/ss_125c_k4_l15), a pair of stages with like loads moved the spacing by about 0.3 ps a unit, with opposite signs for NMOS and PMOS loads, so only a group of two NMOS and two PMOS stages cancels it. The rest grows with the line's load. At tt_25c and ff_m40c the spacing falls steadily by about 2 ps from code 0 to 63. At ss_125c it stays within about 1 ps to code 32, apart from bit 0's ripple, and then rises steeply, to 5.7 ps at code 63 in the bench and 8.3 ps in attempt 1 below.
+The delay bench measured the spacing from a rising edge of sclk to the next rising edge of sclkb moving by 3.15, 5.84 and 2.91 ps over the 64 delay codes at tt_25c, ss_125c and ff_m40c, against the 1 ps that a duty trim made at one code needs to hold at another. Two causes were found. Bit 0 was a single PMOS unit on one stage and bit 1 a pair of NMOS units, so each odd code lengthened the spacing by about 1 ps at ss_125c. In a chain of inverters at ss_125c (a characterisation run with 15-fin loads in groups of four stages), a pair of stages with like loads moved the spacing by about 0.3 ps a unit, with opposite signs for NMOS and PMOS loads, so only a group of two NMOS and two PMOS stages cancels it. The rest grows with the line's load. At tt_25c and ff_m40c the spacing falls steadily by about 2 ps from code 0 to 63. At ss_125c it stays within about 1 ps to code 32, apart from bit 0's ripple, and then rises steeply, to 5.7 ps at code 63 in the bench and 8.3 ps in attempt 1 below.
 
-A static run of the line of attempt 1 alone at ss_125c, driven by a clean inverter with the duty trim as its load (run /work/runs/dly/line/va_ss_125c), moved the spacing by only -1.8 ps from code 0 to 63, and the duty error at the end of each group of four stages stayed within 2 ps without growing along the line. In the same static run the last stage added no duty error of its own at code 0. In the path, the line's output at code 0 is high for 5.6 ps more than half a period at ss_125c, which points to the strobe receiver, and at code 63 for about 13 ps more. The steep rise at ss_125c is therefore taken to be the received strobe's duty error, stretched by stages whose edges at the top codes no longer settle within a half period. Fewer units on each stage settle faster.
+A static run of the line of attempt 1 alone at ss_125c, driven by a clean inverter with the duty trim as its load (static run of the line alone, tag va, ss_125c), moved the spacing by only -1.8 ps from code 0 to 63, and the duty error at the end of each group of four stages stayed within 2 ps without growing along the line. In the same static run the last stage added no duty error of its own at code 0. In the path, the line's output at code 0 is high for 5.6 ps more than half a period at ss_125c, which points to the strobe receiver, and at code 63 for about 13 ps more. The steep rise at ss_125c is therefore taken to be the received strobe's duty error, stretched by stages whose edges at the top codes no longer settle within a half period. Fewer units on each stage settle faster.
 
-The attempts were quick runs of benches/delay.py's deck on the schematic netlists (22 codes in one transient, described in the design failure note on the delay line's memory), in /work/runs/dly/q from 2026-12-20. The spacing is taken on the first edge after each change, as in the bench, and the figure is its largest less its smallest value over the list.
+The attempts were quick runs of benches/delay.py's deck on the schematic netlists (22 codes in one transient, described in the design failure note on the delay line's memory), from 2026-12-20. The spacing is taken on the first edge after each change, as in the bench, and the figure is its largest less its smallest value over the list.
 
 | attempt | run tag | change | spacing change at tt_25c, ss_125c, ff_m40c (ps) | result |
 |---|---|---|---|---|
@@ -12,4 +12,4 @@ The attempts were quick runs of benches/delay.py's deck on the schematic netlist
 | 2 | vb | sixteen stages, bit 5 as one NMOS and one PMOS unit on every stage, bit 4 as NMOS on the first eight stages and PMOS on the last eight, bits 3 to 0 in groups of four | not run, 5.80, not run | 6.2 ps at code 63, 2.3 ps over the other codes, so the placement of the large bits is not what sets the drift |
 | 3 | ve, vf | twenty stages in five groups of four, so that each stage carries about three units at code 63 instead of four | 2.09 (ve), 1.79 (vf), 2.30 (vf) | the steep rise at ss_125c is mostly gone (1.5 ps at code 63, 0.9 ps over the other codes), and the steady fall at tt_25c and ff_m40c remains |
 
-The line of attempt 3 (attempt 8 of the design failure note on the delay line's memory) is not yet in the design, which keeps the sixteen-stage line with the figures at the top of this note. In the full delay bench at ss_125c (run /work/runs/dly/full_ss) its spacing moved by 2.06 ps over the 64 codes, and in the quick runs by about 2 ps at tt_25c and ff_m40c, so spacing_flat stays open. The steady part was not traced further. The line's output branches and the duty trim see slower edges from the last stage as the code rises, which fits the -1.8 ps of the static run, but an unloaded last stage has not been tried.
+The line of attempt 3 (attempt 8 of the design failure note on the delay line's memory) is not yet in the design, which keeps the sixteen-stage line with the figures at the top of this note. In the full delay bench at ss_125c, run by hand on that line, its spacing moved by 2.06 ps over the 64 codes, and in the quick runs by about 2 ps at tt_25c and ff_m40c, so spacing_flat stays open. The steady part was not traced further. The line's output branches and the duty trim see slower edges from the last stage as the code rises, which fits the -1.8 ps of the static run, but an unloaded last stage has not been tried.
