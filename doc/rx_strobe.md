@@ -44,7 +44,31 @@ The input pair is PMOS because the strobe common mode is near 0.12 V. Its drains
 
 ## Delay line
 
-The line has sixteen inverter stages with 3 NMOS and 4 PMOS fins. Each delay code bit k switches 2 to the power k identical unit cells, spread over the stages. A unit cell is a 15-fin gate load with its source and drain on a private node and an 8-fin switch from that node to the rail. With the switch on, the load's channel charge flows to the rail and the stage sees the full gate capacitance. With the switch off, the private node floats and the load adds little. A node left at the rail when its unit switches off keeps most of the load's capacitance until it drifts, over several nanoseconds, so the line remembers its last code (design failure note: delay line units remember their last state). The first two stages of every group of four carry NMOS units switched to ground by the code, and the next two carry PMOS units switched to the supply by the inverted code. Rise and fall therefore see mirrored loads, which keeps the high time of the line's output independent of the code. The inverters that make the inverted code are sized with the bit (16 fins for bit 5), so that a new code reaches the PMOS switches within a few picoseconds.
+The line has sixteen inverter stages of slvt devices with 3 NMOS and 4 PMOS fins. Each delay code bit k switches 2 to the power k unit cells, spread over the stages: two units of bit 5 and one of bit 4 on every stage, bit 3 on stages 1 to 4 and 9 to 12, bit 2 on stages 5 to 8, bit 1 on stages 13 and 14, and bit 0 on stage 15. A unit cell is a transmission gate of a 2-fin slvt NMOS and a 2-fin slvt PMOS from the stage node to a private node, and an NMOS gate load of 13 fins from that node to ground. The code bit drives the NMOS gate of the pass pair, and its inverse drives the PMOS gate, from an inverter sized with the bit (16 fins for bit 5). With the pass pair on, the private node follows the stage and the stage sees the load. With it off, the stage sees only the pass pair's own junctions, and whatever charge is left on the private node stays there, so the line keeps no memory of its earlier codes (design failure note: delay line units remember their last state). A unit that turns on shares its stale charge with the stage within the first edge after the change.
+
+A unit's weight comes mostly from its pass pair's junctions and the private node's wire load, not from the fins of its load, so the bits are weighted by counting units. Bit 0 is one unit on an odd stage, and its load is split into a 5-fin NMOS and a 5-fin PMOS so that it slows a rising and a falling strobe edge alike. Every other bit sits on pairs of adjacent stages, whose mirrored edges cancel an NMOS load's preference for one edge direction. One of the two bit-5 units on every stage, and the bit-4 units on stages 1, 2, 5, 6, 9, 10, 13 and 14, have 12 fins instead of 13. Without that trim the units of bits 4 and 5, which load every stage, outweighed the fifteen units below them, and the steps from code 15 to 16, 31 to 32 and 47 to 48 were about 1 ps larger than their neighbours.
+
+The range at ff_m40c and the largest step at ss_125c pull the unit size in opposite directions, so the ratio of the two corners' ranges sets the margin of both. With rvt stages and pass pairs that ratio was about 0.54, which left no unit size meeting 142 ps at ff_m40c with a step under 5 ps at ss_125c. Slvt stages and pass pairs lose less drive from ff_m40c to ss_125c and raised the ratio to 0.58 for the same loads in runs of the line alone, and larger loads raised it further, to 0.62 with 8 fins and 0.63 with 13 fins. The delay bench gives 0.64 for the present line.
+
+The figures below are from the delay bench at each corner on 2026-12-21 (`signoff sim signoff/petrel.toml delay`, eight-lane load, wire_scale 1) and the delay_carry bench at each corner on the same day. The bench prints its figures on the first edge pair after each code change. The line's settled figures were read from the same transients on the last edge pair of each code's hold (four strobe periods for codes 0 to 31 and five for codes 32 to 63), which is where the delay bench is moving to read them. The first-edge excess is the first edge pair's delay less the last's.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| code 0 delay, strobe crossing to sclk0, ps | 204.07 | 280.76 | 154.99 |
+| delay range, ps | 186.17 | 239.24 | 151.98 |
+| largest settled step, ps, and its codes | 3.41, 41 to 42 | 4.40, 41 to 42 | 2.88, 43 to 44 |
+| smallest settled step, ps, and its codes | 2.08, 3 to 4 | 2.99, 4 to 5 | 1.49, 7 to 8 |
+| largest step and smallest step as the bench prints them, ps | 3.43, 2.08 | 4.42, 2.98 | 3.03, 1.47 |
+| first-edge excess over the 64 codes, ps | -0.07 to 0.12 | -0.10 to 0.13 | -0.06 to 0.12 |
+| spacing change over the delay codes, ps (bench, first edge) | 1.51 | 1.48 | 1.39 |
+| carry walk, smallest and largest step of codes 47 to 49, ps | 2.65, 3.09 | 3.43, 3.60 | 2.20, 2.47 |
+| CPU seconds of the delay bench | 991 | 801 | 1013 |
+
+Against the line of attempt 1 of the design failure note (the figures in section Results), the code 0 delay is 62, 101 and 37 ps shorter at tt_25c, ss_125c and ff_m40c, the range at tt_25c is within 1 ps of it, and the range at ff_m40c is 1.82 UI.
+
+The line settles inside the hold. Transients held at one code from the start with the bench's 40-period warm-up (settled starts, quick runs of the delay bench's deck at ss_125c, 2026-12-21) gave delays within 0.11 ps of the sweep's last edge pair at codes 4, 8, 12, 16, 24, 32, 40 and 48, and 0.22 ps at code 56. A settled start of code 56 aligned with the sweep's 12-period replay cycle (a warm-up of 48 periods) read 492.85 and 492.93 ps on its two edge pairs against the sweep's 492.88 and 492.75 ps, so the first edge pairs agree within 0.03 ps and the last within 0.18 ps. Consecutive edge pairs of one code differ by up to about 0.1 ps in both kinds of run, and the settled starts read on average 0.09 ps above the sweep, which includes the received strobe's own settling after the start. WIRE2X_TEXT
+
+With the test bug tests/faults/fault_circuit_delay.patch on a copy of the tree (the pass pair of one bit-4 unit on the first stage gated by d3 and e3), the delay_carry bench at tt_25c gave a smallest step of -4.19 ps, from code 47 to 48, against 2.65 ps on the clean tree.
 
 The last stage feeds two branches. The out branch is a transmission gate, which is always on, followed by two inverters, and the outb branch is three inverters. A weak cross-coupled inverter pair between the branches aligns the two phases.
 
@@ -153,6 +177,8 @@ The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its fol
 ## Results
 
 ### Delay bench
+
+The figures of this section are of the earlier delay line with floating unit nodes (attempt 1 of the design failure note on the delay line's memory). The present line's figures are in section Delay line.
 
 The delay figures are from the schematic netlists through the delay bench as split above, run by `signoff sim signoff/petrel.toml delay --corner C` on 2026-12-21 (runs sim_tt, sim_ss and sim_ff), with the strobe driver and `channel1` as the wire, the eight-lane load and wire_scale 1. No bits are compared in this bench. Each run is one transient over the 64 codes, 55.7 ns long. The column "before" gives the figures of the earlier bench at the same corner, which held the codes four to seven periods in a 66.4 ns transient, as last recorded for it on the same schematic netlists.
 

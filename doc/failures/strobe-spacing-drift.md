@@ -11,5 +11,6 @@ The attempts were quick runs of benches/delay.py's deck on the schematic netlist
 | 1 | va | bits 0 and 1 as groups of four smaller units on two NMOS and two PMOS stages, sixteen stages, off units tied to the stage node | 2.68, 8.18, 2.66 | codes 0 to 7 within 0.15 ps at tt_25c and ss_125c, but 8.3 ps at code 63 at ss_125c |
 | 2 | vb | sixteen stages, bit 5 as one NMOS and one PMOS unit on every stage, bit 4 as NMOS on the first eight stages and PMOS on the last eight, bits 3 to 0 in groups of four | not run, 5.80, not run | 6.2 ps at code 63, 2.3 ps over the other codes, so the placement of the large bits is not what sets the drift |
 | 3 | ve, vf | twenty stages in five groups of four, so that each stage carries about three units at code 63 instead of four | 2.09 (ve), 1.79 (vf), 2.30 (vf) | the steep rise at ss_125c is mostly gone (1.5 ps at code 63, 0.9 ps over the other codes), and the steady fall at tt_25c and ff_m40c remains |
+| 4 | h13b | the line of attempt 15 of the design failure note on the delay line's memory: sixteen slvt stages, units behind pass pairs, bit 0 with split NMOS and PMOS loads, every other bit on pairs of adjacent stages | 1.51, 1.48, 1.39 (delay bench) | within about 1.5 ps at every corner, against 3.2, 5.7 and 3.0 ps for attempt 1's line in the same bench, but still over 1 ps |
 
-The line of attempt 3 (attempt 8 of the design failure note on the delay line's memory) is not yet in the design, which keeps the sixteen-stage line with the figures at the top of this note. In the full delay bench at ss_125c, run by hand on that line, its spacing moved by 2.06 ps over the 64 codes, and in the quick runs by about 2 ps at tt_25c and ff_m40c, so spacing_flat stays open. The steady part was not traced further. The line's output branches and the duty trim see slower edges from the last stage as the code rises, which fits the -1.8 ps of the static run, but an unloaded last stage has not been tried.
+The line of attempt 4 is in the design. Its spacing was read by the delay bench at each corner on 2026-12-21, on the first edge after each change as the bench prints it. Read on the last edge pair of each code's hold it moved by 1.53, 1.56 and 1.43 ps. spacing_flat stays open. At tt_25c the spacing still falls steadily, by about 1.4 ps from code 0 to 63. At ss_125c it stays within about 0.6 ps up to code 55 and rises by about 1 ps over the top eight codes, and at ff_m40c it has no trend but moves by up to 0.5 ps from one code to the next, mostly with bit 0. The steady part was not traced further, and an unloaded last stage has not been tried.
