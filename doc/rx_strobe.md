@@ -66,9 +66,11 @@ The figures below are from the delay bench at each corner on 2026-12-21 (`signof
 
 Against the line of attempt 1 of the design failure note (the figures in section Results), the code 0 delay is 62, 101 and 37 ps shorter at tt_25c, ss_125c and ff_m40c, the range at tt_25c is within 1 ps of it, and the range at ff_m40c is 1.82 UI.
 
-The line settles inside the hold. Transients held at one code from the start with the bench's 40-period warm-up (settled starts, quick runs of the delay bench's deck at ss_125c, 2026-12-21) gave delays within 0.11 ps of the sweep's last edge pair at codes 4, 8, 12, 16, 24, 32, 40 and 48, and 0.22 ps at code 56. A settled start of code 56 aligned with the sweep's 12-period replay cycle (a warm-up of 48 periods) read 492.85 and 492.93 ps on its two edge pairs against the sweep's 492.88 and 492.75 ps, so the first edge pairs agree within 0.03 ps and the last within 0.18 ps. Consecutive edge pairs of one code differ by up to about 0.1 ps in both kinds of run, and the settled starts read on average 0.09 ps above the sweep, which includes the received strobe's own settling after the start. WIRE2X_TEXT
+The line settles inside the hold. Transients held at one code from the start with the bench's 40-period warm-up (settled starts, quick runs of the delay bench's deck at ss_125c, 2026-12-21) gave delays within 0.11 ps of the sweep's last edge pair at codes 4, 8, 12, 16, 24, 32, 40 and 48, and 0.22 ps at code 56. A settled start of code 56 aligned with the sweep's 12-period replay cycle (a warm-up of 48 periods) read 492.85 and 492.93 ps on its two edge pairs against the sweep's 492.88 and 492.75 ps, so the first edge pairs agree within 0.03 ps and the last within 0.18 ps. Consecutive edge pairs of one code differ by up to about 0.1 ps in both kinds of run, and the settled starts read on average 0.09 ps above the sweep, which includes the received strobe's own settling after the start.
 
 With the test bug tests/faults/fault_circuit_delay.patch on a copy of the tree (the pass pair of one bit-4 unit on the first stage gated by d3 and e3), the delay_carry bench at tt_25c gave a smallest step of -4.19 ps, from code 47 to 48, against 2.65 ps on the clean tree.
+
+With every wire load doubled (delay bench at ss_125c with wire_scale 2, 2026-12-21) the path is not clean. The bench ran to the end without its pairing check failing, but the spine's slowest edge was 13.3 ns and its lowest peak 438 mV, the sclkb edges pair one period off over codes 0 to 31, and the steps from code 55 to 63 are irregular (7.31 ps from 55 to 56, then 0.75 ps). Pulses are therefore lost or left as runts at the top codes, where the line's edges are slowest. The range was 269.6 ps and the code 0 delay 326.2 ps. The earlier line gave no figures at all in the same study (the wire load study's table). Whether the stronger spine driver that is being added to the duty trim clears this has not been run.
 
 The last stage feeds two branches. The out branch is a transmission gate, which is always on, followed by two inverters, and the outb branch is three inverters. A weak cross-coupled inverter pair between the branches aligns the two phases.
 
