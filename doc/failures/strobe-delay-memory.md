@@ -38,7 +38,7 @@ The attempts from 9 on cut an off unit's load from its stage instead of tying it
 | 14 | h_inv_slvt, h_all_slvt, h8s, h12, h13 | slvt stages (h_inv_slvt) and slvt pass pairs, NMOS loads of 6 to 13 fins (8 slvt fins in h8s) | line alone 98.9 at ss_125c | ratio 0.57 to 0.63; h13: 244.3 at ss_125c, 154.6 at ff_m40c | h13: 4.99 (line alone), at the carries into bits 4 and 5 | the slvt line reaches the ratio, and the carries into bits 4 and 5 are too large |
 | 15 | h13b | as h13 with one of the two bit-5 units on every stage and the bit-4 units on every other pair of stages at 12 fins | 204.1, 280.8 and 155.0 at tt_25c, ss_125c and ff_m40c (delay bench) | 186.2, 239.2 and 152.0 (delay bench) | 4.40, from code 41 to 42 (delay bench, settled; 4.42 on the first edge) | in the design |
 
-Attempt 15 is the present line (section Delay line of the strobe path's reference). It meets the step with about 0.6 ps to spare at ss_125c, settles inside the sweep's hold, keeps 152 ps (1.82 UI) at ff_m40c, and its code 0 delay at ss_125c is 101 ps shorter than attempt 1's. Its figures and settled starts are given there.
+Attempt 15 is the present line (section Delay line of the strobe path's reference). It meets the step with about 0.6 ps to spare at ss_125c, settles inside the sweep's hold, keeps 152 ps (1.82 UI) at ff_m40c, and its code 0 delay at ss_125c is 101 ps shorter than attempt 1's. Its figures and settled starts are given there. With every wire load doubled the path still loses or shrinks pulses at the top codes at ss_125c, which stays open.
 
 A code change of many steps while the strobe runs can still lose a pulse. In the quick run of attempt 11 the jump from code 63 to 48 cut the delay by 76 ps between the rising and the falling edge of one pulse, which left it too short to pass. That is inherent to any line of this range whose code changes within a pulse, and the design does not rely on it: the trainer moves the code one step per word cycle while the strobe runs and makes larger moves while the strobe is stopped (petrel-link architecture, sections Ports and Training).
 
