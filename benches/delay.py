@@ -34,7 +34,7 @@ DUTY_SETTLE = 30e-12
 CLEAR = 40e-12
 LINE_CLEAR = 10e-12
 MAX_DELAY = 900e-12
-DUTY_PERIODS = 5
+DUTY_PERIODS = 6
 DUTY_PAIRS = 4
 DUTY_PARTS = 4
 SETTLED_PERIODS = 12
@@ -415,7 +415,7 @@ def duty_parts(parts=DUTY_PARTS):
 
 
 def duty_schedule(codes):
-    """Consecutive duty codes at delay code 32, five periods a code, the first held from the start
+    """Consecutive duty codes at delay code 32, six periods a code, the first held from the start
     while the settled wire and the path come up."""
     period = SETTLED_PERIODS
     duty, windows = [(0.0, codes[0])], []

@@ -207,3 +207,41 @@ Findings on CI's cost
      - major
      - One wake a corner at the specification's supply farthest from training stays in CI; the full grid with the combined cold-and-high and hot-and-low wakes is a make target whose runs are recorded.
      - drift bench in CI at three corners (row drift_supply); make drift-grid and its recorded table.
+
+Findings on the trained lane's strobe path
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The delay sweep read each code's first edge about 0.7 ns after the change, while the off units' floating nodes settled over several ns, so delay_step was judged at the wrong instant (7.4 ps at ss_125c) and the model's delay curve came from the same unsettled sweep.
+     - major
+     - Each unit of the delay line sits behind a transmission gate, so a unit that is off leaves no charge on its stage and the line keeps no memory of earlier codes. The delay bench reads every code on the last whole edge pair of its hold, prints the first pair's excess over it (first_edge_excess_ps), and the model takes the same curve.
+     - delay bench at three corners, rows delay_step, delay_range, delay_range_fast, delay_monotonic and spacing_flat on the settled reading; delay_carry bench (row delay_carry_monotonic); the recorded comparison with settled starts (make delay-settled, the document Strobe delay sweep against settled starts).
+   * - T2
+     - Deskew took the longest passing window (codes 29 to 49) over an earlier one a code shorter, so the path latency d was 2.014 word cycles at ss_125c.
+     - major
+     - Deskew takes the earliest interior window at least three quarters as long as the longest (P1), in petrel_trainer and model.training. The new delay line and spine driver shorten the strobe path at code 0 instead of lengthening it.
+     - model bench at three corners (row path_latency); logic bench cases logic_early_tt and logic_early_ss, where the earlier eye is the shorter; tests/test_trainer_window.py, petrel_trainer in Icarus against model.training on 312 pass maps.
+   * - T4
+     - The spine's clkb edge at ss_125c was 40.8 ps, and with doubled wire loads a code change left clkb runts that a lane buffer dropped, so the layout study had no strobe path, model or lane figure at ss_125c.
+     - major
+     - A 70 by 56 fin driver behind a 24 by 20 fin predriver in both branches of the duty trim. The delay sweep prints the narrowest clk and clkb pulse on the spine over every code change.
+     - delay bench at three corners, row spine_pulse (at least 50 ps, from the lane buffer pulse run, make clkbuf-pulse) and the printed spine edge; make wire2x WIRE2X_CORNERS=ss_125c and its recorded table.
+   * - P1
+     - A rule of "within two codes of the longest" can still take the later eye, at some data phases at ss_125c.
+     - major
+     - The earliest interior window at least three quarters as long as the longest.
+     - tests/test_model_training.py: model training on each corner's committed parameter set with the strobe moved over one UI in 1 ps steps, where the earliest interior eye wins at every phase that has one; the old rule fails the test. Four phases at ff_m40c have no interior window at all and stand in the pending list as deskew_range_fast.
+   * - P2
+     - Judging the step after the trainer's 16 ns wait in a walk would cost about 17 CPU hours at three corners.
+     - major
+     - The line settles inside the sweep's hold of four to five periods, so one walk reads the settled step.
+     - make delay-settled at three corners against the sweep of the CI run (settled_difference_ps), and the delay bench's CPU seconds in CI's cost table.

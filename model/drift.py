@@ -206,7 +206,9 @@ def path_timing(corner, folder, delay_code, duty_code):
     spice.run(deck, folder / "path", "path", shared=True)
     waves = spice.read_wrdata(folder / "path" / "wave.txt", delay.probe_names(list(PATH_PROBES)))
     spice.check_end(waves, stop)
-    edges = delay.paired_edges(waves, float(reference[1]), delay.START)
+    # the path's first edges after the start are the simulator's, not a wake's, so pairing begins
+    # as in the delay sweep, one period and the longest delay before the measured pairs
+    edges = delay.paired_edges(waves, float(reference[1]), warm - delay.PERIOD - delay.MAX_DELAY)
     delay.check_pairing(edges)
 
     # the last pair may meet the pattern's end, so the pairs before it are taken
