@@ -170,7 +170,7 @@ The walk starts from rest with every node at 0 V, so at code 47 bit 4's units ha
 
 The duty bench's transients start from a settled wire rather than from rest. Two slow parts set the 40 periods that the delay sweep runs first. The reference divider's 221 fF to the supply lifts the reference by up to 0.13 V when the supply steps up at the start of a run, and the lift decays with the divider's time constant (0.75 ns at tt_25c). The first two skin-effect branches of each wire section (L/R of 3.2 and 0.48 ns) take several of their own time constants to carry the wire's mean current. A 30-period run of the strobe driver, the wire and the path's front end (termination, stub and one receiver) gives that mean current at the corner, and every duty bench transient starts with those inductors carrying it and with the supply at its level. The spacing at duty code 32, held from the start, is then within 0.02 ps of its settled value from the eighth period on at tt_25c, where a run from rest is 0.2 ps off after 20 periods and 0.03 ps after 40.
 
-The duty sweep runs as four transients side by side, for duty codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, at delay code 32, five periods a code. Each holds its first code from the start for twelve strobe periods before measuring it. A duty code is the mean over four consecutive edge pairs, one cycle of rx_div4, whose state moves the spacing by a few tenths of a picosecond from cycle to cycle. The code switches capacitors on the trim's clkb branch only, so the first pair counted is the first whose lineb edge reaches the trim 30 ps after the code change, and the bench fails unless the fourth pair's sclkb edge reaches the slicer pin before the next change. Only lane 0's clocks and the spine are probed in this sweep.
+The duty sweep runs as four transients side by side, for duty codes 0 to 15, 16 to 31, 32 to 47 and 48 to 63, at delay code 32, six periods a code. Each holds its first code from the start for twelve strobe periods before measuring it. A duty code is the mean over four consecutive edge pairs, one cycle of rx_div4, whose state moves the spacing by a few tenths of a picosecond from cycle to cycle. The code switches capacitors on the trim's clkb branch only, so the first pair counted is the first whose lineb edge reaches the trim 30 ps after the code change, and the bench fails unless the fourth pair's sclkb edge reaches the slicer pin before the next change. Five periods a code left too little room for the fourth pair at ss_125c once the faster delay line moved lineb's phase against the code changes (design failure note: duty codes outlast a five-period hold). Only lane 0's clocks and the spine are probed in this sweep.
 
 Two further transients run the full detector at delay code 32 on the duty codes around the one where the spacing changes sign, one with chop at 0 and one with chop at 1, side by side. Each code is held twelve strobe periods (three comparator clocks), and the first code is held one decision longer, because the filters start far from their level after the phase detector's first edges. The trainer's sign-change search runs on these decisions, from the decided code nearest 32, and the duty code is the one nearest the mean of the two searches' thresholds, as petrel_trainer sets it. The spacing at that code is the nominal duty error.
 
