@@ -174,8 +174,9 @@ def test_submit_duty_joins_the_parts_in_code_order_and_feeds_the_detector_and_se
     (spacing, quality, decided), receivers, comparators, detectors = results
     assert spacing == [code - 37.5 for code in range(64)]
     assert quality == {"clock_edge_ps": pytest.approx(8.48), "clock_low_mv": 1.0, "clock_high_mv": pytest.approx(694.2)}
-    assert sorted(calls["detector"]) == [((36, 37, 38, 39), 0, 2.5e-3), ((36, 37, 38, 39), 1, 2.5e-3)]
-    assert [state for _, state, _ in decided] == [0] * 4 + [1] * 4
+    near = tuple(range(38 - delay.DETECTOR_SPAN, 38 + delay.DETECTOR_SPAN))
+    assert sorted(calls["detector"]) == [(near, 0, 2.5e-3), (near, 1, 2.5e-3)]
+    assert [state for _, state, _ in decided] == [0] * len(near) + [1] * len(near)
     assert calls["replay"] == "spine" and set(comparators) == {3, 4} and set(detectors) == {3, 4}
     figures = delay.duty_figures("tt_25c", results, (3, 4))[0]
     assert figures["duty_code"] == 38 and figures["duty_error_worst_ps"] == pytest.approx(0.5)
@@ -411,8 +412,10 @@ def test_chopped_code_starts_next_to_the_middle_inside_a_window():
 def test_detector_codes_surround_the_first_positive_spacing():
     spacing = np.linspace(-20, 10, 64)
     centre = int(np.flatnonzero(spacing > 0)[0])
-    assert delay.detector_codes(spacing) == list(range(centre - 2, centre + 2))
-    assert delay.detector_codes(np.linspace(1, 5, 64)) == [0, 1]
+    assert delay.detector_codes(spacing, span=2) == list(range(centre - 2, centre + 2))
+    assert delay.detector_codes(spacing, span=4) == list(range(centre - 4, centre + 4))
+    assert delay.detector_codes(np.linspace(1, 5, 64), span=2) == [0, 1]
+    assert delay.detector_codes(spacing) == list(range(centre - delay.DETECTOR_SPAN, centre + delay.DETECTOR_SPAN))
     with pytest.raises(ValueError):
         delay.detector_codes([0.0] * 10)
 
