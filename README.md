@@ -25,41 +25,44 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | row | limit | tt_25c | ss_125c | ff_m40c | run, source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 12 Gb/s, trained codes (bits compared) | 0, at least 127 bits | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
-| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 227.6 / 222.3, 225.8 | 224.5 / 205.4, 205.9 | 219.4 / 210.5, 210.9 | lane, schematic |
-| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.922 | 0.845 | 0.929 | lane, schematic |
-| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.231 | 0.191 | 0.288 | lane, schematic |
-| model eye against the transistors' eye over the same bits, height error % | at most 20 | 4.39 | 3.98 | 5.07 | lane, model and schematic |
+| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 227.6 / 225.7, 221.6 | 224.5 / 207.1, 208.0 | 219.4 / 211.0, 210.9 | lane, schematic |
+| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.922 | 0.846 | 0.929 | lane, schematic |
+| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.232 | 0.191 | 0.289 | lane, schematic |
+| model eye against the transistors' eye over the same bits, height error % | at most 20 | 4.40 | 4.00 | 5.06 | lane, model and schematic |
 | residual slicer offset after trim, worst of 20 seeds, mV | at most 12 | 1.69 | 1.92 | 2.09 | slicer, schematic |
 | trim range, smaller side, mV | at least 35 | 45.5 | 43.0 | 51.0 | slicer, schematic |
 | raw slicer offset sigma, 20 seeds, mV | 10 to 12 at tt_25c | 10.99 | 11.74 | 10.77 | slicer, schematic |
-| strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 187.0 | 224.0 | 157.3 | delay, schematic |
-| largest strobe delay step, ps | at most 5 at ss_125c | 7.42 | **7.59, not met** | 4.70 | delay, schematic |
-| smallest strobe delay step, ps (own) | at least 0 | 2.14 | 2.07 | 1.99 | delay, schematic |
-| smallest strobe delay step over the walk of codes 47 to 49, ps (own) | at least 0 | 2.48 | 2.51 | 2.31 | delay_carry, schematic |
+| strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 186.2 | 239.2 | 152.0 | delay, schematic |
+| largest strobe delay step, settled, ps | at most 5 at ss_125c | 3.43 | 4.38 | 2.94 | delay, schematic |
+| smallest strobe delay step, settled, ps (own) | at least 0 | 2.07 | 2.97 | 1.46 | delay, schematic |
+| smallest strobe delay step over the walk of codes 47 to 49, ps (own) | at least 0 | 2.78 | 3.36 | 2.11 | delay_carry, schematic |
+| largest excess of a code's first edge over its settled delay, ps (printed) | | 0.08 | 0.12 | 0.10 | delay, schematic |
+| narrowest clk or clkb pulse on the spine over every code change, ps (own) | at least 50 | 64.1 | 58.9 | 62.0 | delay, schematic |
+| slowest spine edge, 10 to 90%, ps (printed) | | 10.6 | 17.8 | 7.1 | delay, schematic |
 | victim loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel, RLGC ladder |
 | coupling to each neighbour, share | at least 0.15 | 0.150 | | | channel, RLGC ladder |
 | latency cases not exactly n (of 99) | 0 | 0 | 0 | 0 | model |
 | words in error after a wake | 0 | 0 | 0 | 0 | model |
-| logic bench failed checks (of 362) / latency cases / wake errors | 0 | 0 / 0 / 0 | | | logic, RTL against the model |
+| logic bench failed checks (of 378) / latency cases / wake errors | 0 | 0 / 0 / 0 | | | logic, RTL against the model |
 | unknown outputs during and after reset | 0 | 0 | | | reset, RTL |
 | flow setup and hold slack, route violations | at least 0, 0 | not built | | | flow |
-| timing margin at 1e-12, UI (stretch) | at least 0.3 | 0.635 | 0.626 | 0.652 | model |
+| timing margin at 1e-12, UI (stretch) | at least 0.3 | 0.662 | 0.652 | 0.673 | model |
 | lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
-| spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.69 | 0.93 | 0.95 | model, from schematic blocks |
-| duty trim headroom at the trained code, ps (own) | at least 10 | 19.8 | 20.1 | 14.9 | model, from schematic blocks |
-| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.68 | 1.40 | 0.41 | duty, schematic |
-| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 2.15 | 2.50 | 0.26 | lane, schematic |
-| spacing change over the delay codes, ps (own) | at most 1 | **3.20** | **5.90** | **2.93** | delay, schematic, not met |
-| kept codes that lose the 1e-12 eye after a wake at the supply farthest from training (0.665, 0.735, 0.665 V) (own) | 0 | **1** | **1** | **1** | drift, model from schematic blocks, not met |
-| path latency d, word cycles (own) | 1.15 to 2.0 | 1.903 | **2.014, not met** | 1.846 | model |
-| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 9.1 | 12.9 | 7.3 | lane, schematic |
+| spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.39 | 0.37 | 0.11 | model, from schematic blocks |
+| duty trim headroom at the trained code, ps (own) | at least 10 | 21.2 | 20.1 | 16.8 | model, from schematic blocks |
+| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 0.85 | 2.40 | 0.56 | duty, schematic |
+| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 2.06 | 2.79 | 0.71 | lane, schematic |
+| spacing change over the delay codes, ps (own) | at most 1 | **1.55** | **1.58** | **1.45** | delay, schematic, not met |
+| kept codes that lose the 1e-12 eye after a wake at the supply farthest from training (0.665, 0.735, 0.665 V) (own) | 0 | 0 | **1** | 0 | drift, model from schematic blocks, not met |
+| path latency d, word cycles (own) | 1.15 to 2.0 | 1.838 | 1.889 | 1.781 | model |
+| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 8.7 | 12.1 | 7.2 | lane, schematic |
 | training failure bits, lane seed 1 (own) | 0 | 0 | 0 | 0 | lane (petrel_rx in Icarus on the model) |
 | calibration failures, 20 seeds (own) | 0 | 0 | 0 | 0 | slicer, schematic |
 | transmitter: wrong bits of 288 / hand-off setup, hold, ps (own) | 0 / at least 30, 30 | 0 / 88.0, 67.5 | 0 / 55.1, 95.7 | 0 / 108.8, 49.1 | tx, schematic |
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-Every figure of the table but the slicer's and the channel's comes from the sign-off run of `.ci/run` on a clean clone of 5be29ee (2026-12-21); the slicer figures from the runs `sb_tt`, `sb_ss` and `sb_ff` of its datasheet, which that run gave again to the printed digits, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. In that run the lane transient took 970, 786 and 1091 CPU seconds of its own at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), besides the strobe path's sweeps that it shares with the delay, duty and model benches. The lane deck's sources set no breakpoints since that commit, which moved the lane's figures slightly (Lane datasheet, Run cost), and the duty bench's sweep and seed decks were rebuilt, which moved its figures at ss_125c by up to 0.4 ps (Receiver strobe path datasheet). The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+Every figure of the table but the channel's comes from the sign-off run of `.ci/run` on a clean clone of 0069733 (2026-12-21), and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. Since the earlier table the receiver's strobe path changed: the delay line's unit loads sit behind transmission gates on slvt stages, so the line keeps no memory of its earlier codes, the delay bench reads every code on the last whole edge pair of its hold, the spine has a 70 by 56 fin driver, and deskew takes the earliest interior window at least three quarters as long as the longest. The strobe path's delay at code 0 fell by 67, 111 and 40 ps at tt_25c, ss_125c and ff_m40c, so the trained delay codes and d moved, and the duty detector's residual at ss_125c grew from about 0.4 to 1.33 ps. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 

@@ -34,56 +34,51 @@ The system sequences the two ends through their register ports. A wake needs no 
 
 ## Results
 
-Every transistor figure below is from the schematic netlists, pre-layout, because ASAP7 has no analog layout. The layout study of this kit runs every bench with each estimated wire load doubled: 0.3 fF on every local net instead of 0.15 fF, and 32 fF of spine a phase instead of 16 fF on the transmitter's clock spine, the strobe spine and rx_div4's phases. Nothing else changes. The column 1x is the sign-off run of `.ci/run` of 2026-12-20 on a clean clone, at the estimated loads. The column 2x is the sign-off run `signoff run signoff/petrel.toml -D wire_scale=2` of 2026-12-21 on the same circuits (`make wire2x`), and its transmitter figures come from a rerun of the transmitter bench alone after its clock edge window was widened (design failure note: transmitter clock edges missed with doubled wire loads). doc/wire2x.md holds the full table, written by tools/wire_table.py from those runs.
+Every transistor figure below is from the schematic netlists, pre-layout, because ASAP7 has no analog layout. The layout study of this kit runs the benches with each estimated wire load doubled: 0.3 fF on every local net instead of 0.15 fF, and 32 fF of spine a phase instead of 16 fF on the transmitter's clock spine, the strobe spine and rx_div4's phases. Nothing else changes. The column 1x is the sign-off run of `.ci/run` of 2026-12-21 on a clean clone of 0069733, at the estimated loads. The column 2x is the study `make wire2x WIRE2X_CORNERS=ss_125c` of 2026-12-21 on the same circuits, at ss_125c only. The study was not run at tt_25c and ff_m40c on the present strobe path. doc/wire2x.md holds its full table, written by tools/wire_table.py from those runs.
 
 The lane figures come from 128 bits of PRBS7 simulated at each corner after training, on codes that petrel_rx found in Icarus on the model of that corner. A short transient proves no low error rate, and ngspice's devices are silent in transient. The model figures are estimates at a bit error ratio of 1e-12, with the specification's 1.5 ps rms strobe jitter and 11 mV raw slicer offset sigma and no other noise, and no bit is simulated for them. The slicer figures cover 20 mismatch seeds, the strobe path's seed figures the same 20 seeds, and the transmitter's 288 bits through nine serialisers on one divider.
 
-| figure | source | tt_25c 1x, 2x | ss_125c 1x, 2x | ff_m40c 1x, 2x |
+| figure | source | tt_25c 1x | ss_125c 1x, 2x | ff_m40c 1x |
 |---|---|---|---|---|
-| bit errors, trained codes, bits | lane, schematic | 0, 0 | 0, no figure | 0, 0 |
-| eye height at the slicer input, mV | lane, schematic | 228.3, 227.6 | 224.8, no figure | 221.0, 220.1 |
-| eye width at the slicer input, UI | lane, schematic | 0.920, 0.904 | 0.842, no figure | 0.930, 0.927 |
-| sampling phase from the eye centre, UI | lane, schematic | -0.021, -0.087 | -0.111, no figure | -0.006, -0.023 |
-| model agreement error, % | lane, schematic | 4.054, 4.353 | 3.847, no figure | 4.305, 4.723 |
-| clock spacing error at the slicer pins, ps | lane, schematic | 1.923, 2.313 | 1.202, no figure | 0.654, 1.199 |
-| slowest clock edge at the slicer pins, ps | lane, schematic | 9.072, 10.1 | 12.7, no figure | 7.311, 7.711 |
-| energy per bit, pJ | lane, schematic | 0.231, 0.240 | 0.191, no figure | 0.288, 0.295 |
-| model eye height at 1e-12, mV | model | 222.9, 223.2 | 213.2, no figure | 205.7, 205.8 |
-| model eye width at 1e-12, UI | model | 0.688, 0.685 | 0.683, no figure | 0.692, 0.691 |
-| model timing margin at 1e-12, UI | model | 0.635, 0.617 | 0.631, no figure | 0.649, 0.645 |
-| trained delay code | model | 32, 46 | 39, no figure | 35, 25 |
-| trained duty code | model | 34, 30 | 23, no figure | 39, 37 |
-| model duty error after trim, ps | model | 0.685, 0.046 | 0.661, no figure | 1.065, 0.098 |
-| duty trim headroom, ps | model | 19.8, 21.6 | 20.0, no figure | 15.0, 16.2 |
-| path latency d, word cycles | model | 1.903, 1.954 | 2.014, no figure | 1.846, 1.840 |
-| retimer latency cases failed, cases | model | 0, 0 | 0, no figure | 0, 0 |
-| retimer wake cases failed, cases | model | 0, 0 | 0, no figure | 0, 0 |
-| delay range, ps | delay, schematic | 187.1, 169.8 | 223.9, no figure | 157.3, 146.7 |
-| largest delay step, ps | delay, schematic | 7.464, 11.2 | 7.376, no figure | 4.908, 7.413 |
-| smallest delay step, ps | delay, schematic | 2.038, 1.394 | 2.081, no figure | 1.970, 1.552 |
-| spacing change over the delay codes, ps | delay, schematic | 3.151, 2.881 | 5.904, no figure | 2.922, 2.887 |
-| duty error after trim, nominal part, ps | delay, schematic | 0.182, 0.512 | 0.553, no figure | 0.044, 0.302 |
-| duty error after trim, worst seed, ps | delay, schematic | 0.650, 1.106 | 1.186, no figure | 0.554, 0.700 |
-| slicer trim range, smaller side, mV | slicer, schematic | 45.5, 42.4 | 43.0, 38.9 | 51.0, 48.4 |
-| residual offset after trim, mV | slicer, schematic | 1.688, 1.277 | 1.915, 1.396 | 2.093, 1.836 |
-| transmitter bit errors, nine serialisers, bits | tx, schematic | 0, 0 | 0, 75 | 0, 0 |
-| shortest serialiser hand-off setup, ps | tx, schematic | 88.0, 73.9 | 55.1, 2.340 | 108.8, 101.5 |
-| shortest serialiser hand-off hold, ps | tx, schematic | 67.5, 80.8 | 95.7, 6.225 | 49.1, 56.5 |
-| rx_div4 illegal states not recovered, states | divider, schematic | 0, 0 | 0, 0 | 0, 0 |
-| margin of d to the retimer window, word cycles | model | 0.097, 0.046 | -0.014, no figure | 0.154, 0.160 |
+| bit errors, trained codes, bits | lane, schematic | 0 | 0, no figure | 0 |
+| bits compared, bits | lane, schematic | 128 | 128, no figure | 128 |
+| eye height at the slicer input, mV | lane, schematic | 227.6 | 224.5, no figure | 219.4 |
+| eye width at the slicer input, UI | lane, schematic | 0.922 | 0.846, no figure | 0.929 |
+| sampling phase from the eye centre, UI | lane, schematic | -0.007 | -0.073, no figure | -0.012 |
+| model agreement error, % | lane, schematic | 4.398 | 4.005, no figure | 5.061 |
+| clock spacing error at the slicer pins, ps | lane, schematic | 2.060 | 2.790, no figure | 0.709 |
+| slowest clock edge at the slicer pins, ps | lane, schematic | 8.710 | 12.1, no figure | 7.150 |
+| energy per bit, pJ | lane, schematic | 0.232 | 0.191, no figure | 0.289 |
+| model eye height at 1e-12, mV | model | 222.9 | 213.2, no figure | 205.7 |
+| model eye width at 1e-12, UI | model | 0.688 | 0.683, no figure | 0.692 |
+| model timing margin at 1e-12, UI | model | 0.662 | 0.652, no figure | 0.673 |
+| trained delay code | model | 29 | 25, no figure | 20 |
+| trained duty code | model | 32 | 23, no figure | 36 |
+| model duty error after trim, ps | model | 0.394 | 0.366, no figure | 0.108 |
+| duty trim headroom, ps | model | 21.2 | 20.1, no figure | 16.8 |
+| path latency d, word cycles | model | 1.838 | 1.889, no figure | 1.781 |
+| retimer latency cases failed, cases | model | 0 | 0, no figure | 0 |
+| retimer wake cases failed, cases | model | 0 | 0, no figure | 0 |
+| delay range, ps | delay, schematic | 186.2 | 239.2, 274.4 | 152.0 |
+| largest delay step, ps | delay, schematic | 3.433 | 4.377, 5.869 | 2.938 |
+| smallest delay step, ps | delay, schematic | 2.073 | 2.973, 2.215 | 1.462 |
+| spacing change over the delay codes, ps | delay, schematic | 1.550 | 1.577, 15.9 | 1.452 |
+| duty error after trim, nominal part, ps | duty, schematic | 0.738 | 1.746, 0.616 | 0.040 |
+| duty error after trim, worst seed, ps | duty, schematic | 0.854 | 2.397, 1.499 | 0.555 |
+| slicer trim range, smaller side, mV | slicer, schematic | 45.5 | 43.0, 38.9 | 51.0 |
+| residual offset after trim, mV | slicer, schematic | 1.688 | 1.915, 1.396 | 2.093 |
+| transmitter bit errors, nine serialisers, bits | tx, schematic | 0 | 0, no figure | 0 |
+| shortest serialiser hand-off setup, ps | tx, schematic | 88.0 | 55.1, no figure | 108.8 |
+| shortest serialiser hand-off hold, ps | tx, schematic | 67.5 | 95.7, no figure | 49.1 |
+| rx_div4 illegal states not recovered, states | divider, schematic | 0 | 0, no figure | 0 |
 
-Both columns come from the delay bench as it was before its sweep was shortened and its duty part became the duty bench. The short sweep's figures at the estimated loads differ by at most 0.2 ps and are given in the Receiver strobe path datasheet, section Results. The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
+The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
 
 Channel figures (channel bench, RLGC ladder, no corners): victim loss at 6 GHz 2.991 dB against 2.9 to 3.1 dB, coupling to each neighbour 0.150 of the victim's capacitance, and 0.038 dB between the ladder's and the scikit-rf model's loss up to 24 GHz. The wire is the same at both loads.
 
 ### With doubled wire loads
 
-Two blocks fail at ss_125c with doubled loads, and tt_25c and ff_m40c hold everywhere.
-
-- The transmitter's hand-off from m5 and m6 to m7 keeps 2.3 ps of setup and 6.2 ps of hold, and 75 of 288 bits are wrong. The setup and hold left show that the lag from a rising l6 edge through c3 and m5, m6, which the heavier spine lengthens, has grown to nearly a whole 6 GHz period (design failure note: serialiser hand-off fails with doubled wire loads).
-- In the strobe path a delay code change (55 to 56) leaves two runt pulses on clkb that lane 0's clock buffer drops, so clk and clkb lose their common count of edges. The delay bench stops on it, and so do the duty, model and lane benches, which take the strobe path's curves from the same sweep. The doubled-load study therefore has no strobe path, model or lane figure at ss_125c (design failure note: lost clkb pulses at a delay code change with doubled wire loads).
-
-Both stand in the pending list as unmet with doubled loads. The rows that are already unmet at the estimated loads get worse where they were measured: the largest delay step is 11.2 ps at tt_25c with doubled loads, against 7.5 ps, and d rises by 0.05 word cycles at tt_25c.
+With doubled loads at ss_125c the strobe path keeps every clk and clkb pulse through every delay code change, with the 70 by 56 fin spine driver, so the delay, duty and slicer benches give figures there again. Three strobe path figures miss their limits with doubled loads: the largest delay step is 5.87 ps against 5, the spacing moves 15.9 ps over the delay codes, and the narrowest spine pulse is 47.7 ps against the 50 ps of the project's row spine_pulse. The model and lane benches stop at the transmitter, whose word sent after reset reaches neither wire, which is the hand-off failure of the serialiser with doubled loads (design failure note: serialiser hand-off fails with doubled wire loads). The transmitter and divider benches ran past their time-outs in that study, on a machine shared with a CI run. The study therefore has no model or lane figure at ss_125c, and both items stand in the pending list (wire2x_strobe_path, wire2x_tx_handoff).
 
 ## Drift after training
 
@@ -95,7 +90,7 @@ The trained codes are kept through idle. The drift bench trains the model at a c
 | ss_125c | no step in the range, 4.24% | 83.1 C, no step in the range | 0.700 V and 0.735 V (-6.3 and -34.6 ps) |
 | ff_m40c | 5% (none lost), no step in the range | no step in the range, 81.9 C | 0.665 V (-11.5 ps) |
 
-About 360 ps of strobe path from the strobe receiver to the slicer pins is not tracked by anything, and it moves the sampling instants by 4 to 7 ps for each 1% of supply and by 0.3 to 0.46 ps for each degree, while the data eye moves by a twentieth of that. A part trained at one end of the supply range and woken at the other therefore loses the eye. Trained at tt_25c, a wake at -40 C and 0.735 V or at 125 C and 0.665 V loses it by 16.7 and 32.8 ps (Drift grid, which holds tt_25c only). The project's row drift_supply judges in CI the one wake of each corner at the supply farthest from training (0.665 V at tt_25c and ff_m40c, 0.735 V at ss_125c), and the whole grid of wakes is run outside CI (Drift grid). The row fails at all three corners and stands in the pending list (design failure note: kept codes leave the eye after a supply droop or a hot wake). Until it is met, a system must retrain the deskew after a wake whose supply differs from the trained one by more than the steps tolerated above, or whose temperature differs by more than about 65 C.
+About 360 ps of strobe path from the strobe receiver to the slicer pins is not tracked by anything, and it moves the sampling instants by 4 to 7 ps for each 1% of supply and by 0.3 to 0.46 ps for each degree, while the data eye moves by a twentieth of that. A part trained at one end of the supply range and woken at the other therefore loses the eye. Trained at tt_25c, a wake at -40 C and 0.735 V or at 125 C and 0.665 V loses it by 16.7 and 32.8 ps (Drift grid, which holds tt_25c only). The project's row drift_supply judges in CI the one wake of each corner at the supply farthest from training (0.665 V at tt_25c and ff_m40c, 0.735 V at ss_125c), and the whole grid of wakes is run outside CI (Drift grid). The table above and the grid are from runs before the delay line and spine driver of the present strobe path. In the sign-off run of 0069733 the CI wakes keep the eye at tt_25c and ff_m40c (margins 12.1 and 9.7 ps) and lose it at ss_125c (-5.6 ps at 0.735 V), so the row still fails and stands in the pending list (design failure note: kept codes leave the eye after a supply droop or a hot wake). Until it is met, a system must retrain the deskew after a wake whose supply differs from the trained one by more than the steps tolerated above, or whose temperature differs by more than about 65 C.
 
 ## Plots
 
@@ -113,10 +108,10 @@ The model's bathtub at tt_25c (model, 1.5 ps rms jitter, 11 mV raw offset sigma)
 
 ![bathtub at tt_25c](bathtub.png)
 
-The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Icarus against the model's tt_25c parameter set, from the logic bench (`python3 tb/logic_bench.py --plot`, run of 2026-12-21, 362 checks, none failed):
+The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Icarus against the model's tt_25c parameter set, from the logic bench (`python3 tb/logic_bench.py --plot`, run of 2026-12-21, 378 checks, none failed):
 
 ![training trace](training_trace.png)
 
 ## Open items
 
-The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the largest delay step, the spacing change over the delay codes, the path latency at ss_125c, the drift after training, and the two failures with doubled wire loads. The logic has not been through the OpenROAD flow yet, and the lane has not been run at 14 Gb/s.
+The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes, the drift after training at ss_125c, and the two failures with doubled wire loads. The logic has not been through the OpenROAD flow yet, and the lane has not been run at 14 Gb/s.

@@ -153,7 +153,7 @@ petrel/train.py runs the same bench in a training-only mode for the lane bench: 
 
 ## Results
 
-The figures below come from one run of `python3 tb/logic_bench.py` (logic bench run of 2026-12-21, with the three-quarter deskew rule), one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-20 with the earlier rule (d = 1.903, 2.014 and 1.846 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot is from an earlier run (logic3 of 2026-12-20), before the rule changed, and was not drawn again.
+The figures below come from one run of `python3 tb/logic_bench.py` (logic bench run of 2026-12-21, with the three-quarter deskew rule), one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-20 with the earlier rule (d = 1.903, 2.014 and 1.846 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot was drawn again by `python3 tb/logic_bench.py --plot doc/training_trace.png` on 2026-12-21 with the three-quarter rule (378 checks, none failed).
 
 | figure | value |
 |---|---|

@@ -197,7 +197,27 @@ The bench writes duty_codes.csv, detector_decisions.csv and seeds.csv to its fol
 
 ## Results
 
-### Delay bench
+### Strobe path in the sign-off run
+
+The present strobe path (the line of transmission-gated unit loads, the 70 by 56 fin spine driver) gave these figures in the sign-off run of `.ci/run` on a clean clone of 0069733 (2026-12-21), from the schematic netlists with the eight-lane load at the estimated wire loads. Delays and steps are read on the last whole edge pair of each code's hold. No bits are compared in these benches.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| code 0 delay, strobe crossing to sclk0, ps | 198.9 | 270.5 | 152.7 |
+| delay range, ps | 186.2 | 239.2 | 152.0 |
+| largest and smallest step, ps | 3.43, 2.07 | 4.38, 2.97 | 2.94, 1.46 |
+| largest excess of a first edge pair over the settled delay, ps | 0.084 | 0.119 | 0.101 |
+| codes with no later pair than the first in their hold | 0 | 4 | 0 |
+| spacing change over the delay codes, ps | 1.55 | 1.58 | 1.45 |
+| slowest spine edge, ps, and narrowest spine pulse, ps | 10.6, 64.1 | 17.8, 58.9 | 7.1, 62.0 |
+| carry walk, smallest step of codes 47 to 49, ps | 2.78 | 3.36 | 2.11 |
+| duty trim range, ps, and largest step, ps | 44.1, 0.785 | 53.1, 0.938 | 40.1, 0.762 |
+| detector residual, ps | 0.37 | 1.33 | 0.04 |
+| spacing error after trim, nominal part and worst of 20 seeds, ps | 0.74, 0.85 | 1.75, 2.40 | 0.04, 0.56 |
+
+The delay bench at ss_125c reads some codes on their first edge pair, because a hold of four or five periods leaves no later whole pair there. The comparison with codes started settled is recorded in the document Strobe delay sweep against settled starts, for the corners it names.
+
+### Delay bench, earlier line
 
 The figures of this section are of the earlier delay line with floating unit nodes (attempt 1 of the design failure note on the delay line's memory) and the earlier 28 by 22 fin spine driver. The present line's figures are in section Delay line, and the bench's figures with the present spine driver in section Spine driver.
 

@@ -27,3 +27,5 @@ After rx_div4's phase buffers were lightened (design failure note: divide-by-fou
 Attempt 4 changed the deskew rule in petrel_trainer and model.training. The trainer took the longest passing window that touches neither end, and at ss_125c the later eye (codes 29 to 49) is one code longer than the earlier one (codes 7 to 26), because the line's step is coarser over the lower codes. It now takes the earliest such window whose length is at least three quarters of the longest one's (4 length >= 3 longest), which still refuses a short run of marginal codes beside an eye. On the committed parameter sets from the model bench runs of 2026-12-20, model.training chose code 16 (duty 22) at ss_125c instead of 39 (duty 23), 82.0 ps less strobe delay, and the codes at tt_25c (32) and ff_m40c (35) stayed. d is the set's latency_words moved by that delay over one word cycle (1333 ps), the only term of model.latency that the code changes. That gives 1.903, 1.952 and 1.846 word cycles, 0.048 under the bound at ss_125c. The model bench was not run with the rule, so these figures do not come from new circuit runs.
 
 The logic bench of 2026-12-21 trained the RTL to code 16 at ss_125c with no failed check of 378, no latency case and no wake error. With the strobe moved later in 1 ps steps over one UI, model training took the earliest interior eye at all 84 phases at tt_25c and ss_125c and at the 80 of ff_m40c that have one (design failure note: no interior window at four data phases at the fast corner). On the same maps the old rule missed it at 15 phases at tt_25c and 69 at ss_125c, and a rule of "within two codes of the longest" at 1 and 9. The margin depends on where the earliest eye lies. The early eye at ss_125c starts 25.6 ps above code 0. In the same phase sweep, a strobe 25 ps or more later than in the set pushes that eye below code 0, the trainer takes the next one a UI later, and d lies between 2.012 and 2.017. The strobe path's delay at code 0 must therefore not grow by more than about 25 ps at ss_125c.
+
+With the rule of attempt 4 and the delay line of transmission-gated unit loads, whose delay at code 0 is 67, 111 and 40 ps shorter at tt_25c, ss_125c and ff_m40c with the stronger spine driver, the model bench in the sign-off run of `.ci/run` on a clean clone of 0069733 (2026-12-21) gave d = 1.838, 1.889 and 1.781 word cycles at trained delay codes 29, 25 and 20. The row path_latency is met at every corner with at least 0.11 word cycle to spare and has left the pending list.

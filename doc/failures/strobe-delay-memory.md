@@ -43,3 +43,5 @@ Attempt 15 is the present line (section Delay line of the strobe path's referenc
 A code change of many steps while the strobe runs can still lose a pulse. In the quick run of attempt 11 the jump from code 63 to 48 cut the delay by 76 ps between the rising and the falling edge of one pulse, which left it too short to pass. That is inherent to any line of this range whose code changes within a pulse, and the design does not rely on it: the trainer moves the code one step per word cycle while the strobe runs and makes larger moves while the strobe is stopped (petrel-link architecture, sections Ports and Training).
 
 The memory outlasts the delay sweep's holds. A walk of codes 41 to 49 from rest (the delay_carry bench, runs by hand on 2026-12-21) gave code 47 a delay 1.05, 1.22 and 0.84 ps shorter at tt_25c, ss_125c and ff_m40c than the whole delay sweep, which had switched bit 4's units off at code 32, 75 strobe periods (12.5 ns) before code 47. Codes 48 and 49, where every unit that is off was switched off within the walk, came within 0.07 ps at tt_25c.
+
+In the sign-off run of `.ci/run` on a clean clone of 0069733 (2026-12-21), which reads every code on the last whole edge pair of its hold, the present line gave a largest step of 3.43, 4.38 and 2.94 ps and a smallest step of 2.07, 2.97 and 1.46 ps at tt_25c, ss_125c and ff_m40c, and the first edge pair exceeded the settled delay by at most 0.08, 0.12 and 0.10 ps. delay_step has left the pending list.
