@@ -107,8 +107,8 @@ def sim_run(folder, rows):
 
 def test_one_corner_of_a_sim_run_is_tabulated_with_its_unmet_rows(tmp_path):
     base = fake_run(tmp_path / "one", HEIGHTS, 1.9)
-    doubled = sim_run(tmp_path / "two", ["row eye_height, met: 2 mV", "row delay_step, not met: 7.1 ps",
-                                         "row prbs_bits, met: 0"])
+    doubled = sim_run(tmp_path / "two", ["row eye_height, met on the schematic: 2 mV", "row delay_step, missed on the schematic: 7.1 ps",
+                                         "row prbs_bits, met: 0", "row prbs_corners, not measured: 1 of 1 runs gave no value"])
     text, missing = wire_table.markdown(str(base), str(doubled), "make wire2x", "2026-12-21",
                                         corners=("ss_125c",))
     assert missing == 0
@@ -116,6 +116,8 @@ def test_one_corner_of_a_sim_run_is_tabulated_with_its_unmet_rows(tmp_path):
     assert "tt_25c" not in text.split("| figure |")[1]
     assert "| 2x |" in text and "delay_step" in text.split("| 2x |")[1].splitlines()[0]
     assert "eye_height" not in text.split("| 2x |")[1].splitlines()[0]
+    assert "prbs_corners" in text.split("| 2x |")[1].splitlines()[0]
+    assert "prbs_bits" not in text.split("| 2x |")[1].splitlines()[0]
     assert str(tmp_path) not in text
 
 

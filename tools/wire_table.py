@@ -87,7 +87,8 @@ def verdict(run):
     states = [match.groups() for match in states if match]
     if not states:
         raise TableError(f"no row in the signoff sim log {log}")
-    failed = sorted({name for name, state in states if state != "met"})
+    # signoff sim prints "met" or "met on the schematic" for a row it passes
+    failed = sorted({name for name, state in states if state.split()[0] != "met"})
     return "not a sign-off (signoff sim)", failed, datetime.date.fromtimestamp(log.stat().st_mtime).isoformat()
 
 
