@@ -88,6 +88,9 @@ def main():
     for text in result["failed"]:
         print(f"failed: {text}")
     for record in result["records"]:
+        if "error" in record:
+            print(f"case {record['case']}: {record['error']}")
+            continue
         print(f"case {record['case']}: trim_a {record['trim_a']}, trim_b {record['trim_b']}, "
               f"dly {record['dly']}, duty {record['duty']}, slip {record['slip']}, failure bits "
               f"{record['failures']:06b}, {record['train_cycles']} word cycles")

@@ -1,4 +1,5 @@
 """The link around petrel_tx and petrel_rx in Icarus: clocks, front end, divider, demux and system."""
+import collections
 import heapq
 import math
 
@@ -32,15 +33,58 @@ class LinkError(RuntimeError):
     pass
 
 
+class RegisterPort:
+    """The system's side of one register port, which carries at most one access a word cycle.
+
+    An access is ("write", address, data) or ("read", address). A booked access holds its own
+    cycle, and queued accesses take the free cycles in order. Booking a cycle that is taken or
+    already driven is a bench error.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.booked = {}
+        self.waiting = collections.deque()
+        self.last = None
+
+    def free(self, cycle):
+        return cycle not in self.booked and (self.last is None or cycle > self.last)
+
+    def book(self, cycle, access):
+        if self.last is not None and cycle <= self.last:
+            raise LinkError(f"{self.name} register port: {access} booked for cycle {cycle}, "
+                            f"which was driven already")
+        if cycle in self.booked:
+            raise LinkError(f"{self.name} register port: {access} and {self.booked[cycle]} "
+                            f"fall in the same cycle {cycle}")
+        self.booked[cycle] = access
+
+    def queue(self, access):
+        self.waiting.append(access)
+
+    def take(self, cycle):
+        """The access driven for this cycle; called once for each cycle, in order."""
+        if self.last is not None and cycle != self.last + 1:
+            raise LinkError(f"{self.name} register port: cycle {cycle} driven after {self.last}")
+        self.last = cycle
+        access = self.booked.pop(cycle, None)
+        if access is None and self.waiting:
+            access = self.waiting.popleft()
+        return access
+
+    def idle(self):
+        return not self.booked and not self.waiting
+
+
 class Link:
     """One reset-to-end run of both logic blocks, driven event by event."""
 
-    def __init__(self, dut, frontend, n=5, skew_eighths=0, seed=1):
+    def __init__(self, dut, frontend, n=5, skew=0.0, seed=1, caches=None):
         self.dut = dut
         self.frontend = frontend
         params = frontend.params
         self.n = n
-        self.skew = skew_eighths / 8.0
+        self.skew = skew
         self.delay_ps = params["delay_ps"]
         self.base_ps = params["latency_words"] * WORD_PS - (20 - STROBE_LEAD_BITS) * UI_PS
         self.rng = np.random.default_rng(seed)
@@ -60,19 +104,20 @@ class Link:
         self.delivered = {}
         self.extra = []
         self.data_mode = False
-        self.tx_writes = {}
-        self.rx_writes = {}
+        self.tx_port = RegisterPort("transmitter")
+        self.rx_port = RegisterPort("receiver")
         self.script = None
         self.wait_cycles = 0
-        self.read_address = None
+        self.reading = False
+        self.read_cycle = None
         self.trace = None
         self.shortfall = 0
         self.skip_fall = False
         self.check_from = None
         self.codes = (MID_CODE, MID_CODE, 0, 0, 0, 0)
         self.clearing = True
-        self.spacing = {}
-        self.tap_sets = {}
+        # links on the same front end may share the responses and spacings they compute
+        self.spacing, self.tap_sets, self.decisions = caches if caches is not None else ({}, {}, {})
 
     # events
 
@@ -191,12 +236,13 @@ class Link:
         if edge % 2 == 0:
             cycle = edge // 2 + 1
             self.tx_cycle = cycle - 1
-            write = self.tx_writes.pop(cycle, None)
-            if write is None:
-                dut.tx_write.value = 0
-            else:
-                dut.tx_address.value = write[0]
-                dut.tx_wdata.value = write[1]
+            access = self.tx_port.take(cycle)
+            dut.tx_write.value = 0
+            if access is not None:
+                if access[0] != "write":
+                    raise LinkError(f"transmitter register port: {access} is not a write")
+                dut.tx_address.value = access[1]
+                dut.tx_wdata.value = access[2]
                 dut.tx_write.value = 1
             word = int(self.rng.integers(0, 1 << 16))
             dut.tx_word.value = word
@@ -231,7 +277,11 @@ class Link:
         dut = self.dut
         edges = self.groups.pop(group, [])
         dly, duty, trim_a, trim_b, cal, chop = self.codes
-        dut.dec.value = self.frontend.duty_decision(dly, duty, chop)
+        decision = self.decisions.get((dly, duty, chop))
+        if decision is None:
+            decision = self.decisions[(dly, duty, chop)] = self.frontend.duty_decision(dly, duty,
+                                                                                        chop)
+        dut.dec.value = decision
         if len(edges) != 8:
             raise LinkError(f"demux word {group} has {len(edges)} edges")
         sets = self.taps(*self.codes[:2])
@@ -334,22 +384,36 @@ class Link:
         if self.trace is not None:
             self.trace.append(self.snapshot(cycle))
 
-        # register port: a write lasts one cycle, a read is taken one cycle after its address
-        dut.rx_write.value = 0
-        write = self.rx_writes.pop(cycle + 1, None)
-        if write is not None:
-            dut.rx_address.value = write[0]
-            dut.rx_wdata.value = write[1]
-            dut.rx_write.value = 1
-        if self.wait_cycles > 0:
+        # system first, then the port for the next cycle
+        # The script must run before the port is driven, so that an access it asks for now can
+        # still take the next cycle.
+        if self.reading:
+            if self.read_cycle == cycle:
+                self.reading = False
+                self.read_cycle = None
+                self.resume(int(dut.rx_rdata.value))
+        elif self.wait_cycles > 0:
             self.wait_cycles -= 1
+        else:
+            self.resume(None)
+        self.drive_rx(cycle + 1)
+
+    def drive_rx(self, cycle):
+        """Drive the receiver's port for the rising edge of this cycle: a write lasts one cycle, and
+        a read's data is taken at the next falling edge."""
+        dut = self.dut
+        access = self.rx_port.take(cycle)
+        dut.rx_write.value = 0
+        if access is None:
             return
-        if self.read_address is not None:
-            value = int(dut.rx_rdata.value)
-            self.read_address = None
-            self.resume(value)
-            return
-        self.resume(None)
+        dut.rx_address.value = access[1]
+        if access[0] == "write":
+            dut.rx_wdata.value = access[2]
+            dut.rx_write.value = 1
+        elif access[0] == "read":
+            self.read_cycle = cycle
+        else:
+            raise LinkError(f"receiver register port: unknown access {access!r}")
 
     def resume(self, value):
         while self.script is not None:
@@ -364,17 +428,19 @@ class Link:
                     self.wait_cycles = request - 1
                     return
             elif request[0] == "read":
-                self.dut.rx_address.value = request[1]
-                self.read_address = request[1]
+                self.rx_port.queue(("read", request[1]))
+                self.reading = True
                 return
             elif request[0] == "write":
-                self.rx_writes[self.local_cycle + 2] = (request[1], request[2])
+                self.rx_port.queue(("write", request[1], request[2]))
             elif request[0] == "both":
+                # the same enumerated cycle at both ends, the first that both ports have free
                 cycle = max(self.local_cycle, self.tx_cycle) + 3
-                while cycle in self.rx_writes or cycle in self.tx_writes:
+                while not (self.rx_port.free(cycle) and self.tx_port.free(cycle)):
                     cycle += 1
-                self.rx_writes[cycle] = (request[1], request[2])
-                self.tx_writes[cycle] = (request[1], request[2])
+                access = ("write", request[1], request[2])
+                self.rx_port.book(cycle, access)
+                self.tx_port.book(cycle, access)
                 value = cycle
             else:
                 raise LinkError(f"unknown request {request!r}")

@@ -18,6 +18,10 @@ CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt_25c", "ss_125c", "ff_m40c")
 TRAIN_LIMIT = 9000
 DUTY_STEP = 3
+TRAINED_SKEW = 3 / 8
+
+# trainings at both ends of the skew range and off the bench's grid of eighths
+SKEWS = (-2.0, -1.95, 0.55, 1.95, 2.0)
 
 
 # system scripts
@@ -210,9 +214,11 @@ def load_case(name):
     return parameter_set.load(CASES / name)
 
 
-async def run_training(dut, name, params, log, n=6, drops=0, trace=False):
-    frontend = FrontEnd(params)
-    link = Link(dut, frontend, n=n, skew_eighths=3)
+async def run_training(dut, name, params, log, n=6, drops=0, trace=False, skew=TRAINED_SKEW,
+                       frontend=None, caches=None):
+    if frontend is None:
+        frontend = FrontEnd(params)
+    link = Link(dut, frontend, n=n, skew=skew, caches=caches)
     if trace:
         link.trace = []
     await link.reset()
@@ -237,7 +243,7 @@ async def logic_bench(dut):
     if mode == "train":
         params = parameter_set.load(os.environ["LOGIC_PARAMS"])
         frontend = FrontEnd(params)
-        link = Link(dut, frontend, n=6, skew_eighths=3)
+        link = Link(dut, frontend, n=6, skew=TRAINED_SKEW)
         link.trace = []
         await link.reset()
         result = {"case": "train"}
@@ -253,8 +259,23 @@ async def logic_bench(dut):
     checks = Checks(log)
     figures = {"latency_errors": 0, "wake_errors": 0, "latency_cases": 0}
     records = []
-    trace = None
+    state = {"trace": None}
+    try:
+        await all_cases(dut, log, checks, figures, records, state)
+    except LinkError as error:
+        checks.expect(False, f"bench error, remaining cases not run: {error}")
 
+    shortfall = sum(record.get("shortfall", 0) for record in records)
+    checks.expect(shortfall == 0, f"{shortfall} demux words decided before the bits they need "
+                                  "were sent")
+
+    figures["checks"] = checks.count
+    figures["failures"] = len(checks.failed)
+    out.write_text(json.dumps({"figures": figures, "failed": checks.failed, "records": records,
+                               "trace": state["trace"]}))
+
+
+async def all_cases(dut, log, checks, figures, records, state):
     # training at the three corners
     trained = None
     for corner in CORNERS:
@@ -268,7 +289,7 @@ async def logic_bench(dut):
         check_words(checks, f"{corner} data after training", link, link.local_cycle)
         records.append(result)
         if corner == "tt_25c":
-            trace = link.trace
+            state["trace"] = link.trace
             trained = result
 
     # mismatch on both slicers and an offset in the duty detector
@@ -328,9 +349,10 @@ async def logic_bench(dut):
     # latency over n and skew with the trained codes
     if trained is not None:
         frontend = FrontEnd(load_case("model_tt_25c.json"))
+        caches = ({}, {}, {})
         for n in (5, 6, 7):
             for skew in range(-16, 17):
-                link = Link(dut, frontend, n=n, skew_eighths=skew, seed=100 + skew)
+                link = Link(dut, frontend, n=n, skew=skew / 8, seed=100 + skew, caches=caches)
                 await link.reset()
                 script = latency_script(link, trained, position=(skew + n) % 8)
                 try:
@@ -346,14 +368,28 @@ async def logic_bench(dut):
     else:
         checks.expect(False, "latency cases not run: no trained codes at tt_25c")
 
-    shortfall = sum(record.get("shortfall", 0) for record in records)
-    checks.expect(shortfall == 0, f"{shortfall} demux words decided before the bits they need "
-                                  "were sent")
-
-    figures["checks"] = checks.count
-    figures["failures"] = len(checks.failed)
-    out.write_text(json.dumps({"figures": figures, "failed": checks.failed, "records": records,
-                               "trace": trace}))
+    # full trainings across the skew range, each with an idle and a wake
+    params = load_case("model_tt_25c.json")
+    shared = FrontEnd(params)
+    caches = ({}, {}, {})
+    for skew in SKEWS:
+        for n in (5, 6, 7):
+            name = f"skew {skew:+.2f}, n = {n}"
+            try:
+                frontend, link, result = await run_training(dut, name, params, log, n=n, skew=skew,
+                                                            trace=True, frontend=shared,
+                                                            caches=caches)
+                check_training(checks, name, frontend, result, trace=link.trace)
+                await after_training(dut, link, 40, (n + 2) % 8, 80)
+                check_words(checks, f"{name}, words before and after the wake", link,
+                            link.local_cycle)
+                figures["wake_errors"] += wake_errors(link, link.local_cycle)
+            except LinkError as error:
+                checks.expect(False, f"{name}: {error}")
+                result = {"case": name, "error": str(error)}
+            result["skew"] = skew
+            result["n"] = n
+            records.append(result)
 
 
 def latency_script(link, trained, position):

@@ -4,6 +4,7 @@ module retimer_tb;
 
   localparam real PERIOD = 4000.0 / 3.0;
   localparam real PATH = 1.6;
+  localparam real HOLD_PATH = 1.15;
   localparam int FILL = 8;
   localparam int FRAME = 8;
   localparam int FIRST_WORDS = 64;
@@ -20,6 +21,14 @@ module retimer_tb;
   localparam int RX_CYCLES = SECOND_END + 3 * FRAME;
   localparam int WAKE_EDGE = FIRST_END + FRAME - 2;
   localparam int MESSAGES = 4;
+
+  // flop timing of the hold-side cases, in ps
+  // The fastest clock-to-output (DFFHQNx1, RVT, FF) is paired with the longest hold and setup
+  // (SS), which gives the widest hold window these cells can have. The read multiplexer is
+  // taken as zero delay for the same reason.
+  localparam real CLOCK_TO_OUTPUT = 32.0;
+  localparam real FLOP_HOLD = 17.0;
+  localparam real FLOP_SETUP = 56.0;
 
   localparam int IDLE = 0;
   localparam int FILLER = 1;
@@ -43,6 +52,13 @@ module retimer_tb;
   int  case_errors;
   int  messages;
 
+  // flop timing, all zero unless a case sets it
+  real clock_to_output = 0.0;
+  real hold = 0.0;
+  real setup = 0.0;
+  real written_at [8];
+  real read_at [8];
+
   // devices under test
   // The second copy raises its write enable one edge early, the fault of a
   // write counter that counts from the first strobe edge. The bench must see it.
@@ -62,6 +78,8 @@ module retimer_tb;
   wire        rvalid = early ? rvalid_early : rvalid_main;
   wire [15:0] slot0 = early ? dut_early.slot_data[0] : dut.slot_data[0];
   wire [2:0]  write_pointer = early ? dut_early.write_pointer : dut.write_pointer;
+  wire        write_enable = early ? dut_early.write : dut.write;
+  wire [2:0]  read_pointer = early ? dut_early.read_pointer : dut.read_pointer;
 
   // cycle enumeration
   // Every clock counts its rising edges from 0 after reset, and edge c of each
@@ -113,6 +131,23 @@ module retimer_tb;
     messages++;
   endtask
 
+  // flop timing at the crossing
+  // A slot's output changes clock_to_output after its write edge. The read register captures
+  // an undefined value when that change falls within setup before or hold after its own edge.
+  task automatic check_write(input int slot);
+    written_at[slot] = $realtime;
+    if (hold > 0.0 && $realtime + clock_to_output < read_at[slot] + hold)
+      fail($sformatf("hold: slot %0d rewritten %.1f ps after its read", slot,
+                     $realtime - read_at[slot]));
+  endtask
+
+  task automatic check_read(input int slot);
+    read_at[slot] = $realtime;
+    if (setup > 0.0 && written_at[slot] + clock_to_output > $realtime - setup)
+      fail($sformatf("setup: slot %0d read %.1f ps after its write", slot,
+                     $realtime - written_at[slot]));
+  endtask
+
   // one case
   task automatic run_case(input int n_value, input int skew_eighths,
                           input real path_cycles, input bit early_enable,
@@ -134,6 +169,10 @@ module retimer_tb;
     wstop = 1'b0;
     wdata = 16'h0000;
     n = 3'(n_value);
+    for (int i = 0; i < 8; i++) begin
+      written_at[i] = -1.0e9;
+      read_at[i] = -1.0e9;
+    end
     #(PERIOD);
     rst_n = 1'b0;
     #(PERIOD);
@@ -158,6 +197,8 @@ module retimer_tb;
         for (int c = 0; c < SECOND_END; c++) begin
           if (kind_of(c) != IDLE) begin
             wait_until(t0 + (c + path) * PERIOD);
+            if (write_enable)
+              check_write(write_pointer);
             wclk = 1'b1;
             wait_until(t0 + (c + path + 0.5) * PERIOD);
             wclk = 1'b0;
@@ -175,6 +216,7 @@ module retimer_tb;
           int r;
           int k;
           wait_until(t0 + (m + skew) * PERIOD);
+          check_read(read_pointer);
           rclk = 1'b1;
           r = m - 1;
           k = word_index(r - n_value);
@@ -204,6 +246,28 @@ module retimer_tb;
     join
 
     errors = case_errors;
+  endtask
+
+  task automatic set_timing(input real output_delay, input real hold_time, input real setup_time);
+    clock_to_output = output_delay;
+    hold = hold_time;
+    setup = setup_time;
+  endtask
+
+  task automatic expect_pass(input string name, input int n_value, input int skew_eighths,
+                             input real path_cycles, inout int passed, inout int failed);
+    int errors;
+
+    run_case(n_value, skew_eighths, path_cycles, 1'b0, errors);
+    if (errors == 0) begin
+      passed++;
+      $display("  %s (n = %0d, skew = %+0d/8, d = %.2f): passed", name, n_value, skew_eighths,
+               path_cycles);
+    end else begin
+      failed++;
+      $display("  miss: %s (n = %0d, skew = %+0d/8, d = %.2f) failed with %0d errors", name,
+               n_value, skew_eighths, path_cycles, errors);
+    end
   endtask
 
   task automatic expect_miss(input string name, input int n_value, input int skew_eighths,
@@ -263,6 +327,37 @@ module retimer_tb;
     expect_miss("overwrite before read", 7, 16, 0.9, 1'b0, passed, failed);
     expect_miss("read before write", 5, -16, 3.1, 1'b0, passed, failed);
     expect_miss("write enable one edge early", 6, 0, PATH, 1'b1, passed, failed);
+
+    // hold side at the shortest path latency
+    // The flops above give a negative hold window (17 - 32 ps), so every case must pass. The two
+    // hold times below put h at 0.141 and 0.164 word cycle, either side of the 0.15 word cycle
+    // of margin that n = 7 and s = +2 leave at d = 1.15.
+    set_timing(CLOCK_TO_OUTPUT, FLOP_HOLD, FLOP_SETUP);
+    sweep_passed = 0;
+    sweep_failed = 0;
+    for (int n_value = 5; n_value <= 7; n_value++) begin
+      for (int skew = -16; skew <= 16; skew++) begin
+        run_case(n_value, skew, HOLD_PATH, 1'b0, errors);
+        if (errors == 0) begin
+          sweep_passed++;
+        end else begin
+          sweep_failed++;
+          $display("  miss: n = %0d, skew = %+0d/8 word cycle, %0d errors", n_value, skew, errors);
+        end
+      end
+    end
+    $display("hold side, d = %.2f: %0d cases, %0d passed, %0d failed", HOLD_PATH,
+             sweep_passed + sweep_failed, sweep_passed, sweep_failed);
+    passed += sweep_passed;
+    failed += sweep_failed;
+
+    set_timing(CLOCK_TO_OUTPUT, 220.0, FLOP_SETUP);
+    expect_pass("hold window 0.141 word cycle", 7, 16, HOLD_PATH, passed, failed);
+    set_timing(CLOCK_TO_OUTPUT, 250.0, FLOP_SETUP);
+    expect_miss("hold window 0.164 word cycle", 7, 16, HOLD_PATH, 1'b0, passed, failed);
+    expect_pass("hold window 0.164 word cycle, one eighth earlier", 7, 15, HOLD_PATH, passed,
+                failed);
+    set_timing(0.0, 0.0, 0.0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -1,5 +1,6 @@
 import pathlib
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -7,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
-from logic_link import Link  # noqa: E402
+from logic_link import CONTROL, DELAY, TRIM, Link, LinkError, RegisterPort  # noqa: E402
 from logic_test import choose_window, self_check  # noqa: E402
 from model import params as parameter_set  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
@@ -84,3 +85,98 @@ def test_link_decisions_equal_the_front_end(codes):
 def test_train_refuses_a_garbled_parameter_set(tmp_path):
     with pytest.raises(parameter_set.ParameterError):
         train({"corner": "tt_25c"}, tmp_path)
+
+
+# register port
+
+def test_port_refuses_two_accesses_in_one_cycle():
+    port = RegisterPort("receiver")
+    port.book(5, ("write", CONTROL, 1))
+    with pytest.raises(LinkError, match="same cycle 5"):
+        port.book(5, ("write", TRIM, 2))
+    for cycle in range(1, 6):
+        port.take(cycle)
+    with pytest.raises(LinkError, match="driven already"):
+        port.book(5, ("write", TRIM, 2))
+    with pytest.raises(LinkError, match="cycle 7 driven after 5"):
+        port.take(7)
+
+
+def test_port_serialises_queued_accesses_around_booked_ones():
+    port = RegisterPort("receiver")
+    port.book(2, ("write", CONTROL, 1))
+    port.book(3, ("write", CONTROL, 2))
+    for index in range(4):
+        port.queue(("write", TRIM, index))
+    taken = [port.take(cycle) for cycle in range(1, 9)]
+    assert taken == [("write", TRIM, 0), ("write", CONTROL, 1), ("write", CONTROL, 2),
+                     ("write", TRIM, 1), ("write", TRIM, 2), ("write", TRIM, 3), None, None]
+    assert port.idle()
+
+
+class Signal:
+    def __init__(self):
+        self.value = 0
+
+
+def stub_link():
+    names = ("dly", "duty", "trim_a", "trim_b", "cal", "chop", "div_rst", "valid", "word",
+             "rx_rdata", "rx_write", "rx_address", "rx_wdata")
+    dut = SimpleNamespace(**{name: Signal() for name in names})
+    frontend = SimpleNamespace(params={"delay_ps": [0.0] * 64, "latency_words": 1.6})
+    return Link(dut, frontend), dut
+
+
+def run_port(link, dut, script, cycles=40):
+    """Clock the receiver's port against a register file; returns the file and the booked cycle."""
+    registers = {}
+    link.script = script
+    link.resume(None)
+    for cycle in range(cycles):
+        if dut.rx_write.value:
+            registers[dut.rx_address.value] = dut.rx_wdata.value
+        dut.rx_rdata.value = registers.get(dut.rx_address.value, 0)
+        link.tx_cycle = cycle
+        link.tx_port.take(cycle + 1)
+        link.receive(cycle)
+    return registers
+
+
+def test_link_keeps_a_write_when_a_read_falls_in_its_cycle():
+    link, dut = stub_link()
+    seen = {}
+
+    def script():
+        yield 3
+        booked = yield ("both", CONTROL, 2)
+        # ask for the read in the handler that drives the booked write
+        yield booked - 1 - link.local_cycle
+        seen["asked"] = link.local_cycle
+        seen["trim"] = yield ("read", TRIM)
+        seen["read at"] = link.local_cycle
+        seen["control"] = yield ("read", CONTROL)
+        seen["booked"] = booked
+
+    registers = run_port(link, dut, script())
+    assert seen["asked"] == seen["booked"] - 1
+    assert registers == {CONTROL: 2}
+    assert seen["trim"] == 0 and seen["control"] == 2
+    assert seen["read at"] == seen["booked"] + 1
+    assert link.script is None and link.rx_port.idle() and link.tx_port.idle()
+
+
+def test_link_lands_every_queued_write():
+    link, dut = stub_link()
+    seen = {}
+
+    def script():
+        yield 2
+        yield ("write", TRIM, 0x0505)
+        yield ("write", DELAY, 0x1020)
+        yield ("both", CONTROL, 1)
+        seen["trim"] = yield ("read", TRIM)
+        seen["delay"] = yield ("read", DELAY)
+
+    registers = run_port(link, dut, script())
+    assert registers == {TRIM: 0x0505, DELAY: 0x1020, CONTROL: 1}
+    assert seen == {"trim": 0x0505, "delay": 0x1020}

@@ -128,7 +128,7 @@ A full training at the typical corner takes about 3300 word cycles (2.5 us) in t
 
 ## Verification
 
-The logic bench (tb/logic_bench.py, cocotb 2.1 with Icarus Verilog 13) runs petrel_tx, petrel_rx and their register blocks against model.frontend and the model's parameter sets (tests/cases/model_*.json). The bench plays the clocks, rx_div4 and the demux at the level of strobe edges, and the system at both register ports. The transmitter's half-words leave at its clk_1g5 edges, and each strobe edge reaches the receiver at a time set by the model's latency_words at the middle delay code, moved by the delay code and, for the falling edges, by the spacing. clk_1g5 of the receiver rises at strobe edges 5, 13, 21 and so on after div_rst falls and stops with the strobe. A lost pulse removes a rising and a falling edge. The decisions of each demux word come from the front end's pulse responses at the sampling instants of the codes in force, with both aggressors carrying the victim's bits delayed by 31 and 77 bits. A pytest test checks these decisions against frontend.slice.
+The logic bench (tb/logic_bench.py, cocotb 2.1 with Icarus Verilog 13) runs petrel_tx, petrel_rx and their register blocks against model.frontend and the model's parameter sets (tests/cases/model_*.json). The bench plays the clocks, rx_div4 and the demux at the level of strobe edges, and the system at both register ports. Each register port carries one access a word cycle. A write to both ends is booked for the first enumerated cycle, at least three cycles ahead, that both ports have free. Every other access is queued and takes the next free cycle of its port, and a read returns its data at the falling edge of its own cycle. Booking a cycle that is taken or already driven is a bench error that ends the run with a failed check, so two accesses in one cycle can never lose a write. The transmitter's half-words leave at its clk_1g5 edges, and each strobe edge reaches the receiver at a time set by the model's latency_words at the middle delay code, moved by the delay code and, for the falling edges, by the spacing. clk_1g5 of the receiver rises at strobe edges 5, 13, 21 and so on after div_rst falls and stops with the strobe. A lost pulse removes a rising and a falling edge. The decisions of each demux word come from the front end's pulse responses at the sampling instants of the codes in force, with both aggressors carrying the victim's bits delayed by 31 and 77 bits. A pytest test checks these decisions against frontend.slice.
 
 | case | parameter set | checks |
 |---|---|---|
@@ -140,8 +140,15 @@ The logic bench (tb/logic_bench.py, cocotb 2.1 with Icarus Verilog 13) runs petr
 | lost pulses | model_tt_25c, three pulses dropped during the duty search | training as above, then data, an idle request in mid-frame and a wake, every word delivered at exactly n |
 | idle in mid-frame | model_tt_25c | data, idle request in mid-frame, wake, 100 more cycles: no fill, flush or stale word delivered, every word sent delivered at exactly n |
 | latency | the codes trained at tt_25c, written as overrides | n = 5, 6, 7 and skews of -2 to +2 word cycles in eighths (99 cases), each with 20 data words, an idle request at a frame position that varies with the case, a wake and 24 more words |
+| training across the skew range | model_tt_25c | skews of -2, -1.95, +0.55, +1.95 and +2 word cycles with n = 5, 6 and 7 (15 trainings), each as the training at each corner, then 40 data words, an idle request, a wake and 80 more words delivered at exactly n |
+
+The skews of -1.95, +0.55 and +1.95 word cycles lie between the bench's eighths (-15.6, 4.4 and 15.6 eighths), so the local clock meets the transmitter's at phases that the latency cases never use. The trainings at +1.95 and +2 cover the range where a write and a status read of the earlier bench fell in the same cycle.
 
 A data word counts as delivered only at local cycle c + n for the word taken at transmitter word edge c, once. failures counts the failed checks, latency_errors the latency cases with any word missing, repeated, early, late or extra, and wake_errors the words in error more than 64 word cycles after a wake. The bench also writes the typical corner's training trace (codes and PRBS7 errors against word cycles) as training_trace.csv in its run folder, and `python3 tb/logic_bench.py --plot doc/training_trace.png` draws it.
+
+A pytest test (tests/test_logic_link.py) checks the register port. Two bookings of one cycle, and a booking of a cycle already driven, must fail. Writes queued around booked ones must all land in order, and a read asked for in the cycle that drives a booked write must leave the write at its own address and return its data a cycle later.
+
+The logic bench keeps the path latency of each parameter set. The hold side of the retimer window, at d = 1.15, is checked in the retimer bench with modelled flop timing (FIFO retimer, section Verification), because the RTL has no flop timing and because at that latency the link model would have to deliver strobe edges ahead of the transmit event.
 
 A pytest test (tests/test_trainer_window.py) runs petrel_trainer alone in Icarus, with 2 word cycles to settle and 2 words to check at each code, on 312 pass maps (12 chosen and 300 random with a fixed seed). After the first sweep of each map the delay code and the deskew failure bit must equal what model.training.choose_window gives, the code before the sweep with the bit set when no window qualifies.
 
@@ -153,15 +160,17 @@ petrel/train.py runs the same bench in a training-only mode for the lane bench: 
 
 ## Results
 
-The figures below come from one run of `python3 tb/logic_bench.py` (logic bench run of 2026-12-21, with the three-quarter deskew rule), one of `python3 tb/reset_test.py` and one of `bash tb/run_retimer.sh`, RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-20 with the earlier rule (d = 1.903, 2.014 and 1.846 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot was drawn again by `python3 tb/logic_bench.py --plot doc/training_trace.png` on 2026-12-21 with the three-quarter rule (378 checks, none failed).
+The figures below come from one run of the logic bench through `signoff sim` (logic bench, run of 2026-12-21 with the serialised register ports), one of `python3 tb/reset_test.py` (earlier the same day, with the same RTL) and one of `bash tb/run_retimer.sh` (2026-12-21, with the hold-side cases), RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-20 with the earlier rule (d = 1.903, 2.014 and 1.846 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot was drawn from the same logic bench run's training_trace.csv.
 
 | figure | value |
 |---|---|
-| checks, failed checks | 378, 0 |
+| checks, failed checks | 513, 0 |
 | latency cases not exactly n | 0 of 99 |
 | words in error later than 64 word cycles after a wake | 0 |
+| trainings across the skew range with a failure bit or a word in error | 0 of 15 |
+| CPU time of the logic bench | 189 s |
 | unknown outputs during and after reset | 0 of 15, 432 samples |
-| tb/run_retimer.sh, sweep and sensitivity cases | 102 passed, 0 failed |
+| tb/run_retimer.sh, sweep, sensitivity and hold-side cases | 204 passed, 0 failed |
 
 | case | trim_a | trim_b | dly | duty | slip | failure bits | word cycles |
 |---|---|---|---|---|---|---|---|
@@ -169,18 +178,30 @@ The figures below come from one run of `python3 tb/logic_bench.py` (logic bench 
 | ss_125c | -1 | -1 | 16 | 22 | 3 | none | 3426 |
 | ff_m40c | -1 | -1 | 35 | 39 | 1 | none | 3381 |
 | mismatch | -10 | 5 | 32 | 33 | 2 | none | 3486 |
-| offset beyond the trim range | -32 | 5 | 32 | 34 | 2 | trim a | 3686 |
+| offset beyond the trim range | -32 | 5 | 32 | 34 | 2 | trim a | 3676 |
 | straddle (fast set, code 0 in an eye) | -1 | -1 | 32 | 39 | 2 | none | 3376 |
 | earliest eye, typical set 40 ps later (model: code 18) | -1 | -1 | 18 | 32 | 2 | none | 3256 |
 | earliest eye, slow set 70 ps later (model: code 20) | -1 | -1 | 20 | 22 | 4 | none | 3411 |
 | lost pulses | -1 | -1 | 32 | 31 | 2 | none | 3276 |
 | idle | -1 | -1 | 32 | 31 | 2 | none | 3276 |
 
+Every training across the skew range came out with the codes of the training at tt_25c (trims -1 and -1, delay code 32, duty code 31, slip 2) and no failure bit, and every word before and after its wake was delivered at exactly n.
+
+| skew, word cycles | n = 5 | n = 6 | n = 7 |
+|---|---|---|---|
+| -2 | passed, 3276 | passed, 3276 | passed, 3281 |
+| -1.95 | passed, 3276 | passed, 3276 | passed, 3281 |
+| +0.55 | passed, 3276 | passed, 3276 | passed, 3281 |
+| +1.95 | passed, 3287 | passed, 3287 | passed, 3287 |
+| +2 | passed, 3287 | passed, 3287 | passed, 3287 |
+
+The word cycles after each result are the training's length. The earlier bench, with a write and a read able to share a cycle, ended the trainings at skews from 15/8 word cycles up with the framing failure bit (design review, T8). With the ports serialised a queued write to the receiver lands one cycle after it is asked for, a cycle sooner than before, and the system's reads of TRAIN fall on other cycles. The training with the offset beyond the trim range ended 10 word cycles sooner as a result, and the other cases kept their lengths.
+
 In the two earliest-eye cases the bench's own check passed codes 6 to 31 and 33 to 59 (typical) and 10 to 30 and 32 to 54 (slow), and the earlier rule would have taken the later, longer window in both. At ss_125c the trainer now takes the earlier eye of the committed set (codes 7 to 26) where it took code 39 before.
 
 The duty check compares the trained duty code with the code where the spacing changes sign at the delay code that the duty step ran at. Before the trainer took each search's threshold half a code back, the duty code came out two codes high at ff_m40c (42 against 40), which the check caught.
 
-With the fault patch applied to a copy, an earlier run of the bench, before the strobe led the data, counted 53 failed checks and 50 latency cases in error, because the receiver stopped writing a frame before the flush frame.
+With the fault patch applied to a copy, a run of the bench on 2026-12-21 counted 61 failed checks and 53 latency cases in error, in 182 CPU s. Among the failed checks are 7 of the 15 trainings across the skew range, where the 8 words of the last burst frame before the wake were not delivered. CI runs the bench clean and under the patch, about 370 CPU s together.
 
 Generic synthesis with Yosys (`synth` after `read_slang rtl/*.sv`, no cell library) infers no latch. petrel_rx maps to about 2500 generic cells with 513 flip-flops (248 of them the FIFO slots) and petrel_tx to about 200 cells with 39 flip-flops. Neither block has been through the ASAP7 flow yet.
 

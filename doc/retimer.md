@@ -56,7 +56,26 @@ tb/retimer_tb.sv runs the retimer in Icarus Verilog with a transmitter word cloc
 
 Three sensitivity cases break the design on purpose and pass only when the checks report errors. They are a write clock that overwrites a slot before it is read (d = 0.9, n = 7, s = +2), a read before the write (d = 3.1, n = 5, s = -2), and a copy of the retimer whose write enable rises one edge early (FILL_EDGES = 7, n = 6, s = 0), which is the fault of a write counter that counts from the first strobe edge.
 
-`tb/run_retimer.sh` compiles and runs the bench and prints the counts. A command-line argument such as `+d=1.05` replaces d in the sweep. The results below come from these runs of the RTL in Icarus Verilog 13, with no process corner involved.
+### Hold side at d = 1.15
+
+The RTL has no clock-to-output, setup or hold, so the sweep above only shows the window (1, 3) of the enumeration. The hold side at the shortest path latency is therefore checked in this bench with modelled flop timing. The logic bench cannot reach it, because its RTL has no flop timing either and would pass at any d above one word cycle, and because at d = 1.15 its link model would have to deliver strobe edges ahead of the transmit event (66 ps ahead at delay code 0 of the typical set).
+
+The bench models the slot and read registers as flops whose output changes a clock-to-output time after their edge. A read edge captures an undefined word when the output of the slot it reads changes within the setup time before it or the hold time after it, and the bench counts each such read as an error of the case. A write to the slot read at c + n + s comes at c + d or c + d + 8, so the window of the previous section holds with
+
+h = t_hold - t_co and u = t_setup + t_co
+
+where t_co includes the read multiplexer. The bench takes t_co = 32 ps, the fastest clock-to-output of the ASAP7 DFFHQNx1 (RVT, FF), with the longest hold and setup of the same flop, 17 ps and 56 ps (RVT, SS), and the multiplexer at zero delay. This pairing gives the widest hold window the cells allow.
+
+| case | t_hold, ps | h, word cycles | smallest margin, word cycles | expected |
+|---|---|---|---|---|
+| d = 1.15, n = 5 to 7, skews -2 to +2 in eighths (99 cases) | 17 | -0.011 | hold 0.161 (n = 7, s = +2), setup 1.784 (n = 5, s = -2) | all pass |
+| d = 1.15, n = 7, s = +2 | 220 | 0.141 | hold 0.009 (12 ps) | pass |
+| d = 1.15, n = 7, s = +2 | 250 | 0.164 | hold -0.014 (-18 ps) | hold errors |
+| d = 1.15, n = 7, s = +15/8 | 250 | 0.164 | hold 0.111 | pass |
+
+The hold margin is d + 8 - n - s - h and the setup margin n + s - d - u, both at the smallest n + s or the largest. The last three cases place h on either side of the 0.15 word cycle that n = 7 and s = +2 leave at d = 1.15, and show that the check fails at the skew that the arithmetic names and passes one eighth of a word cycle earlier. A hold window of exactly 0.15 word cycle, which the architecture allows, meets the edge of the window at d = 1.15 and has no defined outcome, so no case is run there.
+
+`tb/run_retimer.sh` compiles and runs the bench and prints the counts. A command-line argument such as `+d=1.05` replaces d in the sweep, and leaves the hold-side cases at d = 1.15. The results below come from these runs of the RTL in Icarus Verilog 13, with no process corner involved.
 
 | run | sweep cases | passed | failed | sensitivity cases detected |
 |---|---|---|---|---|
@@ -66,6 +85,6 @@ Three sensitivity cases break the design on purpose and pass only when the check
 | tb/run_retimer.sh +d=0.95 | 99 | 98 | 1 (n = 7, s = +2) | 3 of 3 |
 | tb/run_retimer.sh +d=3.05 | 99 | 98 | 1 (n = 5, s = -2) | 3 of 3 |
 
-The table's runs were made before wtick and the frame-boundary stop were added. After that change only the first row was run again, with the same counts (102 passed, 0 failed). petrel_rx's own use of the retimer, with its 31-bit slots on clk_1g5, is covered by the logic bench (Logic, section Verification).
+The table's runs were made before wtick, the frame-boundary stop and the hold-side cases were added. After these changes only the first row was run again (run of 2026-12-21). Its sweep and sensitivity cases gave the same counts, and all 102 hold-side cases came out as expected above, 204 passed and 0 failed in all. petrel_rx's own use of the retimer, with its 31-bit slots on clk_1g5, is covered by the logic bench (Logic, section Verification).
 
-The RTL has no setup or hold, so these runs show the window (1, 3) of the enumeration alone. The windows h and u come from timing of the synthesised logic, which has not been run for the retimer.
+The flop timing of the hold-side cases is taken from the cell library, not from the synthesised retimer, whose timing has not been run. Clock skew between the write and read domains is not modelled beyond s.
