@@ -328,6 +328,30 @@ def slicer_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, apert
     return float(values[sent == 1].min() - values[sent == 0].max())
 
 
+def own_bits_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, aperture):
+    """(parity, eye, phase): the eye of the bits one slicer samples and its instants' mean phase
+    from that eye's centre, in UI.
+
+    The parity is that of the bits holding the slicer's instants, which must all be of one parity.
+    """
+    instants = measure.crossing_times(time, clock, vdd / 2, edge="rise") + aperture
+    index = np.floor((instants - first_bit_time) / UI).astype(int)
+    inside = (index >= 0) & (index < len(bits)) & (instants < time[-1])
+    if not np.any(inside):
+        raise spice.SimulationError("no sampling instant falls on the compared bits")
+    parities = np.unique(index[inside] % 2)
+    if parities.size != 1:
+        raise spice.SimulationError("a slicer's instants fall on bits of both parities")
+    parity = int(parities[0])
+    select = np.arange(len(bits)) % 2 == parity
+    eye = measure.eye_opening(time, voltage, bits, first_bit_time, UI, threshold, select=select)
+    if not eye.width_ui > 0:
+        raise spice.SimulationError(f"the eye of the bits that the slicer on parity {parity} samples is closed")
+    phases = ((instants[inside] - first_bit_time) / UI) % 1.0
+    offsets = (phases - eye.centre_phase_ui + 0.5) % 1.0 - 0.5
+    return parity, eye, float(np.mean(offsets))
+
+
 def clock_edge(time, voltage, vdd, after):
     """Slowest 10 to 90% edge, rising or falling, of a clock after a start time."""
     keep = time > after
@@ -521,10 +545,20 @@ def main():
     own = [slicer_eye(time, waves["data_far"], waves[clock], vdd, bits, first_bit_time, threshold, aperture)
            for clock in ("sclk", "sclkb")]
 
-    # the model's eye over the same bits, aggressor patterns and reference
+    parity_eyes = [own_bits_eye(time, waves["data_far"], waves[clock], vdd, bits, first_bit_time, threshold,
+                                aperture) for clock in ("sclk", "sclkb")]
+
+    # the model's eye over the same bits, aggressor patterns and reference, whole and for each slicer
     offset = aggressor_offset(time, waves["data_near"], stimulus, first_bit)
-    model_eye = agreement.agreement_eye(params, stimulus.wire_bits, aggressor_patterns(stimulus, offset),
-                                        first=8 * (IDLE_WORDS - 1), count=len(bits), threshold_mv=threshold * 1e3)
+    patterns = aggressor_patterns(stimulus, offset)
+    first = 8 * (IDLE_WORDS - 1)
+    model_eye = agreement.agreement_eye(params, stimulus.wire_bits, patterns, first=first, count=len(bits),
+                                        threshold_mv=threshold * 1e3)
+    model_parity = [agreement.agreement_eye(params, stimulus.wire_bits, patterns, first=first, count=len(bits),
+                                            threshold_mv=threshold * 1e3, parity=parity)
+                    for parity, _, _ in parity_eyes]
+    slicer_errors = [abs(model.height_v - eye.height_v) / eye.height_v * 100
+                     for model, (_, eye, _) in zip(model_parity, parity_eyes)]
 
     # clocks, energy and reset
     data_start = stimulus.strobe_start + 3 * WORD
@@ -544,6 +578,7 @@ def main():
         "eye_height_b_mv": own[1] * 1e3,
         "model_eye_height_mv": model_eye.height_v * 1e3,
         "eye_height_error_pct": abs(model_eye.height_v - eye.height_v) / eye.height_v * 100,
+        "slicer_eye_error_pct": max(slicer_errors),
         "energy_pj_per_bit": energy * 1e12,
         "delay_code": codes["dly"],
         "duty_code": codes["duty"],
@@ -561,6 +596,15 @@ def main():
         "eye_bits": len(bits),
         "mismatch_seed": LANE_SEED,
     }
+    for name, (parity, own_eye, phase), model, error in zip("ab", parity_eyes, model_parity, slicer_errors):
+        figures.update({
+            f"slicer_{name}_parity": parity,
+            f"slicer_{name}_eye_height_mv": own_eye.height_v * 1e3,
+            f"slicer_{name}_eye_width_ui": own_eye.width_ui,
+            f"slicer_{name}_from_centre_ui": phase,
+            f"slicer_{name}_model_height_mv": model.height_v * 1e3,
+            f"slicer_{name}_eye_error_pct": error,
+        })
     figures.update({f"energy_{name}_fj": value * 1e15 for name, value in parts.items()})
     figures["lane_cpu_seconds"] = lane_cpu
     figures["lane_time_points"] = points

@@ -245,3 +245,36 @@ Findings on the trained lane's strobe path
      - major
      - The line settles inside the sweep's hold of four to five periods, so one walk reads the settled step.
      - make delay-settled at three corners against the sweep of the CI run (settled_difference_ps), and the delay bench's CPU seconds in CI's cost table.
+
+Findings on the model at the trained instants
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T5
+     - The model added the transmitter's strobe duty error to the strobe but not to the data, whose lone pulses came from an ideal source one UI long, so each slicer's eye was read without the serialiser's own bit lengths.
+     - major
+     - The model bench measures the lone ones of tx_lane's data serialiser at bits 0 and 3 at the far end, and drives its pulse runs with lone even and odd ones of those lengths (slot excess e and stretch x against the stand-in source). The statistical eye is built for each parity, and each slicer is read in the eye of the bits it samples. The measured e is 0.56, 1.37 and 0.17 ps and x 0.51, 1.27 and 0.25 ps at tt_25c, ss_125c and ff_m40c, far less than the strobe's 3.3, 6.6 and 1.7 ps, which a 1010 pattern shows and lone ones do not (Lane model, section Results).
+     - model bench at three corners (slicer_a_parity, eye_width_e_ui, eye_width_o_ui and the margins at the trained instants); lane bench at three corners with each slicer's own eye and the project's row slicer_model_agreement; tests/test_model_stateye.py and tests/test_model_frontend.py on parity pulses with a known excess.
+   * - T6
+     - The timing margin was the eye width less a budget and the eye height was taken at the best phase, so neither said what the trained lane has.
+     - minor
+     - The model bench prints each slicer's left, right and nearer-side margin and its eye height at its trained instant, and trained_margin_ui, beside the figures of the stretch row timing_margin, which keeps its definition. The datasheet defines both.
+     - model bench at three corners (trained_margin_ui 0.338, 0.319 and 0.312 UI in the runs of 2026-12-21); the datasheet's definitions.
+   * - T8
+     - The logic bench's register port dropped a write that met a read in the same cycle, so trainings at some skews ended with the framing failure bit, and the bench trained at one skew only.
+     - minor
+     - Each register port of the bench takes one access a cycle from a queue, and an access asked for a taken cycle fails the run. Trainings run at skews of -2, -1.95, +0.55, +1.95 and +2 word cycles for n = 5, 6 and 7, each followed by an idle and a wake.
+     - logic bench (every training with no failure bit and every word at exactly n); tests/test_logic_link.py on queued and colliding accesses.
+   * - T9
+     - The logic bench cannot place the write edge below about 1.0 word cycle, so the hold side of the retimer window was never exercised.
+     - minor
+     - The retimer bench models the flops' clock-to-output, setup and hold (32, 56 and 17 ps, from the kit's DFFHQNx1 figures) and runs at d = 1.15, with the expected outcome of each case taken from the window arithmetic of the Retimer document.
+     - retimer bench (make retimer): 99 cases at d = 1.15, and hold windows of 0.141 and 0.164 word cycle that pass and fail as predicted.

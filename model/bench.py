@@ -51,14 +51,13 @@ def block_figures(name, provider, corner, folder, seed):
 
 
 def wire_figures(corner, folder):
-    """Pulse responses, the strobe crossing and the static levels, two runs at a time."""
+    """The strobe crossing, the static levels and the divider's start, two runs at a time."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         levels = pool.submit(blocks.static_levels, corner, folder)
         strobe = pool.submit(blocks.strobe_crossing, corner, folder)
         divider = pool.submit(latency.divider_start, corner, folder)
         levels, strobe, divider = levels.result(), strobe.result(), divider.result()
-    pulse = blocks.pulse_responses(corner, folder)
-    return pulse, strobe, levels, divider
+    return strobe, levels, divider
 
 
 def command(corner, seed):
@@ -76,8 +75,14 @@ def run(corner, folder, seed=None, providers=None):
         wires = pool.submit(wire_figures, corner, folder)
         jobs = {name: pool.submit(block_figures, name, provider, corner, folder / name, seed)
                 for name, provider in providers.items()}
-        pulse, strobe_ps, levels, (first_edge, divider_ps) = wires.result()
+        strobe_ps, levels, (first_edge, divider_ps) = wires.result()
         serialiser_ps = latency.serialiser_delay(corner, folder, strobe_ps, levels["ref_mv"])
+        # the data's lone ones take the serialiser's own lengths: e between the slots, and the
+        # stretch of a one against the stand-in source that the pulse runs use
+        even_ps, odd_ps = latency.data_bit_widths_ps(folder, levels["ref_mv"])
+        data_duty_ps = (even_ps - odd_ps) / 2
+        data_stretch_ps = (even_ps + odd_ps) / 2 - blocks.standin_width_ps(corner, folder, levels["ref_mv"])
+        pulse = blocks.pulse_responses(corner, folder, data_duty_ps, data_stretch_ps)
         measured = {}
         for name, job in jobs.items():
             measured.update(job.result())
@@ -95,6 +100,8 @@ def run(corner, folder, seed=None, providers=None):
         "pulse": pulse,
         "strobe_ps": round(strobe_ps, 3),
         "tx_duty_ps": round(tx_duty_ps, 3),
+        "data_duty_ps": round(data_duty_ps, 3),
+        "data_stretch_ps": round(data_stretch_ps, 3),
         "latency_words": 1.0,
         "jitter_rms_ps": JITTER_RMS_PS,
         "offset_sigma_mv": OFFSET_SIGMA_MV,
@@ -115,16 +122,20 @@ def run(corner, folder, seed=None, providers=None):
     values["latency_words"] = round(words, 4)
     values = parameter_set.validate(values)
 
-    eye = stateye.statistical_eye(values)
+    eyes = stateye.parity_eyes(values)
+    narrow = min(eyes, key=lambda eye: eye.width_ps)
+    placed = [stateye.at_instant(eyes, instant) for instant in front.sample_times_ps(code, duty)]
     steps = np.diff(values["delay_ps"])
     trim_steps = np.diff(values["trim_mv"])
     victim = np.array(pulse["victim_mv"])
+    ui = values["ui_ps"]
     figures = {
         "latency_errors": len(retimer.latency_errors(words)),
         "wake_errors": retimer.wake_errors(words),
-        "timing_margin_ui": stateye.timing_margin_ui(eye, duty_error, float(steps.max())),
-        "eye_height_1e12_mv": eye.height_mv,
-        "eye_width_1e12_ui": eye.width_ui,
+        "timing_margin_ui": stateye.timing_margin_ui(narrow, duty_error, float(steps.max())),
+        "trained_margin_ui": min(instant.nearer_ps for instant in placed) / ui,
+        "eye_height_1e12_mv": min(eye.height_mv for eye in eyes),
+        "eye_width_1e12_ui": narrow.width_ui,
         "latency_words": words,
         "duty_error_ps": duty_error,
         "duty_headroom_ps": training.duty_headroom(front, code, duty),
@@ -150,28 +161,51 @@ def run(corner, folder, seed=None, providers=None):
         "max_delay_step_ps": float(steps.max()),
         "max_trim_step_mv": float(trim_steps.max()),
         "detector_offset_ps": values["detector_offset_ps"],
-        "uncalibrated_share": eye.uncalibrated,
+        "uncalibrated_share": eyes[0].uncalibrated,
+        "data_duty_ps": data_duty_ps,
+        "data_stretch_ps": data_stretch_ps,
     }
+    for parity, eye in zip("eo", eyes):
+        figures.update({f"eye_height_{parity}_mv": eye.height_mv, f"eye_width_{parity}_ui": eye.width_ui,
+                        f"eye_centre_{parity}_ps": eye.centre_ps})
+    for name, instant in zip("ab", placed):
+        figures.update({
+            f"slicer_{name}_parity": instant.parity,
+            f"slicer_{name}_from_centre_ui": instant.from_centre_ps / ui,
+            f"slicer_{name}_left_ui": instant.left_ps / ui,
+            f"slicer_{name}_right_ui": instant.right_ps / ui,
+            f"slicer_{name}_margin_ui": instant.nearer_ps / ui,
+            f"slicer_{name}_height_mv": instant.height_mv,
+            f"slicer_{name}_log_ber": float(np.log10(max(instant.ber, 1e-300))),
+        })
     parameter_set.save(values, folder / f"model_{corner}.json")
     return values, figures
 
 
-def plot_bathtub(values, path, title):
-    """log10 BER against the sampling phase at the reference, from the statistical eye."""
+def plot_bathtub(values, path, title, instants=()):
+    """log10 BER against the sampling phase at the reference for the even and odd bits, from the
+    statistical eyes, each from its own centre, with the trained instants marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    eye = stateye.statistical_eye(values)
-    phase = (eye.phase_ps - eye.centre_ps) / eye.ui_ps
+    eyes = stateye.parity_eyes(values)
     figure, axes = plt.subplots(figsize=(4.5, 3), dpi=100)
-    axes.plot(phase, np.log10(np.maximum(eye.ber, 1e-30)), color="tab:blue")
+    for eye, colour, label in zip(eyes, ("tab:blue", "tab:orange"), ("even", "odd")):
+        phase = (eye.phase_ps - eye.centre_ps) / eye.ui_ps
+        axes.plot(phase, np.log10(np.maximum(eye.ber, 1e-30)), color=colour,
+                  label=f"{label} bits, {eye.width_ui:.3f} UI")
+    for row, (name, instant) in enumerate(instants):
+        where = instant.from_centre_ps / eyes[0].ui_ps
+        axes.axvline(where, color=("tab:blue", "tab:orange")[instant.parity], linestyle=":", linewidth=1)
+        axes.text(where + 0.02, -15.3 + 1.2 * row, f"slicer {name}", fontsize=7)
     axes.axhline(np.log10(stateye.TARGET), color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlim(-0.8, 0.8)
     axes.set_ylim(-16, 0)
     axes.set_xlabel("sampling phase from the eye centre (UI)")
     axes.set_ylabel("log10 BER")
-    axes.set_title(f"{title}: {eye.width_ui:.3f} UI at 1e-12", fontsize=9)
+    axes.legend(fontsize=7, loc="upper right")
+    axes.set_title(f"{title}: eyes at 1e-12", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -194,7 +228,11 @@ def main(argv=None):
     if args.output:
         parameter_set.save(values, args.output)
     if args.plot:
-        plot_bathtub(values, args.plot, f"model, {corner}")
+        front = FrontEnd(values)
+        eyes = stateye.parity_eyes(values)
+        times = front.sample_times_ps(figures["delay_code"], figures["duty_code"])
+        plot_bathtub(values, args.plot, f"model, {corner}",
+                     [(name, stateye.at_instant(eyes, time)) for name, time in zip("ab", times)])
     spice.print_figures(figures)
     return 0
 

@@ -119,12 +119,57 @@ def receiver_lane():
     return "\n".join(lines)
 
 
-def pulse_deck(corner, driven, window=WINDOW):
-    """One deck: a one-UI pulse on line `driven` (None for none) with the others low."""
+def bit_edges(parity, excess_ps, stretch_ps=0.0):
+    """Edges of one lone one: an even one from LAUNCH, an odd one from LAUNCH + UI + e, each ending
+    where the next slot starts plus the stretch.
+
+    The even slot lasts UI + e and the odd one UI - e (the serialiser's clock), and a one outlasts
+    its slot by the stretch, the serialiser's longer ones against the bench's stand-in.
+    """
+    excess, stretch = excess_ps * 1e-12, stretch_ps * 1e-12
+    if not (abs(excess) < UI / 4 and abs(stretch) < UI / 4):
+        raise spice.SimulationError(f"an excess of {excess_ps} ps and a stretch of {stretch_ps} ps "
+                                    "are not a serialiser's")
+    if parity == 0:
+        return [LAUNCH, LAUNCH + UI + excess + stretch]
+    if parity == 1:
+        return [LAUNCH + UI + excess, LAUNCH + PERIOD + stretch]
+    raise ValueError(f"parity must be 0 or 1, not {parity!r}")
+
+
+def lone_one_deck(corner):
+    """The stand-in transmitter sending one lone one of a UI down channel1 into the transmitter run's far-end load."""
+    stop = LAUNCH + 6 * UI
+    body = [f"Vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", transmitter("d", [LAUNCH, LAUNCH + UI], "data"),
+            "Xline data data_far channel1", "Xterm data_far 0 rx_term", "Cload data_far 0 {5f*cscale}"]
+    netlist = "\n".join([spice.netlist_text(), level_text("channel.spice")])
+    return "\n".join(["* model stand-in lone one", spice.header_text(corner), netlist,
+                      spice.wire_text(), *body, f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic", ".control",
+                      "run", "wrdata lone.txt v(data_far)", "quit", ".endc", ".end", ""]), stop
+
+
+def standin_width_ps(corner, folder, reference_mv, simulate=True):
+    """Width of the stand-in's lone one at the far end at the reference, as data_bit_widths_ps reads the serialiser's."""
+    folder = pathlib.Path(folder) / "lone_one"
+    deck, stop = lone_one_deck(corner)
+    if simulate:
+        spice.run(deck, folder, "lone", shared=True)
+    waves = spice.read_wrdata(folder / "lone.txt", ["data"])
+    spice.check_end(waves, stop)
+    level = reference_mv * 1e-3
+    rises = measure.crossing_times(waves["time"], waves["data"], level, edge="rise")
+    falls = measure.crossing_times(waves["time"], waves["data"], level, edge="fall")
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise spice.SimulationError(f"the stand-in's lone one shows {rises.size} rising and {falls.size} falling edges")
+    return float((falls[0] - rises[0]) * 1e12)
+
+
+def pulse_deck(corner, driven, window=WINDOW, parity=0, excess_ps=0.0, stretch_ps=0.0):
+    """One deck: a lone bit of the given parity on line `driven` (None for none) with the others low."""
     stop = LAUNCH + window
     body = [f"Vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", clock_lines()]
     for line in LINES:
-        edges = [LAUNCH, LAUNCH + UI] if line == driven else []
+        edges = bit_edges(parity, excess_ps, stretch_ps) if line == driven else []
         body.append(transmitter(line, edges, f"near_{line}"))
     body += [
         "Xch near_a1 near_v near_a2 far_a1 far_v far_a2 channel3",
@@ -138,7 +183,8 @@ def pulse_deck(corner, driven, window=WINDOW):
     ]
     netlist = "\n".join([spice.netlist_text(), level_text("channel.spice"),
                          level_text("rx_lane.sp")])
-    return "\n".join([f"* model pulse on {driven or 'no line'}", spice.header_text(corner), netlist,
+    title = f"* model {'odd' if parity else 'even'} bit on {driven}" if driven else "* model pulse on no line"
+    return "\n".join([title, spice.header_text(corner), netlist,
                       spice.wire_text(), *body, f".tran {STEP} {stop:.4e} 0 {MAX_STEP} uic",
                       ".control", "run", "wrdata far.txt v(far_v)", "quit", ".endc", ".end", ""])
 
@@ -151,16 +197,26 @@ def far_end(folder, window):
     return measure.sample(waves["time"], waves["far_v"], grid)
 
 
-def pulse_responses(corner, folder, simulate=True):
-    """Victim and aggressor responses at the victim's far end, less the run with every line low, in mV."""
+def pulse_responses(corner, folder, excess_ps, stretch_ps, simulate=True):
+    """Victim and aggressor responses to an even and an odd lone one at the victim's far end, less
+    the run with every line low, in mV, all from the even bit's launch.
+
+    The lone ones take the serialiser's own lengths (bit_edges), so each slicer's eye carries the
+    transmitter's distortion."""
     folder = pathlib.Path(folder)
-    runs = {"none": None, "v": "v", "a1": "a1", "a2": "a2"}
-    windows = {"none": WINDOW, "v": WINDOW, "a1": AGGRESSOR_WINDOW, "a2": AGGRESSOR_WINDOW}
+    runs = {"none": (None, 0)}
+    for line in ("v", "a1", "a2"):
+        runs[line] = (line, 0)
+        runs[f"{line}_odd"] = (line, 1)
+    # the odd bit ends a period after the launch, so every window reaches a period further
+    windows = {name: (AGGRESSOR_WINDOW if name.startswith("a") else WINDOW) + PERIOD for name in runs}
 
     def run(name):
         where = folder / f"pulse_{name}"
         if simulate:
-            spice.run(pulse_deck(corner, runs[name], windows[name]), where, "pulse", shared=True)
+            driven, parity = runs[name]
+            spice.run(pulse_deck(corner, driven, windows[name], parity, excess_ps, stretch_ps), where, "pulse",
+                      shared=True)
         return far_end(where, windows[name])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -178,6 +234,8 @@ def pulse_responses(corner, folder, simulate=True):
         "start_ps": 0.0,
         "victim_mv": response("v"),
         "aggressor_mv": [response("a1"), response("a2")],
+        "victim_odd_mv": response("v_odd"),
+        "aggressor_odd_mv": [response("a1_odd"), response("a2_odd")],
         "low_mv": float(np.mean(base) * 1e3),
     }
 

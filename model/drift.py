@@ -36,7 +36,9 @@ PARALLEL = 2
 MEASURED_PAIRS = 4
 MEASURED_PERIODS = 6
 PATH_PROBES = ("strobe", "xpath.ref", "xpath.line", "xpath.lineb", "sclk0", "sclkb0")
-FULL_FIGURES = ("ref_mv", "high_mv", "strobe_ps", "aperture_ps", "victim_mv", "path_delay_ps", "path_spacing_ps")
+FULL_FIGURES = ("ref_mv", "high_mv", "strobe_ps", "aperture_ps", "victim_mv", "victim_odd_mv", "path_delay_ps",
+                "path_spacing_ps")
+RESPONSES = ("victim_mv", "victim_odd_mv")
 PATH_FIGURES = ("path_delay_ps", "path_spacing_ps")
 
 
@@ -150,9 +152,10 @@ def instants(values, delay_code, duty_code, delay_change=0.0, spacing_change=0.0
     return ta + delay_change, tb + delay_change + spacing_change
 
 
-def bits_back(instant, centre, ui):
-    """Whole UIs between a sampling instant and the eye centre, which the kept framing fixes."""
-    return int(round((instant - centre) / ui))
+def periods_back(instant, centre, ui):
+    """Whole periods of two UI between a sampling instant and the centre of its own parity's eye,
+    which the kept framing fixes."""
+    return int(round((instant - centre) / (2 * ui)))
 
 
 def margins(edges, placed):
@@ -220,11 +223,12 @@ def path_timing(corner, folder, delay_code, duty_code):
     return float(np.mean(delays) * 1e12), float(np.mean(spacing) * 1e12)
 
 
-def victim_run(corner, folder, name, driven):
-    """The far end of one of the model bench's pulse runs."""
+def victim_run(corner, folder, name, driven, parity, lengths):
+    """The far end of one of the model bench's victim runs, with the trained bit lengths."""
     where = pathlib.Path(folder) / f"pulse_{name}"
-    spice.run(blocks.pulse_deck(corner, driven), where, "pulse", shared=True)
-    return blocks.far_end(where, blocks.WINDOW)
+    window = blocks.WINDOW + blocks.PERIOD
+    spice.run(blocks.pulse_deck(corner, driven, window, parity, *lengths), where, "pulse", shared=True)
+    return blocks.far_end(where, window)
 
 
 def victim_response(victim, none):
@@ -237,23 +241,29 @@ def aperture(corner, folder):
     return slicer_unit.Bench(corner, pathlib.Path(folder) / "aperture").aperture()
 
 
-def measure(corner, folder, delay_code, duty_code, full=True):
-    """Every figure that the sampling instants and the eye take from the condition of the header."""
+def measure(corner, folder, delay_code, duty_code, lengths, full=True):
+    """Every figure that the sampling instants and the eyes take from the condition of the header.
+
+    The lone ones keep the serialiser's slot excess and stretch of training, lengths.
+    """
     folder = pathlib.Path(folder)
     # every job runs one simulation at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         path = pool.submit(path_timing, corner, folder, delay_code, duty_code)
         if full:
-            victim = pool.submit(victim_run, corner, folder, "v", "v")
-            none = pool.submit(victim_run, corner, folder, "none", None)
+            victim = pool.submit(victim_run, corner, folder, "v", "v", 0, lengths)
+            odd = pool.submit(victim_run, corner, folder, "v_odd", "v", 1, lengths)
+            none = pool.submit(victim_run, corner, folder, "none", None, 0, lengths)
             levels = pool.submit(blocks.static_levels, corner, folder)
             strobe = pool.submit(blocks.strobe_crossing, corner, folder)
             opening = pool.submit(aperture, corner, folder)
         found = dict(zip(PATH_FIGURES, path.result()))
         if full:
             levels = levels.result()
+            none = none.result()
             found.update(ref_mv=levels["ref_mv"], high_mv=levels["high_mv"], strobe_ps=strobe.result(),
-                         aperture_ps=opening.result(), victim_mv=victim_response(victim.result(), none.result()))
+                         aperture_ps=opening.result(), victim_mv=victim_response(victim.result(), none),
+                         victim_odd_mv=victim_response(odd.result(), none))
     return found
 
 
@@ -266,8 +276,8 @@ def check_measurement(found, full=True):
     if missing:
         raise DriftError(f"the measurement lacks {missing}")
     for name in names:
-        values = found[name] if name == "victim_mv" else [found[name]]
-        if not isinstance(values, list) or len(values) < (2 if name == "victim_mv" else 1):
+        values = found[name] if name in RESPONSES else [found[name]]
+        if not isinstance(values, list) or len(values) < (2 if name in RESPONSES else 1):
             raise DriftError(f"{name} is not a list of values")
         for value in values:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -286,7 +296,7 @@ def read_measurement(path, full=True):
     return check_measurement(found, full)
 
 
-def run_condition(corner, folder, header, wake_vdd, wake_temp, delay_code, duty_code, full=True):
+def run_condition(corner, folder, header, wake_vdd, wake_temp, delay_code, duty_code, lengths, full=True):
     """Measure one condition in a child process whose corner header is rewritten to it, so that every
     block deck of the model bench is built at that supply and temperature."""
     folder = pathlib.Path(folder)
@@ -297,6 +307,7 @@ def run_condition(corner, folder, header, wake_vdd, wake_temp, delay_code, duty_
     output.unlink(missing_ok=True)
     command = [sys.executable, "-m", "model.drift", "--corner", corner, "--vdd", f"{wake_vdd:.6g}",
                "--temp", f"{wake_temp:g}", "--delay-code", str(delay_code), "--duty-code", str(duty_code),
+               "--data-duty", f"{lengths[0]:.6g}", "--data-stretch", f"{lengths[1]:.6g}",
                "--folder", str(folder), "--output", str(output)] + ([] if full else ["--path-only"])
     # no wake run is on the lane's chain
     environment = dict(os.environ, SIGNOFF_HEADER=str(header_path.resolve()), PETREL_BACKGROUND="1")
@@ -314,49 +325,52 @@ def wake_values(values, found, wake):
     """The parameter set at a wake: the victim's response, reference, strobe crossing and aperture
     measured there, everything else as trained."""
     changed = dict(values)
-    changed["pulse"] = dict(values["pulse"], victim_mv=found["victim_mv"])
+    changed["pulse"] = dict(values["pulse"], victim_mv=found["victim_mv"], victim_odd_mv=found["victim_odd_mv"])
     changed.update(vdd=wake.vdd, ref_mv=found["ref_mv"], strobe_ps=found["strobe_ps"],
                    aperture_ps=found["aperture_ps"])
     return parameter_set.validate(changed)
 
 
 def place(values, delay_code, duty_code, trained_path, found=None, wake=None):
-    """Sampling instants of both slicers at a condition (the trained one when found is None), the
-    eye at 1e-12 there and the margins left on each side."""
+    """Sampling instants of both slicers at a condition (the trained one when found is None) and
+    the even and odd bits' eyes at 1e-12 there."""
     if found is None:
         current, delay_change, spacing_change = values, 0.0, 0.0
     else:
         current = wake_values(values, found, wake)
         delay_change = found["path_delay_ps"] - trained_path["path_delay_ps"]
         spacing_change = found["path_spacing_ps"] - trained_path["path_spacing_ps"]
-    eye = stateye.statistical_eye(current)
+    eyes = stateye.parity_eyes(current)
     placed = instants(current, delay_code, duty_code, delay_change, spacing_change)
-    return eye, placed
+    return eyes, placed
 
 
 def evaluate(values, delay_code, duty_code, trained_path, measured):
     """One row per condition: instant shift, eye centre shift and margins, the trained condition first.
 
-    measured maps each Wake to its measurement. The instants keep the bits that the trained
-    condition sampled, because the kept framing holds them.
+    measured maps each Wake to its measurement. Each slicer's instant is read in the eye of the
+    bits it sampled when trained, and keeps those bits, because the kept framing holds them.
     """
     ui = values["ui_ps"]
-    eye, placed = place(values, delay_code, duty_code, trained_path)
-    backs = [bits_back(x, eye.centre_ps, ui) for x in placed]
-    trained = (eye, placed)
+    eyes, placed = place(values, delay_code, duty_code, trained_path)
+    parities = [stateye.at_instant(eyes, x).parity for x in placed]
+    backs = [periods_back(x, eyes[parity].centre_ps, ui) for x, parity in zip(placed, parities)]
+    trained = (eyes, placed)
     rows = []
     for wake, found in [(None, None)] + list(measured.items()):
-        eye, placed = trained if wake is None else place(values, delay_code, duty_code, trained_path, found, wake)
-        kept = [x - back * ui for x, back in zip(placed, backs)]
-        left, right = margins(eye_edges(eye), kept)
+        eyes, placed = trained if wake is None else place(values, delay_code, duty_code, trained_path, found, wake)
+        kept = [x - back * 2 * ui for x, back in zip(placed, backs)]
+        sides = [margins(eye_edges(eyes[parity]), [x]) for x, parity in zip(kept, parities)]
+        left, right = min(side[0] for side in sides), min(side[1] for side in sides)
+        eye = eyes[parities[0]]
         rows.append({
             "kind": "trained" if wake is None else wake.kind,
             "vdd": values["vdd"] if wake is None else wake.vdd,
             "temp": None if wake is None else wake.temp,
             "step": 0.0 if wake is None else wake.step,
             "instant_a_ps": kept[0], "instant_b_ps": kept[1],
-            "shift_ps": kept[0] - (trained[1][0] - backs[0] * ui),
-            "centre_ps": eye.centre_ps, "width_ps": eye.width_ps,
+            "shift_ps": kept[0] - (trained[1][0] - backs[0] * 2 * ui),
+            "centre_ps": eye.centre_ps, "width_ps": min(eyes[parity].width_ps for parity in parities),
             "left_ps": left, "right_ps": right, "margin_ps": min(left, right),
             "lost": lost(left, right),
         })
@@ -419,10 +433,13 @@ def run(values, delay_code, duty_code, folder, header=None, form="ci"):
     before = os.times()
 
     def condition(wake, full=True):
-        return run_condition(corner, folder / wake.name, header, wake.vdd, wake.temp, delay_code, duty_code, full)
+        return run_condition(corner, folder / wake.name, header, wake.vdd, wake.temp, delay_code, duty_code,
+                             lengths, full)
 
     # every shift is taken from the same held-code path run at the trained condition
-    trained_path = run_condition(corner, folder / "trained", header, vdd, temp, delay_code, duty_code, full=False)
+    lengths = (values["data_duty_ps"], values["data_stretch_ps"])
+    trained_path = run_condition(corner, folder / "trained", header, vdd, temp, delay_code, duty_code,
+                                 lengths, full=False)
     wakes = grid_wakes(vdd, temp) if form == "grid" else ci_wakes(vdd, temp)
     measured = {wake: condition(wake) for wake in wakes}
     rows = evaluate(values, delay_code, duty_code, trained_path, measured)
@@ -481,6 +498,8 @@ def main(argv=None):
     parser.add_argument("--duty-code", type=int, required=True)
     parser.add_argument("--folder", required=True)
     parser.add_argument("--output", required=True)
+    parser.add_argument("--data-duty", type=float, required=True, help="slot excess of training, ps")
+    parser.add_argument("--data-stretch", type=float, required=True, help="stretch of a one at training, ps")
     parser.add_argument("--path-only", action="store_true")
     args = parser.parse_args(argv)
 
@@ -495,7 +514,8 @@ def main(argv=None):
         header_vdd, header_temp = header_condition(spice.header_text(name))
         if abs(header_vdd - args.vdd) > 1e-9 or abs(header_temp - args.temp) > 1e-9:
             raise DriftError(f"the header is at {header_vdd} V and {header_temp} C, not the wake's")
-        found = measure(name, args.folder, args.delay_code, args.duty_code, full=not args.path_only)
+        found = measure(name, args.folder, args.delay_code, args.duty_code, (args.data_duty, args.data_stretch),
+                        full=not args.path_only)
     except (spice.SimulationError, DriftError, ValueError) as error:
         print(f"drift measurement failed: {error}", file=sys.stderr)
         return 1

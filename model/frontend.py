@@ -48,24 +48,37 @@ class FrontEnd:
         self.ui = p["ui_ps"]
         pulse = p["pulse"]
         self._pulse = (pulse["step_ps"], pulse["start_ps"])
-        self._victim = np.array(pulse["victim_mv"])
-        self._aggressors = [np.array(a) for a in pulse["aggressor_mv"]]
+        self._victim = [np.array(pulse["victim_mv"]), np.array(pulse["victim_odd_mv"])]
+        self._aggressors = [[np.array(even), np.array(odd)]
+                            for even, odd in zip(pulse["aggressor_mv"], pulse["aggressor_odd_mv"])]
 
     # waveform
 
-    def waveform_mv(self, bits, times_ps, aggressors=None):
-        """v(t) = sum_k b_k p(t - kT) + sum_a sum_k a_k q_a(t - kT), above the static low level."""
-        bits = _bit_array(bits, "bits")
+    def _parities(self, responses, bits, times_ps):
+        """sum_m b_2m p0(t - 2mT) + b_2m+1 p1(t - 2mT), p1 already placed after its even bit."""
         step, start = self._pulse
-        total = superpose(self._victim, step, start, bits, times_ps, self.ui)
+        total = np.zeros(np.atleast_1d(np.asarray(times_ps, dtype=float)).shape)
+        for parity, response in enumerate(responses):
+            if bits[parity::2].size:
+                total += superpose(response, step, start, bits[parity::2], times_ps, 2 * self.ui)
+        return total
+
+    def waveform_mv(self, bits, times_ps, aggressors=None):
+        """v(t) = sum_k b_k p_(k mod 2)(t - 2 floor(k/2) T) + crosstalk alike, above the static low level.
+
+        Bit 0 is even, launched at 0 with the strobe's rising edge, and odd bits follow their even
+        bit by the even bit's own length, as the serialiser sends them.
+        """
+        bits = _bit_array(bits, "bits")
+        total = self._parities(self._victim, bits, times_ps)
         if aggressors is not None:
             if len(aggressors) != len(self._aggressors):
                 raise ValueError(f"{len(self._aggressors)} aggressor patterns expected")
-            for pattern, response in zip(aggressors, self._aggressors):
+            for pattern, responses in zip(aggressors, self._aggressors):
                 pattern = _bit_array(pattern, "aggressor bits")
                 if pattern.size != bits.size:
                     raise ValueError("each aggressor pattern must be as long as the victim's bits")
-                total += superpose(response, step, start, pattern, times_ps, self.ui)
+                total += self._parities(responses, pattern, times_ps)
         return total
 
     # timing

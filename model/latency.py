@@ -69,8 +69,12 @@ def pin_params(corner, folder, levels):
     return tx.clock_pin_params(corner, pathlib.Path(folder) / "pins")
 
 
+# lone ones of the first word: bit 0 for an even bit's length, bit 3 for an odd one's
+DATA_ONES = (0, 3)
+
+
 def transmitter_deck(corner, pins=""):
-    """tx_lane from reset, then one word (data 1 at bit 0) after idle words, with petrel_tx's strobe."""
+    """tx_lane from reset, then one word (data 1 at bits 0 and 3) after idle words, with petrel_tx's strobe."""
     levels = "\n".join(blocks.level_text(name) for name in ("ser8.sp", "tx_lane.sp"))
     ports = _ports(levels, "tx_lane")
     nets = {"clk": "clkin", "rst": "rst", "clk_1g5": "c15", "data": "data", "strobe": "strobe",
@@ -86,7 +90,7 @@ def transmitter_deck(corner, pins=""):
         for index in range(8):
             port = f"{group}{index}"
             nets[port] = port
-            high = (index == 0) if group == "d" else (index % 2 == 0)
+            high = (index in DATA_ONES) if group == "d" else (index % 2 == 0)
             if not high:
                 lines.append(f"V{port} {port} 0 0")
                 continue
@@ -105,14 +109,16 @@ def transmitter_deck(corner, pins=""):
             lines.append(f"Cw_extra_{port} extra_{port} 0 {{wire_c*cscale}}")
     lines += [blocks.instance("Xtx", "tx_lane", ports, nets),
               "Clogic c15 0 {5f*cscale}",
-              "Rdata data 0 {51*rscale}",
+              "Xdline data data_far channel1",
+              "Xdterm data_far 0 rx_term",
+              "Cdload data_far 0 {5f*cscale}",
               "Xline strobe strobe_far channel1",
               "Xterm strobe_far 0 rx_term",
               "Cload strobe_far 0 {5f*cscale}"]
     netlist = "\n".join([spice.netlist_text(), blocks.level_text("channel.spice"), levels])
     deck = "\n".join(["* model transmitter timing", spice.header_text(corner), netlist, spice.wire_text(),
                       pins, *lines, f".tran 1p {stop:.4e} 0 2p uic", ".control", "run",
-                      "wrdata tx.txt v(c15) v(data) v(strobe_far)", "quit", ".endc", ".end", ""])
+                      "wrdata tx.txt v(c15) v(data) v(strobe_far) v(data_far)", "quit", ".endc", ".end", ""])
     return deck, stop
 
 
@@ -132,7 +138,7 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
     deck, stop = transmitter_deck(corner, pins)
     if simulate:
         spice.run(deck, folder / "tx_word", "tx", shared=True)
-    waves = spice.read_wrdata(folder / "tx_word" / "tx.txt", ["c15", "data", "strobe"])
+    waves = spice.read_wrdata(folder / "tx_word" / "tx.txt", ["c15", "data", "strobe", "data_far"])
     spice.check_end(waves, stop)
     rises = measure.crossing_times(waves["time"], waves["c15"], vdd / 2, edge="rise")
     rises = rises[(rises > RESET_RELEASE) & (rises < WORD_CHANGE)]
@@ -155,9 +161,28 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
     return float((launch - edge) * 1e12)
 
 
+def data_bit_widths_ps(folder, reference_mv):
+    """(w_even, w_odd): widths of the word's lone ones at bits 0 and 3 at the data wire's far end, at
+    the reference, where the strobe's high time is read too."""
+    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", ["c15", "data", "strobe", "data_far"])
+    late = waves["time"] > WORD_CHANGE
+    time, data = waves["time"][late], waves["data_far"][late]
+    level = reference_mv * 1e-3
+    rises = measure.crossing_times(time, data, level, edge="rise")
+    falls = measure.crossing_times(time, data, level, edge="fall")
+    if rises.size != len(DATA_ONES) or falls.size != len(DATA_ONES) or np.any(falls < rises):
+        raise spice.SimulationError(f"the word's data wire shows {rises.size} rising and {falls.size} "
+                                    f"falling edges, not the {len(DATA_ONES)} lone ones sent")
+    gap = (rises[1] - rises[0]) / UI
+    if abs(gap - (DATA_ONES[1] - DATA_ONES[0])) > 0.25:
+        raise spice.SimulationError(f"the lone ones lie {gap:.2f} UI apart, not {DATA_ONES[1] - DATA_ONES[0]}")
+    widths = (falls - rises) * 1e12
+    return float(widths[0]), float(widths[1])
+
+
 def transmitter_strobe_high_ps(folder, reference_mv):
     """High time of petrel_tx's strobe at the far end at the reference, h = duty x 2 UI, after its first word."""
-    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", ["c15", "data", "strobe"])
+    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", ["c15", "data", "strobe", "data_far"])
     late = waves["time"] > WORD_CHANGE + HALF_WORD
     try:
         duty = measure.duty_cycle(waves["time"][late], waves["strobe"][late], reference_mv * 1e-3)

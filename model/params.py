@@ -8,15 +8,15 @@ MID_CODE = 32
 TRIM_LOW = -32
 AGGRESSORS = 2
 
-SCALARS = ("ui_ps", "vdd", "ref_mv", "strobe_ps", "tx_duty_ps", "aperture_ps", "detector_offset_ps",
-           "latency_words", "jitter_rms_ps", "offset_sigma_mv")
+SCALARS = ("ui_ps", "vdd", "ref_mv", "strobe_ps", "tx_duty_ps", "data_duty_ps", "data_stretch_ps", "aperture_ps",
+           "detector_offset_ps", "latency_words", "jitter_rms_ps", "offset_sigma_mv")
 POSITIVE = ("ui_ps", "vdd", "latency_words")
 NOT_NEGATIVE = ("jitter_rms_ps", "offset_sigma_mv")
 CURVES = ("delay_ps", "spacing_ps", "spacing_vs_delay_ps", "trim_mv")
 FIELDS = ("generated_by", "corner", "seed", "ui_ps", "vdd", "ref_mv", "pulse", "strobe_ps", "tx_duty_ps",
-          "delay_ps", "aperture_ps", "spacing_ps", "spacing_vs_delay_ps", "trim_mv", "offset_mv",
+          "data_duty_ps", "data_stretch_ps", "delay_ps", "aperture_ps", "spacing_ps", "spacing_vs_delay_ps", "trim_mv", "offset_mv",
           "detector_offset_ps", "latency_words", "jitter_rms_ps", "offset_sigma_mv")
-PULSE_FIELDS = ("step_ps", "start_ps", "victim_mv", "aggressor_mv")
+PULSE_FIELDS = ("step_ps", "start_ps", "victim_mv", "aggressor_mv", "victim_odd_mv", "aggressor_odd_mv")
 
 
 class ParameterError(ValueError):
@@ -59,16 +59,18 @@ def _pulse(pulse):
     if step <= 0:
         raise ParameterError("pulse.step_ps must be positive")
     victim = _numbers(pulse["victim_mv"], "pulse.victim_mv", minimum=2)
-    aggressors = pulse["aggressor_mv"]
-    if not isinstance(aggressors, (list, tuple)) or len(aggressors) != AGGRESSORS:
-        raise ParameterError(f"pulse.aggressor_mv must hold {AGGRESSORS} responses")
-    return {
+    checked = {
         "step_ps": step,
         "start_ps": _number(pulse["start_ps"], "pulse.start_ps"),
         "victim_mv": victim,
-        "aggressor_mv": [_numbers(a, f"pulse.aggressor_mv[{i}]", count=len(victim))
-                         for i, a in enumerate(aggressors)],
+        "victim_odd_mv": _numbers(pulse["victim_odd_mv"], "pulse.victim_odd_mv", count=len(victim)),
     }
+    for name in ("aggressor_mv", "aggressor_odd_mv"):
+        aggressors = pulse[name]
+        if not isinstance(aggressors, (list, tuple)) or len(aggressors) != AGGRESSORS:
+            raise ParameterError(f"pulse.{name} must hold {AGGRESSORS} responses")
+        checked[name] = [_numbers(a, f"pulse.{name}[{i}]", count=len(victim)) for i, a in enumerate(aggressors)]
+    return checked
 
 
 def validate(params):

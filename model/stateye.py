@@ -16,16 +16,36 @@ JITTER_SIGMAS = 8.0
 class StatEye:
     phase_ps: np.ndarray
     ber: np.ndarray
+    heights_mv: np.ndarray
     height_mv: float
     height_phase_ps: float
     width_ps: float
+    left_ps: float
+    right_ps: float
     centre_ps: float
     ui_ps: float
     uncalibrated: float
+    parity: int = 0
 
     @property
     def width_ui(self):
         return self.width_ps / self.ui_ps
+
+
+@dataclass(frozen=True)
+class Instant:
+    """A sampling instant in the eye of the bits it samples, times in ps from the eye's own axis."""
+    parity: int
+    phase_ps: float
+    from_centre_ps: float
+    left_ps: float
+    right_ps: float
+    height_mv: float
+    ber: float
+
+    @property
+    def nearer_ps(self):
+        return min(self.left_ps, self.right_ps)
 
 
 def cursors(response_mv, step_ps, start_ps, times_ps, ui_ps):
@@ -107,31 +127,36 @@ def _run_edges(good, values, index):
     return left_edge, right_edge
 
 
-def statistical_eye(params, jitter_rms_ps=None, offset_sigma_mv=None, target=TARGET,
+def statistical_eye(params, parity=0, jitter_rms_ps=None, offset_sigma_mv=None, target=TARGET,
                     phase_step_ps=PHASE_STEP_PS, bin_mv=VOLTAGE_BIN_MV, aggressors=True):
     """BER(theta, t) = (P(v1 - r < theta) + P(v0 - r > theta)) / 2 around the main cursor, jitter mixed in t.
 
-    Bits and aggressor bits are independent and fair, r is the residual slicer offset, and the
-    strobe jitter is Gaussian. Height is the widest threshold range with BER at most the target
-    at the best phase; width is the phase range at theta = ref with BER at most the target.
+    The main cursor is a bit of the given parity (0 even, 1 odd), and the other cursors are the
+    responses of both parities every two UI, as the serialiser sends them. Bits and aggressor bits
+    are independent and fair, r is the residual slicer offset, and the strobe jitter is Gaussian.
+    Height is the widest threshold range with BER at most the target at the best phase; width is
+    the phase range at theta = ref with BER at most the target.
     """
     params = parameter_set.validate(params)
+    if parity not in (0, 1):
+        raise ValueError(f"parity must be 0 or 1, not {parity!r}")
     ui = params["ui_ps"]
     jitter = params["jitter_rms_ps"] if jitter_rms_ps is None else jitter_rms_ps
     sigma = params["offset_sigma_mv"] if offset_sigma_mv is None else offset_sigma_mv
     pulse = params["pulse"]
     step, start = pulse["step_ps"], pulse["start_ps"]
-    victim = np.asarray(pulse["victim_mv"])
-    peak = start + step * int(np.argmax(victim))
+    victims = [np.asarray(pulse["victim_mv"]), np.asarray(pulse["victim_odd_mv"])]
+    peak = start + step * int(np.argmax(victims[parity]))
 
     # phases cover the main cursor's UI with a UI to spare either side, so the bathtub closes
     reach = 1.5 * ui + JITTER_SIGMAS * jitter
     phase = peak + np.arange(-reach, reach + phase_step_ps / 2, phase_step_ps)
-    main, shifts = cursors(victim, step, start, phase, ui)
+    main, shifts = cursors(victims[parity], step, start, phase, 2 * ui)
     own = np.isclose(shifts, 0.0)
-    others = [main[:, ~own]]
+    others = [main[:, ~own], cursors(victims[1 - parity], step, start, phase, 2 * ui)[0]]
     if aggressors:
-        others += [cursors(a, step, start, phase, ui)[0] for a in pulse["aggressor_mv"]]
+        for responses in (pulse["aggressor_mv"], pulse["aggressor_odd_mv"]):
+            others += [cursors(a, step, start, phase, 2 * ui)[0] for a in responses]
     spread = np.concatenate(others, axis=1)
     main = main[:, own][:, 0]
 
@@ -177,14 +202,50 @@ def statistical_eye(params, jitter_rms_ps=None, offset_sigma_mv=None, target=TAR
     tub = ber[:, reference]
     centre = int(np.argmin(tub))
     if tub[centre] > target:
-        width, middle = 0.0, float(phase[centre])
+        width = 0.0
+        left_ps = right_ps = middle = float(phase[centre])
     else:
         left, right = _run_edges(tub <= target, tub, centre)
         width = (right - left) * phase_step_ps
-        middle = float(phase[0] + (left + right) / 2 * phase_step_ps)
-    return StatEye(phase_ps=phase, ber=tub, height_mv=float(heights[best]),
-                   height_phase_ps=float(phase[best]), width_ps=float(width), centre_ps=middle,
-                   ui_ps=ui, uncalibrated=outside)
+        left_ps = float(phase[0] + left * phase_step_ps)
+        right_ps = float(phase[0] + right * phase_step_ps)
+        middle = (left_ps + right_ps) / 2
+    return StatEye(phase_ps=phase, ber=tub, heights_mv=heights, height_mv=float(heights[best]),
+                   height_phase_ps=float(phase[best]), width_ps=float(width), left_ps=left_ps,
+                   right_ps=right_ps, centre_ps=middle, ui_ps=ui, uncalibrated=outside, parity=parity)
+
+
+def parity_eyes(params, **options):
+    """The eyes of the even and the odd bits."""
+    return [statistical_eye(params, parity, **options) for parity in (0, 1)]
+
+
+def at_instant(eyes, instant_ps):
+    """The instant moved by whole periods to the eye centre it lies nearest, and its place there.
+
+    Each parity's bits repeat every two UI, so an instant samples the parity whose eye centre it
+    lies within half a UI of. Margins are to the eye's 1e-12 ends at the reference, negative
+    outside, and a closed eye leaves half a UI of negative margin each side. The height is that of
+    the 1e-12 eye at the phase grid point nearest the instant.
+    """
+    if len(eyes) != 2 or [eye.parity for eye in eyes] != [0, 1]:
+        raise ValueError("the even and the odd eye are needed, in that order")
+    period = 2 * eyes[0].ui_ps
+    placed = []
+    for eye in eyes:
+        offset = (instant_ps - eye.centre_ps + period / 2) % period - period / 2
+        placed.append((abs(offset), eye, eye.centre_ps + offset))
+    _, eye, phase = min(placed, key=lambda item: item[0])
+    if eye.width_ps <= 0:
+        left = right = -eye.ui_ps / 2
+    else:
+        left, right = phase - eye.left_ps, eye.right_ps - phase
+    if not eye.phase_ps[0] <= phase <= eye.phase_ps[-1]:
+        raise ValueError(f"the instant at {phase:.1f} ps lies outside the eye's phases")
+    index = int(np.argmin(np.abs(eye.phase_ps - phase)))
+    ber = float(np.exp(np.interp(phase, eye.phase_ps, np.log(np.maximum(eye.ber, 1e-300)))))
+    return Instant(parity=eye.parity, phase_ps=phase, from_centre_ps=phase - eye.centre_ps, left_ps=left,
+                   right_ps=right, height_mv=float(eye.heights_mv[index]), ber=ber)
 
 
 def _mix(array, weights, pad):

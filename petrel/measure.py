@@ -129,8 +129,11 @@ def _open_edge(margin, inside, outside):
     return margin[inside] / (margin[inside] - margin[outside])
 
 
-def eye_opening(time, voltage, bits, first_bit_time, ui, threshold, phases=EYE_PHASES):
+def eye_opening(time, voltage, bits, first_bit_time, ui, threshold, phases=EYE_PHASES, select=None):
     """Eye of a waveform answering known bits, folded into one UI.
+
+    select, a boolean per bit, keeps only those bits in the eye (for example every second bit, the
+    ones that one slicer of a pair samples); every bit is kept when it is None.
 
     Height is the largest over phases of the lowest 1-sample less the highest 0-sample,
     negative when the eye is closed, and its phase is the earliest one that gives it. Width is the widest run of phases, wrapping round
@@ -145,10 +148,15 @@ def eye_opening(time, voltage, bits, first_bit_time, ui, threshold, phases=EYE_P
     and its centre half a UI from its least margin.
     """
     bits = _bits(bits)
+    samples = fold(time, voltage, bits, first_bit_time, ui, phases)
+    if select is not None:
+        select = np.asarray(select)
+        if select.dtype != bool or select.shape != bits.shape:
+            raise ValueError("select must hold one boolean for each bit")
+        bits, samples = bits[select], samples[select]
     ones = bits == 1
     if ones.all() or not ones.any():
         raise ValueError("the bits need both ones and zeros to form an eye")
-    samples = fold(time, voltage, bits, first_bit_time, ui, phases)
 
     lowest_one = samples[ones].min(axis=0)
     highest_zero = samples[~ones].max(axis=0)

@@ -3,6 +3,8 @@ import copy
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -38,16 +40,29 @@ def straddled(base_name):
                    strobe_ps=base["strobe_ps"] + shift)
 
 
-def early_eye(base_name, shift):
-    """The strobe moved so that the earliest interior eye is shorter than a later one."""
+def early_eye(base_name, scales=(1.0, 1.25, 1.5)):
+    """The strobe moved so that the earliest interior eye is shorter than a later one.
+
+    The first strobe shift in 1 ps steps over one UI that gives such eyes is taken. A set whose
+    line never gives them has its delay steps below the middle code scaled up, the least of
+    scales that does, so that an eye there spans fewer codes.
+    """
     base = parameter_set.load(CASES / base_name)
-    params = dict(base, strobe_ps=base["strobe_ps"] + shift)
-    windows = training.interior_windows(training.train(FrontEnd(params))["passing"])
-    if len(windows) < 2 or windows[0][1] >= max(length for _, length in windows):
-        raise SystemExit(f"{base_name} with {shift} ps has no longer eye after the earliest")
-    spans = " and ".join(f"{start} to {start + length - 1}" for start, length in windows)
-    return derived(base_name, f"strobe_ps {shift} ps later, so that the model's sweep passes codes "
-                              f"{spans}", strobe_ps=base["strobe_ps"] + shift)
+    steps = np.diff(base["delay_ps"])
+    lower = np.arange(steps.size) < parameter_set.MID_CODE
+    for scale in scales:
+        curve = base["delay_ps"][0] + np.concatenate(([0.0], np.cumsum(np.where(lower, steps * scale, steps))))
+        for shift in range(int(base["ui_ps"]) + 1):
+            params = dict(base, strobe_ps=base["strobe_ps"] + shift, delay_ps=curve.round(4).tolist())
+            windows = training.interior_windows(training.train(FrontEnd(params))["passing"])
+            if len(windows) > 1 and windows[0][1] < max(length for _, length in windows):
+                spans = " and ".join(f"{start} to {start + length - 1}" for start, length in windows)
+                scaled = f", delay steps below code {parameter_set.MID_CODE} scaled by {scale:g}" if scale != 1 else ""
+                moved = f"strobe_ps {shift} ps later" if shift else "strobe_ps unmoved"
+                return derived(base_name, f"{moved}{scaled}, so that the model's sweep "
+                                          f"passes codes {spans}",
+                               strobe_ps=params["strobe_ps"], delay_ps=params["delay_ps"])
+    raise SystemExit(f"{base_name} gives no shorter earliest eye at any shift or scale")
 
 
 def main():
@@ -63,8 +78,8 @@ def main():
             "model_tt_25c.json", "slicer a offset of +70 mV, beyond the trim range",
             offset_mv=[70.0, -8.0]),
         "logic_straddle.json": straddled(fast),
-        "logic_early_tt.json": early_eye("model_tt_25c.json", 40),
-        "logic_early_ss.json": early_eye("model_ss_125c.json", 70),
+        "logic_early_tt.json": early_eye("model_tt_25c.json"),
+        "logic_early_ss.json": early_eye("model_ss_125c.json"),
     }
     for name, params in sets.items():
         parameter_set.save(params, CASES / name)

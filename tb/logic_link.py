@@ -311,11 +311,11 @@ class Link:
         dut.q.value = q
 
     def taps(self, dly, duty):
-        """Pulse responses at the two slicers' sampling instants, one value for each bit offset.
+        """Responses at the two slicers' sampling instants, one value for each bit offset.
 
-        Decision j of slicer a samples sum_i b_i p(ta + (j - i) T), and of slicer b
-        sum_i b_i p(tb - T + (j - i) T), with ta and tb from the front end. The responses come
-        from the front end's own superposition of a single bit.
+        Decision j of slicer a samples at ta + (j - j mod 2) T and of slicer b at tb - T + (j - j mod 2) T,
+        with ta and tb from the front end, and bit j - o adds its own parity's response there. Each
+        value is that single bit's share of the front end's superposition.
         """
         found = self.tap_sets.get((dly, duty))
         if found is not None:
@@ -326,14 +326,26 @@ class Link:
         last = first + pulse["step_ps"] * (len(pulse["victim_mv"]) - 1)
         ta, tb = frontend.sample_times_ps(dly, duty)
         sets = []
-        for phase in (ta, tb - UI_PS):
-            lowest = math.ceil((first - phase) / UI_PS)
-            highest = math.floor((last - phase) / UI_PS)
+        for parity, phase in ((0, ta), (1, tb - UI_PS)):
+            # the odd response starts about a UI after the even one, hence a UI of reach either side
+            lowest = math.ceil((first - phase) / UI_PS) - 1
+            highest = math.floor((last - phase) / UI_PS) + 1
             offsets = np.arange(lowest, highest + 1)
-            times = phase + offsets * UI_PS
-            victim = frontend.waveform_mv([1], times)
-            aggressors = [frontend.waveform_mv([0], times, [[1], [0]]),
-                          frontend.waveform_mv([0], times, [[0], [1]])]
+            decision = 2 * (abs(lowest) + abs(highest) + 2) + parity
+            time = phase + decision * UI_PS
+            bit = decision - offsets
+            # bit i adds p_(i mod 2)(t - 2 floor(i / 2) T), as FrontEnd.waveform_mv superposes
+            since = time - 2 * (bit // 2) * UI_PS
+            odd = bit % 2 == 1
+            grid = first + pulse["step_ps"] * np.arange(len(pulse["victim_mv"]))
+
+            def response(even, odd_response):
+                return np.where(odd, np.interp(since, grid, odd_response, left=0.0, right=0.0),
+                                np.interp(since, grid, even, left=0.0, right=0.0))
+
+            victim = response(pulse["victim_mv"], pulse["victim_odd_mv"])
+            aggressors = [response(even, odd_response)
+                          for even, odd_response in zip(pulse["aggressor_mv"], pulse["aggressor_odd_mv"])]
             sets.append((offsets, victim, aggressors))
         self.tap_sets[(dly, duty)] = sets
         return sets

@@ -5,7 +5,7 @@ mkdir -p build
 passed=0
 failed=0
 
-python3 -m pytest -q tests 2>&1 | tee build/pytest.log
+python3 -m pytest -q -rx tests 2>&1 | tee build/pytest.log
 status=${PIPESTATUS[0]}
 line=$(tail -n 1 build/pytest.log)
 count() { echo "$line" | awk -v word="$1" '{for (i = 2; i <= NF; i++) if ($i ~ "^" word) sum += $(i - 1)} END {print sum + 0}'; }

@@ -526,6 +526,53 @@ def test_slicer_eye_fails_when_no_instant_lands_on_the_bits():
         lane.slicer_eye(time, voltage, clock, VDD, bits, 1e-9, 0.1, 0.0)
 
 
+# eye of the bits that each slicer samples
+
+def parity_wave(bits, first, long_ps):
+    """NRZ with even bits long_ps over a UI and odd bits as much under, linear 10 ps edges."""
+    starts = first + np.arange(len(bits)) * UI + np.where(np.arange(len(bits)) % 2 == 1, long_ps * PS, 0.0)
+    time = np.arange(0, first + (len(bits) + 1) * UI, 0.1 * PS)
+    index = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, len(bits) - 1)
+    voltage = np.where(np.asarray(bits)[index] == 1, HIGH, LOW)
+    return time, np.convolve(voltage, np.ones(100) / 100, mode="same")
+
+
+@pytest.mark.parametrize("long_ps", [8.0, -8.0])
+def test_own_bits_eye_takes_the_parity_of_its_instants(long_ps):
+    bits = measure.prbs7(127)
+    first = 1e-9
+    time, voltage = parity_wave(bits, first, long_ps)
+    threshold = (LOW + HIGH) / 2
+    for clock_phase, parity in ((0.4, 0), (1.6, 1)):
+        rises = first + (np.arange(2, 60) * 2 + clock_phase) * UI
+        clock_time, clock = square_clock(rises, 2 * UI, 5 * PS, time[-1])
+        clock = np.interp(time, clock_time, clock)
+        found, eye, phase = lane.own_bits_eye(time, voltage, clock, VDD, bits, first, threshold, 0.0)
+        assert found == parity
+        # the longer parity fills the folded UI; the shorter one loses the excess at one end
+        short = 1 if long_ps > 0 else 0
+        if parity != short:
+            assert eye.width_ui == pytest.approx(1.0, abs=0.01)
+            continue
+        # its far end meets the fold's window end, which costs up to a phase step there
+        excess = abs(long_ps) * PS / UI
+        assert eye.width_ui == pytest.approx(1 - excess, abs=1.5 / 64)
+        centre = (1 + excess) / 2 if parity == 1 else (1 - excess) / 2
+        assert eye.centre_phase_ui == pytest.approx(centre, abs=1 / 64)
+        assert phase == pytest.approx((clock_phase % 1.0) - centre, abs=1 / 64)
+
+
+def test_own_bits_eye_fails_on_instants_of_both_parities():
+    bits = measure.prbs7(127)
+    first = 1e-9
+    time, voltage = parity_wave(bits, first, 0.0)
+    rises = first + (np.arange(4, 60) * 1.5 + 0.5) * UI
+    clock_time, clock = square_clock(rises, 1.5 * UI, 5 * PS, time[-1])
+    clock = np.interp(time, clock_time, clock)
+    with pytest.raises(spice.SimulationError):
+        lane.own_bits_eye(time, voltage, clock, VDD, bits, first, (LOW + HIGH) / 2, 0.0)
+
+
 # clock edge and spacing
 
 def trapezoid_clock(rises, period, rise_edge, fall_edge, stop, high=VDD):

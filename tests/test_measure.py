@@ -227,6 +227,30 @@ def test_eye_height_takes_the_worst_of_ones_and_zeros(position, on_one, size):
     assert eye.height_v == pytest.approx(HIGH - LOW - size, abs=1e-12)
 
 
+@pytest.mark.parametrize("bad", [0, 1])
+def test_selected_bits_leave_out_the_others(bad):
+    bits = measure.prbs7(127)
+    index = np.flatnonzero(bits == 1)
+    index = index[index % 2 == bad][5]
+    values = levels(bits)
+    values[index] -= 0.08
+    time, voltage = edge_waveform(bits, linear_edge(0.1), values=values)
+    threshold = (LOW + HIGH) / 2
+    parity = np.arange(bits.size) % 2
+    hit = measure.eye_opening(time, voltage, bits, 0.0, UI, threshold, select=parity == bad)
+    clean = measure.eye_opening(time, voltage, bits, 0.0, UI, threshold, select=parity != bad)
+    assert hit.height_v == pytest.approx(HIGH - LOW - 0.08, abs=1e-12)
+    assert clean.height_v == pytest.approx(HIGH - LOW, abs=1e-12)
+
+
+def test_a_garbled_selection_fails():
+    bits = measure.prbs7(127)
+    time, voltage = edge_waveform(bits, linear_edge(0.1))
+    for select in (np.ones(126, bool), np.arange(127) % 2, np.arange(127) == 0):
+        with pytest.raises(ValueError):
+            measure.eye_opening(time, voltage, bits, 0.0, UI, 0.1, select=select)
+
+
 @pytest.mark.parametrize("delay", [0.25, -0.25])
 def test_eye_moves_with_the_waveform(delay):
     bits = measure.prbs7(127)

@@ -33,6 +33,7 @@ LEFT = 30.0
 def measured(values, strobe_shift=0.0, path_shift=0.0, spacing_shift=0.0):
     return {"ref_mv": values["ref_mv"], "high_mv": 200.0, "strobe_ps": values["strobe_ps"] + strobe_shift,
             "aperture_ps": values["aperture_ps"], "victim_mv": list(values["pulse"]["victim_mv"]),
+            "victim_odd_mv": list(values["pulse"]["victim_odd_mv"]),
             "path_delay_ps": 500.0 + path_shift, "path_spacing_ps": 1.0 + spacing_shift}
 
 
@@ -88,7 +89,7 @@ def test_the_spacing_moves_only_slicer_b():
     values = made_up()
     row = rows_for(values, spacing_shift=-40.0)[1]
     assert row["shift_ps"] == pytest.approx(0.0)
-    assert row["instant_b_ps"] - row["instant_a_ps"] == pytest.approx(-40.0)
+    assert row["instant_b_ps"] - row["instant_a_ps"] == pytest.approx(UI - 40.0)
     assert row["lost"] and row["left_ps"] == pytest.approx(LEFT - 40.0, abs=0.6)
 
 
@@ -97,10 +98,22 @@ def test_a_moved_eye_counts_against_the_instants():
     found = measured(values)
     # the data arrive 20 ps later: the instant is 20 ps nearer the left end
     found["victim_mv"] = [0.0] * 80 + found["victim_mv"][:-80]
+    found["victim_odd_mv"] = [0.0] * 80 + found["victim_odd_mv"][:-80]
     wake = drift.Wake("temperature", 0.7, 125.0, 100.0)
     row = drift.evaluate(values, 0, 0, TRAINED_PATH, {wake: found})[1]
     assert row["shift_ps"] == pytest.approx(0.0)
     assert row["left_ps"] == pytest.approx(LEFT - 20.0, abs=0.6)
+
+
+@pytest.mark.parametrize("excess, left, right", [(6.0, LEFT - 6.0, UI - LEFT), (-6.0, LEFT, UI - LEFT - 6.0)])
+def test_each_slicer_is_read_in_its_own_parity_eye(excess, left, right):
+    values = pulse_params(excess=excess)
+    values.update(strobe_ps=0.0, aperture_ps=0.0, delay_ps=[130.0 + code for code in range(64)],
+                  spacing_ps=[0.0] * 64, spacing_vs_delay_ps=[0.0] * 64, tx_duty_ps=0.0)
+    # slicer a sits 30 ps into the even eye, b one UI later, 30 ps less the excess into the odd eye
+    trained = rows_for(values)[0]
+    assert trained["left_ps"] == pytest.approx(left, abs=0.6)
+    assert trained["right_ps"] == pytest.approx(right, abs=0.6)
 
 
 def test_a_closed_eye_loses_every_instant():
@@ -261,7 +274,7 @@ def test_measurement_reads_back(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"path_delay_ps": None}, {"strobe_ps": float("nan")}, {"victim_mv": [1.0]}, {"aperture_ps": "10"},
-    {"ref_mv": True},
+    {"ref_mv": True}, {"victim_odd_mv": None}, {"victim_odd_mv": [1.0, "x"]},
 ])
 def test_garbled_measurement_fails(tmp_path, change):
     found = measured(made_up())
@@ -303,10 +316,10 @@ def same_eyes(monkeypatch):
     eyes = {}
     compute = drift.stateye.statistical_eye
 
-    def cached(values):
-        key = json.dumps(values, sort_keys=True)
+    def cached(values, parity=0, **options):
+        key = json.dumps([values, parity, options], sort_keys=True)
         if key not in eyes:
-            eyes[key] = compute(values)
+            eyes[key] = compute(values, parity, **options)
         return eyes[key]
 
     monkeypatch.setattr(drift.stateye, "statistical_eye", cached)

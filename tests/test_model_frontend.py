@@ -16,12 +16,19 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 UI = 1000 / 12
 
 
+def lone_bits(time, start, level, excess=0.0):
+    """Rectangular responses of an even bit from start lasting UI + excess and the odd bit after it."""
+    even = np.where((time >= start) & (time < start + UI + excess), level, 0.0)
+    odd = np.where((time >= start + UI + excess) & (time < start + 2 * UI), level, 0.0)
+    return even, odd
+
+
 def simple_params(**changes):
     """A set with a rectangular one-UI pulse of 200 mV, linear curves and known timing."""
     step = 1.0
     time = np.arange(0, 400, step)
-    victim = np.where((time >= 50) & (time < 50 + UI), 200.0, 0.0)
-    aggressor = np.where((time >= 50) & (time < 50 + UI), 10.0, 0.0)
+    victim, victim_odd = lone_bits(time, 50, 200.0)
+    aggressor, aggressor_odd = lone_bits(time, 50, 10.0)
     codes = np.arange(64)
     values = {
         "generated_by": "tests/test_model_frontend.py (hand-made)",
@@ -31,9 +38,13 @@ def simple_params(**changes):
         "vdd": 0.7,
         "ref_mv": 100.0,
         "pulse": {"step_ps": step, "start_ps": 0.0, "victim_mv": victim.tolist(),
-                  "aggressor_mv": [aggressor.tolist(), (-aggressor).tolist()]},
+                  "aggressor_mv": [aggressor.tolist(), (-aggressor).tolist()],
+                  "victim_odd_mv": victim_odd.tolist(),
+                  "aggressor_odd_mv": [aggressor_odd.tolist(), (-aggressor_odd).tolist()]},
         "strobe_ps": 40.0,
         "tx_duty_ps": 0.0,
+        "data_duty_ps": 0.0,
+        "data_stretch_ps": 0.0,
         "delay_ps": (100.0 + 3.0 * codes).tolist(),
         "aperture_ps": 10.0,
         "spacing_ps": (0.5 * (codes - 30)).tolist(),
@@ -90,6 +101,9 @@ def test_garbled_field_fails(field, value):
     lambda p: p.pop("step_ps"), lambda p: p.update(step_ps=0.0),
     lambda p: p.update(aggressor_mv=p["aggressor_mv"][:1]),
     lambda p: p["aggressor_mv"][1].pop(), lambda p: p.update(victim_mv=[1.0]),
+    lambda p: p.pop("victim_odd_mv"), lambda p: p["victim_odd_mv"].pop(),
+    lambda p: p.update(aggressor_odd_mv=p["aggressor_odd_mv"][:1]),
+    lambda p: p["aggressor_odd_mv"][0].__setitem__(3, "x"),
 ])
 def test_garbled_pulse_fails(change):
     values = simple_params()
@@ -124,6 +138,36 @@ def test_waveform_of_a_rectangular_pulse():
     assert front.waveform_mv(bits, times).tolist() == pytest.approx([200, 0, 200, 200])
     with_aggressors = front.waveform_mv(bits, times, [[1, 1, 0, 0], [0, 1, 1, 0]])
     assert with_aggressors.tolist() == pytest.approx([210, 0, 190, 200])
+
+
+def parity_params(excess, odd_level=200.0):
+    values = simple_params()
+    time = np.arange(0, 400, 1.0)
+    even, odd = lone_bits(time, 50, 200.0, excess)
+    values["pulse"]["victim_mv"] = even.tolist()
+    values["pulse"]["victim_odd_mv"] = (odd * odd_level / 200.0).tolist()
+    values["data_duty_ps"] = excess
+    return values
+
+
+@pytest.mark.parametrize("excess", [6.0, -6.0])
+def test_even_bits_last_one_ui_and_the_excess(excess):
+    front = FrontEnd(parity_params(excess))
+    # a lone even bit, then a lone odd bit, ends where the serialiser ends each
+    ends = [50 + UI + excess, 50 + 2 * UI]
+    for bits, end in zip(([1, 0, 0, 0], [0, 1, 0, 0]), ends):
+        wave = front.waveform_mv(bits, [end - 2.5, end + 2.5])
+        assert wave.tolist() == pytest.approx([200.0, 0.0])
+    # the pattern repeats every two UI
+    wave = front.waveform_mv([0, 0, 1, 0], [ends[0] + 2 * UI - 2.5, ends[0] + 2 * UI + 2.5])
+    assert wave.tolist() == pytest.approx([200.0, 0.0])
+
+
+def test_odd_bits_take_their_own_response():
+    front = FrontEnd(parity_params(0.0, odd_level=120.0))
+    times = 50 + UI * (np.arange(4) + 0.5)
+    assert front.waveform_mv([1, 1, 1, 1], times).tolist() == pytest.approx([200, 120, 200, 120])
+    assert front.waveform_mv([1, 0, 0, 1], times).tolist() == pytest.approx([200, 0, 0, 120])
 
 
 # timing

@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import latency, retimer  # noqa: E402
+from petrel import spice  # noqa: E402
 
 
 def test_design_latency_gives_every_word_at_n():
@@ -94,7 +95,7 @@ def write_transmitter_waves(folder, launch_after_edge, data_after_launch, strobe
     strobe_phase = np.mod(time - launch - strobe_ps * 1e-12, latency.STROBE_PERIOD)
     strobe = np.where((time > launch + strobe_ps * 1e-12) & (strobe_phase < latency.UI), 0.25, 0.0)
     columns = []
-    for wave in (clock, data, strobe):
+    for wave in (clock, data, strobe, data):
         columns += [time, wave]
     path = folder / "tx_word"
     path.mkdir(parents=True, exist_ok=True)
@@ -130,6 +131,43 @@ def test_transmitter_strobe_high_time_fails_without_or_with_a_flat_strobe(tmp_pa
     # a reference above the strobe's swing never sees it cross
     with pytest.raises(Exception, match="transmitter strobe"):
         latency.transmitter_strobe_high_ps(tmp_path, 400.0)
+
+
+def write_data_ones(folder, widths_ps, gap_ui=3):
+    """tx.txt with lone ones of the given widths on the data wire, gap_ui apart."""
+    import numpy as np
+
+    stop = latency.WORD_CHANGE + 2 * latency.HALF_WORD + 400e-12
+    time = np.arange(0, stop + 1e-12, 0.5e-12)
+    data = np.zeros_like(time)
+    for index, width in enumerate(widths_ps):
+        start = latency.WORD_CHANGE + 200e-12 + index * gap_ui * latency.UI
+        data[(time >= start) & (time < start + width * 1e-12)] = 0.25
+    columns = []
+    for wave in (np.zeros_like(time), np.zeros_like(time), np.zeros_like(time), data):
+        columns += [time, wave]
+    path = folder / "tx_word"
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "tx.txt", np.column_stack(columns))
+
+
+@pytest.mark.parametrize("even, odd", [(87.0, 79.5), (79.5, 87.0)])
+def test_data_bit_widths_in_their_order(tmp_path, even, odd):
+    write_data_ones(tmp_path, [even, odd])
+    found = latency.data_bit_widths_ps(tmp_path, 125.0)
+    assert found == pytest.approx((even, odd), abs=0.6)
+
+
+@pytest.mark.parametrize("widths, gap", [([84.0], 3), ([84.0, 84.0, 84.0], 3), ([84.0, 84.0], 5)])
+def test_data_bit_widths_need_the_two_lone_ones(tmp_path, widths, gap):
+    write_data_ones(tmp_path, widths, gap)
+    with pytest.raises(Exception):
+        latency.data_bit_widths_ps(tmp_path, 125.0)
+
+
+def test_data_bit_widths_fail_without_waves(tmp_path):
+    with pytest.raises(Exception, match="missing"):
+        latency.data_bit_widths_ps(tmp_path, 125.0)
 
 
 def test_serialiser_delay_fails_without_waves(tmp_path):
@@ -168,3 +206,29 @@ def test_received_strobe_high_time_fails_without_or_with_a_flat_strobe(tmp_path)
     write_strobe_waves(tmp_path, 80.0, reference=0.5)
     with pytest.raises(Exception, match="received strobe"):
         blocks.strobe_high_ps(tmp_path)
+
+
+@pytest.mark.parametrize("excess, stretch", [(3.0, 1.0), (-3.0, 2.5)])
+def test_lone_ones_fill_their_slots_and_the_stretch(excess, stretch):
+    from model import blocks
+
+    ui, launch = blocks.UI * 1e12, blocks.LAUNCH * 1e12
+    even = [t * 1e12 for t in blocks.bit_edges(0, excess, stretch)]
+    odd = [t * 1e12 for t in blocks.bit_edges(1, excess, stretch)]
+    assert even == pytest.approx([launch, launch + ui + excess + stretch])
+    assert odd == pytest.approx([launch + ui + excess, launch + 2 * ui + stretch])
+
+
+@pytest.mark.parametrize("parity, excess, stretch", [(2, 0.0, 0.0), (0, 30.0, 0.0), (1, 0.0, -30.0)])
+def test_lone_ones_refuse_a_wrong_parity_or_length(parity, excess, stretch):
+    from model import blocks
+
+    with pytest.raises((ValueError, spice.SimulationError)):
+        blocks.bit_edges(parity, excess, stretch)
+
+
+def test_standin_width_fails_without_waves(tmp_path):
+    from model import blocks
+
+    with pytest.raises(Exception, match="missing"):
+        blocks.standin_width_ps("tt_25c", tmp_path, 125.0, simulate=False)

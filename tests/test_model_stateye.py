@@ -12,20 +12,31 @@ sys.path.insert(0, str(ROOT / "tests"))
 from model import stateye  # noqa: E402
 from test_model_frontend import UI, simple_params  # noqa: E402
 
+START = 100.0
 
-def pulse_params(main=200.0, post=0.0, aggressor=0.0, trim_step=1.5, **changes):
-    """A rectangular main cursor of one UI, an optional postcursor UI and rectangular aggressor pulses."""
-    time = np.arange(0, 500, 0.25)
-    first = (time >= 100) & (time < 100 + UI)
-    second = (time >= 100 + UI) & (time < 100 + 2 * UI)
-    victim = np.where(first, main, 0.0) + np.where(second, post, 0.0)
-    crosstalk = np.where(first, aggressor, 0.0).tolist()
+
+def pulse_params(main=200.0, post=0.0, aggressor=0.0, trim_step=1.5, excess=0.0, odd_main=None, **changes):
+    """Rectangular main cursors, an even bit of UI + excess and the odd bit after it of UI - excess,
+    an optional postcursor UI after each and rectangular aggressor pulses."""
+    time = np.arange(0, 600, 0.25)
+
+    def lone(start, length, level):
+        first = (time >= start) & (time < start + length)
+        second = (time >= start + length) & (time < start + length + UI)
+        return np.where(first, level, 0.0) + np.where(second, post, 0.0)
+
+    odd_start = START + UI + excess
+    victim = lone(START, UI + excess, main)
+    victim_odd = lone(odd_start, UI - excess, main if odd_main is None else odd_main)
+    crosstalk = np.where((time >= START) & (time < odd_start), aggressor, 0.0).tolist()
+    crosstalk_odd = np.where((time >= odd_start) & (time < START + 2 * UI), aggressor, 0.0).tolist()
     settings = dict(ref_mv=main / 2, jitter_rms_ps=0.0, offset_sigma_mv=0.0,
-                    trim_mv=(trim_step * (np.arange(64) - 32)).tolist())
+                    trim_mv=(trim_step * (np.arange(64) - 32)).tolist(), data_duty_ps=excess)
     settings.update(changes)
     values = simple_params(**settings)
     values["pulse"] = {"step_ps": 0.25, "start_ps": 0.0, "victim_mv": victim.tolist(),
-                       "aggressor_mv": [crosstalk, crosstalk]}
+                       "aggressor_mv": [crosstalk, crosstalk], "victim_odd_mv": victim_odd.tolist(),
+                       "aggressor_odd_mv": [crosstalk_odd, crosstalk_odd]}
     return values
 
 
@@ -34,7 +45,63 @@ def test_single_cursor_gives_its_own_eye():
     assert eye.height_mv == pytest.approx(200.0, abs=0.2)
     assert eye.width_ui == pytest.approx(1.0, abs=0.02)
     assert eye.centre_ps == pytest.approx(100 + UI / 2, abs=1.0)
+    assert eye.left_ps == pytest.approx(100, abs=0.5)
+    assert eye.right_ps == pytest.approx(100 + UI, abs=0.5)
     assert eye.uncalibrated == 0.0
+
+
+@pytest.mark.parametrize("excess", [5.0, -5.0])
+def test_each_parity_has_the_eye_of_its_bit_length(excess):
+    even, odd = stateye.parity_eyes(pulse_params(excess=excess))
+    assert even.width_ps == pytest.approx(UI + excess, abs=1.0)
+    assert odd.width_ps == pytest.approx(UI - excess, abs=1.0)
+    assert even.centre_ps == pytest.approx(START + (UI + excess) / 2, abs=0.6)
+    assert odd.centre_ps == pytest.approx(START + UI + excess + (UI - excess) / 2, abs=0.6)
+    assert (even.parity, odd.parity) == (0, 1)
+
+
+def test_odd_bits_set_the_odd_eye_alone():
+    even, odd = stateye.parity_eyes(pulse_params(odd_main=150.0, ref_mv=60.0))
+    # the odd eye's ones are 150 mV; the even eye's ones 200 mV, both over zeros at 0
+    assert even.height_mv == pytest.approx(200.0, abs=0.2)
+    assert odd.height_mv == pytest.approx(150.0, abs=0.2)
+
+
+def test_an_instant_is_read_in_the_eye_of_the_bits_it_samples():
+    excess = 6.0
+    eyes = stateye.parity_eyes(pulse_params(excess=excess))
+    even_centre = START + (UI + excess) / 2
+    for shift in (0.0, 2 * UI, -4 * UI):
+        placed = stateye.at_instant(eyes, even_centre + 10.0 + shift)
+        assert placed.parity == 0
+        assert placed.from_centre_ps == pytest.approx(10.0, abs=0.6)
+        assert placed.left_ps == pytest.approx((UI + excess) / 2 + 10.0, abs=0.6)
+        assert placed.right_ps == pytest.approx((UI + excess) / 2 - 10.0, abs=0.6)
+        assert placed.nearer_ps == pytest.approx(placed.right_ps)
+        assert placed.height_mv == pytest.approx(200.0, abs=0.2)
+    # one UI and the excess later lies in the odd eye, left of its centre
+    odd = stateye.at_instant(eyes, START + UI + excess + 20.0)
+    assert odd.parity == 1
+    assert odd.left_ps == pytest.approx(20.0, abs=0.6)
+    assert odd.right_ps == pytest.approx(UI - excess - 20.0, abs=0.6)
+    assert odd.nearer_ps == pytest.approx(odd.left_ps)
+
+
+def test_an_instant_at_a_bit_boundary_has_negative_margin():
+    excess = 6.0
+    eyes = stateye.parity_eyes(pulse_params(excess=excess, jitter_rms_ps=2.0))
+    placed = stateye.at_instant(eyes, START + UI + excess + 0.5)
+    assert placed.nearer_ps < -5.0
+    assert placed.ber > 1e-3
+
+
+def test_an_instant_needs_both_eyes_in_order():
+    eyes = stateye.parity_eyes(pulse_params())
+    for wrong in (eyes[::-1], eyes[:1], []):
+        with pytest.raises(ValueError):
+            stateye.at_instant(wrong, 150.0)
+    with pytest.raises(ValueError):
+        stateye.statistical_eye(pulse_params(), parity=2)
 
 
 @pytest.mark.parametrize("post", [30.0, -30.0])

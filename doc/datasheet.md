@@ -72,7 +72,7 @@ The lane figures come from 128 bits of PRBS7 simulated at each corner after trai
 | shortest serialiser hand-off hold, ps | tx, schematic | 67.5 | 95.7, no figure | 49.1 |
 | rx_div4 illegal states not recovered, states | divider, schematic | 0 | 0, no figure | 0 |
 
-The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
+The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The model has one statistical eye for the even bits and one for the odd bits, because the serialiser's two slots differ in length, and slicer a samples the bits of one parity and slicer b the other. The timing margin of the stretch row is the width of the narrower of the two 1e-12 eyes, less the duty error after trim and half the largest delay step, in UI, which is the architecture's budget. The margin at the trained instants is the distance of each slicer's trained sampling instant from the nearer end of its own 1e-12 eye, the smaller of the two slicers', in UI. It is about half the first, because it is taken on one side of the eye and from where the trainer put the instant rather than from the eye's centre. The eye height at a slicer's instant is the 1e-12 eye's height at that instant, and the model's eye height is the best phase's. The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
 
 Channel figures (channel bench, RLGC ladder, no corners): victim loss at 6 GHz 2.991 dB against 2.9 to 3.1 dB, coupling to each neighbour 0.150 of the victim's capacitance, and 0.038 dB between the ladder's and the scikit-rf model's loss up to 24 GHz. The wire is the same at both loads.
 

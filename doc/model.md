@@ -13,10 +13,13 @@ One JSON object holds the model of one corner and mismatch seed. `model.params` 
 | ui_ps, vdd | unit interval (83.333 ps) and supply |
 | ref_mv | the slicers' reference, from the operating point of vref_div |
 | pulse.step_ps, pulse.start_ps | grid of the responses, from the launch reference |
-| pulse.victim_mv | victim's response at the slicer input to a one-UI pulse launched at 0, above the static low level |
-| pulse.aggressor_mv | each aggressor's response at the victim's far end to its own one-UI pulse |
+| pulse.victim_mv | victim's response at the slicer input to a lone even one launched at 0, above the static low level |
+| pulse.victim_odd_mv | the same for the lone odd one after it, on the same time axis |
+| pulse.aggressor_mv, pulse.aggressor_odd_mv | each aggressor's response at the victim's far end to its own lone even and odd one |
 | strobe_ps | launch of a rising strobe edge to its crossing of the strobe receiver's reference |
 | tx_duty_ps | high time of petrel_tx's strobe at the far end less that of the delay bench's strobe, both at the reference |
+| data_duty_ps | e, half the width of a lone even one less that of a lone odd one from tx_lane's data serialiser |
+| data_stretch_ps | the mean width of those two lone ones less that of the stand-in source's lone one of a UI |
 | delay_ps | 64 values, that crossing to the rising edge of sclk at the slicer pins |
 | aperture_ps | the slicer's sampling instant after its clock edge |
 | spacing_ps | 64 values over the duty code: rising edge of sclkb less rising edge of sclk less half a strobe period, at delay code 32 |
@@ -29,13 +32,15 @@ One JSON object holds the model of one corner and mismatch seed. `model.params` 
 
 The launch reference is the instant at which the serialiser's last stage is driven across half the supply. Data and strobe leave the transmitter through identical serialisers, predrivers and drivers, so one reference serves both.
 
+The serialiser sends even bits in one half of its 6 GHz clock and odd bits in the other, so the two slots differ in length, and its last stage makes a one longer than the bench's stand-in source (a 5-fin inverter) does. The pulse runs therefore drive lone ones with the serialiser's own lengths rather than one UI. An even one rises at the launch and lasts UI + e + x, and the odd one after it rises at UI + e and lasts UI - e + x, where e is data_duty_ps and x is data_stretch_ps. Rising edges of data and strobe stay aligned with the stand-in's, so the stretch moves only falling edges, as tx_duty_ps does for the strobe.
+
 ## Front end
 
 `model.frontend.FrontEnd(params)` gives the decisions that the logic receives. The wire voltage at the slicer input is
 
-v(t) = sum_k b_k p(t - kT) + sum_a sum_k a_k q_a(t - kT)
+v(t) = sum_m [b_2m p0(t - 2mT) + b_2m+1 p1(t - 2mT)] + the same sum over each aggressor's bits and responses
 
-where p is the victim's pulse response, q_a the response of aggressor a, T the unit interval, and b_k, a_k the bits on the wires (zero outside the sequences and p zero outside its window). The strobe edge launched at bit boundary 2m clocks slicer a at t_a + 2mT and slicer b at t_b + 2mT, with
+where p0 and p1 are the victim's responses to a lone even and odd one, T the unit interval, and b_k the bits on the wire (zero outside the sequence and p0, p1 zero outside their window). Bit 0 is even and is launched with a rising strobe edge. The strobe edge launched at bit boundary 2m clocks slicer a at t_a + 2mT and slicer b at t_b + 2mT, with
 
 t_a = strobe_ps + delay_ps[dly] + aperture_ps, t_b = t_a + T + s(duty, dly)
 
@@ -59,11 +64,12 @@ The model bench (`python3 -m model.bench --corner C`) measures the wire and the 
 
 | figure | run |
 |---|---|
-| pulse responses | four transients of 1.7 ns (700 ps for the aggressors): a one-UI pulse on the victim, on each aggressor, and on none. Each wire has a source through 100 ohm with a 15 ps edge, a 5-fin inverter (the serialiser's last stage), tx_predriver and tx_driver, then channel3. The victim ends in rx_lane with 6 GHz clocks on its slicers, the aggressors in rx_term and 5 fF. The run with no pulse is subtracted, which removes the slicers' kickback. |
+| pulse responses | seven transients of 1.87 ns (870 ps for the aggressors): a lone even one and a lone odd one on the victim and on each aggressor, and no pulse. Each wire has a source through 100 ohm with a 15 ps edge, a 5-fin inverter (the serialiser's last stage), tx_predriver and tx_driver, then channel3. The victim ends in rx_lane with 6 GHz clocks on its slicers, the aggressors in rx_term and 5 fF. The run with no pulse is subtracted, which removes the slicers' kickback. |
+| data_duty_ps, data_stretch_ps | the serialiser latency run's word carries lone ones at bits 0 and 3, whose widths at half their height on the data wire (51 ohm) give w_even and w_odd; a run of the stand-in source, predriver and driver into the same load gives the width of its lone one of a UI, w_s. e = (w_even - w_odd) / 2 and x = (w_even + w_odd) / 2 - w_s |
 | strobe_ps | the strobe's own source, predriver and driver, channel1 and rx_strobe, toggling at 6 GHz; the fifth and sixth rising crossings of the receiver's reference, which must agree within 1 ps |
 | static levels | operating point of the victim held high and of vref_div |
 | divider start | rx_div4 with its eight lanes' demux pins and the spine wire, cleared, then clocked; the clk edge j0 after which clk_1g5 first rises, and the delay T_div |
-| serialiser latency | tx_lane from reset with one word after idle words (data 1 at bit 0, strobe 10101010 starting two bits ahead of the word, as petrel_tx starts a burst); the time T_ser from the clk_1g5 edge that launched the word to the launch of its first strobe edge, found from that edge's crossing at the far end less strobe_ps. The word's first data edge must follow that launch by two to three UI |
+| serialiser latency | tx_lane from reset with one word after idle words (data 1 at bits 0 and 3, strobe 10101010 starting two bits ahead of the word, as petrel_tx starts a burst); the time T_ser from the clk_1g5 edge that launched the word to the launch of its first strobe edge, found from that edge's crossing at the far end less strobe_ps. The word's first data edge must follow that launch by two to three UI |
 
 The path latency is
 
@@ -73,7 +79,7 @@ where F is FILL_EDGES of petrel_rx, read from the RTL, and T_ser runs to the str
 
 ## Training emulation
 
-`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest passing run that touches neither end and is at least three quarters as long as the longest such run (4 length >= 3 longest). The earliest whole eye gives the shortest path latency, and an eye spans more codes where the line's step is finer, so the longest run is often a later eye. The three-quarter bound keeps a short run of marginal codes from being taken. A test trains on each corner's committed set with the strobe moved later in 1 ps steps over one UI (84 phases) and requires the centre of the earliest interior window of the second sweep at every phase. Only at ff_m40c may up to four phases have no interior window, and then with the deskew failure bit (design failure note: no interior window at four data phases at the fast corner). The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result. A search that ends without a sign change, or a second sweep with no window, sets its failure bit, and the bench goes on with the code it ended on, as petrel_rx does, and prints the count as training_failures. The duty headroom min(s(63, dly) - s(duty, dly), s(duty, dly) - s(0, dly)) is the spacing that the trim can still add or remove at the trained code. The row duty_headroom asks for at least 10 ps of it, which holds the worst strobe receiver seed of the delay bench (the 20 seeds move the spacing by up to 5.9 ps at ss_125c) with room for the detector's thresholds.
+`model.training` runs the trainer's searches on the front end. The trim code is the lowest code whose threshold lies above zero. The deskew sweep slices 256 bits of PRBS7 with aggressors shifted by 31 and 77 bits at every delay code, and a code passes when both slicers' decisions equal the bits sent at one shift. The chosen code is the centre, rounded down, of the earliest passing run that touches neither end and is at least three quarters as long as the longest such run (4 length >= 3 longest). The earliest whole eye gives the shortest path latency, and an eye spans more codes where the line's step is finer, so the longest run is often a later eye. The three-quarter bound keeps a short run of marginal codes from being taken. A test trains on each corner's committed set with the strobe moved later in 1 ps steps over one UI (84 phases) and requires the centre of the earliest interior window of the second sweep at every phase. At ff_m40c up to four phases may have no interior window, and then with the deskew failure bit. On the present line and parameter set nine phases have none, so that case stands as a listed miss (pending item deskew_range_fast, design failure note: no interior window at four data phases at the fast corner). The duty search walks from code 32 in the direction of the first vote of dec XOR chop until the vote changes, first with chop low and then with chop high from where the first ended. Each search ends one code past its sign change, so its threshold is taken half a code back, t = 2c - 1 after a walk up and 2c + 1 after a walk down, and the duty code is (t0 + t1 + 2) / 4 rounded down, the code nearest the mean of the two thresholds, as petrel_trainer sets it. Deskew runs at duty code 32, the duty search at the code it chose, and deskew again at the trimmed duty code. The duty error is |s(duty, dly)| at the result. A search that ends without a sign change, or a second sweep with no window, sets its failure bit, and the bench goes on with the code it ended on, as petrel_rx does, and prints the count as training_failures. The duty headroom min(s(63, dly) - s(duty, dly), s(duty, dly) - s(0, dly)) is the spacing that the trim can still add or remove at the trained code. The row duty_headroom asks for at least 10 ps of it, which holds the worst strobe receiver seed of the delay bench (the 20 seeds move the spacing by up to 5.9 ps at ss_125c) with room for the detector's thresholds.
 
 ## Statistical eye
 
@@ -81,21 +87,28 @@ where F is FILL_EDGES of petrel_rx, read from the RTL, and T_ser runs to the str
 
 BER(theta, t) = (P(v1 - r < theta) + P(v0 - r > theta)) / 2
 
-v1 and v0 are the voltages for a sent 1 and 0, the main cursor plus every other victim cursor and every aggressor cursor, each bit fair and independent, convolved exactly on a 0.05 mV grid. r is the residual slicer offset after trim. A raw offset x drawn from a Gaussian of the stated 11 mV sigma trims to the first code c with x + trim[c] > 0, which leaves r = x + trim[c] uniform over (0, step] within each step of the measured DAC, weighted by the Gaussian. The spread of r is therefore the measured steps with their nonlinearity, at most the largest step. Parts beyond the DAC's range end at an end code with the calibration failure bit set and are left out, and their share is reported. The strobe jitter, 1.5 ps rms and Gaussian to 8 sigma, is mixed into the phase on a 0.5 ps grid.
+v1 and v0 are the voltages for a sent 1 and 0, the main cursor plus every other victim cursor and every aggressor cursor, each bit fair and independent, convolved exactly on a 0.05 mV grid. The main cursor is a bit of one parity, and the other cursors are the even and odd responses every two UI, so the model has one eye for the even bits and one for the odd bits. Slicer a samples the bits of one parity and slicer b the other, and which one depends on the trained code. r is the residual slicer offset after trim. A raw offset x drawn from a Gaussian of the stated 11 mV sigma trims to the first code c with x + trim[c] > 0, which leaves r = x + trim[c] uniform over (0, step] within each step of the measured DAC, weighted by the Gaussian. The spread of r is therefore the measured steps with their nonlinearity, at most the largest step. Parts beyond the DAC's range end at an end code with the calibration failure bit set and are left out, and their share is reported. The strobe jitter, 1.5 ps rms and Gaussian to 8 sigma, is mixed into the phase on a 0.5 ps grid.
 
 | figure | definition |
 |---|---|
-| eye_height_1e12_mv | the longest range of thresholds with BER at most 1e-12, at the best phase |
-| eye_width_1e12_ui | the range of phases with BER at most 1e-12 at theta = ref, ends interpolated in log BER |
-| timing_margin_ui | (eye width at 1e-12 - duty error - half the largest delay step) / T |
+| eye_height_1e12_mv | the longest range of thresholds with BER at most 1e-12, at the best phase, the lower of the two eyes |
+| eye_width_1e12_ui | the range of phases with BER at most 1e-12 at theta = ref, ends interpolated in log BER, the narrower of the two eyes |
+| eye_height_e_mv, eye_width_e_ui, eye_centre_e_ps | the same for the even bits' eye alone, and its centre on the launch axis (suffix o for the odd bits) |
+| timing_margin_ui | (eye width at 1e-12 - duty error - half the largest delay step) / T, on the narrower eye |
+| slicer_a_parity | the parity of the bits that slicer a samples at the trained codes: its instant t_a lies within half a UI, modulo two UI, of that parity's eye centre (b likewise) |
+| slicer_a_from_centre_ui | t_a less the centre of its own eye, in UI |
+| slicer_a_left_ui, slicer_a_right_ui | t_a less the eye's left end at 1e-12, and its right end less t_a, in UI |
+| slicer_a_margin_ui | the nearer of the two |
+| slicer_a_height_mv | the height of the 1e-12 eye at t_a, on the 0.5 ps phase grid |
+| trained_margin_ui | the smallest of slicer_a_margin_ui and slicer_b_margin_ui |
 
-The jitter is inside the width, so the margin follows the timing budget of the architecture. The bathtub below is from the tt_25c run listed under Results.
+The row timing_margin is judged on timing_margin_ui, the eye width less the budget of the architecture (the duty error and half a delay step), with the jitter already inside the width. trained_margin_ui is the margin that the trained lane has at 1e-12 on its nearer side. It is smaller, because it is half an eye, and because the trained instants are not at the eyes' centres. Both are printed at every corner. The bathtub below is from the tt_25c parameter set listed under Results, with the trained instants marked.
 
 ![bathtub at tt_25c](bathtub.png)
 
 ## Agreement eye
 
-`model.agreement.agreement_eye(params, bits, aggressor_bits, first, count, threshold_mv)` superposes the pulse responses over the lane's own bit sequence and aggressor patterns, on a 0.5 ps grid, and folds bits[first:first + count] with `petrel.measure.eye_opening`, the function that the lane bench applies to the transistors' waveform. The bit boundary comes from the waveform's own crossings of the reference (`petrel.measure.bit_boundary`). The height is in volts, like the lane's.
+`model.agreement.agreement_eye(params, bits, aggressor_bits, first, count, threshold_mv, parity)` superposes the pulse responses over the lane's own bit sequence and aggressor patterns, on a 0.5 ps grid, and folds bits[first:first + count] with `petrel.measure.eye_opening`, the function that the lane bench applies to the transistors' waveform. The bit boundary comes from the waveform's own crossings of the reference (`petrel.measure.bit_boundary`). The height is in volts, like the lane's. With parity 0 or 1 only the even or odd bits of the whole sequence are folded, which the lane bench compares with the eye of the bits that each slicer samples (project row slicer_model_agreement).
 
 ## Retimer
 
@@ -110,48 +123,48 @@ A d outside the window, a write enable one edge early or late, a wake that does 
 
 ## Results
 
-The figures below come from the model bench, `python3 -m model.bench --corner C` with SIGNOFF_CORNER set, run on 2026-12-20 on the schematic netlists with rx_div4's lightened phase buffers (runs model_tt_25c, model_ss_125c and model_ff_m40c, every simulation run afresh). Every block figure was simulated at the corner: the pulse responses, strobe crossing, levels, divider start and serialiser latency by the model bench itself, the strobe path's 64 delays, the spacing over the duty and delay codes and the detector offset by the delay bench's `block_figures`, and the aperture and the trim DAC's 64 thresholds by the slicer bench's. The part is the nominal one (no mismatch seed). The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12; no bit was simulated for them. The parameter sets are committed as tests/cases/model_*.json, which the logic bench reads. The duty headroom in the table was computed with model.training.duty_headroom from those sets at the trained codes after the runs, which predate the bench's duty_headroom_ps figure.
+The figures below come from the model bench, `signoff sim signoff/petrel.toml model --corner C` at each corner on 2026-12-21, on the schematic netlists of the present strobe path. The strobe path's and the slicer's block runs were found unchanged in the store of shared runs of the clean-clone CI run of 0069733 and were not simulated again; the pulse runs, the transmitter run with its lone ones and the stand-in's lone one were simulated afresh. Every block figure was simulated at its corner. The part is the nominal one (no mismatch seed). The eye figures are estimates from the model with the stated 1.5 ps rms jitter and 11 mV raw offset, at 1e-12, and no bit was simulated for them. The parameter sets are committed as tests/cases/model_*.json, which the logic bench reads.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | latency errors, cases of 99 | 0 | 0 | 0 |
 | wake errors, words | 0 | 0 | 0 |
-| timing margin at 1e-12, UI | 0.635 | 0.631 | 0.649 |
-| eye height at 1e-12, mV | 223.0 | 213.2 | 205.7 |
-| eye width at 1e-12, UI | 0.688 | 0.683 | 0.692 |
-| path latency d, word cycles | 1.903 | 2.014 (over 2) | 1.846 |
-| trained delay code, duty code | 32, 34 | 39, 23 | 35, 39 |
+| timing margin at 1e-12 (eye width less budget), UI | 0.662 | 0.651 | 0.673 |
+| nearer-side margin at the trained instants, UI | 0.338 | 0.319 | 0.312 |
+| eye height at 1e-12, best phase, lower eye, mV | 222.7 | 212.3 | 205.4 |
+| eye width at 1e-12, narrower eye, UI | 0.688 | 0.681 | 0.693 |
+| even bits' eye: height mV, width UI | 223.0, 0.700 | 214.5, 0.714 | 205.5, 0.697 |
+| odd bits' eye: height mV, width UI | 222.6, 0.688 | 212.3, 0.681 | 205.4, 0.693 |
+| bits that slicer a samples | odd | even | even |
+| slicer a: left, right margin, UI | 0.3, 0.349 | 0.331, 0.383 | 0.3, 0.385 |
+| slicer a: instant from its eye's centre, UI | -0.006 | -0.026 | -0.037 |
+| slicer a: eye height at its instant, mV | 210.7 | 189.3 | 202.9 |
+| slicer b: left, right margin, UI | 0.3, 0.351 | 0.319, 0.362 | 0.3, 0.381 |
+| slicer b: instant from its eye's centre, UI | -0.001 | -0.021 | -0.035 |
+| slicer b: eye height at its instant, mV | 211.8 | 188.1 | 202.8 |
+| path latency d, word cycles | 1.838 | 1.889 | 1.781 |
+| trained delay code, duty code | 29, 32 | 25, 23 | 20, 36 |
 | trained trim codes a, b | 1, 1 | 1, 1 | 1, 1 |
-| transmitter's strobe duty error tx_duty_ps, ps | 3.24 | 6.61 | 1.68 |
-| spacing error after the duty trim, ps | 0.69 | 0.66 | 1.06 |
-| duty headroom, ps | 19.8 | 20.0 | 15.0 |
+| strobe high time excess tx_duty_ps, ps | 3.27 | 6.61 | 1.70 |
+| data slot excess e (data_duty_ps), ps | 0.56 | 1.37 | 0.17 |
+| data one stretch x (data_stretch_ps), ps | 0.51 | 1.27 | 0.25 |
+| spacing error after the duty trim, ps | 0.42 | 0.37 | 0.13 |
+| duty headroom, ps | 21.2 | 20.1 | 16.8 |
 | strobe_ps | 61.3 | 70.0 | 55.5 |
 | serialiser latency T_ser, to the first strobe launch, ps | 396.4 | 353.1 | 423.8 |
-| rx_div4 start: clk edge, delay in ps | 2, 47.7 | 2, 69.3 | 2, 34.6 |
+| rx_div4 start: clk edge, delay in ps | 2.0, 47.7 | 2.0, 69.3 | 2.0, 34.6 |
 | static high level, mV | 261.4 | 255.0 | 263.2 |
 | reference, mV | 126.5 | 120.2 | 132.8 |
-| pulse peak, mV | 247.7 | 246.8 | 243.2 |
-| pulse area, mV | 249.6 | 250.5 | 244.5 |
-| aggressor peak at the victim, mV | 12.4 | 13.9 | 11.5 |
+| even pulse peak, mV | 248.2 | 247.0 | 243.3 |
+| aggressor peak at the victim, mV | 12.4 | 13.9 | 11.6 |
 | slicer aperture, ps | 10.5 | 12.8 | 8.2 |
-| strobe delay range, largest step, ps | 187.1, 7.46 | 223.9, 7.38 | 157.3, 4.91 |
+| strobe delay range, largest step, ps | 186.19, 3.43 | 239.19, 4.38 | 151.96, 2.94 |
 | largest trim step, mV | 2.17 | 1.95 | 2.65 |
-| detector offset, ps | 0.00 | -0.45 | 0.00 |
-| share of parts beyond the trim range | 1.8e-5 | 5.1e-5 | 1.8e-6 |
+| detector offset, ps | 0.00 | 0.00 | 0.31 |
+| share of parts beyond the trim range | 1.8e-05 | 5.1e-05 | 1.8e-06 |
+| CPU seconds of the bench, most block runs found in the store of an earlier run | 307 | 309 | 321 |
 
-The pulse area (the sum of the victim's cursors) falls about 12 mV short of the static high level at tt_25c. About 5 mV of that is the wire's slow approach to its DC level, which goes on beyond the 1.2 ns window, and the rest is the pulse coming out narrower than a UI through the driver. A long run of ones therefore sits a few millivolts lower in the model than on the wire, which lowers the model's levels of both symbols alike and leaves the eye height nearly unchanged.
-
-d lies inside the retimer's window (1.15 to 2.85 word cycles) at every corner, so no latency case fails, but at ss_125c it is 0.014 word cycle over the two word cycles that the specification allows for serialiser, wire and deserialiser. Those runs trained to the longest interior window, the later of two eyes there (codes 29 to 49 against 7 to 26). With the present rule, model.training chooses code 16 (duty 22) on the committed ss_125c set and leaves the codes at tt_25c and ff_m40c as they were. d then becomes 1.952 word cycles at ss_125c, the set's latency_words moved by the 82.0 ps less strobe delay (design failure note: path latency above two word cycles). The model bench has not been run with the rule.
-
-The model and the transistors are compared on the same bits in the lane bench, which prints both eyes (see the lane's results in the README).
-
-| eye over the lane's 144 bits, lane seed 1 | model, mV | transistors, mV | error |
-|---|---|---|---|
-| height at tt_25c | 237.6 | 228.3 | 4.05% |
-| height at ss_125c | 233.5 | 224.8 | 3.85% |
-| height at ff_m40c | 230.5 | 221.0 | 4.30% |
-
-The transistor column is the lane bench's eye at the slicer input at the best phase over the same 144 bits (one idle word, 16 words of PRBS7 and one idle word, aggressors shifted by 31 and 77 bits), from the lane runs of 2026-12-20 with Gear integration, which the sign-off run of .ci/run on that tree repeated with the same figures. The model's eye is 9 to 10 mV higher than the transistors' at every corner, and the cause has not been traced. With trapezoidal integration the transistors' eye came out about 1 mV higher at tt_25c and ss_125c.
+The data's own distortion is small beside the strobe's. The serialiser's slots differ by 2e = 1.1, 2.7 and 0.3 ps, and its ones are 0.5, 1.3 and 0.2 ps longer than the stand-in's, at the far end and the reference. A 1010 pattern through the same serialiser (the strobe) has a high time 3.3, 6.6 and 1.7 ps longer than the stand-in's 1010, which lone ones do not show. The model's pulse responses are linear, so the data eyes carry the lone ones' lengths and not that pattern's. The transistor lane, which sends PRBS7 through the real serialiser, is the check (project row slicer_model_agreement). The eyes therefore move by about e/2 + x/2 later, not by half the strobe's excess as an estimate from tx_duty_ps gave.
 
 ## Drift after training
 
@@ -163,7 +176,7 @@ Each wake condition is simulated on the corner header with its `.param vdd=` and
 |---|---|
 | strobe path at the kept codes | the delay bench's deck (strobe driver and channel1, rx_strobe, the spine, eight lane buffers with their slicer pins, the phase detector on lane 0, rx_div4 with eight lanes' demux pins), with the delay and duty codes held from the start; the delay from the received strobe's crossing of the receiver's reference to sclk at lane 0's slicer pins and the spacing error there, each the mean of four edge pairs after 40 warm-up periods |
 | strobe_ps | the model bench's strobe run |
-| victim pulse response | the model bench's pulse runs with a pulse on the victim and with none |
+| victim pulse responses | the model bench's pulse runs with a lone even one, a lone odd one on the victim and with none, the lone ones at the lengths measured at training |
 | ref_mv, static high level | the model bench's operating point |
 | aperture_ps | the slicer bench's aperture search |
 
@@ -173,9 +186,9 @@ t_a = strobe_ps + delay_ps[dly] + (D - D_0) + aperture_ps, t_b = t_a + T + s(dut
 
 where D and S are the held-code delay and spacing error at the wake and D_0 and S_0 those at the trained condition, and strobe_ps and aperture_ps are measured at the wake. The eye at 1e-12 is computed at the wake from the victim's response and the reference measured there. Data and strobe leave the transmitter through identical stages, so a change of the driver's delay appears in both strobe_ps and the eye's position and cancels between them.
 
-Each slicer keeps the bit that it sampled at the trained condition, because the framing is kept too, so its instant is placed the same whole number of unit intervals from the eye centre as after training. The margin on each side is the distance of the nearer of the two instants from that end of the eye, and an instant outside the eye (a negative margin) is lost. A shift of exactly the margin is kept.
+Each slicer keeps the bits that it sampled at the trained condition, because the framing is kept too, so its instant is placed in the eye of those bits' parity, the same whole number of periods from that eye's centre as after training. The margin on each side is the smaller of the two slicers' distances from that end of their own eyes, and an instant outside its eye (a negative margin) is lost. A shift of exactly the margin is kept.
 
-The following are held at the trained condition. The aggressors' responses are held because crosstalk sets the eye's depth more than its position. The trim DAC's curve and the residual offset's spread are held because the trim codes are kept and the spread is set by the step. The slicers' raw offsets are the stated 11 mV sigma at every condition, so the drift of a trimmed offset with temperature is not modelled. The transmitter's strobe duty error tx_duty_ps is held because its run (tx_lane from reset with petrel_tx's strobe) is the longest block run of the model bench. The stated 1.5 ps rms strobe jitter (JITTER_RMS_PS in model/bench.py) and 11 mV raw offset sigma (OFFSET_SIGMA_MV) are assumed at every condition, as in the eye after training.
+The following are held at the trained condition. The aggressors' responses are held because crosstalk sets the eye's depth more than its position. The trim DAC's curve and the residual offset's spread are held because the trim codes are kept and the spread is set by the step. The slicers' raw offsets are the stated 11 mV sigma at every condition, so the drift of a trimmed offset with temperature is not modelled. The transmitter's strobe duty error tx_duty_ps and the data's slot excess and stretch are held because their run (tx_lane from reset with petrel_tx's strobe) is the longest block run of the model bench. The stated 1.5 ps rms strobe jitter (JITTER_RMS_PS in model/bench.py) and 11 mV raw offset sigma (OFFSET_SIGMA_MV) are assumed at every condition, as in the eye after training.
 
 The bench has two forms, chosen by its `--form` argument, which signoff/petrel.toml passes from its variable drift_form (ci unless set otherwise). Both run the held-code strobe path at the trained condition first, because every shift is taken from that run.
 
