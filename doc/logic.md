@@ -160,7 +160,7 @@ petrel/train.py runs the same bench in a training-only mode for the lane bench: 
 
 ## Results
 
-The figures below come from one run of the logic bench through `signoff sim` (logic bench, run of 2026-12-21 with the serialised register ports), one of `python3 tb/reset_test.py` (earlier the same day, with the same RTL) and one of `bash tb/run_retimer.sh` (2026-12-21, with the hold-side cases), RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-20 with the earlier rule (d = 1.903, 2.014 and 1.846 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot was drawn from the same logic bench run's training_trace.csv.
+The figures below come from one run of the logic bench through `signoff sim` (logic bench, run of 2026-12-21 on the regenerated parameter sets), one of `python3 tb/reset_test.py` (earlier the same day, with the same RTL) and one of `bash tb/run_retimer.sh` (2026-12-21, with the hold-side cases), RTL in Icarus Verilog 13 against the model's front end (no transistors), with the strobe two bits ahead of the data. The parameter sets are tests/cases/model_*.json, written by the model bench at each corner from the transistor blocks on 2026-12-21, with the data's even and odd lone ones (d = 1.838, 1.889 and 1.781 word cycles in their latency_words), and tests/cases/logic_*.json derived from them by tb/logic_cases.py. The training trace plot was drawn from the same logic bench run's training_trace.csv.
 
 | figure | value |
 |---|---|
@@ -168,40 +168,36 @@ The figures below come from one run of the logic bench through `signoff sim` (lo
 | latency cases not exactly n | 0 of 99 |
 | words in error later than 64 word cycles after a wake | 0 |
 | trainings across the skew range with a failure bit or a word in error | 0 of 15 |
-| CPU time of the logic bench | 189 s |
+| CPU time of the logic bench | 143 s |
 | unknown outputs during and after reset | 0 of 15, 432 samples |
 | tb/run_retimer.sh, sweep, sensitivity and hold-side cases | 204 passed, 0 failed |
 
 | case | trim_a | trim_b | dly | duty | slip | failure bits | word cycles |
 |---|---|---|---|---|---|---|---|
-| tt_25c | -1 | -1 | 32 | 31 | 2 | none | 3276 |
-| ss_125c | -1 | -1 | 16 | 22 | 3 | none | 3426 |
-| ff_m40c | -1 | -1 | 35 | 39 | 1 | none | 3381 |
-| mismatch | -10 | 5 | 32 | 33 | 2 | none | 3486 |
-| offset beyond the trim range | -32 | 5 | 32 | 34 | 2 | trim a | 3676 |
-| straddle (fast set, code 0 in an eye) | -1 | -1 | 32 | 39 | 2 | none | 3376 |
-| earliest eye, typical set 40 ps later (model: code 18) | -1 | -1 | 18 | 32 | 2 | none | 3256 |
-| earliest eye, slow set 70 ps later (model: code 20) | -1 | -1 | 20 | 22 | 4 | none | 3411 |
-| lost pulses | -1 | -1 | 32 | 31 | 2 | none | 3276 |
-| idle | -1 | -1 | 32 | 31 | 2 | none | 3276 |
+| tt_25c | -1 | -1 | 29 | 32 | 1 | none | 3261 |
+| ss_125c | -1 | -1 | 25 | 23 | 2 | none | 3416 |
+| ff_m40c | -1 | -1 | 20 | 36 | 0 | none | 3306 |
+| mismatch | -10 | 5 | 29 | 32 | 1 | none | 3531 |
+| offset beyond the trim range | -32 | 5 | 29 | 32 | 1 | trim a | 3661 |
+| straddle (fast set, code 0 in an eye) | -1 | -1 | 37 | 36 | 1 | none | 3321 |
+| earliest eye, typical set with the steps below code 32 scaled by 1.25 (model: code 24) | -1 | -1 | 24 | 31 | 1 | none | 3261 |
+| earliest eye, slow set unmoved (model: code 25) | -1 | -1 | 25 | 23 | 2 | none | 3416 |
+| lost pulses | -1 | -1 | 29 | 32 | 1 | none | 3261 |
+| idle | -1 | -1 | 29 | 32 | 1 | none | 3261 |
 
-Every training across the skew range came out with the codes of the training at tt_25c (trims -1 and -1, delay code 32, duty code 31, slip 2) and no failure bit, and every word before and after its wake was delivered at exactly n.
+Every training across the skew range came out with the codes of the training at tt_25c (trims -1 and -1, delay code 29, duty code 32, slip 1) and no failure bit, and every word before and after its wake was delivered at exactly n.
 
 | skew, word cycles | n = 5 | n = 6 | n = 7 |
 |---|---|---|---|
-| -2 | passed, 3276 | passed, 3276 | passed, 3281 |
-| -1.95 | passed, 3276 | passed, 3276 | passed, 3281 |
-| +0.55 | passed, 3276 | passed, 3276 | passed, 3281 |
-| +1.95 | passed, 3287 | passed, 3287 | passed, 3287 |
-| +2 | passed, 3287 | passed, 3287 | passed, 3287 |
+| -2 | passed, 3256 | passed, 3261 | passed, 3261 |
+| -1.95 | passed, 3256 | passed, 3261 | passed, 3261 |
+| +0.55 | passed, 3256 | passed, 3261 | passed, 3261 |
+| +1.95 | passed, 3257 | passed, 3257 | passed, 3262 |
+| +2 | passed, 3257 | passed, 3257 | passed, 3262 |
 
-The word cycles after each result are the training's length. The earlier bench, with a write and a read able to share a cycle, ended the trainings at skews from 15/8 word cycles up with the framing failure bit (design review, T8). With the ports serialised a queued write to the receiver lands one cycle after it is asked for, a cycle sooner than before, and the system's reads of TRAIN fall on other cycles. The training with the offset beyond the trim range ended 10 word cycles sooner as a result, and the other cases kept their lengths.
+The word cycles after each result are the training's length. The earlier bench, with a write and a read able to share a cycle, ended the trainings at skews from 15/8 word cycles up with the framing failure bit (design review, T8). With the ports serialised a queued write to the receiver lands one cycle after it is asked for, a cycle sooner than before, and the system's reads of TRAIN fall on other cycles.
 
-In the two earliest-eye cases the bench's own check passed codes 6 to 31 and 33 to 59 (typical) and 10 to 30 and 32 to 54 (slow), and the earlier rule would have taken the later, longer window in both. At ss_125c the trainer now takes the earlier eye of the committed set (codes 7 to 26) where it took code 39 before.
-
-The duty check compares the trained duty code with the code where the spacing changes sign at the delay code that the duty step ran at. Before the trainer took each search's threshold half a code back, the duty code came out two codes high at ff_m40c (42 against 40), which the check caught.
-
-With the fault patch applied to a copy, a run of the bench on 2026-12-21 counted 61 failed checks and 53 latency cases in error, in 182 CPU s. Among the failed checks are 7 of the 15 trainings across the skew range, where the 8 words of the last burst frame before the wake were not delivered. CI runs the bench clean and under the patch, about 370 CPU s together.
+The typical set no longer has a data phase at which its earliest interior eye is the shorter, so tb/logic_cases.py scales its delay steps below code 32 by 1.25 for the typical earliest-eye case, and the model's sweep then passes codes 14 to 34 and 37 to 61. The slow set has such eyes as committed (codes 16 to 34 and 37 to 56), and the trainer takes the earlier one in both cases, as the model does.
 
 Generic synthesis with Yosys (`synth` after `read_slang rtl/*.sv`, no cell library) infers no latch. petrel_rx maps to about 2500 generic cells with 513 flip-flops (248 of them the FIFO slots) and petrel_tx to about 200 cells with 39 flip-flops. Neither block has been through the ASAP7 flow yet.
 
