@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse deck clean
+.PHONY: all views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
@@ -80,6 +80,17 @@ delay-settled: views
 # single spine pulses through lane_clkbuf, for the spine_pulse row's bound
 clkbuf-pulse: views
 	$(PYTHON) benches/delay.py --pulse --corner $(or $(CORNER),ss_125c) --out build/clkbuf-pulse/$(or $(CORNER),ss_125c)
+
+# per-fin threshold sigma, outside CI: the slicer's raw offset at tt_25c over SIGMA_COUNT seeds from
+# 1001, which no row judges, at the trial SIGMA_TRIAL (V, else the committed value), then the same
+# from each transistor's offset sensitivity; PETREL_JOBS runs at once
+SIGMA_COUNT ?= 400
+SIGMA_DIR ?= build/sigma-fit
+
+sigma-fit: views
+	$(PYTHON) tools/sigma_fit.py --seeds 1001-$$((1000 + $(SIGMA_COUNT))) $(if $(SIGMA_TRIAL),--sigma-fin $(SIGMA_TRIAL)) \
+		--out $(SIGMA_DIR)
+	$(PYTHON) tools/sigma_fit.py --sensitivity $(if $(SIGMA_TRIAL),--sigma-fin $(SIGMA_TRIAL)) --out $(SIGMA_DIR)
 
 clean:
 	rm -rf build

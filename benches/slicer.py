@@ -1,4 +1,6 @@
 import argparse
+import concurrent.futures
+import os
 import pathlib
 import sys
 
@@ -18,6 +20,11 @@ WIRE_RAMP = 25e-12 / 0.8
 MAJORITY = 3
 GROUP = 5
 PASSES = 4
+JOBS = 4
+
+# the other benches' seeds and 220 more, so that 240 seeds put the raw sigma within about 1 mV
+# at 95%; seeds 101 to 120 are kept for outside checks and 1001 to 1400 for the fit of SIGMA_FIN
+SEEDS = mismatch.SEEDS + tuple(range(2001, 2221))
 
 # the delay code is not trained during offset trim, so the wire may change at any phase:
 # the bench puts every second transition at the slicer's sampling instant
@@ -31,9 +38,9 @@ def cell_name(seed):
     return "slicer_s" + "_".join(str(part) for part in parts)
 
 
-def seed_cells(netlist, seeds):
+def seed_cells(netlist, seeds, sigma_fin=mismatch.SIGMA_FIN):
     """Mismatched copies of the slicer, one for each seed, as one text."""
-    return "".join(mismatch.mismatched(netlist, "slicer", cell_name(seed), seed)[0] for seed in seeds)
+    return "".join(mismatch.mismatched(netlist, "slicer", cell_name(seed), seed, sigma_fin)[0] for seed in seeds)
 
 
 def majority(decisions):
@@ -193,6 +200,42 @@ def block_figures(corner, folder, seed=None):
     return dict(aperture_ps=aperture, trim_mv=[(curve[c] - curve[0]) * 1e3 for c in CODES], offset_mv=offsets)
 
 
+def jobs():
+    """Seed parts that the bench runs at once: PETREL_JOBS, else JOBS."""
+    text = os.environ.get("PETREL_JOBS", str(JOBS))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"PETREL_JOBS is not a positive count: {text!r}")
+    return int(text)
+
+
+def seed_parts(seeds, count):
+    """The seeds split into count runs of nearly equal length, in order."""
+    if not seeds or count < 1:
+        raise ValueError("a split needs seeds and a positive count")
+    size, extra = divmod(len(seeds), min(count, len(seeds)))
+    parts, start = [], 0
+    for index in range(min(count, len(seeds))):
+        end = start + size + (index < extra)
+        parts.append(list(seeds[start:end]))
+        start = end
+    return parts
+
+
+def seed_figures(job):
+    """Raw offset, trained code and residual of each seed of one part, in its own folder."""
+    corner, folder, seeds, curve = job
+    bench = unit.Bench(corner, folder, cells=seed_cells(spice.netlist_text(["slicer"]), seeds))
+    raw = raw_offsets(bench, seeds)
+
+    # trainer's search with cal = 1 and the wire toggling, then the offset left at that code
+    outcomes, decisions = search(bench, seeds, raw, curve)
+    codes = [code for code, _ in outcomes]
+    guesses = [offset + curve[code] - curve[0] for offset, code in zip(raw, codes)]
+    after = bench.thresholds("residual", [dict(code=c, cell=cell_name(s)) for s, c in zip(seeds, codes)],
+                             low=-0.002, high=0.002, points=1, rounds=5, centres=guesses)
+    return raw, outcomes, after, decisions, bench.runs
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name())
@@ -204,12 +247,16 @@ def main():
     if args.write_only and not args.out:
         parser.error("--write-only needs --out")
     work = pathlib.Path(args.out or args.work or spice.run_folder(f"slicer_{args.corner}"))
-    seeds = list(mismatch.SEEDS)
-    bench = unit.Bench(args.corner, work, cells=seed_cells(spice.netlist_text(["slicer"]), seeds))
+    seeds = list(SEEDS)
+    bench = unit.Bench(args.corner, work)
+    parts = seed_parts(seeds, jobs())
 
     # the search and the residual decks follow from these runs' results
     if args.write_only:
-        for folder in unit.write_first_decks(bench, [lambda: trim_curve(bench), lambda: raw_offsets(bench, seeds)]):
+        seeded = unit.Bench(args.corner, work / "seeds_0", cells=seed_cells(spice.netlist_text(["slicer"]), parts[0]))
+        written = unit.write_first_decks(bench, [lambda: trim_curve(bench)])
+        written += unit.write_first_decks(seeded, [lambda: raw_offsets(seeded, parts[0])])
+        for folder in written:
             print(f"wrote {folder}")
         return
 
@@ -219,28 +266,28 @@ def main():
     curve = trim_curve(bench)
     figures.update(step_figures(curve))
 
-    # raw offsets at code 0
-    raw = np.array(raw_offsets(bench, seeds))
+    # seeds in parallel parts
+    tasks = [(args.corner, work / f"seeds_{k}", part, curve) for k, part in enumerate(parts)]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(tasks)) as pool:
+        results = list(pool.map(seed_figures, tasks))
+    raw = np.array([value for result in results for value in result[0]])
+    outcomes = [outcome for result in results for outcome in result[1]]
+    after = np.array([value for result in results for value in result[2]])
+    codes = [code for code, _ in outcomes]
+
     figures["mismatch_seeds"] = len(seeds)
     figures["raw_offset_sigma_mv"] = float(np.std(raw, ddof=1) * 1e3)
     figures["raw_offset_mean_mv"] = float(np.mean(raw) * 1e3)
     figures["raw_offset_worst_mv"] = float(np.max(np.abs(raw)) * 1e3)
-
-    # trainer's search with cal = 1 and the wire toggling, then the offset left at that code
-    outcomes, decisions = search(bench, seeds, raw, curve)
-    codes = [code for code, _ in outcomes]
-    guesses = [offset + curve[code] - curve[0] for offset, code in zip(raw, codes)]
-    after = np.array(bench.thresholds("residual", [dict(code=c, cell=cell_name(s)) for s, c in zip(seeds, codes)],
-                                      low=-0.002, high=0.002, points=1, rounds=5, centres=guesses))
     figures["residual_offset_mv"] = float(np.max(np.abs(after)) * 1e3)
     figures["calibration_failures"] = sum(failed for _, failed in outcomes)
     figures["trained_code_lowest"] = min(codes)
     figures["trained_code_highest"] = max(codes)
-    figures["search_decisions"] = decisions
+    figures["search_decisions"] = sum(result[3] for result in results)
 
     for seed, offset, code, left in zip(seeds, raw, codes, after):
         print(f"# seed {seed}: raw offset {offset * 1e3:.2f} mV, trained code {code}, residual {left * 1e3:.2f} mV")
-    figures["simulations"] = bench.runs
+    figures["simulations"] = bench.runs + sum(result[4] for result in results)
     spice.print_figures({name: float(value) for name, value in figures.items()})
 
 

@@ -3,9 +3,9 @@ import re
 
 import numpy as np
 
-# per-device threshold sigma is SIGMA_FIN / sqrt(nfin), set once so that the 20 slicer
-# seeds give 11 mV of raw offset at tt_25c
-SIGMA_FIN = 0.0163
+# per-device threshold sigma is SIGMA_FIN / sqrt(nfin); set for 11 mV of expected raw slicer
+# offset at tt_25c from each device's offset sensitivity (tools/sigma_fit.py), never from the judged seeds
+SIGMA_FIN = 0.0227
 SEEDS = tuple(range(1, 21))
 
 _DEVICE = re.compile(r"^(N\S*)(\s.*)$", re.I)
@@ -67,15 +67,25 @@ def mismatched(netlist, cell, new_name, seed, sigma_fin=SIGMA_FIN):
     Returns the copy's text and the draw. A device that already carries delvtrand in the
     cell keeps its expression and gets the draw added to it.
     """
+    shifts = draw(seed, devices(subckt_text(netlist, cell)), sigma_fin)
+    return shifted(netlist, cell, new_name, shifts), shifts
+
+
+def shifted(netlist, cell, new_name, shifts):
+    """A copy of a subcircuit, renamed, with the given threshold shift (V) added to each named
+    transistor; transistors that are not named keep their own threshold."""
     lines = subckt_text(netlist, cell)
-    shifts = draw(seed, devices(lines), sigma_fin)
+    names = {name for name, _ in devices(lines)}
+    unknown = sorted(set(shifts) - names)
+    if unknown:
+        raise ValueError(f"no transistor {unknown[0]} in {cell}")
     out = []
     for line in lines:
         stripped = line.strip()
         match = _DEVICE.match(stripped)
         if re.match(r"^\s*\.subckt\s", line, re.I):
             out.append(re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{new_name}", line, flags=re.I))
-        elif match:
+        elif match and match.group(1) in shifts:
             shift = shifts[match.group(1)]
             given = re.search(r"\bdelvtrand\s*=\s*(\{[^}]*\}|\S+)", stripped, re.I)
             if given:
@@ -85,7 +95,7 @@ def mismatched(netlist, cell, new_name, seed, sigma_fin=SIGMA_FIN):
                 out.append(f"{stripped} delvtrand={shift:.6e}")
         else:
             out.append(line)
-    return "\n".join(out) + "\n", shifts
+    return "\n".join(out) + "\n"
 
 
 def rename_instance(level, instance, cell, new_cell):

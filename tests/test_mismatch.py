@@ -80,3 +80,19 @@ def test_rename_instance_switches_one_instance():
     assert "Xsb x y clkb slicer_b1\n" in renamed
     with pytest.raises(ValueError):
         mismatch.rename_instance(level, "Xsc", "slicer", "slicer_c")
+
+
+def test_shifted_moves_only_the_named_devices():
+    text = mismatch.shifted(CELL, "pair", "pair_up", {"NM2": 0.01})
+    lines = {row.split()[0]: row for row in text.splitlines() if row.startswith("NM")}
+    assert "delvtrand" not in lines["NM1"]
+    assert "delvtrand={dvt+1.000000e-02}" in lines["NM2"]
+    assert text.splitlines()[0] == ".subckt pair_up a b out vdd vss"
+    with pytest.raises(ValueError):
+        mismatch.shifted(CELL, "pair", "x", {"NM9": 0.01})
+
+
+def test_mismatched_is_shifted_by_its_draw():
+    text, shifts = mismatch.mismatched(CELL, "pair", "pair_s5", seed=5, sigma_fin=0.03)
+    assert text == mismatch.shifted(CELL, "pair", "pair_s5", shifts)
+    assert shifts == mismatch.draw(5, [("NM1", 4), ("NM2", 1)], 0.03)

@@ -223,6 +223,30 @@ def test_search_fails_when_a_seed_never_settles():
         slicer.search(bench, [8], [-0.3 * MV], trim)
 
 
+# seed parts
+
+def test_seed_parts_keep_every_seed_in_order():
+    seeds = list(range(1, 21)) + list(range(2001, 2221))
+    parts = slicer.seed_parts(seeds, 4)
+    assert [len(part) for part in parts] == [60, 60, 60, 60]
+    assert [seed for part in parts for seed in part] == seeds
+    assert [len(part) for part in slicer.seed_parts(list(range(10)), 4)] == [3, 3, 2, 2]
+    assert slicer.seed_parts([7, 8], 4) == [[7], [8]]
+    with pytest.raises(ValueError):
+        slicer.seed_parts([], 4)
+
+
+def test_seed_jobs_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv("PETREL_JOBS", raising=False)
+    assert slicer.jobs() == slicer.JOBS
+    monkeypatch.setenv("PETREL_JOBS", "2")
+    assert slicer.jobs() == 2
+    for text in ("0", "two", "-1"):
+        monkeypatch.setenv("PETREL_JOBS", text)
+        with pytest.raises(ValueError):
+            slicer.jobs()
+
+
 # mismatch on the slicer
 
 def test_every_slicer_transistor_gets_its_own_draw():
