@@ -68,15 +68,31 @@ In the lane, the strobe should be placed so that the eye centre arrives 8 to 13 
 
 ## Mismatch
 
-The kit has no mismatch models, so the benches draw a threshold shift for every transistor of the slicer (all 43, the varactors included) with `petrel.mismatch.mismatched`, which makes a renamed copy of the cell for each seed and gives each device its own `delvtrand`. The shift is a normal draw with a sigma of SIGMA_FIN divided by the square root of the device's fin count, and SIGMA_FIN is one constant, 16.3 mV, for every block. The seeds are fixed at 1 to 20.
+The kit has no mismatch models, so the benches draw a threshold shift for every transistor of the slicer (all 43, the varactors included) with `petrel.mismatch.mismatched`, which makes a renamed copy of the cell for each seed and gives each device its own `delvtrand`. The shift is a normal draw with a sigma of SIGMA_FIN divided by the square root of the device's fin count, and SIGMA_FIN is one constant, 22.7 mV, for every block. The slicer bench judges 240 fixed seeds: seeds 1 to 20, which the delay and duty benches also use, and seeds 2001 to 2220.
 
-SIGMA_FIN was set so that these 20 seeds give a raw offset sigma of 11 mV at tt_25c. The offset scales linearly with it: 17.2 mV gave 11.64 mV and 16.26 mV gave 10.97 mV in sign-off bench runs at tt_25c, and 16.3 mV gives 10.99 mV (run `sb_tt`, below).
+SIGMA_FIN is set so that the expected raw offset sigma at tt_25c is the specification's 11 mV, from seeds and sensitivities that no row judges. `make sigma-fit` runs `tools/sigma_fit.py` twice at tt_25c. The first run takes the raw offset of every seed from 1001 on (400 seeds unless SIGMA_COUNT is given) with the sign-off bench's own threshold search at code 0, at a trial SIGMA_FIN (the committed value unless SIGMA_TRIAL is given), and scales the trial by 11 mV over the measured sigma. The second moves each transistor's `delvtrand` by +10 and -10 mV in turn, finds the threshold of each copy to 0.01 mV, and adds the sensitivities in quadrature, each times the sigma that the draw gives that device. Seeds 101 to 120 are kept for outside checks and belong to neither set.
+
+| figure | value |
+|---|---|
+| trial SIGMA_FIN, mV | 16.3 |
+| raw offset sigma, seeds 1001 to 1400, mV | 7.50 |
+| the same, 95% confidence interval, mV | 7.01 to 8.06 |
+| SIGMA_FIN for 11 mV from the seeds, mV | 23.9 (22.3 to 25.6) |
+| raw offset sigma from the sensitivities, mV | 7.91 |
+| SIGMA_FIN for 11 mV from the sensitivities, mV | 22.67 |
+| committed SIGMA_FIN, mV | 22.7 |
+| seeds 1001 to 1040 at 22.7 mV, raw offset sigma, mV | 11.40 |
+| the same seeds, offset at 22.7 mV over offset at 16.3 mV (least squares) | 1.397 |
+
+The figures come from the sigma fit (`make sigma-fit SIGMA_TRIAL=0.0163`), tt_25c, 2026-12-21, on the schematic, one ngspice thread per simulation and four at once (869 CPU seconds for the seeds, 231 for the sensitivities). The committed value is taken from the sensitivities, because they carry no sampling error and the offset is linear in the shifts at these sizes. The sum of each seed's draws weighted by the sensitivities predicts its measured offset to 0.15 mV rms over the 400 seeds (largest difference 0.47 mV), which is about the resolution of the offset search. The seeds' 7.50 mV is therefore a sample of the sensitivities' 7.91 mV, 1.5 standard errors low, and the halves of the set gave 7.57 mV (1001 to 1200) and 7.44 mV (1201 to 1400). The offsets of seeds 1001 to 1040, run again at 22.7 mV, grew by a factor of 1.397 against 1.393 for the ratio of the two values of SIGMA_FIN.
+
+The input pair carries most of the offset, with a sensitivity of 0.98 for each of NMPin and NMPref, followed by the cross-coupled PMOS pair (0.38) and NMOS pair (0.16) and the input switches (0.02). Every other transistor moves the offset by less than 0.005 mV for each mV of its own shift. The sensitivities are kept in tests/cases/slicer_sensitivity_tt_25c.csv, and a test requires the committed SIGMA_FIN to give 11.0 mV with them on the committed netlist, so a change of the cell's transistors calls for the fit again.
 
 A positive `delvtrand` lowers the magnitude of the threshold voltage of both polarities. At tt_25c with 0.7 V across the channel, +30 mV raised the current of a 1-fin nmos_rvt 2.28 times at a gate-source voltage of 0.3 V and that of a 1-fin pmos_rvt 1.93 times at -0.3 V. The draws are symmetric, so the sign does not change the spread, only which seeds have a positive offset.
 
 ## Sign-off bench
 
-The sign-off bench (`python3 benches/slicer.py`, corner from SIGNOFF_CORNER, or `--corner`) measures at one corner the trim curve of the nominal slicer, the raw offsets of the 20 mismatched copies, the trainer's offset search on each copy, and the offset left at the code it finds. Its sources and loads are those of the unit bench below. All decks hold many slicers, each with its own sources, and every deck starts from zero supply. Every run goes through the shared run store, so the model and lane benches, which take the same trim curve and aperture runs, simulate each of them once in a sign-off run at the corner.
+The sign-off bench (`python3 benches/slicer.py`, corner from SIGNOFF_CORNER, or `--corner`) measures at one corner the trim curve of the nominal slicer, the raw offsets of the 240 mismatched copies, the trainer's offset search on each copy, and the offset left at the code it finds. After the trim curve, the copies run in four parts at once (PETREL_JOBS sets the count), each part in its own folder with its own decks, and a copy's figures do not depend on the part or deck that holds it. Its sources and loads are those of the unit bench below. All decks hold many slicers, each with its own sources, and every deck starts from zero supply. Every run goes through the shared run store, so the model and lane benches, which take the same trim curve and aperture runs, simulate each of them once in a sign-off run at the corner.
 
 A threshold is the input offset at which the decision turns from 0 to 1. It is found by halving an interval, with one trial slicer for each threshold in each round. The far edge of the half that the first decision keeps is trusted, and it is tried only if the halving ends against it. A threshold found beyond that edge moves the interval by its width until the decisions change inside it. A trial runs two clock cycles at a fixed input and code, and its decision is read 110 ps after the second rising edge. The trim curve is taken at every code: nine anchor codes (-32, -24 and so on to 24, and 31) over plus or minus 100 mV to 0.2 mV, then each other code within 1.5 mV of the line between its anchors to 0.09 mV. A step is therefore known to about 0.15 mV. The raw offsets are taken at code 0 to 0.4 mV.
 
@@ -91,20 +107,24 @@ The search runs as the trainer's does, with cal = 1 while the data wire toggles.
 | largest step, mV | 2.17 | 1.95 | 2.65 |
 | code below the largest step | -32 | -30 | -32 |
 | smallest step, mV | 1.08 | 1.02 | 1.19 |
-| raw offset sigma, 20 seeds, mV | 10.99 | 11.74 | 10.77 |
-| raw offset mean, mV | 2.03 | 1.82 | 2.03 |
-| largest raw offset, mV | 24.0 | 27.1 | 23.2 |
-| trained codes, lowest and highest | -16, 14 | -18, 17 | -14, 11 |
+| raw offset sigma, 240 seeds, mV | 11.48 | 12.50 | 11.21 |
+| raw offset sigma, seeds 1 to 20, mV | 15.41 | 16.47 | 15.08 |
+| raw offset sigma, seeds 2001 to 2220, mV | 11.02 | 12.07 | 10.75 |
+| raw offset mean, mV | -1.36 | -1.15 | -1.46 |
+| largest raw offset, mV | 34.2 | 38.5 | 33.0 |
+| trained codes, lowest and highest | -23, 20 | -27, 25 | -21, 16 |
 | calibration failures | 0 | 0 | 0 |
-| largest residual offset after trim, mV | 1.69 | 1.92 | 2.09 |
-| seed with the largest residual | 2 | 16 | 7 |
-| decisions taken in the searches | 495 | 588 | 450 |
-| simulations | 42 | 43 | 42 |
-| CPU time, s | 305 | 277 | 259 |
+| largest residual offset after trim, mV | 2.78 | 2.70 | 3.61 |
+| seed with the largest residual | 2131 | 2118 | 2079 |
+| largest residual of seeds 1 to 20, mV | 1.44 | 2.46 | 1.81 |
+| decisions taken in the searches | 6012 | 6654 | 5535 |
+| simulations | 181 | 193 | 199 |
+| CPU time, s | 1996 | 2303 | 1431 |
+| wall time with four parts at once, s | 633 | 750 | 441 |
 
-The figures come from the transistor schematic, one ngspice thread, in the runs `sb_tt`, `sb_ss` and `sb_ff` (`python3 benches/slicer.py` with SIGNOFF_CORNER set), all with SIGMA_FIN at 16.3 mV. The residuals have both signs, up to 2.1 mV, because the search runs with the changeover in its calibration state and the threshold is then measured in the data state. No search ended at an end code. Since 2026-12-21 the halving trusts the far edge of its first half, which takes one round fewer in each threshold search. The bench then ran five fewer simulations (37 at tt_25c, 38 at ss_125c) and printed the same figures and the same offset, code and residual of every seed at both corners, in 284 CPU seconds against 339 at tt_25c.
+The figures come from the slicer bench, tt_25c, 2026-12-21, the slicer bench, ss_125c, 2026-12-21, and the slicer bench, ff_m40c, 2026-12-21, each run alone with `signoff sim` on the transistor schematic, one ngspice thread per simulation and four at once, with SIGMA_FIN at 22.7 mV and 240 seeds. The raw_offset_sigma row is judged at tt_25c only, where 11.48 mV lies inside 10 to 12 mV, and its 95% confidence interval from 240 seeds is 10.53 to 12.61 mV. The seeds 1 to 20 alone give 15.41 mV there, outside the row, which is why the bench judges 220 more. Each of the first 20 seeds printed the same raw offset, trained code and residual as a run of the bench on those 20 seeds alone, before the seeds were split into parts. The residuals have both signs because the search runs with the changeover in its calibration state and the threshold is then measured in the data state. The largest, at ff_m40c, belongs to a copy whose raw offset is -0.20 mV and whose search stopped at code -1, where the residual of -3.61 mV puts that copy's own step from 0 to -1 near 3.4 mV against 1.4 mV on the nominal curve, because the draws also move the varactors' thresholds. No search ended at an end code.
 
-The crossings of the specification's ranges, run once outside sign-off with SIGNOFF_CORNER set to their names, gave the figures below (runs `sb_x_ss_m40c`, `sb_x_ff_125c_low`, `sb_x_ss_passive_low` and `sb_x_ff_passive_high`, schematic).
+The crossings of the specification's ranges, run once outside sign-off with SIGNOFF_CORNER set to their names, gave the figures below (runs `sb_x_ss_m40c`, `sb_x_ff_125c_low`, `sb_x_ss_passive_low` and `sb_x_ff_passive_high`, schematic). They were run on seeds 1 to 20 with SIGMA_FIN at 16.3 mV, before the fit above, and were not run again, so their raw offsets and trained codes are those of the weaker mismatch. The trim curves do not depend on the mismatch.
 
 | figure | x_ss_m40c | x_ff_125c_low | x_ss_passive_low | x_ff_passive_high |
 |---|---|---|---|---|
@@ -120,7 +140,7 @@ The crossings of the specification's ranges, run once outside sign-off with SIGN
 
 At x_ss_m40c the trim range is 28.7 mV, under the 35 mV of the specification, because a capacitive trim scales with the input pair's overdrive, which is smallest with slow devices in the cold at low supply. The search still found every seed there, with codes up to 23 from 0. The failure note "Trim range short at the slow cold crossing" gives two changes that were simulated at the end codes and why the cell was left as it is.
 
-`block_figures(corner, folder, seed=None)` in the same script gives the model its slicer figures at a corner: the aperture as the unit bench measures it, the threshold shift of all 64 codes relative to code 0 from the same trim curve, and the raw offset of one seed (0 without a seed). At tt_25c with seed 3 it returned an aperture of 10.50 ps, shifts of -52.73 and +45.51 mV at codes -32 and 31, and an offset of 15.43 mV, in 162 CPU seconds. That run had SIGMA_FIN at 16.26 mV, and the run `sb_tt` at 16.3 mV gives seed 3 the same 15.43 mV.
+`block_figures(corner, folder, seed=None)` in the same script gives the model its slicer figures at a corner: the aperture as the unit bench measures it, the threshold shift of all 64 codes relative to code 0 from the same trim curve, and the raw offset of one seed (0 without a seed). At tt_25c with seed 3 it returned an aperture of 10.50 ps, shifts of -52.73 and +45.51 mV at codes -32 and 31, and an offset of 15.43 mV, in 162 CPU seconds. That run had SIGMA_FIN at 16.26 mV, and the run `sb_tt` at 16.3 mV gives seed 3 the same 15.43 mV. At 22.7 mV the slicer bench, tt_25c, 2026-12-21 gives seed 3 a raw offset of 21.29 mV, and `block_figures` was not run again.
 
 ## Unit bench
 
@@ -136,4 +156,4 @@ On 2026-12-21 the sign-off bench at tt_25c and the unit bench's decision, apertu
 
 ## Not done
 
-The raw offset and the search are for 20 seeds and noise-free decisions, because ngspice adds no device noise in a transient, so a trainer that sees noise near the flip was not modelled. The largest trim step is over 2 mV at tt_25c and ff_m40c, and the trim range is under 35 mV at the crossing x_ss_m40c. The timing and capacitance figures of the unit bench were not rerun after the bench's change to runs from zero supply. `block_figures` was run at tt_25c only.
+The raw offset and the search are for 240 seeds and noise-free decisions, because ngspice adds no device noise in a transient, so a trainer that sees noise near the flip was not modelled. The largest trim step is over 2 mV at tt_25c and ff_m40c, and the trim range is under 35 mV at the crossing x_ss_m40c. The timing and capacitance figures of the unit bench were not rerun after the bench's change to runs from zero supply. `block_figures` was run at tt_25c only, and not after the change of SIGMA_FIN. The sensitivities behind SIGMA_FIN were taken at tt_25c only, and the raw sigma is about 9% higher at ss_125c.
