@@ -224,6 +224,9 @@ def seed_parts(seeds, count):
 def seed_figures(job):
     """Raw offset, trained code and residual of each seed of one part, in its own folder."""
     corner, folder, seeds, curve = job
+
+    # no other bench waits for the seeds, so their runs yield to the lane's chain in a sign-off run
+    os.environ["PETREL_BACKGROUND"] = "1"
     bench = unit.Bench(corner, folder, cells=seed_cells(spice.netlist_text(["slicer"]), seeds))
     raw = raw_offsets(bench, seeds)
 

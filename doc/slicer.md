@@ -92,7 +92,7 @@ A positive `delvtrand` lowers the magnitude of the threshold voltage of both pol
 
 ## Sign-off bench
 
-The sign-off bench (`python3 benches/slicer.py`, corner from SIGNOFF_CORNER, or `--corner`) measures at one corner the trim curve of the nominal slicer, the raw offsets of the 240 mismatched copies, the trainer's offset search on each copy, and the offset left at the code it finds. After the trim curve, the copies run in four parts at once (PETREL_JOBS sets the count), each part in its own folder with its own decks, and a copy's figures do not depend on the part or deck that holds it. Its sources and loads are those of the unit bench below. All decks hold many slicers, each with its own sources, and every deck starts from zero supply. Every run goes through the shared run store, so the model and lane benches, which take the same trim curve and aperture runs, simulate each of them once in a sign-off run at the corner.
+The sign-off bench (`python3 benches/slicer.py`, corner from SIGNOFF_CORNER, or `--corner`) measures at one corner the trim curve of the nominal slicer, the raw offsets of the 240 mismatched copies, the trainer's offset search on each copy, and the offset left at the code it finds. After the trim curve, the copies run in four parts at once (PETREL_JOBS sets the count), each part in its own folder with its own decks and niced, because no other bench waits for them, and a copy's figures do not depend on the part or deck that holds it. Its sources and loads are those of the unit bench below. All decks hold many slicers, each with its own sources, and every deck starts from zero supply. Every run goes through the shared run store, so the model and lane benches, which take the same trim curve and aperture runs, simulate each of them once in a sign-off run at the corner.
 
 A threshold is the input offset at which the decision turns from 0 to 1. It is found by halving an interval, with one trial slicer for each threshold in each round. The far edge of the half that the first decision keeps is trusted, and it is tried only if the halving ends against it. A threshold found beyond that edge moves the interval by its width until the decisions change inside it. A trial runs two clock cycles at a fixed input and code, and its decision is read 110 ps after the second rising edge. The trim curve is taken at every code: nine anchor codes (-32, -24 and so on to 24, and 31) over plus or minus 100 mV to 0.2 mV, then each other code within 1.5 mV of the line between its anchors to 0.09 mV. A step is therefore known to about 0.15 mV. The raw offsets are taken at code 0 to 0.4 mV.
 
@@ -122,7 +122,7 @@ The search runs as the trainer's does, with cal = 1 while the data wire toggles.
 | CPU time, s | 1996 | 2303 | 1431 |
 | wall time with four parts at once, s | 633 | 750 | 441 |
 
-The figures come from the slicer bench, tt_25c, 2026-12-21, the slicer bench, ss_125c, 2026-12-21, and the slicer bench, ff_m40c, 2026-12-21, each run alone with `signoff sim` on the transistor schematic, one ngspice thread per simulation and four at once, with SIGMA_FIN at 22.7 mV and 240 seeds. The raw_offset_sigma row is judged at tt_25c only, where 11.48 mV lies inside 10 to 12 mV, and its 95% confidence interval from 240 seeds is 10.53 to 12.61 mV. The seeds 1 to 20 alone give 15.41 mV there, outside the row, which is why the bench judges 220 more. Each of the first 20 seeds printed the same raw offset, trained code and residual as a run of the bench on those 20 seeds alone, before the seeds were split into parts. The residuals have both signs because the search runs with the changeover in its calibration state and the threshold is then measured in the data state. The largest, at ff_m40c, belongs to a copy whose raw offset is -0.20 mV and whose search stopped at code -1, where the residual of -3.61 mV puts that copy's own step from 0 to -1 near 3.4 mV against 1.4 mV on the nominal curve, because the draws also move the varactors' thresholds. No search ended at an end code.
+The figures come from the slicer bench, tt_25c, 2026-12-21, the slicer bench, ss_125c, 2026-12-21, and the slicer bench, ff_m40c, 2026-12-21, each run alone with `signoff sim` on the transistor schematic, one ngspice thread per simulation and four at once, with SIGMA_FIN at 22.7 mV and 240 seeds. The raw_offset_sigma row is judged at tt_25c only, where 11.48 mV lies inside 10 to 12 mV, and its 95% confidence interval from 240 seeds is 10.53 to 12.61 mV. The seeds 1 to 20 alone give 15.41 mV there, outside the row, which is why the bench judges 220 more. Each of the first 20 seeds printed the same raw offset, trained code and residual as a run of the bench on those 20 seeds alone, before the seeds were split into parts. A second run at tt_25c, after the seed parts were niced, printed the same figures for every seed in 1783 CPU seconds and 529 s of wall time. The residuals have both signs because the search runs with the changeover in its calibration state and the threshold is then measured in the data state. The largest, at ff_m40c, belongs to a copy whose raw offset is -0.20 mV and whose search stopped at code -1, where the residual of -3.61 mV puts that copy's own step from 0 to -1 near 3.4 mV against 1.4 mV on the nominal curve, because the draws also move the varactors' thresholds. No search ended at an end code.
 
 The crossings of the specification's ranges, run once outside sign-off with SIGNOFF_CORNER set to their names, gave the figures below (runs `sb_x_ss_m40c`, `sb_x_ff_125c_low`, `sb_x_ss_passive_low` and `sb_x_ff_passive_high`, schematic). They were run on seeds 1 to 20 with SIGMA_FIN at 16.3 mV, before the fit above, and were not run again, so their raw offsets and trained codes are those of the weaker mismatch. The trim curves do not depend on the mismatch.
 
