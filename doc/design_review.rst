@@ -43,8 +43,8 @@ Findings of the first review
    * - R6
      - With a true sigma of 11 mV, 20 fixed seeds measure 10 to 12 mV only 42% of the time.
      - major
-     - One stated per-device sigma, set so that the fixed 20 seeds give 11 mV at typical.
-     - slicer bench: SIGMA_FIN set so that the 20 fixed seeds give 11 mV at tt_25c (row raw_offset_sigma).
+     - One stated per-device sigma, set for 11 mV of expected raw offset at typical, and more fixed seeds where 20 leave the row (T7).
+     - slicer bench: SIGMA_FIN from the offset sensitivities at tt_25c, and 240 fixed seeds judged (row raw_offset_sigma).
    * - R7
      - A trim DAC budgeted at exactly 35 mV gives 28 to 33 mV at the weak corner.
      - major
@@ -268,6 +268,11 @@ Findings on the model at the trained instants
      - minor
      - The model bench prints each slicer's left, right and nearer-side margin and its eye height at its trained instant, and trained_margin_ui, beside the figures of the stretch row timing_margin, which keeps its definition. The datasheet defines both.
      - model bench at three corners (trained_margin_ui 0.338, 0.319 and 0.312 UI in the runs of 2026-12-21); the datasheet's definitions.
+   * - T7
+     - The per-fin threshold sigma was set so that the 20 judged seeds gave 11 mV, while seeds 101 to 120 gave 9.00 mV, so every seeded bench ran with less mismatch than the specification states.
+     - major
+     - SIGMA_FIN is 22.7 mV, from each transistor's offset sensitivity at tt_25c, and checked on seeds 1001 to 1400, which no row judges (7.50 mV at the old 16.3 mV, so 23.9 mV from the seeds, whose interval holds 22.7 mV). At 22.7 mV seeds 1 to 20 alone give 15.4 mV, so the slicer bench judges seeds 1 to 20 and 2001 to 2220, a count fixed before any of them was simulated.
+     - the sigma fit at tt_25c of 2026-12-21 (make sigma-fit SIGMA_TRIAL=0.0163); slicer bench at three corners on 240 seeds, row raw_offset_sigma at tt_25c; tests/test_sigma_fit.py; the duty and lane benches, which draw the strobe path's and the lane's mismatch from the same sigma.
    * - T8
      - The logic bench's register port dropped a write that met a read in the same cycle, so trainings at some skews ended with the framing failure bit, and the bench trained at one skew only.
      - minor

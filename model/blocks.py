@@ -127,9 +127,9 @@ def bit_edges(parity, excess_ps, stretch_ps=0.0):
     its slot by the stretch, the serialiser's longer ones against the bench's stand-in.
     """
     excess, stretch = excess_ps * 1e-12, stretch_ps * 1e-12
-    if not (abs(excess) < UI / 4 and abs(stretch) < UI / 4):
+    if not (abs(excess) < UI and UI - abs(excess) + stretch > 0):
         raise spice.SimulationError(f"an excess of {excess_ps} ps and a stretch of {stretch_ps} ps "
-                                    "are not a serialiser's")
+                                    "leave a lone one no length")
     if parity == 0:
         return [LAUNCH, LAUNCH + UI + excess + stretch]
     if parity == 1:

@@ -208,7 +208,7 @@ def test_received_strobe_high_time_fails_without_or_with_a_flat_strobe(tmp_path)
         blocks.strobe_high_ps(tmp_path)
 
 
-@pytest.mark.parametrize("excess, stretch", [(3.0, 1.0), (-3.0, 2.5)])
+@pytest.mark.parametrize("excess, stretch", [(3.0, 1.0), (-3.0, 2.5), (0.6, -22.3)])
 def test_lone_ones_fill_their_slots_and_the_stretch(excess, stretch):
     from model import blocks
 
@@ -219,7 +219,7 @@ def test_lone_ones_fill_their_slots_and_the_stretch(excess, stretch):
     assert odd == pytest.approx([launch + ui + excess, launch + 2 * ui + stretch])
 
 
-@pytest.mark.parametrize("parity, excess, stretch", [(2, 0.0, 0.0), (0, 30.0, 0.0), (1, 0.0, -30.0)])
+@pytest.mark.parametrize("parity, excess, stretch", [(2, 0.0, 0.0), (0, 90.0, 0.0), (1, 40.0, -50.0)])
 def test_lone_ones_refuse_a_wrong_parity_or_length(parity, excess, stretch):
     from model import blocks
 
