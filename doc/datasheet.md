@@ -34,27 +34,34 @@ The system sequences the two ends through their register ports. A wake needs no 
 
 ## Results
 
-Every transistor figure below is from the schematic netlists, pre-layout, because ASAP7 has no analog layout. The layout study of this kit runs the benches with each estimated wire load doubled: 0.3 fF on every local net instead of 0.15 fF, and 32 fF of spine a phase instead of 16 fF on the transmitter's clock spine, the strobe spine and rx_div4's phases. Nothing else changes. The column 1x is the sign-off run of `.ci/run` of 2026-12-21 on a clean clone of 0069733, at the estimated loads. The column 2x is the study `make wire2x WIRE2X_CORNERS=ss_125c` of 2026-12-21 on the same circuits, at ss_125c only. The study was not run at tt_25c and ff_m40c on the present strobe path. doc/wire2x.md holds its full table, written by tools/wire_table.py from those runs.
+Every transistor figure below is from the schematic netlists, pre-layout, because ASAP7 has no analog layout. The layout study of this kit runs the benches with each estimated wire load doubled: 0.3 fF on every local net instead of 0.15 fF, and 32 fF of spine a phase instead of 16 fF on the transmitter's clock spine, the strobe spine and rx_div4's phases. Nothing else changes. The column 1x is the sign-off run of `.ci/run` of 2026-12-21 on a clean clone of 98e00f6, at the estimated loads. The column 2x is the study `make wire2x WIRE2X_CORNERS=ss_125c` of 2026-12-21 on the same circuits at ss_125c only, run before the model took the data's even and odd lone ones and before the per-fin sigma became 22.7 mV, so its slicer, duty and strobe path seed figures are of the earlier 16.3 mV. The study was not run at tt_25c and ff_m40c on the present strobe path. doc/wire2x.md holds its full table, written by tools/wire_table.py from those runs.
 
-The lane figures come from 128 bits of PRBS7 simulated at each corner after training, on codes that petrel_rx found in Icarus on the model of that corner. A short transient proves no low error rate, and ngspice's devices are silent in transient. The model figures are estimates at a bit error ratio of 1e-12, with the specification's 1.5 ps rms strobe jitter and 11 mV raw slicer offset sigma and no other noise, and no bit is simulated for them. The slicer figures cover 20 mismatch seeds, the strobe path's seed figures the same 20 seeds, and the transmitter's 288 bits through nine serialisers on one divider.
+The lane figures come from 128 bits of PRBS7 simulated at each corner after training, on codes that petrel_rx found in Icarus on the model of that corner. A short transient proves no low error rate, and ngspice's devices are silent in transient. The model figures are estimates at a bit error ratio of 1e-12, with the specification's 1.5 ps rms strobe jitter and 11 mV raw slicer offset sigma and no other noise, and no bit is simulated for them. The slicer figures cover 240 mismatch seeds (1 to 20 and 2001 to 2220), the strobe path's seed figures seeds 1 to 20, and the transmitter's 288 bits through nine serialisers on one divider.
 
 | figure | source | tt_25c 1x | ss_125c 1x, 2x | ff_m40c 1x |
 |---|---|---|---|---|
-| bit errors, trained codes, bits | lane, schematic | 0 | 0, no figure | 0 |
+| bit errors, trained codes, bits | lane, schematic | 0 | **1**, no figure (not met) | 0 |
 | bits compared, bits | lane, schematic | 128 | 128, no figure | 128 |
 | eye height at the slicer input, mV | lane, schematic | 227.6 | 224.5, no figure | 219.4 |
 | eye width at the slicer input, UI | lane, schematic | 0.922 | 0.846, no figure | 0.929 |
-| sampling phase from the eye centre, UI | lane, schematic | -0.007 | -0.073, no figure | -0.012 |
-| model agreement error, % | lane, schematic | 4.398 | 4.005, no figure | 5.061 |
-| clock spacing error at the slicer pins, ps | lane, schematic | 2.060 | 2.790, no figure | 0.709 |
-| slowest clock edge at the slicer pins, ps | lane, schematic | 8.710 | 12.1, no figure | 7.150 |
+| sampling phase from the eye centre, UI | lane, schematic | -0.004 | -0.065, no figure | -0.010 |
+| model agreement error, % | lane, schematic | 4.373 | 4.027, no figure | 5.068 |
+| eye of the bits that slicer a and b sample, height, mV | lane, schematic | 229.5, 230.1 | 227.2, 227.8; no figure | 223.1, 223.5 |
+| slicer a's and b's instants from their own bits' eye centre, UI | lane, schematic | -0.001, -0.029 | -0.069, -0.096; no figure | -0.010, -0.028 |
+| model agreement error on each slicer's bits, the worse, % | lane, schematic | 4.148 | 3.173, no figure | 3.980 |
+| clock spacing error at the slicer pins, ps | lane, schematic | 1.979 | 2.462, no figure | 1.117 |
+| slowest clock edge at the slicer pins, ps | lane, schematic | 8.721 | 12.126, no figure | 7.162 |
 | energy per bit, pJ | lane, schematic | 0.232 | 0.191, no figure | 0.289 |
-| model eye height at 1e-12, mV | model | 222.9 | 213.2, no figure | 205.7 |
-| model eye width at 1e-12, UI | model | 0.688 | 0.683, no figure | 0.692 |
-| model timing margin at 1e-12, UI | model | 0.662 | 0.652, no figure | 0.673 |
+| model eye height at 1e-12, mV | model | 222.7 | 212.3, no figure | 205.4 |
+| model eye width at 1e-12, UI | model | 0.688 | 0.681, no figure | 0.693 |
+| model timing margin at 1e-12, UI | model | 0.662 | 0.651, no figure | 0.673 |
+| model margin at the trained instants, nearer side, UI | model | 0.338 | 0.319, no figure | 0.312 |
+| model eye height at slicer a's and b's trained instants, mV | model | 210.7, 211.8 | 189.3, 188.1; no figure | 202.9, 202.8 |
+| model slicer a's and b's instants from their eyes' centres, UI | model | -0.006, -0.001 | -0.026, -0.021; no figure | -0.037, -0.035 |
+| data serialiser's slot excess e and one stretch x, ps | model, schematic runs | 0.56, 0.51 | 1.37, 1.27; no figure | 0.17, 0.25 |
 | trained delay code | model | 29 | 25, no figure | 20 |
 | trained duty code | model | 32 | 23, no figure | 36 |
-| model duty error after trim, ps | model | 0.394 | 0.366, no figure | 0.108 |
+| model duty error after trim, ps | model | 0.420 | 0.366, no figure | 0.132 |
 | duty trim headroom, ps | model | 21.2 | 20.1, no figure | 16.8 |
 | path latency d, word cycles | model | 1.838 | 1.889, no figure | 1.781 |
 | retimer latency cases failed, cases | model | 0 | 0, no figure | 0 |
@@ -64,15 +71,15 @@ The lane figures come from 128 bits of PRBS7 simulated at each corner after trai
 | smallest delay step, ps | delay, schematic | 2.073 | 2.973, 2.215 | 1.462 |
 | spacing change over the delay codes, ps | delay, schematic | 1.550 | 1.577, 15.9 | 1.452 |
 | duty error after trim, nominal part, ps | duty, schematic | 0.738 | 1.746, 0.616 | 0.040 |
-| duty error after trim, worst seed, ps | duty, schematic | 0.854 | 2.397, 1.499 | 0.555 |
+| duty error after trim, worst seed, ps | duty, schematic | 1.212 | 2.811, 1.499 | 0.589 |
 | slicer trim range, smaller side, mV | slicer, schematic | 45.5 | 43.0, 38.9 | 51.0 |
-| residual offset after trim, mV | slicer, schematic | 1.688 | 1.915, 1.396 | 2.093 |
+| residual offset after trim, mV | slicer, schematic | 2.777 | 2.696, 1.396 | 3.613 |
 | transmitter bit errors, nine serialisers, bits | tx, schematic | 0 | 0, no figure | 0 |
 | shortest serialiser hand-off setup, ps | tx, schematic | 88.0 | 55.1, no figure | 108.8 |
 | shortest serialiser hand-off hold, ps | tx, schematic | 67.5 | 95.7, no figure | 49.1 |
 | rx_div4 illegal states not recovered, states | divider, schematic | 0 | 0, no figure | 0 |
 
-The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The model has one statistical eye for the even bits and one for the odd bits, because the serialiser's two slots differ in length, and slicer a samples the bits of one parity and slicer b the other. The timing margin of the stretch row is the width of the narrower of the two 1e-12 eyes, less the duty error after trim and half the largest delay step, in UI, which is the architecture's budget. The margin at the trained instants is the distance of each slicer's trained sampling instant from the nearer end of its own 1e-12 eye, the smaller of the two slicers', in UI. It is about half the first, because it is taken on one side of the eye and from where the trainer put the instant rather than from the eye's centre. The eye height at a slicer's instant is the 1e-12 eye's height at that instant, and the model's eye height is the best phase's. The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
+The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The model has one statistical eye for the even bits and one for the odd bits, because the serialiser's two slots differ in length, and slicer a samples the bits of one parity and slicer b the other. The timing margin of the stretch row is the width of the narrower of the two 1e-12 eyes, less the duty error after trim and half the largest delay step, in UI, which is the architecture's budget. The margin at the trained instants is the distance of each slicer's trained sampling instant from the nearer end of its own 1e-12 eye, the smaller of the two slicers', in UI. It is about half the first, because it is taken on one side of the eye and from where the trainer put the instant rather than from the eye's centre. The eye height at a slicer's instant is the 1e-12 eye's height at that instant, and the model's eye height is the best phase's. In the lane at ss_125c slicers a and b sample 0.069 and 0.096 UI before the centres of their own bits' eyes, while the model puts them 0.026 and 0.021 UI before. The data's lone ones differ by less than 3 ps between the parities, so the early sampling in the lane is not the data's duty error, and its cause is not found yet. The single bit error at ss_125c is a stale decision in the first captured word (design failure note: a stale slicer decision in the first word after the strobe starts). The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
 
 Channel figures (channel bench, RLGC ladder, no corners): victim loss at 6 GHz 2.991 dB against 2.9 to 3.1 dB, coupling to each neighbour 0.150 of the victim's capacitance, and 0.038 dB between the ladder's and the scikit-rf model's loss up to 24 GHz. The wire is the same at both loads.
 

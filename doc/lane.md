@@ -60,6 +60,12 @@ On 2026-12-21 the timing and Thevenin decks were run at tt_25c from the schemati
 | energy_pj_per_bit | energy from vdd of the transmitter and receiver data lane, plus an eighth of the energy from the strobe supplies of both ends, over 14 data words, per bit |
 | delay_code | the chosen delay code |
 | sample_offset_ui | mean phase of slicer a's sampling instants from the eye centre |
+| slicer_a_parity | parity of the bits that slicer a samples, 0 for even (bit 0 of a word), from its instants at its clock's rising crossings plus the aperture (b likewise) |
+| slicer_a_eye_height_mv, slicer_a_eye_width_ui | height and width of the eye folded from the bits of that parity alone |
+| slicer_a_from_centre_ui | mean phase of slicer a's instants from the centre of that eye |
+| slicer_a_model_height_mv | the model's eye height over the same bits of the same parity (model.agreement) |
+| slicer_a_eye_error_pct | their difference, of the transistors' height |
+| slicer_eye_error_pct | the larger of the two slicers' errors, judged by the project's row slicer_model_agreement |
 | reference_mv | mean reference voltage of the data lane |
 | lane_cpu_seconds | CPU time of the lane transient alone |
 | lane_time_points | time points that the lane transient kept |
