@@ -66,7 +66,7 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-Every figure of the table but the channel's comes from the sign-off run of `.ci/run` on a clean clone of 98e00f6 (2026-12-21), and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. Since the earlier table the model takes the data serialiser's own lone ones, even and odd, and builds one 1e-12 eye for each parity, with each slicer read in the eye of the bits it samples and its margins given at its trained instant. The per-fin threshold sigma is now 22.7 mV, set from the slicer's offset sensitivities for 11 mV of expected raw offset, and the slicer bench judges 240 seeds. The stronger mismatch moved the trained duty codes and the seeded figures. At ss_125c the lane's first captured word holds one stale decision of slicer b from before its first strobe edge (design failure note: a stale slicer decision in the first word after the strobe starts). The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+Every figure of the table but the channel's comes from the sign-off run of `.ci/run` on a clean clone of 98e00f6 (2026-12-21), repeated with identical figures on 6b63aa0, and the channel figures from the channel bench. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. Since the earlier table the model takes the data serialiser's own lone ones, even and odd, and builds one 1e-12 eye for each parity, with each slicer read in the eye of the bits it samples and its margins given at its trained instant. The per-fin threshold sigma is now 22.7 mV, set from the slicer's offset sensitivities for 11 mV of expected raw offset, and the slicer bench judges 240 seeds. The stronger mismatch moved the trained duty codes and the seeded figures. At ss_125c the lane's first captured word holds one stale decision of slicer b from before its first strobe edge (design failure note: a stale slicer decision in the first word after the strobe starts). The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
@@ -86,7 +86,7 @@ Run the tests (pytest, the retimer bench):
 
 `bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests beside `signoff run` on the configuration in signoff/, and ends with a table of the CPU and wall seconds of every bench at every corner, the faults' benches among them, and the total CPU and wall time of the whole script. Every bench prints its own cpu_seconds and wall_seconds, and the lane bench also the CPU seconds and time points of its transient alone (lane_cpu_seconds, lane_time_points). The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text and the files it includes, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes. Because the sign-off starts every bench at every corner at once, the runs that the lane transient does not wait for (the duty bench's 20 seeds, the drift bench's wakes, the transmitter bench's own decks and the divider bench) run niced.
 
-`.ci/run` on a clean clone of 98e00f6 (2026-12-21, 8 cores, empty HOME) took 3551 s of wall time and 25,798 CPU seconds, with 957 tests passed and 3 of 3 faults caught. Its slicer bench, now on 240 seeds, took about 2000 CPU seconds a corner and 45 minutes of wall time, niced. Before it, `.ci/run` on a clean clone of 0069733 (2026-12-21) passed, with a last line of `SIGNOFF OPEN`, 783 tests passed and 3 of 3 faults caught, in 3609 s of wall time and 19,974 CPU seconds. That run shared the machine with the layout study at ss_125c and the settled-start runs, about 20 more simulations at once for most of its length, so both figures are longer than the run alone would give. The lane benches took 3041 to 4331 CPU seconds with their children, of which the lane transients themselves took 830, 739 and 899 at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), against 970, 786 and 1091 in the clean clone of 5be29ee, which ran alone in 3241 s and 19,918 CPU seconds. Both runs miss the bounds of 30 minutes and 3 CPU hours, so CI cannot yet finish on a machine with two cores inside the two hours that a landing may take. Before that, the clean clone of 7762243 had taken 4741 s and 22,440 CPU seconds. In the run of 5be29ee the benches of the sign-off run took 18,767 CPU seconds and the three faults' reruns 948 (faults in 303 s of wall time, against 1287 before). What was done: the drift bench keeps one wake a corner in CI and its grid became `make drift-grid`; fault_circuit_delay is caught by a walk of nine codes (row delay_carry_monotonic) rather than three whole delay sweeps; the duty sweep runs in four parts and the detector decisions in two, side by side, from a wire that starts at its mean current; the duty seeds share one deck and the comparator offsets take a coarse and a fine staircase; the delay sweep runs in two replayed parts; the lane deck sets no source breakpoints, uses KLU and saves only the vectors it reads; the transmitter, slicer and divider benches simulate less; the tests run beside the sign-off. What remains: the strobe path's decks under the eight-lane load cost about 3000 CPU seconds at tt_25c in runs by hand (two delay sweep parts of about 450 and 525, four duty parts of about 280, two detector transients of about 200, the seed deck 270 and the comparator decks 180), mostly device evaluation at a 2 ps step, and a 3 ps step moved the delay figures by 0.75 ps. The lane transients took 786 to 1091 CPU seconds in the sign-off run, near their aim of 900, but the chain before them (the second delay part and the detector decisions) only ended 26 to 30 minutes into the sign-off, because about 20 strobe path runs share the 8 cores at its start. A simulation also costs more processor time under that load: the lane transient at tt_25c took 970 CPU seconds in CI against 844 in a run by hand under a lighter load. The item stands in signoff/pending as ci_cost.
+`.ci/run` on a clean clone of 6b63aa0 (2026-12-21, 8 cores, empty HOME) passed, with a last line of `SIGNOFF OPEN`, 957 tests passed (753 pytest with one listed expected failure, 204 retimer cases) and 3 of 3 faults caught, in 3701 s of wall time and 26,843 CPU seconds. Its slicer bench, now on 240 seeds, took about 2000 CPU seconds a corner and 45 minutes of wall time, niced. The clean clone of 98e00f6 before it gave the same figures in 3551 s and 25,798 CPU seconds but ended `SIGNOFF FAIL`, because the row prbs_corners was not yet on the pending list. Before it, `.ci/run` on a clean clone of 0069733 (2026-12-21) passed, with a last line of `SIGNOFF OPEN`, 783 tests passed and 3 of 3 faults caught, in 3609 s of wall time and 19,974 CPU seconds. That run shared the machine with the layout study at ss_125c and the settled-start runs, about 20 more simulations at once for most of its length, so both figures are longer than the run alone would give. The lane benches took 3041 to 4331 CPU seconds with their children, of which the lane transients themselves took 830, 739 and 899 at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), against 970, 786 and 1091 in the clean clone of 5be29ee, which ran alone in 3241 s and 19,918 CPU seconds. Both runs miss the bounds of 30 minutes and 3 CPU hours, so CI cannot yet finish on a machine with two cores inside the two hours that a landing may take. Before that, the clean clone of 7762243 had taken 4741 s and 22,440 CPU seconds. In the run of 5be29ee the benches of the sign-off run took 18,767 CPU seconds and the three faults' reruns 948 (faults in 303 s of wall time, against 1287 before). What was done: the drift bench keeps one wake a corner in CI and its grid became `make drift-grid`; fault_circuit_delay is caught by a walk of nine codes (row delay_carry_monotonic) rather than three whole delay sweeps; the duty sweep runs in four parts and the detector decisions in two, side by side, from a wire that starts at its mean current; the duty seeds share one deck and the comparator offsets take a coarse and a fine staircase; the delay sweep runs in two replayed parts; the lane deck sets no source breakpoints, uses KLU and saves only the vectors it reads; the transmitter, slicer and divider benches simulate less; the tests run beside the sign-off. What remains: the strobe path's decks under the eight-lane load cost about 3000 CPU seconds at tt_25c in runs by hand (two delay sweep parts of about 450 and 525, four duty parts of about 280, two detector transients of about 200, the seed deck 270 and the comparator decks 180), mostly device evaluation at a 2 ps step, and a 3 ps step moved the delay figures by 0.75 ps. The lane transients took 786 to 1091 CPU seconds in the sign-off run, near their aim of 900, but the chain before them (the second delay part and the detector decisions) only ended 26 to 30 minutes into the sign-off, because about 20 strobe path runs share the 8 cores at its start. A simulation also costs more processor time under that load: the lane transient at tt_25c took 970 CPU seconds in CI against 844 in a run by hand under a lighter load. The item stands in signoff/pending as ci_cost.
 
 Three longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make drift-grid` runs the drift bench's whole grid of wakes (`-D drift_form=grid`), of which CI keeps one wake a corner, and writes doc/drift_grid.md (`DRIFT_CORNERS=tt_25c` for one corner). `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand.
 
