@@ -287,26 +287,14 @@ module retimer_tb;
     end
   endtask
 
-  // sweep
-  initial begin
-    int passed;
-    int failed;
+  task automatic sweep(input real path_cycles, output int sweep_passed, output int sweep_failed);
     int errors;
-    int sweep_passed;
-    int sweep_failed;
 
-    passed = 0;
-    failed = 0;
     sweep_passed = 0;
     sweep_failed = 0;
-
-    if ($value$plusargs("d=%f", sweep_path))
-      $display("path latency taken from the command line");
-    $display("latency sweep, d = %.3f word cycles, %0d words per case", sweep_path,
-             FIRST_WORDS + SECOND_WORDS);
     for (int n_value = 5; n_value <= 7; n_value++) begin
       for (int skew = -16; skew <= 16; skew++) begin
-        run_case(n_value, skew, sweep_path, 1'b0, errors);
+        run_case(n_value, skew, path_cycles, 1'b0, errors);
         if (errors == 0) begin
           sweep_passed++;
         end else begin
@@ -315,6 +303,23 @@ module retimer_tb;
         end
       end
     end
+  endtask
+
+  // sweep
+  initial begin
+    int passed;
+    int failed;
+    int sweep_passed;
+    int sweep_failed;
+
+    passed = 0;
+    failed = 0;
+
+    if ($value$plusargs("d=%f", sweep_path))
+      $display("path latency taken from the command line");
+    $display("latency sweep, d = %.3f word cycles, %0d words per case", sweep_path,
+             FIRST_WORDS + SECOND_WORDS);
+    sweep(sweep_path, sweep_passed, sweep_failed);
     $display("latency sweep: %0d cases, %0d passed, %0d failed", sweep_passed + sweep_failed,
              sweep_passed, sweep_failed);
     passed += sweep_passed;
@@ -333,19 +338,7 @@ module retimer_tb;
     // hold times below put h at 0.141 and 0.164 word cycle, either side of the 0.15 word cycle
     // of margin that n = 7 and s = +2 leave at d = 1.15.
     set_timing(CLOCK_TO_OUTPUT, FLOP_HOLD, FLOP_SETUP);
-    sweep_passed = 0;
-    sweep_failed = 0;
-    for (int n_value = 5; n_value <= 7; n_value++) begin
-      for (int skew = -16; skew <= 16; skew++) begin
-        run_case(n_value, skew, HOLD_PATH, 1'b0, errors);
-        if (errors == 0) begin
-          sweep_passed++;
-        end else begin
-          sweep_failed++;
-          $display("  miss: n = %0d, skew = %+0d/8 word cycle, %0d errors", n_value, skew, errors);
-        end
-      end
-    end
+    sweep(HOLD_PATH, sweep_passed, sweep_failed);
     $display("hold side, d = %.2f: %0d cases, %0d passed, %0d failed", HOLD_PATH,
              sweep_passed + sweep_failed, sweep_passed, sweep_failed);
     passed += sweep_passed;
