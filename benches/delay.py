@@ -1260,10 +1260,7 @@ def prepare(corner, folder):
 
 def jobs():
     """Simulations that a duty run keeps going at once: PETREL_JOBS, else JOBS."""
-    text = os.environ.get("PETREL_JOBS", str(JOBS))
-    if not text.isdigit() or int(text) < 1:
-        raise ValueError(f"PETREL_JOBS is not a positive count: {text!r}")
-    return int(text)
+    return spice.job_count(JOBS)
 
 
 def submit_duty(pool, corner, header, netlist, pins, reference, folder, seeds):

@@ -202,10 +202,7 @@ def block_figures(corner, folder, seed=None):
 
 def jobs():
     """Seed parts that the bench runs at once: PETREL_JOBS, else JOBS."""
-    text = os.environ.get("PETREL_JOBS", str(JOBS))
-    if not text.isdigit() or int(text) < 1:
-        raise ValueError(f"PETREL_JOBS is not a positive count: {text!r}")
-    return int(text)
+    return spice.job_count(JOBS)
 
 
 def seed_parts(seeds, count):

@@ -36,6 +36,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def job_count(default):
+    """Runs that a bench keeps going at once: PETREL_JOBS, else default."""
+    text = os.environ.get("PETREL_JOBS", str(default))
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"PETREL_JOBS is not a positive count: {text!r}")
+    return int(text)
+
+
 def wire_scale():
     """Factor on every estimated wire load, from PETREL_WIRE_SCALE (1 when unset)."""
     text = os.environ.get("PETREL_WIRE_SCALE", "1")

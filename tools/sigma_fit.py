@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import pathlib
 import sys
 
@@ -224,18 +223,10 @@ def group_offsets(job):
     return [value * 1e3 for value in slicer.raw_offsets(bench, seeds)], bench.runs
 
 
-def jobs():
-    text = os.environ.get("PETREL_JOBS", str(JOBS))
-    if not text.isdigit() or int(text) < 1:
-        raise FitError(f"PETREL_JOBS is not a positive count: {text!r}")
-    return int(text)
-
-
 def measure(corner, folder, seeds, sigma_fin, count):
     """Raw offset (mV) of every seed, the seeds split evenly over count processes."""
-    groups = [list(part) for part in np.array_split(seeds, min(count, len(seeds))) if len(part)]
-    work = [(corner, pathlib.Path(folder) / f"group_{k}", [int(s) for s in group], sigma_fin)
-            for k, group in enumerate(groups)]
+    groups = slicer.seed_parts([int(seed) for seed in seeds], count)
+    work = [(corner, pathlib.Path(folder) / f"group_{k}", group, sigma_fin) for k, group in enumerate(groups)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(work)) as pool:
         results = list(pool.map(group_offsets, work))
     offsets = {seed: value for group, (values, _) in zip(groups, results) for seed, value in zip(group, values)}
@@ -257,7 +248,7 @@ def main():
 
     if args.sensitivity:
         folder = pathlib.Path(args.out) / f"{args.corner}_sensitivity"
-        spice.print_figures(sensitivity_figures(args.corner, folder, args.sigma_fin, jobs(), args.target))
+        spice.print_figures(sensitivity_figures(args.corner, folder, args.sigma_fin, spice.job_count(JOBS), args.target))
         return
 
     if args.offsets:
@@ -270,7 +261,7 @@ def main():
             raise FitError(f"seeds {overlap[:5]} are judged by the slicer bench's rows")
         sigma_fin, corner = args.sigma_fin, args.corner
         folder = pathlib.Path(args.out) / f"{corner}_{sigma_fin * 1e3:.3f}mV"
-        offsets, runs = measure(corner, folder, seeds, sigma_fin, jobs())
+        offsets, runs = measure(corner, folder, seeds, sigma_fin, spice.job_count(JOBS))
         write_offsets(folder / "offsets.csv", sigma_fin, corner, offsets)
         print(f"# offsets in {folder / 'offsets.csv'}")
 
