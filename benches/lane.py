@@ -310,19 +310,23 @@ def sampling_offset(waves, vdd, eye, first_bit_time, aperture, after):
     return float(np.mean(offsets))
 
 
-def slicer_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, aperture):
-    """Vertical opening at one slicer's own sampling instants: the lowest one less the highest zero.
-
-    Each instant is the clock's rising crossing of half the supply plus the aperture, and samples
-    the bit whose interval holds it.
-    """
+def sampling_instants(time, clock, vdd, bits, first_bit_time, aperture):
+    """(instants, bit index) of one slicer on the compared bits: each instant is the clock's rising
+    crossing of half the supply plus the aperture, and samples the bit whose interval holds it."""
     instants = measure.crossing_times(time, clock, vdd / 2, edge="rise") + aperture
     index = np.floor((instants - first_bit_time) / UI).astype(int)
     inside = (index >= 0) & (index < len(bits)) & (instants < time[-1])
     if not np.any(inside):
         raise spice.SimulationError("no sampling instant falls on the compared bits")
-    values = measure.sample(time, voltage, instants[inside]) - threshold
-    sent = np.asarray(bits)[index[inside]]
+    return instants[inside], index[inside]
+
+
+def slicer_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, aperture):
+    """Vertical opening at one slicer's own sampling instants (sampling_instants): the lowest one
+    less the highest zero."""
+    instants, index = sampling_instants(time, clock, vdd, bits, first_bit_time, aperture)
+    values = measure.sample(time, voltage, instants) - threshold
+    sent = np.asarray(bits)[index]
     if not (np.any(sent == 1) and np.any(sent == 0)):
         raise spice.SimulationError("a slicer sampled only ones or only zeros")
     return float(values[sent == 1].min() - values[sent == 0].max())
@@ -334,12 +338,8 @@ def own_bits_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, ape
 
     The parity is that of the bits holding the slicer's instants, which must all be of one parity.
     """
-    instants = measure.crossing_times(time, clock, vdd / 2, edge="rise") + aperture
-    index = np.floor((instants - first_bit_time) / UI).astype(int)
-    inside = (index >= 0) & (index < len(bits)) & (instants < time[-1])
-    if not np.any(inside):
-        raise spice.SimulationError("no sampling instant falls on the compared bits")
-    parities = np.unique(index[inside] % 2)
+    instants, index = sampling_instants(time, clock, vdd, bits, first_bit_time, aperture)
+    parities = np.unique(index % 2)
     if parities.size != 1:
         raise spice.SimulationError("a slicer's instants fall on bits of both parities")
     parity = int(parities[0])
@@ -347,7 +347,7 @@ def own_bits_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, ape
     eye = measure.eye_opening(time, voltage, bits, first_bit_time, UI, threshold, select=select)
     if not eye.width_ui > 0:
         raise spice.SimulationError(f"the eye of the bits that the slicer on parity {parity} samples is closed")
-    phases = ((instants[inside] - first_bit_time) / UI) % 1.0
+    phases = ((instants - first_bit_time) / UI) % 1.0
     offsets = (phases - eye.centre_phase_ui + 0.5) % 1.0 - 0.5
     return parity, eye, float(np.mean(offsets))
 
