@@ -156,12 +156,18 @@ def standin_width_ps(corner, folder, reference_mv, simulate=True):
         spice.run(deck, folder, "lone", shared=True)
     waves = spice.read_wrdata(folder / "lone.txt", ["data"])
     spice.check_end(waves, stop)
-    level = reference_mv * 1e-3
-    rises = measure.crossing_times(waves["time"], waves["data"], level, edge="rise")
-    falls = measure.crossing_times(waves["time"], waves["data"], level, edge="fall")
-    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
-        raise spice.SimulationError(f"the stand-in's lone one shows {rises.size} rising and {falls.size} falling edges")
-    return float((falls[0] - rises[0]) * 1e12)
+    _, widths = lone_ones(waves["time"], waves["data"], reference_mv * 1e-3, 1, "the stand-in's wire")
+    return float(widths[0])
+
+
+def lone_ones(time, voltage, level, count, where):
+    """(rising crossings, widths in ps) of exactly count lone ones crossing the level."""
+    rises = measure.crossing_times(time, voltage, level, edge="rise")
+    falls = measure.crossing_times(time, voltage, level, edge="fall")
+    if rises.size != count or falls.size != count or np.any(falls < rises):
+        raise spice.SimulationError(f"{where} shows {rises.size} rising and {falls.size} falling edges, "
+                                    f"not {count} lone ones")
+    return rises, (falls - rises) * 1e12
 
 
 def pulse_deck(corner, driven, window=WINDOW, parity=0, excess_ps=0.0, stretch_ps=0.0):

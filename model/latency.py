@@ -71,6 +71,8 @@ def pin_params(corner, folder, levels):
 
 # lone ones of the first word: bit 0 for an even bit's length, bit 3 for an odd one's
 DATA_ONES = (0, 3)
+# the columns of the transmitter run's wrdata line
+TX_TRACES = ["c15", "data", "strobe", "data_far"]
 
 
 def transmitter_deck(corner, pins=""):
@@ -138,7 +140,7 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
     deck, stop = transmitter_deck(corner, pins)
     if simulate:
         spice.run(deck, folder / "tx_word", "tx", shared=True)
-    waves = spice.read_wrdata(folder / "tx_word" / "tx.txt", ["c15", "data", "strobe", "data_far"])
+    waves = spice.read_wrdata(folder / "tx_word" / "tx.txt", TX_TRACES)
     spice.check_end(waves, stop)
     rises = measure.crossing_times(waves["time"], waves["c15"], vdd / 2, edge="rise")
     rises = rises[(rises > RESET_RELEASE) & (rises < WORD_CHANGE)]
@@ -164,25 +166,19 @@ def serialiser_delay(corner, folder, strobe_ps, reference_mv, simulate=True):
 def data_bit_widths_ps(folder, reference_mv):
     """(w_even, w_odd): widths of the word's lone ones at bits 0 and 3 at the data wire's far end, at
     the reference, where the strobe's high time is read too."""
-    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", ["c15", "data", "strobe", "data_far"])
+    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", TX_TRACES)
     late = waves["time"] > WORD_CHANGE
-    time, data = waves["time"][late], waves["data_far"][late]
-    level = reference_mv * 1e-3
-    rises = measure.crossing_times(time, data, level, edge="rise")
-    falls = measure.crossing_times(time, data, level, edge="fall")
-    if rises.size != len(DATA_ONES) or falls.size != len(DATA_ONES) or np.any(falls < rises):
-        raise spice.SimulationError(f"the word's data wire shows {rises.size} rising and {falls.size} "
-                                    f"falling edges, not the {len(DATA_ONES)} lone ones sent")
+    rises, widths = blocks.lone_ones(waves["time"][late], waves["data_far"][late], reference_mv * 1e-3,
+                                     len(DATA_ONES), "the word's data wire")
     gap = (rises[1] - rises[0]) / UI
     if abs(gap - (DATA_ONES[1] - DATA_ONES[0])) > 0.25:
         raise spice.SimulationError(f"the lone ones lie {gap:.2f} UI apart, not {DATA_ONES[1] - DATA_ONES[0]}")
-    widths = (falls - rises) * 1e12
     return float(widths[0]), float(widths[1])
 
 
 def transmitter_strobe_high_ps(folder, reference_mv):
     """High time of petrel_tx's strobe at the far end at the reference, h = duty x 2 UI, after its first word."""
-    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", ["c15", "data", "strobe", "data_far"])
+    waves = spice.read_wrdata(pathlib.Path(folder) / "tx_word" / "tx.txt", TX_TRACES)
     late = waves["time"] > WORD_CHANGE + HALF_WORD
     try:
         duty = measure.duty_cycle(waves["time"][late], waves["strobe"][late], reference_mv * 1e-3)
