@@ -182,14 +182,16 @@ def run(corner, folder, seed=None, providers=None):
     return values, figures
 
 
-def plot_bathtub(values, path, title, instants=()):
+def plot_bathtub(values, path, title, codes=None):
     """log10 BER against the sampling phase at the reference for the even and odd bits, from the
-    statistical eyes, each from its own centre, with the trained instants marked."""
+    statistical eyes, each from its own centre, with the instants of codes (delay, duty) marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     eyes = stateye.parity_eyes(values)
+    times = FrontEnd(values).sample_times_ps(*codes) if codes else ()
+    instants = [(name, stateye.at_instant(eyes, time)) for name, time in zip("ab", times)]
     figure, axes = plt.subplots(figsize=(4.5, 3), dpi=100)
     for eye, colour, label in zip(eyes, ("tab:blue", "tab:orange"), ("even", "odd")):
         phase = (eye.phase_ps - eye.centre_ps) / eye.ui_ps
@@ -228,11 +230,7 @@ def main(argv=None):
     if args.output:
         parameter_set.save(values, args.output)
     if args.plot:
-        front = FrontEnd(values)
-        eyes = stateye.parity_eyes(values)
-        times = front.sample_times_ps(figures["delay_code"], figures["duty_code"])
-        plot_bathtub(values, args.plot, f"model, {corner}",
-                     [(name, stateye.at_instant(eyes, time)) for name, time in zip("ab", times)])
+        plot_bathtub(values, args.plot, f"model, {corner}", (figures["delay_code"], figures["duty_code"]))
     spice.print_figures(figures)
     return 0
 

@@ -141,8 +141,7 @@ def nearer_wake(wake, temp):
 def eye_edges(eye):
     """(left, right) ends of the 1e-12 eye at the reference, in ps from the launch; a closed eye
     has both at its best phase."""
-    half = eye.width_ps / 2
-    return eye.centre_ps - half, eye.centre_ps + half
+    return eye.left_ps, eye.right_ps
 
 
 def instants(values, delay_code, duty_code, delay_change=0.0, spacing_change=0.0):
