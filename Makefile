@@ -1,21 +1,33 @@
-PYTHON ?= python3
+# python packages go into a virtual environment under build/, which every recipe finds first on PATH
+HOST_PYTHON := $(shell command -v python3)
+VENV := build/venv
+VENV_READY := $(VENV)/ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
+.PHONY: all venv views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
 all: views
 
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	test -x $(VENV)/bin/python3 || $(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 views: $(BUILT)
 
-build/netlist/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/*.sym)
+build/netlist/%.spice: cells/%.sch tools/netlist.py xschemrc $(wildcard cells/sym/*.sym) | $(VENV_READY)
 	$(PYTHON) tools/netlist.py build/netlist $<
 
 build/netlist/slicer.spice: cells/slicer.sym
 
-build/channel.spice: petrel/channel.py
+build/channel.spice: petrel/channel.py | $(VENV_READY)
 	mkdir -p build
 	$(PYTHON) -m petrel.channel $@
 
@@ -29,14 +41,14 @@ test: all
 retimer:
 	bash tb/run_retimer.sh
 
-lane:
+lane: views
 	$(PYTHON) benches/lane.py --corner tt_25c --plot doc/eye_typical.png
 
 # a bench's deck with its include files, to run by hand: make deck BENCH=tx CORNER=ss_125c,
 # then ngspice -b NAME.cir in that folder
 DECK_DIR ?= build/decks/$(BENCH)$(if $(CORNER),_$(CORNER))
 
-deck:
+deck: views
 	$(PYTHON) benches/$(BENCH).py --write-only $(if $(CORNER),--corner $(CORNER)) --out $(DECK_DIR)
 
 # layout study: every estimated wire load doubled, beside the run at the estimate that
