@@ -74,7 +74,9 @@ Rows that are not met or not built stand in signoff/pending, which CI prints. Ea
 
 ## Set-up
 
-The project needs the tools on this machine's PATH (ngspice 45, xschem, Icarus Verilog, Python 3 with the packages in requirements.txt, among them cocotb) and the ASAP7 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command that judges the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run signoff/petrel.toml` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
+The project needs the tools on this machine's PATH (Python 3.11 with its venv module, ngspice 45, xschem, Icarus Verilog) and the ASAP7 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command that judges the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run signoff/petrel.toml` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
+
+Two commands do all the set-up and the work on a fresh machine. Each first makes a virtual environment in build/venv and installs requirements.txt into it from the package registry (`make venv`, about 30 s the first time, and nothing after that), and runs every Python step on that environment.
 
 Run the lane at the typical corner (the model, training on the RTL, then the transistor lane) and write its eye plot to doc/eye_typical.png:
 
@@ -84,7 +86,7 @@ Run the tests (pytest, the retimer bench):
 
     make test
 
-`bash .ci/run` does what CI does: it installs the Python packages, rebuilds the netlists and the channel ladder from source, runs the tests beside `signoff run` on the configuration in signoff/, and ends with a table of the CPU and wall seconds of every bench at every corner, the faults' benches among them, and the total CPU and wall time of the whole script. Every bench prints its own cpu_seconds and wall_seconds, and the lane bench also the CPU seconds and time points of its transient alone (lane_cpu_seconds, lane_time_points). The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text and the files it includes, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes. Because the sign-off starts every bench at every corner at once, the runs that the lane transient does not wait for (the duty bench's 20 seeds, the drift bench's wakes, the transmitter bench's own decks and the divider bench) run niced.
+`bash .ci/run` does what CI does: it installs the Python packages by the same rule (`make venv`) and puts build/venv first on PATH, rebuilds the netlists and the channel ladder from source, runs the tests beside `signoff run` on the configuration in signoff/, and ends with a table of the CPU and wall seconds of every bench at every corner, the faults' benches among them, and the total CPU and wall time of the whole script. Every bench prints its own cpu_seconds and wall_seconds, and the lane bench also the CPU seconds and time points of its transient alone (lane_cpu_seconds, lane_time_points). The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text and the files it includes, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes. Because the sign-off starts every bench at every corner at once, the runs that the lane transient does not wait for (the duty bench's 20 seeds, the drift bench's wakes, the transmitter bench's own decks and the divider bench) run niced.
 
 `.ci/run` on a clean clone of 6b63aa0 (2026-12-21, 8 cores, empty HOME) passed, with a last line of `SIGNOFF OPEN`, 957 tests passed (753 pytest with one listed expected failure, 204 retimer cases) and 3 of 3 faults caught, in 3701 s of wall time and 26,843 CPU seconds. Its slicer bench, now on 240 seeds, took about 2000 CPU seconds a corner and 45 minutes of wall time, niced. The clean clone of 98e00f6 before it gave the same figures in 3551 s and 25,798 CPU seconds but ended `SIGNOFF FAIL`, because the row prbs_corners was not yet on the pending list. Before it, `.ci/run` on a clean clone of 0069733 (2026-12-21) passed, with a last line of `SIGNOFF OPEN`, 783 tests passed and 3 of 3 faults caught, in 3609 s of wall time and 19,974 CPU seconds. That run shared the machine with the layout study at ss_125c and the settled-start runs, about 20 more simulations at once for most of its length, so both figures are longer than the run alone would give. The lane benches took 3041 to 4331 CPU seconds with their children, of which the lane transients themselves took 830, 739 and 899 at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), against 970, 786 and 1091 in the clean clone of 5be29ee, which ran alone in 3241 s and 19,918 CPU seconds. Both runs miss the bounds of 30 minutes and 3 CPU hours, so CI cannot yet finish on a machine with two cores inside the two hours that a landing may take. Before that, the clean clone of 7762243 had taken 4741 s and 22,440 CPU seconds. In the run of 5be29ee the benches of the sign-off run took 18,767 CPU seconds and the three faults' reruns 948 (faults in 303 s of wall time, against 1287 before). What was done: the drift bench keeps one wake a corner in CI and its grid became `make drift-grid`; fault_circuit_delay is caught by a walk of nine codes (row delay_carry_monotonic) rather than three whole delay sweeps; the duty sweep runs in four parts and the detector decisions in two, side by side, from a wire that starts at its mean current; the duty seeds share one deck and the comparator offsets take a coarse and a fine staircase; the delay sweep runs in two replayed parts; the lane deck sets no source breakpoints, uses KLU and saves only the vectors it reads; the transmitter, slicer and divider benches simulate less; the tests run beside the sign-off. What remains: the strobe path's decks under the eight-lane load cost about 3000 CPU seconds at tt_25c in runs by hand (two delay sweep parts of about 450 and 525, four duty parts of about 280, two detector transients of about 200, the seed deck 270 and the comparator decks 180), mostly device evaluation at a 2 ps step, and a 3 ps step moved the delay figures by 0.75 ps. The lane transients took 786 to 1091 CPU seconds in the sign-off run, near their aim of 900, but the chain before them (the second delay part and the detector decisions) only ended 26 to 30 minutes into the sign-off, because about 20 strobe path runs share the 8 cores at its start. A simulation also costs more processor time under that load: the lane transient at tt_25c took 970 CPU seconds in CI against 844 in a run by hand under a lighter load. The item stands in signoff/pending as ci_cost.
 
