@@ -13,6 +13,7 @@ module petrel_idle #(
 );
 
   localparam int COUNT_BITS = $clog2(QUIET_CYCLES + CLEAR_CYCLES + 4);
+  localparam int HOLD_CYCLES = 16;
 
   logic                  alive_meta;
   logic                  alive_sync;
@@ -20,7 +21,8 @@ module petrel_idle #(
   logic                  toggled;
   logic                  running;
   logic [COUNT_BITS-1:0] count;
-  logic [2:0]            position;
+  logic                  take;
+  logic [3:0]            held;
 
   // strobe activity
   // alive is a counter bit of the strobe clock domain that toggles every two
@@ -82,20 +84,31 @@ module petrel_idle #(
   end
 
   // idle request
-  // Taken on the word at frame position 4 of the local count, like the
-  // transmitter, and passed to the write side as stop. The write side halts at
-  // the next frame boundary it writes, which is the first flush word for every
-  // skew in the latency window.
+  // The receiver runs the transmitter's frame plan on its local word count,
+  // so it takes a request on exactly the word where the transmitter takes the
+  // same request, and ignores it in a quiet or flush frame as the transmitter
+  // does.
+  petrel_frames plan (
+    .clk(clk), .rst_n(rst_n), .enable(1'b1), .request(request),
+    .position(), .kind(), .next_kind(), .take(take)
+  );
+
+  // stop for the write side
+  // Held for two whole frames once begun, whatever the request does. The write
+  // side halts at the first flush word, which it writes up to 8 word cycles
+  // after the take, and a stop released before then lets it write the flush
+  // frame.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      position <= 3'd0;
       stop <= 1'b0;
-    end else begin
-      position <= position + 3'd1;
-      if (!request)
+      held <= '0;
+    end else if (take) begin
+      stop <= 1'b1;
+      held <= '0;
+    end else if (stop) begin
+      held <= held + 4'd1;
+      if (held == 4'(HOLD_CYCLES - 1))
         stop <= 1'b0;
-      else if (position == 3'd4)
-        stop <= 1'b1;
     end
   end
 

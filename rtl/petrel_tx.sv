@@ -37,8 +37,7 @@ module petrel_tx #(
   logic [1:0]  mode;
   logic [2:0]  position;
   logic [1:0]  kind;
-  logic [1:0]  quiet_frames;
-  logic        taken;
+  logic [1:0]  next_kind;
   logic        request;
   logic        sending;
   logic [15:0] source;
@@ -48,7 +47,6 @@ module petrel_tx #(
   logic [6:0]  prbs_state;
   logic [15:0] prbs_bits;
   logic [6:0]  prbs_next;
-  logic [1:0]  next_kind;
 
   // word clock
   // The word clock rises on the clk edges that take a word, so every
@@ -85,6 +83,13 @@ module petrel_tx #(
     end
   end
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      prbs_state <= 7'h7F;
+    else if (word_edge && sending && mode == PRBS)
+      prbs_state <= prbs_next;
+  end
+
   // word source
   assign sending = kind == BURST;
   assign ready = sending && mode == DATA;
@@ -101,44 +106,13 @@ module petrel_tx #(
   end
 
   // frame plan
-  // An idle request is taken on the word at frame position 4, and the flush
-  // frame follows at the next frame boundary. The receiver takes the same
-  // request on the same enumerated word, so both ends agree on the last frame.
-  always_comb begin
-    next_kind = kind;
-    if (position == 3'd7) begin
-      case (kind)
-        QUIET: next_kind = (!request && quiet_frames != 2'd0) ? FILL : QUIET;
-        FILL, BURST: next_kind = taken ? FLUSH : BURST;
-        default: next_kind = QUIET;
-      endcase
-    end
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      position <= 3'd0;
-      kind <= QUIET;
-      quiet_frames <= 2'd2;
-      taken <= 1'b0;
-      prbs_state <= 7'h7F;
-    end else if (word_edge) begin
-      position <= position + 3'd1;
-      kind <= next_kind;
-      if (position == 3'd4 && request && (kind == FILL || kind == BURST))
-        taken <= 1'b1;
-      else if (position == 3'd7)
-        taken <= 1'b0;
-      if (position == 3'd7) begin
-        if (kind == FLUSH)
-          quiet_frames <= 2'd0;
-        else if (kind == QUIET && quiet_frames != 2'd2)
-          quiet_frames <= quiet_frames + 2'd1;
-      end
-      if (sending && mode == PRBS)
-        prbs_state <= prbs_next;
-    end
-  end
+  // The receiver runs the same plan on its local word count and takes the
+  // same request on the same enumerated word, so both ends agree on the last
+  // frame.
+  petrel_frames plan (
+    .clk(clk), .rst_n(rst_n), .enable(word_edge), .request(request),
+    .position(position), .kind(kind), .next_kind(next_kind), .take()
+  );
 
   // strobe two bits ahead of the data
   // A burst of strobe starts two bits before the fill frame and ends two bits
