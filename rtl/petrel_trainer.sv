@@ -425,14 +425,15 @@ module petrel_trainer #(
       endcase
 
       // overrides from the registers
+      // A delay override sets the targets only, and the codes walk there one
+      // step a word cycle, because a jump of many codes down drops strobe
+      // pulses and moves the divider's phase until the next wake.
       if (load_trim) begin
         trim_a <= value[5:0];
         trim_b <= value[13:8];
       end
       if (load_delay) begin
-        dly <= value[5:0];
         dly_target <= value[5:0];
-        duty <= value[13:8];
         duty_target <= value[13:8];
       end
       if (load_slip)
