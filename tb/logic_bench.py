@@ -1,7 +1,7 @@
 """The logic bench: petrel_tx, petrel_rx and petrel_regs in Icarus around the model's front end.
 
-Prints failures, latency_errors, wake_errors and checks, writes the training trace of the
-typical corner as CSV, and exits non-zero when the simulation does not run to its end.
+Prints failures, latency_errors, wake_errors, the idle figures and checks, writes the training
+trace of the typical corner as CSV, and exits non-zero when the simulation does not run to its end.
 """
 import argparse
 import csv
@@ -90,10 +90,19 @@ def main():
     for record in result["records"]:
         if "error" in record:
             print(f"case {record['case']}: {record['error']}")
-            continue
-        print(f"case {record['case']}: trim_a {record['trim_a']}, trim_b {record['trim_b']}, "
-              f"dly {record['dly']}, duty {record['duty']}, slip {record['slip']}, failure bits "
-              f"{record['failures']:06b}, {record['train_cycles']} word cycles")
+        elif "requests" in record:
+            low, high = record.get("write_latency", (float("nan"),) * 2)
+            print(f"case {record['case']}: {record['requests']} requests, {record['failed']} with "
+                  f"a word lost or unsent, {record['lost']} lost, {record['extra']} unsent, write "
+                  f"edges {low:.4f} to {high:.4f} word cycles after launch, "
+                  f"{record['cycles']} word cycles")
+        elif "target" in record:
+            print(f"case {record['case']}: dly and duty to {record['target']} and back during data, "
+                  f"{record['words_after']} words after the write")
+        else:
+            print(f"case {record['case']}: trim_a {record['trim_a']}, trim_b {record['trim_b']}, "
+                  f"dly {record['dly']}, duty {record['duty']}, slip {record['slip']}, failure "
+                  f"bits {record['failures']:06b}, {record['train_cycles']} word cycles")
     if result["trace"]:
         write_trace(result["trace"], folder / "training_trace.csv")
         if args.plot:
@@ -104,6 +113,10 @@ def main():
     print(f"failures = {figures['failures']}")
     print(f"latency_errors = {figures['latency_errors']}")
     print(f"wake_errors = {figures['wake_errors']}")
+    print(f"idle_cases = {figures['idle_cases']}")
+    print(f"idle_extra_words = {figures['idle_extra_words']}")
+    print(f"idle_lost_words = {figures['idle_lost_words']}")
+    print(f"code_jumps = {figures['code_jumps']}")
     spice.print_cost()
 
 

@@ -1,4 +1,5 @@
 """The link around petrel_tx and petrel_rx in Icarus: clocks, front end, divider, demux and system."""
+import bisect
 import collections
 import heapq
 import math
@@ -17,9 +18,17 @@ MID_CODE = 32
 AGGRESSOR_SHIFTS = (31, 77)
 PAD = 64
 CLEARED_WORD = 0x80
+# the transmitter's logic runs this far ahead of its launch, so that a strobe edge can be due
+# sooner after the launch than the logic's half-word takes to reach the link model
+LEAD_WORDS = 1
+# the write edge of word k comes with the strobe edge of bit 16 k + WRITE_BIT of the burst,
+# and clk_1g5 follows its strobe edge by DIVIDER_PS
+WRITE_BIT = 20 - STROBE_LEAD_BITS
+DIVIDER_PS = 1.0
 
 CONTROL, TRAIN, FAILURES, TRIM, DELAY, SLIP, ERRORS, STATUS = range(8)
 DATA, PRBS, TRAINING, IDLE = range(4)
+QUIET, FILL, BURST, FLUSH = range(4)
 STEP_WAKE, STEP_DONE = 5, 7
 
 TX_RISE, TX_FALL, LOCAL_RISE, LOCAL_FALL, STROBE, RX_RISE, RX_FALL, TX_SAMPLE, RX_PRESENT = range(9)
@@ -79,14 +88,21 @@ class RegisterPort:
 class Link:
     """One reset-to-end run of both logic blocks, driven event by event."""
 
-    def __init__(self, dut, frontend, n=5, skew=0.0, seed=1, caches=None):
+    def __init__(self, dut, frontend, n=5, skew=0.0, seed=1, caches=None, latency=None,
+                 latency_code=MID_CODE):
+        """latency is the path latency d in word cycles at delay code latency_code, the parameter
+        set's latency_words at the middle code unless given."""
         self.dut = dut
         self.frontend = frontend
         params = frontend.params
         self.n = n
         self.skew = skew
         self.delay_ps = params["delay_ps"]
-        self.base_ps = params["latency_words"] * WORD_PS - (20 - STROBE_LEAD_BITS) * UI_PS
+        self.latency = params["latency_words"] if latency is None else latency
+        self.latency_code = MID_CODE if latency is None else latency_code
+        self.base_ps = self.latency * WORD_PS - WRITE_BIT * UI_PS - DIVIDER_PS \
+            - (self.delay_ps[self.latency_code] - self.delay_ps[MID_CODE])
+        self.lead_fs = int(LEAD_WORDS * WORD_PS * FS)
         self.rng = np.random.default_rng(seed)
         self.events = []
         self.order = 0
@@ -116,6 +132,11 @@ class Link:
         self.check_from = None
         self.codes = (MID_CODE, MID_CODE, 0, 0, 0, 0)
         self.clearing = True
+        self.code_jumps = []
+        self.tx_kinds = [QUIET]
+        self.rx_kinds = [QUIET]
+        self.writes = []
+        self.writes_since_clear = 0
         # links on the same front end may share the responses and spacings they compute
         self.spacing, self.tap_sets, self.decisions = caches if caches is not None else ({}, {}, {})
 
@@ -140,14 +161,19 @@ class Link:
         dut.rst_n.value = 1
         await Timer(1000, "ps")
         self.start_fs = self.now_fs() + int(3 * WORD_PS * FS)
-        self.at(self.start_fs, TX_RISE, 0)
+        self.at(self.logic_time(0), TX_RISE, 0)
         self.at(self.local_time(0), LOCAL_RISE, 0)
 
     def now_fs(self):
         return int(get_sim_time("fs"))
 
     def tx_time(self, edge):
+        """Launch of the transmitter's half-word taken at this clk edge."""
         return self.start_fs + edge * CLOCK_PS * FS
+
+    def logic_time(self, edge):
+        """The same clk edge in the transmitter's logic, which runs ahead of its launch."""
+        return self.tx_time(edge) - self.lead_fs
 
     def local_time(self, cycle):
         return self.start_fs + (cycle + self.skew) * WORD_PS * FS
@@ -172,7 +198,7 @@ class Link:
             dut.tx_clk.value = 1
             self.at(time_fs + FS, TX_SAMPLE, payload)
             self.at(time_fs + CLOCK_PS * FS / 2, TX_FALL, payload)
-            self.at(self.tx_time(payload + 1), TX_RISE, payload + 1)
+            self.at(self.logic_time(payload + 1), TX_RISE, payload + 1)
         elif kind == TX_SAMPLE:
             self.transmit(payload, time_fs - FS)
         elif kind == TX_FALL:
@@ -188,6 +214,9 @@ class Link:
         elif kind == STROBE:
             self.strobe_edge(payload, time_fs)
         elif kind == RX_RISE:
+            if int(dut.rx.retimer.write.value):
+                self.writes.append((time_fs, self.writes_since_clear))
+                self.writes_since_clear += 1
             dut.rx_clk_1g5.value = 1
             self.rx_high = True
         elif kind == RX_FALL:
@@ -228,6 +257,9 @@ class Link:
                 self.skip_fall = False
                 continue
             t = launch + (i * UI_PS + shift + (spacing if j % 2 else 0.0)) * FS
+            if t <= self.now_fs():
+                raise LinkError(f"strobe edge {j} is due {(self.now_fs() - t) / FS:.1f} ps before "
+                                f"the transmitter's logic gave its half-word")
             self.at(t, STROBE, j)
 
     def system_tx(self, edge):
@@ -236,6 +268,7 @@ class Link:
         if edge % 2 == 0:
             cycle = edge // 2 + 1
             self.tx_cycle = cycle - 1
+            self.tx_kinds.append(int(dut.tx.plan.kind.value))
             access = self.tx_port.take(cycle)
             dut.tx_write.value = 0
             if access is not None:
@@ -254,6 +287,7 @@ class Link:
     def divider_cleared(self):
         self.count = 0
         self.groups = {}
+        self.writes_since_clear = 0
         if self.rx_high:
             self.dut.rx_clk_1g5.value = 0
             self.rx_high = False
@@ -268,9 +302,9 @@ class Link:
         if self.count % 8 == 5:
             if self.count > 5:
                 self.at(time_fs - 2 * FS, RX_PRESENT, (self.count - 13) // 8)
-            self.at(time_fs + FS, RX_RISE)
+            self.at(time_fs + DIVIDER_PS * FS, RX_RISE)
         elif self.count % 8 == 1 and self.count > 1:
-            self.at(time_fs + FS, RX_FALL)
+            self.at(time_fs + DIVIDER_PS * FS, RX_FALL)
 
     def present(self, group):
         """q for the next rising edge of clk_1g5: the decisions of strobe edges 8w+1 to 8w+8."""
@@ -379,8 +413,12 @@ class Link:
     def receive(self, cycle):
         dut = self.dut
         self.local_cycle = cycle
+        previous = self.codes
         self.codes = (int(dut.dly.value), int(dut.duty.value), signed6(int(dut.trim_a.value)),
                       signed6(int(dut.trim_b.value)), int(dut.cal.value), int(dut.chop.value))
+        if cycle > 0 and max(abs(self.codes[0] - previous[0]), abs(self.codes[1] - previous[1])) > 1:
+            self.code_jumps.append((cycle, previous[:2], self.codes[:2]))
+        self.rx_kinds.append(int(dut.rx.idle.plan.kind.value))
         self.clearing = bool(int(dut.div_rst.value))
         if self.clearing:
             self.divider_cleared()
@@ -446,10 +484,17 @@ class Link:
             elif request[0] == "write":
                 self.rx_port.queue(("write", request[1], request[2]))
             elif request[0] == "both":
-                # the same enumerated cycle at both ends, the first that both ports have free
-                cycle = max(self.local_cycle, self.tx_cycle) + 3
-                while not (self.rx_port.free(cycle) and self.tx_port.free(cycle)):
-                    cycle += 1
+                # the same enumerated cycle at both ends, the first that both ports have free,
+                # or the cycle asked for
+                if len(request) > 3:
+                    cycle = request[3]
+                    if not (self.rx_port.free(cycle) and self.tx_port.free(cycle)):
+                        raise LinkError(f"write of {request[2]} to address {request[1]} asked for "
+                                        f"cycle {cycle}, which a port has driven or booked")
+                else:
+                    cycle = max(self.local_cycle, self.tx_cycle) + 3
+                    while not (self.rx_port.free(cycle) and self.tx_port.free(cycle)):
+                        cycle += 1
                 access = ("write", request[1], request[2])
                 self.rx_port.book(cycle, access)
                 self.tx_port.book(cycle, access)
@@ -466,3 +511,25 @@ class Link:
     def missing(self, until):
         """Words sent whose delivery cycle has passed without them."""
         return sorted(c for c in self.sent if c + self.n < until and c not in self.delivered)
+
+    def write_latencies(self):
+        """Each write edge of the retimer less the launch of the word it stores, in word cycles.
+
+        Write k after a clear stores word c + k, where c is the first word of the first burst
+        frame launched before the write.
+        """
+        firsts = [c for c in range(1, len(self.tx_kinds))
+                  if self.tx_kinds[c] == BURST and self.tx_kinds[c - 1] == FILL]
+        launches = [self.tx_time(2 * c) for c in firsts]
+        latencies = []
+        for time_fs, k in self.writes:
+            index = bisect.bisect_left(launches, time_fs)
+            if index == 0:
+                raise LinkError(f"write edge at {time_fs / FS:.1f} ps comes before any burst frame")
+            latencies.append((time_fs - self.tx_time(2 * (firsts[index - 1] + k))) / (WORD_PS * FS))
+        return latencies
+
+    def plan_mismatches(self):
+        """Enumerated words at which the receiver's frame plan differs from the transmitter's."""
+        common = min(len(self.tx_kinds), len(self.rx_kinds))
+        return [c for c in range(common) if self.tx_kinds[c] != self.rx_kinds[c]]

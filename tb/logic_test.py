@@ -6,8 +6,9 @@ import pathlib
 import cocotb
 import numpy as np
 
-from logic_link import (CONTROL, DATA, DELAY, FAILURES, IDLE, PRBS, SLIP, STEP_WAKE, TRAIN,
-                        TRAINING, TRIM, Link, LinkError)
+import logic_idle
+from logic_link import (CONTROL, DATA, DELAY, FAILURES, IDLE, MID_CODE, PRBS, SLIP, STEP_WAKE,
+                        TRAIN, TRAINING, TRIM, Link, LinkError)
 from model import params as parameter_set
 from model.training import interior_windows, train as train_model
 from model.frontend import FrontEnd
@@ -22,6 +23,17 @@ TRAINED_SKEW = 3 / 8
 
 # trainings at both ends of the skew range and off the bench's grid of eighths
 SKEWS = (-2.0, -1.95, 0.55, 1.95, 2.0)
+AFTER_WAKE = 80
+WAKE_WINDOW = 64
+# idle runs: the local clock early with n = 5 and late with n = 7, each at both ends of the
+# path latency, so that every run sits at one edge of the retimer's window
+IDLE_RUNS = ((-2.0, 5, 1.15), (-2.0, 5, 2.0), (2.0, 7, 1.15), (2.0, 7, 2.0))
+LATENCY_TOLERANCE = 1e-3
+OVERRIDE_WALK = 6
+OVERRIDE_MARGIN = 3
+
+# every link of the bench, for the checks over all of them
+LINKS = []
 
 
 # system scripts
@@ -197,6 +209,9 @@ def check_words(checks, name, link, until):
     checks.expect(not missing, f"{name}: {len(missing)} words sent and not delivered at n "
                                f"(first {missing[:3]})")
     checks.expect(len(link.delivered) > 0, f"{name}: no word delivered")
+    differ = link.plan_mismatches()
+    checks.expect(not differ, f"{name}: the receiver's frame plan differs from the transmitter's at "
+                              f"{len(differ)} words (first {differ[:3]})")
     return len(missing) + len(link.extra)
 
 
@@ -205,8 +220,8 @@ def wake_errors(link, until):
     wake = getattr(link, "wake_cycle", None)
     if wake is None:
         return 0
-    late = [c for c in link.missing(until) if c + link.n > wake + 64]
-    late += [(m, w) for m, w in link.extra if m > wake + 64]
+    late = [c for c in link.missing(until) if c + link.n > wake + WAKE_WINDOW]
+    late += [(m, w) for m, w in link.extra if m > wake + WAKE_WINDOW]
     return len(late)
 
 
@@ -214,11 +229,17 @@ def load_case(name):
     return parameter_set.load(CASES / name)
 
 
+def open_link(*args, **kwargs):
+    link = Link(*args, **kwargs)
+    LINKS.append(link)
+    return link
+
+
 async def run_training(dut, name, params, log, n=6, drops=0, trace=False, skew=TRAINED_SKEW,
                        frontend=None, caches=None):
     if frontend is None:
         frontend = FrontEnd(params)
-    link = Link(dut, frontend, n=n, skew=skew, caches=caches)
+    link = open_link(dut, frontend, n=n, skew=skew, caches=caches)
     if trace:
         link.trace = []
     await link.reset()
@@ -257,7 +278,8 @@ async def logic_bench(dut):
         return
 
     checks = Checks(log)
-    figures = {"latency_errors": 0, "wake_errors": 0, "latency_cases": 0}
+    figures = {"latency_errors": 0, "wake_errors": 0, "latency_cases": 0, "idle_cases": 0,
+               "idle_extra_words": 0, "idle_lost_words": 0}
     records = []
     state = {"trace": None}
     try:
@@ -268,6 +290,10 @@ async def logic_bench(dut):
     shortfall = sum(record.get("shortfall", 0) for record in records)
     checks.expect(shortfall == 0, f"{shortfall} demux words decided before the bits they need "
                                   "were sent")
+    jumps = [jump for link in LINKS for jump in link.code_jumps]
+    figures["code_jumps"] = len(jumps)
+    checks.expect(not jumps, f"dly or duty moved by more than one code in a word cycle {len(jumps)} "
+                             f"times in {len(LINKS)} runs (first {jumps[:3]})")
 
     figures["checks"] = checks.count
     figures["failures"] = len(checks.failed)
@@ -352,13 +378,16 @@ async def all_cases(dut, log, checks, figures, records, state):
         caches = ({}, {}, {})
         for n in (5, 6, 7):
             for skew in range(-16, 17):
-                link = Link(dut, frontend, n=n, skew=skew / 8, seed=100 + skew, caches=caches)
+                link = open_link(dut, frontend, n=n, skew=skew / 8, seed=100 + skew, caches=caches)
                 await link.reset()
                 script = latency_script(link, trained, position=(skew + n) % 8)
+                name = f"latency n = {n}, skew {skew}/8"
                 try:
                     await link.run(script, 400)
-                    failed = check_words(checks, f"latency n = {n}, skew {skew}/8", link,
-                                         link.local_cycle)
+                    failed = check_words(checks, name, link, link.local_cycle)
+                    checks.expect(link.local_cycle - link.wake_cycle >= AFTER_WAKE,
+                                  f"{name}: the run ends {link.local_cycle - link.wake_cycle} word "
+                                  f"cycles after the wake")
                     figures["wake_errors"] += wake_errors(link, link.local_cycle)
                 except LinkError as error:
                     checks.expect(False, f"latency n = {n}, skew {skew}/8: {error}")
@@ -367,6 +396,12 @@ async def all_cases(dut, log, checks, figures, records, state):
                 figures["latency_errors"] += failed > 0
     else:
         checks.expect(False, "latency cases not run: no trained codes at tt_25c")
+
+    if trained is not None:
+        await override_case(dut, checks, trained, records)
+        await idle_cases(dut, log, checks, figures, trained, records)
+    else:
+        checks.expect(False, "override and idle cases not run: no trained codes at tt_25c")
 
     # full trainings across the skew range, each with an idle and a wake
     params = load_case("model_tt_25c.json")
@@ -392,12 +427,148 @@ async def all_cases(dut, log, checks, figures, records, state):
             records.append(result)
 
 
-def latency_script(link, trained, position):
+def overrides(trained):
+    """The trained codes written to the receiver, and the walk of the delay codes to them."""
     yield ("write", TRIM, (trained["trim_a"] & 63) | (trained["trim_b"] & 63) << 8)
     yield 1
     yield ("write", DELAY, trained["dly"] | trained["duty"] << 8)
     yield 1
     yield ("write", SLIP, trained["slip"])
-    yield 1
-    yield from data_run(link, 20, position, 24)
-    yield 12
+    yield max(abs(trained["dly"] - MID_CODE), abs(trained["duty"] - MID_CODE)) + 2
+
+
+def latency_script(link, trained, position):
+    yield from overrides(trained)
+    yield from data_run(link, 20, position, 0)
+    yield link.wake_cycle + AFTER_WAKE + 4 - link.local_cycle
+
+
+# delay override while data flows
+
+def override_target(frontend, trained):
+    """A delay and duty override reached by a walk down of many codes on which every step passes.
+
+    The walk moves each code by one a word cycle, so its steps are the pairs on the way. It stops
+    OVERRIDE_MARGIN codes short of the first step with a PRBS7 error, because the bench's data
+    is random words and not PRBS7. Returns the target codes and the steps, or None when fewer
+    than OVERRIDE_WALK steps are left.
+    """
+    dly, duty = trained["dly"], trained["duty"]
+    trims = trained["trim_a"], trained["trim_b"]
+    duty_target = duty - 2 if duty >= 2 else duty + 2
+    steps = []
+    for move in range(1, dly + 1):
+        step = (dly - move, duty + max(-move, min(move, duty_target - duty)))
+        if prbs_errors(frontend, *step, *trims):
+            break
+        steps.append(step)
+    steps = steps[:max(len(steps) - OVERRIDE_MARGIN, 0)]
+    if len(steps) < OVERRIDE_WALK:
+        return None
+    return steps[-1], steps
+
+
+def override_script(link, trained, target, result):
+    yield from overrides(trained)
+    yield from data_run(link, 24)
+    link.override_cycle = link.local_cycle
+    yield ("write", DELAY, target[0] | target[1] << 8)
+    yield abs(trained["dly"] - target[0]) + 8
+    result["reached"] = yield ("read", DELAY)
+    yield ("write", DELAY, trained["dly"] | trained["duty"] << 8)
+    yield abs(trained["dly"] - target[0]) + 8
+    result["back"] = yield ("read", DELAY)
+    yield 24
+
+
+async def override_case(dut, checks, trained, records):
+    """A DELAY write during data walks the codes down and back, and no word is lost."""
+    frontend = FrontEnd(load_case("model_tt_25c.json"))
+    found = override_target(frontend, trained)
+    if not checks.expect(found is not None, f"override: no walk of {OVERRIDE_WALK} codes down "
+                                            f"from delay code {trained['dly']} passes"):
+        return
+    target, steps = found
+    name = f"override to dly {target[0]}, duty {target[1]} and back, during data"
+    result = {"case": "override", "target": list(target)}
+    link = open_link(dut, frontend, n=6, skew=TRAINED_SKEW)
+    await link.reset()
+    try:
+        await link.run(override_script(link, trained, target, result), 400)
+    except LinkError as error:
+        checks.expect(False, f"{name}: {error}")
+        return
+    check_words(checks, name, link, link.local_cycle)
+    reached = result["reached"] & 63, (result["reached"] >> 8) & 63
+    back = result["back"] & 63, (result["back"] >> 8) & 63
+    checks.expect(reached == tuple(target), f"{name}: codes {reached} after the walk down")
+    checks.expect(back == (trained["dly"], trained["duty"]), f"{name}: codes {back} after the walk back")
+    after = [c for c in link.delivered if c > link.override_cycle]
+    checks.expect(len(after) >= 2 * len(steps), f"{name}: {len(after)} words delivered after "
+                                                f"the override")
+    result["words_after"] = len(after)
+    records.append(result)
+
+
+# idle requests of every length and start
+
+def write_edge_error(latencies, latency):
+    """The largest distance of the write edges from d, on either side, in word cycles."""
+    if not latencies:
+        raise ValueError("no write edge to judge")
+    return max(abs(value - latency) for value in latencies)
+
+
+async def idle_cases(dut, log, checks, figures, trained, records):
+    frontend = FrontEnd(load_case("model_tt_25c.json"))
+    plan = logic_idle.episodes()
+    caches = ({}, {}, {})
+    for skew, n, latency in IDLE_RUNS:
+        name = f"idle, skew {skew:+g}, n = {n}, d = {latency:g}"
+        link = open_link(dut, frontend, n=n, skew=skew, seed=7, caches=caches, latency=latency,
+                         latency_code=trained["dly"])
+        await link.reset()
+        try:
+            await link.run(logic_idle.idle_script(link, overrides(trained), plan), 40000)
+        except LinkError as error:
+            checks.expect(False, f"{name}: {error}")
+            continue
+        record = {"case": name, "shortfall": link.shortfall}
+        check_words(checks, name, link, link.local_cycle)
+
+        # the write edge against d
+        try:
+            latencies = link.write_latencies()
+        except LinkError as error:
+            checks.expect(False, f"{name}: {error}")
+            latencies = None
+        if latencies is not None and checks.expect(len(latencies) > 0, f"{name}: no write edge"):
+            record["write_latency"] = [min(latencies), max(latencies)]
+            checks.expect(write_edge_error(latencies, latency) <= LATENCY_TOLERANCE,
+                          f"{name}: write edges {min(latencies):.4f} to {max(latencies):.4f} word "
+                          f"cycles after their words' launch, d = {latency}")
+
+        # each request against the frame it was meant to start in
+        cases = link.idle_cases
+        for start, position, hold, first, found in logic_idle.start_errors(cases, link.tx_kinds):
+            checks.expect(False, f"{name}: the request for a {start} frame (position {position}, "
+                                 f"held {hold}) found {found} frames at word {first}")
+
+        # words lost or delivered unsent, owned by the request before them
+        lost = link.missing(link.local_cycle)
+        extra = [cycle - n for cycle, _ in link.extra]
+        counts, before = logic_idle.tally([case[3] for case in cases], lost, extra)
+        checks.expect(before == 0, f"{name}: {before} words lost or unsent before the first request")
+        failed = 0
+        for (start, position, hold, first), (lost_words, extra_words) in zip(cases, counts):
+            failed += lost_words + extra_words > 0
+            checks.expect(lost_words + extra_words == 0,
+                          f"{name}: request in a {start} frame at position {position}, held {hold}, "
+                          f"from word {first}: {extra_words} words delivered unsent, {lost_words} lost")
+        figures["idle_cases"] += len(cases)
+        figures["idle_extra_words"] += len(extra)
+        figures["idle_lost_words"] += len(lost)
+        record.update(requests=len(cases), failed=failed, extra=len(extra), lost=len(lost),
+                      cycles=link.local_cycle)
+        log.info("%s: %s", name, record)
+        records.append(record)
