@@ -58,7 +58,7 @@ Three sensitivity cases break the design on purpose and pass only when the check
 
 ### Hold side at d = 1.15
 
-The RTL has no clock-to-output, setup or hold, so the sweep above only shows the window (1, 3) of the enumeration. The hold side at the shortest path latency is therefore checked in this bench with modelled flop timing. The logic bench cannot reach it, because its RTL has no flop timing either and would pass at any d above one word cycle, and because at d = 1.15 its link model would have to deliver strobe edges ahead of the transmit event (66 ps ahead at delay code 0 of the typical set).
+The RTL has no clock-to-output, setup or hold, so the sweep above only shows the window (1, 3) of the enumeration. The hold side at the shortest path latency is therefore checked in this bench with modelled flop timing. The logic bench runs its idle cases at d = 1.15 (Logic, section Verification), but its RTL has no flop timing either and would pass at any d above one word cycle, so it cannot judge the hold side.
 
 The bench models the slot and read registers as flops whose output changes a clock-to-output time after their edge. A read edge captures an undefined word when the output of the slot it reads changes within the setup time before it or the hold time after it, and the bench counts each such read as an error of the case. A write to the slot read at c + n + s comes at c + d or c + d + 8, so the window of the previous section holds with
 
