@@ -45,6 +45,10 @@ PIN_RAMP = 20e-12
 PIN_SLOT = 400e-12
 STEP = "2p"
 SWEEP_PARTS = ((0, 31), (32, 63))
+# the trainer's downward walks, one code a word cycle of 16 bits at 12 Gb/s, each part from the
+# code held at its start down to its last code
+WALK_PERIODS = 8
+WALK_PARTS = ((63, 32), (32, 0))
 CARRY_CODES = (47, 49)
 SETTLED_CODES = tuple(range(4, 64, 4))
 CARRY_WARM_PERIODS = 24
@@ -408,6 +412,21 @@ def delay_schedule(first=0, last=CODES - 1, warm=WARM_PERIODS):
     return {"dly": dly, "duty": [(0.0, MIDDLE)], "chop": [(0.0, 0)]}, windows, stop
 
 
+def walk_schedule(first, last, warm=WARM_PERIODS):
+    """Delay code first held from the start for `warm` periods, then walked down one code every
+    WALK_PERIODS periods to code last, at duty code 32. Every change falls at the sweep's place in
+    the strobe period and at the same state of rx_div4."""
+    if not 0 <= last < first < CODES:
+        raise ValueError(f"no downward walk from code {first} to code {last}")
+    dly, windows = [(0.0, first)], []
+    for index, code in enumerate(range(first - 1, last - 1, -1)):
+        begin = change_time(warm + index * WALK_PERIODS)
+        dly.append((begin, code))
+        windows.append((code, begin, change_time(warm + (index + 1) * WALK_PERIODS)))
+    stop = windows[-1][2] + PERIOD + MAX_DELAY
+    return {"dly": dly, "duty": [(0.0, MIDDLE)], "chop": [(0.0, 0)]}, windows, stop
+
+
 def duty_parts(parts=DUTY_PARTS):
     """The duty codes in consecutive groups, one transient each."""
     size = -(-CODES // parts)
@@ -591,16 +610,23 @@ def clock_quality(waves, vdd, after, lanes=LANES):
     return {"clock_edge_ps": worst * 1e12, "clock_low_mv": low * 1e3, "clock_high_mv": high * 1e3}
 
 
-def pulse_widths(time, voltage, level):
-    """Widths at the level of every whole high and every whole low pulse, in seconds."""
+def pulse_ends(time, voltage, level):
+    """Width and end time at the level of every whole high and every whole low pulse, in seconds,
+    as two arrays of (width, end) rows."""
     voltage = np.asarray(voltage, dtype=float)
     if voltage.size < 2 or not np.all(np.isfinite(voltage)):
         raise ValueError("a pulse width needs a finite waveform of two samples or more")
     rises = measure.crossing_times(time, voltage, level, "rise")
     falls = measure.crossing_times(time, voltage, level, "fall")
-    highs = [fall - rises[rises < fall][-1] for fall in falls if np.any(rises < fall)]
-    lows = [rise - falls[falls < rise][-1] for rise in rises if np.any(falls < rise)]
-    return np.array(highs), np.array(lows)
+    highs = [(fall - rises[rises < fall][-1], fall) for fall in falls if np.any(rises < fall)]
+    lows = [(rise - falls[falls < rise][-1], rise) for rise in rises if np.any(falls < rise)]
+    return np.array(highs).reshape(-1, 2), np.array(lows).reshape(-1, 2)
+
+
+def pulse_widths(time, voltage, level):
+    """Widths at the level of every whole high and every whole low pulse, in seconds."""
+    highs, lows = pulse_ends(time, voltage, level)
+    return highs[:, 0], lows[:, 0]
 
 
 def spine_quality(waves, vdd, after):
@@ -642,6 +668,59 @@ def worse_quality(first, second):
         if not name.startswith("spine") and len(values) < 2:
             raise ValueError(f"a run's clock quality lacks {name}")
         found[name] = pick(values)
+    return found
+
+
+def walk_pulses(waves, vdd, windows):
+    """Narrowest pulse at half supply of clk and of clkb on the spine after each code change of a
+    walk, from the pulses that end between that change and the next. A pulse that straddles a
+    change is the one the change shortens, so the pulses are counted by their end."""
+    start = windows[0][1] - 2 * PERIOD
+    ends = [window[1] for window in windows[1:]] + [np.inf]
+    rows = [{"code": code} for code, _, _ in windows]
+    for name in ("clk", "clkb"):
+        late = waves["time"] > start
+        highs, lows = pulse_ends(waves["time"][late], waves[name][late], vdd / 2)
+        pulses = np.vstack([highs, lows])
+        for row, (code, begin, _), end in zip(rows, windows, ends):
+            inside = pulses[(pulses[:, 1] >= begin) & (pulses[:, 1] < end), 0]
+            if inside.size == 0:
+                raise spice.SimulationError(f"{name} has no whole pulse after the change to code {code}")
+            row[f"{name}_narrowest_ps"] = float(inside.min()) * 1e12
+    return rows
+
+
+def walk_summary(rows):
+    """Narrowest spine pulse of the walk on each phase, and the code whose change it follows."""
+    if not rows:
+        raise ValueError("the walk has no code change")
+    values = [row[f"{name}_narrowest_ps"] for row in rows for name in ("clk", "clkb")]
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError("a pulse width of the walk is not finite")
+    clk = min(row["clk_narrowest_ps"] for row in rows)
+    clkb = min(row["clkb_narrowest_ps"] for row in rows)
+    worst = min(rows, key=lambda row: min(row["clk_narrowest_ps"], row["clkb_narrowest_ps"]))
+    return {"spine_walk_narrowest_pulse_ps": min(clk, clkb), "spine_walk_narrowest_clk_ps": clk,
+            "spine_walk_narrowest_clkb_ps": clkb, "spine_walk_narrowest_code": worst["code"]}
+
+
+NARROWEST = ("pulse", "clk", "clkb")
+
+
+def narrowest_spine(quality, walk):
+    """The sweep's clock quality with the narrower of the sweep's and the walk's spine pulses in
+    its narrowest-pulse figures, followed by each one's own."""
+    missing = [f"spine_narrowest_{name}_ps" for name in NARROWEST if f"spine_narrowest_{name}_ps" not in quality]
+    missing += [f"spine_walk_narrowest_{name}_ps" for name in NARROWEST
+                if f"spine_walk_narrowest_{name}_ps" not in (walk or {})]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} for the narrowest spine pulse")
+    found = dict(quality)
+    for name in NARROWEST:
+        found[f"spine_narrowest_{name}_ps"] = min(quality[f"spine_narrowest_{name}_ps"],
+                                                  walk[f"spine_walk_narrowest_{name}_ps"])
+    found.update({f"spine_sweep_narrowest_{name}_ps": quality[f"spine_narrowest_{name}_ps"] for name in NARROWEST})
+    found.update(walk)
     return found
 
 
@@ -828,6 +907,47 @@ def joined_parts(results):
     if [row["code"] for row in rows] != list(range(CODES)):
         raise spice.SimulationError("the sweep's parts do not cover codes 0 to 63 once each")
     return rows, functools.reduce(worse_quality, [quality for _, quality in results])
+
+
+def walk_folder(folder, part):
+    return pathlib.Path(folder) / f"walk_{part[0]}_{part[1]}"
+
+
+def walk_results(folder, windows, stop, vdd):
+    """Narrowest spine pulses after each code change of a walk part, from its wave file, once
+    every strobe edge has passed the path."""
+    waves = spice.read_wrdata(pathlib.Path(folder) / "wave.txt", probe_names(main_probes()))
+    spice.check_end(waves, stop)
+    edges = paired_edges(waves, vdd, windows[0][1] - PERIOD - MAX_DELAY)
+    check_pairing(edges)
+    return walk_pulses(waves, vdd, windows)
+
+
+def run_walk_part(folder, header, netlist, pins, reference, part):
+    deck, windows, stop = write_sweep(folder, header, netlist, pins, reference, plan=walk_schedule(*part))
+    spice.run(deck, folder, "sweep", shared=True)
+    return walk_results(folder, windows, stop, float(reference[1]))
+
+
+def joined_walk(results):
+    """Rows of the walk's parts from code 62 down to 0, checked to cover every one-code step down
+    from 63 once."""
+    rows = sorted((row for part in results for row in part), key=lambda row: -row["code"])
+    if [row["code"] for row in rows] != list(range(CODES - 2, -1, -1)):
+        raise spice.SimulationError("the walk's parts do not cover every step down from code 63 to 0 once")
+    return rows
+
+
+def run_delay_bench(header, netlist, pins, reference, folder):
+    """Delay rows and clock quality of the sweep, and the rows of the downward walk, from the
+    sweep's and the walk's parts, PETREL_JOBS transients at a time, the longest first."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        walks = [pool.submit(run_walk_part, walk_folder(folder, part), header, netlist, pins, reference, part)
+                 for part in WALK_PARTS]
+        sweeps = [pool.submit(run_part, part_folder(folder, codes), header, netlist, pins, reference, codes)
+                  for codes in reversed(SWEEP_PARTS)]
+        rows, quality = joined_parts([job.result() for job in sweeps])
+        return rows, quality, joined_walk([job.result() for job in walks])
 
 
 def supply_of(folder):
@@ -1402,6 +1522,16 @@ def read_plan(folder, carry=False):
     return results[0] if carry else joined_parts(results)
 
 
+def read_walk(folder):
+    """Rows of the walk's parts run by hand in the folders that --write-only wrote."""
+    results = []
+    for part in WALK_PARTS:
+        where = walk_folder(folder, part)
+        _, windows, stop = walk_schedule(*part)
+        results.append(walk_results(where, windows, stop, supply_of(where)))
+    return joined_walk(results)
+
+
 # settled starts
 
 def settled_schedule(code, warm=WARM_PERIODS):
@@ -1682,14 +1812,20 @@ def main(argv=None):
         if args.settled:
             print_figures(settled_main(args, folder))
             return 0
+        walk = None
         if args.read_only:
             rows, quality = read_plan(folder, args.carry)
+            if not args.carry:
+                walk = read_walk(folder)
         else:
             header, netlist, reference, pins = prepare(args.corner, folder)
             if args.write_only:
-                for codes, warm in sweep_plan(args.carry):
-                    where = part_folder(folder, codes)
-                    write_sweep(where, header, netlist, pins, reference, codes, warm)
+                plans = [(part_folder(folder, codes), delay_schedule(codes[0], codes[1], warm))
+                         for codes, warm in sweep_plan(args.carry)]
+                if not args.carry:
+                    plans += [(walk_folder(folder, part), walk_schedule(*part)) for part in WALK_PARTS]
+                for where, plan in plans:
+                    write_sweep(where, header, netlist, pins, reference, plan=plan)
                     (where / ".spiceinit").write_text(spice.spiceinit_text())
                     print(f"cd {where} && ngspice -b {SWEEP_DECK.name}")
                 return 0
@@ -1697,12 +1833,18 @@ def main(argv=None):
                 rows, quality = run_part(part_folder(folder / "delay", CARRY_CODES), header, netlist, pins,
                                          reference, CARRY_CODES, CARRY_WARM_PERIODS)
             else:
-                rows, quality = run_delay_parts(header, netlist, pins, reference, folder / "delay")
-        figures = carry_summary(rows) if args.carry else {**delay_summary(rows), **first_edge_excess(rows), **quality}
+                rows, quality, walk = run_delay_bench(header, netlist, pins, reference, folder / "delay")
+        if args.carry:
+            figures = carry_summary(rows)
+        else:
+            figures = {**delay_summary(rows), **first_edge_excess(rows),
+                       **narrowest_spine(quality, walk_summary(walk or []))}
     except (spice.SimulationError, ValueError) as error:
         print(f"delay bench failed: {error}", file=sys.stderr)
         return 1
     write_csv(rows, folder / ("carry_codes.csv" if args.carry else "delay_codes.csv"))
+    if walk:
+        write_csv(walk, folder / "walk_codes.csv")
     print_figures(figures)
     return 0
 

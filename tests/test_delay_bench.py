@@ -1014,10 +1014,10 @@ def pulses(time, rises, width, high, edge):
     return np.interp(time, points + [time[-1] + 1e-9], levels + [0.0])
 
 
-def write_sweep_waves(folder, codes, warm, delays_ps, spacing_ps=1.5, vdd=0.7, step=1 * PS):
-    """The probes of a written part of the sweep for a path whose delay follows the code held at
-    each strobe edge, as wrdata writes them."""
-    _, windows, stop = delay.delay_schedule(codes[0], codes[1], warm)
+def write_sweep_waves(folder, codes, warm, delays_ps, spacing_ps=1.5, vdd=0.7, step=1 * PS, plan=None):
+    """The probes of a written part of the sweep, or of the plan of a part that holds codes[0]
+    first, for a path whose delay follows the code held at each strobe edge, as wrdata writes them."""
+    _, windows, stop = plan or delay.delay_schedule(codes[0], codes[1], warm)
     time = np.arange(0.0, stop + 2 * step, step)
     count = int((stop - delay.MAX_DELAY - delay.START) / T)
     strobe = delay.START + 20 * PS + np.arange(count) * T
@@ -1056,10 +1056,17 @@ def test_hand_run_of_the_carry_walk_gives_its_known_steps_and_the_cpu_time(tmp_p
     assert (tmp_path / "carry_codes.csv").is_file()
 
 
+def write_walk_waves(folder, delays):
+    for part in delay.WALK_PARTS:
+        write_sweep_waves(delay.walk_folder(folder, part), part, delay.WARM_PERIODS, delays, step=2 * PS,
+                          plan=delay.walk_schedule(*part))
+
+
 def test_hand_run_of_the_split_sweep_joins_its_parts(tmp_path, capsys):
     delays = {code: 260.0 + 3.0 * code - (4.5 if code >= 40 else 0.0) for code in range(64)}
     for codes in delay.SWEEP_PARTS:
         write_sweep_waves(delay.part_folder(tmp_path, codes), codes, delay.WARM_PERIODS, delays, step=2 * PS)
+    write_walk_waves(tmp_path, delays)
     assert delay.main(["--read-only", "--out", str(tmp_path), "--corner", "tt_25c"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["code0_delay_ps"]) == pytest.approx(260.0, abs=0.01)
@@ -1069,8 +1076,11 @@ def test_hand_run_of_the_split_sweep_joins_its_parts(tmp_path, capsys):
     assert float(printed["spacing_change_ps"]) == pytest.approx(0.0, abs=0.01)
     assert float(printed["clock_edge_ps"]) == pytest.approx(9.6, abs=0.1)
     assert float(printed["first_edge_excess_ps"]) == pytest.approx(0.0, abs=0.01)
-    # the step back at code 40 shortens one low pulse of the spine by 1.5 ps
-    assert float(printed["spine_narrowest_pulse_ps"]) == pytest.approx(T / 2 / PS - 1.5, abs=0.2)
+    # the step back at code 40 shortens one low pulse of the spine by 1.5 ps, and each step of the
+    # walk one by 3 ps
+    assert float(printed["spine_sweep_narrowest_pulse_ps"]) == pytest.approx(T / 2 / PS - 1.5, abs=0.2)
+    assert float(printed["spine_walk_narrowest_pulse_ps"]) == pytest.approx(T / 2 / PS - 3.0, abs=0.2)
+    assert float(printed["spine_narrowest_pulse_ps"]) == pytest.approx(T / 2 / PS - 3.0, abs=0.2)
     assert "cpu_seconds" in printed
     (delay.part_folder(tmp_path, delay.SWEEP_PARTS[-1]) / "wave.txt").write_text("garbled\n")
     assert delay.main(["--read-only", "--out", str(tmp_path), "--corner", "tt_25c"]) == 1
@@ -1402,3 +1412,206 @@ def test_settled_mode_compares_with_a_given_sweep_and_writes_the_table(tmp_path,
         delay.main(["--settled", "--sweep", str(path), "--corner", "tt_25c"])
     with pytest.raises(SystemExit):
         delay.main(["--codes", "4", "--corner", "tt_25c"])
+
+
+# downward walk
+
+@pytest.mark.parametrize("first, last", [(63, 32), (32, 0), (5, 4)])
+def test_walk_schedule_steps_down_one_code_a_word_cycle_from_the_held_code(first, last):
+    schedule, windows, stop = delay.walk_schedule(first, last)
+    assert schedule["dly"][0] == (0.0, first)
+    assert [code for _, code in schedule["dly"]] == list(range(first, last - 1, -1))
+    assert [code for code, _, _ in windows] == list(range(first - 1, last - 1, -1))
+    changes = [time for time, _ in schedule["dly"][1:]]
+    assert [begin for _, begin, _ in windows] == changes
+    assert changes[0] == pytest.approx(delay.change_time(delay.WARM_PERIODS))
+    assert np.diff([begin for _, begin, _ in windows] + [windows[-1][2]]) == pytest.approx(4 / 3 * 1e-9, rel=1e-9)
+    for time in changes:
+        periods = (time + delay.CODE_LEAD - delay.START) / T
+        assert periods == pytest.approx(round(periods), abs=1e-9)
+        assert (round(periods) - delay.WARM_PERIODS) % 8 == 0
+    assert schedule["duty"] == [(0.0, delay.MIDDLE)] and schedule["chop"] == [(0.0, 0)]
+    assert stop - windows[-1][2] >= delay.MAX_DELAY
+
+
+def test_walk_pace_is_one_word_of_sixteen_bits_at_twelve_gigabits():
+    assert delay.WALK_PERIODS * T == pytest.approx(16 / 12e9)
+
+
+@pytest.mark.parametrize("first, last", [(32, 32), (10, 20), (64, 0), (5, -1)])
+def test_walk_schedule_refuses_a_walk_that_is_not_down(first, last):
+    with pytest.raises(ValueError):
+        delay.walk_schedule(first, last)
+
+
+def test_the_walk_parts_cover_every_step_down_from_63_once():
+    steps = []
+    for first, last in delay.WALK_PARTS:
+        _, windows, _ = delay.walk_schedule(first, last)
+        steps += [(code + 1, code) for code, _, _ in windows]
+    assert sorted(steps, reverse=True) == [(code, code - 1) for code in range(63, 0, -1)]
+    assert len(steps) == 63
+
+
+def edge_wave(time, edges, vdd=0.7, edge=10 * PS):
+    """A clock starting low that toggles at each of the edges, with linear edges at half supply."""
+    points, levels, level = [0.0], [0.0], 0.0
+    for at in edges:
+        points += [at - edge / 2, at + edge / 2]
+        levels += [level, vdd - level]
+        level = vdd - level
+    return np.interp(time, points + [time[-1] + 1e-9], levels + [level])
+
+
+def walk_waves(shifts, step=0.5 * PS):
+    """clk toggling every half period from 0.2 ns and clkb half a period later, 54 edges each, every
+    edge in shifts moved earlier by the given time, and three walk windows at 1, 2 and 3 ns."""
+    time = np.arange(0.0, 5e-9, step)
+    base = 0.2e-9 + np.arange(54) * T / 2
+    waves = {"time": time}
+    for name, offset in (("clk", 0.0), ("clkb", T / 2)):
+        edges = base + offset
+        for index, shift in shifts.get(name, {}).items():
+            edges[index] -= shift
+        waves[name] = edge_wave(time, edges)
+    return waves, [(5, 1.0e-9, 2.0e-9), (4, 2.0e-9, 3.0e-9), (3, 3.0e-9, 4.0e-9)]
+
+
+@pytest.mark.parametrize("clk_ps, clkb_ps", [(20.0, 12.0), (12.0, 20.0)])
+def test_walk_pulses_take_each_change_its_own_narrowest_pulse_on_either_phase(clk_ps, clkb_ps):
+    # clk edge 28 lies at 2.53 ns, after the change to code 4, and clkb edge 34 at 3.12 ns, after
+    # the change to code 3
+    waves, windows = walk_waves({"clk": {28: clk_ps * PS}, "clkb": {34: clkb_ps * PS}})
+    rows = delay.walk_pulses(waves, 0.7, windows)
+    half = T / 2 / PS
+    assert [row["code"] for row in rows] == [5, 4, 3]
+    assert [row["clk_narrowest_ps"] for row in rows] == pytest.approx([half, half - clk_ps, half], abs=0.1)
+    assert [row["clkb_narrowest_ps"] for row in rows] == pytest.approx([half, half, half - clkb_ps], abs=0.1)
+    figures = delay.walk_summary(rows)
+    assert figures["spine_walk_narrowest_pulse_ps"] == pytest.approx(half - max(clk_ps, clkb_ps), abs=0.1)
+    assert figures["spine_walk_narrowest_clk_ps"] == pytest.approx(half - clk_ps, abs=0.1)
+    assert figures["spine_walk_narrowest_clkb_ps"] == pytest.approx(half - clkb_ps, abs=0.1)
+    assert figures["spine_walk_narrowest_code"] == (4 if clk_ps > clkb_ps else 3)
+
+
+def test_walk_pulses_count_a_pulse_that_straddles_a_change_and_the_pulses_after_the_last():
+    # clk edge 10 lies at 1.03 ns, just after the first change, and its pulse begins before it;
+    # clkb edge 45 lies at 4.03 ns, after the end of the last window
+    waves, windows = walk_waves({"clk": {10: 25 * PS}, "clkb": {45: 15 * PS}})
+    rows = delay.walk_pulses(waves, 0.7, windows)
+    assert rows[0]["clk_narrowest_ps"] == pytest.approx(T / 2 / PS - 25, abs=0.1)
+    assert rows[2]["clkb_narrowest_ps"] == pytest.approx(T / 2 / PS - 15, abs=0.1)
+
+
+def test_walk_pulses_fail_when_a_change_is_followed_by_no_whole_pulse():
+    waves, windows = walk_waves({})
+    waves["clkb"][(waves["time"] > 1.9e-9) & (waves["time"] < 3.1e-9)] = 0.7
+    with pytest.raises(spice.SimulationError, match="clkb .* code 4"):
+        delay.walk_pulses(waves, 0.7, windows)
+
+
+def test_walk_summary_needs_finite_pulses_of_at_least_one_change():
+    with pytest.raises(ValueError):
+        delay.walk_summary([])
+    with pytest.raises(ValueError):
+        delay.walk_summary([{"code": 4, "clk_narrowest_ps": 60.0, "clkb_narrowest_ps": float("nan")}])
+
+
+def sweep_quality(pulse, clk, clkb):
+    return {"clock_edge_ps": 11.5, "clock_low_mv": 0.0, "clock_high_mv": 665.0, "spine_edge_ps": 17.8,
+            "spine_lowest_peak_mv": 643.0, "spine_narrowest_pulse_ps": pulse, "spine_narrowest_clk_ps": clk,
+            "spine_narrowest_clkb_ps": clkb}
+
+
+def walk_figures(pulse, clk, clkb, code):
+    return {"spine_walk_narrowest_pulse_ps": pulse, "spine_walk_narrowest_clk_ps": clk,
+            "spine_walk_narrowest_clkb_ps": clkb, "spine_walk_narrowest_code": code}
+
+
+@pytest.mark.parametrize("walk_first", [True, False])
+def test_the_narrowest_spine_pulse_is_the_narrower_of_the_sweep_and_the_walk_in_either_order(walk_first):
+    narrow, wide = (53.3, 53.3, 61.0), (58.9, 69.3, 58.9)
+    sweep, walked = (wide, narrow) if walk_first else (narrow, wide)
+    quality = sweep_quality(*sweep)
+    found = delay.narrowest_spine(quality, walk_figures(*walked, 31))
+    assert (found["spine_narrowest_pulse_ps"], found["spine_narrowest_clk_ps"],
+            found["spine_narrowest_clkb_ps"]) == (53.3, 53.3, 58.9)
+    assert (found["spine_sweep_narrowest_pulse_ps"], found["spine_sweep_narrowest_clk_ps"],
+            found["spine_sweep_narrowest_clkb_ps"]) == sweep
+    assert (found["spine_walk_narrowest_pulse_ps"], found["spine_walk_narrowest_clk_ps"],
+            found["spine_walk_narrowest_clkb_ps"], found["spine_walk_narrowest_code"]) == walked + (31,)
+    for name in ("clock_edge_ps", "clock_low_mv", "clock_high_mv", "spine_edge_ps", "spine_lowest_peak_mv"):
+        assert found[name] == quality[name]
+    assert list(found)[:len(quality)] == list(quality)
+
+
+def test_the_narrowest_spine_pulse_fails_without_the_walk_or_the_sweep():
+    quality = sweep_quality(58.9, 69.3, 58.9)
+    walked = walk_figures(53.3, 53.3, 61.0, 31)
+    for walk in (None, {}, {key: value for key, value in walked.items() if "clkb" not in key}):
+        with pytest.raises(ValueError, match="walk"):
+            delay.narrowest_spine(quality, walk)
+    with pytest.raises(ValueError, match="spine_narrowest_pulse_ps"):
+        delay.narrowest_spine({key: value for key, value in quality.items() if "pulse" not in key}, walked)
+
+
+def walk_rows(codes, width=70.0):
+    return [{"code": code, "clk_narrowest_ps": width, "clkb_narrowest_ps": width} for code in codes]
+
+
+def test_joined_walk_orders_the_codes_down_and_refuses_a_missing_or_repeated_step():
+    for results in ([walk_rows(range(62, 31, -1)), walk_rows(range(31, -1, -1))],
+                    [walk_rows(range(31, -1, -1)), walk_rows(range(62, 31, -1))]):
+        assert [row["code"] for row in delay.joined_walk(results)] == list(range(62, -1, -1))
+    for results in ([walk_rows(range(62, 31, -1))], [walk_rows(range(62, 30, -1)), walk_rows(range(31, -1, -1))],
+                    [walk_rows(range(63, 31, -1)), walk_rows(range(31, -1, -1))]):
+        with pytest.raises(spice.SimulationError, match="walk"):
+            delay.joined_walk(results)
+
+
+def test_a_hand_run_without_the_walk_or_with_a_garbled_walk_fails(tmp_path, capsys):
+    delays = {code: 260.0 + 3.0 * code for code in range(64)}
+    for codes in delay.SWEEP_PARTS:
+        write_sweep_waves(delay.part_folder(tmp_path, codes), codes, delay.WARM_PERIODS, delays, step=2 * PS)
+    assert delay.main(["--read-only", "--out", str(tmp_path), "--corner", "tt_25c"]) == 1
+    assert "walk_63_32" in capsys.readouterr().err
+    write_walk_waves(tmp_path, delays)
+    (delay.walk_folder(tmp_path, delay.WALK_PARTS[-1]) / "wave.txt").write_text("garbled\n")
+    assert delay.main(["--read-only", "--out", str(tmp_path), "--corner", "tt_25c"]) == 1
+    assert "garbled" in capsys.readouterr().err
+    assert not (tmp_path / "walk_codes.csv").exists()
+
+
+def test_the_bench_fails_when_a_walk_part_fails_and_takes_the_narrower_pulse_when_it_runs(tmp_path, monkeypatch,
+                                                                                            capsys):
+    def sweep_part(folder, header, netlist, pins, reference, codes):
+        rows = [{"code": code, "delay_ps": 250.0 + 3 * code, "spacing_error_ps": 0.0,
+                 "first_delay_ps": 250.0 + 3 * code, "later_pairs": 1} for code in range(codes[0], codes[1] + 1)]
+        return rows, sweep_quality(60.0, 60.0, 65.0)
+
+    def failing_walk_part(folder, header, netlist, pins, reference, part):
+        if part == delay.WALK_PARTS[0]:
+            raise spice.SimulationError(f"missing waveform file {folder}/wave.txt")
+        return walk_rows(range(part[0] - 1, part[1] - 1, -1))
+
+    def narrow_walk_part(folder, header, netlist, pins, reference, part):
+        rows = walk_rows(range(part[0] - 1, part[1] - 1, -1))
+        if part == delay.WALK_PARTS[0]:
+            rows[1]["clkb_narrowest_ps"] = 54.0
+        return rows
+
+    monkeypatch.setattr(delay, "prepare", lambda corner, folder: ("* corner", "* cells", (0.12, 0.7), {}))
+    monkeypatch.setattr(delay, "run_part", sweep_part)
+    monkeypatch.setattr(delay, "run_walk_part", failing_walk_part)
+    assert delay.main(["--out", str(tmp_path), "--corner", "tt_25c"]) == 1
+    assert "walk_63_32" in capsys.readouterr().err
+    monkeypatch.setattr(delay, "run_walk_part", narrow_walk_part)
+    assert delay.main(["--out", str(tmp_path), "--corner", "tt_25c"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["spine_narrowest_pulse_ps"]) == 54.0
+    assert float(printed["spine_narrowest_clk_ps"]) == 60.0
+    assert float(printed["spine_sweep_narrowest_pulse_ps"]) == 60.0
+    assert float(printed["spine_walk_narrowest_clkb_ps"]) == 54.0
+    assert printed["spine_walk_narrowest_code"] == "61"
+    assert float(printed["range_ps"]) == 189.0
+    assert (tmp_path / "walk_codes.csv").read_text().splitlines()[0] == "code,clk_narrowest_ps,clkb_narrowest_ps"
