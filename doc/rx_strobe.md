@@ -106,23 +106,29 @@ The sweep steps the delay code from 0 to 63 at duty code 32. Codes 0 to 31 are h
 
 The sweep runs as two transients side by side, codes 0 to 31 and codes 32 to 63 (SWEEP_PARTS in benches/delay.py). Each part replays the whole sweep of codes 0 to 63 from at least 40 strobe periods before its first code, and from a whole number of 12-period cycles, so the part of codes 32 to 63 starts at code 20 and walks codes 20 to 31 over 48 periods while the received strobe settles. The cycle is four periods of rx_div4, whose state moves the delay by a few hundredths of a picosecond, and three strobe periods (500 ps, a whole number of 2 ps steps), without which single codes moved by up to 0.23 ps at ss_125c (section Results). The first part is therefore the start of the whole sweep. The split is placed at the carry into bit 5 because of the line's memory (design failure note: delay line units remember their last state). At code 32 the units of bits 0 to 4 have just been switched off, in the part as in the whole sweep, and the units of bit 5 have never been on in either, so the second part meets the line in the state that the whole sweep leaves. A split at a code where a unit is off after being on long before the part's replay would not be exact.
 
-Each part is the plain ngspice deck benches/delay_sweep.cir with its own stimulus. The deck holds the strobe driver, the wire, rx_strobe, the spine, the eight lane buffers with their slicer pins, the phase detector on lane 0, and rx_div4 with the demux pins, and it writes its probes with wrdata. The bench writes the deck's include files beside a copy of it in one folder for each part (codes_0_31 and codes_32_63), runs both, reads their wave.txt files and joins the rows. The clock and spine figures are the worst of the two parts, each taken from its first measured code on. The deck runs with the KLU solver and a 2 ps step, which is also its largest internal step.
+The bench also walks the delay code down at the trainer's pace, one code every eight strobe periods (one word cycle, 1.333 ns), from 63 to 0 at duty code 32, on the same deck and load. The walk runs as two transients, walk_63_32 and walk_32_0 (WALK_PARTS in benches/delay.py). Each holds its first code, 63 or 32, from the start for the sweep's 40 periods of warm-up and then steps down one code at a time to 32 or 0, so the two make every one-code step down from 63 to 0 once. The trainer's own walks start in the same two ways, from code 32 down to 0 before its sweep and from 63 down to its chosen code after it. The walk reads no delays. It fails as the sweep does when an edge at lane 0's slicer pins is lost or added, and for every change it takes the narrowest high or low pulse of clk and of clkb on the spine that ends after that change and before the next. A pulse is counted by its end, because the pulse that a change shortens can begin before the change.
+
+Every code change of the sweep and of the walk comes 120 ps (CODE_LEAD) before a rising edge of the pattern at the serialiser. At the receiver that is 157, 151 and 161 ps after a rising crossing of the received strobe through the reference at tt_25c, ss_125c and ff_m40c, so the change comes 6 to 16 ps before the next crossing. The walk keeps the sweep's place in the period so that the two differ only in direction and pace, and its changes are eight periods apart, so each falls at the same state of rx_div4, as the trainer's do. In the receiver the trainer's register changes the code a clock-to-output delay after an edge of the logic's clock, which rx_div4 divides from the spine, so the change follows the spine and not the received strobe. The benches have no figure for that delay. With the change tied to the received strobe, its place in the spine's period moves by one delay step a code. Over the walk its place after the spine's rising clk edges covers the whole period with no gap wider than 3.4 ps at tt_25c and 4.4 ps at ss_125c, and leaves a gap of 16.6 ps at ff_m40c, where the line's range is shorter than a period. Each change is still seen at one place only, so a change whose pulse depends on where in the period it falls may leave a narrower pulse at the trainer's place than in the walk.
+
+Each part is the plain ngspice deck benches/delay_sweep.cir with its own stimulus. The deck holds the strobe driver, the wire, rx_strobe, the spine, the eight lane buffers with their slicer pins, the phase detector on lane 0, and rx_div4 with the demux pins, and it writes its probes with wrdata. The bench writes the deck's include files beside a copy of it in one folder for each part (codes_0_31, codes_32_63, walk_63_32 and walk_32_0), runs the four PETREL_JOBS at a time (four unless set), the walk's parts first because they are the longest, reads their wave.txt files and joins the rows. The delay, clock and spine figures other than the narrowest pulses come from the sweep alone and are the worst of its two parts, each taken from its first measured code on. The deck runs with the KLU solver and a 2 ps step, which is also its largest internal step.
 
 | include | contents |
 |---|---|
-| corner.inc | corner header ($SIGNOff_m40c | before |ER, or the corner's models, temperature, vdd, rscale and cscale) |
+| corner.inc | corner header ($SIGNOFF_HEADER, or the corner's models, temperature, vdd, rscale and cscale) |
 | wires.inc | wire_c and spine_c, scaled by PETREL_WIRE_SCALE |
 | cells.inc | leaf subcircuits ($SIGNOFF_NETLIST, or netlist/*.spice) |
 | levels.inc | channel1, rx_strobe and duty_det |
 | pin_charges.inc | switching charge per volt of the slicer and demux4 clock pins, as .param pin_slicer, pin_clk0 and so on |
 | stimulus.inc | stop time, the reference's starting level, and the PWL sources of the pattern, the codes and rx_div4's reset |
 
-The decks can be run by hand at any corner. `make deck BENCH=delay CORNER=ss_125c` (or `python3 benches/delay.py --write-only --corner ss_125c --out DIR`) runs the two short runs in the folder, writes each part's deck, its include files and ngspice's start-up file (.spiceinit) in its own folder there, and stops. The parts then run by hand, and the bench takes the figures from their wave files:
+The decks can be run by hand at any corner. `make deck BENCH=delay CORNER=ss_125c` (or `python3 benches/delay.py --write-only --corner ss_125c --out DIR`) runs the two short runs in the folder, writes each part's deck, its include files and ngspice's start-up file (.spiceinit) in its own folder there, for the sweep's two parts and the walk's two, and stops. The parts then run by hand, and the bench takes the figures from their wave files:
 
 ```
 make deck BENCH=delay CORNER=ss_125c
 cd build/decks/delay_ss_125c/codes_0_31 && ngspice -b delay_sweep.cir
 cd build/decks/delay_ss_125c/codes_32_63 && ngspice -b delay_sweep.cir
+cd build/decks/delay_ss_125c/walk_63_32 && ngspice -b delay_sweep.cir
+cd build/decks/delay_ss_125c/walk_32_0 && ngspice -b delay_sweep.cir
 python3 benches/delay.py --read-only --corner ss_125c --out build/decks/delay_ss_125c
 ```
 
@@ -135,14 +141,17 @@ python3 benches/delay.py --read-only --corner ss_125c --out build/decks/delay_ss
 | clock_edge_ps | slowest 10 to 90% edge at any lane's slicer clock pins |
 | clock_low_mv, clock_high_mv | highest low level and lowest high level there |
 | spine_edge_ps, spine_lowest_peak_mv | slowest 10 to 90% edge of clk and clkb on the spine, and their lowest peak |
-| spine_narrowest_pulse_ps | narrowest high or low pulse of clk or clkb on the spine, at half supply, from the first measured code on |
+| spine_narrowest_pulse_ps | narrowest high or low pulse of clk or clkb on the spine, at half supply, the narrower of the sweep's and the walk's |
 | spine_narrowest_clk_ps, spine_narrowest_clkb_ps | the same for each phase |
+| spine_sweep_narrowest_pulse_ps, spine_sweep_narrowest_clk_ps, spine_sweep_narrowest_clkb_ps | the same over the sweep alone, from the first measured code on |
+| spine_walk_narrowest_pulse_ps, spine_walk_narrowest_clk_ps, spine_walk_narrowest_clkb_ps | the same over the downward walk alone, from the first change on |
+| spine_walk_narrowest_code | the code that the walk's narrowest pulse follows the change to |
 | first_edge_excess_ps | largest delay of the first edge pair less that of the last, over the 64 codes (signed) |
 | first_edge_excess_code | the code where it occurs |
 | codes_read_on_first_pair | codes whose hold has no whole pair after the first, so that both readings are one |
 | cpu_seconds | CPU time of the bench's simulations |
 
-The row spine_pulse requires the narrowest spine pulse to be at least 50 ps at every corner. The bench writes delay_codes.csv to its folder, with both readings of each code and the count of pairs between them (later_pairs).
+The row spine_pulse requires the narrowest spine pulse of the sweep and the walk to be at least 50 ps at every corner. The bench writes delay_codes.csv to its folder, with both readings of each code and the count of pairs between them (later_pairs), and walk_codes.csv, with the narrowest clk and clkb pulse after the change to each code of the walk.
 
 ### Lane buffer under single pulses
 
@@ -216,6 +225,23 @@ The present strobe path (the line of transmission-gated unit loads, the 70 by 56
 | spacing error after trim, nominal part and worst of 20 seeds, ps | 0.74, 0.85 | 1.75, 2.40 | 0.04, 0.56 |
 
 The delay bench at ss_125c reads some codes on their first edge pair, because a hold of four or five periods leaves no later whole pair there. The comparison with codes started settled is recorded in the document Strobe delay sweep against settled starts, for the corners it names.
+
+### Downward walk
+
+The delay bench with the downward walk was run by `signoff sim signoff/petrel.toml delay --corner C` at each corner on 2026-12-22, one corner at a time, on the schematic netlists at the estimated wire loads, with PETREL_JOBS=3 on a machine shared with other simulations (load average 3 to 11 on 8 cores). Every figure of the bench that the table of the sign-off run above lists came out as there to its printed digits, the sweep's narrowest spine pulse included.
+
+| figure | tt_25c | ss_125c | ff_m40c |
+|---|---|---|---|
+| narrowest spine pulse of the sweep, ps (phase) | 64.09 (clk) | 58.92 (clkb) | 61.95 (clk) |
+| narrowest spine pulse of the walk, ps (phase, code stepped to) | 62.98 (clk, 31) | 53.30 (clkb, 55) | 65.11 (clk, 31) |
+| narrowest clk and clkb pulse of the walk, ps | 62.98, 64.87 | 60.82, 53.30 | 65.11, 68.14 |
+| spine_narrowest_pulse_ps, the figure of the row spine_pulse, ps | 62.98 | 53.30 | 61.95 |
+| next four codes of the walk by narrowest pulse, ps | 59 (63.62), 19 (64.87), 55 (65.05), 27 (66.43) | 39 (55.12), 31 (57.29), 23 (58.43), 3 (59.83) | 35 (68.14), 27 (68.27), 43 (68.66), 53 (69.64) |
+| CPU seconds of walk_63_32 and walk_32_0 | 422, 421 | 355, 343 | 460, 478 |
+| CPU seconds of codes_0_31 and codes_32_63 | 254, 303 | 218, 239 | 256, 354 |
+| CPU seconds and wall minutes of the bench | 1413, 9.5 | 1168, 7.8 | 1560, 10.3 |
+
+No edge was lost or added in the walk at any corner. Walking down leaves narrower pulses than the ascending sweep at tt_25c and ss_125c, by 1.1 and 5.6 ps, and a wider one at ff_m40c, by 3.2 ps. The row's figure at ss_125c falls from 58.92 to 53.30 ps, 3.3 ps above its bound. The narrowest pulses follow changes to a code one below a multiple of four, where bit 2 or a higher bit turns off and every bit below it turns on. Every pulse under 71 ps at tt_25c, under 65 ps at ss_125c and under 69 ps at ff_m40c follows such a change, but not every such change leaves a narrow pulse (the changes to codes 47, 7 and 15 leave 71.8, 72.0 and 73.0 ps at ss_125c). The median over the walk's changes of the narrowest clk and clkb pulse is 75.8 and 74.8 ps at tt_25c, 78.2 and 71.1 ps at ss_125c, and 72.8 and 76.9 ps at ff_m40c. The CPU seconds of each part were read from the running ngspice processes every 2 s. The walk costs about 1.5 times the sweep's CPU, and with three transients at a time the sweep's first part waited for a free slot, so the bench's wall time is that of the second sweep part and the first one after it. With four at a time it would be that of the longer walk part. The narrowest pulses of the walk were not run with doubled wire loads.
 
 ### Delay bench, earlier line
 
