@@ -491,7 +491,8 @@ def main():
     args = parser.parse_args()
     corner = args.corner or spice.corner_name()
     vdd = spice.CORNERS[corner]["vdd"]
-    folder = args.out or spice.run_folder("lane")
+    # the training's cocotb run works in a folder of its own, so a relative --out would point elsewhere
+    folder = (args.out or spice.run_folder("lane")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     simulate = not args.reuse
 

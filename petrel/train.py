@@ -21,7 +21,7 @@ def train(params, work_folder):
     from model import params as parameter_set
     import logic_bench
 
-    folder = pathlib.Path(work_folder)
+    folder = pathlib.Path(work_folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "params.json"
     parameter_set.save(params, params_path)
