@@ -29,6 +29,7 @@ TX_LEVELS = ("ser8.sp", "tx_lane.sp")
 LANE_LEVELS = ("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp")
 UI = 1 / 12e9
 WORD = 8 * UI
+LOGIC_WORD = 16 * UI
 SUPPLY_RAMP = 100e-12
 CLOCK_EDGE = 15e-12 / 0.8
 RESET_RELEASE = SUPPLY_RAMP + 2.9 * 2 * UI
@@ -37,7 +38,13 @@ DRIVER_STOP = 1.2e-9
 DATA_EDGE = 10e-12 / 0.8
 DRIVER_EDGE_AT = 400e-12
 IDLE_WORDS = 2
+# the lead is the last two 16-bit words of the fill frame: the first strobe edges decide bits 2 and 3
+# of the lead, so a single 16-bit word would leave about 13 UI from the later first decision to the
+# first data bit, under the 16 UI that the comparison needs
+LEAD_WORDS = 4
 DATA_WORDS = 16
+STROBE_FIRST = [0, 0, 0, 0, 0, 0, 1, 0]
+STROBE = [1, 0] * 4
 # the sources run on for four tail words, which also fix the aggressors' sequences, and the
 # transient stops three words after the data
 TAIL_WORDS = 4
@@ -126,21 +133,27 @@ def tx_timing(corner, folder, pins, simulate=True):
 
 
 class Stimulus:
-    """Words the logic presents to the transmitter, and the bits they carry."""
+    """Words the logic presents to the transmitter, and the bits they carry.
+
+    A burst starts as petrel_tx starts it: STROBE_FIRST two bits ahead of the fill frame, whose data
+    wire stays low, then the data. The lead is the last LEAD_WORDS lane words of the fill frame.
+    """
 
     def __init__(self, first_edge):
         self.data_bits = measure.prbs7(DATA_WORDS * 8)
         data = [list(self.data_bits[8 * k:8 * k + 8]) for k in range(DATA_WORDS)]
-        self.words = [[0] * 8] * IDLE_WORDS + data + [[0] * 8] * TAIL_WORDS
+        self.words = [[0] * 8] * (IDLE_WORDS + LEAD_WORDS) + data + [[0] * 8] * TAIL_WORDS
         self.total = len(self.words)
-        # the strobe leads the data by two bits, as petrel_tx sends it
-        self.strobe = ([[0] * 8] * (IDLE_WORDS - 1) + [[0] * 6 + [1, 0]]
-                       + [[1, 0] * 4] * (self.total - IDLE_WORDS))
+        self.first_data = IDLE_WORDS + LEAD_WORDS
+        self.strobe = ([[0] * 8] * (IDLE_WORDS - 1) + [STROBE_FIRST]
+                       + [STROBE] * (self.total - IDLE_WORDS))
         self.launch = first_edge + LOGIC_DELAY
+        self.strobe_sent = self.launch + (IDLE_WORDS - 1) * WORD
         self.strobe_start = self.launch + IDLE_WORDS * WORD
+        self.data_start = self.launch + self.first_data * WORD
         # the last data bit reaches the logic about 1.5 words after it is sent; the rest of the
         # simulated tail holds the search for the bit alignment, up to MAX_SHIFT bits
-        self.stop = self.launch + (IDLE_WORDS + DATA_WORDS + SETTLE_WORDS) * WORD
+        self.stop = self.data_start + (DATA_WORDS + SETTLE_WORDS) * WORD
         self.wire_bits = np.array([bit for word in self.words for bit in word])
 
     def sources(self):
@@ -154,12 +167,23 @@ class Stimulus:
         return lines
 
 
+def aggressor_bits(stimulus, shift):
+    """One aggressor's bits on the victim's wire grid: its own PRBS7, shifted.
+
+    The pattern is laid from the idle words on as in a stimulus without the lead, and the lead's
+    bits wrap round from its end, so the aggressors meet the data words with the same bits as before.
+    """
+    pattern = np.roll(measure.prbs7((stimulus.total - LEAD_WORDS) * 8), shift)
+    index = (np.arange(stimulus.total * 8) - 8 * LEAD_WORDS) % pattern.size
+    return pattern[index]
+
+
 def aggressor_sources(stimulus, thevenin, first_bit):
     """Neighbouring wires: their own shifted PRBS7 through the driver's resistance and edge."""
     open_high, resistance, edge = thevenin
     lines = [f".param aggressor_r={resistance:.2f}"]
     for number, shift in enumerate(AGGRESSOR_SHIFTS, 1):
-        bits = list(np.roll(measure.prbs7(stimulus.total * 8), shift))
+        bits = list(aggressor_bits(stimulus, shift))
         lines.append(f"Ba{number} asrc{number} 0 "
                      + bit_pwl(bits, first_bit, UI, edge / 0.8, f"{open_high:.4f}"))
     return lines
@@ -267,13 +291,21 @@ def received_bits(waves, vdd, after):
     return np.array(columns, dtype=int).T.reshape(-1)
 
 
+def compared_received(received):
+    """The captured bits from the first data word's place on, without the lead's words."""
+    lead = 8 * LEAD_WORDS
+    if len(received) < lead + 8 * DATA_WORDS:
+        raise spice.SimulationError(f"the logic captured {len(received)} bits, fewer than the lead and the data")
+    return np.asarray(received)[lead:]
+
+
 def wire_eye(waves, stimulus, threshold):
-    """Eye at the slicer input over the data words, with one idle word either side."""
-    first_word = IDLE_WORDS - 1
-    bits = stimulus.wire_bits[8 * first_word:8 * (IDLE_WORDS + DATA_WORDS + 1)]
-    late = waves["time"] > stimulus.strobe_start
+    """Eye at the slicer input over the data words, with one word either side."""
+    first_word = stimulus.first_data - 1
+    bits = stimulus.wire_bits[8 * first_word:8 * (stimulus.first_data + DATA_WORDS + 1)]
+    late = waves["time"] > stimulus.data_start
     boundary = measure.bit_boundary(waves["time"][late], waves["data_far"][late], threshold, UI,
-                                    stimulus.strobe_start + 2 * WORD)
+                                    stimulus.data_start + 2 * WORD)
     earliest = stimulus.launch + first_word * WORD
     best = None
     for step in range(-64, 64):
@@ -290,7 +322,7 @@ def wire_eye(waves, stimulus, threshold):
 
 def lane_energy(waves, stimulus, vdd):
     """Energy of one data wire and an eighth of the strobe path, per bit."""
-    start = stimulus.strobe_start + 2.5 * WORD
+    start = stimulus.data_start + 2.5 * WORD
     stop = start + ENERGY_WORDS * WORD
     bits = ENERGY_WORDS * 8
     share = {"vdd_tx": 1.0, "vdd_rx": 1.0, "vdds_tx": 1 / 8, "vdds_rx": 1 / 8}
@@ -319,6 +351,63 @@ def sampling_instants(time, clock, vdd, bits, first_bit_time, aperture):
     if not np.any(inside):
         raise spice.SimulationError("no sampling instant falls on the compared bits")
     return instants[inside], index[inside]
+
+
+def first_decision(time, clock, vdd, after, aperture):
+    """A slicer's first decision: its clock's first rising crossing of half the supply after a start,
+    plus the aperture."""
+    rises = measure.crossing_times(time, clock, vdd / 2, edge="rise")
+    rises = rises[rises > after]
+    if len(rises) == 0:
+        raise spice.SimulationError("a slicer clock did not rise after the strobe started")
+    return float(rises[0]) + aperture
+
+
+def compared_instants(time, clocks, vdd, bits, first_bit_time, aperture, first, count):
+    """Sampling instant of each compared bit, bits first to first + count - 1 of bits, from both
+    slicers' instants (sampling_instants).
+
+    Every compared bit must be sampled by exactly one instant.
+    """
+    if count < 1 or first < 0 or first + count > len(bits):
+        raise ValueError(f"compared bits {first} to {first + count - 1} lie outside the {len(bits)} bits")
+    instants = np.full(count, np.nan)
+    for clock in clocks:
+        found, index = sampling_instants(time, clock, vdd, bits, first_bit_time, aperture)
+        keep = (index >= first) & (index < first + count)
+        place = index[keep] - first
+        if np.unique(place).size != place.size or np.any(np.isfinite(instants[place])):
+            raise spice.SimulationError("a compared bit is sampled twice")
+        instants[place] = found[keep]
+    missing = np.flatnonzero(np.isnan(instants))
+    if missing.size:
+        raise spice.SimulationError(f"no slicer samples compared bit {int(missing[0])} "
+                                    f"({missing.size} compared bits unsampled)")
+    return instants
+
+
+def decision_distance(instants, decisions):
+    """(distance, early): the first compared bit's instant less the later slicer's first decision, and
+    the number of compared bits sampled before that decision."""
+    instants = np.asarray(instants, dtype=float)
+    decisions = np.asarray(decisions, dtype=float)
+    if instants.size == 0 or decisions.size == 0:
+        raise ValueError("no compared instants or no first decisions")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(decisions))):
+        raise ValueError("a compared instant or a first decision is not a number")
+    later = float(decisions.max())
+    return float(instants[0]) - later, int(np.count_nonzero(instants < later))
+
+
+def lead_failures(distance, early):
+    """Why the comparison does not stand on bits that the retimer would write, if it does not."""
+    failures = []
+    if early:
+        failures.append(f"{early} compared bits were sampled before the later slicer's first decision")
+    if not distance >= LOGIC_WORD:
+        failures.append(f"the first compared word follows the later slicer's first decision by "
+                        f"{distance * 1e12:.1f} ps, less than one 16-bit word ({LOGIC_WORD * 1e12:.1f} ps)")
+    return failures
 
 
 def slicer_eye(time, voltage, clock, vdd, bits, first_bit_time, threshold, aperture):
@@ -393,12 +482,11 @@ def aggressor_offset(time, near, stimulus, first_bit):
     The driver output is sampled in the middle of each bit of the aggressors' grid and aligned with
     the data words sent.
     """
-    start = stimulus.strobe_start
-    keep = time > start
+    keep = time > stimulus.data_start
     threshold = (float(near[keep].max()) + float(near[keep].min())) / 2
     count = int((time[-1] - first_bit) / UI) - 1
     received = measure.sample(time, near, first_bit + (np.arange(count) + 0.5) * UI) > threshold
-    first = 8 * IDLE_WORDS
+    first = 8 * stimulus.first_data
     found = measure.compare_bits(stimulus.wire_bits[first:first + 8 * DATA_WORDS], received.astype(int),
                                  count - 8 * DATA_WORDS)
     if found.errors:
@@ -411,7 +499,7 @@ def aggressor_patterns(stimulus, offset):
     patterns = []
     count = len(stimulus.wire_bits)
     for shift in AGGRESSOR_SHIFTS:
-        bits = np.roll(measure.prbs7(stimulus.total * 8), shift)
+        bits = aggressor_bits(stimulus, shift)
         index = np.clip(np.arange(count) + offset, 0, len(bits) - 1)
         patterns.append(bits[index])
     return patterns
@@ -539,10 +627,17 @@ def main():
 
     # bits and eyes
     received = received_bits(waves, vdd, stimulus.strobe_start)
-    errors, compared, shift = measure.compare_bits(stimulus.data_bits, received, MAX_SHIFT)
-    threshold = float(np.mean(waves["ref"][time > stimulus.strobe_start]))
+    errors, compared, shift = measure.compare_bits(stimulus.data_bits, compared_received(received), MAX_SHIFT)
+    threshold = float(np.mean(waves["ref"][time > stimulus.data_start]))
     eye, first_bit_time, bits = wire_eye(waves, stimulus, threshold)
     aperture = params["aperture_ps"] * 1e-12
+
+    # compared bits against the slicers' first decisions; the eye's bits start one word ahead of the data
+    decisions = [first_decision(time, waves[clock], vdd, stimulus.strobe_sent, aperture)
+                 for clock in ("sclk", "sclkb")]
+    instants = compared_instants(time, [waves["sclk"], waves["sclkb"]], vdd, bits, first_bit_time, aperture,
+                                 8, compared)
+    distance, early = decision_distance(instants, decisions)
     own = [slicer_eye(time, waves["data_far"], waves[clock], vdd, bits, first_bit_time, threshold, aperture)
            for clock in ("sclk", "sclkb")]
 
@@ -552,7 +647,7 @@ def main():
     # the model's eye over the same bits, aggressor patterns and reference, whole and for each slicer
     offset = aggressor_offset(time, waves["data_near"], stimulus, first_bit)
     patterns = aggressor_patterns(stimulus, offset)
-    first = 8 * (IDLE_WORDS - 1)
+    first = 8 * (stimulus.first_data - 1)
     model_eye = agreement.agreement_eye(params, stimulus.wire_bits, patterns, first=first, count=len(bits),
                                         threshold_mv=threshold * 1e3)
     model_parity = [agreement.agreement_eye(params, stimulus.wire_bits, patterns, first=first, count=len(bits),
@@ -562,17 +657,23 @@ def main():
                      for model, (_, eye, _) in zip(model_parity, parity_eyes)]
 
     # clocks, energy and reset
-    data_start = stimulus.strobe_start + 3 * WORD
+    settled = stimulus.data_start + 3 * WORD
     energy, parts = lane_energy(waves, stimulus, vdd)
-    sample_offset = sampling_offset(waves, vdd, eye, first_bit_time, aperture, data_start)
-    edge = max(clock_edge(time, waves[name], vdd, data_start) for name in ("sclk", "sclkb"))
-    spacing = spacing_errors(time, waves["sclk"], waves["sclkb"], vdd, 2 * UI, data_start)
+    sample_offset = sampling_offset(waves, vdd, eye, first_bit_time, aperture, settled)
+    edge = max(clock_edge(time, waves[name], vdd, settled) for name in ("sclk", "sclkb"))
+    spacing = spacing_errors(time, waves["sclk"], waves["sclkb"], vdd, 2 * UI, settled)
     if args.plot:
         plot_eye(waves, bits, first_bit_time, threshold, eye, corner, args.plot)
 
     figures = {
         "bit_errors": errors,
         "bits_compared": compared,
+        "first_compared_after_decision_ps": distance * 1e12,
+        "first_compared_after_decision_words": distance / LOGIC_WORD,
+        "compared_before_decision": early,
+        "first_decision_a_ps": decisions[0] * 1e12,
+        "first_decision_b_ps": decisions[1] * 1e12,
+        "first_compared_sampled_ps": instants[0] * 1e12,
         "eye_height_mv": eye.height_v * 1e3,
         "eye_width_ui": eye.width_ui,
         "eye_height_a_mv": own[0] * 1e3,
@@ -610,6 +711,9 @@ def main():
     figures["lane_cpu_seconds"] = lane_cpu
     figures["lane_time_points"] = points
     spice.print_figures(figures, ".4f")
+    failures = lead_failures(distance, early)
+    if failures:
+        raise spice.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -139,15 +140,180 @@ def test_the_stop_holds_every_data_bit_at_the_largest_shift(phase_words):
     count = int(np.floor((stimulus.stop - first) / WORD)) + 1
     rng = np.random.default_rng(5)
     received = rng.integers(0, 2, 8 * count)
-    received[lane.MAX_SHIFT:lane.MAX_SHIFT + 128] = stimulus.data_bits
-    found = measure.compare_bits(stimulus.data_bits, received, lane.MAX_SHIFT)
+    lead = 8 * lane.LEAD_WORDS
+    received[lead + lane.MAX_SHIFT:lead + lane.MAX_SHIFT + 128] = stimulus.data_bits
+    found = measure.compare_bits(stimulus.data_bits, lane.compared_received(received), lane.MAX_SHIFT)
     assert (found.errors, found.compared, found.shift) == (0, 128, lane.MAX_SHIFT)
 
 
 def test_the_stop_is_three_words_after_the_data():
     stimulus = lane.Stimulus(1.0e-9)
-    assert stimulus.stop - stimulus.launch == pytest.approx((lane.IDLE_WORDS + lane.DATA_WORDS + 3) * WORD, abs=1e-15)
-    assert stimulus.total == 22 and len(stimulus.wire_bits) == 176
+    words = lane.IDLE_WORDS + lane.LEAD_WORDS + lane.DATA_WORDS + 3
+    assert stimulus.stop - stimulus.launch == pytest.approx(words * WORD, abs=1e-15)
+    assert stimulus.total == 26 and len(stimulus.wire_bits) == 208
+
+
+# burst start
+
+def rtl_pattern(name):
+    """A strobe word of petrel_tx, bit 0 first, from its localparam."""
+    text = (ROOT / "rtl" / "petrel_tx.sv").read_text()
+    found = re.findall(rf"localparam logic \[7:0\] {name} = 8'b([01_]+);", text)
+    assert len(found) == 1
+    digits = found[0].replace("_", "")
+    return [int(digit) for digit in reversed(digits)]
+
+
+def test_strobe_words_are_those_of_petrel_tx():
+    assert lane.STROBE_FIRST == rtl_pattern("STROBE_FIRST")
+    assert lane.STROBE == rtl_pattern("STROBE")
+    assert lane.STROBE_FIRST == [0, 0, 0, 0, 0, 0, 1, 0]
+
+
+def test_the_strobe_starts_two_bits_ahead_of_a_low_lead():
+    stimulus = lane.Stimulus(1.0e-9)
+    strobe = np.array([bit for word in stimulus.strobe for bit in word])
+    lead = 8 * lane.IDLE_WORDS
+    first_data = 8 * (lane.IDLE_WORDS + lane.LEAD_WORDS)
+    assert np.flatnonzero(strobe)[0] == lead - 2
+    assert strobe[lead - 2:].tolist() == [1, 0] * ((len(strobe) - lead + 2) // 2)
+    assert not np.any(stimulus.wire_bits[:first_data])
+    assert stimulus.wire_bits[first_data:first_data + 128].tolist() == stimulus.data_bits.tolist()
+    assert stimulus.first_data == lane.IDLE_WORDS + lane.LEAD_WORDS
+    assert stimulus.data_start - stimulus.strobe_start == pytest.approx(lane.LEAD_WORDS * WORD, abs=1e-15)
+    assert stimulus.strobe_start - stimulus.strobe_sent == pytest.approx(WORD, abs=1e-15)
+
+
+def test_the_lead_is_a_whole_number_of_logic_words():
+    assert lane.LOGIC_WORD == pytest.approx(1333.333e-12, abs=1e-15)
+    assert (lane.LEAD_WORDS * lane.WORD / lane.LOGIC_WORD) == pytest.approx(round(lane.LEAD_WORDS / 2), abs=1e-12)
+    assert lane.LEAD_WORDS > 0
+
+
+# compared bits
+
+def test_compared_received_drops_the_lead():
+    lead = 8 * lane.LEAD_WORDS
+    received = np.arange(lead + 8 * lane.DATA_WORDS + 24) % 2
+    received[lead] = 7
+    kept = lane.compared_received(received)
+    assert len(kept) == 8 * lane.DATA_WORDS + 24 and kept[0] == 7
+
+
+def test_compared_received_finds_the_data_behind_the_lead():
+    stimulus = lane.Stimulus(1.0e-9)
+    lead = 8 * lane.LEAD_WORDS
+    received = np.ones(lead + 5 + 128 + lane.MAX_SHIFT, dtype=int)
+    received[lead + 5:lead + 5 + 128] = stimulus.data_bits
+    found = measure.compare_bits(stimulus.data_bits, lane.compared_received(received), lane.MAX_SHIFT)
+    assert (found.errors, found.compared, found.shift) == (0, 128, 5)
+
+
+def test_compared_received_fails_on_too_few_bits():
+    with pytest.raises(spice.SimulationError, match="fewer"):
+        lane.compared_received(np.zeros(8 * (lane.LEAD_WORDS + lane.DATA_WORDS) - 1, dtype=int))
+
+
+def test_first_decision_after_the_start_plus_the_aperture():
+    rises = np.array([0.05e-9, 2.0e-9, 2.0e-9 + 2 * UI])
+    time, clock = square_clock(rises, 2 * UI, 10 * PS, 3e-9)
+    found = lane.first_decision(time, clock, VDD, 1.0e-9, 12 * PS)
+    assert found == pytest.approx(2.0e-9 + 12 * PS, abs=0.01 * PS)
+    assert lane.first_decision(time, clock, VDD, 2.1e-9, 0.0) == pytest.approx(2.0e-9 + 2 * UI, abs=0.01 * PS)
+
+
+def test_first_decision_of_a_clock_that_idles_high():
+    time = np.array([0.0, 0.1e-9, 2.0e-9, 2.01e-9, 2.0e-9 + UI, 2.01e-9 + UI, 3e-9])
+    clock = np.array([0.0, VDD, VDD, 0.0, 0.0, VDD, VDD])
+    found = lane.first_decision(time, clock, VDD, 1.0e-9, 0.0)
+    assert found == pytest.approx(2.005e-9 + UI, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_first_decision_fails_without_a_rise_after_the_start(level):
+    time = np.linspace(0, 3e-9, 301)
+    clock = np.where(time < 0.1e-9, 0.0, level)
+    with pytest.raises(spice.SimulationError):
+        lane.first_decision(time, clock, VDD, 1.0e-9, 0.0)
+
+
+def slicer_clocks(first, phase_a, phase_b, count, skip_a=0, skip_b=0, stop=None):
+    """Clocks rising every 2 UI, a on even bits at phase_a and b on odd bits at phase_b, less skipped rises."""
+    stop = stop or first + (2 * count + 4) * UI
+    time = np.arange(0, stop, 0.1 * PS)
+    clocks = []
+    for parity, phase, skip in ((0, phase_a, skip_a), (1, phase_b, skip_b)):
+        rises = first + (2 * np.arange(skip, count) + parity + phase) * UI
+        clock_time, clock = square_clock(rises, 2 * UI, 5 * PS, stop)
+        clocks.append(np.interp(time, clock_time, clock))
+    return time, clocks
+
+
+def test_compared_instants_interleave_both_slicers():
+    first = 1.0e-9
+    bits = [0] * 40
+    time, clocks = slicer_clocks(first, 0.4, 0.6, 20)
+    aperture = 3 * PS
+    found = lane.compared_instants(time, clocks, VDD, bits, first, aperture, 8, 24)
+    index = np.arange(8, 32)
+    expected = first + (index + np.where(index % 2 == 0, 0.4, 0.6)) * UI + aperture
+    assert np.allclose(found / PS, expected / PS, atol=0.01)
+
+
+def test_compared_instants_fail_on_a_bit_that_no_slicer_samples():
+    first = 1.0e-9
+    time, clocks = slicer_clocks(first, 0.4, 0.6, 20, skip_b=5)
+    with pytest.raises(spice.SimulationError, match="compared bit 1 "):
+        lane.compared_instants(time, clocks, VDD, [0] * 40, first, 0.0, 8, 24)
+    found = lane.compared_instants(time, clocks, VDD, [0] * 40, first, 0.0, 10, 24)
+    assert found[0] == pytest.approx(first + 10.4 * UI, abs=0.01 * PS)
+
+
+def test_compared_instants_fail_on_a_bit_sampled_twice():
+    first = 1.0e-9
+    time, clocks = slicer_clocks(first, 0.4, -0.8, 20)
+    with pytest.raises(spice.SimulationError, match="twice"):
+        lane.compared_instants(time, clocks, VDD, [0] * 40, first, 0.0, 8, 24)
+
+
+@pytest.mark.parametrize("first, count", [(-1, 10), (8, 0), (30, 11)])
+def test_compared_instants_refuse_bits_outside_the_eye(first, count):
+    time, clocks = slicer_clocks(1.0e-9, 0.4, 0.6, 20)
+    with pytest.raises(ValueError):
+        lane.compared_instants(time, clocks, VDD, [0] * 40, 1.0e-9, 0.0, first, count)
+
+
+@pytest.mark.parametrize("decisions", [(3.000e-9, 3.060e-9), (3.060e-9, 3.000e-9)])
+def test_decision_distance_from_the_later_decision(decisions):
+    instants = 3.060e-9 + np.array([1500, 1583.3, 1666.7]) * PS
+    distance, early = lane.decision_distance(instants, decisions)
+    assert distance == pytest.approx(1500 * PS, abs=1e-3 * PS)
+    assert early == 0
+
+
+@pytest.mark.parametrize("decisions", [(2.993e-9, 3.060e-9), (3.060e-9, 2.993e-9)])
+def test_decision_distance_counts_bits_sampled_early(decisions):
+    instants = np.array([2.993e-9, 3.040e-9, 3.070e-9, 3.140e-9])
+    distance, early = lane.decision_distance(instants, decisions)
+    assert distance == pytest.approx(-67 * PS, abs=1e-3 * PS)
+    assert early == 2
+
+
+@pytest.mark.parametrize("instants, decisions", [([], [1e-9]), ([1e-9], []), ([np.nan], [1e-9]),
+                                                 ([2e-9], [1e-9, np.nan])])
+def test_decision_distance_fails_on_missing_or_garbled_times(instants, decisions):
+    with pytest.raises(ValueError):
+        lane.decision_distance(instants, decisions)
+
+
+def test_lead_failures_at_one_logic_word():
+    assert lane.lead_failures(lane.LOGIC_WORD + 1 * PS, 0) == []
+    short, = lane.lead_failures(lane.LOGIC_WORD - 1 * PS, 0)
+    assert "1332.3 ps" in short
+    early, = lane.lead_failures(2 * lane.LOGIC_WORD, 3)
+    assert early.startswith("3 compared bits")
+    assert len(lane.lead_failures(-67 * PS, 1)) == 2
+    assert len(lane.lead_failures(float("nan"), 0)) == 1
 
 
 def test_received_bits_from_the_first_rise_after_the_start():
@@ -192,9 +358,11 @@ def test_wire_eye_finds_the_known_alignment(delay_ui, threshold):
     stimulus = lane.Stimulus(1.0e-9)
     waves, first = far_end(stimulus, delay_ui, 0.4)
     eye, start, bits = lane.wire_eye(waves, stimulus, threshold)
+    before = stimulus.first_data - 1
     assert len(bits) == 8 * (lane.DATA_WORDS + 2)
-    assert bits.tolist() == stimulus.wire_bits[8:8 * (lane.DATA_WORDS + 3)].tolist()
-    assert (start - (first + 8 * UI)) / UI == pytest.approx(0.0, abs=0.02)
+    assert bits.tolist() == stimulus.wire_bits[8 * before:8 * (before + lane.DATA_WORDS + 2)].tolist()
+    assert not np.any(bits[:8]) and bits[8:136].tolist() == stimulus.data_bits.tolist()
+    assert (start - (first + 8 * before * UI)) / UI == pytest.approx(0.0, abs=0.02)
     assert eye.height_v * 1e3 == pytest.approx((HIGH - LOW) * 1e3, abs=1e-6)
 
     # threshold a quarter of the swing from a rail, linear edges of 0.4 UI: 1 - 0.5 * 0.4
@@ -211,7 +379,7 @@ def test_wire_eye_width_follows_the_edge_time():
 def test_wire_eye_fails_on_a_waveform_cut_short():
     stimulus = lane.Stimulus(1.0e-9)
     waves, _ = far_end(stimulus, 3.0, 0.4)
-    keep = waves["time"] < stimulus.launch + 12 * WORD
+    keep = waves["time"] < stimulus.data_start + 6 * WORD
     with pytest.raises(spice.SimulationError, match="no alignment"):
         lane.wire_eye({name: wave[keep] for name, wave in waves.items()}, stimulus, 0.14)
 
@@ -265,7 +433,7 @@ def test_lane_energy_counts_only_its_window():
     stimulus = lane.Stimulus(1.0e-9)
     currents = {name: 1.0e-3 for name in lane.SUPPLIES}
     waves = supply_waves(stimulus, currents)
-    before = waves["time"] < stimulus.strobe_start + 2 * WORD
+    before = waves["time"] < stimulus.data_start + 2 * WORD
     waves["i_vdd_tx"] = np.where(before, -50e-3, waves["i_vdd_tx"])
     total, _ = lane.lane_energy(waves, stimulus, VDD)
     assert total / (VDD * UI * 1e-3) == pytest.approx(2.25, rel=1e-9)
@@ -282,7 +450,7 @@ def test_lane_energy_rejects_a_supply_that_takes_power():
 def test_lane_energy_rejects_a_short_waveform():
     stimulus = lane.Stimulus(1.0e-9)
     waves = supply_waves(stimulus, {name: 1.0e-3 for name in lane.SUPPLIES})
-    keep = waves["time"] < stimulus.strobe_start + 8 * WORD
+    keep = waves["time"] < stimulus.data_start + 8 * WORD
     with pytest.raises(ValueError, match="outside"):
         lane.lane_energy({name: wave[keep] for name, wave in waves.items()}, stimulus, VDD)
 
@@ -653,6 +821,18 @@ def test_aggressor_offset_fails_on_a_wire_without_the_data():
         lane.aggressor_offset(time, near, stimulus, stimulus.launch)
 
 
+@pytest.mark.parametrize("shift", lane.AGGRESSOR_SHIFTS)
+def test_aggressor_bits_meet_the_data_as_without_the_lead(shift):
+    stimulus = FixedStimulus()
+    bits = lane.aggressor_bits(stimulus, shift)
+    assert len(bits) == len(stimulus.wire_bits)
+    former = np.roll(measure.prbs7(8 * (lane.IDLE_WORDS + lane.DATA_WORDS + lane.TAIL_WORDS)), shift)
+    lead = 8 * lane.LEAD_WORDS
+    assert bits[lead:].tolist() == former.tolist()
+    assert bits[:lead].tolist() == former[-lead:].tolist()
+    assert not np.array_equal(lane.aggressor_bits(stimulus, 31), lane.aggressor_bits(stimulus, 77))
+
+
 def test_aggressor_patterns_follow_the_offset():
     stimulus = FixedStimulus()
     shifted = lane.aggressor_patterns(stimulus, 5)
@@ -784,7 +964,7 @@ def former_lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_p
     open_high, resistance, edge = thevenin
     aggressors = []
     for number, shift in enumerate(lane.AGGRESSOR_SHIFTS, 1):
-        bits = list(np.roll(measure.prbs7(stimulus.total * 8), shift))
+        bits = list(lane.aggressor_bits(stimulus, shift))
         aggressors.append(f"Ba{number} asrc{number} 0 " + lane.bit_pwl(bits, first_bit, UI, edge / 0.8, f"{open_high:.4f}"))
         aggressors.append(f"Ra{number} asrc{number} agg{number} {resistance:.2f}")
         aggressors.append(f"Rt{number} agg{number}_far 0 {{50*rscale}}")
