@@ -842,6 +842,18 @@ def test_aggressor_patterns_follow_the_offset():
     assert len(shifted[1]) == len(stimulus.wire_bits)
 
 
+def test_training_runs_from_a_relative_folder(tmp_path, monkeypatch):
+    from model import params as parameter_set
+    from petrel import train
+
+    params = parameter_set.load(ROOT / "tests" / "cases" / "model_tt_25c.json")
+    monkeypatch.chdir(tmp_path)
+    codes = train.train(params, "train")
+    assert pathlib.Path(codes["trace_csv"]) == tmp_path / "train" / "training_trace.csv"
+    assert pathlib.Path(codes["trace_csv"]).is_file()
+    assert set(codes) >= {"trim_a", "trim_b", "dly", "duty", "slip", "failures"}
+
+
 def test_signed_trim_bits():
     assert lane.signed_bits(0) == 0
     assert lane.signed_bits(-1) == 63
