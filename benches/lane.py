@@ -38,9 +38,9 @@ DRIVER_STOP = 1.2e-9
 DATA_EDGE = 10e-12 / 0.8
 DRIVER_EDGE_AT = 400e-12
 IDLE_WORDS = 2
-# the lead is the last two 16-bit words of the fill frame: the first strobe edges decide bits 2 and 3
-# of the lead, so a single 16-bit word would leave about 13 UI from the later first decision to the
-# first data bit, under the 16 UI that the comparison needs
+# the lead is the last two 16-bit words of the fill frame. The first decisions fell on lead bits 0 to 3
+# with the slip, and the first data bit followed the later one by 29 to 31 UI over the three corners,
+# so a single 16-bit word would leave 13 to 15 UI, under the 16 UI that the comparison needs
 LEAD_WORDS = 4
 DATA_WORDS = 16
 STROBE_FIRST = [0, 0, 0, 0, 0, 0, 1, 0]
@@ -632,11 +632,12 @@ def main():
     eye, first_bit_time, bits = wire_eye(waves, stimulus, threshold)
     aperture = params["aperture_ps"] * 1e-12
 
-    # compared bits against the slicers' first decisions; the eye's bits start one word ahead of the data
+    # compared bits against the slicers' first decisions
     decisions = [first_decision(time, waves[clock], vdd, stimulus.strobe_sent, aperture)
                  for clock in ("sclk", "sclkb")]
+    data_in_eye = 8
     instants = compared_instants(time, [waves["sclk"], waves["sclkb"]], vdd, bits, first_bit_time, aperture,
-                                 8, compared)
+                                 data_in_eye, compared)
     distance, early = decision_distance(instants, decisions)
     own = [slicer_eye(time, waves["data_far"], waves[clock], vdd, bits, first_bit_time, threshold, aperture)
            for clock in ("sclk", "sclkb")]
