@@ -21,9 +21,36 @@ The bench runs at the corner given by signoff (or `--corner`) in these steps.
 1. The model bench's measurement at the same corner, with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector (petrel.mismatch.lane_seed), gives the lane's parameter set.
 2. petrel/train.py runs petrel_tx and petrel_rx in Icarus against that model from reset through training and returns the trim, delay, duty and slip codes. No code is chosen by the bench itself.
 3. Short runs give the transmitter's clock pin charges, the receiver's clock pin charges, the first rising edge of clk_1g5 after reset with the bit grid on the wire, and the driver's Thevenin figures for the aggressor sources.
-4. The lane runs with those codes for 2 idle words, 16 words of PRBS7 (x^7 + x^6 + 1, seed 0x7F, 128 bits) and 4 tail words, with the strobe two bits ahead of the data as petrel_tx sends it. The transient stops 3 words after the last data word. The last data bit reaches the logic about 1.5 words after it is sent, and the rest of the tail holds the search for the bit alignment over 16 bits.
+4. The lane runs with those codes for 2 idle words, a lead of 4 words, 16 words of PRBS7 (x^7 + x^6 + 1, seed 0x7F, 128 bits) and 4 tail words. The transient stops 3 words after the last data word. The last data bit reaches the logic about 1.5 words after it is sent, and the rest of the tail holds the search for the bit alignment over 16 bits.
+5. The bench compares the captured data words with the bits sent, checks that every compared bit was sampled after both slicers' first decisions, and measures the eyes, energy and clocks over the data words.
 
-The 6 GHz clock comes from a 50 ohm source with 15 ps edges (10 to 90%), the same pulse as in the timing run. The words reach d0 to d7 and s0 to s7 through 200 ohm with 10 ps edges, 150 ps after each rising edge of the transmitter's clk_1g5. The strobe serialiser gets zeros during the idle words and 10101010 after them, so the strobe starts low on a word boundary, and div_rst is released as the first strobe word is presented. Every supply ramps from zero over 100 ps under reset, and the transient starts from that state (`uic`), because the latches give the operating point no unique solution. Each aggressor carries its own PRBS7, shifted by 31 and 77 bits, from a piecewise-linear source with the driver's open-circuit level, output resistance and edge, on the same bit grid as the victim, into 51 ohm and 5 fF at the far end.
+In this document a word is a lane word of 8 bits, one clk_1g5 cycle of 666.7 ps, and a 16-bit word is the logic's word of 16 UI, 1333.3 ps.
+
+## Burst start
+
+The bench starts a burst as petrel_tx does. Written bit 0 first, the strobe serialiser gets zeros in the first idle word, petrel_tx's first strobe word 00000010 in the second, and 10101010 from then on, so the strobe's first rising edge leaves two bits ahead of the lead. The lead is the last two 16-bit words of petrel_tx's fill frame, and the data serialiser gets zeros through it, so the data wire stays low while the strobe runs. div_rst is released as the first lead word is presented.
+
+In the runs under Results the first decisions fell on the lead's bits 1 and 2 at tt_25c, bits 2 and 3 at ss_125c and bits 0 and 1 at ff_m40c, at slips 1, 2 and 0. At slip 2 no strobe edge samples bits 0 and 1, whose places the demux still captures. The lead is the least whole number of 16-bit words that leaves the first data bit at least one 16-bit word after the later slicer's first decision at every corner. With two 16-bit words the first data bit followed the later first decision by 30.0, 29.0 and 31.0 UI at tt_25c, ss_125c and ff_m40c (slips 1, 2 and 0), so one 16-bit word would have left 14.0, 13.0 and 15.0 UI, under the 16 UI needed. A whole fill frame ahead of the data would make the transient about 1.7 times as long (design review, Q2).
+
+## Comparison
+
+The logic captures a word on every rising edge of the receiver's clk_1g5 after the strobe starts. The bench drops the lead's four captured words, because the retimer writes only from the first data word, and compares the rest with the 128 data bits at the best alignment within 16 bits.
+
+Each slicer's first decision is the first rising crossing of half the supply by its clock at the slicer pin (sclk for slicer a, sclkb for slicer b) after the first strobe word is presented, plus the aperture of the lane's parameter set. Each compared bit's sampling instant comes from the mapping that the slicer eyes use, in which every rising crossing plus the aperture samples the bit whose interval on the eye's bit grid holds it. The bench prints its figures and then exits non-zero if a compared bit has no sampling instant or two, if any compared bit is sampled before the later first decision, or if the first compared bit follows that decision by less than one 16-bit word (16 UI, 1333.3 ps).
+
+| figure | meaning |
+|---|---|
+| first_decision_a_ps, first_decision_b_ps | first decision of slicer a and slicer b, from the start of the transient |
+| first_compared_sampled_ps | sampling instant of the first compared bit |
+| first_compared_after_decision_ps | that instant less the later of the two first decisions |
+| first_compared_after_decision_words | the same in 16-bit words of 1333.3 ps |
+| compared_before_decision | compared bits sampled before the later first decision, which must be 0 |
+
+The eye, the model's eye, the energy and the clock figures see the same stretch of the data as without the lead. The aggressors' patterns are laid against the data words as before, and their bits in the lead wrap round from the end of the patterns.
+
+## Sources
+
+The 6 GHz clock comes from a 50 ohm source with 15 ps edges (10 to 90%), the same pulse as in the timing run. The words reach d0 to d7 and s0 to s7 through 200 ohm with 10 ps edges, 150 ps after each rising edge of the transmitter's clk_1g5. Every supply ramps from zero over 100 ps under reset, and the transient starts from that state (`uic`), because the latches give the operating point no unique solution. Each aggressor carries its own PRBS7, shifted by 31 and 77 bits, from a piecewise-linear source with the driver's open-circuit level, output resistance and edge, on the same bit grid as the victim, into 51 ohm and 5 fF at the far end.
 
 The clock, word and aggressor sources are B sources whose voltage is a piecewise-linear function of time. ngspice cuts the time step to a tenth and the integration order to one at every corner of a PWL or pulse V source, and with a corner every 20 ps the lane's step seldom reached its 2.5 ps maximum (design failure note: lane time step held by source corners). Only the supplies and the two resets, with one or two corners each, remain V sources.
 
@@ -53,9 +80,10 @@ On 2026-12-21 the timing and Thevenin decks were run at tt_25c from the schemati
 
 | figure | meaning |
 |---|---|
-| bit_errors | errors between the bits sent and the words captured, at the best alignment within 16 bits |
+| bit_errors | errors between the data bits sent and the words captured after the lead, at the best alignment within 16 bits |
 | bits_compared | bits compared, 128 |
-| eye_height_mv | inner eye height at the slicer input, over 144 bits (the data words and one idle word either side), at the best phase |
+| bit_shift | that alignment, in bits |
+| eye_height_mv | inner eye height at the slicer input, over 144 bits (the data words, the last lead word and the first tail word), at the best phase |
 | eye_width_ui | widest run of phases at which every bit is on its side of the reference |
 | energy_pj_per_bit | energy from vdd of the transmitter and receiver data lane, plus an eighth of the energy from the strobe supplies of both ends, over 14 data words, per bit |
 | delay_code | the chosen delay code |
@@ -75,23 +103,33 @@ The eye is folded from the transistor waveform at the data lane's input node, ag
 
 ## Results
 
-All figures are from the schematic netlists, from runs of `python3 benches/lane.py --corner C` on 2026-12-20. Each corner simulated 22 words and compared 128 bits.
+All figures are from the schematic netlists, from `signoff sim signoff/petrel.toml lane --corner C` on 2026-12-22, one corner at a time with PETREL_JOBS=3 on an 8-core machine shared with other benches. Each corner simulated 25 words and compared 128 bits.
 
 | figure | tt_25c | ss_125c | ff_m40c |
 |---|---|---|---|
 | bit errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height at the best phase, mV | 228.3 | 224.8 | 221.0 |
-| eye height at slicer a's and b's own instants, mV | 221.7, 225.7 | 204.2, 205.8 | 210.8, 211.0 |
-| eye width, UI | 0.920 | 0.842 | 0.930 |
-| model eye over the same bits, mV, and its error | 237.6, 4.05% | 233.5, 3.85% | 230.5, 4.30% |
-| trained trim a, trim b, delay, duty, slip | 3, 3, 32, 35, 2 | 3, 3, 39, 27, 4 | 2, 3, 35, 40, 1 |
+| bit alignment, bits | 7 | 6 | 8 |
+| first decisions of slicer a and slicer b, ps | 2848.7, 2926.4 | 2963.4, 3036.0 | 2743.0, 2822.6 |
+| first compared bit after the later first decision, ps | 2500.7 | 2420.8 | 2585.9 |
+| the same in 16-bit words | 1.876 | 1.816 | 1.939 |
+| compared bits sampled before the later first decision | 0 | 0 | 0 |
+| eye height at the best phase, mV | 227.4 | 224.5 | 219.8 |
+| eye height at slicer a's and b's own instants, mV | 225.8, 221.7 | 207.9, 208.8 | 210.9, 210.9 |
+| eye width, UI | 0.922 | 0.845 | 0.930 |
+| model eye over the same bits, mV, and its error | 237.5, 4.47% | 233.6, 4.06% | 230.6, 4.92% |
+| larger of the two slicer eye errors, % | 4.20 | 3.22 | 3.84 |
+| trained trim a, trim b, delay, duty, slip | 3, 4, 29, 35, 1 | 3, 3, 25, 28, 2 | 3, 4, 20, 39, 0 |
 | training failure bits | 0 | 0 | 0 |
-| sampling phase of slicer a from the eye centre, UI | -0.021 | -0.111 | -0.006 |
-| spacing error at the slicer pins, mean and worst, ps | 1.92, 3.04 | 1.20, 2.24 | 0.65, 1.60 |
-| slowest clock edge at the slicer pins, ps | 9.1 | 12.7 | 7.3 |
-| driver current under reset, uA | 6.25 | 17.40 | 2.99 |
-| energy per bit, pJ | 0.231 | 0.191 | 0.288 |
-| CPU time of the lane's own runs, s | 1475 | 1283 | 1634 |
+| sampling phase of slicer a from the eye centre, UI | -0.004 | -0.066 | -0.010 |
+| spacing error at the slicer pins, mean and worst, ps | 1.93, 2.71 | 2.39, 2.82 | 1.09, 2.20 |
+| slowest clock edge at the slicer pins, ps | 8.7 | 12.1 | 7.2 |
+| driver current under reset, uA | 5.85 | 16.86 | 2.80 |
+| energy per bit, pJ | 0.232 | 0.191 | 0.289 |
+| CPU time of the lane transient, s | 545 | 489 | 665 |
+| time points of the lane transient | 9782 | 8412 | 10,816 |
+| CPU and wall time of the whole bench, s | 2385, 1109 | 1988, 933 | 2913, 1422 |
+
+The lead adds 4 words to the 21 simulated before. Against the runs of 2026-12-21 in Run cost below, the transient kept 18% more time points at tt_25c, ss_125c and ff_m40c alike, and the eye height at the best phase moved by 0.2, 0.1 and 0.4 mV.
 
 The transient uses Gear integration and the KLU solver, and keeps only the vectors that the bench reads. With trapezoidal steps the lane deck at ff_m40c stopped at 6.4 ns with a time step too small on the wire ladder, after singular-matrix warnings at a slicer's trim capacitor. The same deck with Gear integration ran through and gave the figures above.
 
