@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began. Each finding below was worked as a concrete case, fixed in the plan, and is tied to the test or run that covers it. Findings whose test does not exist yet are marked *not covered* and stand in the sign-off pending list under the same name.
+The plan was reviewed against the specification before design work began. Each finding below was worked as a concrete case, fixed in the plan, and is tied to the test or run that covers it. Findings whose test does not exist yet are marked *not covered* and stand in the sign-off pending list, under review_ and their id or under the item that they name.
 
 Findings of the first review
 ----------------------------
@@ -283,3 +283,89 @@ Findings on the model at the trained instants
      - minor
      - The retimer bench models the flops' clock-to-output, setup and hold (32, 56 and 17 ps, from the kit's DFFHQNx1 figures) and runs at d = 1.15, with the expected outcome of each case taken from the window arithmetic of the Retimer document.
      - retimer bench (make retimer): 99 cases at d = 1.15, and hold windows of 0.141 and 0.164 word cycle that pass and fail as predicted.
+
+Findings on the strobe path, the model at the trained instants and CI
+---------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - An idle request dropped 12 or 13 word cycles after it was taken (skew -2, n = 5, d = 2.0) made petrel_rx deliver seven words of 0x0000 that were never sent, because petrel_idle cleared the stop as soon as the request fell, before the write side had halted.
+     - major
+     - Once begun, the stop is held for two whole frames (16 word cycles) whatever the request does.
+     - logic bench idle runs: requests held 1 to 20 word cycles from every frame position at skews of -2 and +2 and d of 1.15 and 2.0, 3952 requests with no word lost or delivered unsent (row logic_bench, figures idle_extra_words and idle_lost_words). The same runs on the earlier petrel_idle failed 624 requests with 4368 words delivered unsent (design failure note: idle stop released before the write side halted).
+   * - F2
+     - The lane bench put its data where petrel_tx sends its fill frame and compared from the first captured word. At slip 2 no strobe edge samples data bits 0 and 1, and demux b's first sample at ss_125c was taken 67 ps before slicer b's first decision, so bit 1 read slicer b's power-up state and prbs_corners went to the pending list.
+     - major
+     - The lane bench starts a burst as petrel_tx does, with the strobe two bits ahead of the last two words of the fill frame, and compares only the 128 data bits, all sampled after both slicers' first decisions. The bench fails when the first compared word follows the later first decision by less than one 16-bit word, and prints that distance.
+     - lane bench at three corners (rows prbs_corners and prbs_bits): 0 of 128 bits wrong at tt_25c, ss_125c and ff_m40c, with the first compared bit 1.88, 1.82 and 1.94 words of 16 bits after the later first decision (lane bench runs of 2026-12-22); tests/test_lane_bench.py on a bit sampled 67 ps before a first decision (design failure note: a stale slicer decision in the first word after the strobe starts).
+   * - F3
+     - The benches of one sign-off run and the faults' reruns share one store of simulations keyed by deck text, so a row's figure can come from another bench's run and benches wait on each other's runs.
+     - fatal
+     - No store. Each bench simulates every deck it reads, paid for by cheaper decks and fewer benches.
+     - *not covered*: the store is still in place, and the finding stands in the pending list as review_F3.
+   * - F4
+     - A clean clone alone on 8 cores took 1919 s and 14,171 CPU s, and a machine with two cores would need about the whole two hours that a landing allows.
+     - fatal
+     - Every bench on its own inside the budget of the plan's Verification section, and each well inside its time-out under full load.
+     - *not covered*: CI's cost table, which misses the bounds; the pending item ci_cost.
+   * - F5
+     - At the slow cold crossing x_ss_m40c the duty comparator's unseeded copy decides 226 ps after its clock for an 8 mV input, past the 222 ps at which its decision is read, so the lane cannot train there.
+     - major
+     - A duty comparator that decides with margin at the slow cold crossing, and a read time tied to the product's.
+     - *not covered*: the comparator is unchanged, and the finding stands in the pending list as review_F5.
+   * - F6
+     - The logic bench's 99 latency cases ended about 33 word cycles after the wake, so none could count a wake error at the 64-cycle allowance.
+     - minor
+     - Every latency case runs at least 80 word cycles past its wake.
+     - logic bench latency cases, each to at least 84 word cycles past its wake (rows latency_logic and wake_logic).
+   * - F7
+     - A jump of many codes downward drops edges of clk, clkb and every lane clock, and a DELAY register write set the code at once. The trainer's one-code walks down lose nothing, but their narrowest spine pulse (53.3 ps at ss_125c) was narrower than the ascending sweep's (58.9 ps), which was all the row spine_pulse saw.
+     - major
+     - A DELAY write sets the targets and both codes walk there one code a word cycle, as the trainer's do. The delay bench walks the line down from code 63 to 0 at the trainer's pace, and the row's figure is the narrower of the sweep's and the walk's.
+     - logic bench: a DELAY override during data with every word checked, and a count of word cycles in which dly or duty moved by more than one code over every run (code_jumps 0; 3 with the earlier trainer). Delay bench at three corners (row spine_pulse): the walk's narrowest pulse was 62.98, 53.30 and 65.11 ps at tt_25c, ss_125c and ff_m40c against the sweep's 64.09, 58.92 and 61.95 ps (delay bench runs of 2026-12-22).
+
+Findings on the plan's changes after the strobe path
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - With the store removed, the model, drift and lane benches would each run the strobe path's curves, about 22,500 CPU s at three corners on the recorded costs.
+     - fatal
+     - Own rows that read the same decks as a locked bench move into that bench, so one script runs each deck once a corner.
+     - *not covered*: the benches are not yet regrouped, and the finding stands in the pending list as review_Q1.
+   * - Q2
+     - A whole 128-bit fill frame ahead of 128 compared bits makes the lane transient about 1.73 times longer.
+     - major
+     - The bench may lead with less of the fill frame where the first compared word still follows the later slicer's first decision by at least one word.
+     - lane bench at three corners: a lead of two 16-bit words, and the printed distance from the later first decision to the first compared word (first_compared_after_decision_words, 1.88, 1.82 and 1.94 at tt_25c, ss_125c and ff_m40c in the runs of 2026-12-22). The transient keeps about 18% more time points than without the lead.
+   * - Q3
+     - If the sign-off starts every bench at once on two cores, a 400 CPU s delay bench ends after about 3700 s, past a 45-minute time-out.
+     - major
+     - Every bench's time-out is at least four times its wall time in the 8-core run.
+     - *not covered*: the time-outs are not yet set against the cost table, and the finding stands in the pending list as review_Q3.
+   * - Q4
+     - With F1's held stop alone, a request at position 4 of a quiet frame, which petrel_tx ignores, would set the stop and hold it into the next burst, halting its first data write.
+     - major
+     - petrel_idle runs the transmitter's frame plan (petrel_frames) on its local word count and begins a stop only where petrel_tx takes the request, at position 4 of a fill or data frame.
+     - logic bench idle runs: requests that start in each quiet frame and in the fill frame, each checked to start in the frame it names. A copy whose stop was held but began at position 4 of any frame failed 850 requests with 7728 words lost.
+   * - Q5
+     - A settled single-code start of the whole strobe path needs 50 to 60 strobe periods and costs 120 to 130 CPU s, and interpolation from every 8th code misses by 0.5 ps.
+     - major
+     - The model's own strobe runs hold the line and its measured load alone, with no detector filter to warm up, or keep a sweep.
+     - *not covered*: the model still takes the strobe path's curves from the shared sweeps, and the finding stands in the pending list as review_Q5.
