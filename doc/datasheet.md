@@ -34,23 +34,25 @@ The system sequences the two ends through their register ports. A wake needs no 
 
 ## Results
 
-Every transistor figure below is from the schematic netlists, pre-layout, because ASAP7 has no analog layout. The layout study of this kit runs the benches with each estimated wire load doubled: 0.3 fF on every local net instead of 0.15 fF, and 32 fF of spine a phase instead of 16 fF on the transmitter's clock spine, the strobe spine and rx_div4's phases. Nothing else changes. The column 1x is the sign-off run of `.ci/run` of 2026-12-21 on a clean clone of 98e00f6, at the estimated loads. The column 2x is the study `make wire2x WIRE2X_CORNERS=ss_125c` of 2026-12-21 on the same circuits at ss_125c only, run before the model took the data's even and odd lone ones and before the per-fin sigma became 22.7 mV, so its slicer, duty and strobe path seed figures are of the earlier 16.3 mV. The study was not run at tt_25c and ff_m40c on the present strobe path. doc/wire2x.md holds its full table, written by tools/wire_table.py from those runs.
+Every transistor figure below is from the schematic netlists, pre-layout, because ASAP7 has no analog layout. The layout study of this kit runs the benches with each estimated wire load doubled: 0.3 fF on every local net instead of 0.15 fF, and 32 fF of spine a phase instead of 16 fF on the transmitter's clock spine, the strobe spine and rx_div4's phases. Nothing else changes. The column 1x is the sign-off run of `.ci/run` of 2026-12-22 on a clean clone of d016ff0, at the estimated loads. The column 2x is the study `make wire2x WIRE2X_CORNERS=ss_125c` of 2026-12-21 on the same circuits at ss_125c only, run before the model took the data's even and odd lone ones and before the per-fin sigma became 22.7 mV, so its slicer, duty and strobe path seed figures are of the earlier 16.3 mV. The study was not run at tt_25c and ff_m40c on the present strobe path. doc/wire2x.md holds its full table, written by tools/wire_table.py from those runs.
 
-The lane figures come from 128 bits of PRBS7 simulated at each corner after training, on codes that petrel_rx found in Icarus on the model of that corner. A short transient proves no low error rate, and ngspice's devices are silent in transient. The model figures are estimates at a bit error ratio of 1e-12, with the specification's 1.5 ps rms strobe jitter and 11 mV raw slicer offset sigma and no other noise, and no bit is simulated for them. The slicer figures cover 240 mismatch seeds (1 to 20 and 2001 to 2220), the strobe path's seed figures seeds 1 to 20, and the transmitter's 288 bits through nine serialisers on one divider.
+The lane figures come from 128 bits of PRBS7 simulated at each corner after training, on codes that petrel_rx found in Icarus on the model of that corner, led by the strobe and two 16-bit words of the fill frame as petrel_tx starts a burst. A short transient proves no low error rate, and ngspice's devices are silent in transient. The model figures are estimates at a bit error ratio of 1e-12, with the specification's 1.5 ps rms strobe jitter and 11 mV raw slicer offset sigma and no other noise, and no bit is simulated for them. The slicer figures cover 240 mismatch seeds (1 to 20 and 2001 to 2220), the strobe path's seed figures seeds 1 to 20, and the transmitter's 288 bits through nine serialisers on one divider.
 
 | figure | source | tt_25c 1x | ss_125c 1x, 2x | ff_m40c 1x |
 |---|---|---|---|---|
-| bit errors, trained codes, bits | lane, schematic | 0 | **1**, no figure (not met) | 0 |
+| bit errors, trained codes, bits | lane, schematic | 0 | 0, no figure | 0 |
 | bits compared, bits | lane, schematic | 128 | 128, no figure | 128 |
-| eye height at the slicer input, mV | lane, schematic | 227.6 | 224.5, no figure | 219.4 |
-| eye width at the slicer input, UI | lane, schematic | 0.922 | 0.846, no figure | 0.929 |
-| sampling phase from the eye centre, UI | lane, schematic | -0.004 | -0.065, no figure | -0.010 |
-| model agreement error, % | lane, schematic | 4.373 | 4.027, no figure | 5.068 |
-| eye of the bits that slicer a and b sample, height, mV | lane, schematic | 229.5, 230.1 | 227.2, 227.8; no figure | 223.1, 223.5 |
-| slicer a's and b's instants from their own bits' eye centre, UI | lane, schematic | -0.001, -0.029 | -0.069, -0.096; no figure | -0.010, -0.028 |
-| model agreement error on each slicer's bits, the worse, % | lane, schematic | 4.148 | 3.173, no figure | 3.980 |
-| clock spacing error at the slicer pins, ps | lane, schematic | 1.979 | 2.462, no figure | 1.117 |
-| slowest clock edge at the slicer pins, ps | lane, schematic | 8.721 | 12.126, no figure | 7.162 |
+| first compared bit after the later slicer's first decision, ps | lane, schematic | 2500.7 | 2420.8, no figure | 2585.9 |
+| the same, 16-bit words | lane, schematic | 1.876 | 1.816, no figure | 1.939 |
+| eye height at the slicer input, mV | lane, schematic | 227.4 | 224.5, no figure | 219.8 |
+| eye width at the slicer input, UI | lane, schematic | 0.922 | 0.845, no figure | 0.930 |
+| sampling phase from the eye centre, UI | lane, schematic | -0.004 | -0.066, no figure | -0.010 |
+| model agreement error, % | lane, schematic | 4.467 | 4.064, no figure | 4.916 |
+| eye of the bits that slicer a and b sample, height, mV | lane, schematic | 229.4, 230.1 | 227.3, 227.7; no figure | 223.1, 223.8 |
+| slicer a's and b's instants from their own bits' eye centre, UI | lane, schematic | -0.002, -0.028 | -0.070, -0.095; no figure | -0.011, -0.029 |
+| model agreement error on each slicer's bits, the worse, % | lane, schematic | 4.195 | 3.224, no figure | 3.844 |
+| clock spacing error at the slicer pins, ps | lane, schematic | 1.934 | 2.389, no figure | 1.092 |
+| slowest clock edge at the slicer pins, ps | lane, schematic | 8.722 | 12.128, no figure | 7.165 |
 | energy per bit, pJ | lane, schematic | 0.232 | 0.191, no figure | 0.289 |
 | model eye height at 1e-12, mV | model | 222.7 | 212.3, no figure | 205.4 |
 | model eye width at 1e-12, UI | model | 0.688 | 0.681, no figure | 0.693 |
@@ -70,6 +72,7 @@ The lane figures come from 128 bits of PRBS7 simulated at each corner after trai
 | largest delay step, ps | delay, schematic | 3.433 | 4.377, 5.869 | 2.938 |
 | smallest delay step, ps | delay, schematic | 2.073 | 2.973, 2.215 | 1.462 |
 | spacing change over the delay codes, ps | delay, schematic | 1.550 | 1.577, 15.9 | 1.452 |
+| narrowest spine pulse, ascending sweep and downward walk, ps | delay, schematic | 62.98 | 53.30, 47.7 (sweep only) | 61.95 |
 | duty error after trim, nominal part, ps | duty, schematic | 0.738 | 1.746, 0.616 | 0.040 |
 | duty error after trim, worst seed, ps | duty, schematic | 1.212 | 2.811, 1.499 | 0.589 |
 | slicer trim range, smaller side, mV | slicer, schematic | 45.5 | 43.0, 38.9 | 51.0 |
@@ -79,7 +82,7 @@ The lane figures come from 128 bits of PRBS7 simulated at each corner after trai
 | shortest serialiser hand-off hold, ps | tx, schematic | 67.5 | 95.7, no figure | 49.1 |
 | rx_div4 illegal states not recovered, states | divider, schematic | 0 | 0, no figure | 0 |
 
-The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The model has one statistical eye for the even bits and one for the odd bits, because the serialiser's two slots differ in length, and slicer a samples the bits of one parity and slicer b the other. The timing margin of the stretch row is the width of the narrower of the two 1e-12 eyes, less the duty error after trim and half the largest delay step, in UI, which is the architecture's budget. The margin at the trained instants is the distance of each slicer's trained sampling instant from the nearer end of its own 1e-12 eye, the smaller of the two slicers', in UI. It is about half the first, because it is taken on one side of the eye and from where the trainer put the instant rather than from the eye's centre. The eye height at a slicer's instant is the 1e-12 eye's height at that instant, and the model's eye height is the best phase's. In the lane at ss_125c slicers a and b sample 0.069 and 0.096 UI before the centres of their own bits' eyes, while the model puts them 0.026 and 0.021 UI before. The data's lone ones differ by less than 3 ps between the parities, so the early sampling in the lane is not the data's duty error, and its cause is not found yet. The single bit error at ss_125c is a stale decision in the first captured word (design failure note: a stale slicer decision in the first word after the strobe starts). The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
+The delay bench reads every code on the last whole edge pair of its hold, as the trainer sees the settled delay (Receiver strobe path datasheet, section Results). The model has one statistical eye for the even bits and one for the odd bits, because the serialiser's two slots differ in length, and slicer a samples the bits of one parity and slicer b the other. The timing margin of the stretch row is the width of the narrower of the two 1e-12 eyes, less the duty error after trim and half the largest delay step, in UI, which is the architecture's budget. The margin at the trained instants is the distance of each slicer's trained sampling instant from the nearer end of its own 1e-12 eye, the smaller of the two slicers', in UI. It is about half the first, because it is taken on one side of the eye and from where the trainer put the instant rather than from the eye's centre. The eye height at a slicer's instant is the 1e-12 eye's height at that instant, and the model's eye height is the best phase's. In the lane at ss_125c slicers a and b sample 0.069 and 0.096 UI before the centres of their own bits' eyes, while the model puts them 0.026 and 0.021 UI before. The data's lone ones differ by less than 3 ps between the parities, so the early sampling in the lane is not the data's duty error, and its cause is not found yet. The lane bench compares only the 128 data bits, which the retimer writes, and not the lead's; it fails if a compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word (Lane datasheet). An earlier version that compared from the first captured word got one bit wrong at ss_125c, a place that no strobe edge samples at slip 2 (design failure note: a stale slicer decision in the first word after the strobe starts). The narrowest spine pulse is the narrower of the ascending delay sweep's and of a walk from code 63 down to 0 at the trainer's pace of one code a word cycle; at ss_125c the walk gives 53.30 ps against the sweep's 58.92 ps. The sampling phase is slicer a's mean instant from the centre of the eye at the slicer input. The margin of d to the retimer window is the distance of the path latency d from the nearer bound of the window of 1.15 to 2.0 word cycles that the retimer is designed for.
 
 Channel figures (channel bench, RLGC ladder, no corners): victim loss at 6 GHz 2.991 dB against 2.9 to 3.1 dB, coupling to each neighbour 0.150 of the victim's capacitance, and 0.038 dB between the ladder's and the scikit-rf model's loss up to 24 GHz. The wire is the same at both loads.
 
@@ -97,7 +100,7 @@ The trained codes are kept through idle. The drift bench trains the model at a c
 | ss_125c | no step in the range, 4.24% | 83.1 C, no step in the range | 0.700 V and 0.735 V (-6.3 and -34.6 ps) |
 | ff_m40c | 5% (none lost), no step in the range | no step in the range, 81.9 C | 0.665 V (-11.5 ps) |
 
-About 360 ps of strobe path from the strobe receiver to the slicer pins is not tracked by anything, and it moves the sampling instants by 4 to 7 ps for each 1% of supply and by 0.3 to 0.46 ps for each degree, while the data eye moves by a twentieth of that. A part trained at one end of the supply range and woken at the other therefore loses the eye. Trained at tt_25c, a wake at -40 C and 0.735 V or at 125 C and 0.665 V loses it by 16.7 and 32.8 ps (Drift grid, which holds tt_25c only). The project's row drift_supply judges in CI the one wake of each corner at the supply farthest from training (0.665 V at tt_25c and ff_m40c, 0.735 V at ss_125c), and the whole grid of wakes is run outside CI (Drift grid). The table above and the grid are from runs before the delay line and spine driver of the present strobe path. In the sign-off run of 0069733 the CI wakes keep the eye at tt_25c and ff_m40c (margins 12.1 and 9.7 ps) and lose it at ss_125c (-5.6 ps at 0.735 V), so the row still fails and stands in the pending list (design failure note: kept codes leave the eye after a supply droop or a hot wake). Until it is met, a system must retrain the deskew after a wake whose supply differs from the trained one by more than the steps tolerated above, or whose temperature differs by more than about 65 C.
+About 360 ps of strobe path from the strobe receiver to the slicer pins is not tracked by anything, and it moves the sampling instants by 4 to 7 ps for each 1% of supply and by 0.3 to 0.46 ps for each degree, while the data eye moves by a twentieth of that. A part trained at one end of the supply range and woken at the other therefore loses the eye. Trained at tt_25c, a wake at -40 C and 0.735 V or at 125 C and 0.665 V loses it by 16.7 and 32.8 ps (Drift grid, which holds tt_25c only). The project's row drift_supply judges in CI the one wake of each corner at the supply farthest from training (0.665 V at tt_25c and ff_m40c, 0.735 V at ss_125c), and the whole grid of wakes is run outside CI (Drift grid). The table above and the grid are from runs before the delay line and spine driver of the present strobe path. In the sign-off run of d016ff0 (2026-12-22) the CI wakes keep the eye at tt_25c and ff_m40c (margins 12.7 and 10.1 ps) and lose it at ss_125c (-6.4 ps at 0.735 V), so the row still fails and stands in the pending list (design failure note: kept codes leave the eye after a supply droop or a hot wake). Until it is met, a system must retrain the deskew after a wake whose supply differs from the trained one by more than the steps tolerated above, or whose temperature differs by more than about 65 C.
 
 ## Plots
 
@@ -105,7 +108,7 @@ The channel's loss, from the ladder and the reference model:
 
 ![channel loss](channel_loss.png)
 
-The eye at the slicer input in the transistor lane at tt_25c, ss_125c and ff_m40c, over the 144 bits around the data words, from the lane runs of 2026-12-20 at the estimated loads (schematic, 128 bits compared each):
+The eye at the slicer input in the transistor lane at tt_25c, ss_125c and ff_m40c, over the 144 bits around the data words, at the estimated loads (schematic, 128 bits compared each). The typical eye is from `make lane` of 2026-12-22 with the fill lead; the eyes at ss_125c and ff_m40c are from the lane runs of 2026-12-20, before the lead and the present mismatch sigma:
 
 ![eye at tt_25c](eye_typical.png)
 ![eye at ss_125c](eye_ss_125c.png)
@@ -115,7 +118,7 @@ The model's bathtub at tt_25c (model, 1.5 ps rms jitter, 11 mV raw offset sigma)
 
 ![bathtub at tt_25c](bathtub.png)
 
-The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Icarus against the model's tt_25c parameter set, from the logic bench (`python3 tb/logic_bench.py --plot`, run of 2026-12-21, 378 checks, none failed):
+The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Icarus against the model's tt_25c parameter set, from the logic bench (`python3 tb/logic_bench.py --plot`, logic bench run of 2026-12-22, 4720 checks, none failed):
 
 ![training trace](training_trace.png)
 
