@@ -7,7 +7,7 @@ PYTHON := python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all venv views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
+.PHONY: all venv views update test lane flow retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
@@ -40,6 +40,11 @@ test: all
 
 retimer:
 	bash tb/run_retimer.sh
+
+# both logic blocks through the asap7 flow, with the routed pictures for the datasheet
+flow: | $(VENV_READY)
+	bash flow/run.sh build/flow
+	$(PYTHON) flow/picture.py build/flow doc petrel_tx petrel_rx
 
 lane: views
 	$(PYTHON) benches/lane.py --corner tt_25c --plot doc/eye_typical.png

@@ -52,6 +52,7 @@ module petrel_rx #(
   logic [5:0]  failures;
   logic [3:0]  slip;
   logic [4:0]  word_errors;
+  logic        checked;
   logic [15:0] error_count;
   logic        stopped;
   logic        stopped_event;
@@ -111,7 +112,8 @@ module petrel_rx #(
 
   // prbs check
   petrel_checker prbs_check (
-    .clk(clk), .rst_n(rst_n), .word(word), .valid(valid), .errors(word_errors)
+    .clk(clk), .rst_n(rst_n), .word(word), .valid(valid), .errors(word_errors),
+    .checked(checked)
   );
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -150,7 +152,7 @@ module petrel_rx #(
     .clk(clk), .rst_n(rst_n),
     .start(start), .load_trim(load_trim), .load_delay(load_delay), .load_slip(load_slip),
     .value(wdata),
-    .word(word), .valid(valid), .errors(word_errors), .dec(dec_sync),
+    .word(word), .valid(valid), .errors(word_errors), .checked(checked), .dec(dec_sync),
     .stopped(stopped_event), .restarted(restarted),
     .trim_a(trim_a), .trim_b(trim_b), .dly(dly), .duty(duty), .slip(slip),
     .cal(cal), .chop(chop), .busy(busy), .done(done), .step(step), .failures(failures)

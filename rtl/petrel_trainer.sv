@@ -21,6 +21,7 @@ module petrel_trainer #(
   input  logic [15:0] word,
   input  logic        valid,
   input  logic [4:0]  errors,
+  input  logic        checked,
   input  logic        dec,
   input  logic        stopped,
   input  logic        restarted,
@@ -68,6 +69,8 @@ module petrel_trainer #(
   logic        sign_a, sign_b;
   logic        done_a, done_b;
   logic        vote_a, vote_b;
+  logic        held_a, held_b;
+  logic        voted;
   logic [3:0]  ones_a, ones_b;
 
   logic [5:0]  dly_target;
@@ -114,6 +117,21 @@ module petrel_trainer #(
 
   assign vote_a = ones_a > 4'd4;
   assign vote_b = ones_b > 4'd4;
+
+  // votes are registered, so the slip shifter and the count take a word cycle
+  // of their own; voted marks a vote from a word taken after the settle wait
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      held_a <= 1'b0;
+      held_b <= 1'b0;
+      voted <= 1'b0;
+    end else begin
+      held_a <= vote_a;
+      held_b <= vote_b;
+      voted <= valid && step == TRIM && wait_count == 5'(SETTLE);
+    end
+  end
+
   assign vote_duty = dec ^ chop;
   assign centre = {1'b0, run_start} + ((run_length - 7'd1) >> 1);
   assign scan_pass = !scan_code[6] && pass_map[0];
@@ -226,30 +244,30 @@ module petrel_trainer #(
             wait_count <= '0;
           end else if (wait_count != 5'(SETTLE)) begin
             wait_count <= wait_count + 5'd1;
-          end else if (valid) begin
+          end else if (voted) begin
             wait_count <= '0;
             first <= 1'b0;
             if (!done_a) begin
               if (first)
-                sign_a <= vote_a;
-              if (!first && vote_a != sign_a)
+                sign_a <= held_a;
+              if (!first && held_a != sign_a)
                 done_a <= 1'b1;
-              else if ((first ? vote_a : sign_a) ? trim_a == TRIM_HIGH : trim_a == TRIM_LOW) begin
+              else if ((first ? held_a : sign_a) ? trim_a == TRIM_HIGH : trim_a == TRIM_LOW) begin
                 done_a <= 1'b1;
                 failures[FAIL_TRIM_A] <= 1'b1;
               end else
-                trim_a <= (first ? vote_a : sign_a) ? trim_a + 6'd1 : trim_a - 6'd1;
+                trim_a <= (first ? held_a : sign_a) ? trim_a + 6'd1 : trim_a - 6'd1;
             end
             if (!done_b) begin
               if (first)
-                sign_b <= vote_b;
-              if (!first && vote_b != sign_b)
+                sign_b <= held_b;
+              if (!first && held_b != sign_b)
                 done_b <= 1'b1;
-              else if ((first ? vote_b : sign_b) ? trim_b == TRIM_HIGH : trim_b == TRIM_LOW) begin
+              else if ((first ? held_b : sign_b) ? trim_b == TRIM_HIGH : trim_b == TRIM_LOW) begin
                 done_b <= 1'b1;
                 failures[FAIL_TRIM_B] <= 1'b1;
               end else
-                trim_b <= (first ? vote_b : sign_b) ? trim_b + 6'd1 : trim_b - 6'd1;
+                trim_b <= (first ? held_b : sign_b) ? trim_b + 6'd1 : trim_b - 6'd1;
             end
           end
         end
@@ -283,7 +301,7 @@ module petrel_trainer #(
                     measure_count <= '0;
                     code_failed <= 1'b0;
                   end
-                end else if (valid) begin
+                end else if (checked) begin
                   if (errors != '0)
                     code_failed <= 1'b1;
                   measure_count <= measure_count + 4'd1;

@@ -47,6 +47,8 @@ module petrel_tx #(
   logic [6:0]  prbs_state;
   logic [15:0] prbs_bits;
   logic [6:0]  prbs_next;
+  logic        taking;
+  logic [15:0] register_data;
 
   // word clock
   // The word clock rises on the clk edges that take a word, so every
@@ -64,12 +66,12 @@ module petrel_tx #(
   // registers
   petrel_regs regs (
     .clk(clk), .rst_n(rst_n), .tick(word_edge),
-    .address(address), .write(write), .wdata(wdata), .rdata(rdata),
+    .address(address), .write(write), .wdata(wdata), .rdata(register_data),
     .pattern(pattern), .mode(mode), .start(), .load_trim(), .load_delay(), .load_slip(),
     .clear_errors(),
     .busy(1'b0), .done(1'b0), .step(3'd0), .failures(6'd0),
     .trim_a(6'd0), .trim_b(6'd0), .dly(6'd0), .duty(6'd0), .slip(4'd0),
-    .errors(16'd0), .n(3'd0), .ready(ready), .stopped(kind == QUIET)
+    .errors(16'd0), .n(3'd0), .ready(taking), .stopped(kind == QUIET)
   );
 
   assign request = pattern == IDLE;
@@ -92,7 +94,22 @@ module petrel_tx #(
 
   // word source
   assign sending = kind == BURST;
-  assign ready = sending && mode == DATA;
+  assign taking = sending && mode == DATA;
+
+  // system outputs
+  // word_clk reaches the system through the divide register, later than clk reaches
+  // the registers here, so an output that changed on a word edge would race the
+  // system's capture at that edge. These change on the edges between words instead,
+  // and the system reads them at the next rising edge of word_clk.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ready <= 1'b0;
+      rdata <= 16'd0;
+    end else if (!word_edge) begin
+      ready <= taking;
+      rdata <= register_data;
+    end
+  end
 
   always_comb begin
     case (mode)

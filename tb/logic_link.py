@@ -109,6 +109,7 @@ class Link:
         self.data_bits = bytearray()
         self.strobe_bits = bytearray()
         self.tx_cycle = -1
+        self.tx_word = None
         self.local_cycle = -1
         self.count = 0
         self.groups = {}
@@ -277,10 +278,12 @@ class Link:
                 dut.tx_address.value = access[1]
                 dut.tx_wdata.value = access[2]
                 dut.tx_write.value = 1
-            word = int(self.rng.integers(0, 1 << 16))
-            dut.tx_word.value = word
-            if int(dut.ready.value):
-                self.sent[cycle] = word
+            self.tx_word = int(self.rng.integers(0, 1 << 16))
+            dut.tx_word.value = self.tx_word
+        elif self.tx_word is not None and int(dut.ready.value):
+            # ready changes on the edge between words, where the word presented
+            # half a word cycle earlier is still waiting for its word edge
+            self.sent[self.tx_cycle + 1] = self.tx_word
 
     # strobe path, divider and demux
 
@@ -506,7 +509,7 @@ class Link:
         dut = self.dut
         dly, duty, trim_a, trim_b, cal, chop = self.codes
         return (cycle, int(dut.rx.trainer.step.value), trim_a, trim_b, dly, duty, chop,
-                int(dut.rx.slip.value), int(dut.rx.word_errors.value) if self.valid else 0)
+                int(dut.rx.slip.value), int(dut.rx.word_errors.value) if int(dut.rx.checked.value) else 0)
 
     def missing(self, until):
         """Words sent whose delivery cycle has passed without them."""

@@ -25,7 +25,7 @@ module trainer_tb;
   // short settle and measure keep the run small, the window logic does not see them
   petrel_trainer #(.SETTLE(2), .MEASURE(2), .SWEEP_LIMIT(SWEEP_LIMIT)) dut (
     .clk(clk), .rst_n(rst_n), .start(start), .load_trim(1'b0), .load_delay(1'b0),
-    .load_slip(1'b0), .value(16'd0), .word(word), .valid(1'b1), .errors(errors), .dec(1'b0),
+    .load_slip(1'b0), .value(16'd0), .word(word), .valid(1'b1), .errors(errors), .checked(1'b1), .dec(1'b0),
     .stopped(1'b0), .restarted(1'b0), .trim_a(trim_a), .trim_b(trim_b), .dly(dly), .duty(duty),
     .slip(slip), .cal(cal), .chop(chop), .busy(busy), .done(done), .step(step),
     .failures(failures)

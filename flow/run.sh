@@ -1,0 +1,69 @@
+#!/usr/bin/env bash
+# petrel_tx and petrel_rx through the asap7 platform of OpenROAD-flow-scripts, side by side,
+# then each timed alone at the slow and the fast corner
+set -euo pipefail
+root="$(cd "$(dirname "$0")/.." && pwd)"
+out="${1:-${SIGNOFF_DIR:-$root/build/flow}}"
+out="$(mkdir -p "$out" && cd "$out" && pwd)"
+cores="${FLOW_CORES:-2}"
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+export TMPDIR=/tmp
+
+blocks="petrel_tx petrel_rx"
+flow() {
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/$1.mk" PETREL_ROOT="$root" \
+        WORK_HOME="$out/$1" NUM_CORES="$cores" OR_SEED=7 "${@:2}"
+}
+
+both() {
+    local pids="" failed=0 block pid
+    for block in $blocks; do
+        flow "$block" "$@" >> "$out/$block.log" 2>&1 &
+        pids="$pids $!"
+    done
+    for pid in $pids; do
+        wait "$pid" || failed=1
+    done
+    if [ "$failed" -ne 0 ]; then
+        for block in $blocks; do
+            echo "--- $block"
+            tail -n 30 "$out/$block.log"
+        done
+        echo "flow failed" >&2
+        exit 1
+    fi
+}
+
+# one corner alone: timing BLOCK CORNER ODB [SPEF]
+timing() {
+    local libs platform
+    libs="$(flow "$1" print-${2}_NLDM_LIB_FILES | sed -n "s/^${2}_NLDM_LIB_FILES: //p")"
+    platform="$(flow "$1" print-PLATFORM_DIR | sed -n 's/^PLATFORM_DIR: //p')"
+    FLOW_ODB="$out/$1/results/asap7/$1/base/$3" FLOW_SPEF="${4:+$out/$1/results/asap7/$1/base/$4}" \
+        FLOW_CORNER_LIBS="$libs" FLOW_SDC="$root/flow/$1.sdc" PLATFORM_DIR="$platform" \
+        openroad -exit -no_init "$root/flow/timing.tcl" > "$out/${1}_$2.timing" 2>&1 \
+        || { tail -n 30 "$out/${1}_$2.timing"; echo "timing failed: $1 $2" >&2; exit 1; }
+}
+
+# a register with no clock is found on the floorplan, before placement and routing
+for block in $blocks; do
+    rm -f "$out/$block.log"
+done
+both floorplan
+for block in $blocks; do
+    timing "$block" WC 2_floorplan.odb
+    if ! grep -q '^timing unclocked 0$' "$out/${block}_WC.timing"; then
+        grep '^timing' "$out/${block}_WC.timing"
+        echo "$block: registers without a clock in its constraints" >&2
+        exit 1
+    fi
+done
+
+both
+for block in $blocks; do
+    for corner in WC BC; do
+        timing "$block" "$corner" 6_final.odb 6_final.spef
+    done
+done
+
+python3 "$root/flow/figures.py" "$out" $blocks

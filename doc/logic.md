@@ -21,9 +21,9 @@ The logic of each end is synthesisable SystemVerilog. petrel_tx serialises 16-bi
 | clk | in | 1 | | clk_1g5 of tx_lane |
 | word_clk | out | 1 | clk | 750 MHz word clock, clk divided by two, rising on the edges that take a word |
 | word | in | 16 | word_clk | word to send, bit 0 first on the wire |
-| ready | out | 1 | word_clk | the word presented now is taken at the next rising edge of word_clk |
+| ready | out | 1 | word_clk | the word presented now is taken at the next rising edge of word_clk; changes half a word cycle before that edge |
 | address, write, wdata | in | 4, 1, 16 | word_clk | register port |
-| rdata | out | 16 | word_clk | register read data, from address without a clock |
+| rdata | out | 16 | word_clk | register read data, for the address presented in the word cycle, from half a word cycle before the next rising edge of word_clk |
 | d | out | 8 | clk | data half-word to tx_lane, d[0] first on the wire |
 | s | out | 8 | clk | strobe half-word to tx_lane, 01010101 (s[0] = 1) in a burst, 0 in idle, with a burst's first and last half-words as under Transmitter |
 
@@ -48,7 +48,7 @@ The logic of each end is synthesisable SystemVerilog. petrel_tx serialises 16-bi
 
 ## Registers
 
-Both ends have the same map. A write takes effect at the rising edge of the word clock that samples it, and a read returns the register selected by address without a clock. Fields that an end does not use read as zero there.
+Both ends have the same map. A write takes effect at the rising edge of the word clock that samples it. A read returns the register selected by address without a clock at the receiver, and from the clk edge between words at the transmitter. Fields that an end does not use read as zero there.
 
 | address | name | bits | access | function |
 |---|---|---|---|---|
@@ -66,7 +66,9 @@ Overrides are meant for a link that is not training. A write to TRIM or SLIP tak
 
 ## Transmitter
 
-petrel_tx runs every register on clk. The word clock is a flip-flop that toggles on each edge, and the word-rate registers are enabled on the edges where it rises. At such an edge the word from the selected source is taken, its low byte goes to d and its high byte follows at the next edge of clk, so bit 0 leads on the wire. tx_lane takes each half-word at the next rising edge of clk.
+petrel_tx runs every register on clk. The word clock is a flip-flop that toggles on each edge, and the word-rate registers are enabled on the edges where it rises. At such an edge the word from the selected source is taken, its low byte goes to d and its high byte follows at the next edge of clk, so bit 0 leads on the wire. tx_lane takes each half-word at the next falling edge of clk.
+
+word_clk reaches the system through the divide register, later than clk reaches the registers of petrel_tx, so ready and rdata are registers that change on the clk edges between words. The system reads them at the next rising edge of word_clk, half a word cycle after they change, and sees the values that the word edge before set up.
 
 The frame counter and the frame plan are in petrel_frames, of which petrel_tx and petrel_idle each carry one. It counts words from reset, eight words a frame. Each frame is one of four kinds, decided at the last word of the frame before it.
 
@@ -117,17 +119,25 @@ The system writes the PRBS7 pattern to both ends, waits for the burst to start a
 
 Every trim, delay and duty code moves one step a word cycle at most during training. Outside training only a register write moves them, and a DELAY write walks its codes as the trainer does. The trainer never needs more than two consecutive words, so lost strobe pulses during the duty search only disturb the words of that step. They do move rx_div4 by two bits each, and the wake of step 5 restores the designed divider phase before framing, as every later wake does.
 
+The slicer votes of a word and its PRBS7 error count are registered and used a word cycle after the word, so that the slip shifter and the counts take a word cycle apart from the trim update and the error accumulator. The settle waits and the measurement windows above count the words themselves.
+
 A full training at the typical corner takes about 3300 word cycles (2.5 us) in the logic bench, most of it in the two sweeps.
 
 ## Timing exceptions
 
+The constraints of both blocks are in flow/petrel_tx.sdc and flow/petrel_rx.sdc, and the routed blocks are described in the datasheet Logic layout.
+
 | path | treatment |
 |---|---|
-| q to the slot and history registers | input, valid from about 206 ps before to 377 ps after the capturing edge of clk_1g5 at typical |
-| slot registers (clk_1g5) to the read register (clk) | crossing, at least 0.6 word cycle of margin by the retimer's latency window |
-| div_rst (clk) to the clk_1g5 registers | asynchronous clear, released while clk_1g5 is stopped |
-| alive bit (clk_1g5) to petrel_idle, stop (clk) to the write side, dec to petrel_rx | two-flip-flop synchronisers |
-| word, ready and the register port of petrel_tx against word_clk | word_clk is a register output of clk, so these are clk paths of one word cycle |
+| word, address, write, wdata of petrel_tx (word_clk) to clk registers | two clk periods, because they are taken at the next rising edge of word_clk |
+| ready and rdata of petrel_tx (clk) to the system (word_clk) | hold checked a word cycle back, because they change only on the clk edges between words |
+| d and s to tx_lane | 300 ps of the half period of clk before the falling edge at which m1 to m4 take them |
+| q to the slot and history registers | input, valid for 300 ps around the capturing edge of clk_1g5 |
+| strobe_clk registers to word_clk registers (slots, alive bit) | at most one strobe period, clock latency ignored; the retimer reads a slot n word cycles after its write |
+| word_clk to strobe_clk (stop, div_rst) | false path: stop goes through two flip-flops, and div_rst clears only while clk_1g5 is stopped |
+| rst_n, n | false path: reset is released with the clocks stopped, and n is held from reset |
+| dec | false path into a two-flip-flop synchroniser |
+| trim_a, trim_b, cal, dly, duty, chop, div_rst to the analog | false path: each code holds for at least a word cycle, and the trainer waits its settle time after a change |
 
 ## Verification
 
