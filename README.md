@@ -51,7 +51,7 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | logic bench failed checks (of 4720) / latency cases / wake errors | 0 | 0 / 0 / 0 | | | logic, RTL against the model |
 | idle requests of 1 to 20 word cycles (3952): words delivered not sent / words lost; word cycles in which a code moved by more than one, over every run of the bench (printed; each is a failed check) | 0 | 0 / 0; 0 | | | logic, RTL against the model |
 | unknown outputs during and after reset | 0 | 0 | | | reset, RTL |
-| flow setup and hold slack, route violations | at least 0, 0 | not built | | | flow |
+| routed logic, worst setup / hold slack of petrel_tx and petrel_rx at the WC and BC libraries, ps; router violations | at least 0 / 0; 0 | 25.4 / 13.0; 0 | | | flow, routed layout of the logic |
 | timing margin at 1e-12, eye width less budget, UI (stretch) | at least 0.3 | 0.662 | 0.651 | 0.673 | model |
 | margin at 1e-12 at the trained instants, nearer side, UI (printed) | | 0.338 | 0.319 | 0.312 | model |
 | lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
@@ -77,7 +77,7 @@ Rows that are not met or not built stand in signoff/pending, which CI prints. Ea
 
 ## Set-up
 
-The project needs the tools on this machine's PATH (Python 3.11 with its venv module, ngspice 45, xschem, Icarus Verilog) and the ASAP7 kit under $PDK_ROOT. It also needs `signoff`, the sign-off command that judges the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run signoff/petrel.toml` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
+The project needs the tools on this machine's PATH (Python 3.11 with its venv module, ngspice 45, xschem, Icarus Verilog, OpenROAD and Yosys with read_slang), the ASAP7 kit under $PDK_ROOT and OpenROAD-flow-scripts with its asap7 platform in $FLOW_HOME. It also needs `signoff`, the sign-off command that judges the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from `signoff run signoff/petrel.toml` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
 
 Two commands do all the set-up and the work on a fresh machine. Each first makes a virtual environment in build/venv and installs requirements.txt into it from the package registry (`make venv`, about 30 s the first time, and nothing after that), and runs every Python step on that environment.
 
@@ -93,6 +93,8 @@ Run the tests (pytest, the retimer bench):
 
 `.ci/run` on a clean clone of d016ff0 (2026-12-22, 8 cores, empty HOME, alone on a machine started minutes before) passed, with a last line of `SIGNOFF OPEN` (spec 38 of 43, every failing row on the pending list), 1021 tests passed (817 pytest with one listed expected failure, 204 retimer cases) and 3 of 3 faults caught, in 2398 s of wall time and 17,480 CPU seconds, of which the benches of the sign-off run took 16,441 and the three faults' reruns 813. The largest benches were the lane (1444, 1954 and 2859 CPU seconds at tt_25c, ss_125c and ff_m40c with their children, of which the lane transients took 616, 500 and 709), the slicer (1106 to 1208 a corner, 30 minutes of wall time each, niced), the delay bench (820 to 1026) and the model bench at tt_25c (1103). Because of the shared store described above, a deck's cost falls on whichever bench of its corner reaches it first, so the model benches at ss_125c and ff_m40c took 7 CPU seconds each. An earlier clean-clone run of the same commit on the same day, also alone on 8 cores, printed the same figures in 1929 s and 14,163 CPU seconds, with the lane benches at 1051, 1456 and 2409 CPU seconds and the slicer at about 950 a corner; the cause of the difference was not traced. The clean clones of 6b63aa0 and 98e00f6 (2026-12-21) took 3701 s and 26,843 CPU seconds and 3551 s and 25,798; no change since then was aimed at cost, and that difference was not traced either. Every one of these runs misses the bounds of 30 minutes and 3 CPU hours; the run of d016ff0 above misses them by 598 s of wall time and 6680 CPU seconds. Earlier, `.ci/run` on a clean clone of 0069733 (2026-12-21) passed, with a last line of `SIGNOFF OPEN`, 783 tests passed and 3 of 3 faults caught, in 3609 s of wall time and 19,974 CPU seconds. That run shared the machine with the layout study at ss_125c and the settled-start runs, about 20 more simulations at once for most of its length, so both figures are longer than the run alone would give. The lane benches took 3041 to 4331 CPU seconds with their children, of which the lane transients themselves took 830, 739 and 899 at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), against 970, 786 and 1091 in the clean clone of 5be29ee, which ran alone in 3241 s and 19,918 CPU seconds. Both runs miss the bounds of 30 minutes and 3 CPU hours, so CI cannot yet finish on a machine with two cores inside the two hours that a landing may take. Before that, the clean clone of 7762243 had taken 4741 s and 22,440 CPU seconds. In the run of 5be29ee the benches of the sign-off run took 18,767 CPU seconds and the three faults' reruns 948 (faults in 303 s of wall time, against 1287 before). What was done: the drift bench keeps one wake a corner in CI and its grid became `make drift-grid`; fault_circuit_delay is caught by a walk of nine codes (row delay_carry_monotonic) rather than three whole delay sweeps; the duty sweep runs in four parts and the detector decisions in two, side by side, from a wire that starts at its mean current; the duty seeds share one deck and the comparator offsets take a coarse and a fine staircase; the delay sweep runs in two replayed parts; the lane deck sets no source breakpoints, uses KLU and saves only the vectors it reads; the transmitter, slicer and divider benches simulate less; the tests run beside the sign-off. What remains: the strobe path's decks under the eight-lane load cost about 3000 CPU seconds at tt_25c in runs by hand (two delay sweep parts of about 450 and 525, four duty parts of about 280, two detector transients of about 200, the seed deck 270 and the comparator decks 180), mostly device evaluation at a 2 ps step, and a 3 ps step moved the delay figures by 0.75 ps. The lane transients took 786 to 1091 CPU seconds in the sign-off run, near their aim of 900, but the chain before them (the second delay part and the detector decisions) only ended 26 to 30 minutes into the sign-off, because about 20 strobe path runs share the 8 cores at its start. A simulation also costs more processor time under that load: the lane transient at tt_25c took 970 CPU seconds in CI against 844 in a run by hand under a lighter load. The item stands in signoff/pending as ci_cost.
 
+`make flow` takes petrel_tx and petrel_rx through the asap7 flow into build/flow, as the flow bench does in CI, and redraws the routed pictures doc/flow_petrel_tx.png and doc/flow_petrel_rx.png.
+
 Three longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make drift-grid` runs the drift bench's whole grid of wakes (`-D drift_form=grid`), of which CI keeps one wake a corner, and writes doc/drift_grid.md (`DRIFT_CORNERS=tt_25c` for one corner). `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand.
 
 ## Layout of the repository
@@ -107,6 +109,7 @@ Three longer jobs are make targets whose results are committed rather than run i
 | benches/ | the benches run by signoff (channel, delay, duty, tx, divider, slicer, drift, lane) and the unit benches of the blocks; the circuits of the channel, delay sweep, transmitter, divider, slicer and lane benches are plain ngspice decks (*.cir) beside the Python that writes their include files and reads their results, while the duty bench and the model's block runs still build their decks in Python |
 | tools/ | the netlister and the generator of the wire-load table |
 | rtl/, tb/ | petrel_tx, petrel_rx and their modules in SystemVerilog; the logic bench, the reset test and the retimer bench |
+| flow/ | the flow script, configuration and constraints of both logic blocks for the asap7 platform of OpenROAD-flow-scripts, and the reader of their timing |
 | doc/ | block datasheets, the design review tables, plots and notes on design failures |
 | tests/ | pytest tests, test inputs (tests/cases) and deliberate test bugs (tests/faults) |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |

@@ -90,6 +90,25 @@ Channel figures (channel bench, RLGC ladder, no corners): victim loss at 6 GHz 2
 
 With doubled loads at ss_125c the strobe path keeps every clk and clkb pulse through every delay code change, with the 70 by 56 fin spine driver, so the delay, duty and slicer benches give figures there again. Three strobe path figures miss their limits with doubled loads: the largest delay step is 5.87 ps against 5, the spacing moves 15.9 ps over the delay codes, and the narrowest spine pulse is 47.7 ps against the 50 ps of the project's row spine_pulse. The model and lane benches stop at the transmitter, whose word sent after reset reaches neither wire, which is the hand-off failure of the serialiser with doubled loads (design failure note: serialiser hand-off fails with doubled wire loads). The transmitter and divider benches ran past their time-outs in that study, on a machine shared with a CI run. The study therefore has no model or lane figure at ss_125c, and both items stand in the pending list (wire2x_strobe_path, wire2x_tx_handoff).
 
+## Logic layout
+
+petrel_tx and petrel_rx are each hardened apart on the ASAP7 standard cells (RVT) by the stock asap7 platform of OpenROAD-flow-scripts, through `flow/run.sh` (the flow bench, or `make flow` by hand). Synthesis reads the SystemVerilog with read_slang on the slow (WC) libraries. Placement, the clock tree and repair work on the slow and fast (BC) libraries together, with 10 ps of setup and hold margin. The routed blocks are then timed one corner at a time on the flow's extracted parasitics, with a 5% derate (0.95 early, 1.05 late) and 20 ps of clock uncertainty, against the constraints in flow/petrel_tx.sdc and flow/petrel_rx.sdc (Logic datasheet, section Timing exceptions). The bench fails when any register has no clock in the constraints, checked on the floorplan before placement and again on the routed block.
+
+| figure | petrel_tx | petrel_rx |
+|---|---|---|
+| clocks | clk 1.5 GHz, word_clk generated from it | clk_1g5 1.5 GHz (strobe), clk 750 MHz (local) |
+| standard cells, with taps and ties | 391 | 4510 |
+| cell area, um2 | 43.1 | 562 |
+| die area, um2 | 170 | 1401 |
+| worst setup slack, WC / BC, ps | 25.4 / 161.4 | 36.2 / 124.6 |
+| worst hold slack, WC / BC, ps | 50.7 / 13.0 | 16.8 / 13.0 |
+| router violations (DRC and antenna) | 0 | 0 |
+
+The figures are from the flow bench (`signoff sim signoff/petrel.toml flow`, 2026-12-22), a routed layout of the logic with the flow's extracted parasitics. The rows flow_setup and flow_hold take the worst of both blocks and both corners, 25.4 ps and 13.0 ps. The tightest setup path of petrel_tx is its half-words to tx_lane: at the slow libraries d and s reach the block's pins 255 ps after the rising edge of clk at its pin, against the 300 ps that m1 to m4 leave the logic before the falling edge. The transmitter bench drives the serialisers' inputs 150 ps after that edge (Transmitter datasheet), so the hand-off of the routed logic to m1 to m4 has not been simulated. The tightest setup path of petrel_rx is the retimer's write enable from its fill count to the 248 slot registers, on clk_1g5 (36.2 ps at WC), then the register port's read from address to rdata in one word cycle (46.8 ps). Its tightest hold path is q into the deserialiser's history registers (16.8 ps at WC), on the demux's 300 ps window.
+
+![petrel_tx routed](flow_petrel_tx.png)
+![petrel_rx routed](flow_petrel_rx.png)
+
 ## Drift after training
 
 The trained codes are kept through idle. The drift bench trains the model at a corner, wakes it at other supplies and temperatures with the codes kept, and places the sampling instants in the model's 1e-12 eye at the wake, with every block that moves the instants simulated at the wake condition (Lane model, section Drift after training). The figures are estimates from the model with 1.5 ps rms strobe jitter and 11 mV raw offset sigma, from the runs drift_tt_25c, drift_ss_125c and drift_ff_m40c of 2026-12-21 on the schematic netlists.
@@ -124,4 +143,4 @@ The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Ica
 
 ## Open items
 
-The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes, the drift after training at ss_125c, and the two failures with doubled wire loads. The logic has not been through the OpenROAD flow yet, and the lane has not been run at 14 Gb/s.
+The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes, the drift after training at ss_125c, and the two failures with doubled wire loads. The logic meets its setup, hold and routing rows on the routed layout (Logic layout).
