@@ -7,7 +7,7 @@ PYTHON := python3
 CELLS := $(sort $(wildcard cells/*.sch))
 BUILT := $(patsubst cells/%.sch,build/netlist/%.spice,$(CELLS)) build/channel.spice
 
-.PHONY: all venv views update test lane retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
+.PHONY: all venv views update test lane lane14 retimer wire2x drift-grid delay-settled clkbuf-pulse sigma-fit deck clean
 
 # generated views are built under build/ and committed by `make update`;
 # sign-off compares the committed ones with a fresh build
@@ -43,6 +43,16 @@ retimer:
 
 lane: views
 	$(PYTHON) benches/lane.py --corner tt_25c --plot doc/eye_typical.png
+
+# the lane at 14 Gb/s for the stretch row prbs_14g, at tt_25c only and outside CI, because sign-off
+# runs every [[bench]] at every corner; the bench's figures and its failure, if any, go into doc/lane14.md
+LANE14_DIR ?= build/lane14
+
+lane14: views
+	rm -rf $(LANE14_DIR) && mkdir -p $(LANE14_DIR)
+	env PETREL_RATE_GBPS=14 $(PYTHON) benches/lane.py --corner tt_25c --name lane14 --out $(LANE14_DIR)/bench \
+		> $(LANE14_DIR)/figures.txt 2> $(LANE14_DIR)/errors.txt; echo $$? > $(LANE14_DIR)/status
+	$(PYTHON) tools/lane14_record.py --run $(LANE14_DIR) --command "make lane14" --out doc/lane14.md
 
 # a bench's deck with its include files, to run by hand: make deck BENCH=tx CORNER=ss_125c,
 # then ngspice -b NAME.cir in that folder

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from petrel import measure, mismatch, spice
 
-PERIOD = 1 / 6e9
+PERIOD = 2 * spice.unit_interval()
 CODES = 64
 MIDDLE = 32
 LANES = 8
@@ -45,7 +45,7 @@ PIN_RAMP = 20e-12
 PIN_SLOT = 400e-12
 STEP = "2p"
 SWEEP_PARTS = ((0, 31), (32, 63))
-# the trainer's downward walks, one code a word cycle of 16 bits at 12 Gb/s, each part from the
+# the trainer's downward walks, one code a word cycle of 16 bits, each part from the
 # code held at its start down to its last code
 WALK_PERIODS = 8
 WALK_PARTS = ((63, 32), (32, 0))

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from petrel import spice  # noqa: E402
 
-HALF = 1 / 12e9
+HALF = spice.unit_interval()
 RAMP = 15e-12 / 0.8
 SLICER_DELAY = 25e-12
 STAND_IN_DELAY = 11e-12

@@ -61,7 +61,7 @@ Clogic_r_ r_clk_1g5 0 {5f*cscale}
 + v(xr.stage3_high_x)=0 v(xr.stage3_high_y)={vdd} v(xr.stage3_mux)={vdd} v(xr.stage3_q)=0
 
 .option method=gear
-.tran 0.5p 1.6667e-09 0 1p uic
+.tran 0.5p {divider_stop} 0 1p uic
 
 .control
 set noaskquit

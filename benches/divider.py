@@ -89,7 +89,8 @@ def strobe_sources(corner, edges):
     return "\n".join([
         f"Vclk clk_src 0 {demux_unit.pwl(demux_unit.step_points(0, clock, vdd))}",
         f"Vclkb clkb_src 0 {demux_unit.pwl(demux_unit.step_points(1, [(t, 1 - v) for t, v in clock], vdd))}",
-        f"Vrst rst 0 {demux_unit.pwl(demux_unit.step_points(1, [(RESET_FALL, 0)], vdd))}", ""])
+        f"Vrst rst 0 {demux_unit.pwl(demux_unit.step_points(1, [(RESET_FALL, 0)], vdd))}",
+        f".param divider_stop={STOP:.4e}", ""])
 
 
 def prepare(corner, folder):

@@ -293,7 +293,7 @@ Clogic_i7_ i7_clk_1g5 0 {5f*cscale}
 
 * only ring states are read here, so the step may be coarser than the edge run's
 .option method=gear
-.tran 0.5p 1.6667e-09 0 2p uic
+.tran 0.5p {divider_stop} 0 2p uic
 
 .control
 set noaskquit

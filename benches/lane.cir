@@ -1,4 +1,4 @@
-petrel lane at 12 Gb/s
+petrel lane
 .include header.sp
 .include cells.sp
 .include wire.sp
@@ -24,9 +24,9 @@ Vvdds_rx vdds_rx 0 pwl(0 0 1.0000e-10 {vdd})
 * the other lanes' clock buffers have a supply of their own, outside this lane's energy
 Vvdd_others vdd_others 0 pwl(0 0 1.0000e-10 {vdd})
 
-* 6 GHz clock through 50 ohm, its source in stimulus.sp, reset
+* half-rate clock through 50 ohm, its source in stimulus.sp, reset
 Rclk clksrc clkin 50
-Vrst rst 0 pwl(0 {vdd} 5.8333e-10 {vdd} 6.0333e-10 0)
+.include reset.sp
 
 * words from the logic through its 200 ohm, sources in stimulus.sp
 Rd0 dsrc0 d0 200

@@ -27,7 +27,7 @@ TIMING_DECK = ROOT / "benches" / "lane_timing.cir"
 DRIVER_DECK = ROOT / "benches" / "lane_driver.cir"
 TX_LEVELS = ("ser8.sp", "tx_lane.sp")
 LANE_LEVELS = ("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp")
-UI = 1 / 12e9
+UI = spice.unit_interval()
 WORD = 8 * UI
 LOGIC_WORD = 16 * UI
 SUPPLY_RAMP = 100e-12
@@ -87,9 +87,20 @@ def bit_pwl(bits, start, period, edge, high):
     return pwl(times, levels)
 
 
+def reset_text():
+    return f"Vrst rst 0 pwl(0 {{vdd}} {RESET_RELEASE:.4e} {{vdd}} {RESET_RELEASE + 20e-12:.4e} 0)\n"
+
+
+def timing_clock_text():
+    """Clock, reset and stop time of the timing deck."""
+    return (f"Vclk clksrc 0 pulse(0 {{vdd}} {SUPPLY_RAMP:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+            f"{UI - CLOCK_EDGE:.4e} {2 * UI:.4e})\nRclk clksrc clkin 50\n"
+            + reset_text() + f".param timing_stop={TIMING_STOP:.4e}\n")
+
+
 def clock_source(stop):
-    """The 6 GHz clock into Rclk until past stop: the pulse of the timing deck, with its rounded delay,
-    edges, width and period, so that both decks see the same clock."""
+    """The half-rate clock into Rclk until past stop: the pulse of the timing deck, with its rounded
+    delay, edges, width and period, so that both decks see the same clock."""
     delay, edge, width, period = (float(f"{value:.4e}") for value in (SUPPLY_RAMP, CLOCK_EDGE, UI - CLOCK_EDGE, 2 * UI))
     times, levels = [0.0], ["0"]
     start = delay
@@ -116,7 +127,8 @@ def tx_timing(corner, folder, pins, simulate=True):
     """First rising edge of clk_1g5 after reset, and the bit grid on the wire, from a short tx_lane run."""
     stop = TIMING_STOP
     if simulate:
-        write_inputs(folder, corner, spice.netlist_text(tx.CELLS), TX_LEVELS, {"tx_pins.sp": pins})
+        write_inputs(folder, corner, spice.netlist_text(tx.CELLS), TX_LEVELS,
+                     {"tx_pins.sp": pins, "clock.sp": timing_clock_text()})
         spice.run(TIMING_DECK.read_text(), folder, name="timing")
     waves = spice.read_wrdata(folder / "timing.txt", ["c15", "strobe"])
     spice.check_end(waves, stop)
@@ -278,6 +290,7 @@ def write_lane_inputs(corner, folder, stimulus, codes, thevenin, first_bit, tx_p
         "rx_pins.sp": rx_pin_params(rx_pins),
         "codes.sp": code_text(codes),
         "stimulus.sp": "\n".join(sources) + "\n",
+        "reset.sp": reset_text(),
     })
 
 
@@ -576,6 +589,8 @@ def main():
     parser.add_argument("--write-only", action="store_true",
                         help="run the short decks, write the lane deck and its include files, and stop before the lane")
     parser.add_argument("--out", type=pathlib.Path, default=None, help="bench folder in place of the run folder")
+    parser.add_argument("--name", default=None,
+                        help="print the figures as NAME.figure, for a run outside sign-off (lane14 at 14 Gb/s)")
     args = parser.parse_args()
     corner = args.corner or spice.corner_name()
     vdd = spice.CORNERS[corner]["vdd"]
@@ -711,7 +726,7 @@ def main():
     figures.update({f"energy_{name}_fj": value * 1e15 for name, value in parts.items()})
     figures["lane_cpu_seconds"] = lane_cpu
     figures["lane_time_points"] = points
-    spice.print_figures(figures, ".4f")
+    spice.print_figures(figures, ".4f", f"{args.name}." if args.name else "")
     failures = lead_failures(distance, early)
     if failures:
         raise spice.SimulationError("; ".join(failures))

@@ -6,11 +6,9 @@ transmitter timing after reset
 .include spice/tx_lane.sp
 .include tx_pins.sp
 
-* supply ramp, 6 GHz clock through 50 ohm, reset
+* supply ramp, half-rate clock through 50 ohm, reset
 Vdd vdd 0 pwl(0 0 1.0000e-10 {vdd})
-Vclk clksrc 0 pulse(0 {vdd} 1.0000e-10 1.8750e-11 1.8750e-11 6.4583e-11 1.6667e-10)
-Rclk clksrc clkin 50
-Vrst rst 0 pwl(0 {vdd} 5.8333e-10 {vdd} 6.0333e-10 0)
+.include clock.sp
 
 * strobe pattern 10101010, data held low
 Vs0 s0 0 {vdd*1}
@@ -36,7 +34,7 @@ Clogic c15 0 {5f*cscale}
 Rdata data 0 50
 Rstrobe strobe 0 50
 
-.tran 2p 3.5833e-09 0 2.5p uic
+.tran 2p {timing_stop} 0 2.5p uic
 .control
 run
 wrdata timing.txt v(c15) v(strobe)

@@ -6,7 +6,7 @@ slicer decisions
 
 * every run starts from zero supply
 vdd vdd 0 pwl(0 0 1e-11 {vdd})
-vclk clks 0 pulse(0 {vdd} 2e-11 1.875e-11 1.875e-11 6.458333333333333e-11 1.6666666666666666e-10)
+.include clock.inc
 vref refs 0 0.13
 
 * slicers with their own inputs, codes and loads, as many as the run holds

@@ -4,7 +4,7 @@ slicer input and clock capacitance
 .include wires.inc
 
 vdd vdd 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 2e-11 1.875e-11 1.875e-11 6.458333333333333e-11 1.6666666666666666e-10)
+.include clock.inc
 vref refs 0 0.13
 
 * input capacitance of x0

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from petrel import spice
 
-PERIOD = 1 / 6e9
+PERIOD = 2 * spice.unit_interval()
 EDGE = 15e-12 / 0.8
 START = 20e-12
 REF = 0.13
@@ -25,6 +25,12 @@ READ_AFTER = 110e-12
 
 def edge_time(cycle):
     return START + EDGE / 2 + cycle * PERIOD
+
+
+def clock_line(k=None):
+    """The shared clock clks, or instance k's own."""
+    name, node = ("vclk", "clks") if k is None else (f"vclk{k}", f"clks{k}")
+    return f"{name} {node} 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
 
 
 def code_bits(code):
@@ -91,7 +97,7 @@ def instance_lines(k, vin, code=0, cal=0, cell="slicer", own_clock=False):
         f".ic v(ref{k})={REF}",
     ]
     if own_clock:
-        lines.insert(0, f"vclk{k} clks{k} 0 pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+        lines.insert(0, clock_line(k))
     return lines
 
 
@@ -183,7 +189,7 @@ class Bench:
     def includes(self):
         wires = spice.wire_text() if self.wire_c is None else f".param wire_c={self.wire_c}"
         return {"corner.inc": spice.header_text(self.corner), "cells.inc": spice.netlist_text(["slicer"]),
-                "wires.inc": wires}
+                "wires.inc": wires, "clock.inc": clock_line()}
 
     def prepare(self, deck, folder, includes):
         text = spice.write_deck(deck, folder, {**self.includes(), **includes})

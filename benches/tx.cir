@@ -13,11 +13,8 @@ transmitter with nine serialisers on the divider
 Vvdd vdd 0 pwl(0 0 1e-10 {vdd})
 Vdrv vdrv 0 pwl(0 0 1e-10 {vdd})
 
-* 6 GHz clock and reset, each from 50 ohm
-Vclk clk_src 0 pulse(0 {vdd} 0 1.875e-11 1.875e-11 6.458e-11 1.66667e-10)
-Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 {vdd} 6.25e-10 {vdd} 6.375e-10 0)
-Rrst rst_src rst 50
+* half-rate clock and reset, each from 50 ohm, and the run's stop times
+.include clock.inc
 
 * the logic's 72 outputs, and the .tran line, which ends 0.7 ns after the last word
 .include words.inc

@@ -21,6 +21,8 @@ RESET_RELEASE = 3 * tx_unit.CLOCK_PERIOD + 125e-12
 # the window still leaves one full edge of each kind (tx_edges.cir's .tran stops at EDGE_STOP)
 EDGE_START = RESET_RELEASE + 4 * CLOCK_PERIOD
 EDGE_STOP = EDGE_START + 8 * CLOCK_PERIOD
+# the pin run measures the four clock periods before this
+PIN_STOP = RESET_RELEASE + 8 * CLOCK_PERIOD
 SUPPLY_RAMP = tx_unit.SUPPLY_RAMP
 LOGIC_SOURCE = 200
 LOGIC_EDGE = 10e-12 / 0.8
@@ -54,11 +56,19 @@ def levels_text():
     return "\n".join((ROOT / "spice" / name).read_text() for name in LEVELS)
 
 
+def clock_text():
+    """Clock and reset sources of the transmitter decks, and the stop times of the pin and edge runs."""
+    stops = {"pins_stop": PIN_STOP, "edges_stop": EDGE_STOP}
+    return (tx_unit.clock_source() + tx_unit.reset_source(RESET_RELEASE)
+            + "".join(f".param {name}={value:.6g}\n" for name, value in stops.items()))
+
+
 def deck_includes(corner, charges=None):
     """Corner header, wire loads, cells and levels of every transmitter deck, and the pin charges."""
     files = {"corner.inc": spice.header_text(corner), "wires.inc": spice.wire_text(),
              "cells.inc": spice.netlist_text(CELLS),
-             "levels.inc": "".join(f".include {ROOT / 'spice' / name}\n" for name in LEVELS)}
+             "levels.inc": "".join(f".include {ROOT / 'spice' / name}\n" for name in LEVELS),
+             "clock.inc": clock_text()}
     if charges is not None:
         files["pin_charges.inc"] = pin_params(charges)
     return files
@@ -81,7 +91,7 @@ def pin_charges(corner, folder):
     benches take the same run at the same corner.
     """
     start = RESET_RELEASE + 4 * CLOCK_PERIOD
-    stop = start + 4 * CLOCK_PERIOD
+    stop = PIN_STOP
     vectors = ["v(c15)", "v(pin_c6)"] + [f"i(vsense_{phase})" for phase in PHASES]
     names = ["c15", "pin_c6"] + [f"i_{phase}" for phase in PHASES]
     run_deck("tx_pins", folder, deck_includes(corner), vectors, "pins", shared=True)
@@ -314,7 +324,7 @@ def run(corner, words=WORDS):
     figures["handoff_setup_min_ps"] = min(m[0] for m in margins.values()) * 1e12
     figures["handoff_hold_min_ps"] = min(m[1] for m in margins.values()) * 1e12
 
-    # driver current and wire levels under reset, over whole 6 GHz cycles after the supply ramp
+    # driver current and wire levels under reset, over whole clock cycles after the supply ramp
     reset_stop = RESET_RELEASE - CLOCK_PERIOD / 4
     reset_start = reset_stop - 2 * CLOCK_PERIOD
     if reset_start < 1.5 * SUPPLY_RAMP:

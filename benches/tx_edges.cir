@@ -10,11 +10,8 @@ transmitter divider with nine phase buffers
 
 Vvdd vdd 0 pwl(0 0 1e-10 {vdd})
 
-* 6 GHz clock and reset, each from 50 ohm
-Vclk clk_src 0 pulse(0 {vdd} 0 1.875e-11 1.875e-11 6.458e-11 1.66667e-10)
-Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 {vdd} 6.25e-10 {vdd} 6.375e-10 0)
-Rrst rst_src rst 50
+* half-rate clock and reset, each from 50 ohm, and the run's stop times
+.include clock.inc
 
 Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock
 Clogic c15 0 {5f*cscale}
@@ -30,7 +27,7 @@ Xload6 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload7 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload8 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 
-.tran 0.25p 2.625e-09 0 0.5p uic
+.tran 0.25p {edges_stop} 0 0.5p uic
 .control
 set noaskquit
 set wr_singlescale

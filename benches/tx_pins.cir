@@ -7,11 +7,8 @@ transmitter clock pins of one serialiser
 
 Vvdd vdd 0 pwl(0 0 1e-10 {vdd})
 
-* 6 GHz clock and reset, each from 50 ohm
-Vclk clk_src 0 pulse(0 {vdd} 0 1.875e-11 1.875e-11 6.458e-11 1.66667e-10)
-Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 {vdd} 6.25e-10 {vdd} 6.375e-10 0)
-Rrst rst_src rst 50
+* half-rate clock and reset, each from 50 ohm, and the run's stop times
+.include clock.inc
 
 Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock
 Clogic c15 0 {5f*cscale}
@@ -37,7 +34,7 @@ Vd7 d7 0 {vdd*0}
 Xser d0 d1 d2 d3 d4 d5 d6 d7 pin_c6 pin_c6b pin_c3 pin_c3b pin_c15 pin_c15b lrst y vdd 0 ser8
 Cy y 0 {1f*cscale}
 
-.tran 0.5p 1.95833e-09 0 1p uic
+.tran 0.5p {pins_stop} 0 1p uic
 .control
 set noaskquit
 set wr_singlescale

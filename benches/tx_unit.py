@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from petrel import measure, spice
 
-CLOCK_PERIOD = 1 / 6e9
-UI = CLOCK_PERIOD / 2
+UI = spice.unit_interval()
+CLOCK_PERIOD = 2 * UI
 WORD = 8 * UI
 CLOCK_RAMP = 15e-12 / 0.8
 DATA_RAMP = 10e-12 / 0.8

@@ -16,7 +16,7 @@ from model import params as parameter_set  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
 from petrel import spice  # noqa: E402
 
-UI_PS = 1e12 / 12e9
+UI_PS = 1e12 / (spice.bit_rate_gbps() * 1e9)
 JITTER_RMS_PS = 1.5
 OFFSET_SIGMA_MV = 11.0
 PARALLEL = 2

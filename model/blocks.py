@@ -8,7 +8,7 @@ import numpy as np
 from petrel import measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-UI = 1 / 12e9
+UI = spice.unit_interval()
 PERIOD = 2 * UI
 RAMP = 100e-12
 LAUNCH = 500e-12
@@ -92,7 +92,7 @@ def transmitter(name, edges, out, wire_high=False):
 
 
 def clock_lines():
-    """6 GHz CMOS clocks through the bench's 50 ohm, so the slicers kick back as in the lane."""
+    """Half-rate CMOS clocks through the bench's 50 ohm, so the slicers kick back as in the lane."""
     half = PERIOD / 2 - CLOCK_EDGE
     return "\n".join([
         f"Vclk clksrc 0 pulse(0 {{vdd}} {RAMP:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {half:.4e} {PERIOD:.4e})",
@@ -247,7 +247,7 @@ def pulse_responses(corner, folder, excess_ps, stretch_ps, simulate=True):
 
 
 def strobe_deck(corner, delay_code=MID_CODE, duty_code=MID_CODE):
-    """The strobe driver, channel1 and rx_strobe, toggling at 6 GHz from LAUNCH."""
+    """The strobe driver, channel1 and rx_strobe, toggling at half the bit rate from LAUNCH."""
     edges = [LAUNCH + k * UI for k in range(2 * STROBE_EDGES)]
     stop = edges[-1] + UI
     ports = subckt_ports(level_text("rx_strobe.sp"), "rx_strobe")

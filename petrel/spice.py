@@ -56,6 +56,26 @@ def wire_scale():
     return value
 
 
+def bit_rate_gbps():
+    """Bit rate of the lane in Gb/s, from PETREL_RATE_GBPS (12 when unset).
+
+    Every bench takes its unit interval, clocks and periods from it when its module is imported.
+    """
+    text = os.environ.get("PETREL_RATE_GBPS", "12")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"PETREL_RATE_GBPS is not a number: {text!r}") from None
+    if not 4 <= value <= 20:
+        raise SimulationError(f"PETREL_RATE_GBPS out of range: {value}")
+    return value
+
+
+def unit_interval():
+    """One bit at the bit rate, in seconds."""
+    return 1 / (bit_rate_gbps() * 1e9)
+
+
 def wire_text():
     """Local net load wire_c and spine load spine_c for a deck."""
     scale = wire_scale()
@@ -118,11 +138,11 @@ def written_vectors(deck, path):
     return found[0].split()
 
 
-def print_figures(figures, style=".6g"):
-    """A bench's figures as `name = number` lines, then its cost."""
+def print_figures(figures, style=".6g", prefix=""):
+    """A bench's figures as `name = number` lines, then its cost, each name after the prefix."""
     for name, value in figures.items():
-        print(f"{name} = {value:{style}}" if isinstance(value, float) else f"{name} = {value}")
-    print_cost()
+        print(f"{prefix}{name} = {value:{style}}" if isinstance(value, float) else f"{prefix}{name} = {value}")
+    print_cost(prefix)
 
 
 def cost():
@@ -133,9 +153,9 @@ def cost():
     return {"cpu_seconds": cpu, "wall_seconds": time.monotonic() - STARTED}
 
 
-def print_cost():
+def print_cost(prefix=""):
     for name, value in cost().items():
-        print(f"{name} = {value:.1f}")
+        print(f"{prefix}{name} = {value:.1f}")
 
 
 def corner_name():

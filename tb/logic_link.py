@@ -9,8 +9,9 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from model.latency import STROBE_LEAD_BITS
+from petrel import spice
 
-WORD_PS = 4000.0 / 3.0
+WORD_PS = 16e12 / (spice.bit_rate_gbps() * 1e9)
 CLOCK_PS = WORD_PS / 2
 UI_PS = WORD_PS / 16
 FS = 1000
@@ -95,6 +96,9 @@ class Link:
         self.dut = dut
         self.frontend = frontend
         params = frontend.params
+        if abs(params["ui_ps"] - UI_PS) > 1e-3:
+            raise LinkError(f"the parameter set's unit interval of {params['ui_ps']} ps is not the link's "
+                            f"{UI_PS:.4f} ps (PETREL_RATE_GBPS)")
         self.n = n
         self.skew = skew
         self.delay_ps = params["delay_ps"]
