@@ -50,8 +50,9 @@ LANE14_DIR ?= build/lane14
 
 lane14: views
 	rm -rf $(LANE14_DIR) && mkdir -p $(LANE14_DIR)
-	env PETREL_RATE_GBPS=14 $(PYTHON) benches/lane.py --corner tt_25c --name lane14 --out $(LANE14_DIR)/bench \
-		> $(LANE14_DIR)/figures.txt 2> $(LANE14_DIR)/errors.txt; echo $$? > $(LANE14_DIR)/status
+	/usr/bin/time -o $(LANE14_DIR)/time.txt -f "%e %U %S" env PETREL_RATE_GBPS=14 $(PYTHON) benches/lane.py \
+		--corner tt_25c --name lane14 --out $(LANE14_DIR)/bench > $(LANE14_DIR)/figures.txt \
+		2> $(LANE14_DIR)/errors.txt; echo $$? > $(LANE14_DIR)/status
 	$(PYTHON) tools/lane14_record.py --run $(LANE14_DIR) --command "make lane14" --out doc/lane14.md
 
 # a bench's deck with its include files, to run by hand: make deck BENCH=tx CORNER=ss_125c,

@@ -13,7 +13,7 @@ transmitter with nine serialisers on the divider
 Vvdd vdd 0 pwl(0 0 1e-10 {vdd})
 Vdrv vdrv 0 pwl(0 0 1e-10 {vdd})
 
-* half-rate clock and reset, each from 50 ohm, and the run's stop times
+* half-rate clock and reset, each from 50 ohm
 .include clock.inc
 
 * the logic's 72 outputs, and the .tran line, which ends 0.7 ns after the last word

@@ -56,19 +56,15 @@ def levels_text():
     return "\n".join((ROOT / "spice" / name).read_text() for name in LEVELS)
 
 
-def clock_text():
-    """Clock and reset sources of the transmitter decks, and the stop times of the pin and edge runs."""
-    stops = {"pins_stop": PIN_STOP, "edges_stop": EDGE_STOP}
-    return (tx_unit.clock_source() + tx_unit.reset_source(RESET_RELEASE)
-            + "".join(f".param {name}={value:.6g}\n" for name, value in stops.items()))
-
-
 def deck_includes(corner, charges=None):
-    """Corner header, wire loads, cells and levels of every transmitter deck, and the pin charges."""
+    """Corner header, wire loads, cells, levels, clock and reset of every transmitter deck, the .tran lines of
+    the pin and edge runs, and the pin charges."""
     files = {"corner.inc": spice.header_text(corner), "wires.inc": spice.wire_text(),
              "cells.inc": spice.netlist_text(CELLS),
              "levels.inc": "".join(f".include {ROOT / 'spice' / name}\n" for name in LEVELS),
-             "clock.inc": clock_text()}
+             "clock.inc": tx_unit.clock_source() + tx_unit.reset_source(RESET_RELEASE),
+             "pins_tran.inc": f".tran 0.5p {PIN_STOP:.6g} 0 1p uic\n",
+             "edges_tran.inc": f".tran 0.25p {EDGE_STOP:.6g} 0 0.5p uic\n"}
     if charges is not None:
         files["pin_charges.inc"] = pin_params(charges)
     return files

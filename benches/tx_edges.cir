@@ -10,7 +10,7 @@ transmitter divider with nine phase buffers
 
 Vvdd vdd 0 pwl(0 0 1e-10 {vdd})
 
-* half-rate clock and reset, each from 50 ohm, and the run's stop times
+* half-rate clock and reset, each from 50 ohm
 .include clock.inc
 
 Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock
@@ -27,7 +27,7 @@ Xload6 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload7 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 Xload8 c6 c6b c3 c3b c15 c15b rst vdd 0 tx_ser_load
 
-.tran 0.25p {edges_stop} 0 0.5p uic
+.include edges_tran.inc
 .control
 set noaskquit
 set wr_singlescale

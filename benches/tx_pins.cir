@@ -7,7 +7,7 @@ transmitter clock pins of one serialiser
 
 Vvdd vdd 0 pwl(0 0 1e-10 {vdd})
 
-* half-rate clock and reset, each from 50 ohm, and the run's stop times
+* half-rate clock and reset, each from 50 ohm
 .include clock.inc
 
 Xclock clk rst c6 c6b c3 c3b c15 c15b vdd 0 tx_clock
@@ -34,7 +34,7 @@ Vd7 d7 0 {vdd*0}
 Xser d0 d1 d2 d3 d4 d5 d6 d7 pin_c6 pin_c6b pin_c3 pin_c3b pin_c15 pin_c15b lrst y vdd 0 ser8
 Cy y 0 {1f*cscale}
 
-.tran 0.5p {pins_stop} 0 1p uic
+.include pins_tran.inc
 .control
 set noaskquit
 set wr_singlescale

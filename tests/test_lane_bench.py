@@ -572,7 +572,8 @@ def pulse_value(time, high, delay, rise, fall, width, period):
 
 
 def test_clock_source_is_the_timing_deck_pulse():
-    line, = [line for line in lane.TIMING_DECK.read_text().splitlines() if line.startswith("Vclk")]
+    assert ".include clock.sp" in lane.TIMING_DECK.read_text().splitlines()
+    line, = [line for line in lane.timing_clock_text().splitlines() if line.startswith("Vclk")]
     fields = line[line.index("pulse(") + 6:-1].split()
     assert fields[:2] == ["0", "{vdd}"]
     delay, rise, fall, width, period = (float(field) for field in fields[2:])
@@ -1000,7 +1001,7 @@ def former_lane_deck(corner, stimulus, codes, thevenin, first_bit, tx_pins, rx_p
     netlist = spice.netlist_text()
     levels = former_levels(("channel.spice", "ser8.sp", "tx_lane.sp", "rx_strobe.sp", "duty_det.sp"))
     text = "\n".join([netlist, levels, lane.seeded_levels(netlist, lane.LANE_SEED)])
-    return former_transient("petrel lane at 12 Gb/s", corner, text, body,
+    return former_transient("petrel lane", corner, text, body,
                             f".tran 2p {stimulus.stop:.4e} 0 2.5p uic", "lane.txt", probes, saved)
 
 

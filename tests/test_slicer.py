@@ -336,10 +336,12 @@ def test_seed_decks_equal_the_built_decks(fixed_views, tmp_path):
 def test_decks_follow_the_bench_constants():
     unit = slicer_unit
     timing = f"{unit.START} {unit.EDGE} {unit.EDGE} {unit.PERIOD / 2 - unit.EDGE} {unit.PERIOD}"
-    clock = f"vclk clks 0 pulse(0 {{vdd}} {timing})"
+    assert unit.clock_line() == f"vclk clks 0 pulse(0 {{vdd}} {timing})"
+    assert unit.clock_line(3) == f"vclk3 clks3 0 pulse(0 {{vdd}} {timing})"
     for name in ("slicer", "slicer_cap"):
         deck = (ROOT / "benches" / f"{name}.cir").read_text().splitlines()
-        assert clock in deck
+        assert ".include clock.inc" in deck
+        assert not any(line.startswith("vclk") for line in deck)
         assert f"vref refs 0 {unit.REF}" in deck
 
 

@@ -323,16 +323,20 @@ def test_deck_with_a_missing_include_fails(tmp_path):
         expanded(deck)
 
 
-def test_decks_follow_the_bench_constants():
+def test_decks_take_clock_reset_and_stops_from_the_bench():
     decks = {name: (ROOT / "benches" / f"{name}.cir").read_text() for name in ("tx_pins", "tx_edges", "tx")}
-    sources = tx.tx_unit.clock_source() + tx.tx_unit.reset_source(tx.RESET_RELEASE)
+    includes = tx.deck_includes("tt_25c")
+    assert includes["clock.inc"] == tx.tx_unit.clock_source() + tx.tx_unit.reset_source(tx.RESET_RELEASE)
     stop = tx.RESET_RELEASE + 8 * tx.CLOCK_PERIOD
     for deck in decks.values():
-        assert sources in deck
+        assert ".include clock.inc\n" in deck
+        assert "Vclk" not in deck and "Vrst" not in deck
         assert f"Vvdd vdd 0 pwl(0 0 {tx.SUPPLY_RAMP:.4g} {{vdd}})\n" in deck
-    assert f".tran 0.5p {stop:.6g} 0 1p uic\n" in decks["tx_pins"]
-    assert f".tran 0.25p {tx.EDGE_STOP:.6g} 0 0.5p uic\n" in decks["tx_edges"]
-    assert ".tran" not in decks["tx"].replace("* the logic's 72 outputs, and the .tran", "")
+    assert includes["pins_tran.inc"] == f".tran 0.5p {stop:.6g} 0 1p uic\n"
+    assert includes["edges_tran.inc"] == f".tran 0.25p {tx.EDGE_STOP:.6g} 0 0.5p uic\n"
+    assert ".include pins_tran.inc\n" in decks["tx_pins"] and ".include edges_tran.inc\n" in decks["tx_edges"]
+    for name, deck in decks.items():
+        assert ".tran" not in deck.replace("* the logic's 72 outputs, and the .tran", ""), name
     assert spice.written_vectors(decks["tx"], "tx.txt") == tx.probes()[1]
 
 
