@@ -50,6 +50,8 @@ LANE14_DIR ?= build/lane14
 
 lane14: views
 	rm -rf $(LANE14_DIR) && mkdir -p $(LANE14_DIR)
+	git rev-parse --short HEAD > $(LANE14_DIR)/source
+	git status --porcelain --untracked-files=no | grep -q . && echo "with local changes" >> $(LANE14_DIR)/source || true
 	/usr/bin/time -o $(LANE14_DIR)/time.txt -f "%e %U %S" env PETREL_RATE_GBPS=14 $(PYTHON) benches/lane.py \
 		--corner tt_25c --name lane14 --out $(LANE14_DIR)/bench > $(LANE14_DIR)/figures.txt \
 		2> $(LANE14_DIR)/errors.txt; echo $$? > $(LANE14_DIR)/status

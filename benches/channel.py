@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from petrel import channel, spice  # noqa: E402
 
-BIT = 1 / 12e9
+BIT = spice.unit_interval()
 EDGE = 15e-12 / 0.8
 START = 20e-12
 STEP = 0.5e-12
@@ -23,10 +23,16 @@ def pulse_points():
             (START + BIT, 1.0), (START + BIT + EDGE, 0.0)]
 
 
+def source_line():
+    """One bit into the victim's near end."""
+    points = " ".join(f"{time:.6e} {value:g}" for time, value in pulse_points())
+    return f"Vsource source 0 pwl({points})\n"
+
+
 def write_deck(name, folder):
-    """The channel deck NAME.cir in a folder beside its ladder include."""
+    """The channel deck NAME.cir in a folder beside its ladder and pulse source includes."""
     ladder = f".include {channel.LADDER_PATH.resolve()}\n"
-    return spice.write_deck(name, folder, {"ladder.inc": ladder})
+    return spice.write_deck(name, folder, {"ladder.inc": ladder, "source.inc": source_line()})
 
 
 def ladder_ac(folder):

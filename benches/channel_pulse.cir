@@ -3,8 +3,8 @@ channel ladder pulse response
 .param wire_c=0.15f
 .option method=gear
 
-* one 83.3 ps bit with 15 ps edges (10 to 90%) from 1 V through 50 ohm
-Vsource source 0 pwl(0.000000e+00 0 2.000000e-11 0 3.875000e-11 1 1.033333e-10 1 1.220833e-10 0)
+* one bit with 15 ps edges (10 to 90%) from 1 V through 50 ohm
+.include source.inc
 Rsource source v_in 50
 
 * the other five ports terminated

@@ -232,8 +232,9 @@ def test_ac_deck_equals_the_generators_deck(tmp_path):
 def test_pulse_deck_follows_the_bench_constants():
     bench = load_bench()
     deck = (ROOT / "benches" / "channel_pulse.cir").read_text().splitlines()
-    points = " ".join(f"{time:.6e} {value:g}" for time, value in bench.pulse_points())
-    assert f"Vsource source 0 pwl({points})" in deck
+    assert ".include source.inc" in deck and not any(line.startswith("Vsource") for line in deck)
+    assert bench.source_line() == ("Vsource source 0 pwl(0.000000e+00 0 2.000000e-11 0 3.875000e-11 1 "
+                                   "1.033333e-10 1 1.220833e-10 0)\n")
     assert f".tran {bench.STEP:g} {bench.COMPARED:g} 0 {bench.STEP:g}" in deck
     assert f"ac lin 1 {channel.TARGET_FREQUENCY:g} {channel.TARGET_FREQUENCY:g}" in (
         ROOT / "benches" / "channel_ac.cir").read_text().splitlines()
@@ -242,5 +243,5 @@ def test_pulse_deck_follows_the_bench_constants():
 def test_write_only_writes_both_decks_and_runs_nothing(tmp_path):
     assert load_bench().main(["--write-only", "--out", str(tmp_path)]) == 0
     names = sorted(path.name for path in tmp_path.iterdir())
-    assert names == [".spiceinit", "channel_ac.cir", "channel_pulse.cir", "ladder.inc"]
+    assert names == [".spiceinit", "channel_ac.cir", "channel_pulse.cir", "ladder.inc", "source.inc"]
     assert (tmp_path / "ladder.inc").read_text() == f".include {channel.LADDER_PATH.resolve()}\n"

@@ -105,6 +105,17 @@ def test_missing_or_garbled_input_fails(tmp_path, capsys, change):
     assert not out.exists()
 
 
+def test_source_is_the_commit_written_before_the_run(tmp_path):
+    run = fake_run(tmp_path / "run")
+    (run / "source").write_text("cecb9b1\nwith local changes\n")
+    assert lane14_record.source(run) == "commit cecb9b1 with local changes"
+    (run / "source").write_text("not a commit\n")
+    with pytest.raises(lane14_record.RecordError, match="garbled commit"):
+        lane14_record.source(run)
+    (run / "source").unlink()
+    assert lane14_record.source(run).endswith("(read after the run)")
+
+
 def test_missing_output_fails(tmp_path):
     run = fake_run(tmp_path / "run")
     (run / "figures.txt").unlink()

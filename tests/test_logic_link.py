@@ -127,7 +127,7 @@ def stub_link(**options):
              "rx_rdata", "rx_write", "rx_address", "rx_wdata", "d", "s")
     dut = SimpleNamespace(**{name: Signal() for name in names})
     dut.rx = SimpleNamespace(idle=SimpleNamespace(plan=SimpleNamespace(kind=Signal())))
-    frontend = SimpleNamespace(params={"delay_ps": [0.0] * 64, "latency_words": 1.6},
+    frontend = SimpleNamespace(params={"ui_ps": WORD_PS / 16, "delay_ps": [0.0] * 64, "latency_words": 1.6},
                                spacing_ps=lambda dly, duty: 0.0)
     return Link(dut, frontend, **options), dut
 

@@ -98,6 +98,17 @@ def number(value, unit=""):
     return f"{text} {unit}".strip()
 
 
+def source(run):
+    """The commit that the bench ran from, as make lane14 wrote it before the run, else the present one."""
+    path = pathlib.Path(run) / "source"
+    if path.is_file():
+        lines = path.read_text().strip().splitlines()
+        if not lines or not re.fullmatch(r"[0-9a-f]{7,40}", lines[0].strip()):
+            raise RecordError(f"garbled commit in {path}")
+        return "commit " + " ".join(line.strip() for line in lines)
+    return f"commit {commit()} (read after the run)"
+
+
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -109,7 +120,7 @@ def commit():
     return head + (" with local changes" if dirty else "")
 
 
-def markdown(run, command, date, source, cores, notes=()):
+def markdown(run, command, date, origin, cores, notes=()):
     status = read_status(run)
     figures = read_figures(run)
     outcome = verdict(status, figures)
@@ -119,9 +130,10 @@ def markdown(run, command, date, source, cores, notes=()):
              "The lane bench (benches/lane.py) runs here at 14 Gb/s, with PETREL_RATE_GBPS=14: the bench clock is "
              "7 GHz, the UI 71.4 ps, clk_1g5 1.75 GHz and the logic's word clock 875 MHz. The model's block runs and "
              "the training of petrel_rx run at the same rate, so the codes come from the model at 14 Gb/s. The lane "
-             "is the schematic netlists on transistors with estimated wire loads at tt_25c, and only that corner is "
-             "run. The stretch row prbs_14g (at most 0 bit errors) reads the figure lane14.bit_errors, which no "
-             "sign-off run prints, because the bench stays out of CI.", "",
+             "runs on transistors from the schematic netlists, with estimated wire loads, at tt_25c only. The "
+             "stretch row prbs_14g (at most 0 bit errors) reads the figure lane14.bit_errors, which no sign-off run "
+             "prints, because the bench stays out of CI. The bits compared are one PRBS7 period and prove no low "
+             "error rate.", "",
              "## Result", "",
              "| row | bits compared | bit errors | result | bench exit status |", "|---|---|---|---|---|",
              f"| prbs_14g | {number(figures['bits_compared']) if 'bits_compared' in figures else 'none'} | "
@@ -130,7 +142,7 @@ def markdown(run, command, date, source, cores, notes=()):
     if status != 0:
         lines += ["The bench ended with a failure:", "", "```", *failure, "```", ""]
     lines += ["## Run", "", "| item | value |", "|---|---|",
-              f"| date | {date} |", f"| command | `{command}` |", f"| source | {source} |",
+              f"| date | {date} |", f"| command | `{command}` |", f"| source | {origin} |",
               f"| corner | tt_25c, schematic, mismatch seed {number(figures.get('mismatch_seed', 1))} |",
               f"| cores | {cores} |"]
     for key, label, unit in COST:
@@ -164,7 +176,7 @@ def main(argv=None):
     cores = f"{len(os.sched_getaffinity(0))}, PETREL_JOBS={os.environ.get('PETREL_JOBS', 'unset')}"
     notes = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "doc" / "failures").glob("lane14-*.md"))
     try:
-        text, status, figures = markdown(args.run, args.command, date, f"commit {commit()}", cores, notes)
+        text, status, figures = markdown(args.run, args.command, date, source(args.run), cores, notes)
     except RecordError as error:
         print(f"lane14 record failed: {error}", file=sys.stderr)
         return 1
