@@ -54,7 +54,7 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | flow setup and hold slack, route violations | at least 0, 0 | not built | | | flow |
 | timing margin at 1e-12, eye width less budget, UI (stretch) | at least 0.3 | 0.662 | 0.651 | 0.673 | model |
 | margin at 1e-12 at the trained instants, nearer side, UI (printed) | | 0.338 | 0.319 | 0.312 | model |
-| lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
+| PRBS7 bit errors at 14 Gb/s, trained codes (bits compared) (stretch) | 0 at tt_25c | 0 (128) | | | lane14 (make lane14), schematic |
 | spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.42 | 0.37 | 0.13 | model, from schematic blocks |
 | duty trim headroom at the trained code, ps (own) | at least 10 | 21.2 | 20.1 | 16.8 | model, from schematic blocks |
 | spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 1.21 | 2.81 | 0.59 | duty, schematic |
@@ -69,7 +69,7 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-Every figure of the table but the channel's comes from the sign-off run of `.ci/run` on a clean clone of d016ff0 (2026-12-22), and the channel figures from the channel bench of the same run. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane bench starts a burst as petrel_tx does: the strobe starts with petrel_tx's first strobe word two bits ahead of a lead of two 16-bit words, the tail of the fill frame, with the data wire low, and the 128 data bits follow. It compares only the data bits, which are the bits that the retimer writes, and fails if any compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word. An earlier version of the bench compared from the first captured word, whose places no strobe edge samples at slip 2, and got one bit wrong at ss_125c (design failure note: a stale slicer decision in the first word after the strobe starts). The model reads each slicer in the 1e-12 eye of the bits it samples (even or odd), and the slicer bench judges 240 mismatch seeds at a per-fin threshold sigma of 22.7 mV. The logic bench now holds idle requests of 1 to 20 word cycles at every position of the frame plan, at skews of -2 and +2 word cycles and d of 1.15 and 2.0, and runs every latency case at least 80 word cycles past its wake. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+Every figure of the table but the channel's and the lane's at 14 Gb/s comes from the sign-off run of `.ci/run` on a clean clone of d016ff0 (2026-12-22), and the channel figures from the channel bench of the same run. The lane at 14 Gb/s comes from `make lane14` of 5942fed (2026-12-22, tt_25c only), whose record is doc/lane14.md. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane bench starts a burst as petrel_tx does: the strobe starts with petrel_tx's first strobe word two bits ahead of a lead of two 16-bit words, the tail of the fill frame, with the data wire low, and the 128 data bits follow. It compares only the data bits, which are the bits that the retimer writes, and fails if any compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word. An earlier version of the bench compared from the first captured word, whose places no strobe edge samples at slip 2, and got one bit wrong at ss_125c (design failure note: a stale slicer decision in the first word after the strobe starts). The model reads each slicer in the 1e-12 eye of the bits it samples (even or odd), and the slicer bench judges 240 mismatch seeds at a per-fin threshold sigma of 22.7 mV. The logic bench now holds idle requests of 1 to 20 word cycles at every position of the frame plan, at skews of -2 and +2 word cycles and d of 1.15 and 2.0, and runs every latency case at least 80 word cycles past its wake. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
@@ -93,7 +93,7 @@ Run the tests (pytest, the retimer bench):
 
 `.ci/run` on a clean clone of d016ff0 (2026-12-22, 8 cores, empty HOME, alone on a machine started minutes before) passed, with a last line of `SIGNOFF OPEN` (spec 38 of 43, every failing row on the pending list), 1021 tests passed (817 pytest with one listed expected failure, 204 retimer cases) and 3 of 3 faults caught, in 2398 s of wall time and 17,480 CPU seconds, of which the benches of the sign-off run took 16,441 and the three faults' reruns 813. The largest benches were the lane (1444, 1954 and 2859 CPU seconds at tt_25c, ss_125c and ff_m40c with their children, of which the lane transients took 616, 500 and 709), the slicer (1106 to 1208 a corner, 30 minutes of wall time each, niced), the delay bench (820 to 1026) and the model bench at tt_25c (1103). Because of the shared store described above, a deck's cost falls on whichever bench of its corner reaches it first, so the model benches at ss_125c and ff_m40c took 7 CPU seconds each. An earlier clean-clone run of the same commit on the same day, also alone on 8 cores, printed the same figures in 1929 s and 14,163 CPU seconds, with the lane benches at 1051, 1456 and 2409 CPU seconds and the slicer at about 950 a corner; the cause of the difference was not traced. The clean clones of 6b63aa0 and 98e00f6 (2026-12-21) took 3701 s and 26,843 CPU seconds and 3551 s and 25,798; no change since then was aimed at cost, and that difference was not traced either. Every one of these runs misses the bounds of 30 minutes and 3 CPU hours; the run of d016ff0 above misses them by 598 s of wall time and 6680 CPU seconds. Earlier, `.ci/run` on a clean clone of 0069733 (2026-12-21) passed, with a last line of `SIGNOFF OPEN`, 783 tests passed and 3 of 3 faults caught, in 3609 s of wall time and 19,974 CPU seconds. That run shared the machine with the layout study at ss_125c and the settled-start runs, about 20 more simulations at once for most of its length, so both figures are longer than the run alone would give. The lane benches took 3041 to 4331 CPU seconds with their children, of which the lane transients themselves took 830, 739 and 899 at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), against 970, 786 and 1091 in the clean clone of 5be29ee, which ran alone in 3241 s and 19,918 CPU seconds. Both runs miss the bounds of 30 minutes and 3 CPU hours, so CI cannot yet finish on a machine with two cores inside the two hours that a landing may take. Before that, the clean clone of 7762243 had taken 4741 s and 22,440 CPU seconds. In the run of 5be29ee the benches of the sign-off run took 18,767 CPU seconds and the three faults' reruns 948 (faults in 303 s of wall time, against 1287 before). What was done: the drift bench keeps one wake a corner in CI and its grid became `make drift-grid`; fault_circuit_delay is caught by a walk of nine codes (row delay_carry_monotonic) rather than three whole delay sweeps; the duty sweep runs in four parts and the detector decisions in two, side by side, from a wire that starts at its mean current; the duty seeds share one deck and the comparator offsets take a coarse and a fine staircase; the delay sweep runs in two replayed parts; the lane deck sets no source breakpoints, uses KLU and saves only the vectors it reads; the transmitter, slicer and divider benches simulate less; the tests run beside the sign-off. What remains: the strobe path's decks under the eight-lane load cost about 3000 CPU seconds at tt_25c in runs by hand (two delay sweep parts of about 450 and 525, four duty parts of about 280, two detector transients of about 200, the seed deck 270 and the comparator decks 180), mostly device evaluation at a 2 ps step, and a 3 ps step moved the delay figures by 0.75 ps. The lane transients took 786 to 1091 CPU seconds in the sign-off run, near their aim of 900, but the chain before them (the second delay part and the detector decisions) only ended 26 to 30 minutes into the sign-off, because about 20 strobe path runs share the 8 cores at its start. A simulation also costs more processor time under that load: the lane transient at tt_25c took 970 CPU seconds in CI against 844 in a run by hand under a lighter load. The item stands in signoff/pending as ci_cost.
 
-Three longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make drift-grid` runs the drift bench's whole grid of wakes (`-D drift_form=grid`), of which CI keeps one wake a corner, and writes doc/drift_grid.md (`DRIFT_CORNERS=tt_25c` for one corner). `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand.
+Four longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make drift-grid` runs the drift bench's whole grid of wakes (`-D drift_form=grid`), of which CI keeps one wake a corner, and writes doc/drift_grid.md (`DRIFT_CORNERS=tt_25c` for one corner). `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand. `make lane14` runs the lane bench at 14 Gb/s at tt_25c for the stretch row prbs_14g, with the model's block runs and the training at that rate, and writes doc/lane14.md, a failed run too. Every bench takes its bit rate from PETREL_RATE_GBPS (12 when unset), and the target sets it to 14. The lane at 14 Gb/s has no [[bench]] entry, because `signoff run` starts every [[bench]] at every corner, a bench that only a stretch row reads among them, and CI is already over its time bound (ci_cost), so sign-off prints row prbs_14g with no figure.
 
 ## Layout of the repository
 

@@ -162,3 +162,9 @@ Both runs at each corner had no bit errors in 128 and the same bit alignment. Th
 | sampling phase of slicer a, UI | -0.0211, -0.0169 | -0.1112, -0.1025 | -0.0055, -0.0008 |
 
 The shorter tail alone, read from the earlier waveforms cut at the new stop, changes only the figures taken over every clock edge to the end, by at most 0.08 ps and 0.0015 UI. KLU alone left the eyes at tt_25c unchanged and the clock figures within 0.03 ps. The rest comes from the larger time steps between the former source corners. At tt_25c it is smaller than the error of the 2.5 ps maximum step itself: the same deck at a 1 ps maximum step gave a spacing error of 1.51 ps, a clock edge of 8.04 ps, an eye of 229.3 mV and a driver current of 6.70 uA at tt_25c (design failure note: lane figures depend on the maximum step). With the clock alone kept as a pulse V source, ss_125c took 864 CPU s, the clock edge and driver current came back to their earlier values, and the spacing error was 1.49 ps.
+
+## Other bit rates
+
+Every bench takes the bit rate from PETREL_RATE_GBPS (12 Gb/s when it is unset) and derives from it, when its module is imported, the unit interval, the bench clock and clk_1g5, the strobe periods of the delay, slicer and divider runs and the word of the logic link that training runs on. The decks take their clock, reset and stop lines from include files that the benches write, and at 12 Gb/s those lines are the text that the decks held before, which the deck comparisons in the tests check. Absolute times stay as they are at every rate, among them the logic's 150 ps clock-to-output, the 15 ps clock edges, the supply ramps and the settling windows of the strobe path's sweeps.
+
+`make lane14` runs this bench at 14 Gb/s at tt_25c for the stretch row prbs_14g: a 7 GHz bench clock, a UI of 71.4 ps, clk_1g5 at 1.75 GHz and a word clock of 875 MHz, with the model's block runs and the training at the same rate. Sign-off runs every [[bench]] at every corner, so a lane14 entry would add three lanes at 14 Gb/s to every CI run. The target therefore calls the bench itself, prints its figures as lane14.NAME, and writes the run's record, a failed run too, to doc/lane14.md (tools/lane14_record.py).
