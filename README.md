@@ -54,7 +54,7 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | routed logic, worst setup / hold slack of petrel_tx and petrel_rx at the WC and BC libraries, ps; router violations | at least 0 / 0; 0 | 25.4 / 13.0; 0 | | | flow, routed layout of the logic |
 | timing margin at 1e-12, eye width less budget, UI (stretch) | at least 0.3 | 0.662 | 0.651 | 0.673 | model |
 | margin at 1e-12 at the trained instants, nearer side, UI (printed) | | 0.338 | 0.319 | 0.312 | model |
-| lane at 14 Gb/s (stretch) | 0 errors | not built | | | lane14 |
+| PRBS7 bit errors at 14 Gb/s, trained codes (bits compared) (stretch) | 0 at tt_25c | 0 (128) | | | lane14 (make lane14), schematic |
 | spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.42 | 0.37 | 0.13 | model, from schematic blocks |
 | duty trim headroom at the trained code, ps (own) | at least 10 | 21.2 | 20.1 | 16.8 | model, from schematic blocks |
 | spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 1.21 | 2.81 | 0.59 | duty, schematic |
@@ -69,7 +69,7 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-Every figure of the table but the channel's comes from the sign-off run of `.ci/run` on a clean clone of d016ff0 (2026-12-22), and the channel figures from the channel bench of the same run. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane bench starts a burst as petrel_tx does: the strobe starts with petrel_tx's first strobe word two bits ahead of a lead of two 16-bit words, the tail of the fill frame, with the data wire low, and the 128 data bits follow. It compares only the data bits, which are the bits that the retimer writes, and fails if any compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word. An earlier version of the bench compared from the first captured word, whose places no strobe edge samples at slip 2, and got one bit wrong at ss_125c (design failure note: a stale slicer decision in the first word after the strobe starts). The model reads each slicer in the 1e-12 eye of the bits it samples (even or odd), and the slicer bench judges 240 mismatch seeds at a per-fin threshold sigma of 22.7 mV. The logic bench now holds idle requests of 1 to 20 word cycles at every position of the frame plan, at skews of -2 and +2 word cycles and d of 1.15 and 2.0, and runs every latency case at least 80 word cycles past its wake. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+Every figure of the table but the channel's and the lane's at 14 Gb/s comes from the sign-off run of `.ci/run` on a clean clone of d016ff0 (2026-12-22), and the channel figures from the channel bench of the same run. The lane at 14 Gb/s comes from `make lane14` of 5942fed (2026-12-22, tt_25c only), whose record is doc/lane14.md. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane bench starts a burst as petrel_tx does: the strobe starts with petrel_tx's first strobe word two bits ahead of a lead of two 16-bit words, the tail of the fill frame, with the data wire low, and the 128 data bits follow. It compares only the data bits, which are the bits that the retimer writes, and fails if any compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word. An earlier version of the bench compared from the first captured word, whose places no strobe edge samples at slip 2, and got one bit wrong at ss_125c (design failure note: a stale slicer decision in the first word after the strobe starts). The model reads each slicer in the 1e-12 eye of the bits it samples (even or odd), and the slicer bench judges 240 mismatch seeds at a per-fin threshold sigma of 22.7 mV. The logic bench now holds idle requests of 1 to 20 word cycles at every position of the frame plan, at skews of -2 and +2 word cycles and d of 1.15 and 2.0, and runs every latency case at least 80 word cycles past its wake. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
 Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
 
@@ -95,7 +95,7 @@ Run the tests (pytest, the retimer bench):
 
 `make flow` takes petrel_tx and petrel_rx through the asap7 flow into build/flow, as the flow bench does in CI, and redraws the routed pictures doc/flow_petrel_tx.png and doc/flow_petrel_rx.png.
 
-Three longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make drift-grid` runs the drift bench's whole grid of wakes (`-D drift_form=grid`), of which CI keeps one wake a corner, and writes doc/drift_grid.md (`DRIFT_CORNERS=tt_25c` for one corner). `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand.
+Four longer jobs are make targets whose results are committed rather than run in CI. `make wire2x` runs the whole sign-off with every estimated wire load doubled (`-D wire_scale=2`) beside the run at the estimate that `signoff run signoff/petrel.toml` leaves in build/signoff/petrel, and writes doc/wire2x.md. `make drift-grid` runs the drift bench's whole grid of wakes (`-D drift_form=grid`), of which CI keeps one wake a corner, and writes doc/drift_grid.md (`DRIFT_CORNERS=tt_25c` for one corner). `make deck BENCH=lane CORNER=ss_125c` writes a bench's deck with its include files to build/decks, where `ngspice -b NAME.cir` runs it by hand. `make lane14` runs the lane bench at 14 Gb/s at tt_25c for the stretch row prbs_14g, with the model's block runs and the training at that rate, and writes doc/lane14.md, a failed run too. Every bench takes its bit rate from PETREL_RATE_GBPS (12 when unset), and the target sets it to 14. The lane at 14 Gb/s has no [[bench]] entry, because `signoff run` starts every [[bench]] at every corner, a bench that only a stretch row reads among them, and CI is already over its time bound (ci_cost), so sign-off prints row prbs_14g with no figure.
 
 ## Layout of the repository
 
