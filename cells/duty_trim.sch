@@ -142,68 +142,68 @@ C {lab_pin.sym} 820 570 0 0 {name=l93 lab=f5}
 C {lab_pin.sym} 820 630 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l95 lab=e5}
 C {lab_pin.sym} 820 600 0 1 {name=l96 lab=vss}
-C {pmos.sym} 800 800 0 0 {name=MA1p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 800 800 0 0 {name=MA1p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 820 830 0 0 {name=l97 lab=a1}
 C {lab_pin.sym} 820 770 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l99 lab=a}
 C {lab_pin.sym} 820 800 0 1 {name=l100 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 880 790 0 0 0.2 0.2 {}
-C {nmos.sym} 800 1000 0 0 {name=MA1n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 800 1000 0 0 {name=MA1n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 820 970 0 0 {name=l101 lab=a1}
 C {lab_pin.sym} 820 1030 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 780 1000 0 0 {name=l103 lab=a}
 C {lab_pin.sym} 820 1000 0 1 {name=l104 lab=vss}
-C {pmos.sym} 800 1200 0 0 {name=MA2p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 800 1200 0 0 {name=MA2p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 820 1230 0 0 {name=l105 lab=a2}
 C {lab_pin.sym} 820 1170 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l107 lab=a1}
 C {lab_pin.sym} 820 1200 0 1 {name=l108 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 880 1190 0 0 0.2 0.2 {}
-C {nmos.sym} 800 1400 0 0 {name=MA2n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 800 1400 0 0 {name=MA2n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 820 1370 0 0 {name=l109 lab=a2}
 C {lab_pin.sym} 820 1430 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 780 1400 0 0 {name=l111 lab=a1}
 C {lab_pin.sym} 820 1400 0 1 {name=l112 lab=vss}
-C {pmos.sym} 800 1600 0 0 {name=MA3p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 800 1600 0 0 {name=MA3p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 820 1630 0 0 {name=l113 lab=a3}
 C {lab_pin.sym} 820 1570 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 780 1600 0 0 {name=l115 lab=a2}
 C {lab_pin.sym} 820 1600 0 1 {name=l116 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 880 1590 0 0 0.2 0.2 {}
-C {nmos.sym} 800 1800 0 0 {name=MA3n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 800 1800 0 0 {name=MA3n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 820 1770 0 0 {name=l117 lab=a3}
 C {lab_pin.sym} 820 1830 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 780 1800 0 0 {name=l119 lab=a2}
 C {lab_pin.sym} 820 1800 0 1 {name=l120 lab=vss}
-C {pmos.sym} 1200 0 0 0 {name=MA4p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 1200 0 0 0 {name=MA4p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 1220 30 0 0 {name=l121 lab=a4}
 C {lab_pin.sym} 1220 -30 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l123 lab=a3}
 C {lab_pin.sym} 1220 0 0 1 {name=l124 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 1280 -10 0 0 0.2 0.2 {}
-C {nmos.sym} 1200 200 0 0 {name=MA4n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 1200 200 0 0 {name=MA4n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 1220 170 0 0 {name=l125 lab=a4}
 C {lab_pin.sym} 1220 230 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l127 lab=a3}
 C {lab_pin.sym} 1220 200 0 1 {name=l128 lab=vss}
-C {pmos.sym} 1200 400 0 0 {name=MA5p flavour=rvt l=21n nfin=24 extra=""}
+C {pmos.sym} 1200 400 0 0 {name=MA5p flavour=slvt l=21n nfin=24 extra=""}
 C {lab_pin.sym} 1220 430 0 0 {name=l129 lab=a5}
 C {lab_pin.sym} 1220 370 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l131 lab=a4}
 C {lab_pin.sym} 1220 400 0 1 {name=l132 lab=vdd}
 T {predriver, a third of the driver, no larger because it loads the last trim node} 1280 390 0 0 0.2 0.2 {}
-C {nmos.sym} 1200 600 0 0 {name=MA5n flavour=rvt l=21n nfin=20 extra=""}
+C {nmos.sym} 1200 600 0 0 {name=MA5n flavour=slvt l=21n nfin=20 extra=""}
 C {lab_pin.sym} 1220 570 0 0 {name=l133 lab=a5}
 C {lab_pin.sym} 1220 630 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l135 lab=a4}
 C {lab_pin.sym} 1220 600 0 1 {name=l136 lab=vss}
-C {pmos.sym} 1200 800 0 0 {name=MA6p flavour=rvt l=21n nfin=70 extra=""}
+C {pmos.sym} 1200 800 0 0 {name=MA6p flavour=slvt l=21n nfin=70 extra=""}
 C {lab_pin.sym} 1220 830 0 0 {name=l137 lab=clk}
 C {lab_pin.sym} 1220 770 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l139 lab=a5}
 C {lab_pin.sym} 1220 800 0 1 {name=l140 lab=vdd}
 T {spine driver, 30 ps edges at ss with the spine doubled, so a pulse shortened by a delay code change keeps its full swing} 1280 790 0 0 0.2 0.2 {}
-C {nmos.sym} 1200 1000 0 0 {name=MA6n flavour=rvt l=21n nfin=56 extra=""}
+C {nmos.sym} 1200 1000 0 0 {name=MA6n flavour=slvt l=21n nfin=56 extra=""}
 C {lab_pin.sym} 1220 970 0 0 {name=l141 lab=clk}
 C {lab_pin.sym} 1220 1030 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 1180 1000 0 0 {name=l143 lab=a5}
@@ -329,68 +329,68 @@ C {lab_pin.sym} 2020 1830 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 2020 1770 0 0 {name=l238 lab=vdd}
 C {lab_pin.sym} 1980 1800 0 0 {name=l239 lab=a4}
 C {lab_pin.sym} 2020 1800 0 1 {name=l240 lab=vdd}
-C {pmos.sym} 2400 0 0 0 {name=MB1p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 2400 0 0 0 {name=MB1p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 2420 30 0 0 {name=l241 lab=b1}
 C {lab_pin.sym} 2420 -30 0 0 {name=l242 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l243 lab=ab}
 C {lab_pin.sym} 2420 0 0 1 {name=l244 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 2480 -10 0 0 0.2 0.2 {}
-C {nmos.sym} 2400 200 0 0 {name=MB1n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 2400 200 0 0 {name=MB1n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 2420 170 0 0 {name=l245 lab=b1}
 C {lab_pin.sym} 2420 230 0 0 {name=l246 lab=vss}
 C {lab_pin.sym} 2380 200 0 0 {name=l247 lab=ab}
 C {lab_pin.sym} 2420 200 0 1 {name=l248 lab=vss}
-C {pmos.sym} 2400 400 0 0 {name=MB2p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 2400 400 0 0 {name=MB2p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 2420 430 0 0 {name=l249 lab=b2}
 C {lab_pin.sym} 2420 370 0 0 {name=l250 lab=vdd}
 C {lab_pin.sym} 2380 400 0 0 {name=l251 lab=b1}
 C {lab_pin.sym} 2420 400 0 1 {name=l252 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 2480 390 0 0 0.2 0.2 {}
-C {nmos.sym} 2400 600 0 0 {name=MB2n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 2400 600 0 0 {name=MB2n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 2420 570 0 0 {name=l253 lab=b2}
 C {lab_pin.sym} 2420 630 0 0 {name=l254 lab=vss}
 C {lab_pin.sym} 2380 600 0 0 {name=l255 lab=b1}
 C {lab_pin.sym} 2420 600 0 1 {name=l256 lab=vss}
-C {pmos.sym} 2400 800 0 0 {name=MB3p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 2400 800 0 0 {name=MB3p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 2420 830 0 0 {name=l257 lab=b3}
 C {lab_pin.sym} 2420 770 0 0 {name=l258 lab=vdd}
 C {lab_pin.sym} 2380 800 0 0 {name=l259 lab=b2}
 C {lab_pin.sym} 2420 800 0 1 {name=l260 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 2480 790 0 0 0.2 0.2 {}
-C {nmos.sym} 2400 1000 0 0 {name=MB3n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 2400 1000 0 0 {name=MB3n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 2420 970 0 0 {name=l261 lab=b3}
 C {lab_pin.sym} 2420 1030 0 0 {name=l262 lab=vss}
 C {lab_pin.sym} 2380 1000 0 0 {name=l263 lab=b2}
 C {lab_pin.sym} 2420 1000 0 1 {name=l264 lab=vss}
-C {pmos.sym} 2400 1200 0 0 {name=MB4p flavour=rvt l=21n nfin=12 extra=""}
+C {pmos.sym} 2400 1200 0 0 {name=MB4p flavour=slvt l=21n nfin=12 extra=""}
 C {lab_pin.sym} 2420 1230 0 0 {name=l265 lab=b4}
 C {lab_pin.sym} 2420 1170 0 0 {name=l266 lab=vdd}
 C {lab_pin.sym} 2380 1200 0 0 {name=l267 lab=b3}
 C {lab_pin.sym} 2420 1200 0 1 {name=l268 lab=vdd}
 T {loaded stage, strong enough for 20 ps edges at ss with all its capacitors} 2480 1190 0 0 0.2 0.2 {}
-C {nmos.sym} 2400 1400 0 0 {name=MB4n flavour=rvt l=21n nfin=10 extra=""}
+C {nmos.sym} 2400 1400 0 0 {name=MB4n flavour=slvt l=21n nfin=10 extra=""}
 C {lab_pin.sym} 2420 1370 0 0 {name=l269 lab=b4}
 C {lab_pin.sym} 2420 1430 0 0 {name=l270 lab=vss}
 C {lab_pin.sym} 2380 1400 0 0 {name=l271 lab=b3}
 C {lab_pin.sym} 2420 1400 0 1 {name=l272 lab=vss}
-C {pmos.sym} 2400 1600 0 0 {name=MB5p flavour=rvt l=21n nfin=24 extra=""}
+C {pmos.sym} 2400 1600 0 0 {name=MB5p flavour=slvt l=21n nfin=24 extra=""}
 C {lab_pin.sym} 2420 1630 0 0 {name=l273 lab=b5}
 C {lab_pin.sym} 2420 1570 0 0 {name=l274 lab=vdd}
 C {lab_pin.sym} 2380 1600 0 0 {name=l275 lab=b4}
 C {lab_pin.sym} 2420 1600 0 1 {name=l276 lab=vdd}
 T {predriver, a third of the driver, no larger because it loads the last trim node} 2480 1590 0 0 0.2 0.2 {}
-C {nmos.sym} 2400 1800 0 0 {name=MB5n flavour=rvt l=21n nfin=20 extra=""}
+C {nmos.sym} 2400 1800 0 0 {name=MB5n flavour=slvt l=21n nfin=20 extra=""}
 C {lab_pin.sym} 2420 1770 0 0 {name=l277 lab=b5}
 C {lab_pin.sym} 2420 1830 0 0 {name=l278 lab=vss}
 C {lab_pin.sym} 2380 1800 0 0 {name=l279 lab=b4}
 C {lab_pin.sym} 2420 1800 0 1 {name=l280 lab=vss}
-C {pmos.sym} 2800 0 0 0 {name=MB6p flavour=rvt l=21n nfin=70 extra=""}
+C {pmos.sym} 2800 0 0 0 {name=MB6p flavour=slvt l=21n nfin=70 extra=""}
 C {lab_pin.sym} 2820 30 0 0 {name=l281 lab=clkb}
 C {lab_pin.sym} 2820 -30 0 0 {name=l282 lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l283 lab=b5}
 C {lab_pin.sym} 2820 0 0 1 {name=l284 lab=vdd}
 T {spine driver, 30 ps edges at ss with the spine doubled, so a pulse shortened by a delay code change keeps its full swing} 2880 -10 0 0 0.2 0.2 {}
-C {nmos.sym} 2800 200 0 0 {name=MB6n flavour=rvt l=21n nfin=56 extra=""}
+C {nmos.sym} 2800 200 0 0 {name=MB6n flavour=slvt l=21n nfin=56 extra=""}
 C {lab_pin.sym} 2820 170 0 0 {name=l285 lab=clkb}
 C {lab_pin.sym} 2820 230 0 0 {name=l286 lab=vss}
 C {lab_pin.sym} 2780 200 0 0 {name=l287 lab=b5}
