@@ -250,3 +250,5 @@ The kept codes lose the eye inside the specification's supply range at every cor
 The drift part took 2464, 1487 and 1790 CPU seconds at tt_25c, ss_125c and ff_m40c, with up to two simulations at a time, for eight, seven and seven conditions. The held-code strobe path run is about half of each condition's time.
 
 The drift bench itself was run at tt_25c on 2026-12-21 under `signoff sim`, with the model bench's runs of the corner shared through the run store. Its grid form repeated every tt_25c figure above to the rounding shown and gave the two combined rows of the table, both lost (Drift grid). The combined wakes have not been run at ss_125c and ff_m40c. The grid took 2499 CPU seconds for the trained condition's path run and nine wakes. The CI form gave drift_errors = 1 at 0.665 V with a move of 30.39 ps and a margin of -3.95 ps, the grid's own figures, in 415 CPU seconds for the trained condition's path run and the one wake.
+
+The tables above come from the strobe path with rvt inverters in the duty trim and the lane buffers. With slvt inverters there, the CI form of the drift bench (`signoff sim signoff/petrel.toml drift`, 2026-12-22) keeps the eye at every corner: the move and margin are +12.9 and +19.0 ps at tt_25c (0.665 V), -25.8 and +5.9 ps at ss_125c (0.735 V) and +16.5 and +15.5 ps at ff_m40c (0.665 V), on trained codes of (40, 29), (17, 18) and (30, 37). The figures before and after the change are in the design failure note (kept codes leave the eye after a supply droop or a hot wake). The grid form has not been run on that path.

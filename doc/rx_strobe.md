@@ -76,11 +76,11 @@ The last stage feeds two branches. The out branch is a transmission gate, which 
 
 ## Duty trim
 
-The trim acts on the CMOS edges after the delay line, so no duty code can move the strobe receiver's threshold or stop it from toggling. Each phase passes through four loaded inverter stages (12 PMOS and 10 NMOS fins), a 24 by 20 fin predriver and a 70 by 56 fin driver onto the spine. The first and third loaded stages of the clkb branch carry six NMOS capacitors each, of 4, 8, 16, 32, 64 and 128 fins, and the second and fourth six PMOS capacitors of the same sizes. A capacitor's gate is on the stage node, and its source and drain are driven from its code bit by a local inverter pair sized with the bit. An NMOS capacitor whose channel is held low inverts over most of the swing and loads the node, one whose channel is held high stays off, and the PMOS capacitors work the other way round. A higher code therefore delays clkb and lengthens the spacing from clk to the next clkb. Alternating NMOS and PMOS capacitors load rising and falling edges alike. The clk branch carries the same capacitors with their channels tied to the levels of code 36, so the two branches match near the middle of the range at every corner and the trim reaches further towards a shorter spacing, which the slow corner needs. Binary capacitors without a floating node keep the trim monotonic.
+The trim acts on the CMOS edges after the delay line, so no duty code can move the strobe receiver's threshold or stop it from toggling. Each phase passes through four loaded inverter stages (12 PMOS and 10 NMOS fins), a 24 by 20 fin predriver and a 70 by 56 fin driver onto the spine. These inverters are slvt devices, and the trim capacitors and their code inverters are rvt. The path from the received strobe to the slicer pins is not tracked through idle, so its share that moves with the supply sets how far the kept codes drift after a wake (design failure note: kept codes leave the eye after a supply droop or a hot wake). With rvt inverters the trim, spine and lane buffer took 147.5 ps at ss_125c and moved by 11% from 0.665 to 0.735 V. With slvt inverters they take 95.7 ps and move by 5.4%, and the trim range falls from 52.9 to 35.8 ps, because the same capacitors now load a stronger stage. The first and third loaded stages of the clkb branch carry six NMOS capacitors each, of 4, 8, 16, 32, 64 and 128 fins, and the second and fourth six PMOS capacitors of the same sizes. A capacitor's gate is on the stage node, and its source and drain are driven from its code bit by a local inverter pair sized with the bit. An NMOS capacitor whose channel is held low inverts over most of the swing and loads the node, one whose channel is held high stays off, and the PMOS capacitors work the other way round. A higher code therefore delays clkb and lengthens the spacing from clk to the next clkb. Alternating NMOS and PMOS capacitors load rising and falling edges alike. The clk branch carries the same capacitors with their channels tied to the levels of code 36, so the two branches match near the middle of the range at every corner and the trim reaches further towards a shorter spacing, which the slow corner needs. Binary capacitors without a floating node keep the trim monotonic.
 
 ## Spine and lane clock buffer
 
-The spine is estimated at 0.2 fF per micrometre over the 80 um of the eight lanes, 16 fF for each phase, and carries the eight lane buffers' inputs and rx_div4's clock inputs. The lane buffer is two inverters for each phase, 4 by 3 fins on the spine and 10 by 8 fins driving the lane's slicer clock pin (about 1.1 fF), the detector on the lane that carries it, and the wire.
+The spine is estimated at 0.2 fF per micrometre over the 80 um of the eight lanes, 16 fF for each phase, and carries the eight lane buffers' inputs and rx_div4's clock inputs. The lane buffer is two slvt inverters for each phase, 4 by 3 fins on the spine and 10 by 8 fins driving the lane's slicer clock pin (about 1.1 fF), the detector on the lane that carries it, and the wire.
 
 The trim's 70 by 56 fin driver is sized for the spine at twice its estimated load. A change of the delay code while a strobe pulse is inside the line shortens that pulse for one or two periods, to 65 ps high at lineb at ss_125c with doubled loads, and the loaded trim stages shorten it further. The driver must carry that pulse onto the spine at full swing, so that every lane buffer passes it. Its 24 by 20 fin predriver is the load of the last trim node, which is why it is kept at about a third of the driver. Figures are given under Results (section Spine driver).
 
@@ -225,6 +225,24 @@ The present strobe path (the line of transmission-gated unit loads, the 70 by 56
 | spacing error after trim, nominal part and worst of 20 seeds, ps | 0.74, 0.85 | 1.75, 2.40 | 0.04, 0.56 |
 
 The delay bench at ss_125c reads some codes on their first edge pair, because a hold of four or five periods leaves no later whole pair there. The comparison with codes started settled is recorded in the document Strobe delay sweep against settled starts, for the corners it names.
+
+### Slvt trim stages and lane buffers
+
+The table above was made with rvt inverters in the duty trim and the lane buffers. The figures below compare the sign-off run of `.ci/run` on a clean clone of d016ff0 (2026-12-22, rvt) with the delay and duty benches run by `signoff sim signoff/petrel.toml delay --corner ss_125c` and `duty --corner ss_125c` on the slvt inverters (2026-12-22), both on the schematic netlists with the eight-lane load at the estimated wire loads.
+
+| figure at ss_125c | rvt | slvt |
+|---|---|---|
+| code 0 delay, strobe crossing to sclk0, ps | 270.5 | 219.0 |
+| delay range, ps, and largest and smallest step, ps | 239.2, 4.38, 2.97 | 239.4, 4.39, 2.96 |
+| spacing change over the delay codes, ps | 1.58 | 1.29 |
+| slowest spine edge and slicer pin edge, ps | 17.8, 11.5 | 13.7, 9.0 |
+| narrowest spine pulse, ps | 53.3 | 58.0 |
+| duty trim range, ps, and largest and smallest step, ps | 53.1, 0.938, 0.757 | 35.9, 0.616, 0.503 |
+| nominal duty code and spacing error after trim, ps | 33, 1.75 | 31, 0.72 |
+| detector residual, ps | 1.33 | 0.43 |
+| worst spacing error after trim over 20 seeds, ps | 2.81 | 1.58 |
+
+The line itself is unchanged, so its range and steps agree within 0.2 ps. The delay bench took 1058 CPU seconds and the duty bench 976. The delay and duty benches were not run again at tt_25c and ff_m40c, and the doubled wire loads were not run on the slvt inverters.
 
 ### Downward walk
 
