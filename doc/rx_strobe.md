@@ -244,6 +244,18 @@ The table above was made with rvt inverters in the duty trim and the lane buffer
 
 The line itself is unchanged, so its range and steps agree within 0.2 ps. The delay bench took 1058 CPU seconds and the duty bench 976. The delay and duty benches were not run again at tt_25c and ff_m40c, and the doubled wire loads were not run on the slvt inverters.
 
+The lane bench (`signoff sim signoff/petrel.toml lane --corner C`, 2026-12-22, transistor lane on the schematic netlists, 128 bits compared at each corner) met every row it prints at the three corners, with the model's block runs taken from the drift run of the same corner through the run store. The figures that the trim and the lane buffers move are below, beside those of the sign-off run of d016ff0.
+
+| lane figure | tt_25c | before | ss_125c | before | ff_m40c | before |
+|---|---|---|---|---|---|---|
+| trained codes (delay, duty) | 40, 33 | 29, 35 | 17, 25 | 25, 28 | 30, 41 | 20, 39 |
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| spacing error at the slicer pins, ps (row strobe_duty_lane, at most 3) | 2.06 | 1.93 | 2.94 | 2.39 | 1.21 | 1.09 |
+| slicer clock edge, ps | 7.66 | 8.72 | 9.77 | 12.13 | 6.36 | 7.17 |
+| energy, pJ/bit | 0.233 | 0.232 | 0.192 | 0.191 | 0.290 | 0.289 |
+
+The lane's spacing error at ss_125c is 0.06 ps inside its row. The logic's duty code there lies 7 codes (about 4 ps of spacing) above the model trainer's code 18, as it lay 5 codes above before the change.
+
 ### Downward walk
 
 The delay bench with the downward walk was run by `signoff sim signoff/petrel.toml delay --corner C` at each corner on 2026-12-22, one corner at a time, on the schematic netlists at the estimated wire loads, with PETREL_JOBS=3 on a machine shared with other simulations (load average 3 to 11 on 8 cores). Every figure of the bench that the table of the sign-off run above lists came out as there to its printed digits, the sweep's narrowest spine pulse included.
