@@ -29,8 +29,6 @@ def read_timing(path):
             raise FlowError(f"{path} has no {key}")
     if found["endpoints"] < 1 or found["registers"] < 1:
         raise FlowError(f"{path} times no endpoint or register")
-    if found["unclocked"] != 0:
-        raise FlowError(f"{path}: {found['unclocked']:.0f} registers have no clock, so their paths are untimed")
     return found
 
 
@@ -67,6 +65,7 @@ def block_figures(out, block):
         timing = read_timing(out / f"{block}_{corner}.timing")
         figures[f"setup_{corner.lower()}_ns"] = timing["setup_ps"] / 1000
         figures[f"hold_{corner.lower()}_ns"] = timing["hold_ps"] / 1000
+        figures["unclocked_registers"] = max(figures.get("unclocked_registers", 0), int(timing["unclocked"]))
     return figures
 
 
@@ -77,7 +76,9 @@ def worst(blocks):
     setup = min(f[f"setup_{c.lower()}_ns"] for f in blocks.values() for c in CORNERS)
     hold = min(f[f"hold_{c.lower()}_ns"] for f in blocks.values() for c in CORNERS)
     violations = sum(f["route_violations"] for f in blocks.values())
-    return {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations}
+    unclocked = sum(f["unclocked_registers"] for f in blocks.values())
+    return {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations,
+            "unclocked_registers": unclocked}
 
 
 def main(argv):

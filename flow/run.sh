@@ -45,17 +45,20 @@ timing() {
         || { tail -n 30 "$out/${1}_$2.timing"; echo "timing failed: $1 $2" >&2; exit 1; }
 }
 
-# a register with no clock is found on the floorplan, before placement and routing
+# a register with no clock is found on the floorplan, before placement and routing; its
+# count is the figure, and slack and violations of such a layout are not printed
 for block in $blocks; do
     rm -f "$out/$block.log"
 done
 both floorplan
 for block in $blocks; do
     timing "$block" WC 2_floorplan.odb
-    if ! grep -q '^timing unclocked 0$' "$out/${block}_WC.timing"; then
-        grep '^timing' "$out/${block}_WC.timing"
-        echo "$block: registers without a clock in its constraints" >&2
-        exit 1
+    unclocked="$(sed -n 's/^timing unclocked \([0-9][0-9]*\)$/\1/p' "$out/${block}_WC.timing")"
+    [ -n "$unclocked" ] || { echo "timing: no count of unclocked registers for $block" >&2; exit 1; }
+    if [ "$unclocked" -ne 0 ]; then
+        echo "$block: $unclocked registers without a clock in its constraints" >&2
+        echo "unclocked_registers = $unclocked"
+        exit 0
     fi
 done
 

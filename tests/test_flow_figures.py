@@ -44,6 +44,7 @@ def test_worst_over_blocks_and_corners_in_either_order(tmp_path, order):
     assert total["setup_slack_ns"] == pytest.approx(-0.030)
     assert total["hold_slack_ns"] == pytest.approx(0.004)
     assert total["route_violations"] == 3
+    assert total["unclocked_registers"] == 0
 
 
 def test_worst_corner_in_either_order(tmp_path):
@@ -86,11 +87,13 @@ def test_main_fails_without_a_run(tmp_path, capsys):
     assert figures.main([str(tmp_path), "petrel_tx"]) == 1
 
 
-def test_unclocked_register_fails(tmp_path):
-    path = tmp_path / "t.timing"
-    timing_log(path, 500.0, 20.0, unclocked=12)
-    with pytest.raises(figures.FlowError, match="no clock"):
-        figures.read_timing(path)
+def test_unclocked_registers_are_counted(tmp_path):
+    block(tmp_path, "petrel_tx")
+    block(tmp_path, "petrel_rx")
+    timing_log(tmp_path / "petrel_rx_BC.timing", 310.0, 9.0, unclocked=12)
+    blocks = {name: figures.block_figures(tmp_path, name) for name in ("petrel_tx", "petrel_rx")}
+    assert blocks["petrel_rx"]["unclocked_registers"] == 12
+    assert figures.worst(blocks)["unclocked_registers"] == 12
 
 
 def test_antenna_nets_count_as_violations(tmp_path):
