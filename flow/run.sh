@@ -8,6 +8,7 @@ out="$(mkdir -p "$out" && cd "$out" && pwd)"
 cores="${FLOW_CORES:-2}"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 export TMPDIR=/tmp
+started=$(date +%s)
 
 blocks="petrel_tx petrel_rx"
 flow() {
@@ -70,3 +71,10 @@ for block in $blocks; do
 done
 
 python3 "$root/flow/figures.py" "$out" $blocks
+
+# cost of the flow and its timing runs, all of them waited-for children of this script
+times > "$out/flow.times"
+sed -n 2p "$out/flow.times" | awk -v wall=$(( $(date +%s) - started )) '{
+    cpu = 0
+    for (i = 1; i <= 2; i++) { split($i, part, "m"); cpu += part[1] * 60 + part[2] }
+    printf "cpu_seconds = %.1f\nwall_seconds = %d\n", cpu, wall }'

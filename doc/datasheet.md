@@ -143,4 +143,4 @@ The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Ica
 
 ## Open items
 
-The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes, the drift after training at ss_125c, and the two failures with doubled wire loads. The logic meets its setup, hold and routing rows on the routed layout (Logic layout). The lane at 14 Gb/s (stretch row prbs_14g) runs outside CI by `make lane14` at tt_25c alone: its run of 2026-12-22 compared 128 bits of PRBS7 on the schematic netlists with no error, on codes trained on the model at 14 Gb/s (Lane at 14 Gb/s), and ss_125c and ff_m40c were not run.
+The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes, the drift after training at ss_125c, and the two failures with doubled wire loads. The logic meets its setup, hold and routing rows on the routed layout (Logic layout). The lane at 14 Gb/s (stretch row prbs_14g) runs outside CI by `make lane14` at tt_25c alone: its run of 2026-12-22 compared 128 bits of PRBS7 on the schematic netlists with no error, on codes trained on the model at 14 Gb/s (Lane at 14 Gb/s), and ss_125c and ff_m40c were not run. That run predates the slvt inverters of the duty trim and the lane clock buffers, and the lane at 14 Gb/s has not been run on them.
