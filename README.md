@@ -26,22 +26,22 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 |---|---|---|---|---|---|
 | PRBS7 bit errors at 12 Gb/s, trained codes (bits compared) | 0, at least 127 bits | 0 (128) | 0 (128) | 0 (128) | lane, schematic |
 | first compared bit after the later slicer's first decision, ps (16-bit words) (printed; the lane bench fails under one word) | at least one word | 2500.7 (1.88) | 2420.8 (1.82) | 2585.9 (1.94) | lane, schematic |
-| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 227.4 / 225.8, 221.7 | 224.5 / 207.9, 208.8 | 219.8 / 210.9, 210.9 | lane, schematic |
+| eye height at the slicer input, best phase / at slicer a and b, mV | at least 100 at ss_125c | 227.4 / 225.8, 221.0 | 224.4 / 211.3, 206.1 | 219.3 / 210.0, 210.2 | lane, schematic |
 | eye of the bits that slicer a and b sample, height, mV (printed) | | 229.4, 230.1 | 227.3, 227.7 | 223.1, 223.8 | lane, schematic |
 | slicer a and b instants from the centre of their own bits' eye, UI (printed) | | -0.002, -0.028 | -0.070, -0.095 | -0.011, -0.029 | lane, schematic |
-| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.922 | 0.845 | 0.930 | lane, schematic |
-| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.232 | 0.191 | 0.289 | lane, schematic |
+| eye width at the slicer input, UI | at least 0.55 at ss_125c | 0.922 | 0.845 | 0.929 | lane, schematic |
+| energy per data wire with an eighth of the strobe path, pJ/bit | at most 1.2 at tt_25c | 0.233 | 0.192 | 0.290 | lane, schematic |
 | model eye against the transistors' eye over the same bits, height error % | at most 20 | 4.47 | 4.06 | 4.92 | lane, model and schematic |
-| the same on the bits that each slicer samples, the worse slicer, % (own) | at most 20 | 4.20 | 3.22 | 3.84 | lane, model and schematic |
+| the same on the bits that each slicer samples, the worse slicer, % (own) | at most 20 | 4.36 | 3.24 | 4.21 | lane, model and schematic |
 | residual slicer offset after trim, worst of 240 seeds, mV | at most 12 | 2.78 | 2.70 | 3.61 | slicer, schematic |
 | trim range, smaller side, mV | at least 35 | 45.5 | 43.0 | 51.0 | slicer, schematic |
 | raw slicer offset sigma, 240 seeds, mV | 10 to 12 at tt_25c | 11.48 | 12.50 | 11.21 | slicer, schematic |
 | strobe delay range, ps | at least 90 at ss_125c; 142 at ff_m40c (own row) | 186.2 | 239.2 | 152.0 | delay, schematic |
-| largest strobe delay step, settled, ps | at most 5 at ss_125c | 3.43 | 4.38 | 2.94 | delay, schematic |
-| smallest strobe delay step, settled, ps (own) | at least 0 | 2.07 | 2.97 | 1.46 | delay, schematic |
-| smallest strobe delay step over the walk of codes 47 to 49, ps (own) | at least 0 | 2.78 | 3.36 | 2.11 | delay_carry, schematic |
+| largest strobe delay step, settled, ps | at most 5 at ss_125c | 3.47 | 4.39 | 2.83 | delay, schematic |
+| smallest strobe delay step, settled, ps (own) | at least 0 | 2.08 | 2.96 | 1.40 | delay, schematic |
+| smallest strobe delay step over the walk of codes 47 to 49, ps (own) | at least 0 | 2.76 | 3.46 | 2.08 | delay_carry, schematic |
 | largest excess of a code's first edge over its settled delay, ps (printed) | | 0.08 | 0.12 | 0.10 | delay, schematic |
-| narrowest clk or clkb pulse on the spine over the ascending sweep's code changes and a walk from code 63 down to 0 at the trainer's pace, ps (own) | at least 50 | 62.98 | 53.30 | 61.95 | delay, schematic |
+| narrowest clk or clkb pulse on the spine over the ascending sweep's code changes and a walk from code 63 down to 0 at the trainer's pace, ps (own) | at least 50 | 61.94 | 57.98 | 60.26 | delay, schematic |
 | the same, ascending sweep / downward walk, ps (printed) | | 64.09 / 62.98 | 58.92 / 53.30 | 61.95 / 65.11 | delay, schematic |
 | slowest spine edge, 10 to 90%, ps (printed) | | 10.6 | 17.8 | 7.1 | delay, schematic |
 | victim loss at 6 GHz, dB | 2.9 to 3.1 | 2.991 | | | channel, RLGC ladder |
@@ -51,27 +51,29 @@ The datasheet (doc/datasheet.md) gives the pins, the modes and every margin at t
 | logic bench failed checks (of 4720) / latency cases / wake errors | 0 | 0 / 0 / 0 | | | logic, RTL against the model |
 | idle requests of 1 to 20 word cycles (3952): words delivered not sent / words lost; word cycles in which a code moved by more than one, over every run of the bench (printed; each is a failed check) | 0 | 0 / 0; 0 | | | logic, RTL against the model |
 | unknown outputs during and after reset | 0 | 0 | | | reset, RTL |
+| registers of the routed logic that no clock reaches (own) | 0 | 0 | | | flow, routed layout of the logic |
+| largest step of the slicer trim DAC, mV (own) | at most 2 | **2.17** | 1.95 | **2.65** | slicer, schematic, not met, out of reach after three attempts |
 | routed logic, worst setup / hold slack of petrel_tx and petrel_rx at the WC and BC libraries, ps; router violations | at least 0 / 0; 0 | 25.4 / 13.0; 0 | | | flow, routed layout of the logic |
-| timing margin at 1e-12, eye width less budget, UI (stretch) | at least 0.3 | 0.662 | 0.651 | 0.673 | model |
+| timing margin at 1e-12, eye width less budget, UI (stretch) | at least 0.3 | 0.664 | 0.653 | 0.671 | model |
 | margin at 1e-12 at the trained instants, nearer side, UI (printed) | | 0.338 | 0.319 | 0.312 | model |
 | PRBS7 bit errors at 14 Gb/s, trained codes (bits compared) (stretch) | 0 at tt_25c | 0 (128) | | | lane14 (make lane14), schematic |
-| spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.42 | 0.37 | 0.13 | model, from schematic blocks |
-| duty trim headroom at the trained code, ps (own) | at least 10 | 21.2 | 20.1 | 16.8 | model, from schematic blocks |
-| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 1.21 | 2.81 | 0.59 | duty, schematic |
-| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 1.93 | 2.39 | 1.09 | lane, schematic |
-| spacing change over the delay codes, ps (own) | at most 1 | **1.55** | **1.58** | **1.45** | delay, schematic, not met |
-| kept codes that lose the 1e-12 eye after a wake at the supply farthest from training (0.665, 0.735, 0.665 V) (own) | 0 | 0 | **1** | 0 | drift, model from schematic blocks, not met |
-| path latency d, word cycles (own) | 1.15 to 2.0 | 1.838 | 1.889 | 1.781 | model |
-| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 8.7 | 12.1 | 7.2 | lane, schematic |
+| spacing error after the duty trim, nominal, with the transmitter's strobe, ps (own) | at most 3 | 0.20 | 0.14 | 0.38 | model, from schematic blocks |
+| duty trim headroom at the trained code, ps (own) | at least 10 | 14.8 | 10.6 | 12.2 | model, from schematic blocks |
+| spacing error after trim, worst of 20 seeds, ps (own) | at most 3 | 1.27 | 1.58 | 0.77 | duty, schematic |
+| spacing error at the slicer pins, lane seed 1, ps (own) | at most 3 | 2.06 | 2.94 | 1.21 | lane, schematic |
+| spacing change over the delay codes, ps (own) | at most 1 | **1.62** | **1.29** | **1.46** | delay, schematic, not met, out of reach after four attempts |
+| kept codes that lose the 1e-12 eye after a wake at the supply farthest from training (0.665, 0.735, 0.665 V); margin, ps (own) | 0 | 0; 19.0 | 0; 5.9 | 0; 15.5 | drift, model from schematic blocks |
+| path latency d, word cycles (own) | 1.15 to 2.0 | 1.837 | 1.826 | 1.783 | model |
+| slowest clock edge at the slicer pins, ps (own) | at most 30 at ss_125c | 7.7 | 9.8 | 6.4 | lane, schematic |
 | training failure bits, lane seed 1 (own) | 0 | 0 | 0 | 0 | lane (petrel_rx in Icarus on the model) |
 | calibration failures, 240 seeds (own) | 0 | 0 | 0 | 0 | slicer, schematic |
 | transmitter: wrong bits of 288 / hand-off setup, hold, ps (own) | 0 / at least 30, 30 | 0 / 88.0, 67.5 | 0 / 55.1, 95.7 | 0 / 108.8, 49.1 | tx, schematic |
 | driver current under reset, nine drivers, uA (own) | at most 200 | 7.09 | 68.78 | 0.69 | tx, schematic |
 | rx_div4 illegal states not recovered (own) | 0 | 0 of 8 | 0 of 8 | 0 of 8 | divider, schematic |
 
-Every figure of the table but the channel's and the lane's at 14 Gb/s comes from the sign-off run of `.ci/run` on a clean clone of d016ff0 (2026-12-22), and the channel figures from the channel bench of the same run. The lane at 14 Gb/s comes from `make lane14` of 5942fed (2026-12-22, tt_25c only), whose record is doc/lane14.md. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane bench starts a burst as petrel_tx does: the strobe starts with petrel_tx's first strobe word two bits ahead of a lead of two 16-bit words, the tail of the fill frame, with the data wire low, and the 128 data bits follow. It compares only the data bits, which are the bits that the retimer writes, and fails if any compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word. An earlier version of the bench compared from the first captured word, whose places no strobe edge samples at slip 2, and got one bit wrong at ss_125c (design failure note: a stale slicer decision in the first word after the strobe starts). The model reads each slicer in the 1e-12 eye of the bits it samples (even or odd), and the slicer bench judges 240 mismatch seeds at a per-fin threshold sigma of 22.7 mV. The logic bench now holds idle requests of 1 to 20 word cycles at every position of the frame plan, at skews of -2 and +2 word cycles and d of 1.15 and 2.0, and runs every latency case at least 80 word cycles past its wake. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
+Every figure of the table but the channel's and the lane's at 14 Gb/s comes from the sign-off run of `.ci/run` on a clean clone of fc9ab65 (2026-12-22), and the channel figures from the channel bench of the same run. The logic's figures are those of the flow bench in that run, from the routed layout of both blocks with the flow's extracted parasitics. The lane at 14 Gb/s comes from `make lane14` of 5942fed (2026-12-22, tt_25c only), whose record is doc/lane14.md. Each lane corner compared 128 bits of PRBS7 (16 words) after training, on the codes that petrel_rx found in Icarus on the model of that corner with the lane's mismatch seed 1 on both slicers, strobe_rx and the duty detector, with nine serialisers on tx_div and eight lanes on the strobe path. The lane bench starts a burst as petrel_tx does: the strobe starts with petrel_tx's first strobe word two bits ahead of a lead of two 16-bit words, the tail of the fill frame, with the data wire low, and the 128 data bits follow. It compares only the data bits, which are the bits that the retimer writes, and fails if any compared bit was sampled before the later of the two slicers' first decisions or if the first compared bit follows that decision by less than one 16-bit word. An earlier version of the bench compared from the first captured word, whose places no strobe edge samples at slip 2, and got one bit wrong at ss_125c (design failure note: a stale slicer decision in the first word after the strobe starts). The model reads each slicer in the 1e-12 eye of the bits it samples (even or odd), and the slicer bench judges 240 mismatch seeds at a per-fin threshold sigma of 22.7 mV. The logic bench now holds idle requests of 1 to 20 word cycles at every position of the frame plan, at skews of -2 and +2 word cycles and d of 1.15 and 2.0, and runs every latency case at least 80 word cycles past its wake. The datasheets give the rest: Transmitter, Receiver strobe path, Slicer, Demultiplexer, Logic, Lane model, and the design review tables.
 
-Rows that are not met or not built stand in signoff/pending, which CI prints. Each design failure has a short note in doc/failures/.
+Rows that are not met or not built stand in signoff/pending, which CI prints. The design is not released. `signoff run signoff/petrel.toml --release` was tried once, on a clean clone of 4947dac (2026-12-22), and ended `SIGNOFF FAIL`: the spec check could not run, because the out_of_reach entries of spacing_flat and slicer_trim_step were written as sentences where sign-off reads the names of record files, and all four faults then failed with it. The entries now name the records in doc/attempts, and the release run has not been tried again. It cannot pass while the pending list still holds items that are not rows with recorded attempts: the findings at the crossed corners and with doubled wire loads, the CI cost and the design review's open findings, the deskew range and the delay settling at ff_m40c, and the lane at 14 Gb/s, which sign-off prints with no figure. Each design failure has a short note in doc/failures/.
 
 ![eye at tt_25c](doc/eye_typical.png)
 
@@ -90,6 +92,10 @@ Run the tests (pytest, the retimer bench):
     make test
 
 `bash .ci/run` does what CI does: it installs the Python packages by the same rule (`make venv`) and puts build/venv first on PATH, rebuilds the netlists and the channel ladder from source, runs the tests beside `signoff run` on the configuration in signoff/, and ends with a table of the CPU and wall seconds of every bench at every corner, the faults' benches among them, and the total CPU and wall time of the whole script. Every bench prints its own cpu_seconds and wall_seconds, and the lane bench also the CPU seconds and time points of its transient alone (lane_cpu_seconds, lane_time_points). The benches of one corner share identical simulations (the strobe path's code sweeps, above all) through a store inside that sign-off run's folder, keyed by each deck's full text and the files it includes, so a sign-off run simulates each such deck once. `.ci/run` sets PETREL_SIM_CACHE to build/petrel_shared_runs, emptied at its start, so that the faults' sign-off runs share the store too and simulate again only the decks that reach a cell their patch changes. Because the sign-off starts every bench at every corner at once, the runs that the lane transient does not wait for (the duty bench's 20 seeds, the drift bench's wakes, the transmitter bench's own decks and the divider bench) run niced.
+
+`.ci/run` on a clean clone of fc9ab65 (2026-12-22, 8 cores, empty HOME, alone on the machine) ended its spec check `OPEN`, 43 of 45 items passed, with spacing_flat and slicer_trim_step failing as recorded out of reach; its faults, tests and cost table had not ended when this paragraph was written.
+
+The run of 5d799be, the commit before, ended `SIGNOFF OPEN` with every figure above, 4 of 4 faults caught and 1060 tests passed, in 2301 s and 16,890 CPU seconds, but `.ci/run` failed, because the flow bench printed no CPU time for the cost table; fc9ab65 adds it. The flow bench took 584 s of wall time and about 1140 CPU seconds in a run by hand, with both blocks side by side on two cores each.
 
 `.ci/run` on a clean clone of d016ff0 (2026-12-22, 8 cores, empty HOME, alone on a machine started minutes before) passed, with a last line of `SIGNOFF OPEN` (spec 38 of 43, every failing row on the pending list), 1021 tests passed (817 pytest with one listed expected failure, 204 retimer cases) and 3 of 3 faults caught, in 2398 s of wall time and 17,480 CPU seconds, of which the benches of the sign-off run took 16,441 and the three faults' reruns 813. The largest benches were the lane (1444, 1954 and 2859 CPU seconds at tt_25c, ss_125c and ff_m40c with their children, of which the lane transients took 616, 500 and 709), the slicer (1106 to 1208 a corner, 30 minutes of wall time each, niced), the delay bench (820 to 1026) and the model bench at tt_25c (1103). Because of the shared store described above, a deck's cost falls on whichever bench of its corner reaches it first, so the model benches at ss_125c and ff_m40c took 7 CPU seconds each. An earlier clean-clone run of the same commit on the same day, also alone on 8 cores, printed the same figures in 1929 s and 14,163 CPU seconds, with the lane benches at 1051, 1456 and 2409 CPU seconds and the slicer at about 950 a corner; the cause of the difference was not traced. The clean clones of 6b63aa0 and 98e00f6 (2026-12-21) took 3701 s and 26,843 CPU seconds and 3551 s and 25,798; no change since then was aimed at cost, and that difference was not traced either. Every one of these runs misses the bounds of 30 minutes and 3 CPU hours; the run of d016ff0 above misses them by 598 s of wall time and 6680 CPU seconds. Earlier, `.ci/run` on a clean clone of 0069733 (2026-12-21) passed, with a last line of `SIGNOFF OPEN`, 783 tests passed and 3 of 3 faults caught, in 3609 s of wall time and 19,974 CPU seconds. That run shared the machine with the layout study at ss_125c and the settled-start runs, about 20 more simulations at once for most of its length, so both figures are longer than the run alone would give. The lane benches took 3041 to 4331 CPU seconds with their children, of which the lane transients themselves took 830, 739 and 899 at tt_25c, ss_125c and ff_m40c (lane_cpu_seconds), against 970, 786 and 1091 in the clean clone of 5be29ee, which ran alone in 3241 s and 19,918 CPU seconds. Both runs miss the bounds of 30 minutes and 3 CPU hours, so CI cannot yet finish on a machine with two cores inside the two hours that a landing may take. Before that, the clean clone of 7762243 had taken 4741 s and 22,440 CPU seconds. In the run of 5be29ee the benches of the sign-off run took 18,767 CPU seconds and the three faults' reruns 948 (faults in 303 s of wall time, against 1287 before). What was done: the drift bench keeps one wake a corner in CI and its grid became `make drift-grid`; fault_circuit_delay is caught by a walk of nine codes (row delay_carry_monotonic) rather than three whole delay sweeps; the duty sweep runs in four parts and the detector decisions in two, side by side, from a wire that starts at its mean current; the duty seeds share one deck and the comparator offsets take a coarse and a fine staircase; the delay sweep runs in two replayed parts; the lane deck sets no source breakpoints, uses KLU and saves only the vectors it reads; the transmitter, slicer and divider benches simulate less; the tests run beside the sign-off. What remains: the strobe path's decks under the eight-lane load cost about 3000 CPU seconds at tt_25c in runs by hand (two delay sweep parts of about 450 and 525, four duty parts of about 280, two detector transients of about 200, the seed deck 270 and the comparator decks 180), mostly device evaluation at a 2 ps step, and a 3 ps step moved the delay figures by 0.75 ps. The lane transients took 786 to 1091 CPU seconds in the sign-off run, near their aim of 900, but the chain before them (the second delay part and the detector decisions) only ended 26 to 30 minutes into the sign-off, because about 20 strobe path runs share the 8 cores at its start. A simulation also costs more processor time under that load: the lane transient at tt_25c took 970 CPU seconds in CI against 844 in a run by hand under a lighter load. The item stands in signoff/pending as ci_cost.
 

@@ -119,7 +119,7 @@ The trained codes are kept through idle. The drift bench trains the model at a c
 | ss_125c | no step in the range, 4.24% | 83.1 C, no step in the range | 0.700 V and 0.735 V (-6.3 and -34.6 ps) |
 | ff_m40c | 5% (none lost), no step in the range | no step in the range, 81.9 C | 0.665 V (-11.5 ps) |
 
-About 360 ps of strobe path from the strobe receiver to the slicer pins is not tracked by anything, and it moves the sampling instants by 4 to 7 ps for each 1% of supply and by 0.3 to 0.46 ps for each degree, while the data eye moves by a twentieth of that. A part trained at one end of the supply range and woken at the other therefore loses the eye. Trained at tt_25c, a wake at -40 C and 0.735 V or at 125 C and 0.665 V loses it by 16.7 and 32.8 ps (Drift grid, which holds tt_25c only). The project's row drift_supply judges in CI the one wake of each corner at the supply farthest from training (0.665 V at tt_25c and ff_m40c, 0.735 V at ss_125c), and the whole grid of wakes is run outside CI (Drift grid). The table above and the grid are from runs before the delay line and spine driver of the present strobe path. In the sign-off run of d016ff0 (2026-12-22) the CI wakes keep the eye at tt_25c and ff_m40c (margins 12.7 and 10.1 ps) and lose it at ss_125c (-6.4 ps at 0.735 V), so the row still fails and stands in the pending list (design failure note: kept codes leave the eye after a supply droop or a hot wake). Until it is met, a system must retrain the deskew after a wake whose supply differs from the trained one by more than the steps tolerated above, or whose temperature differs by more than about 65 C.
+About 360 ps of strobe path from the strobe receiver to the slicer pins is not tracked by anything, and it moves the sampling instants by 4 to 7 ps for each 1% of supply and by 0.3 to 0.46 ps for each degree, while the data eye moves by a twentieth of that. A part trained at one end of the supply range and woken at the other therefore loses the eye. Trained at tt_25c, a wake at -40 C and 0.735 V or at 125 C and 0.665 V loses it by 16.7 and 32.8 ps (Drift grid, which holds tt_25c only). The project's row drift_supply judges in CI the one wake of each corner at the supply farthest from training (0.665 V at tt_25c and ff_m40c, 0.735 V at ss_125c), and the whole grid of wakes is run outside CI (Drift grid). The table above and the grid are from runs before the slvt inverters of the duty trim and the lane clock buffers, which shortened the untracked part of the path after the delay line from about 148 to 96 ps at ss_125c and let the deskew train on the eye one UI earlier there. In the sign-off run of fc9ab65 (2026-12-22) the CI wakes keep the eye at every corner, with margins of 19.0, 5.9 and 15.5 ps at tt_25c, ss_125c and ff_m40c, and the row drift_supply is met (design failure note: kept codes leave the eye after a supply droop or a hot wake). The grid of temperature and combined wakes has not been run on the present path, so a system should still retrain the deskew after a wake whose supply or temperature differs from training by more than the steps tolerated above.
 
 ## Plots
 
@@ -143,4 +143,4 @@ The trainer's codes and the PRBS7 errors over a training run of petrel_rx in Ica
 
 ## Open items
 
-The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes, the drift after training at ss_125c, and the two failures with doubled wire loads. The logic meets its setup, hold and routing rows on the routed layout (Logic layout). The lane at 14 Gb/s (stretch row prbs_14g) runs outside CI by `make lane14` at tt_25c alone: its run of 2026-12-22 compared 128 bits of PRBS7 on the schematic netlists with no error, on codes trained on the model at 14 Gb/s (Lane at 14 Gb/s), and ss_125c and ff_m40c were not run. That run predates the slvt inverters of the duty trim and the lane clock buffers, and the lane at 14 Gb/s has not been run on them.
+The pending list in signoff/ holds every row that is not met, each with its best figure and its design failure note. Among them are the spacing change over the delay codes and the slicer trim step, each recorded as out of reach after three or more attempts, the two failures with doubled wire loads, and the findings at the crossed corners. The logic meets its setup, hold and routing rows on the routed layout (Logic layout). The lane at 14 Gb/s (stretch row prbs_14g) runs outside CI by `make lane14` at tt_25c alone: its run of 2026-12-22 compared 128 bits of PRBS7 on the schematic netlists with no error, on codes trained on the model at 14 Gb/s (Lane at 14 Gb/s), and ss_125c and ff_m40c were not run. That run predates the slvt inverters of the duty trim and the lane clock buffers, and the lane at 14 Gb/s has not been run on them.
